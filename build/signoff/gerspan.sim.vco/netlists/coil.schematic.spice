@@ -1,0 +1,3 @@
+* coil
+.subckt coil p n ct vss
+.ends coil

@@ -1,0 +1,3 @@
+* coil (not drawn yet)
+.subckt coil p n ct vss
+.ends coil

@@ -1,0 +1,3 @@
+* out_buffer (not drawn yet)
+.subckt out_buffer vdd33 vss inp inn ib outp outn
+.ends out_buffer

@@ -1,0 +1,3 @@
+* prescaler (not drawn yet)
+.subckt prescaler vdd33 vdd vss clkp clkn mc ib pout
+.ends prescaler

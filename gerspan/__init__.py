@@ -1,0 +1,1 @@
+"""Gerspan PLL clocking IP: bench and measurement code."""

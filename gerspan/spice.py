@@ -1,0 +1,137 @@
+"""Running ngspice decks inside a signoff bench."""
+
+import os
+import pathlib
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def bench_env():
+    """The corner settings that signoff hands a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vdd33": float(os.environ["SIGNOFF_VDD33"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def preamble(env):
+    """Model and cell includes that every bench deck starts with."""
+    stdcell = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return "\n".join([
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {stdcell}",
+    ]) + "\n"
+
+
+def write_spiceinit(folder):
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {kit / name}" for name in OSDI]
+    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name, timeout_steps=None):
+    """Run one deck in batch mode in its own folder and return its log text.
+
+    A non-zero exit, an ngspice error line or a missing output makes it fail.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", "-o", log_path.name, deck_path.name],
+        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    (folder / f"{name}.out").write_text(result.stdout)
+    bad = [line for line in (log + result.stdout).splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}; " + "; ".join(bad[:5]))
+    return log
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors into a dict of arrays.
+
+    wrdata writes a time column before every vector, so a file of n vectors has 2n columns.
+    """
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing simulation output {path.name}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns) or data.shape[0] < 2:
+        raise SimulationError(f"{path.name}: expected {2 * len(columns)} columns, got {data.shape}")
+    out = {"time": data[:, 0]}
+    for index, name in enumerate(columns):
+        out[name] = data[:, 2 * index + 1]
+    return out
+
+
+def figure(name, value):
+    """Print one figure the way signoff reads it."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def read_raw(path):
+    """Read an ngspice binary raw file (real transient data) into a dict of arrays.
+
+    Vector names are lower-cased as ngspice writes them, e.g. "v(ref)" or "i(vvdd)".
+    """
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing simulation output {path.name}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path.name}: not a binary raw file")
+    header = blob[:marker].decode(errors="replace").splitlines()
+    count = points = None
+    names = []
+    in_vars = False
+    for line in header:
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise SimulationError(f"{path.name}: complex data is not read here")
+        elif line.startswith("Variables:"):
+            in_vars = True
+        elif in_vars and line.strip():
+            fields = line.split()
+            names.append(fields[1].lower())
+    if count is None or points is None or len(names) != count:
+        raise SimulationError(f"{path.name}: garbled raw header")
+    data = np.frombuffer(blob[marker + len("Binary:\n"):], dtype="<f8")
+    if data.size < count * points:
+        points = data.size // count
+    if points < 2:
+        raise SimulationError(f"{path.name}: no data")
+    data = data[:count * points].reshape(points, count)
+    return {name: data[:, index].copy() for index, name in enumerate(names)}

@@ -1,0 +1,9 @@
+# Icarus image of the MASH for ngspice d_cosim
+RTL_BUILD := build/rtl
+
+.PHONY: rtl
+rtl: $(RTL_BUILD)/mash11.vvp
+
+$(RTL_BUILD)/mash11.vvp: rtl/mash11.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s mash11 -o $@ $<
