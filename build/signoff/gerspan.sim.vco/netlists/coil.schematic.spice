@@ -1,3 +1,0 @@
-* coil
-.subckt coil p n ct vss
-.ends coil
