@@ -2,15 +2,18 @@
 """Closed-loop bench: the whole PLL on transistors with the MASH in d_cosim."""
 
 import csv
-import os
+import pathlib
 import resource
 import subprocess
 import sys
 
 import numpy as np
 
-from gerspan import measure
-from gerspan.spice import ROOT, SimulationError, bench_env, figure, preamble, read_raw, run
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from gerspan import measure  # noqa: E402
+from gerspan.behavioural import mash_block  # noqa: E402
+from gerspan.spice import ROOT, SimulationError, bench_env, figure, preamble, read_raw, run  # noqa: E402
 
 F_REF = 150e6
 T_REF = 1 / F_REF
@@ -55,7 +58,9 @@ def ref_source(edges):
     for rise in edges:
         fall = rise + T_REF / 2
         points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
-    return "Vrefsrc refsrc 0 PWL(" + " ".join(points) + ")"
+    lines = ["Vrefsrc refsrc 0 PWL("]
+    lines += ["+ " + " ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+    return "\n".join(lines + ["+ )"])
 
 
 def register_bit(name, high):
@@ -64,22 +69,9 @@ def register_bit(name, high):
     return f"V{name} {name}_reg 0 {level}\nxbuf_{name} {name} {name}_reg vdd 0 sg13g2_buf_1"
 
 
-def mash_cosim(vvp):
-    """MASH 1-1 in Icarus through d_cosim; s leaves through kit buffers."""
-    frac_bits = " ".join(f"{(N_FRAC >> i) & 1}" for i in range(24))
-    int_bits = " ".join(f"{(N_INT >> i) & 1}" for i in range(5))
-    return f"""
-Aref_adc [ref] [ref_d] ref_adc
-.model ref_adc adc_bridge(in_low=0.4 in_high=0.8 rise_delay=1p fall_delay=1p)
-Arst [rst_n_d] rst_source
-.model rst_source d_pulse(...)
-"""
-
-
 def build_vvp(folder):
     vvp = folder / "mash11.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/mash11_cosim.sv"),
-                    str(ROOT / "rtl/mash11.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", "-s", "mash11", "-o", str(vvp), str(ROOT / "rtl/mash11.sv")], check=True)
     return vvp
 
 
@@ -112,7 +104,7 @@ def deck(env, band, tap, end, edges, release, vvp, save):
         *[register_bit(name, value) for name, value in bits.items()],
         pre_en,
         "",
-        mash_cosim(vvp),
+        mash_block(vvp, N_INT, N_FRAC, FIRST_EDGE / 2),
         "",
         "xpll vdd33 vdd 0 ref s0 s1 icp0 icp1 icp2 icp3 pre_en pre0 pre1 pre2 band0 band1 band2 pd",
         "+ clk_outp clk_outn div late vtune pll",
@@ -121,7 +113,7 @@ def deck(env, band, tap, end, edges, release, vvp, save):
         "",
         "* preset voltages, and a kick that starts the tank",
         f".ic v(xpll.xfilter.c1)={vtap:.4f} v(xpll.cpout)={vtap:.4f} v(vtune)={vtap:.4f}",
-        f".ic v(xpll.tankp)={{vdd33-0.3}} v(xpll.tankn)={{vdd33+0.3}}" if False else "",
+        ".save " + " ".join(save),
         ".option method=trap",
         f".tran {STEP:.3e} {end:.6e} 0 {STEP:.3e}",
         ".control",

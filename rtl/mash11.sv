@@ -4,7 +4,9 @@
 // first one's residue, and their carries combine as y = c1 + c2 - c2(z^-1), so y lies in -1..+2 with second-order
 // shaped quantization noise and a mean of n_frac / 2^24. The divider code s = n_int - 24 + y (N = 24 + s) is
 // registered on the falling edge, so it settles half a reference period away from the counters' load at div.
+// With enable low the accumulators are cleared and s follows n_int alone.
 
+// ngspice's Icarus co-simulation needs a timescale in the module.
 `timescale 1ns / 1ps
 
 module mash11 (

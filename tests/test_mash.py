@@ -1,10 +1,13 @@
-"""Icarus tests of the MASH 1-1 modulator (rtl/mash11.sv)."""
+"""Tests of the MASH 1-1 modulator (rtl/mash11.sv) in Icarus and inside ngspice through d_cosim."""
 
 import pathlib
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
+
+from gerspan import behavioural
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "rtl" / "mash11.sv"
@@ -131,3 +134,118 @@ def test_testbench_catches_broken_module(tmp_path, name):
     returncode, log = simulate(image, n_int=25, n_frac=NOMINAL_FRAC, cycles=4096, mean=25.6, tolerance=1e-3)
     assert not passed(returncode, log)
     assert message in log
+
+
+# The same module inside ngspice through d_cosim, as the loop decks use it
+COSIM_PERIOD = 1 / 150e6
+
+
+def cosim_deck(vvp, n_int, n_frac, cycles, data):
+    word = " ".join("one" if (value >> bit) & 1 else "zero"
+                    for value, width in ((n_int, 5), (n_frac, 24)) for bit in range(width - 1, -1, -1))
+    stop = (cycles + 1) * COSIM_PERIOD
+    return f"""* mash11 in d_cosim
+Vref ref_source 0 PULSE(0 1.2 1n 50p 50p {COSIM_PERIOD / 2 - 50e-12:.6e} {COSIM_PERIOD:.6e})
+Rref ref_source ref 50
+Cref ref 0 10f
+Vrst rst_source 0 PWL(0 1.2 0.1n 1.2 0.15n 0 0.5n 0 0.51n 1.2)
+Ain [ref rst_source] [clk rst_n] logic_in
+.model logic_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
+Aone one high
+.model high d_pullup
+Azero zero low
+.model low d_pulldown
+Amash [clk rst_n one {word}] [s1_d s0_d] mash
+.model mash d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=150p)
+Aout [s1_d s0_d] [s1 s0] logic_out
+.model logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
+Cs1 s1 0 5f
+Cs0 s0 0 5f
+.option method=trap
+.tran 10p {stop:.6e} 0 10p
+.control
+run
+wrdata {data} v(ref) v(s1) v(s0)
+.endc
+.end
+"""
+
+
+def crossing_times(time, value, level, rising):
+    above = value >= level
+    index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+@pytest.fixture(scope="module")
+def cosim_image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rtl")
+    result = subprocess.run([tool("make"), "-C", str(ROOT), "rtl", f"RTL_BUILD={folder}"],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0 or not (folder / "mash11.vvp").exists():
+        pytest.fail("make rtl failed:\n" + result.stdout)
+    return folder / "mash11.vvp"
+
+
+def run_cosim(image, folder, n_int, n_frac, cycles):
+    data = folder / "cosim.txt"
+    (folder / "cosim.sp").write_text(cosim_deck(image, n_int, n_frac, cycles, data.name))
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run([tool("ngspice"), "-b", "cosim.sp"], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0 or not data.exists():
+        pytest.fail("ngspice failed:\n" + result.stdout[-3000:])
+    table = np.loadtxt(data)
+    time, ref, s1, s0 = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    rising = crossing_times(time, ref, 0.6, True)
+    falling = crossing_times(time, ref, 0.6, False)
+    codes = [2 * int(np.interp(edge, time, s1) > 0.6) + int(np.interp(edge, time, s0) > 0.6) for edge in rising]
+    changes = np.sort(np.concatenate([crossing_times(time, s0, 0.6, True), crossing_times(time, s0, 0.6, False),
+                                      crossing_times(time, s1, 0.6, True), crossing_times(time, s1, 0.6, False)]))
+    return rising, falling, codes, changes
+
+
+def test_cosim_follows_model(cosim_image, tmp_path):
+    rising, falling, codes, changes = run_cosim(cosim_image, tmp_path, 25, NOMINAL_FRAC, 60)
+    assert len(rising) >= 59
+    # The first rising edge still sees the reset code, later ones the code of the edge before.
+    assert codes[0] == 1
+    assert codes[1:] == reference_codes(25, NOMINAL_FRAC, len(codes) - 1)
+
+    # every change of s lands 0.1 to 0.4 ns after a falling edge of the reference
+    assert len(changes) > 20
+    later = changes[changes > 1e-9]
+    previous = falling[np.searchsorted(falling, later) - 1]
+    assert np.all((later - previous > 0.1e-9) & (later - previous < 0.4e-9)), (later - previous)
+
+
+def test_cosim_integer_26(cosim_image, tmp_path):
+    _, _, codes, _ = run_cosim(cosim_image, tmp_path, 26, 0, 30)
+    assert codes[0] == 1
+    assert set(codes[1:]) == {2}
+
+
+# Behavioural loop deck around the modulator
+def test_loop_deck_word_and_step():
+    assert behavioural.word_bits(25, 5) == ["one", "one", "zero", "zero", "one"]
+    deck = behavioural.loop_deck({}, "* no models", "/nowhere/mash11.vvp", "loop.txt")
+    word = " ".join(behavioural.word_bits(25, 5) + behavioural.word_bits(NOMINAL_FRAC, 24))
+    assert f"[ref_d rst_n one {word}]" in deck
+    assert 'sim_args=["/nowhere/mash11.vvp"]' in deck
+
+    # a positive step brings the reference edges earlier from the end of the hold on
+    params = dict(behavioural.DEFAULTS, phase_step=0.5e-9, cycles=10)
+    edges, _ = behavioural.reference_edges(params)
+    plain, _ = behavioural.reference_edges(dict(params, phase_step=0.0))
+    shift = np.array(edges) - np.array(plain)
+    before = np.array(plain) < params["hold"]
+    assert np.allclose(shift[before], 0.0)
+    assert np.allclose(shift[~before], -0.5e-9)
+
+
+def test_loop_deck_rejects_bad_settings():
+    with pytest.raises(ValueError):
+        behavioural.loop_deck({"icp_typo": 1.0}, "", "x.vvp", "loop.txt")
+    with pytest.raises(ValueError):
+        behavioural.loop_deck({"n_int": 27}, "", "x.vvp", "loop.txt")

@@ -12,6 +12,12 @@ ICP = 250e-6
 PS = 1e-12
 
 
+def approx(expected, **tolerance):
+    # pytest's default absolute tolerance of 1e-12 would pass any picosecond or femtocoulomb value
+    tolerance.setdefault("abs", 0)
+    return pytest.approx(expected, **tolerance)
+
+
 def pwl_clock(rising, width, rise=50e-12, high=1.2, stop=None):
     """Piecewise-linear clock that crosses high/2 exactly at each rising edge and width later."""
     points = [(0.0, 0.0)]
@@ -101,14 +107,14 @@ def test_raw_error_under_bleed_offset_would_fail_by_construction():
     ref, div, (time, nodes, caps) = locked_record()
     t_ref, error = measure.phase_errors(measure.crossings(*ref, 0.6), measure.crossings(*div, 0.6))
     _, charge = measure.cycle_charge(time, nodes, caps, t_ref, T_REF)
-    assert measure.settled_value(error) == pytest.approx(0.5e-9, abs=1 * PS)
+    assert measure.settled_value(error) == approx(0.5e-9, abs=1 * PS)
     assert measure.wrong_sign(error, charge) > 100
 
 
 def test_locked_record_lock_error_is_the_dither_remainder():
     _, _, error = loop_wrong_sign(swap=False)
     # a 32-cycle mean keeps two cycles of the 5-cycle dither pattern, at most 0.8 VCO periods together
-    assert measure.lock_error(error) == pytest.approx(0.8 * T_VCO / 32, rel=1e-3)
+    assert measure.lock_error(error) == approx(0.8 * T_VCO / 32, rel=1e-3)
 
 
 # Edges
@@ -116,8 +122,14 @@ def test_locked_record_lock_error_is_the_dither_remainder():
 def test_crossings_rising_and_falling_on_triangle():
     time = [0.0, 1.0, 2.0, 3.0, 4.0]
     value = [0.0, 2.0, 0.0, 2.0, 0.0]
-    assert measure.crossings(time, value, 0.5) == pytest.approx([0.25, 2.25])
-    assert measure.crossings(time, value, 0.5, direction=-1) == pytest.approx([1.75, 3.75])
+    assert measure.crossings(time, value, 0.5) == approx([0.25, 2.25])
+    assert measure.crossings(time, value, 0.5, direction=-1) == approx([1.75, 3.75])
+
+
+def test_crossings_sample_on_level_counts_once():
+    assert measure.crossings([0.0, 1.0, 2.0, 3.0], [0.0, 0.5, 0.5, 1.0], 0.5) == approx([1.0])
+    assert measure.crossings([0.0, 1.0, 2.0], [0.0, 0.5, 0.0], 0.5) == approx([1.0])
+    assert measure.crossings([0.0, 1.0, 2.0], [0.0, 0.5, 0.0], 0.5, direction=-1) == approx([1.0])
 
 
 def test_crossings_of_a_level_never_reached_is_empty():
@@ -148,8 +160,8 @@ def test_frequency_from_rising_edges_not_both():
     value = 0.6 + 0.6 * np.sin(2 * np.pi * 150e6 * time)
     rising = measure.crossings(time, value, 0.6)
     both = np.sort(np.concatenate((rising, measure.crossings(time, value, 0.6, -1))))
-    assert measure.frequency(rising) == pytest.approx(150e6, rel=1e-5)
-    assert measure.frequency(both) == pytest.approx(300e6, rel=1e-5)
+    assert measure.frequency(rising) == approx(150e6, rel=1e-5)
+    assert measure.frequency(both) == approx(300e6, rel=1e-5)
 
 
 @pytest.mark.parametrize("edges", [[], [1.0, 2.0], [1.0, 2.0, 2.0], [1.0, 3.0, 2.0], [1.0, np.nan, 3.0]])
@@ -164,9 +176,9 @@ def test_phase_error_sign_follows_divider_lag():
     ref = 1e-9 + T_REF * np.arange(10)
     t_ref, error = measure.phase_errors(ref, ref + 0.4e-9)
     assert np.array_equal(t_ref, ref)
-    assert error == pytest.approx(np.full(10, 0.4e-9), abs=1e-18)
+    assert error == approx(np.full(10, 0.4e-9), abs=1e-18)
     _, error = measure.phase_errors(ref, ref - 0.3e-9)
-    assert error == pytest.approx(np.full(10, -0.3e-9), abs=1e-18)
+    assert error == approx(np.full(10, -0.3e-9), abs=1e-18)
 
 
 @pytest.mark.parametrize("early, late, expected", [(-1.0e-9, 0.4e-9, 0.4e-9), (-0.4e-9, 1.0e-9, -0.4e-9)])
@@ -174,7 +186,7 @@ def test_phase_error_picks_nearest_divider_edge(early, late, expected):
     ref = T_REF * np.arange(1, 6)
     div = np.sort(np.concatenate((ref[:2], [ref[2] + early, ref[2] + late], ref[3:])))
     _, error = measure.phase_errors(ref, div)
-    assert error[2] == pytest.approx(expected, abs=1e-18)
+    assert error[2] == approx(expected, abs=1e-18)
 
 
 def test_phase_error_missing_edge_is_strict_by_default():
@@ -188,10 +200,10 @@ def test_phase_error_missing_edge_is_strict_by_default():
         measure.phase_errors(ref, np.delete(div, [10, 20, 30]), max_missing=0.02)
 
 
-def test_phase_error_rejects_far_divider():
+def test_phase_error_with_no_match_fails_even_when_missing_allowed():
     ref = T_REF * np.arange(1, 11)
     with pytest.raises(MeasurementError):
-        measure.phase_errors(ref, ref + 0.6 * T_REF, max_missing=1)
+        measure.phase_errors(ref, [ref[-1] + 3 * T_REF], max_missing=1)
 
 
 @pytest.mark.parametrize("ref, div", [
@@ -210,8 +222,8 @@ def test_phase_error_rejects_garbled_edges(ref, div):
 
 def test_settled_value_uses_last_window():
     error = np.concatenate((np.full(100, 1e-9), np.full(64, 2e-12)))
-    assert measure.settled_value(error) == pytest.approx(2e-12, rel=1e-12)
-    assert measure.settled_value(error, window=128) == pytest.approx((36e-9 + 128e-12) / 128, rel=1e-12)
+    assert measure.settled_value(error) == approx(2e-12, rel=1e-12)
+    assert measure.settled_value(error, window=128) == approx((64e-9 + 128e-12) / 128, rel=1e-12)
 
 
 @pytest.mark.parametrize("error", [[], np.ones(63), np.concatenate((np.ones(63), [np.nan]))])
@@ -228,7 +240,7 @@ def test_settled_value_rejects_short_or_garbled(error):
 ])
 def test_lock_error_picks_worst_run_in_either_order(window, expected):
     error = np.concatenate(([1000.0, -1000.0], window)) * PS
-    assert measure.lock_error(error, window=8, average=2) == pytest.approx(expected * PS, rel=1e-9)
+    assert measure.lock_error(error, window=8, average=2) == approx(expected * PS, rel=1e-9)
 
 
 def ringing_mean(amplitude, tau, omega, start, stop):
@@ -253,7 +265,7 @@ def test_lock_error_of_ringing_loop_matches_analytic():
     expected = np.max(np.abs(runs - settled))
 
     assert expected > 10 * PS
-    assert measure.lock_error(error) == pytest.approx(expected, rel=1e-3)
+    assert measure.lock_error(error) == approx(expected, rel=1e-3)
 
 
 def test_lock_error_of_settled_loop_is_zero():
@@ -298,7 +310,7 @@ def test_settling_time_of_exponential_matches_analytic(sign):
 ])
 def test_settling_time_takes_last_entry(error, first):
     t_ref = 10.0 + np.arange(8)
-    assert measure.settling_time(t_ref, error, 1, average=1, window=4) == t_ref[first]
+    assert measure.settling_time(t_ref, error, 1, average=1, window=3) == t_ref[first]
 
 
 def test_settling_time_stamps_trailing_mean_at_its_last_cycle():
@@ -332,8 +344,8 @@ def test_cycle_charge_sums_cap_times_step_and_drops_edge_cycles():
              "in": np.array([1.0, 1.0, 1.001, 1.001, 0.997, 0.997])}
     caps = {"c1": 100e-12, "in": 5e-12}
     t_ref, charge = measure.cycle_charge(time, nodes, caps, [1e-9, 10e-9, 20e-9, 29e-9], T_REF)
-    assert t_ref == pytest.approx([10e-9, 20e-9])
-    assert charge == pytest.approx([105e-12 * 1e-3, -5e-12 * 4e-3], rel=1e-9)
+    assert t_ref == approx([10e-9, 20e-9])
+    assert charge == approx([105e-12 * 1e-3, -5e-12 * 4e-3], rel=1e-9)
 
 
 @pytest.mark.parametrize("nodes, caps, t_ref", [
@@ -355,7 +367,8 @@ def test_wrong_sign_counts_each_way_and_zero_charge():
     charge = np.array([1, -1, -1, 1, -1, 0, 0, -1, 1]) * 1e-15
     assert measure.wrong_sign(error, charge) == 4
     assert measure.wrong_sign(-error, -charge) == 4
-    assert measure.wrong_sign(error, -charge) == 5
+    assert measure.wrong_sign(error, -charge) == 4
+    assert measure.wrong_sign(error, charge, threshold=15 * PS) == 6
 
 
 @pytest.mark.parametrize("error, charge", [([], []), ([1.0, 2.0], [1.0]), ([np.nan], [1.0])])
@@ -366,8 +379,8 @@ def test_wrong_sign_rejects_garbled_input(error, charge):
 
 # Divider count
 
-def divider_record(periods=60):
-    moduli = 25 + mash11(periods)
+def divider_record(periods=60, seed=5):
+    moduli = 24 + np.random.default_rng(seed).integers(0, 4, periods)
     vco = T_VCO * np.arange(moduli.sum() + 30)
     div = vco[5 + np.concatenate(([0], np.cumsum(moduli)))] + 100e-12
     return vco, div, moduli
@@ -418,13 +431,13 @@ def test_count_errors_rejects_bad_input(change):
 def test_kvco_keeps_sign_with_unsorted_points(slope):
     vtune = np.array([1.2, 0.5, 1.9, 0.8, 1.5])
     freq = 3.8e9 + slope * (vtune - 1.2)
-    assert measure.kvco(vtune, freq) == pytest.approx(slope, rel=1e-9)
+    assert measure.kvco(vtune, freq) == approx(slope, rel=1e-9)
 
 
 def test_kvco_is_least_squares():
     vtune = np.array([0.5, 1.0, 1.5, 2.0])
     freq = 3.7e9 + 80e6 * vtune + np.array([1e6, -1e6, -1e6, 1e6])
-    assert measure.kvco(vtune[::-1], freq[::-1]) == pytest.approx(80e6, rel=1e-9)
+    assert measure.kvco(vtune[::-1], freq[::-1]) == approx(80e6, rel=1e-9)
 
 
 @pytest.mark.parametrize("vtune, freq", [([], []), ([1.0, 1.0], [3.7e9, 3.8e9]), ([1.0, 2.0], [3.7e9]),
@@ -446,8 +459,15 @@ def test_spur_of_one_millivolt_ripple():
     time = uneven_record()
     vtune = 0.9 + 1e-3 * np.sin(2 * np.pi * 150e6 * time + 0.3)
     spur = measure.spur_dbc(time, vtune, 150e6, 80e6, 20)
-    assert spur == pytest.approx(-71.5, abs=0.2)
-    assert spur == pytest.approx(20 * np.log10(80e6 * 1e-3 / 300e6), abs=0.01)
+    assert spur == approx(-71.5, abs=0.2)
+    assert spur == approx(20 * np.log10(80e6 * 1e-3 / 300e6), abs=0.01)
+
+
+def test_spur_uses_last_cycles_only():
+    time = uneven_record()
+    amplitude = np.where(time < 10 / 150e6, 5e-3, 1e-3)
+    vtune = 0.9 + amplitude * np.sin(2 * np.pi * 150e6 * time)
+    assert measure.spur_dbc(time, vtune, 150e6, 80e6, 19) == approx(-71.48, abs=0.02)
 
 
 def test_spur_scales_with_ripple_and_ignores_harmonic_and_drift():
@@ -455,13 +475,13 @@ def test_spur_scales_with_ripple_and_ignores_harmonic_and_drift():
     ripple = np.sin(2 * np.pi * 150e6 * time)
     one = measure.spur_dbc(time, 0.9 + 1e-3 * ripple, 150e6, 80e6, 20)
     two = measure.spur_dbc(time, 0.9 + 2e-3 * ripple, 150e6, 80e6, 20)
-    assert two - one == pytest.approx(20 * np.log10(2), abs=0.01)
+    assert two - one == approx(20 * np.log10(2), abs=0.01)
 
     harmonic = 0.9 + 1e-3 * ripple + 3e-3 * np.cos(2 * np.pi * 300e6 * time)
-    assert measure.spur_dbc(time, harmonic, 150e6, 80e6, 20) == pytest.approx(one, abs=0.05)
+    assert measure.spur_dbc(time, harmonic, 150e6, 80e6, 20) == approx(one, abs=0.05)
     drifting = 0.9 + 1e-3 * ripple + 1e5 * time
-    assert measure.spur_dbc(time, drifting, 150e6, 80e6, 20) == pytest.approx(one, abs=0.05)
-    assert measure.spur_dbc(time, 0.9 + 1e-3 * ripple, 150e6, -80e6, 20) == pytest.approx(one, abs=1e-9)
+    assert measure.spur_dbc(time, drifting, 150e6, 80e6, 20) == approx(one, abs=0.05)
+    assert measure.spur_dbc(time, 0.9 + 1e-3 * ripple, 150e6, -80e6, 20) == approx(one, abs=1e-9)
 
 
 @pytest.mark.parametrize("change", ["short", "sparse", "flat", "nan", "zero_gain", "mismatch"])
@@ -489,15 +509,15 @@ def test_spur_rejects_bad_input(change):
 
 def test_average_power_of_constant_supply_and_reversed_current():
     time = np.array([0.0, 1e-9, 5e-9, 6e-9])
-    assert measure.average_power(time, [(3.3, np.full(4, 10e-3))]) == pytest.approx(33e-3, rel=1e-12)
-    assert measure.average_power(time, [(3.3, np.full(4, -10e-3))]) == pytest.approx(-33e-3, rel=1e-12)
+    assert measure.average_power(time, [(3.3, np.full(4, 10e-3))]) == approx(33e-3, rel=1e-12)
+    assert measure.average_power(time, [(3.3, np.full(4, -10e-3))]) == approx(-33e-3, rel=1e-12)
 
 
 def test_average_power_sums_supplies_on_uneven_steps():
     time = np.array([0.0, 1e-9, 5e-9, 6e-9, 10e-9])
     ramp = 10e-3 * time / time[-1]
     power = measure.average_power(time, [(3.3, ramp), (1.2, np.full(5, 5e-3))])
-    assert power == pytest.approx(3.3 * 5e-3 + 1.2 * 5e-3, rel=1e-12)
+    assert power == approx(3.3 * 5e-3 + 1.2 * 5e-3, rel=1e-12)
 
 
 @pytest.mark.parametrize("time, supplies", [
