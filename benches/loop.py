@@ -33,7 +33,7 @@ PHASE_STEP = 0.5e-9
 TRIAL_END = 16e-9
 TRIAL_FROM = 8e-9
 ALIGN_END = 32e-9
-RUN_CYCLES = 660
+RUN_CYCLES = 600
 WINDOW = 64
 TOLERANCE = 25e-12
 
@@ -246,23 +246,23 @@ def main():
         for t, e in zip(t_ref, error):
             writer.writerow([f"{t:.6e}", f"{e:.6e}", f"{np.interp(t, time, data['v(vtune)']):.5f}"])
 
-    figure("loop.lock_error_ps", measure.lock_error(error, WINDOW, 32) * 1e12)
-    figure("loop.count_errors", measure.count_errors(vco, div_run, moduli))
-    figure("loop.wrong_sign", measure.wrong_sign(from_settled[index], charge))
-    figure("loop.power_mw", power * 1e3)
-    figure("loop.start_error_mhz", (start_frequency - F_TARGET) / 1e6)
-    figure("loop.phase_step_ps", from_settled[0] * 1e12)
-    figure("loop.settled_offset_ps", settled * 1e12)
-    figure("loop.settle_us", (measure.settling_time(t_ref, error, TOLERANCE, 32, WINDOW) - release) * 1e6)
-    figure("loop.late_cycles", int(np.sum(np.interp(t_ref[-WINDOW:] + T_REF / 2, time, data["v(late)"]) > half)))
-    figure("loop.band", band)
-    figure("loop.tap", tap)
-    figure("loop.preset_vtune_v", vtune)
-    figure("loop.final_vtune_v", float(np.mean(data["v(vtune)"][window])))
-    figure("loop.kvco_mhz_v", kvco / 1e6)
-    figure("loop.run_us", (end - release) * 1e6)
-    figure("loop.steps", steps)
-    figure("loop.cpu_s", cpu)
+    figure("lock_error_ps", measure.lock_error(error, WINDOW, 32) * 1e12)
+    figure("count_errors", measure.count_errors(vco, div_run, moduli))
+    figure("wrong_sign", measure.wrong_sign(from_settled[index], charge))
+    figure("power_mw", power * 1e3)
+    figure("start_error_mhz", (start_frequency - F_TARGET) / 1e6)
+    figure("phase_step_ps", from_settled[0] * 1e12)
+    figure("settled_offset_ps", settled * 1e12)
+    figure("settle_us", (measure.settling_time(t_ref, error, TOLERANCE, 32, WINDOW) - release) * 1e6)
+    figure("late_cycles", int(np.sum(np.interp(t_ref[-WINDOW:] + T_REF / 2, time, data["v(late)"]) > half)))
+    figure("band", band)
+    figure("tap", tap)
+    figure("preset_vtune_v", vtune)
+    figure("final_vtune_v", float(np.mean(data["v(vtune)"][window])))
+    figure("kvco_mhz_v", kvco / 1e6)
+    figure("run_us", (end - release) * 1e6)
+    figure("steps", steps)
+    figure("cpu_s", cpu)
 
 
 if __name__ == "__main__":
