@@ -1,0 +1,37 @@
+"""Plot the vco bench's tuning table: python3 benches/plot_vco.py TABLE.csv CORNER OUTPUT.png"""
+
+import csv
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def main(table_path, corner, output):
+    curves = {}
+    with open(table_path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            curves.setdefault(int(row["band"]), []).append((float(row["vtune_v"]), float(row["frequency_ghz"])))
+    if len(curves) != 8:
+        raise SystemExit(f"{table_path}: {len(curves)} bands, 8 expected")
+
+    figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
+    for band in sorted(curves):
+        points = sorted(curves[band])
+        axes.plot([v for v, _ in points], [f for _, f in points], marker="o", markersize=3, label=f"band {band}")
+    axes.axhspan(3.75, 3.90, color="0.85", zorder=0, label="3.75 to 3.90 GHz")
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"vco bench, {corner}, schematic")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        raise SystemExit(__doc__)
+    main(*sys.argv[1:])
