@@ -1,3 +1,146 @@
-* prescaler (not drawn yet)
+* prescaler: npn13G2 CML 8/9, synchronous 4/5 with stacked symmetric gating and an asynchronous 2
+
+* CML D latch, transparent while ck is high. The 300 mV swing lets the latch regenerate
+* well inside half an input period (High-Speed CMOS Dual-Modulus Prescalers for
+* Frequency Synthesis, 4.2.1).
+.subckt prescaler_latch vdd33 vss d db ck ckb q qb tailgate loadb=2.6u
+xrp vdd33 q vss rppd w=1u l=2.6u               ; 0.4 mA x 750 ohm = 300 mV swing
+xrn vdd33 qb vss rppd w=1u l={loadb}
+xd1 qb d sample vss npn13G2 Nx=1
+xd2 q db sample vss npn13G2 Nx=1
+xh1 qb q hold vss npn13G2 Nx=1
+xh2 q qb hold vss npn13G2 Nx=1
+xc1 sample ck tail vss npn13G2 Nx=1
+xc2 hold ckb tail vss npn13G2 Nx=1
+xt tail tailgate vss vss sg13_hv_nmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; x20 of the 20 uA diode
+Cwq q vss 4f                                    ; estimated wire loads
+Cwqb qb vss 4f
+.ends prescaler_latch
+
+* CML latch that samples x AND y, x at the top level and y one VBE lower.
+* Set and reset come out of the stacked gate itself, so no device fights the latch,
+* after High-Speed CMOS Dual-Modulus Prescalers for Frequency Synthesis, 4.3.
+* The hold side sits on a cascode at the y level and qb carries a dummy collector,
+* so the clock pair and both outputs see the same load.
+.subckt prescaler_gated_latch vdd33 vss x xb y yb ck ckb ref2 q qb tailgate
+xrp vdd33 q vss rppd w=1u l=2.6u
+xrn vdd33 qb vss rppd w=1u l=2.6u
+xx1 qb x top vss npn13G2 Nx=1
+xx2 q xb top vss npn13G2 Nx=1
+xy1 top y sample vss npn13G2 Nx=1
+xy2 q yb sample vss npn13G2 Nx=1
+xdummy qb top top vss npn13G2 Nx=1
+xh1 qb q hold vss npn13G2 Nx=1
+xh2 q qb hold vss npn13G2 Nx=1
+xcascode hold ref2 holdlow vss npn13G2 Nx=1
+xc1 sample ck tail vss npn13G2 Nx=1
+xc2 holdlow ckb tail vss npn13G2 Nx=1
+xt tail tailgate vss vss sg13_hv_nmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Cwq q vss 5f                                    ; estimated wire loads
+Cwqb qb vss 5f
+.ends prescaler_gated_latch
+
 .subckt prescaler vdd33 vdd vss clkp clkn mc ib pout
+
+* bias
+xdiode ib ib vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA from the bias block
+xrref1 vdd33 ref1 vss rppd w=1u l=13u          ; 40 uA x 3.75 kohm, half a swing below vdd33
+xrref0 ref1 ref0 vss rppd w=1u l=18u
+xmref ref0 ib vss vss sg13_hv_nmos w=4u l=1u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xqref2 vdd33 ref1 ref2 vss npn13G2 Nx=1        ; cascode bias, one VBE down like the y inputs
+xmref2 ref2 ib vss vss sg13_hv_nmos w=4u l=1u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcref1 ref1 vss cap_cmim w=12u l=12u            ; holds the cascode bases still under the hold current steps
+xcref2 ref2 vss cap_cmim w=12u l=12u
+
+* input followers
+* The tank is AC coupled and the followers are biased 0.35 V below vdd33, so a tank
+* that sits anywhere near vdd33 and swings 0.6 V peak keeps base-collector forward below 0.4 V.
+xccp clkp basep cap_cmim w=12u l=12u           ; 200 fF, loads the tank with about 20 fF
+xccn clkn basen cap_cmim w=12u l=12u
+xrbp ref0 basep vss rppd w=1u l=36u
+xrbn ref0 basen vss rppd w=1u l=36u
+xqfp vdd33 basep ckhp vss npn13G2 Nx=1         ; 0.6 mA, well inside one emitter's rating
+xqfn vdd33 basen ckhn vss npn13G2 Nx=1
+xmfp ckhp ib vss vss sg13_hv_nmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.4 mA slews six clock bases
+xmfn ckhn ib vss vss sg13_hv_nmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* low clock for the gated masters, 0.75 V further down with the edge passed by the MIM
+xrsp ckhp cklp vss rppd w=1u l=13u             ; 0.2 mA x 3.75 kohm
+xrsn ckhn ckln vss rppd w=1u l=13u
+xcsp ckhp cklp cap_cmim w=14u l=14u            ; 300 fF, ten times the clock bases
+xcsn ckhn ckln cap_cmim w=14u l=14u
+xmsp cklp ib vss vss sg13_hv_nmos w=4u l=1u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.2 mA
+xmsn ckln ib vss vss sg13_hv_nmos w=4u l=1u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Cwckh ckhp ckhn 10f                             ; estimated wire loads
+Cwckhp ckhp vss 15f
+Cwckhn ckhn vss 15f
+Cwcklp cklp vss 8f
+Cwckln ckln vss 8f
+
+* synchronous 4/5: A takes /B./C, B takes A, C takes B.M
+* The swallow gate sits inside the masters of A and C, which keeps the feedback to one
+* latch delay (same thesis, 3.5 and 4.1).
+xam vdd33 vss bb b cb2 c2 ckln cklp ref2 am amb ib prescaler_gated_latch
+xas vdd33 vss am amb ckhp ckhn a ab ib prescaler_latch
+xbm vdd33 vss a ab ckhn ckhp bm bmb ib prescaler_latch
+xbs vdd33 vss bm bmb ckhp ckhn b bb ib prescaler_latch
+xcm vdd33 vss b bb m2 mb2 ckln cklp ref2 cm cmb ib prescaler_gated_latch
+xcs vdd33 vss cm cmb ckhp ckhn c cb ib prescaler_latch
+
+* level shifts into the y inputs and the divide-by-2 clock
+xqc vdd33 c c2 vss npn13G2 Nx=1
+xqcb vdd33 cb cb2 vss npn13G2 Nx=1
+xqm vdd33 m m2 vss npn13G2 Nx=1
+xqmb vdd33 mb mb2 vss npn13G2 Nx=1
+xqb vdd33 b b2 vss npn13G2 Nx=1
+xqbb vdd33 bb bb2 vss npn13G2 Nx=1
+xmc c2 ib vss vss sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.16 mA a follower
+xmcb cb2 ib vss vss sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmm m2 ib vss vss sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmmb mb2 ib vss vss sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmb b2 ib vss vss sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbb bb2 ib vss vss sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Cwb b vss 6f                                    ; estimated wire loads
+Cwbb bb vss 6f
+Cwc2 c2 vss 6f
+Cwcb2 cb2 vss 6f
+Cwm2 m2 vss 8f
+Cwmb2 mb2 vss 8f
+
+* asynchronous divide-by-2, toggles on B rising
+* The master's qb load is 6% long. A noiseless start otherwise leaves the divide-by-2
+* balanced at zero for tens of nanoseconds, because its loop is exactly symmetric.
+xtm vdd33 vss q4b q4 bb2 b2 tm tmb ib prescaler_latch loadb=2.75u
+xts vdd33 vss tm tmb b2 bb2 q4 q4b ib prescaler_latch
+
+* modulus gate: M = Q4.mc, with mc on a thick-oxide pair under the Q4 pair.
+* mc changes only while Q4 is low, when M is held low either way.
+xinmcp mcb mc vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinmcn mcb mc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrgm vdd33 m vss rppd w=1u l=2.6u              ; same swing as the latches
+xrgmb vdd33 mb vss rppd w=1u l=2.6u
+xg1 mb q4 gate vss npn13G2 Nx=1
+xg2 m q4b gate vss npn13G2 Nx=1
+xmgp gate mc gatetail vss sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xmgn m mcb gatetail vss sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xmgt gatetail ib vss vss sg13_hv_nmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.4 mA
+Cwmcb mcb vss 5f                                ; estimated wire loads
+Cwm m vss 4f
+Cwmb mb vss 4f
+
+* output: Q4 AC coupled into a self-biased inverter on vdd, then two inverters
+* The inverter sits at its own threshold through the feedback resistor, so the
+* 300 mV CML swing needs no level shift and no static current beyond the first stage.
+xcout q4 outa cap_cmim w=8u l=8u               ; about 100 fF against 3 fF of gate
+xrout outa outi vss rhigh w=0.5u l=15u         ; about 40 kohm, 4 ns with the MIM
+xino1 outi outa vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xino2 outi outa vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xino3 outj outi vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xino4 outj outi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xino5 pout outj vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; five TSPC clocks and the wire
+xino6 pout outj vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Cwq4 q4 vss 6f                                  ; estimated wire loads
+Cwq4b q4b vss 6f
+Cwouta outa vss 2f
+Cwpout pout vss 10f
 .ends prescaler

@@ -1,0 +1,113 @@
+"""Divider period counts from a transient record."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(time, *signals):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("time needs at least two samples")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not finite and strictly rising")
+    out = []
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != time.shape:
+            raise MeasureError(f"signal of shape {signal.shape} against time of shape {time.shape}")
+        if not np.all(np.isfinite(signal)):
+            raise MeasureError("signal holds a value that is not finite")
+        out.append(signal)
+    return time, out
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which signal rises through threshold, by linear interpolation."""
+    time, (signal,) = _checked(time, signal)
+    below = signal < threshold
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def levels_at(time, signal, instants, threshold):
+    """Logic level (0 or 1) of signal at each instant."""
+    time, (signal,) = _checked(time, signal)
+    instants = np.asarray(instants, dtype=float)
+    if np.any(instants < time[0]) or np.any(instants > time[-1]):
+        raise MeasureError("an instant lies outside the record")
+    return (np.interp(instants, time, signal) > threshold).astype(int)
+
+
+def count_periods(clock_edges, div_edges, moduli):
+    """Input cycles in each divider period against the modulus it was given.
+
+    Period k runs from div edge k to div edge k + 1 and counts the clock edges in
+    (div_edges[k], div_edges[k + 1]]. moduli[k] is what period k must count.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    moduli = np.asarray(moduli)
+    if div_edges.ndim != 1 or div_edges.size < 2:
+        raise MeasureError("fewer than two divider edges")
+    if np.any(np.diff(div_edges) <= 0) or np.any(np.diff(clock_edges) <= 0):
+        raise MeasureError("edge times are not strictly rising")
+    if moduli.shape != (div_edges.size - 1,):
+        raise MeasureError(f"{moduli.size} moduli for {div_edges.size - 1} periods")
+    if clock_edges.size == 0 or clock_edges[0] > div_edges[0] or clock_edges[-1] < div_edges[-1]:
+        raise MeasureError("clock edges do not span the divider periods")
+    counts = np.searchsorted(clock_edges, div_edges[1:], side="right") - \
+        np.searchsorted(clock_edges, div_edges[:-1], side="right")
+    return {"counts": counts, "moduli": moduli, "errors": int(np.sum(counts != moduli)),
+            "periods": int(counts.size)}
+
+
+def divider_periods(time, clock, div, s0, s1, vdd, start=0.0):
+    """Check every divider period of a record against 24 + s sampled at its starting edge.
+
+    clock is the differential input (rising through zero), div, s0 and s1 are CMOS
+    levels on vdd. Periods that begin before `start` are start-up and are not judged.
+    """
+    time, (clock, div, s0, s1) = _checked(time, clock, div, s0, s1)
+    clock_edges = rising_edges(time, clock, 0.0)
+    div_edges = rising_edges(time, div, vdd / 2)
+    div_edges = div_edges[div_edges >= start]
+    if div_edges.size < 2:
+        raise MeasureError("fewer than two divider edges after start-up")
+    s = 2 * levels_at(time, s1, div_edges[:-1], vdd / 2) + levels_at(time, s0, div_edges[:-1], vdd / 2)
+    result = count_periods(clock_edges, div_edges, 24 + s)
+    result["div_edges"] = div_edges
+    return result
+
+
+def modulus_margins(time, mc_gate, gate_clock, pout_edges, threshold):
+    """Time from each change of mc at the gating pair to the edge that opens the gate.
+
+    In every prescaler cycle (pout edge to pout edge) in which mc_gate crosses
+    threshold, the margin is the first rising zero crossing of gate_clock in that
+    cycle less the last mc crossing. A late mc gives a negative margin.
+    """
+    time, (mc_gate, gate_clock) = _checked(time, mc_gate, gate_clock)
+    pout_edges = np.asarray(pout_edges, dtype=float)
+    if pout_edges.size < 2:
+        raise MeasureError("fewer than two prescaler output edges")
+    above = mc_gate > threshold
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    fraction = (threshold - mc_gate[index]) / (mc_gate[index + 1] - mc_gate[index])
+    mc_changes = time[index] + fraction * (time[index + 1] - time[index])
+    gate_edges = rising_edges(time, gate_clock, 0.0)
+    margins = []
+    for start, stop in zip(pout_edges[:-1], pout_edges[1:]):
+        changes = mc_changes[(mc_changes > start) & (mc_changes <= stop)]
+        if changes.size == 0:
+            continue
+        opening = gate_edges[(gate_edges > start) & (gate_edges <= stop)]
+        if opening.size == 0:
+            raise MeasureError(f"no gate edge in the prescaler cycle at {start:.4g} s")
+        margins.append(opening[0] - changes[-1])
+    if not margins:
+        raise MeasureError("mc never changed")
+    return np.array(margins)
