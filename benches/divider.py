@@ -108,10 +108,10 @@ def main():
     supply = data["i33"] * env["vdd33"] + data["i12"] * env["vdd"]
     power = np.trapezoid(supply[judged], time[judged]) / np.ptp(time[judged])
 
-    spice.figure("divider.errors", result["errors"])
-    spice.figure("divider.periods", result["periods"])
-    spice.figure("divider.mc_margin_ps", np.min(margins) * 1e12)
-    spice.figure("divider.power_mw", power * 1e3)
+    spice.figure("errors", result["errors"])
+    spice.figure("periods", result["periods"])
+    spice.figure("mc_margin_ps", np.min(margins) * 1e12)
+    spice.figure("power_mw", power * 1e3)
     return 0
 
 

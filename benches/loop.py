@@ -12,8 +12,9 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from gerspan import measure  # noqa: E402
+from gerspan import behavioural  # noqa: E402
 from gerspan.behavioural import mash_block  # noqa: E402
-from gerspan.spice import ROOT, SimulationError, bench_env, figure, preamble, read_raw, run  # noqa: E402
+from gerspan.spice import ROOT, SimulationError, bench_env, figure, preamble, read_raw, read_wrdata, run  # noqa: E402
 
 F_REF = 150e6
 T_REF = 1 / F_REF
@@ -23,17 +24,24 @@ F_TARGET = (N_INT + N_FRAC / 2**24) * F_REF
 ICP_CODE = 6
 TAPS = [0.63 + 0.19 * k for k in range(7)]
 CENTRE_TAP = 3
-BLEED = 0.08
 
 STEP = 5e-12
+STARTUP_END = 24e-9
+FREE = ("xpll.xvco.", "xpll.xout.", "xpll.xdivider.xprescaler.base", "xpll.xdivider.xprescaler.ck")
+LATCHES = (("am", "amb"), ("a", "ab"), ("bm", "bmb"), ("b", "bb"), ("cm", "cmb"), ("c", "cb"),
+           ("tm", "tmb"), ("q4", "q4b"), ("m", "mb"))
+CENTRE_BAND = 4
 EDGE = 100e-12
 FIRST_EDGE = 2e-9
 RELEASE = 20e-9
 PHASE_STEP = 0.5e-9
-TRIAL_END = 16e-9
-TRIAL_FROM = 8e-9
-ALIGN_END = 32e-9
-RUN_CYCLES = 600
+TRIAL_END = 12e-9
+TRIAL_FROM = 6e-9
+ALIGN_END = 30e-9
+SETTLING_CYCLES = 450
+SETTLING_STEP = 40e-12
+LOCKED_CYCLES = 10
+VARACTOR = 1.0e-12
 WINDOW = 64
 TOLERANCE = 25e-12
 
@@ -63,10 +71,18 @@ def ref_source(edges):
     return "\n".join(lines + ["+ )"])
 
 
-def register_bit(name, high):
-    """A static register bit, reaching the analog top through a kit buffer."""
-    level = "{vdd}" if high else "0"
-    return f"V{name} {name}_reg 0 {level}\nxbuf_{name} {name} {name}_reg vdd 0 sg13g2_buf_1"
+def register_levels():
+    """Static register bits reach the analog blocks through kit buffers, one for each level.
+
+    Every static bit of one level shares a buffer, because each buffer costs four PSP transistors
+    at every time step and the bits never move during a run.
+    """
+    return "\n".join(["Vreg_high reg_high_in 0 {vdd}", "xbuf_high reg_high reg_high_in vdd 0 sg13g2_buf_1",
+                      "Vreg_low reg_low_in 0 0", "xbuf_low reg_low reg_low_in vdd 0 sg13g2_buf_1"])
+
+
+def level(bit):
+    return "reg_high" if bit else "reg_low"
 
 
 def build_vvp(folder):
@@ -75,25 +91,78 @@ def build_vvp(folder):
     return vvp
 
 
-def deck(env, band, tap, end, edges, release, vvp, save):
-    bits = {f"icp{i}": (ICP_CODE >> i) & 1 for i in range(4)}
-    bits.update({f"pre{i}": (tap >> i) & 1 for i in range(3)})
-    bits.update({f"band{i}": (band >> i) & 1 for i in range(3)})
-    bits["pd"] = 0
+def snapshot_lines(path, vtap):
+    """The start-up run's node voltages as .ic lines, less the oscillator, its loads and the preset filter nodes.
+
+    The oscillator and everything its swing reaches are left free, because an .ic across the coil or the
+    coupling capacitors has no consistent operating point; the tank restarts from the kick.
+    Nets the bench drives are left to their sources.
+    """
+    lines = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        if not line.startswith(".ic v(xpll."):
+            continue
+        node = line[len(".ic v("):line.index(")")]
+        if node.startswith(FREE) or node in ("xpll.tankp", "xpll.tankn", "xpll.cpout", "xpll.xfilter.c1"):
+            continue
+        lines.append(line)
+    if len(lines) < 50:
+        raise SimulationError(f"start-up snapshot {path} holds only {len(lines)} nodes")
+    lines.append(f".ic v(xpll.xfilter.c1)={vtap:.4f} v(xpll.cpout)={vtap:.4f} v(vtune)={vtap:.4f}")
+    return lines
+
+
+def start_up_top():
+    """The analog top with the counters left out, whose operating point Newton can solve.
+
+    With the counters in, pout sits at mid-rail at DC and half opens every TSPC stage, so the
+    whole loop has no operating point. The start-up run holds mc low instead; the counters then
+    start in later runs from a snapshot in which pout sits at a rail.
+    """
+    text = (ROOT / "circuits/pll.sp").read_text()
+    instance = "xdivider vdd33 vdd vss tankp tankn s0 s1 ib_pre pout mc div divider"
+    if instance not in text:
+        raise SimulationError("circuits/pll.sp no longer has the divider instance the start-up run replaces")
+    return "\n".join([
+        ".subckt divider_start vdd33 vdd vss clkp clkn s0 s1 ib pout mc div",
+        "xprescaler vdd33 vdd vss clkp clkn vss ib pout prescaler",
+        ".ends divider_start",
+        text.replace(instance, instance + "_start"),
+    ])
+
+
+def deck(env, band, tap, end, edges, release, vvp, save, cosim=True):
+    """One loop run: from a supply ramp when env has no snapshot yet, else from the snapshot."""
+    icp = " ".join(level((ICP_CODE >> i) & 1) for i in range(4))
+    pre = " ".join(level((tap >> i) & 1) for i in range(3))
+    bands = " ".join(level((band >> i) & 1) for i in range(3))
     if release is None:
-        bits["pre_en"] = 1
-        pre_en = ""
+        pre_en, pre_net = "", "reg_high"
     else:
-        pre_en = (f"Vpre_en pre_en_reg 0 PWL(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)\n"
-                  "xbuf_pre_en pre_en pre_en_reg vdd 0 sg13g2_buf_1")
+        pre_en, pre_net = (f"Vpre_en pre_en_reg 0 PWL(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)\n"
+                           "xbuf_pre_en pre_en pre_en_reg vdd 0 sg13g2_buf_1"), "pre_en"
+    if cosim:
+        logic, s_nets = mash_block(vvp, N_INT, N_FRAC, FIRST_EDGE / 2), "s0 s1"
+    else:
+        logic, s_nets = "* no modulator: the divider holds N = 25", "reg_high reg_low"
     vtap = TAPS[min(tap, 6)]
+    snapshot = env.get("snapshot")
+    supplies = ["Vvdd33 vdd33 0 {vdd33}", "Vvdd vdd 0 {vdd}"]
+    top = [f".include {ROOT / 'circuits/divider.sp'}", f".include {ROOT / 'circuits/pll.sp'}"]
+    if snapshot is None:
+        top = [start_up_top()]
+        initial = [f".ic v(xpll.xfilter.c1)={vtap:.4f} v(xpll.cpout)={vtap:.4f} v(vtune)={vtap:.4f}",
+                   ".nodeset " + " ".join(f"v(xpll.xdivider.xprescaler.{a})={{vdd33}} v(xpll.xdivider.xprescaler.{b})={{vdd33-0.3}}"
+                                          for a, b in LATCHES)]
+        snap = "wrnodev startup.ic"
+    else:
+        initial = snapshot_lines(snapshot, vtap)
+        snap = ""
     return "\n".join([
         f"* gerspan loop at {env['corner']}, band {band}, tap {tap}",
         preamble(env),
-        f".include {ROOT / 'circuits/divider.sp'}",
-        f".include {ROOT / 'circuits/pll.sp'}",
-        "Vvdd33 vdd33 0 {vdd33}",
-        "Vvdd vdd 0 {vdd}",
+        *top,
+        *supplies,
         "",
         "* reference through 50 ohm and a kit buffer",
         ref_source(edges),
@@ -101,25 +170,27 @@ def deck(env, band, tap, end, edges, release, vvp, save):
         "xbuf_ref ref refin vdd 0 sg13g2_buf_2",
         "",
         "* register bits",
-        *[register_bit(name, value) for name, value in bits.items()],
+        register_levels(),
         pre_en,
         "",
-        mash_block(vvp, N_INT, N_FRAC, FIRST_EDGE / 2),
+        logic,
         "",
-        "xpll vdd33 vdd 0 ref s0 s1 icp0 icp1 icp2 icp3 pre_en pre0 pre1 pre2 band0 band1 band2 pd",
+        f"xpll vdd33 vdd 0 ref {s_nets} {icp} {pre_net} {pre} {bands} reg_low",
         "+ clk_outp clk_outn div late vtune pll",
         "Cload_p clk_outp 0 100f",
         "Cload_n clk_outn 0 100f",
         "",
-        "* preset voltages, and a kick that starts the tank",
-        f".ic v(xpll.xfilter.c1)={vtap:.4f} v(xpll.cpout)={vtap:.4f} v(vtune)={vtap:.4f}",
+        "* preset voltages, and one current pulse that starts the tank",
+        *initial,
+        "Ikick xpll.tankp xpll.tankn PULSE(0 4m 0 20p 20p 60p 1)",
         ".save " + " ".join(save),
-        ".option method=trap",
+        ".option method=trap rshunt=1e12",
         f".tran {STEP:.3e} {end:.6e} 0 {STEP:.3e}",
         ".control",
         "set filetype=binary",
         "run",
         f"write loop.raw {' '.join(save)}",
+        snap,
         "rusage all",
         ".endc",
         ".end",
@@ -127,10 +198,10 @@ def deck(env, band, tap, end, edges, release, vvp, save):
     ])
 
 
-def simulate(env, name, band, tap, end, edges, release, vvp, save):
+def simulate(env, name, band, tap, end, edges, release, vvp, save, cosim=True):
     folder = env["dir"] / name
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = run(deck(env, band, tap, end, edges, release, vvp, save), folder, name)
+    text = run(deck(env, band, tap, end, edges, release, vvp, save, cosim), folder, name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     steps = None
@@ -143,6 +214,16 @@ def simulate(env, name, band, tap, end, edges, release, vvp, save):
     if data["time"][-1] < 0.999 * end:
         raise SimulationError(f"{name}: stopped at {data['time'][-1]:.4e} s of {end:.4e} s")
     return data, steps, cpu
+
+
+def start_up(env, vvp):
+    """Start the loop without its counters at the centre band and tap, and keep its final state."""
+    edges = ref_edges(FIRST_EDGE, STARTUP_END)
+    data, steps, cpu = simulate(env, "startup", CENTRE_BAND, CENTRE_TAP, STARTUP_END, edges, None, vvp, TANK, cosim=False)
+    if len(tank_edges(data)) < 20:
+        raise SimulationError("the oscillator does not run at the end of the start-up run")
+    env["snapshot"] = env["dir"] / "startup" / "startup.ic"
+    return steps, cpu
 
 
 def tank_edges(data):
@@ -163,7 +244,7 @@ def find_preset(env, vvp):
 
     def trial(band, tap):
         if (band, tap) not in trials:
-            data, _, _ = simulate(env, f"trial_b{band}_t{tap}", band, tap, TRIAL_END, edges, None, vvp, TANK)
+            data, _, _ = simulate(env, f"trial_b{band}_t{tap}", band, tap, TRIAL_END, edges, None, vvp, TANK, cosim=False)
             trials[(band, tap)] = vco_frequency(data, TRIAL_FROM, TRIAL_END)
             log(f"trial band {band} tap {tap}: {trials[(band, tap)] / 1e9:.5f} GHz")
         return trials[(band, tap)]
@@ -185,84 +266,155 @@ def find_preset(env, vvp):
         raise SimulationError(f"oscillator gain {kvco:.3e} Hz/V is not positive")
     vtune = TAPS[CENTRE_TAP] + (F_TARGET - trial(band, CENTRE_TAP)) / kvco
     tap = int(np.argmin([abs(v - vtune) for v in TAPS]))
-    return band, tap, vtune, kvco
+    return band, tap, vtune, kvco, trial(band, tap)
 
 
-def aligned_edges(env, band, tap, vvp):
-    """Place the reference so that the first pumped cycle starts 0.5 ns past the expected lock point."""
+def aligned_edges(env, band, tap, vvp, offset):
+    """Place the reference so that the first pumped cycle starts at the given phase error."""
     edges = ref_edges(FIRST_EDGE, ALIGN_END)
     data, _, _ = simulate(env, "align", band, tap, ALIGN_END, edges, None, vvp, SHORT_SAVE)
     div = measure.crossings(data["time"], data["v(div)"], env["vdd"] / 2, +1)
     after = div[div > RELEASE + 2e-9]
     if not len(after):
         raise SimulationError("the divider gave no edge after the preset window")
-    target = after[0] - (BLEED * T_REF + PHASE_STEP)
+    target = after[0] - offset
     shift = (target - FIRST_EDGE) % T_REF
     if shift > T_REF / 2:
         shift -= T_REF
     return shift
 
 
-def main():
-    env = bench_env()
-    vvp = build_vvp(env["dir"])
+def settling_run(env, vvp, vtap, kvco, f_tap):
+    """Transistor PFD, pump, filter and bias around an oscillator and divider fitted at this corner."""
+    folder = env["dir"] / "settling"
+    folder.mkdir(parents=True, exist_ok=True)
+    params = {"f0": f_tap, "kvco": kvco, "vtune0": vtap, "vstart": vtap, "cvar": VARACTOR,
+              "cycles": SETTLING_CYCLES, "step": SETTLING_STEP, "first_edge": FIRST_EDGE, "hold": RELEASE, "phase_step": PHASE_STEP}
+    icp = " ".join(level((ICP_CODE >> i) & 1) for i in range(4))
+    pre = " ".join(level((TAPS.index(vtap) >> i) & 1) for i in range(3))
+    core = "\n".join([
+        "* transistor PFD, pump with its buffer, filter and bias",
+        "Vvdd33 vdd33 0 {vdd33}",
+        "xbias vdd33 0 reg_low ib_cp ib_vco ib_pre ib_buf ib_ota bias",
+        *[f"xload_{name} {name} {name} 0 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+          for name in ("ib_vco", "ib_pre", "ib_buf")],
+        "xpfd vdd 0 ref div up upb dn dnb late pfd",
+        f"xcp vdd33 vdd 0 up upb dn dnb {icp} pre_en {pre} ib_cp ib_ota cpout cp",
+        "xfilter cpout vtune 0 loop_filter",
+        "* the oscillator's varactor input",
+        f"Cvar vtune 0 {VARACTOR:.3e}",
+        register_levels(),
+        f"Vpre_en pre_en_reg 0 PWL(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + EDGE:.6e} 0)",
+        "xbuf_pre_en pre_en pre_en_reg vdd 0 sg13g2_buf_1",
+    ])
+    initial = f".ic v(xfilter.c1)={vtap:.4f} v(cpout)={vtap:.4f} v(vtune)={vtap:.4f}"
+    traces = ["ref", "div", "vtune", "cpout", "xfilter.c1", "late"]
+    data_path = folder / "settling.txt"
+    text = behavioural.loop_deck(params, preamble(env), vvp, data_path, core=core, traces=traces, initial=initial)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log_text = run(text, folder, "settling")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    steps = [int(line.split("=")[1]) for line in log_text.splitlines() if line.strip().startswith("Transient timepoints")]
+    if not steps:
+        raise SimulationError("settling: no step count in the log")
+    data = read_wrdata(data_path, traces)
 
-    band, tap, vtune, kvco = find_preset(env, vvp)
-    shift = aligned_edges(env, band, tap, vvp)
-    end = RELEASE + RUN_CYCLES * T_REF
-    edges = ref_edges(FIRST_EDGE + shift, end)
-    pumped = edges[edges >= RELEASE + 2e-9][0]
-    release = pumped - 1.5e-9
-    data, steps, cpu = simulate(env, "run", band, tap, end, edges, release, vvp, FULL_SAVE)
-    time = data["time"]
-    half = env["vdd"] / 2
-
-    # start frequency in the preset window
-    start_frequency = vco_frequency(data, TRIAL_FROM, release)
-
-    # phase error per reference cycle, from the pumped cycle on
-    ref = measure.crossings(time, data["v(ref)"], half, +1)
-    div = measure.crossings(time, data["v(div)"], half, +1)
-    t_ref, error = measure.phase_errors(ref[ref >= pumped - 1e-12], div)
+    time, half = data["time"], env["vdd"] / 2
+    ref = measure.crossings(time, data["ref"], half, +1)
+    div = measure.crossings(time, data["div"], half, +1)
+    t_ref, error = measure.phase_errors(ref[ref >= RELEASE], div)
     settled = measure.settled_value(error, WINDOW)
-    from_settled = error - settled
-    t_charge, charge = measure.cycle_charge(time, {k: data[k] for k in FILTER}, FILTER, t_ref, T_REF)
+    caps = {"cpout": 4.5e-12, "xfilter.c1": 150e-12, "vtune": 0.5e-12 + VARACTOR}
+    t_charge, charge = measure.cycle_charge(time, {k: data[k] for k in caps}, caps, t_ref, T_REF)
     index = np.searchsorted(t_ref, t_charge)
-
-    # divider counts against the modulator's request at each div edge
-    vco = tank_edges(data)
-    div_run = div[div >= pumped - T_REF]
-    s = np.interp(div_run, time, data["v(s0)"]) > half
-    s = s.astype(int) + 2 * (np.interp(div_run, time, data["v(s1)"]) > half).astype(int)
-    moduli = 24 + s[:-1]
-
-    window = time >= time[-1] - WINDOW * T_REF
-    power = measure.average_power(time[window], [(env["vdd33"], -data["i(vvdd33)"][window]),
-                                                 (env["vdd"], -data["i(vvdd)"][window])])
-
     with open(env["dir"] / "phase_error.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["t_ref_s", "error_s", "vtune_v"])
         for t, e in zip(t_ref, error):
-            writer.writerow([f"{t:.6e}", f"{e:.6e}", f"{np.interp(t, time, data['v(vtune)']):.5f}"])
+            writer.writerow([f"{t:.6e}", f"{e:.6e}", f"{np.interp(t, time, data['vtune']):.5f}"])
+    return {
+        "lock_error": measure.lock_error(error, WINDOW, 32),
+        "settled": settled,
+        "step": error[0] - settled,
+        "settle": measure.settling_time(t_ref, error, TOLERANCE, 32, WINDOW) - RELEASE,
+        "wrong_sign": measure.wrong_sign((error - settled)[index], charge),
+        "late": int(np.sum(np.interp(t_ref[-WINDOW:] + T_REF / 2, time, data["late"]) > half)),
+        "vtune": float(np.mean(data["vtune"][time >= time[-1] - WINDOW * T_REF])),
+        "steps": steps[-1],
+        "cpu": cpu,
+    }
 
-    figure("lock_error_ps", measure.lock_error(error, WINDOW, 32) * 1e12)
+
+def main():
+    env = bench_env()
+    if env["corner"] != "tt":
+        raise SimulationError(f"the loop is run at tt only in CI: at {env['corner']} it would take about "
+                              "75 minutes of CPU, and the corner runs are not built into a make target yet")
+    vvp = build_vvp(env["dir"])
+
+    # transistor start-up, preset search and the oscillator fit
+    startup_steps, startup_cpu = start_up(env, vvp)
+    band, tap, vtune, kvco, f_tap = find_preset(env, vvp)
+
+    # settling run, from the preset with a 0.5 ns phase step
+    settling = settling_run(env, vvp, TAPS[tap], kvco, f_tap)
+
+    # ten reference cycles on transistors alone, from the preset at the settled phase
+    shift = aligned_edges(env, band, tap, vvp, settling["settled"])
+    end = RELEASE + (LOCKED_CYCLES + 2) * T_REF
+    edges = ref_edges(FIRST_EDGE + shift, end)
+    pumped = edges[edges >= RELEASE + 2e-9][0]
+    release = pumped - 1.5e-9
+    data, steps, cpu = simulate(env, "locked", band, tap, end, edges, release, vvp, FULL_SAVE)
+    time = data["time"]
+    half = env["vdd"] / 2
+    start_frequency = vco_frequency(data, TRIAL_FROM, release)
+
+    ref = measure.crossings(time, data["v(ref)"], half, +1)
+    div = measure.crossings(time, data["v(div)"], half, +1)
+    t_ref, error = measure.phase_errors(ref[(ref >= pumped - 1e-12) & (ref <= end - T_REF)], div)
+    t_charge, charge = measure.cycle_charge(time, {k: data[k] for k in FILTER}, FILTER, t_ref, T_REF)
+    index = np.searchsorted(t_ref, t_charge)
+    from_settled = error - settling["settled"]
+
+    vco = tank_edges(data)
+    div_run = div[(div >= pumped - T_REF) & (div <= vco[-1])]
+    s = (np.interp(div_run, time, data["v(s0)"]) > half).astype(int)
+    s += 2 * (np.interp(div_run, time, data["v(s1)"]) > half).astype(int)
+    moduli = 24 + s[:-1]
+
+    window = time >= release + 2e-9
+    power = measure.average_power(time[window], [(env["vdd33"], -data["i(vvdd33)"][window]),
+                                                 (env["vdd"], -data["i(vvdd)"][window])])
+
+    # settling run: transistor PFD, pump, filter and bias; fitted oscillator and divider
+    figure("lock_error_ps", settling["lock_error"] * 1e12)
+    figure("settle_us", settling["settle"] * 1e6)
+    figure("phase_step_ps", settling["step"] * 1e12)
+    figure("settled_offset_ps", settling["settled"] * 1e12)
+    figure("settling_wrong_sign", settling["wrong_sign"])
+    figure("settling_late_cycles", settling["late"])
+    figure("settling_final_vtune_v", settling["vtune"])
+    figure("settling_steps", settling["steps"])
+    figure("settling_cpu_s", settling["cpu"])
+
+    # transistor runs
     figure("count_errors", measure.count_errors(vco, div_run, moduli))
+    figure("count_periods", len(moduli))
     figure("wrong_sign", measure.wrong_sign(from_settled[index], charge))
+    figure("locked_cycles", len(index))
     figure("power_mw", power * 1e3)
     figure("start_error_mhz", (start_frequency - F_TARGET) / 1e6)
-    figure("phase_step_ps", from_settled[0] * 1e12)
-    figure("settled_offset_ps", settled * 1e12)
-    figure("settle_us", (measure.settling_time(t_ref, error, TOLERANCE, 32, WINDOW) - release) * 1e6)
-    figure("late_cycles", int(np.sum(np.interp(t_ref[-WINDOW:] + T_REF / 2, time, data["v(late)"]) > half)))
     figure("band", band)
     figure("tap", tap)
     figure("preset_vtune_v", vtune)
-    figure("final_vtune_v", float(np.mean(data["v(vtune)"][window])))
     figure("kvco_mhz_v", kvco / 1e6)
-    figure("run_us", (end - release) * 1e6)
     figure("steps", steps)
     figure("cpu_s", cpu)
+    figure("startup_steps", startup_steps)
+    figure("startup_cpu_s", startup_cpu)
+    figure("full_run_estimate_h", cpu / steps * (3e-6 / STEP) / 3600)
 
 
 if __name__ == "__main__":

@@ -33,9 +33,9 @@ Findings of the first review
      - serious
      - The PFD's late output, locked only after 256 cycles within one count and no late, a 10 us timeout
        with one re-search, then lock_fail.
-     - The PFD's late output is built and checked for both signs of phase error on transistors (pfd_cp
-       bench, figure pump.late_fail). The lock detector and its model runs: not yet run (logic and model
-       work).
+     - The PFD's late output is built. It was swept over phase errors of both signs on the PFD alone, outside
+       signoff (doc/failures/pump.rst); no bench prints it yet (pending pfd_late_bench). The lock detector and
+       its model runs: not yet run (logic and model work).
    * - 3
      - At N = 26.0 the first spread step wraps the fraction, s runs to 4 and the divider counts 24.
        Clearing spread_en and then writing a low N is accepted while the profile is still deep.
@@ -92,7 +92,7 @@ Findings of the first review
      - serious
      - The loop run holds the pump at its preset for 20 ns at its own step and method and measures the VCO
        there.
-     - The loop bench prints loop.start_error_mhz. The model comparison from that frequency: not yet run.
+     - The loop bench prints start_error_mhz. The model comparison from that frequency: not yet run.
    * - 11
      - From half a band step, acquisition takes 6.4 to 6.7 us, and a lock read from the coarse flag claims
        an off-frequency clock.
@@ -103,12 +103,13 @@ Findings of the first review
      - A 2 us transistor run ends before the R1 C1 doublet has settled.
      - moderate
      - Start from a 0.5 ns step and run at least 3 us.
-     - The loop bench runs 660 reference cycles (4.4 us) after release and prints loop.settle_us.
+     - The loop bench's settling run goes 450 reference cycles (3 us) past the step and prints settle_us.
    * - 13
      - The CPU time of the transistor loop was not known.
      - moderate
      - Measure it in the first closed loop.
-     - The loop bench prints loop.steps and loop.cpu_s.
+     - The loop bench prints steps and cpu_s of its transistor run, and full_run_estimate_h. The measured
+       cost, about 21 ms a step, put the loop into the specification's two-run form.
 
 Cases of the second review
 --------------------------
@@ -126,8 +127,11 @@ Cases of the second review
      - A band chosen hot has little room when the part cools with the band code held, so Vtune can leave its
        range over -40 to 125 C.
      - serious
-     - To be set by the measured drift of the tank over temperature against each band's reach.
-     - See the status line in the README's open items.
+     - Not fixed yet. With band 4 held at 1.2 V, the oscillator moved 16.3 MHz from -40 to 125 C at tt
+       (about -26 ppm/C). Half a band step (about 35 MHz) plus half the spread plus that drift needs about
+       61 MHz of reach, against the smallest reach of 54.5 MHz down and 33.3 MHz up, so the case holds.
+     - Three vco-bench transients at tt, -40, 27 and 125 C, outside signoff. Open in the pending list
+       (vco_drift).
    * - R2
      - Turning spread on after a search made with spread off can need Vtune below 0.5 V.
      - serious
@@ -139,7 +143,8 @@ Cases of the second review
        misses a slipping loop and locked can rise.
      - serious
      - A delayed copy of DN is sampled at the undelayed reference edge, and UP at a delayed reference edge.
-     - pfd_cp bench sweeps phase errors of both signs on transistors (pump.late_fail).
+     - A sweep of phase errors of both signs on the PFD alone, outside signoff. At ff_cold the DN side fires
+       from about 0.43 ns. No bench prints it yet (pending pfd_late_bench).
    * - R4
      - A SPREAD write at the lowest point of the profile can leave the deviation cycling away from zero, so
        spread never stops.
@@ -152,4 +157,5 @@ Cases of the second review
      - No bench starts the bias from zero current, so a part that fails to start passes every row.
      - serious
      - The bias bench ramps the supply and releases pd from zero current at every corner.
-     - bias bench figures bias.startup_us and bias.ramp_startup_us, held by the row bias_startup.
+     - The bias bench's startup_us and ramp_startup_us at every corner, held by the rows bias_startup and
+       bias_ramp_startup.

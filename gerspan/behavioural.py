@@ -104,8 +104,12 @@ Cw_s0 s0 0 5f
 """
 
 
-def loop_deck(params, preamble, vvp, data_path):
-    """The deck text of one behavioural loop run; params is DEFAULTS updated by the caller."""
+def loop_deck(params, preamble, vvp, data_path, core=None, traces=TRACES, initial=None):
+    """The deck text of one behavioural loop run; params is DEFAULTS updated by the caller.
+
+    core, when given, replaces the behavioural PFD, pump and filter with other lines that take nets ref
+    and div and drive vtune; initial then gives its .ic lines and traces the nets to write.
+    """
     unknown = set(params) - set(DEFAULTS)
     if unknown:
         raise ValueError("unknown loop parameters: " + ", ".join(sorted(unknown)))
@@ -125,7 +129,30 @@ def loop_deck(params, preamble, vvp, data_path):
 
     pump_release = p["hold"]
     release = p["first_edge"] / 2
-    traces = " ".join(f"v({name})" for name in TRACES)
+    traces = " ".join(f"v({name})" for name in traces)
+
+    if core is None:
+        core = f"""* PFD, reset through the AND gate and the flop reset
+Aup_flop one ref_d NULL pfd_reset up_d NULL pfd_flop
+Adn_flop one div_d NULL pfd_reset dn_d NULL pfd_flop
+Apfd_reset [up_d dn_d] pfd_reset pfd_and
+.model pfd_flop d_dff(clk_delay=50p set_delay=50p reset_delay=50p rise_delay=1p fall_delay=1p)
+.model pfd_and d_and(rise_delay={p['reset_delay'] - 50e-12:.4e} fall_delay=50p)
+Apfd_out [up_d dn_d] [up dn] logic_out
+
+* charge pump, held off for the preset
+Vpump pump_on 0 PWL(0 0 {pump_release:.6e} 0 {pump_release + 10e-12:.6e} 1)
+Bpump 0 cpout I = {{icp}}*v(pump_on)*(v(up)/{{vdd}} - v(dn)/{{vdd}} - {{bleed}})
+
+* loop filter and varactor load
+R1 cpout c1 {p['r1']:.6g}
+C1 c1 0 {p['c1']:.6g}
+C2 cpout 0 {p['c2']:.6g}
+R3 cpout vtune {p['r3']:.6g}
+C3 vtune 0 {p['c3']:.6g}
+Cvar vtune 0 {p['cvar']:.6g}"""
+        initial = f".ic v(cpout)={p['vstart']:.6g} v(c1)={p['vstart']:.6g} v(vtune)={p['vstart']:.6g}"
+    initial += " v(vco_phase)=0 v(div_phase)=0"
 
     return f"""* gerspan behavioural loop, MASH 1-1 in d_cosim
 {preamble}
@@ -144,26 +171,7 @@ Rref ref_source ref 50
 * estimated wire load
 Cw_ref ref 0 10f
 
-* PFD, reset through the AND gate and the flop reset
-Adiv [div] [div_d] logic_in
-Aup_flop one ref_d NULL pfd_reset up_d NULL pfd_flop
-Adn_flop one div_d NULL pfd_reset dn_d NULL pfd_flop
-Apfd_reset [up_d dn_d] pfd_reset pfd_and
-.model pfd_flop d_dff(clk_delay=50p set_delay=50p reset_delay=50p rise_delay=1p fall_delay=1p)
-.model pfd_and d_and(rise_delay={p['reset_delay'] - 50e-12:.4e} fall_delay=50p)
-Apfd_out [up_d dn_d] [up dn] logic_out
-
-* charge pump, held off for the preset
-Vpump pump_on 0 PWL(0 0 {pump_release:.6e} 0 {pump_release + 10e-12:.6e} 1)
-Bpump 0 cpout I = {{icp}}*v(pump_on)*(v(up)/{{vdd}} - v(dn)/{{vdd}} - {{bleed}})
-
-* loop filter and varactor load
-R1 cpout c1 {p['r1']:.6g}
-C1 c1 0 {p['c1']:.6g}
-C2 cpout 0 {p['c2']:.6g}
-R3 cpout vtune {p['r3']:.6g}
-C3 vtune 0 {p['c3']:.6g}
-Cvar vtune 0 {p['cvar']:.6g}
+{core}
 
 * oscillator: frequency in GHz, excess phase in cycles on 1 nF
 Bfrequency frequency 0 V = ({{f0}} + {{kvco}}*(v(vtune) - {{vtune0}}))*1e-9
@@ -172,6 +180,7 @@ Cvco_phase vco_phase 0 1n
 Bvco vco 0 V = {{vdd}}/2*(1 + sin({{twopi}}*({{f0}}*time + v(vco_phase))))
 
 * divider by 24 + s, s taken at each div rising edge
+Adiv [div] [div_d] logic_in
 * The divider integrates the oscillator frequency over the modulus, so div needs no step per VCO cycle.
 Adiv_in [s1 s0] [s1_in s0_in] logic_in
 Alatch1 s1_in div_d NULL NULL n1_d NULL latch_low
@@ -186,7 +195,7 @@ Rdiv div_source div 100
 * estimated wire load
 Cw_div div 0 5f
 
-.ic v(cpout)={p['vstart']:.6g} v(c1)={p['vstart']:.6g} v(vtune)={p['vstart']:.6g} v(vco_phase)=0 v(div_phase)=0
+{initial}
 .option method=trap
 .tran {p['step']:.4e} {stop:.6e} 0 {p['step']:.4e}
 
