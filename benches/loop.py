@@ -42,6 +42,8 @@ SETTLING_CYCLES = 450
 SETTLING_STEP = 40e-12
 LOCKED_CYCLES = 10
 VARACTOR = 1.0e-12
+# The loop is the longest chain of a sign-off run, so its ngspice runs go ahead of the other benches'.
+PRIORITY = -10
 WINDOW = 64
 TOLERANCE = 25e-12
 
@@ -201,7 +203,7 @@ def deck(env, band, tap, end, edges, release, vvp, save, cosim=True):
 def simulate(env, name, band, tap, end, edges, release, vvp, save, cosim=True):
     folder = env["dir"] / name
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = run(deck(env, band, tap, end, edges, release, vvp, save, cosim), folder, name)
+    text = run(deck(env, band, tap, end, edges, release, vvp, save, cosim), folder, name, nice=PRIORITY)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     steps = None
@@ -259,9 +261,10 @@ def find_preset(env, vvp):
         bracket = [0, 1]
     band = min(bracket, key=lambda b: abs(trial(b, CENTRE_TAP) - F_TARGET))
 
-    # Kvco at the band from the taps either side of the centre
-    low, high = trial(band, CENTRE_TAP - 1), trial(band, CENTRE_TAP + 1)
-    kvco = (high - low) / (TAPS[CENTRE_TAP + 1] - TAPS[CENTRE_TAP - 1])
+    # Kvco from the centre tap and the next tap towards 3.84 GHz, then the nearest tap
+    step = 1 if trial(band, CENTRE_TAP) < F_TARGET else -1
+    other = CENTRE_TAP + step
+    kvco = (trial(band, other) - trial(band, CENTRE_TAP)) / (TAPS[other] - TAPS[CENTRE_TAP])
     if kvco <= 0:
         raise SimulationError(f"oscillator gain {kvco:.3e} Hz/V is not positive")
     vtune = TAPS[CENTRE_TAP] + (F_TARGET - trial(band, CENTRE_TAP)) / kvco
@@ -312,7 +315,7 @@ def settling_run(env, vvp, vtap, kvco, f_tap):
     data_path = folder / "settling.txt"
     text = behavioural.loop_deck(params, preamble(env), vvp, data_path, core=core, traces=traces, initial=initial)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log_text = run(text, folder, "settling")
+    log_text = run(text, folder, "settling", nice=PRIORITY)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     steps = [int(line.split("=")[1]) for line in log_text.splitlines() if line.strip().startswith("Transient timepoints")]

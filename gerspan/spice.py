@@ -50,10 +50,19 @@ def write_spiceinit(folder):
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, name, timeout_steps=None):
+def _raise_priority(nice):
+    # Only a privileged user may raise priority; elsewhere the run keeps the default.
+    try:
+        os.nice(nice)
+    except OSError:
+        pass
+
+
+def run(deck, folder, name, nice=0):
     """Run one deck in batch mode in its own folder and return its log text.
 
-    A non-zero exit, an ngspice error line or a missing output makes it fail.
+    A non-zero exit, an ngspice error line or a missing output makes it fail. A negative nice raises
+    the run's priority, for a bench whose runs are the longest chain of a sign-off.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -63,7 +72,8 @@ def run(deck, folder, name, timeout_steps=None):
     deck_path.write_text(deck)
     result = subprocess.run(
         ["ngspice", "-b", "-o", log_path.name, deck_path.name],
-        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+        preexec_fn=(lambda: _raise_priority(nice)) if nice else None)
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     (folder / f"{name}.out").write_text(result.stdout)
     bad = [line for line in (log + result.stdout).splitlines()
