@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Closed-loop bench: the whole PLL on transistors with the MASH in d_cosim."""
 
+import concurrent.futures
 import csv
 import pathlib
-import resource
 import subprocess
 import sys
 
@@ -27,6 +27,9 @@ CENTRE_TAP = 3
 
 STEP = 5e-12
 STARTUP_END = 24e-9
+# Nodes inside kit devices: the HBT's thermal and substrate nodes, the resistor's thermal node and the
+# MIM's series node. Clamped at the snapshot they stop the first time step.
+DEVICE_NODES = ("t", "s1", "dt", "1")
 FREE = ("xpll.xvco.", "xpll.xout.", "xpll.xdivider.xprescaler.base", "xpll.xdivider.xprescaler.ck")
 LATCHES = (("am", "amb"), ("a", "ab"), ("bm", "bmb"), ("b", "bb"), ("cm", "cmb"), ("c", "cb"),
            ("tm", "tmb"), ("q4", "q4b"), ("m", "mb"))
@@ -106,6 +109,8 @@ def snapshot_lines(path, vtap):
             continue
         node = line[len(".ic v("):line.index(")")]
         if node.startswith(FREE) or node in ("xpll.tankp", "xpll.tankn", "xpll.cpout", "xpll.xfilter.c1"):
+            continue
+        if node.rsplit(".", 1)[-1] in DEVICE_NODES:
             continue
         lines.append(line)
     if len(lines) < 50:
@@ -200,18 +205,22 @@ def deck(env, band, tap, end, edges, release, vvp, save, cosim=True):
     ])
 
 
-def simulate(env, name, band, tap, end, edges, release, vvp, save, cosim=True):
-    folder = env["dir"] / name
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = run(deck(env, band, tap, end, edges, release, vvp, save, cosim), folder, name, nice=PRIORITY)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    steps = None
-    for line in text.splitlines():
+def usage(log_text, name):
+    """Time steps and CPU seconds of one ngspice run, from its own rusage report."""
+    steps = cpu = None
+    for line in log_text.splitlines():
         if line.strip().startswith("Transient timepoints"):
             steps = int(line.split("=")[1])
-    if steps is None:
-        raise SimulationError(f"{name}: no step count in the log")
+        if line.strip().startswith("Total analysis time"):
+            cpu = float(line.split("=")[1])
+    if steps is None or cpu is None:
+        raise SimulationError(f"{name}: no step count or analysis time in the log")
+    return steps, cpu
+
+
+def simulate(env, name, band, tap, end, edges, release, vvp, save, cosim=True):
+    folder = env["dir"] / name
+    steps, cpu = usage(run(deck(env, band, tap, end, edges, release, vvp, save, cosim), folder, name, nice=PRIORITY), name)
     data = read_raw(folder / "loop.raw")
     if data["time"][-1] < 0.999 * end:
         raise SimulationError(f"{name}: stopped at {data['time'][-1]:.4e} s of {end:.4e} s")
@@ -272,19 +281,18 @@ def find_preset(env, vvp):
     return band, tap, vtune, kvco, trial(band, tap)
 
 
-def aligned_edges(env, band, tap, vvp, offset):
-    """Place the reference so that the first pumped cycle starts at the given phase error."""
+def divider_edge(env, band, tap, vvp):
+    """The first divider edge after the preset window, with the reference on its nominal grid.
+
+    The reference is then moved by less than half a period, so that edge keeps its place.
+    """
     edges = ref_edges(FIRST_EDGE, ALIGN_END)
     data, _, _ = simulate(env, "align", band, tap, ALIGN_END, edges, None, vvp, SHORT_SAVE)
     div = measure.crossings(data["time"], data["v(div)"], env["vdd"] / 2, +1)
     after = div[div > RELEASE + 2e-9]
     if not len(after):
         raise SimulationError("the divider gave no edge after the preset window")
-    target = after[0] - offset
-    shift = (target - FIRST_EDGE) % T_REF
-    if shift > T_REF / 2:
-        shift -= T_REF
-    return shift
+    return after[0]
 
 
 def settling_run(env, vvp, vtap, kvco, f_tap):
@@ -314,13 +322,7 @@ def settling_run(env, vvp, vtap, kvco, f_tap):
     traces = ["ref", "div", "vtune", "cpout", "xfilter.c1", "late"]
     data_path = folder / "settling.txt"
     text = behavioural.loop_deck(params, preamble(env), vvp, data_path, core=core, traces=traces, initial=initial)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log_text = run(text, folder, "settling", nice=PRIORITY)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    steps = [int(line.split("=")[1]) for line in log_text.splitlines() if line.strip().startswith("Transient timepoints")]
-    if not steps:
-        raise SimulationError("settling: no step count in the log")
+    steps, cpu = usage(run(text, folder, "settling", nice=PRIORITY), "settling")
     data = read_wrdata(data_path, traces)
 
     time, half = data["time"], env["vdd"] / 2
@@ -344,7 +346,7 @@ def settling_run(env, vvp, vtap, kvco, f_tap):
         "wrong_sign": measure.wrong_sign((error - settled)[index], charge),
         "late": int(np.sum(np.interp(t_ref[-WINDOW:] + T_REF / 2, time, data["late"]) > half)),
         "vtune": float(np.mean(data["vtune"][time >= time[-1] - WINDOW * T_REF])),
-        "steps": steps[-1],
+        "steps": steps,
         "cpu": cpu,
     }
 
@@ -360,11 +362,16 @@ def main():
     startup_steps, startup_cpu = start_up(env, vvp)
     band, tap, vtune, kvco, f_tap = find_preset(env, vvp)
 
-    # settling run, from the preset with a 0.5 ns phase step
-    settling = settling_run(env, vvp, TAPS[tap], kvco, f_tap)
+    # settling run, from the preset with a 0.5 ns phase step, beside the run that finds the divider's phase
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        align = pool.submit(divider_edge, env, band, tap, vvp)
+        settling = settling_run(env, vvp, TAPS[tap], kvco, f_tap)
+        first_div = align.result()
 
     # ten reference cycles on transistors alone, from the preset at the settled phase
-    shift = aligned_edges(env, band, tap, vvp, settling["settled"])
+    shift = (first_div - settling["settled"] - FIRST_EDGE) % T_REF
+    if shift > T_REF / 2:
+        shift -= T_REF
     end = RELEASE + (LOCKED_CYCLES + 2) * T_REF
     edges = ref_edges(FIRST_EDGE + shift, end)
     pumped = edges[edges >= RELEASE + 2e-9][0]
