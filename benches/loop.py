@@ -355,7 +355,7 @@ def main():
     env = bench_env()
     if env["corner"] != "tt":
         raise SimulationError(f"the loop is run at tt only in CI: at {env['corner']} it would take about "
-                              "75 minutes of CPU, and the corner runs are not built into a make target yet")
+                              "an hour of CPU, and the corner runs are not built into a make target yet")
     vvp = build_vvp(env["dir"])
 
     # transistor start-up, preset search and the oscillator fit

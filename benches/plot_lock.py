@@ -37,7 +37,8 @@ def main(folder, output):
     bottom.plot(time, vtune, color="C2")
     bottom.set_ylabel("vtune (V)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle(f"Lock transient, loop bench at {corner}, schematic transistors")
+    figure.suptitle(f"Lock transient, loop bench settling run at {corner}: schematic PFD, pump, filter\n"
+                    "and bias on transistors, oscillator and divider fitted to transistor trials", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

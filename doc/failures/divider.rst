@@ -58,3 +58,10 @@ pair straight from its flip-flop, with one inverter for its complement. The
 margin from mc at the gating pair to Q4 rising went from 212 ps to 500 ps at
 tt and to 330 ps at ss_hot (runs of benches/divider.py on the schematic, with
 an ideal 20 uA bias current).
+
+Mismatch samples at 4.4 GHz (open)
+----------------------------------
+
+In the divide_mismatch run at tt, mismatch sample 1 miscounts 13 of 41 periods and sample 4
+one, and samples 3 and 5 stop with "timestep too small" in the prescaler's reference follower
+and the bias block. The cause is not found yet; the row stays in the pending list.

@@ -20,9 +20,11 @@ dithers S around a mean N of 25.6.
 ## Results
 
 Every figure below comes from a simulation of the schematic (transistors with junction areas and
-estimated wire loads, no layout yet) and names the bench that made it. `signoff sim` reran each bench at
-the corner named; tt is 1.2 V and 3.3 V at 27 C, ss_hot is ss at 1.14 V and 3.135 V, 125 C with wcs
-passives and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs passives and HBTs.
+estimated wire loads, no layout yet) and names the bench that made it. The block rows come from a
+clean-clone CI run (`signoff run`) of the commit before the last change to the loop bench, and the loop
+rows from a later `signoff sim` of the loop bench alone at tt. tt is 1.2 V and 3.3 V at 27 C, ss_hot
+is ss at 1.14 V and 3.135 V, 125 C with wcs passives and HBTs, and ff_cold is ff at 1.26 V and
+3.465 V, -40 C with bcs passives and HBTs.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -32,31 +34,44 @@ passives and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs passi
 | Kvco at 1.2 V (MHz/V) | | 93.1 | 87.3 | 93.5 | vco bench |
 | Vtune input capacitance (pF) | | 0.84 to 1.16 | 0.87 to 1.13 | 0.80 to 1.19 | vco bench |
 | Divider errors at 4.4 GHz, s changing every cycle | 0 | 0 | 0 | 0 | divider bench |
-| Divider errors in mismatch samples 1 and 2 at tt (of 5; 3 to 5 not run yet) | 0 | 13 and 0 | | | divider bench |
+| Divider errors in the 5 mismatch samples at tt | 0 | 13, 0, stopped, 1, stopped | | | divider bench |
 | Icp R1 at the default code (V) | | 2.669 | 2.684 | 2.674 | bias bench |
 | Bias start-up after pd falls (us) | at most 0.667 | 0.167 | 0.222 | 0.165 | bias bench |
-| Pump current at code 6 (uA) | | 256 | 231 | 287 | cp bench, run by hand |
-| Pump UP and DN mismatch (%) | at most 5 | 0.51 | 0.77 | 0.64 | cp bench, run by hand |
-LOOP_ROWS
+| Pump current at code 6 (uA) | | 256 | 231 | 287 | cp bench |
+| Pump UP and DN mismatch (%) | at most 5 | 0.51 | 0.77 | 0.64 | cp bench |
+| Lock error over the last 64 cycles (ps) | at most 25 | 9.6 | not run | not run | loop bench, settling run |
+| Settling time to 25 ps after the 0.5 ns step (us) | | 2.21 | | | loop bench, settling run |
+| Settled PFD offset (ps) | | 271 | | | loop bench, settling run |
+| Divider count errors, 10 periods on transistors | 0 | 0 | not run | not run | loop bench, transistor run |
+| Wrong-sign cycles, 11 cycles on transistors | 0 | 0 | not run | not run | loop bench, transistor run |
+| Power from both supplies in lock (mW) | at most 90 | 49.7 | | | loop bench, transistor run |
+| Start frequency error in the preset (MHz) | | +4.3 (band 4, tap 2) | | | loop bench, transistor run |
+
 Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI
 prints. The closed loop is judged at tt only in CI, because of its CPU time (see below).
 
 ## The closed loop
 
-A 3 us run of the whole loop with every block on transistors costs about 21 ms a time step at 5 ps
-steps, which is about 3.5 hours at one corner. The loop bench therefore uses the specification's two-run
-form:
+A 3 us run of the whole loop with every block on transistors costs about 33 ms a time step at 5 ps
+steps (28,206 steps took 937 CPU seconds in the transistor run at tt), which is about 5.5 hours at one
+corner. The loop bench therefore uses the specification's two-run form:
 
 1. A short start-up without the counters gives a snapshot of every node, from which each later run
    starts. Band search trials at the centre tap pick the band as the logic will (the nearer bracketing
    band) and the tap nearest 3.84 GHz, and measure the oscillator's frequency and gain there.
 2. The settling run keeps the PFD, the pump with its buffer, the filter and the bias on transistors and
    replaces the oscillator and the divider by a model fitted to those trials. It starts from the preset
-   with a 0.5 ns phase step and runs 450 reference cycles (3 us). It gives lock_error_ps.
+   with a 0.5 ns phase step and runs 450 reference cycles (3 us). It gives lock_error_ps. At tt it took
+   139,103 steps and 1,875 CPU seconds. Measured from the settled value with this run's filter charges,
+   7 of its cycles show the wrong sign (settling_wrong_sign); that figure holds no row, because the
+   sign rows are taken from the transistor run.
 3. Ten reference cycles on transistors alone, with the MASH in d_cosim, start from the preset at the
    settled phase. They give count_errors, wrong_sign and power_mw.
 
 Phase error is measured from its settled value, because the bleed holds the locked PFD away from zero.
+The loop bench runs at tt only in CI, and its rows at ss_hot and ff_cold stand in signoff/pending.
+The plots in doc/plots are made by benches/plot_vco.py (from the vco bench's table at tt) and
+benches/plot_lock.py (from the loop bench's phase_error.csv at tt); `make loop` remakes the second.
 
 
 ## Running it
