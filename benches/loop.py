@@ -139,7 +139,7 @@ def start_up_top():
 
 
 def deck(env, band, tap, end, edges, release, vvp, save, cosim=True):
-    """One loop run: from a supply ramp when env has no snapshot yet, else from the snapshot."""
+    """One loop run: the start-up top without counters when env has no snapshot yet, else the whole top from the snapshot."""
     icp = " ".join(level((ICP_CODE >> i) & 1) for i in range(4))
     pre = " ".join(level((tap >> i) & 1) for i in range(3))
     bands = " ".join(level((band >> i) & 1) for i in range(3))
