@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from gerspan.bias_measure import MeasurementError, final_value, latest_settling, window_mean  # noqa: E402
-from gerspan.spice import SimulationError, bench_env, figure, preamble, read_wrdata, run  # noqa: E402
+from gerspan.spice import bench_env, bench_main, figure, preamble, read_wrdata, run  # noqa: E402
 
 OUTPUTS = ("cp", "vco", "pre", "buf", "ota")
 
@@ -141,8 +141,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError) as error:
-        print(f"bias bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("bias", main, MeasurementError)

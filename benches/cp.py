@@ -8,8 +8,8 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from gerspan.cp_measure import (MeasurementError, largest_deviation, mismatch_percent,  # noqa: E402
-                                pump_currents, step_across, value_at)
-from gerspan.spice import SimulationError, bench_env, figure, preamble, read_wrdata, run  # noqa: E402
+                                pump_currents, step_across)
+from gerspan.spice import bench_env, bench_main, figure, preamble, read_wrdata, run  # noqa: E402
 
 DEFAULT_CODE = 6
 OUT_POINTS = (0.5, 1.2, 1.9)
@@ -97,19 +97,8 @@ def static_deck(env):
             control += ["alter vup_in dc=0", f"alter vupb_in dc={vdd:g}",
                         "alter vdn_in dc=0", f"alter vdnb_in dc={vdd:g}"]
     body = "\n".join(control).replace("dc=vdd", f"dc={vdd:g}")
-    return f"""* cp static currents
-{preamble(env)}
-{supplies(env)}
-{bias_block()}
-{logic_inputs(env, inputs)}
-{PUMP}
-vforce force 0 {OUT_NOMINAL:g}
-rforce force out {FORCE_RESISTANCE}
-.control
-{body}
-.endc
-.end
-"""
+    load = f"vforce force 0 {OUT_NOMINAL:g}\nrforce force out {FORCE_RESISTANCE}"
+    return pump_deck(env, "cp static currents", inputs, load, body)
 
 
 def tap_deck(env):
@@ -123,19 +112,7 @@ def tap_deck(env):
         control.append(f"alter vpre2_in dc={vdd if upper & 2 else 0:g}")
         control.append(f"dc vpre0_in 0 {vdd:g} {vdd:g}")
         control.append(f"wrdata tap_{upper}.dat v(out)")
-    body = "\n".join(control)
-    return f"""* cp preset taps
-{preamble(env)}
-{supplies(env)}
-{bias_block()}
-{logic_inputs(env, inputs)}
-{PUMP}
-xfilter out vtune 0 loop_filter
-.control
-{body}
-.endc
-.end
-"""
+    return pump_deck(env, "cp preset taps", inputs, "xfilter out vtune 0 loop_filter", "\n".join(control))
 
 
 def pulse(env, width, inverted, start=None):
@@ -145,28 +122,35 @@ def pulse(env, width, inverted, start=None):
             f"{REFERENCE_PERIOD:g})")
 
 
-def balance_deck(env, out_voltage):
-    """Out forced at the kick tap while the pump sees the nominal locked pulses."""
-    vdd = env["vdd"]
-    inputs = {"up": pulse(env, UP_WIDTH, False, BALANCE_START), "upb": pulse(env, UP_WIDTH, True, BALANCE_START),
-              "dn": pulse(env, DN_WIDTH, False, BALANCE_START), "dnb": pulse(env, DN_WIDTH, True, BALANCE_START),
-              **code_levels(env, DEFAULT_CODE), "pre_en": "0", "pre0": "0", "pre1": "0", "pre2": "0"}
-    stop = BALANCE_START + (BALANCE_CYCLES + 0.5) * REFERENCE_PERIOD
-    return f"""* cp net charge of one locked cycle
+def pump_deck(env, title, inputs, load, control):
+    """The pump with its bias block and its logic inputs driven, around the given load."""
+    return f"""* {title}
 {preamble(env)}
 {supplies(env)}
 {bias_block()}
 {logic_inputs(env, inputs)}
 {PUMP}
-vforce force 0 {out_voltage:.6g}
-rforce force out {FORCE_RESISTANCE}
+{load}
 .option method=trap
 .control
-tran {STEP:g} {stop:g} 0 {MAX_STEP:g}
-wrdata balance.dat i(vforce)
+{control}
 .endc
 .end
 """
+
+
+def transient(stop, traces, data_name):
+    return f"tran {STEP:g} {stop:g} 0 {MAX_STEP:g}\nwrdata {data_name} {traces}"
+
+
+def balance_deck(env, out_voltage):
+    """Out forced at the kick tap while the pump sees the nominal locked pulses."""
+    inputs = {"up": pulse(env, UP_WIDTH, False, BALANCE_START), "upb": pulse(env, UP_WIDTH, True, BALANCE_START),
+              "dn": pulse(env, DN_WIDTH, False, BALANCE_START), "dnb": pulse(env, DN_WIDTH, True, BALANCE_START),
+              **code_levels(env, DEFAULT_CODE), "pre_en": "0", "pre0": "0", "pre1": "0", "pre2": "0"}
+    stop = BALANCE_START + (BALANCE_CYCLES + 0.5) * REFERENCE_PERIOD
+    load = f"vforce force 0 {out_voltage:.6g}\nrforce force out {FORCE_RESISTANCE}"
+    return pump_deck(env, "cp net charge of one locked cycle", inputs, load, transient(stop, "i(vforce)", "balance.dat"))
 
 
 def kick_deck(env, up_width):
@@ -179,21 +163,10 @@ def kick_deck(env, up_width):
     stop = FIRST_PULSE + CYCLES * REFERENCE_PERIOD
     # the filter starts at the nominal tap voltage, as in the loop testbench
     start = TAP_BASE + KICK_TAP * TAP_STEP
-    return f"""* cp preset release and pumping
-{preamble(env)}
-{supplies(env)}
-{bias_block()}
-{logic_inputs(env, inputs)}
-{PUMP}
-xfilter out vtune 0 loop_filter
-.ic v(out)={start:.6g} v(xfilter.c1)={start:.6g} v(vtune)={start:.6g}
-.option method=trap
-.control
-tran {STEP:g} {stop:g} 0 {MAX_STEP:g}
-wrdata kick.dat v(out) v(xcp.dummy) i(vcp33) i(vcp) v(xcp.shift_a_low) v(xcp.shift_b_low)
-.endc
-.end
-"""
+    load = (f"xfilter out vtune 0 loop_filter\n"
+            f".ic v(out)={start:.6g} v(xfilter.c1)={start:.6g} v(vtune)={start:.6g}")
+    traces = "v(out) v(xcp.dummy) i(vcp33) i(vcp) v(xcp.shift_a_low) v(xcp.shift_b_low)"
+    return pump_deck(env, "cp preset release and pumping", inputs, load, transient(stop, traces, "kick.dat"))
 
 
 def static_figures(env, folder):
@@ -280,8 +253,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError) as error:
-        print(f"cp bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("cp", main, MeasurementError)

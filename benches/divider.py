@@ -116,8 +116,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasureError) as error:
-        print(f"divider bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("divider", main, MeasureError)

@@ -2,7 +2,6 @@
 """Closed-loop bench: the whole PLL on transistors with the MASH in d_cosim."""
 
 import concurrent.futures
-import csv
 import pathlib
 import subprocess
 import sys
@@ -14,7 +13,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gerspan import measure  # noqa: E402
 from gerspan import behavioural  # noqa: E402
 from gerspan.behavioural import mash_block  # noqa: E402
-from gerspan.spice import ROOT, SimulationError, bench_env, figure, preamble, read_raw, read_wrdata, run  # noqa: E402
+from gerspan.spice import (ROOT, SimulationError, bench_env, bench_main, figure, preamble, read_raw,  # noqa: E402
+                           read_wrdata, run, usage, write_phase_error)
 
 F_REF = 150e6
 T_REF = 1 / F_REF
@@ -26,13 +26,30 @@ TAPS = [0.63 + 0.19 * k for k in range(7)]
 CENTRE_TAP = 3
 
 STEP = 5e-12
-STARTUP_END = 24e-9
+# The power-up run ramps both supplies from zero, as the chip does, because Newton finds no operating
+# point of the whole loop at ss_hot and ff_cold. Its bias outputs settle slowly into the large mirror
+# gates they drive (ib_vco is the slowest, about 100 ns at tt), so it runs to 700 ns and checks
+# that each output has stopped moving before its state seeds the later runs.
+RAMP = 10e-9
+POWER_UP_END = 700e-9
+POWER_UP_STEP = 50e-12
+BIAS_OUTPUTS = ("v(xpll.ib_cp)", "v(xpll.ib_vco)", "v(xpll.ib_pre)", "v(xpll.ib_buf)")
+BIAS_ON = 0.5           # a mirror gate above this carries current
+BIAS_DRIFT = 3e-3       # at most this much movement over the last 100 ns
+# Bench parts of the power-up run alone. As the tails come up, a balanced prescaler clock lets the CML
+# ring self-oscillate and a balanced tank lets the oscillator start, and at the power-up run's 50 ps
+# steps both blow up Newton ("timestep too small" at 170 to 350 ns). An offset on the prescaler's
+# input followers holds its clock still, and a resistor across the tank holds the oscillator off.
+# Neither node is in the snapshot, and no later run has these parts.
+POWER_UP_HOLDS = (
+    "Iclock_hold_p 0 xpll.xdivider.xprescaler.basep DC 30u",
+    "Iclock_hold_n xpll.xdivider.xprescaler.basen 0 DC 30u",
+    "Rtank_hold xpll.tankp xpll.tankn 20",
+)
 # Nodes inside kit devices: the HBT's thermal and substrate nodes, the resistor's thermal node and the
 # MIM's series node. Clamped at the snapshot they stop the first time step.
 DEVICE_NODES = ("t", "s1", "dt", "1")
 FREE = ("xpll.xvco.", "xpll.xout.", "xpll.xdivider.xprescaler.base", "xpll.xdivider.xprescaler.ck")
-LATCHES = (("am", "amb"), ("a", "ab"), ("bm", "bmb"), ("b", "bb"), ("cm", "cmb"), ("c", "cb"),
-           ("tm", "tmb"), ("q4", "q4b"), ("m", "mb"))
 CENTRE_BAND = 4
 EDGE = 100e-12
 FIRST_EDGE = 2e-9
@@ -156,15 +173,18 @@ def deck(env, band, tap, end, edges, release, vvp, save, cosim=True):
     snapshot = env.get("snapshot")
     supplies = ["Vvdd33 vdd33 0 {vdd33}", "Vvdd vdd 0 {vdd}"]
     top = [f".include {ROOT / 'circuits/divider.sp'}", f".include {ROOT / 'circuits/pll.sp'}"]
+    max_step = STEP
     if snapshot is None:
         top = [start_up_top()]
-        initial = [f".ic v(xpll.xfilter.c1)={vtap:.4f} v(xpll.cpout)={vtap:.4f} v(vtune)={vtap:.4f}",
-                   ".nodeset " + " ".join(f"v(xpll.xdivider.xprescaler.{a})={{vdd33}} v(xpll.xdivider.xprescaler.{b})={{vdd33-0.3}}"
-                                          for a, b in LATCHES)]
+        supplies = [f"Vvdd33 vdd33 0 PWL(0 0 {RAMP:.3e} {{vdd33}})", f"Vvdd vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})"]
+        initial = [f".ic v(xpll.xfilter.c1)={vtap:.4f} v(xpll.cpout)={vtap:.4f} v(vtune)={vtap:.4f}"]
         snap = "wrnodev startup.ic"
+        max_step = POWER_UP_STEP
+        kick = "\n".join(POWER_UP_HOLDS)
     else:
         initial = snapshot_lines(snapshot, vtap)
         snap = ""
+        kick = "Ikick xpll.tankp xpll.tankn PULSE(0 4m 0 20p 20p 60p 1)"
     return "\n".join([
         f"* gerspan loop at {env['corner']}, band {band}, tap {tap}",
         preamble(env),
@@ -189,10 +209,10 @@ def deck(env, band, tap, end, edges, release, vvp, save, cosim=True):
         "",
         "* preset voltages, and one current pulse that starts the tank",
         *initial,
-        "Ikick xpll.tankp xpll.tankn PULSE(0 4m 0 20p 20p 60p 1)",
+        kick,
         ".save " + " ".join(save),
         ".option method=trap rshunt=1e12",
-        f".tran {STEP:.3e} {end:.6e} 0 {STEP:.3e}",
+        f".tran {STEP:.3e} {end:.6e} 0 {max_step:.3e}",
         ".control",
         "set filetype=binary",
         "run",
@@ -205,19 +225,6 @@ def deck(env, band, tap, end, edges, release, vvp, save, cosim=True):
     ])
 
 
-def usage(log_text, name):
-    """Time steps and CPU seconds of one ngspice run, from its own rusage report."""
-    steps = cpu = None
-    for line in log_text.splitlines():
-        if line.strip().startswith("Transient timepoints"):
-            steps = int(line.split("=")[1])
-        if line.strip().startswith("Total analysis time"):
-            cpu = float(line.split("=")[1])
-    if steps is None or cpu is None:
-        raise SimulationError(f"{name}: no step count or analysis time in the log")
-    return steps, cpu
-
-
 def simulate(env, name, band, tap, end, edges, release, vvp, save, cosim=True):
     folder = env["dir"] / name
     steps, cpu = usage(run(deck(env, band, tap, end, edges, release, vvp, save, cosim), folder, name, nice=PRIORITY), name)
@@ -228,11 +235,20 @@ def simulate(env, name, band, tap, end, edges, release, vvp, save, cosim=True):
 
 
 def start_up(env, vvp):
-    """Start the loop without its counters at the centre band and tap, and keep its final state."""
-    edges = ref_edges(FIRST_EDGE, STARTUP_END)
-    data, steps, cpu = simulate(env, "startup", CENTRE_BAND, CENTRE_TAP, STARTUP_END, edges, None, vvp, TANK, cosim=False)
-    if len(tank_edges(data)) < 20:
-        raise SimulationError("the oscillator does not run at the end of the start-up run")
+    """Power the loop up without its counters at the centre band and tap, and keep its final state.
+
+    The tank is not kicked here: it starts in every later run, whose .ic leaves it free.
+    """
+    edges = ref_edges(FIRST_EDGE, POWER_UP_END)
+    data, steps, cpu = simulate(env, "startup", CENTRE_BAND, CENTRE_TAP, POWER_UP_END, edges, None, vvp,
+                                list(BIAS_OUTPUTS), cosim=False)
+    time = data["time"]
+    for name in BIAS_OUTPUTS:
+        last = data[name][-1]
+        drift = last - np.interp(POWER_UP_END - 100e-9, time, data[name])
+        if last < BIAS_ON or abs(drift) > BIAS_DRIFT:
+            raise SimulationError(f"the bias has not settled by the end of the power-up run: {name} is "
+                                  f"{last:.4f} V and moved {drift * 1e3:+.2f} mV in its last 100 ns")
     env["snapshot"] = env["dir"] / "startup" / "startup.ic"
     return steps, cpu
 
@@ -246,6 +262,20 @@ def vco_frequency(data, start, stop):
     edges = tank_edges(data)
     edges = edges[(edges >= start) & (edges <= stop)]
     return measure.frequency(edges)
+
+
+def phase_error(time, ref_wave, div_wave, half, start, stop):
+    """Phase error of each reference edge from start to stop against the divider edge nearest it."""
+    ref = measure.crossings(time, ref_wave, half, +1)
+    div = measure.crossings(time, div_wave, half, +1)
+    return measure.phase_errors(ref[(ref >= start) & (ref <= stop)], div)
+
+
+def signs(time, traces, caps, t_ref, from_settled):
+    """Wrong-sign cycles: the filter's charge in each cycle against the phase error from its settled value."""
+    t_charge, charge = measure.cycle_charge(time, traces, caps, t_ref, T_REF)
+    index = np.searchsorted(t_ref, t_charge)
+    return measure.wrong_sign(from_settled[index], charge), len(index)
 
 
 def find_preset(env, vvp):
@@ -326,24 +356,17 @@ def settling_run(env, vvp, vtap, kvco, f_tap):
     data = read_wrdata(data_path, traces)
 
     time, half = data["time"], env["vdd"] / 2
-    ref = measure.crossings(time, data["ref"], half, +1)
-    div = measure.crossings(time, data["div"], half, +1)
-    t_ref, error = measure.phase_errors(ref[ref >= RELEASE], div)
+    t_ref, error = phase_error(time, data["ref"], data["div"], half, RELEASE, time[-1])
     settled = measure.settled_value(error, WINDOW)
     caps = {"cpout": 4.5e-12, "xfilter.c1": 150e-12, "vtune": 0.5e-12 + VARACTOR}
-    t_charge, charge = measure.cycle_charge(time, {k: data[k] for k in caps}, caps, t_ref, T_REF)
-    index = np.searchsorted(t_ref, t_charge)
-    with open(env["dir"] / "phase_error.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["t_ref_s", "error_s", "vtune_v"])
-        for t, e in zip(t_ref, error):
-            writer.writerow([f"{t:.6e}", f"{e:.6e}", f"{np.interp(t, time, data['vtune']):.5f}"])
+    wrong, _ = signs(time, {k: data[k] for k in caps}, caps, t_ref, error - settled)
+    write_phase_error(env["dir"] / "phase_error.csv", t_ref, error, time, data["vtune"])
     return {
         "lock_error": measure.lock_error(error, WINDOW, 32),
         "settled": settled,
         "step": error[0] - settled,
         "settle": measure.settling_time(t_ref, error, TOLERANCE, 32, WINDOW) - RELEASE,
-        "wrong_sign": measure.wrong_sign((error - settled)[index], charge),
+        "wrong_sign": wrong,
         "late": int(np.sum(np.interp(t_ref[-WINDOW:] + T_REF / 2, time, data["late"]) > half)),
         "vtune": float(np.mean(data["vtune"][time >= time[-1] - WINDOW * T_REF])),
         "steps": steps,
@@ -353,9 +376,6 @@ def settling_run(env, vvp, vtap, kvco, f_tap):
 
 def main():
     env = bench_env()
-    if env["corner"] != "tt":
-        raise SimulationError(f"the loop is run at tt only in CI: at {env['corner']} it would take about "
-                              "an hour of CPU, and the corner runs are not built into a make target yet")
     vvp = build_vvp(env["dir"])
 
     # transistor start-up, preset search and the oscillator fit
@@ -373,7 +393,10 @@ def main():
     if shift > T_REF / 2:
         shift -= T_REF
     end = RELEASE + (LOCKED_CYCLES + 2) * T_REF
-    edges = ref_edges(FIRST_EDGE + shift, end)
+    first = FIRST_EDGE + shift
+    if first < EDGE:
+        first += T_REF  # the reference source starts low at time zero
+    edges = ref_edges(first, end)
     pumped = edges[edges >= RELEASE + 2e-9][0]
     release = pumped - 1.5e-9
     data, steps, cpu = simulate(env, "locked", band, tap, end, edges, release, vvp, FULL_SAVE)
@@ -381,14 +404,11 @@ def main():
     half = env["vdd"] / 2
     start_frequency = vco_frequency(data, TRIAL_FROM, release)
 
-    ref = measure.crossings(time, data["v(ref)"], half, +1)
-    div = measure.crossings(time, data["v(div)"], half, +1)
-    t_ref, error = measure.phase_errors(ref[(ref >= pumped - 1e-12) & (ref <= end - T_REF)], div)
-    t_charge, charge = measure.cycle_charge(time, {k: data[k] for k in FILTER}, FILTER, t_ref, T_REF)
-    index = np.searchsorted(t_ref, t_charge)
-    from_settled = error - settling["settled"]
+    t_ref, error = phase_error(time, data["v(ref)"], data["v(div)"], half, pumped - 1e-12, end - T_REF)
+    wrong, locked_cycles = signs(time, {k: data[k] for k in FILTER}, FILTER, t_ref, error - settling["settled"])
 
     vco = tank_edges(data)
+    div = measure.crossings(time, data["v(div)"], half, +1)
     div_run = div[(div >= pumped - T_REF) & (div <= vco[-1])]
     s = (np.interp(div_run, time, data["v(s0)"]) > half).astype(int)
     s += 2 * (np.interp(div_run, time, data["v(s1)"]) > half).astype(int)
@@ -412,8 +432,8 @@ def main():
     # transistor runs
     figure("count_errors", measure.count_errors(vco, div_run, moduli))
     figure("count_periods", len(moduli))
-    figure("wrong_sign", measure.wrong_sign(from_settled[index], charge))
-    figure("locked_cycles", len(index))
+    figure("wrong_sign", wrong)
+    figure("locked_cycles", locked_cycles)
     figure("power_mw", power * 1e3)
     figure("start_error_mhz", (start_frequency - F_TARGET) / 1e6)
     figure("band", band)
@@ -428,8 +448,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError, subprocess.CalledProcessError) as error:
-        log(f"loop bench failed: {error}")
-        sys.exit(1)
+    bench_main("loop", main, measure.MeasurementError)

@@ -8,7 +8,6 @@ Run by signoff, it takes the corner from the environment. By hand:
 import argparse
 import os
 import pathlib
-import resource
 import subprocess
 import sys
 
@@ -17,15 +16,11 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from gerspan import behavioural, measure  # noqa: E402
-from gerspan.spice import ROOT, SimulationError, bench_env, figure, preamble, read_wrdata, run  # noqa: E402
+from gerspan.spice import ROOT, SimulationError, bench_env, bench_main, figure, preamble, read_wrdata, run, usage, write_phase_error  # noqa: E402
 
 WINDOW = 64
 AVERAGE = 32
 TOLERANCE = 25e-12
-
-
-def log(*text):
-    print(*text, file=sys.stderr, flush=True)
 
 
 def parse_settings(pairs):
@@ -52,16 +47,7 @@ def build_vvp():
 def simulate(folder, text_preamble, params, vvp):
     data_path = folder / "loop_behavioural.txt"
     deck = behavioural.loop_deck(params, text_preamble, vvp, data_path.name)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log_text = run(deck, folder, "loop_behavioural")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    steps = None
-    for line in log_text.splitlines():
-        if line.strip().startswith("Transient timepoints"):
-            steps = int(line.split("=")[1])
-    if steps is None:
-        raise SimulationError("no step count in the log")
+    steps, cpu = usage(run(deck, folder, "loop_behavioural"), "loop_behavioural")
     data = read_wrdata(data_path, behavioural.TRACES)
     stop = behavioural.run_length(params)
     if data["time"][-1] < 0.999 * stop:
@@ -108,10 +94,7 @@ def main():
     settle = measure.settling_time(t_ref, error, TOLERANCE, AVERAGE, WINDOW) - params["hold"]
     window = time >= time[-1] - WINDOW * period
 
-    with open(folder / "phase_error.csv", "w") as handle:
-        handle.write("t_ref_s,error_s,vtune_v\n")
-        for moment, value in zip(t_ref, error):
-            handle.write(f"{moment:.6e},{value:.6e},{np.interp(moment, time, data['vtune']):.5f}\n")
+    write_phase_error(folder / "phase_error.csv", t_ref, error, time, data["vtune"])
 
     figure("behavioural.phase_step_ps", (error[0] - settled) * 1e12)
     figure("behavioural.settled_offset_ps", settled * 1e12)
@@ -123,8 +106,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError, ValueError) as error:
-        log(f"behavioural loop failed: {error}")
-        sys.exit(1)
+    bench_main("behavioural loop", main, measure.MeasurementError, ValueError)

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from gerspan import vco_measure  # noqa: E402
-from gerspan.spice import SimulationError, bench_env, figure, preamble, read_wrdata, run  # noqa: E402
+from gerspan.spice import SimulationError, bench_env, bench_main, figure, preamble, read_wrdata, run  # noqa: E402
 
 BANDS = range(8)
 REACH_POINTS = (0.5, 0.85, 1.2, 1.55, 1.9)
@@ -220,8 +220,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, vco_measure.MeasurementError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("vco", main, vco_measure.MeasurementError)

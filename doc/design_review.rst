@@ -92,8 +92,8 @@ Findings of the first review
      - serious
      - The loop run holds the pump at its preset for 20 ns at its own step and method and measures the VCO
        there.
-     - The loop bench prints start_error_mhz (+4.3 MHz at tt). The model comparison from that frequency: not
-       yet run.
+     - The loop bench prints start_error_mhz (-7.1, -6.2 and +1.3 MHz at tt, ss_hot and ff_cold). The model
+       comparison from that frequency: not yet run.
    * - 11
      - From half a band step, acquisition takes 6.4 to 6.7 us, and a lock read from the coarse flag claims
        an off-frequency clock.
@@ -105,14 +105,15 @@ Findings of the first review
      - moderate
      - Start from a 0.5 ns step and run at least 3 us.
      - The loop bench's settling run goes 450 reference cycles (3 us) past the step and prints settle_us
-       (2.21 us at tt, with a lock error of 9.6 ps over the last 64 cycles).
+       (2.12, 1.89 and 1.97 us at tt, ss_hot and ff_cold, with lock errors of 8.8, 9.0 and 8.7 ps over the
+       last 64 cycles).
    * - 13
      - The CPU time of the transistor loop was not known.
      - moderate
      - Measure it in the first closed loop.
      - The loop bench prints steps and cpu_s of its transistor run, and full_run_estimate_h. At tt the
-       transistor run took 28,206 steps in 937 CPU seconds, about 5.5 hours for 3 us, which put the loop
-       into the specification's two-run form.
+       transistor run took 26,625 steps in 982 CPU seconds, about 6.1 hours for 3 us (6.7 hours at
+       ff_cold), which put the loop into the specification's two-run form at every corner.
 
 Cases of the second review
 --------------------------

@@ -3,6 +3,7 @@
 import os
 import pathlib
 import subprocess
+import sys
 
 import numpy as np
 
@@ -145,3 +146,37 @@ def read_raw(path):
         raise SimulationError(f"{path.name}: no data")
     data = data[:count * points].reshape(points, count)
     return {name: data[:, index].copy() for index, name in enumerate(names)}
+
+
+def usage(log_text, name):
+    """Time steps and CPU seconds of one ngspice run, from its own `rusage all` report."""
+    steps = cpu = None
+    try:
+        for line in log_text.splitlines():
+            if line.strip().startswith("Transient timepoints"):
+                steps = int(line.split("=")[1])
+            if line.strip().startswith("Total analysis time"):
+                cpu = float(line.split("=")[1])
+    except (ValueError, IndexError):
+        raise SimulationError(f"{name}: unreadable usage line: {line.strip()}") from None
+    if steps is None or cpu is None:
+        raise SimulationError(f"{name}: no step count or analysis time in the log")
+    return steps, cpu
+
+
+def write_phase_error(path, t_ref, error, time, vtune):
+    """The phase error of each reference cycle beside Vtune at its edge, for the lock-transient plot."""
+    with open(path, "w") as handle:
+        handle.write("t_ref_s,error_s,vtune_v\n")
+        for moment, value in zip(t_ref, error):
+            handle.write(f"{moment:.6e},{value:.6e},{np.interp(moment, time, vtune):.5f}\n")
+
+
+def bench_main(name, main, *errors):
+    """Run a bench's main; a failed simulation or measurement ends it with exit 1 and its reason."""
+    try:
+        code = main()
+    except (SimulationError, subprocess.CalledProcessError, *errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+    sys.exit(code or 0)

@@ -21,10 +21,11 @@ dithers S around a mean N of 25.6.
 
 Every figure below comes from a simulation of the schematic (transistors with junction areas and
 estimated wire loads, no layout yet) and names the bench that made it. The block rows come from a
-clean-clone CI run (`signoff run`) of the commit before the last change to the loop bench, and the loop
-rows from a later `signoff sim` of the loop bench alone at tt. tt is 1.2 V and 3.3 V at 27 C, ss_hot
-is ss at 1.14 V and 3.135 V, 125 C with wcs passives and HBTs, and ff_cold is ff at 1.26 V and
-3.465 V, -40 C with bcs passives and HBTs.
+clean-clone CI run (`signoff run`) of an earlier commit whose blocks and block benches are the same as
+now (the cp bench's deck builder was since folded into one function, and its tt figures were run again
+and matched). The loop rows come from `signoff sim` of the loop bench alone at each corner, with the bench
+as committed. tt is 1.2 V and 3.3 V at 27 C, ss_hot is ss at 1.14 V and 3.135 V, 125 C with wcs passives
+and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs passives and HBTs.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -39,37 +40,48 @@ is ss at 1.14 V and 3.135 V, 125 C with wcs passives and HBTs, and ff_cold is ff
 | Bias start-up after pd falls (us) | at most 0.667 | 0.167 | 0.222 | 0.165 | bias bench |
 | Pump current at code 6 (uA) | | 256 | 231 | 287 | cp bench |
 | Pump UP and DN mismatch (%) | at most 5 | 0.51 | 0.77 | 0.64 | cp bench |
-| Lock error over the last 64 cycles (ps) | at most 25 | 9.6 | not run | not run | loop bench, settling run |
-| Settling time to 25 ps after the 0.5 ns step (us) | | 2.21 | | | loop bench, settling run |
-| Settled PFD offset (ps) | | 271 | | | loop bench, settling run |
-| Divider count errors, 10 periods on transistors | 0 | 0 | not run | not run | loop bench, transistor run |
-| Wrong-sign cycles, 11 cycles on transistors | 0 | 0 | not run | not run | loop bench, transistor run |
-| Power from both supplies in lock (mW) | at most 90 | 49.7 | | | loop bench, transistor run |
-| Start frequency error in the preset (MHz) | | +4.3 (band 4, tap 2) | | | loop bench, transistor run |
+| Lock error over the last 64 cycles (ps) | at most 25 | 8.8 | 9.0 | 8.7 | loop bench, settling run |
+| Settling time to 25 ps after the 0.5 ns step (us) | | 2.12 | 1.89 | 1.97 | loop bench, settling run |
+| Settled PFD offset (ps) | | 329 | 340 | 322 | loop bench, settling run |
+| Divider count errors, 12 periods on transistors | 0 | 0 | 0 | 0 | loop bench, transistor run |
+| Wrong-sign cycles, 11 cycles on transistors | 0 | 0 | 1 | 0 | loop bench, transistor run |
+| Power from both supplies in lock (mW) | at most 90 | 49.4 | 41.4 | 59.5 | loop bench, transistor run |
+| Start frequency error in the preset (MHz) | | -7.1 (band 4, tap 1) | -6.2 (band 6, tap 4) | +1.3 (band 1, tap 2) | loop bench, transistor run |
+| Transistor run: steps, CPU seconds | | 26,625, 982 | 20,434, 760 | 37,728, 1,522 | loop bench, transistor run |
 
 Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI
-prints. The closed loop is judged at tt only in CI, because of its CPU time (see below).
+prints. The one loop row missed is sign_corners at ss_hot (see below).
 
 ## The closed loop
 
-A 3 us run of the whole loop with every block on transistors costs about 33 ms a time step at 5 ps
-steps (28,206 steps took 937 CPU seconds in the transistor run at tt), which is about 5.5 hours at one
-corner. The loop bench therefore uses the specification's two-run form:
+A 3 us run of the whole loop with every block on transistors costs 37 to 40 ms a time step at 5 ps
+steps (the transistor runs took 26,625 steps and 982 CPU seconds at tt, 37,728 steps and 1,522 CPU
+seconds at ff_cold), which is 6.1 to 6.7 hours at one corner. The loop bench therefore uses the
+specification's two-run form at every corner:
 
-1. A short start-up without the counters gives a snapshot of every node, from which each later run
-   starts. Band search trials at the centre tap pick the band as the logic will (the nearer bracketing
-   band) and the tap nearest 3.84 GHz, and measure the oscillator's frequency and gain there.
+1. A power-up run without the counters ramps both supplies from zero, lets the bias block start as it
+   does on the chip, and keeps a snapshot of every node once the bias outputs have stopped moving
+   (700 ns, about 6 CPU minutes). Each later run starts from it. Band search trials at the centre tap
+   pick the band as the logic will (the nearer bracketing band) and the tap nearest 3.84 GHz, and
+   measure the oscillator's frequency and gain there.
 2. The settling run keeps the PFD, the pump with its buffer, the filter and the bias on transistors and
    replaces the oscillator and the divider by a model fitted to those trials. It starts from the preset
-   with a 0.5 ns phase step and runs 450 reference cycles (3 us). It gives lock_error_ps. At tt it took
-   139,103 steps and 1,875 CPU seconds. Measured from the settled value with this run's filter charges,
-   7 of its cycles show the wrong sign (settling_wrong_sign); that figure holds no row, because the
-   sign rows are taken from the transistor run.
+   with a 0.5 ns phase step and runs 450 reference cycles (3 us). It gives lock_error_ps. It took
+   143,980 steps and 2,071 CPU seconds at tt.
 3. Ten reference cycles on transistors alone, with the MASH in d_cosim, start from the preset at the
    settled phase. They give count_errors, wrong_sign and power_mw.
 
 Phase error is measured from its settled value, because the bleed holds the locked PFD away from zero.
-The loop bench runs at tt only in CI, and its rows at ss_hot and ff_cold stand in signoff/pending.
+
+Two things are not right yet. The ten transistor cycles start from the preset tap, not from the settling
+run's final filter state, so the oscillator begins 6 to 7 MHz off at tt and ss_hot and the pump is
+still pulling it in: at ss_hot one cycle 25.8 ps below the settled value gets +1.4 fC and counts as
+wrong, which misses sign_corners. The specification asks for these cycles to start in lock, and that is
+the next change to the bench. The settling run's own charge count (settling_wrong_sign, no row: 19 at
+tt, 35 at ss_hot, 0 at ff_cold) comes from the slow R1 C1 tail: at ss_hot the settled value still moves
+26 ps a microsecond from 1 to 2.9 us, so the low cycle of the modulator's five-cycle pattern sits 20 to 47 ps
+below the final value while the pump still charges up.
+
 The plots in doc/plots are made by benches/plot_vco.py (from the vco bench's table at tt) and
 benches/plot_lock.py (from the loop bench's phase_error.csv at tt); `make loop` remakes the second.
 
