@@ -150,7 +150,8 @@ def balance_deck(env, out_voltage):
               **code_levels(env, DEFAULT_CODE), "pre_en": "0", "pre0": "0", "pre1": "0", "pre2": "0"}
     stop = BALANCE_START + (BALANCE_CYCLES + 0.5) * REFERENCE_PERIOD
     load = f"vforce force 0 {out_voltage:.6g}\nrforce force out {FORCE_RESISTANCE}"
-    return pump_deck(env, "cp net charge of one locked cycle", inputs, load, transient(stop, "i(vforce)", "balance.dat"))
+    control = transient(stop, "i(vforce)", "balance.dat")
+    return pump_deck(env, "cp net charge of one locked cycle", inputs, load, control)
 
 
 def kick_deck(env, up_width):

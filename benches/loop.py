@@ -180,11 +180,11 @@ def deck(env, band, tap, end, edges, release, vvp, save, cosim=True):
         initial = [f".ic v(xpll.xfilter.c1)={vtap:.4f} v(xpll.cpout)={vtap:.4f} v(vtune)={vtap:.4f}"]
         snap = "wrnodev startup.ic"
         max_step = POWER_UP_STEP
-        kick = "\n".join(POWER_UP_HOLDS)
+        tank = ["* the prescaler clock and the oscillator held still while the supplies ramp", *POWER_UP_HOLDS]
     else:
         initial = snapshot_lines(snapshot, vtap)
         snap = ""
-        kick = "Ikick xpll.tankp xpll.tankn PULSE(0 4m 0 20p 20p 60p 1)"
+        tank = ["* one current pulse that starts the tank", "Ikick xpll.tankp xpll.tankn PULSE(0 4m 0 20p 20p 60p 1)"]
     return "\n".join([
         f"* gerspan loop at {env['corner']}, band {band}, tap {tap}",
         preamble(env),
@@ -207,9 +207,9 @@ def deck(env, band, tap, end, edges, release, vvp, save, cosim=True):
         "Cload_p clk_outp 0 100f",
         "Cload_n clk_outn 0 100f",
         "",
-        "* preset voltages, and one current pulse that starts the tank",
+        "* preset voltages",
         *initial,
-        kick,
+        *tank,
         ".save " + " ".join(save),
         ".option method=trap rshunt=1e12",
         f".tran {STEP:.3e} {end:.6e} 0 {max_step:.3e}",
@@ -264,10 +264,12 @@ def vco_frequency(data, start, stop):
     return measure.frequency(edges)
 
 
-def phase_error(time, ref_wave, div_wave, half, start, stop):
+def rising(time, wave, half):
+    return measure.crossings(time, wave, half, +1)
+
+
+def phase_error(ref, div, start, stop):
     """Phase error of each reference edge from start to stop against the divider edge nearest it."""
-    ref = measure.crossings(time, ref_wave, half, +1)
-    div = measure.crossings(time, div_wave, half, +1)
     return measure.phase_errors(ref[(ref >= start) & (ref <= stop)], div)
 
 
@@ -356,7 +358,7 @@ def settling_run(env, vvp, vtap, kvco, f_tap):
     data = read_wrdata(data_path, traces)
 
     time, half = data["time"], env["vdd"] / 2
-    t_ref, error = phase_error(time, data["ref"], data["div"], half, RELEASE, time[-1])
+    t_ref, error = phase_error(rising(time, data["ref"], half), rising(time, data["div"], half), RELEASE, time[-1])
     settled = measure.settled_value(error, WINDOW)
     caps = {"cpout": 4.5e-12, "xfilter.c1": 150e-12, "vtune": 0.5e-12 + VARACTOR}
     wrong, _ = signs(time, {k: data[k] for k in caps}, caps, t_ref, error - settled)
@@ -404,11 +406,11 @@ def main():
     half = env["vdd"] / 2
     start_frequency = vco_frequency(data, TRIAL_FROM, release)
 
-    t_ref, error = phase_error(time, data["v(ref)"], data["v(div)"], half, pumped - 1e-12, end - T_REF)
+    div = rising(time, data["v(div)"], half)
+    t_ref, error = phase_error(rising(time, data["v(ref)"], half), div, pumped - 1e-12, end - T_REF)
     wrong, locked_cycles = signs(time, {k: data[k] for k in FILTER}, FILTER, t_ref, error - settling["settled"])
 
     vco = tank_edges(data)
-    div = measure.crossings(time, data["v(div)"], half, +1)
     div_run = div[(div >= pumped - T_REF) & (div <= vco[-1])]
     s = (np.interp(div_run, time, data["v(s0)"]) > half).astype(int)
     s += 2 * (np.interp(div_run, time, data["v(s1)"]) > half).astype(int)

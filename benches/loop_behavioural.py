@@ -16,7 +16,8 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from gerspan import behavioural, measure  # noqa: E402
-from gerspan.spice import ROOT, SimulationError, bench_env, bench_main, figure, preamble, read_wrdata, run, usage, write_phase_error  # noqa: E402
+from gerspan.spice import (ROOT, SimulationError, bench_env, bench_main, figure, preamble,  # noqa: E402
+                           read_wrdata, run, usage, write_phase_error)
 
 WINDOW = 64
 AVERAGE = 32
