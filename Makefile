@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/gerspan.toml
 CORNER ?= tt
 
-.PHONY: all rtl test loop vco bias divider signoff lock clean
+.PHONY: all rtl test loop loop-full vco bias divider signoff lock clean
 
 all: rtl
 
@@ -13,9 +13,21 @@ all: rtl
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+# signoff sim exits non-zero while any loop row is unmet or unbuilt, so the plot is drawn whenever the
+# bench wrote its phase error, and the exit status is printed rather than stopping make.
+LOOP_RUN := build/signoff/gerspan.sim.loop/spec/loop/$(CORNER)
+
 loop: rtl
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) benches/plot_lock.py build/signoff/gerspan.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png
+	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
+	if [ ! -f $(LOOP_RUN)/phase_error.csv ]; then echo "loop bench wrote no phase error (signoff sim exit $$status)"; exit 1; fi; \
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient_$(CORNER).png || exit 1; \
+	echo "wrote doc/plots/lock_transient_$(CORNER).png"; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: each unmet row or bench failure is printed above"; fi
+
+# The whole loop on transistors for 3 us, about four CPU hours at tt on a quiet machine
+loop-full: rtl
+	$(PYTHON) benches/loop_full.py $(CORNER) build/loop_full
+	$(PYTHON) benches/plot_lock.py build/loop_full/$(CORNER) doc/plots/lock_transient_full_$(CORNER).png full
 
 vco bias divider:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -280,15 +280,32 @@ def signs(time, traces, caps, t_ref, from_settled):
     return measure.wrong_sign(from_settled[index], charge), len(index)
 
 
-def find_preset(env, vvp):
-    """Band search at the centre tap as the logic does it, then the tap nearest 3.84 GHz."""
-    edges = ref_edges(FIRST_EDGE, TRIAL_END)
-    trials = {}
+def requested_moduli(data, div_edges, half):
+    """The modulus that the counters load at each divider edge, 24 + s, for the periods between the edges."""
+    time = data["time"]
+    s = (np.interp(div_edges, time, data["v(s0)"]) > half).astype(int)
+    s += 2 * (np.interp(div_edges, time, data["v(s1)"]) > half).astype(int)
+    return 24 + s[:-1]
+
+
+def supply_power(env, data, start):
+    """Mean power from both supplies from start to the end of the run."""
+    window = data["time"] >= start
+    return measure.average_power(data["time"][window], [(env["vdd33"], -data["i(vvdd33)"][window]),
+                                                        (env["vdd"], -data["i(vvdd)"][window])])
+
+
+def find_preset(env, vvp, trials=None):
+    """Band search at the centre tap as the logic does it, then the tap nearest 3.84 GHz.
+
+    trials may hold frequencies already measured, keyed by (band, tap), so that the caller can run
+    the centre-tap trials side by side.
+    """
+    trials = {} if trials is None else trials
 
     def trial(band, tap):
         if (band, tap) not in trials:
-            data, _, _ = simulate(env, f"trial_b{band}_t{tap}", band, tap, TRIAL_END, edges, None, vvp, TANK, cosim=False)
-            trials[(band, tap)] = vco_frequency(data, TRIAL_FROM, TRIAL_END)
+            trials[(band, tap)] = trial_frequency(env, band, tap, vvp)
             log(f"trial band {band} tap {tap}: {trials[(band, tap)] / 1e9:.5f} GHz")
         return trials[(band, tap)]
 
@@ -313,6 +330,13 @@ def find_preset(env, vvp):
     return band, tap, vtune, kvco, trial(band, tap)
 
 
+def trial_frequency(env, band, tap, vvp):
+    """Oscillator frequency at one band and tap with the pump held at its preset."""
+    edges = ref_edges(FIRST_EDGE, TRIAL_END)
+    data, _, _ = simulate(env, f"trial_b{band}_t{tap}", band, tap, TRIAL_END, edges, None, vvp, TANK, cosim=False)
+    return vco_frequency(data, TRIAL_FROM, TRIAL_END)
+
+
 def divider_edge(env, band, tap, vvp):
     """The first divider edge after the preset window, with the reference on its nominal grid.
 
@@ -325,6 +349,17 @@ def divider_edge(env, band, tap, vvp):
     if not len(after):
         raise SimulationError("the divider gave no edge after the preset window")
     return after[0]
+
+
+def aligned_edges(first_div, lag, end):
+    """Reference edges on the grid that leads the align run's divider edge by lag, up to end."""
+    shift = (first_div - lag - FIRST_EDGE) % T_REF
+    if shift > T_REF / 2:
+        shift -= T_REF
+    first = FIRST_EDGE + shift
+    if first < EDGE:
+        first += T_REF  # the reference source starts low at time zero
+    return ref_edges(first, end)
 
 
 def settling_run(env, vvp, vtap, kvco, f_tap):
@@ -391,14 +426,8 @@ def main():
         first_div = align.result()
 
     # ten reference cycles on transistors alone, from the preset at the settled phase
-    shift = (first_div - settling["settled"] - FIRST_EDGE) % T_REF
-    if shift > T_REF / 2:
-        shift -= T_REF
     end = RELEASE + (LOCKED_CYCLES + 2) * T_REF
-    first = FIRST_EDGE + shift
-    if first < EDGE:
-        first += T_REF  # the reference source starts low at time zero
-    edges = ref_edges(first, end)
+    edges = aligned_edges(first_div, settling["settled"], end)
     pumped = edges[edges >= RELEASE + 2e-9][0]
     release = pumped - 1.5e-9
     data, steps, cpu = simulate(env, "locked", band, tap, end, edges, release, vvp, FULL_SAVE)
@@ -412,13 +441,8 @@ def main():
 
     vco = tank_edges(data)
     div_run = div[(div >= pumped - T_REF) & (div <= vco[-1])]
-    s = (np.interp(div_run, time, data["v(s0)"]) > half).astype(int)
-    s += 2 * (np.interp(div_run, time, data["v(s1)"]) > half).astype(int)
-    moduli = 24 + s[:-1]
-
-    window = time >= release + 2e-9
-    power = measure.average_power(time[window], [(env["vdd33"], -data["i(vvdd33)"][window]),
-                                                 (env["vdd"], -data["i(vvdd)"][window])])
+    moduli = requested_moduli(data, div_run, half)
+    power = supply_power(env, data, release + 2e-9)
 
     # settling run: transistor PFD, pump, filter and bias; fitted oscillator and divider
     figure("lock_error_ps", settling["lock_error"] * 1e12)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot the lock transient from the phase-error table that the loop bench writes.
 
-Usage: plot_lock.py RUN_FOLDER OUTPUT.png
+Usage: plot_lock.py RUN_FOLDER OUTPUT.png [settling|full]
 """
 
 import csv
@@ -15,7 +15,17 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 
-def main(folder, output):
+TITLES = {
+    "settling": "loop bench settling run at {corner}: schematic PFD, pump, filter\n"
+                "and bias on transistors, oscillator and divider fitted to transistor trials",
+    "full": "make loop-full at {corner}: every block of the schematic on transistors,\n"
+            "MASH 1-1 in d_cosim",
+}
+
+
+def main(folder, output, run="settling"):
+    if run not in TITLES:
+        raise SystemExit(f"unknown run {run!r}: " + " or ".join(TITLES))
     folder = pathlib.Path(folder)
     rows = list(csv.DictReader(open(folder / "phase_error.csv")))
     if len(rows) < 64:
@@ -37,11 +47,12 @@ def main(folder, output):
     bottom.plot(time, vtune, color="C2")
     bottom.set_ylabel("vtune (V)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle(f"Lock transient, loop bench settling run at {corner}: schematic PFD, pump, filter\n"
-                    "and bias on transistors, oscillator and divider fitted to transistor trials", fontsize=9)
+    figure.suptitle("Lock transient, " + TITLES[run].format(corner=corner), fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit(__doc__.strip())
+    main(*sys.argv[1:])

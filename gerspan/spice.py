@@ -4,6 +4,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 
@@ -32,6 +33,47 @@ def bench_env():
         "temp": float(os.environ["SIGNOFF_TEMP"]),
         "seed": os.environ.get("SIGNOFF_SEED", ""),
     }
+
+
+def corner_env(corner, folder, limits=ROOT / "signoff/gerspan.limits.toml", config=ROOT / "signoff/gerspan.toml"):
+    """The settings of bench_env for a run by hand, outside signoff, at one corner of the limits file.
+
+    It writes the header with the kit's corner libraries and a netlist that includes every leaf cell's
+    schematic, as a designer running a deck with the kit would.
+    """
+    corners = {entry["name"]: entry for entry in tomllib.loads(pathlib.Path(limits).read_text()).get("corner", [])}
+    if corner not in corners:
+        raise SimulationError(f"no corner {corner} in {pathlib.Path(limits).name}: " + ", ".join(sorted(corners)))
+    entry = corners[corner]
+    library = tomllib.loads(pathlib.Path(config).read_text())["library"]
+    try:
+        vdd, vdd33, temp = float(entry["vdd"]), float(entry["params"]["vdd33"]), float(entry["temp"])
+    except (KeyError, TypeError, ValueError):
+        raise SimulationError(f"corner {corner} lacks vdd, temp or params.vdd33") from None
+    process = entry.get("process", "tt")
+
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        f"* {corner}, for a run outside signoff",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{entry.get('res', 'typ')}",
+        f".lib {models / 'cornerCAP.lib'} cap_{entry.get('cap', 'typ')}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{entry.get('hbt', 'typ')}",
+        f".lib {models / 'cornerDIO.lib'} dio_{process}",
+        f".include {models / 'sg13g2_bondpad.lib'}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+        f".param vdd33={vdd33:g}",
+    ]) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".include {ROOT / library['schematic'].format(cell=cell)}\n"
+                               for cell in library["cells"]))
+    return {"dir": folder, "header": str(header), "netlist": str(netlist), "corner": corner,
+            "vdd": vdd, "vdd33": vdd33, "temp": temp, "seed": ""}
 
 
 def preamble(env):
