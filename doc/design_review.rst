@@ -111,9 +111,11 @@ Findings of the first review
      - The CPU time of the transistor loop was not known.
      - moderate
      - Measure it in the first closed loop.
-     - The loop bench prints steps and cpu_s of its transistor run, and full_run_estimate_h. At tt the
-       transistor run took 26,625 steps in 982 CPU seconds, about 6.1 hours for 3 us (6.7 hours at
-       ff_cold), which put the loop into the specification's two-run form at every corner.
+     - The loop bench prints steps and cpu_s of its transistor run. At one job a core the transistor run
+       took 16 to 19 ms a step at the three corners (26,625 steps in 431 CPU seconds at tt), and a 66-cycle
+       trial of make loop-full took 285 steps a nanosecond, so 3 us costs about four CPU hours. That keeps
+       the loop in the specification's two-run form at every corner in CI, with make loop-full at tt by
+       hand (pending loop_all_transistor while its run has not finished).
 
 Cases of the second review
 --------------------------

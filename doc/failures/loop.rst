@@ -53,11 +53,12 @@ snapshot and restarts from a 60 ps current kick in each run.
 CPU time of the all-transistor loop
 -----------------------------------
 
-With every block on transistors a time step costs 21 to 40 ms (2.4 to 3.7 Newton
-iterations, with 11 us for each PSP transistor, 9 us for each HBT and 3 us for each rppd
-resistor per iteration). A 3 us run at 5 ps steps is 600,000 steps, 6.1 to 6.7 hours at
-one corner from the transistor runs' own rates (37 to 40 ms a step at tt, ss_hot and ff_cold). That is far beyond the 30-minute line of the specification, so the loop
-bench uses the specification's two-run form at every corner: the settling run with the
+With every block on transistors a time step first cost 37 to 40 ms, measured while CI ran
+twenty ngspice jobs on eight cores. At one job a core the same transistor runs cost 16 to
+19 ms a step, and a 66-cycle trial of make loop-full took 285 steps a nanosecond (the
+d_cosim instance adds rejected steps to the 200 of the 5 ps step), so a 3 us run is about
+867,000 steps and four CPU hours at one corner. That is far beyond the 30-minute line of
+the specification, so the loop bench uses the specification's two-run form at every corner: the settling run with the
 transistor PFD, pump, filter and bias around an oscillator and divider fitted at the
 corner, and ten reference cycles on transistors alone from the preset at the settled
 phase.

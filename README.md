@@ -20,12 +20,13 @@ dithers S around a mean N of 25.6.
 ## Results
 
 Every figure below comes from a simulation of the schematic (transistors with junction areas and
-estimated wire loads, no layout yet) and names the bench that made it. The block rows come from a
-clean-clone CI run (`signoff run`) of an earlier commit whose blocks and block benches are the same as
-now (the cp bench's deck builder was since folded into one function, and its tt figures were run again
-and matched). The loop rows come from `signoff sim` of the loop bench alone at each corner, with the bench
-as committed. tt is 1.2 V and 3.3 V at 27 C, ss_hot is ss at 1.14 V and 3.135 V, 125 C with wcs passives
-and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs passives and HBTs.
+estimated wire loads, no layout yet) and names the bench that made it. The bench rows come from a
+clean-clone run of `.ci/run` on the commit that added `make loop-full` (signoff run on six cores, beside
+the all-transistor run). Its figures are the same as those of the earlier CI runs, but for the CPU
+seconds, which were then inflated by twenty jobs on eight cores. The all-transistor rows come from one
+`make loop-full` at tt on the same commit. tt is 1.2 V and 3.3 V at 27 C, ss_hot is ss at 1.14 V and
+3.135 V, 125 C with wcs passives and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs
+passives and HBTs.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -47,17 +48,17 @@ and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs passives and H
 | Wrong-sign cycles, 11 cycles on transistors | 0 | 0 | 1 | 0 | loop bench, transistor run |
 | Power from both supplies in lock (mW) | at most 90 | 49.4 | 41.4 | 59.5 | loop bench, transistor run |
 | Start frequency error in the preset (MHz) | | -7.1 (band 4, tap 1) | -6.2 (band 6, tap 4) | +1.3 (band 1, tap 2) | loop bench, transistor run |
-| Transistor run: steps, CPU seconds | | 26,625, 982 | 20,434, 760 | 37,728, 1,522 | loop bench, transistor run |
+| Transistor run: steps, CPU seconds | | 26,625, 431 | 20,434, 379 | 37,728, 663 | loop bench, transistor run |
 
 Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI
 prints. The one loop row missed is sign_corners at ss_hot (see below).
 
 ## The closed loop
 
-A 3 us run of the whole loop with every block on transistors costs 37 to 40 ms a time step at 5 ps
-steps (the transistor runs took 26,625 steps and 982 CPU seconds at tt, 37,728 steps and 1,522 CPU
-seconds at ff_cold), which is 6.1 to 6.7 hours at one corner. The loop bench therefore uses the
-specification's two-run form at every corner:
+With every block on transistors a time step costs 16 to 19 ms at one job a core (the transistor runs
+above), and the deck takes about 285 steps a nanosecond at its 5 ps step, so a 3 us run costs about
+four CPU hours at one corner. The loop bench in CI therefore uses the specification's two-run form at
+every corner, and `make loop-full` runs the whole loop on transistors at tt by hand:
 
 1. A power-up run without the counters ramps both supplies from zero, lets the bias block start as it
    does on the chip, and keeps a snapshot of every node once the bias outputs have stopped moving
@@ -72,6 +73,14 @@ specification's two-run form at every corner:
    settled phase. They give count_errors, wrong_sign and power_mw.
 
 Phase error is measured from its settled value, because the bleed holds the locked PFD away from zero.
+
+`make loop-full` runs the same power-up, band search and align run, then the whole loop on transistors
+from the preset with the same 0.5 ns step, for 450 reference cycles after the pump is released. It counts
+every divider period against the modulator's s, and gives lock error, wrong-sign cycles, late cycles and
+power over the last 64 cycles. A 66-cycle trial of the script (473 ns) took 134,959 steps and 2,324 CPU
+seconds, 17.2 ms a step, which puts the whole run at about 867,000 steps and 4.1 CPU hours. The run at tt
+was started on the commit that added it and had not reached its end when these results were written, so
+no all-transistor figure stands here yet (pending: loop_all_transistor).
 
 Two things are not right yet. The ten transistor cycles start from the preset tap, not from the settling
 run's final filter state, so the oscillator begins 6 to 7 MHz off at tt and ss_hot and the pump is
@@ -101,6 +110,16 @@ bash .ci/setup && make loop     # the closed loop at tt: prints its figures, wri
 bash .ci/setup && make test     # the project's own tests
 ```
 
+`make loop` took 36 minutes on six cores, beside `make loop-full` on a seventh. While any loop row is
+open or not built yet (model_agreement now), `signoff sim` exits 1 and prints that row as not measured.
+The target still draws the plot whenever the bench wrote its phase error, prints signoff's exit status,
+and finishes. It stops with an error only when the bench left no phase error behind.
+
+`make loop-full` runs the whole loop on transistors for 3 us at tt (see above). It runs by hand, outside
+signoff, with the kit's corner libraries for the corner of the limits file (`CORNER=ss_hot` picks another)
+and the leaf cells' schematics, in build/loop_full/, and writes doc/plots/lock_transient_full_tt.png.
+
 `.ci/run` is what CI runs: it installs the tools, builds the logic, runs `make test`, then `signoff run` on
-every configuration in signoff/, prints signoff/pending, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
-Single benches run with `make vco`, `make bias` or `make divider` (`CORNER=ss_hot` picks another corner).
+every configuration in signoff/ with one job a core, prints signoff/pending and its own wall time, and fails
+on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Single benches run with `make vco`, `make bias` or `make divider`
+(`CORNER=ss_hot` picks another corner).
