@@ -115,7 +115,7 @@ Findings of the first review
        took 16 to 19 ms a step at the three corners (26,625 steps in 431 CPU seconds at tt), and a 66-cycle
        trial of make loop-full took 285 steps a nanosecond, so 3 us costs about four CPU hours. That keeps
        the loop in the specification's two-run form at every corner in CI, with make loop-full at tt by
-       hand (pending loop_all_transistor while its run has not finished).
+       hand: 890,892 steps in 15,572 CPU seconds at tt.
 
 Cases of the second review
 --------------------------

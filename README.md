@@ -49,6 +49,12 @@ passives and HBTs.
 | Power from both supplies in lock (mW) | at most 90 | 49.4 | 41.4 | 59.5 | loop bench, transistor run |
 | Start frequency error in the preset (MHz) | | -7.1 (band 4, tap 1) | -6.2 (band 6, tap 4) | +1.3 (band 1, tap 2) | loop bench, transistor run |
 | Transistor run: steps, CPU seconds | | 26,625, 431 | 20,434, 379 | 37,728, 663 | loop bench, transistor run |
+| Lock error over the last 64 cycles, every block on transistors (ps) | at most 25 | 11.1 | | | make loop-full |
+| Settling time to 25 ps after the 0.5 ns step, every block on transistors (us) | | 2.56 | | | make loop-full |
+| Divider count errors, 452 periods on transistors | 0 | 0 | | | make loop-full |
+| Wrong-sign cycles in the last 64, on transistors | 0 | 13 | | | make loop-full |
+| Power from both supplies over the last 64 cycles (mW) | at most 90 | 49.1 | | | make loop-full |
+| All-transistor run: steps, CPU hours | | 890,892, 4.33 | | | make loop-full |
 
 Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI
 prints. The one loop row missed is sign_corners at ss_hot (see below).
@@ -77,10 +83,12 @@ Phase error is measured from its settled value, because the bleed holds the lock
 `make loop-full` runs the same power-up, band search and align run, then the whole loop on transistors
 from the preset with the same 0.5 ns step, for 450 reference cycles after the pump is released. It counts
 every divider period against the modulator's s, and gives lock error, wrong-sign cycles, late cycles and
-power over the last 64 cycles. A 66-cycle trial of the script (473 ns) took 134,959 steps and 2,324 CPU
-seconds, 17.2 ms a step, which puts the whole run at about 867,000 steps and 4.1 CPU hours. The run at tt
-was started on the commit that added it and had not reached its end when these results were written, so
-no all-transistor figure stands here yet (pending: loop_all_transistor).
+power over the last 64 cycles. At tt it took 890,892 steps and 15,572 CPU seconds (4.3 hours,
+17.5 ms a step). Lock error over the last 64 cycles was 11.1 ps, every one of the 452 divider periods
+counted right, late never rose, and power was 49.1 mW. The settled value still moved -86 ps a
+microsecond over those 64 cycles (the R1 C1 tail), so 13 of them count as wrong-sign against the
+window's mean; the two-run form's ten cycles do not see this (pending: loop_full_drift).
+doc/plots/lock_transient_full_tt.png is its transient.
 
 Two things are not right yet. The ten transistor cycles start from the preset tap, not from the settling
 run's final filter state, so the oscillator begins 6 to 7 MHz off at tt and ss_hot and the pump is
