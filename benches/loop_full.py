@@ -58,9 +58,9 @@ def main():
     write_phase_error(env["dir"] / "phase_error.csv", t_ref, error, time, data["v(vtune)"])
     settled = measure.settled_value(error, loop.WINDOW)
     locked = t_ref >= t_ref[-loop.WINDOW]
-    wrong, cycles = loop.signs(time, {k: data[k] for k in loop.FILTER}, loop.FILTER, t_ref, error - settled)
-    wrong_locked, _ = loop.signs(time, {k: data[k] for k in loop.FILTER}, loop.FILTER, t_ref[locked],
-                                 error[locked] - settled)
+    filter_nodes = {k: data[k] for k in loop.FILTER}
+    wrong, signed = loop.signs(time, filter_nodes, loop.FILTER, t_ref, error - settled)
+    wrong_locked, _ = loop.signs(time, filter_nodes, loop.FILTER, t_ref[locked], error[locked] - settled)
     drift = np.polyfit(t_ref[locked], error[locked], 1)[0]
 
     # divider counts over the whole run, power and late over the locked window
@@ -78,7 +78,7 @@ def main():
     figure("count_periods", len(moduli))
     figure("wrong_sign", wrong_locked)
     figure("wrong_sign_whole_run", wrong)
-    figure("signed_cycles_whole_run", cycles)
+    figure("signed_cycles_whole_run", signed)
     figure("late_cycles", int(np.count_nonzero(late)))
     figure("power_mw", power * 1e3)
     figure("start_error_mhz", (start_frequency - loop.F_TARGET) / 1e6)
@@ -94,6 +94,7 @@ def main():
 
     # last, because a loop that has not settled fails the run here
     figure("settle_us", (measure.settling_time(t_ref, error, loop.TOLERANCE, 32, loop.WINDOW) - release) * 1e6)
+
 
 if __name__ == "__main__":
     bench_main("loop-full", main, measure.MeasurementError)
