@@ -1,0 +1,156 @@
+"""Logic bench: the RTL in Icarus under cocotb around the model, and the reset test."""
+
+import json
+import os
+import pathlib
+import re
+import resource
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gerspan.logic_measure import read_results  # noqa: E402
+from gerspan.measure import MeasurementError  # noqa: E402
+
+BENCH = ROOT / "benches" / "logic"
+SOURCES = ["div_counter.sv", "regs.sv", "spread.sv", "band_search.sv", "lock_detect.sv", "sequencer.sv",
+           "mash11.sv", "gerspan_logic.sv"]
+TOP = "gerspan_logic"
+CASE_MODULES = ["test_reset", "test_cases", "test_spread"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_dir():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder.resolve()
+
+
+def simulate(folder, modules, environment, only=None):
+    """Builds the RTL and runs the cocotb modules in one Icarus process. Returns the xUnit results."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    build = folder / "sim_build"
+    runner.build(sources=[ROOT / "rtl" / name for name in SOURCES], hdl_toplevel=TOP, build_dir=build,
+                 always=True, timescale=("1ns", "1ps"), log_file=folder / "build.log")
+    # the runner hands this process's sys.path to the simulator's Python
+    for path in (str(ROOT), str(BENCH)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    results = folder / "results.xml"
+    results.unlink(missing_ok=True)
+    runner.test(test_module=",".join(modules), hdl_toplevel=TOP, build_dir=build, test_dir=folder,
+                results_xml=str(results), extra_env=environment,
+                log_file=folder / "sim.log", seed=1, testcase=only)
+    if not results.exists():
+        raise BenchError(f"the simulation wrote no results (see {folder / 'sim.log'})")
+    return results
+
+
+def expected_cases(modules):
+    """Names of the cocotb tests defined in the bench's modules."""
+    names = []
+    for module in modules:
+        source = (BENCH / f"{module}.py").read_text()
+        names += re.findall(r"^@cocotb\.test\(\)\s*\nasync def (\w+)", source, flags=re.MULTILINE)
+    return names
+
+
+def read_records(path):
+    if not path.exists():
+        return {}
+    records = {}
+    for line in path.read_text().splitlines():
+        record = json.loads(line)
+        records[record["case"]] = record
+    return records
+
+
+def bench(only=None):
+    folder = run_dir()
+    records_path = folder / "cases.jsonl"
+    records_path.unlink(missing_ok=True)
+    started = cpu_seconds(), time.time()
+    results = simulate(folder, CASE_MODULES, {"GERSPAN_LOGIC_RESULTS": str(records_path)}, only)
+    cases = read_results(results)
+    records = read_records(records_path)
+    missing = set(only or expected_cases(CASE_MODULES)) - {name for name, _, _ in cases}
+    if missing:
+        raise BenchError(f"cases missing from the results: {', '.join(sorted(missing))}")
+    if "reset_known" not in records and only is None:
+        raise BenchError("the reset test left no record")
+
+    failures = [(name, message) for name, passed, message in cases if not passed]
+    for name, passed, message in cases:
+        figures = records.get(name, {}).get("figures", {})
+        shown = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
+                          for key, value in figures.items())
+        print(f"case {name}: {'pass' if passed else 'FAIL'}{'  (' + shown + ')' if shown else ''}")
+    for name, message in failures:
+        print(f"failed case {name}: {message}")
+
+    twin_cycles = sum(record["figures"].get("twin_cycles", 0) for record in records.values())
+    twin_mismatches = sum(record["figures"].get("twin_mismatches", 0) for record in records.values())
+    cpu = cpu_seconds() - started[0]
+    cycles = sum(record["figures"].get("cycles", 0) for record in records.values())
+    print(f"twin_cycles = {twin_cycles}")
+    print(f"twin_mismatches = {twin_mismatches}")
+    if "reset_known" in records:
+        print(f"unknown_outputs = {records['reset_known']['figures']['unknown_outputs']}")
+    print(f"cases = {len(cases)}")
+    print(f"failures = {len(failures)}")
+    print(f"reference_cycles = {cycles}")
+    print(f"cpu_seconds = {cpu:.1f}")
+    print(f"wall_seconds = {time.time() - started[1]:.1f}")
+
+
+def lock(parameters_file):
+    folder = run_dir() / "lock"
+    folder.mkdir(parents=True, exist_ok=True)
+    records_path = folder / "cases.jsonl"
+    records_path.unlink(missing_ok=True)
+    environment = {"GERSPAN_LOGIC_RESULTS": str(records_path),
+                   "GERSPAN_LOCK_PARAMETERS": str(pathlib.Path(parameters_file).resolve())}
+    simulate(folder, ["test_lock"], environment)
+    record = read_records(records_path).get("lock_run")
+    if record is None:
+        raise BenchError("the lock run left no record")
+    for name in ("locked_us", "settled_us", "lock_us", "band", "tap"):
+        if name in record["figures"]:
+            print(f"{name} = {record['figures'][name]}")
+    for failure in record["failures"]:
+        print(f"lock run: {failure}")
+    if not record["passed"]:
+        sys.exit(1)
+
+
+def main(arguments):
+    try:
+        if arguments[:1] == ["lock"] and len(arguments) == 2:
+            lock(arguments[1])
+        elif not arguments:
+            bench()
+        elif arguments[:1] == ["--only"] and len(arguments) == 2:
+            bench(arguments[1].split(","))
+        else:
+            raise BenchError("usage: logic.py [--only CASE,CASE | lock PARAMETERS.json]")
+    except (BenchError, MeasurementError) as error:
+        print(f"logic bench error: {error}", file=sys.stderr)
+        sys.exit(2)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
