@@ -1,0 +1,76 @@
+Loop model and model bench
+==========================
+
+Failures met while writing the edge-by-edge model (model/) and the model bench (benches/model.py,
+gerspan/model_measure.py). Figures are from the bench's block runs on the schematic, at tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The band-table transient stopped at 0.05 ps ("timestep too small") when vtune started at the lowest
+       tap, 0.63 V, through 50 ohm
+     - The operating point at that vtune left the tank kick without a solution in the first step. The same deck
+       started at 1.2 V runs
+     - Every band's transient starts at 1.2 V for 2.5 ns, then steps vtune through the seven taps
+   * - With 1.4 ns a tap, the lowest band gave five tank periods, one short of the two settling and three
+       measured periods asked for
+     - The dwell was counted in periods of the highest band
+     - Each tap's frequency is the mean of the whole periods that start 0.55 ns after its step (at least two),
+       and every period must lie within 1% of that mean
+   * - The first PFD cycle had no UP rising edge, and a DN pulse of the DN sweep fell inside the cycle before
+     - UP already sits high in the operating point, and a divider that leads by 0.6 ns fires inside a window
+       of one period taken from the cycle's first edge
+     - The first cycle is not read, and each window ends just before the next cycle's first edge
+   * - The UP widening read from the cycle at zero phase error was -19 ps, against about 260 ps from the cycles
+       at 0.2 to 0.5 ns
+     - The pump turns on about 0.2 ns after its input, so a 0.2 ns pulse delivers far less than Icp times its
+       width. The charge is not linear in the phase error near the locked offset either
+     - The PFD run covers the locked offset plus and minus 0.2 ns, about the modulator's dither. The offset
+       is where the charge crosses zero, and the widening is set so that the model, with the DC currents,
+       locks at that same offset
+   * - Two cycles at the same phase error differed by up to 20 fC
+     - Slow nodes of the pump carry charge over from the cycle before
+     - Every error of the locked range is run twice and only the second cycle is read. pump_history_fc
+       prints the largest difference
+   * - After the late flag of the PFD was retimed, the DN threshold read -157 ps, between a settling cycle
+       and the first point of the DN sweep
+     - The last cycle of a run has no following edge and is not read, so the DN sweep was taken one cycle
+       early. The new DN threshold, about -0.4 ns at tt, also lay outside the sweep (-0.6 to -1.65 ns)
+     - The runs are planned in named groups that the parser maps back onto the cycles, a closing cycle
+       follows the last sweep, and the DN sweep covers -0.15 to -1.2 ns. A sweep in which late is already
+       high at its first point fails
+   * - Band 7 stopped with "timestep too small" in an HBT of the bias block or the oscillator, once at a vtune
+       step of 30 ps and once at a constant 1.39 V (5 ps step, tt, revised oscillator). At ff_cold bands 1
+       and 5 stopped the same way in the prescaler's reference follower after 300 ps ramps of vtune, and
+       bands 4 and 7 in the oscillator and the bias block after 500 ps ramps
+     - It depends on the time step and on how fast vtune moves: each point tried alone passes with vtune
+       held constant, and band 1 at ff_cold passes with 500 ps ramps
+     - vtune moves to each tap in a 500 ps ramp (dwell 1.9 ns) and the step is 4.5 ps (50 a period at
+       4.4 GHz). tt and ss_hot passed with 300 ps ramps and a 1.7 ns dwell, but the last tt run, with 500 ps
+       ramps, stopped 14 ns into a band in the oscillator's pair. A band whose transient stops is now run
+       again alone, first with a 300 ps ramp and then at a 3.5 ps step, and the bench prints how many bands
+       it ran again (vco_bands_run_again); it fails if a band stops in every retry. At tt band 6 needed one
+       retry (make model)
+   * - The oscillator deck had no operating point with the revised prescaler
+     - Newton finds no solution with the prescaler powered, as the vco bench found
+     - As in the vco bench, the prescaler has its own supply, off in the operating point and ramped up over the
+       first 0.5 ns of each transient
+   * - The Icarus run of the RTL spread profile gave only x for s
+     - rst_n was low from time zero, which gives no negedge to the asynchronous resets
+     - The bench pulses rst_n low after time zero
+   * - The pump's charge slope near the locked offset is not its DC current: 0.217 mA against 0.256 mA at tt
+       (code 6), 0.333 mA against 0.300 mA at ss_hot (code 9). Taken as the loop gain, it gave 1.56 MHz at tt
+       with code 6, and 2.48 MHz and 50.5 degrees at ss_hot with code 9. The linear model with those ratios
+       found no single code that met both corners
+     - The charge curves point to the pump's late turn-on, which moves between corners, so the gain at lock
+       does not track Icp R1 as the bandgap V/R bias intends. No run isolated it. The slope is also
+       uncertain, because two cycles at the same error differ by up to 16 fC, as much as 0.1 ns of phase
+       error changes the charge
+     - Not fixed. The model keeps the DC currents, as the loop's gain is defined in Gerspan architecture
+       (Budgets), and the bench prints pump_slope_ua, bandwidth_slope_mhz and phase_margin_slope_deg beside
+       them. The comparison with the transistor loop (model_agreement) will show which holds. A pump whose
+       charge is linear over the locked range would remove the question

@@ -1,0 +1,591 @@
+"""Block measurements for the loop model: decks at one corner and the parsing of their results."""
+
+import sys
+
+import numpy as np
+
+from gerspan import measure
+from gerspan.spice import SimulationError, figure, preamble, read_wrdata, run, usage
+from model.parameters import Parameters
+
+F_REF = 150e6
+PERIOD = 1 / F_REF
+F_TARGET = 3.84e9
+# The reset value of the ICP table in the register block, one pump code for every preset tap.
+ICP_TABLE = [6] * 7
+TAPS = [0.63 + 0.19 * index for index in range(7)]
+CODES = range(16)
+BANDS = range(8)
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _finite(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} is empty or not finite")
+    return values
+
+
+def echo_values(log, key):
+    """Values of the log lines 'key NAME VALUE' as a dict; a line that does not parse fails."""
+    values = {}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != key:
+            continue
+        try:
+            name, value = words[1], float(words[2])
+        except (IndexError, ValueError):
+            raise MeasurementError(f"unreadable line: {line.strip()}") from None
+        values[name] = value
+    if not values:
+        raise MeasurementError(f"no '{key}' line in the log")
+    return values
+
+
+# Loop filter
+
+FILTER_LEVEL = 1.2
+FILTER_DELTA = 0.05
+FILTER_FREQUENCY = 1e6
+
+
+def filter_deck(env):
+    """The filter alone with every node held by a source, so each element is read from one current."""
+    high, low = FILTER_LEVEL + FILTER_DELTA, FILTER_LEVEL - FILTER_DELTA
+    omega = 2 * np.pi * FILTER_FREQUENCY
+    control = [
+        # R1 alone carries current
+        f"alter vin dc={high}", f"alter vc1 dc={low}", f"alter vvt dc={high}", "op",
+        'echo "filter r1_current $&i(vc1)"',
+        # R3 alone carries current
+        f"alter vin dc={high}", f"alter vc1 dc={high}", f"alter vvt dc={low}", "op",
+        'echo "filter r3_current $&i(vvt)"',
+        f"alter vin dc={FILTER_LEVEL}", f"alter vc1 dc={FILTER_LEVEL}", f"alter vvt dc={FILTER_LEVEL}",
+    ]
+    for source, name in (("vin", "c2"), ("vc1", "c1"), ("vvt", "c3")):
+        others = [other for other in ("vin", "vc1", "vvt") if other != source]
+        control += [f"alter {source} ac=1"] + [f"alter {other} ac=0" for other in others]
+        control += [f"ac lin 1 {FILTER_FREQUENCY:g} {FILTER_FREQUENCY:g}",
+                    f"let admittance = -imag(i({source})) / {omega:.9e}",
+                    f'echo "filter {name} $&admittance"']
+    return f"""* loop filter elements
+{preamble(env)}
+xfilter in vtune 0 loop_filter
+vin in 0 dc {FILTER_LEVEL} ac 0
+vc1 xfilter.c1 0 dc {FILTER_LEVEL} ac 0
+vvt vtune 0 dc {FILTER_LEVEL} ac 0
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def filter_values(log):
+    """R1, C1, C2, R3 and C3 from the filter deck's log, each checked for sign."""
+    values = echo_values(log, "filter")
+    missing = {"r1_current", "r3_current", "c1", "c2", "c3"} - set(values)
+    if missing:
+        raise MeasurementError("filter log lacks " + ", ".join(sorted(missing)))
+    # vc1 sinks the R1 current and vvt the R3 current, which ngspice counts as positive into the source
+    r1 = 2 * FILTER_DELTA / values["r1_current"]
+    r3 = 2 * FILTER_DELTA / values["r3_current"]
+    result = {"r1": r1, "r3": r3, "c1": values["c1"], "c2": values["c2"], "c3": values["c3"]}
+    for name, value in result.items():
+        if not np.isfinite(value) or value <= 0:
+            raise MeasurementError(f"filter {name} = {value:g} is not positive")
+    return result
+
+
+# Charge pump, static
+
+FORCE_RESISTANCE = 10
+STATES = ("idle", "up", "dn")
+
+
+def _logic_source(name, value):
+    return f"v{name}_in {name}_in 0 {value}\nx{name}_buffer {name} {name}_in vdd 0 sg13g2_buf_1"
+
+
+def pump_block(env, code, inputs):
+    """Bias, pump and the pump's logic inputs through kit buffers; inputs maps up, upb, dn, dnb to sources."""
+    vdd = env["vdd"]
+    levels = {f"icp{bit}": f"{vdd if code >> bit & 1 else 0:g}" for bit in range(4)}
+    levels.update({"pre_en": "0", "pre0": "0", "pre1": "0", "pre2": "0"})
+    lines = [f"vvdd vdd 0 {vdd:g}", f"vvdd33 vdd33 0 {env['vdd33']:g}",
+             _logic_source("pd", "0"),
+             "xbias vdd33 0 pd ib_cp ib_vco ib_pre ib_buf ib_ota bias"]
+    for name in ("vco", "pre", "buf"):
+        lines.append(f"xload_{name} ib_{name} ib_{name} 0 0 sg13_hv_nmos w=16u l=1u ad=9.6p as=9.6p pd=33.2u ps=33.2u")
+    lines += [_logic_source(name, value) for name, value in {**inputs, **levels}.items()]
+    lines.append("xcp vdd33 vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 pre_en pre0 pre1 pre2 ib_cp ib_ota out cp")
+    return "\n".join(lines)
+
+
+def pump_deck(env):
+    """Pump currents idle, UP on and DN on, for every code, with out forced over the tap voltages."""
+    vdd = env["vdd"]
+    inputs = {"up": "0", "upb": f"{vdd:g}", "dn": "0", "dnb": f"{vdd:g}"}
+    sweep = f"dc vforce {TAPS[0]:.4f} {TAPS[-1] + 0.001:.4f} {TAPS[1] - TAPS[0]:.4f}"
+    states = {"idle": [], "up": [f"alter vup_in dc={vdd:g}", "alter vupb_in dc=0"],
+              "dn": [f"alter vdn_in dc={vdd:g}", "alter vdnb_in dc=0"]}
+    control = []
+    for code in CODES:
+        control += [f"alter vicp{bit}_in dc={vdd if code >> bit & 1 else 0:g}" for bit in range(4)]
+        for state, changes in states.items():
+            control += changes + [sweep, f"wrdata pump_{code}_{state}.dat i(vforce)"]
+            control += ["alter vup_in dc=0", f"alter vupb_in dc={vdd:g}", "alter vdn_in dc=0", f"alter vdnb_in dc={vdd:g}"]
+    return f"""* pump currents at every code
+{preamble(env)}
+{pump_block(env, 0, inputs)}
+vforce force 0 {TAPS[3]:.4f}
+rforce force out {FORCE_RESISTANCE}
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def pump_currents(idle, up, down):
+    """UP, DN and bleed (A, each positive) from the current the pump sends out idle, with UP and with DN on."""
+    idle, up, down = (_finite(name, values) for name, values in (("idle", idle), ("up", up), ("dn", down)))
+    if not idle.shape == up.shape == down.shape:
+        raise MeasurementError("pump sweeps differ in length")
+    source, sink, bleed = up - idle, idle - down, -idle
+    if np.any(source <= 0) or np.any(sink <= 0):
+        raise MeasurementError("UP does not source or DN does not sink")
+    if np.any(bleed <= 0):
+        raise MeasurementError("the idle pump does not sink a bleed")
+    return source, sink, bleed
+
+
+def at_voltage(voltages, values, vtune):
+    voltages, values = _finite("voltages", voltages), _finite("values", values)
+    if not voltages[0] - 0.2 <= vtune <= voltages[-1] + 0.2:
+        raise MeasurementError(f"vtune {vtune:.3f} V lies outside the swept {voltages[0]:.2f} to {voltages[-1]:.2f} V")
+    return float(np.interp(vtune, voltages, values))
+
+
+# PFD with the pump
+
+PFD_START = 2e-9
+PFD_EDGE = 60e-12
+PFD_SETTLE = 0.3e-9
+PFD_MAX_STEP = 100e-12
+# The locked offset is expected near bleed T / Iup less this, the pump's usual widening plus the reset.
+PFD_GUESS = 0.25e-9
+
+
+def pfd_plan(centre):
+    """The phase error of each cycle (divider edge minus reference edge, positive when the reference
+    leads), in named groups: settling cycles, the locked range around centre with each error run twice,
+    a sweep of each sign for the late flag, and one cycle at the end that closes the last sweep."""
+    steps = np.round(centre + 0.1e-9 * np.arange(-2, 3), 12)
+    return [
+        ("settle", [PFD_SETTLE] * 2),
+        ("locked", [float(error) for error in np.repeat(steps, 2)]),
+        ("late_up", [float(error) for error in np.round(centre + 0.1e-9 * np.arange(3, 11), 12)]),
+        ("settle", [PFD_SETTLE] * 2),
+        ("late_dn", [float(error) for error in np.round(-0.15e-9 * np.arange(1, 9), 12)]),
+        ("end", [PFD_SETTLE]),
+    ]
+
+
+def pfd_offsets(plan):
+    return [error for _, group in plan for error in group]
+
+
+def pfd_groups(cycles, plan):
+    """pfd_cycles split into the plan's groups; pfd_cycles drops the first and the last cycle."""
+    expected = len(pfd_offsets(plan)) - 2
+    if len(cycles) != expected:
+        raise MeasurementError(f"{len(cycles)} PFD cycles, {expected} expected")
+    groups, position = {}, -1
+    for name, group in plan:
+        groups.setdefault(name, [])
+        groups[name] += cycles[max(position, 0):position + len(group)]
+        position += len(group)
+    return groups
+
+
+def _clock_source(name, edges):
+    points = ["0 0"]
+    for rise in edges:
+        fall = rise + PERIOD / 2
+        points += [f"{rise:.6e} 0", f"{rise + PFD_EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}",
+                   f"{fall + PFD_EDGE:.6e} 0"]
+    lines = [f"v{name}_source {name}_source 0 PWL("]
+    lines += ["+ " + " ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+    return "\n".join(lines + ["+ )"])
+
+
+def pfd_edges(offsets):
+    ref = PFD_START + PERIOD * np.arange(len(offsets))
+    return ref, ref + np.array(offsets)
+
+
+def pfd_deck(env, code, vout, plan):
+    """The PFD driving the pump into out forced at vout, with ref and div through 50 ohm and kit buffers."""
+    ref, div = pfd_edges(pfd_offsets(plan))
+    stop = ref[-1] + PERIOD
+    return f"""* PFD and pump, one phase error a cycle
+{preamble(env)}
+.param vdd={env['vdd']:g}
+{pump_block(env, code, {})}
+{_clock_source("ref", ref)}
+{_clock_source("div", div)}
+rref ref_source ref_in 50
+rdiv div_source div_in 50
+xref_buffer ref ref_in vdd 0 sg13g2_buf_2
+xdiv_buffer div div_in vdd 0 sg13g2_buf_2
+xpfd vdd 0 ref div up upb dn dnb late pfd
+* estimated wire loads
+cwref ref 0 10f
+cwdiv div 0 5f
+vforce force 0 {vout:.4f}
+rforce force out {FORCE_RESISTANCE}
+.option method=trap
+.control
+tran 2p {stop:.6e} 0 {PFD_MAX_STEP:g}
+wrdata pfd.dat v(ref) v(div) v(up) v(dn) v(late) i(vforce)
+rusage all
+.endc
+.end
+"""
+
+
+def pfd_cycles(time, ref, div, up, dn, late, current, half):
+    """Per reference cycle: phase error, UP and DN widths, net charge sent out, and late after the cycle.
+
+    late is read just before the next reference edge, because the PFD registers it at the falling edge.
+    """
+    arrays = [_finite(name, values) for name, values in
+              (("time", time), ("ref", ref), ("div", div), ("up", up), ("dn", dn), ("late", late),
+               ("current", current))]
+    time, ref, div, up, dn, late, current = arrays
+    ref_edges = measure.crossings(time, ref, half, +1)
+    div_edges = measure.crossings(time, div, half, +1)
+    up_rise, up_fall = measure.crossings(time, up, half, +1), measure.crossings(time, up, half, -1)
+    dn_rise, dn_fall = measure.crossings(time, dn, half, +1), measure.crossings(time, dn, half, -1)
+    if ref_edges.size < 2 or ref_edges.size != div_edges.size:
+        raise MeasurementError(f"{ref_edges.size} reference and {div_edges.size} divider edges")
+    cycles = []
+    # the first cycle starts from the operating point, where UP may already be high
+    for index, edge in enumerate(ref_edges[:-1]):
+        if index == 0:
+            continue
+        # from just before this cycle's first edge to just before the next cycle's
+        start = min(edge, div_edges[index]) - 0.1e-9
+        end = min(ref_edges[index + 1], div_edges[index + 1]) - 0.1e-9
+
+        def width(rises, falls):
+            rise = rises[(rises >= start) & (rises < end)]
+            fall = falls[(falls > start) & (falls < end)]
+            if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
+                raise MeasurementError(f"cycle {index}: no single pulse")
+            return fall[0] - rise[0]
+
+        inside = (time >= start) & (time <= end)
+        cycles.append({
+            "error": div_edges[index] - edge,
+            "up": width(up_rise, up_fall),
+            "dn": width(dn_rise, dn_fall),
+            "charge": float(np.trapezoid(current[inside], time[inside])),
+            "late": bool(np.interp(ref_edges[index + 1] - 0.3e-9, time, late) > half),
+        })
+    return cycles
+
+
+def late_threshold(errors, flags, sign):
+    """Phase error at which late rises, midway between the last cycle without it and the first with it.
+
+    sign +1 reads the UP side (errors rising), -1 the DN side (errors falling). The flags must change
+    exactly once along the sweep.
+    """
+    errors = sign * _finite("errors", errors)
+    if np.any(np.diff(errors) <= 0):
+        raise MeasurementError("late sweep is not monotonic")
+    flags = np.asarray(flags, dtype=bool)
+    changes = np.flatnonzero(np.diff(flags.astype(int)))
+    if flags[0] or not flags[-1] or changes.size != 1:
+        raise MeasurementError(f"late does not rise exactly once along the sweep: {flags.astype(int).tolist()}")
+    index = changes[0]
+    return sign * (errors[index] + errors[index + 1]) / 2
+
+
+def pfd_figures(cycles, plan, up_current, dn_current, bleed):
+    """Reset delay, UP widening, the charge slope near lock and both late thresholds from pfd_cycles.
+
+    The pump turns on about 0.2 ns after its input, so the charge of a cycle is not linear in the phase
+    error: near the locked offset its slope was 0.85 of the DC UP current at tt and 1.11 at ss_hot.
+    Each error of the locked range is run twice and only the second cycle is read, because the first
+    still carries up to 20 fC from the cycle before. The locked offset is where the charge crosses zero,
+    and the widening is set so that the model's charge with the DC currents, Iup (e + reset + widening)
+    - Idn reset - Ibleed T, is zero at that offset. The slope of a line through those cycles is returned
+    beside them.
+    """
+    groups = pfd_groups(cycles, plan)
+    locked = groups["locked"]
+    # the DN pulse lasts the reset delay whenever the reference leads
+    reset_delay = float(np.mean([cycle["dn"] for cycle in locked]))
+    errors = np.array([cycle["error"] for cycle in locked[1::2]])
+    charges = np.array([cycle["charge"] for cycle in locked[1::2]])
+    history = max(abs(first["charge"] - second["charge"]) for first, second in zip(locked[0::2], locked[1::2]))
+    slope = np.polyfit(errors, charges, 1)[0]
+    if slope <= 0:
+        raise MeasurementError(f"net charge falls as the reference leads further ({slope * 1e6:.1f} uA)")
+    crossing = np.flatnonzero((charges[:-1] < 0) & (charges[1:] >= 0))
+    if crossing.size != 1:
+        raise MeasurementError("net charge does not cross zero once over the locked range: "
+                               + " ".join(f"{value * 1e15:.1f}" for value in charges) + " fC")
+    index = crossing[0]
+    offset = errors[index] - charges[index] * (errors[index + 1] - errors[index]) / (charges[index + 1] - charges[index])
+    widening = (bleed * PERIOD + dn_current * reset_delay) / up_current - reset_delay - offset
+    up_sweep, dn_sweep = groups["late_up"], groups["late_dn"]
+    return {
+        "reset_delay": reset_delay,
+        "up_widening": float(widening),
+        "offset": float(offset),
+        "slope": float(slope),
+        "history": float(history),
+        "late_up": late_threshold([c["error"] for c in up_sweep], [c["late"] for c in up_sweep], +1),
+        "late_dn": late_threshold([c["error"] for c in dn_sweep], [c["late"] for c in dn_sweep], -1),
+    }
+
+
+# Oscillator
+
+VCO_STEP = 4.5e-12
+VCO_START = 2.5e-9
+VCO_DWELL = 1.9e-9
+# A faster vtune ramp stopped the transient with "timestep too small" in an HBT: band 7 at tt after
+# 30 ps, bands 1 and 5 at ff_cold after 300 ps.
+VCO_EDGE = 500e-12
+# after its ramp vtune settles through 50 ohm within a period, and the tank within about one more
+VCO_SKIP = 0.45e-9
+VCO_PERIODS = 2
+
+
+# A band whose transient stops is run again alone with another ramp or step. The stop is the solver's,
+# not the circuit's: each point that stopped passed alone, or with another ramp.
+VCO_RETRIES = ((300e-12, 4.5e-12), (500e-12, 3.5e-12))
+
+
+def vco_vtune_source(edge=VCO_EDGE):
+    """vtune at 1.2 V for the start, then each tap for one dwell, reached by a ramp at the dwell's start."""
+    points = ["0 1.2"]
+    previous = 1.2
+    for index, voltage in enumerate(TAPS):
+        start = VCO_START + index * VCO_DWELL
+        points += [f"{start:.4e} {previous:.4f}", f"{start + edge:.4e} {voltage:.4f}"]
+        previous = voltage
+    return "PWL(" + " ".join(points) + ")", VCO_START + len(TAPS) * VCO_DWELL
+
+
+def vco_deck(env, bands=BANDS, edge=VCO_EDGE, step=VCO_STEP, loads=True):
+    """The oscillator loaded by its output buffer and the prescaler, with its bias: the vtune input
+    capacitance at each tap (not oscillating), then one transient a band through the tap voltages."""
+    vdd = env["vdd"]
+    source, stop = vco_vtune_source(edge)
+    control = []
+    for voltage in TAPS if loads else ():
+        control += [f"alter vvt dc={voltage:.4f}", "ac lin 1 1e6 1e6",
+                    "let cin = abs(imag(i(vvt))) / (2 * pi * 1e6)", f'echo "cin {voltage:.4f} $&cin"']
+    control.append("alter vvt dc=1.2")
+    for band in bands:
+        control += [f"alter vband{bit}_in dc={vdd * (band >> bit & 1):g}" for bit in range(3)]
+        control += [f"tran {step:g} {stop:.4e} 0 {step:g}", f"wrdata vco_{band}.dat v(outp)-v(outn)"]
+    return f"""* oscillator band table
+{preamble(env)}
+vcore vdd33c 0 dc {env['vdd33']:g}
+vaux vdd33a 0 dc {env['vdd33']:g}
+vvdd vdd 0 dc {vdd:g}
+{_logic_source("pd", "0")}
+xbias vdd33a 0 pd ib_cp ib_vco ib_pre ib_buf ib_ota bias
+xdcp ib_cp ib_cp 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdota ib_ota ib_ota 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+{_logic_source("band0", "0")}
+{_logic_source("band1", "0")}
+{_logic_source("band2", "0")}
+* 50 ohm lets vtune settle within a cycle of each step
+vvt vtune_in 0 dc 1.2 ac 1 {source}
+rvt vtune_in vtune 50
+xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco outp outn vco
+xbuf vdd33c 0 outp outn ib_buf bufp bufn out_buffer
+cbufp bufp 0 100f
+cbufn bufn 0 100f
+* Newton finds no operating point with the prescaler powered, so it has its own supply, which is off in
+* the operating point and rises over the first half nanosecond of each transient.
+vprescaler vdd33p 0 pwl(0 0 0.5n {env['vdd33']:g})
+{_logic_source("mc", "0")}
+xpre vdd33p vdd 0 outp outn mc ib_pre pout prescaler
+xpload pout_load pout vdd 0 sg13g2_inv_1
+* An .ic on the tank leaves the prescaler's operating point unsolvable, so one current pulse starts it.
+ikick outp outn pulse(0 4m 0 20p 20p 60p 1)
+.option method=trap rshunt=1e12
+.control
+{chr(10).join(control)}
+rusage all
+.endc
+.end
+"""
+
+
+def dwell_frequencies(time, tank, edge=VCO_EDGE):
+    """Mean frequency over the whole periods of each tap's dwell that start VCO_SKIP after its ramp.
+
+    At least VCO_PERIODS periods are needed, and every one must lie within 1% of their mean, so a
+    stopped or glitching oscillator fails.
+    """
+    edges = measure.crossings(time, tank, 0.0, +1)
+    frequencies = []
+    for index in range(len(TAPS)):
+        start = VCO_START + index * VCO_DWELL
+        window = edges[(edges > start + edge + VCO_SKIP) & (edges <= start + VCO_DWELL)]
+        if window.size < VCO_PERIODS + 1:
+            raise MeasurementError(f"tap {index}: {max(window.size - 1, 0)} tank periods in the dwell")
+        periods = np.diff(window)
+        mean = (window[-1] - window[0]) / periods.size
+        if np.max(np.abs(periods - mean)) > 0.01 * mean:
+            raise MeasurementError(f"tap {index}: tank periods differ by more than 1%")
+        frequencies.append(1 / mean)
+    return frequencies
+
+
+def oscillator_runs(env, folder, totals):
+    """The band-table deck, with every band that stopped run again alone. Returns the first deck's log and,
+    for each band run again, its data file and ramp."""
+    retried = {}
+    for stale in (folder / "vco").glob("vco_*.dat"):
+        stale.unlink()
+    try:
+        text = run(vco_deck(env), folder / "vco", "vco")
+        spent("vco", text, totals)
+        return text, retried
+    except SimulationError as error:
+        log_path = folder / "vco" / "vco.log"
+        text = log_path.read_text(errors="replace") if log_path.exists() else ""
+        if "Timestep too small" not in text or "cin" not in text:
+            raise
+        log("vco: a band transient stopped on the time step; every band without its data is run again alone")
+        try:
+            spent("vco", text, totals)
+        except SimulationError:
+            log("vco: the stopped deck left no CPU figure")
+    for band in BANDS:
+        path = folder / "vco" / f"vco_{band}.dat"
+        try:
+            data = read_wrdata(path, ["tank"])
+            dwell_frequencies(data["time"], data["tank"])
+            continue
+        except (OSError, ValueError, SimulationError):
+            pass
+        for attempt, (edge, step) in enumerate(VCO_RETRIES, 1):
+            name = f"vco_band{band}_retry{attempt}"
+            try:
+                retry = run(vco_deck(env, [band], edge, step, loads=False), folder / name, name)
+            except SimulationError:
+                log(f"{name}: stopped as well")
+                continue
+            spent(name, retry, totals)
+            retried[band] = (folder / name / f"vco_{band}.dat", edge)
+            break
+        else:
+            raise SimulationError(f"vco: band {band} stopped in every retry")
+    log("vco: bands run again alone: " + " ".join(str(band) for band in sorted(retried)))
+    return text, retried
+
+
+# All blocks at one corner
+
+def log(*text):
+    print(*text, file=sys.stderr, flush=True)
+
+
+def spent(name, text, totals):
+    steps, cpu = usage(text, name)
+    totals.append((name, steps, cpu))
+    log(f"{name}: {steps} steps, {cpu:.1f} CPU s")
+
+
+def measure_blocks(env):
+    """Every block the loop model needs, measured at env's corner. Returns Parameters, the lock point and the runs' cost."""
+    folder = env["dir"]
+    totals = []
+
+    # oscillator: vtune load, then f(band, vtune) at the taps
+    text, retried = oscillator_runs(env, folder, totals)
+    figure("vco_bands_run_again", len(retried))
+    loads = echo_values(text, "cin")
+    c_vtune_taps = [loads[f"{voltage:.4f}"] for voltage in TAPS]
+    band_table = []
+    for band in BANDS:
+        path, edge = retried.get(band, (folder / "vco" / f"vco_{band}.dat", VCO_EDGE))
+        data = read_wrdata(path, ["tank"])
+        frequencies = dwell_frequencies(data["time"], data["tank"], edge)
+        band_table.append(list(zip(TAPS, frequencies)))
+        log(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in frequencies) + " GHz")
+
+    # filter elements
+    text = run(filter_deck(env), folder / "filter", "filter")
+    elements = filter_values(text)
+    log("filter: " + ", ".join(f"{name} {value:.4g}" for name, value in elements.items()))
+
+    # lock point from the table alone, as the pump currents are read there
+    provisional = Parameters(f_ref=F_REF, **elements, c_vtune=float(np.mean(c_vtune_taps)),
+                             icp_up=[1.0] * 16, icp_dn=[1.0] * 16, bleed=[0.1] * 16, reset_delay=1e-10,
+                             up_widening=0.0, late_threshold=1e-9, taps=TAPS, band_table=band_table,
+                             icp_table=ICP_TABLE)
+    point = provisional.lock_point(F_TARGET)
+    if point is None:
+        raise MeasurementError(f"no band reaches {F_TARGET / 1e9:.2f} GHz between the taps")
+    band, vtune = point
+    c_vtune = at_voltage(TAPS, c_vtune_taps, vtune)
+    tap = int(np.argmin([abs(voltage - vtune) for voltage in TAPS]))
+    code = ICP_TABLE[tap]
+    log(f"lock point: band {band}, vtune {vtune:.3f} V, nearest tap {tap}, pump code {code}, "
+        f"vtune load {c_vtune * 1e12:.3f} pF")
+
+    # pump currents at every code, read at the lock vtune
+    text = run(pump_deck(env), folder / "pump", "pump")
+    up, dn, bleed = [], [], []
+    for each in CODES:
+        sweeps = [read_wrdata(folder / "pump" / f"pump_{each}_{state}.dat", ["i"]) for state in STATES]
+        if any(sweep["time"].size != len(TAPS) for sweep in sweeps):
+            raise MeasurementError(f"pump sweep at code {each} has the wrong number of points")
+        source, sink, drain = pump_currents(*(sweep["i"] for sweep in sweeps))
+        voltages = sweeps[0]["time"]
+        up.append(at_voltage(voltages, source, vtune))
+        dn.append(at_voltage(voltages, sink, vtune))
+        bleed.append(at_voltage(voltages, drain, vtune))
+    log(f"pump at code {code}: up {up[code] * 1e6:.1f} uA, dn {dn[code] * 1e6:.1f} uA, bleed {bleed[code] * 1e6:.2f} uA")
+
+    # PFD into the pump: reset delay, UP widening and the late flag
+    centre = round((bleed[code] * PERIOD / up[code] - PFD_GUESS) / 10e-12) * 10e-12
+    plan = pfd_plan(centre)
+    text = run(pfd_deck(env, code, vtune, plan), folder / "pfd", "pfd")
+    spent("pfd", text, totals)
+    data = read_wrdata(folder / "pfd" / "pfd.dat", ["ref", "div", "up", "dn", "late", "i"])
+    cycles = pfd_cycles(data["time"], data["ref"], data["div"], data["up"], data["dn"], data["late"], data["i"],
+                        env["vdd"] / 2)
+    pfd = pfd_figures(cycles, plan, up[code], dn[code], bleed[code])
+    log(f"pfd: reset delay {pfd['reset_delay'] * 1e12:.0f} ps, locked offset {pfd['offset'] * 1e12:.0f} ps, "
+        f"UP widening {pfd['up_widening'] * 1e12:.0f} ps, charge slope {pfd['slope'] * 1e6:.0f} uA there against "
+        f"{up[code] * 1e6:.0f} uA DC, late beyond {pfd['late_up'] * 1e12:.0f} ps and below "
+        f"{pfd['late_dn'] * 1e12:.0f} ps, cycle history up to {pfd['history'] * 1e15:.1f} fC")
+
+    parameters = Parameters(f_ref=F_REF, **elements, c_vtune=c_vtune, icp_up=up, icp_dn=dn,
+                            bleed=bleed, reset_delay=pfd["reset_delay"], up_widening=pfd["up_widening"],
+                            late_threshold=1e-9, taps=TAPS, band_table=band_table, icp_table=ICP_TABLE)
+    # the model counts the late thresholds from the locked offset
+    offset = parameters.locked_offset(code)
+    parameters.late_threshold = pfd["late_up"] - offset
+    parameters.late_threshold_dn = offset - pfd["late_dn"]
+    parameters.check()
+    return parameters, {"band": band, "vtune": vtune, "tap": tap, "code": code, "slope": pfd["slope"],
+                        "history": pfd["history"]}, totals

@@ -1,0 +1,1 @@
+"""Edge-by-edge model of the Gerspan loop, its linear counterpart and the modulator twins."""

@@ -1,0 +1,277 @@
+"""Random jitter estimate: the phase noise of each source, shaped by the linear loop and integrated."""
+
+import csv
+import sys
+
+import numpy as np
+from scipy import signal
+
+from model import linear
+from model.mash import MODULUS, Mash11
+from model.spread import Spread
+
+BOLTZMANN = 1.380649e-23
+BAND = (1e4, 1e8)
+F_TARGET = 3.84e9
+N_INT, N_FRAC = 25, round(0.6 * MODULUS)
+GRID_POINTS = 4001
+MASH_CYCLES = 2 ** 18
+MASH_SEGMENT = 2 ** 14
+SOURCES = ("vco", "pump", "filter", "divider_pfd", "mash")
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def frequency_grid(band=BAND, points=GRID_POINTS):
+    return np.logspace(np.log10(band[0]), np.log10(band[1]), points)
+
+
+def interpolate(f_new, f, density):
+    """Spectral density at f_new, straight between points on log-log axes where it is positive."""
+    f, density, f_new = (np.asarray(value, dtype=float) for value in (f, density, f_new))
+    if np.min(f_new) < f[0] * (1 - 1e-9) or np.max(f_new) > f[-1] * (1 + 1e-9):
+        raise NoiseError(f"spectrum known over {f[0]:.3g} to {f[-1]:.3g} Hz only")
+    if np.all(density > 0):
+        return 10 ** np.interp(np.log10(f_new), np.log10(f), np.log10(density))
+    return np.interp(np.log10(f_new), np.log10(f), density)
+
+
+def integrated_jitter(f, s_phi, f_out, band=BAND):
+    """rms jitter (s) of a single-sided phase spectrum s_phi (rad^2/Hz at f_out) over band.
+
+    The spectrum is taken straight between its points, so f must reach both ends of the band.
+    """
+    f = np.asarray(f, dtype=float)
+    s_phi = np.asarray(s_phi, dtype=float)
+    if f.shape != s_phi.shape or f.ndim != 1 or f.size < 2:
+        raise NoiseError("frequency and spectrum must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(s_phi)) and np.all(s_phi >= 0)):
+        raise NoiseError("a phase noise density is negative or not finite")
+    if np.any(np.diff(f) <= 0) or f[0] > band[0] * (1 + 1e-9) or f[-1] < band[1] * (1 - 1e-9):
+        raise NoiseError(f"spectrum over {f[0]:.3g} to {f[-1]:.3g} Hz does not span {band[0]:g} to {band[1]:g} Hz")
+    inside = (f > band[0]) & (f < band[1])
+    grid = np.concatenate([[band[0]], f[inside], [band[1]]])
+    density = np.concatenate([np.interp([band[0]], f, s_phi), s_phi[inside], np.interp([band[1]], f, s_phi)])
+    return float(np.sqrt(np.trapezoid(density, grid)) / (2 * np.pi * f_out))
+
+
+def transfers(f, parameters, kvco, icp, n, open_loop=linear.open_loop):
+    """Output phase per unit of a phase at the PFD input counted in output radians, and per unit of
+    free-running oscillator phase."""
+    gain = open_loop(f, parameters, kvco, icp, n)
+    return gain / (1 + gain), 1 / (1 + gain)
+
+
+# sources
+
+def cycle_mean(first, second, points=720):
+    """Mean over one cycle of the product of two periodic functions, each given as (phases, values)."""
+    grid = 2 * np.pi * np.arange(points) / points
+    values = [np.interp(grid, phases, samples, period=2 * np.pi) for phases, samples in (first, second)]
+    return float(np.mean(values[0] * values[1]))
+
+
+def vco_phase_noise(f, isf, frozen, push, low):
+    """Free-running oscillator phase noise (rad^2/Hz, single-sided).
+
+    White noise enters through the impulse sensitivity h (rad/C) weighted by the tank current's noise
+    at each point of the cycle, S_phi = <h^2 S> / (2 pi f)^2. Slow noise of the bias current moves the
+    frequency by the measured pushing, S_phi = (push / f)^2 S_ib.
+    """
+    phases, sensitivity = isf
+    white = cycle_mean((phases, sensitivity ** 2), frozen)
+    return white / (2 * np.pi * f) ** 2 + push ** 2 * interpolate(f, *low) / f ** 2
+
+
+def pump_duties(parameters, code):
+    """Share of a reference period for each PFD state in lock. The bleed keeps UP the longer pulse."""
+    offset = parameters.locked_offset(code) + parameters.up_widening
+    both = parameters.reset_delay
+    up, down = max(offset, 0.0), max(-offset, 0.0)
+    shares = {state: time * parameters.f_ref for state, time in (("both", both), ("up", up), ("dn", down))}
+    shares["idle"] = 1 - sum(shares.values())
+    if shares["idle"] < 0:
+        raise NoiseError(f"PFD pulses outlast the reference period: {shares}")
+    return shares
+
+
+def pump_noise(f, spectra, duties):
+    """Pump output current noise (A^2/Hz) in lock, from the density of each static PFD state.
+
+    The idle state's noise (bleed and off switches) flows all the time. The extra noise of a state that
+    lasts a share d of each period is sampled by it: at low frequency it reaches the output as d^2 S(f),
+    and its white floor, taken at the highest point of the sweep, folds down from the reference harmonics
+    as (d - d^2) S. We add the states' low-frequency parts as if fully correlated, since they share the bias.
+    """
+    idle = interpolate(f, *spectra["idle"])
+    low = np.zeros(np.shape(f))
+    folded = 0.0
+    for state, share in duties.items():
+        if state == "idle" or share == 0:
+            continue
+        frequency, density = spectra[state]
+        extra = np.clip(interpolate(f, frequency, density) - idle, 0, None)
+        floor = max(density[-1] - spectra["idle"][1][-1], 0.0)
+        low = low + share * np.sqrt(extra)
+        folded += (share - share ** 2) * floor
+    return idle + low ** 2 + folded
+
+
+def filter_vtune_noise(f, parameters, temperature):
+    """vtune noise (V^2/Hz) from the thermal noise of R1 and R3, with the pump's output open."""
+    p = parameters
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    zero = np.zeros_like(s)
+    # nodes: out, vtune, between R1 and C1
+    admittance = np.array([
+        [s * p.c2 + 1 / p.r1 + 1 / p.r3, zero - 1 / p.r3, zero - 1 / p.r1],
+        [zero - 1 / p.r3, s * (p.c3 + p.c_vtune) + 1 / p.r3, zero],
+        [zero - 1 / p.r1, zero, s * p.c1 + 1 / p.r1],
+    ]).transpose(2, 0, 1)
+    impedance = np.linalg.inv(admittance)
+    total = np.zeros(s.shape)
+    for resistance, (node_a, node_b) in ((p.r1, (0, 2)), (p.r3, (0, 1))):
+        transfer = impedance[:, 1, node_a] - impedance[:, 1, node_b]
+        total += np.abs(transfer) ** 2 * 4 * BOLTZMANN * temperature / resistance
+    return total
+
+
+def edge_phase_noise(f, sigma_edge, f_ref, f_out):
+    """White phase noise (output rad^2/Hz) of an edge jitter sigma_edge (s rms) at each PFD comparison."""
+    sigma = 2 * np.pi * f_out * sigma_edge
+    return np.full(np.shape(f), 2 * sigma ** 2 / f_ref)
+
+
+def mash_sequence(cycles=MASH_CYCLES, n_int=N_INT, n_frac=N_FRAC, spread=True):
+    """The divider's instantaneous phase error from the MASH (output rad), from the model's MASH 1-1 and
+    spread cycle for cycle, with the spread profile removed: the sum of each period's modulus less the
+    deviated N of that cycle.
+    """
+    mash = Mash11()
+    profile = Spread(n_int, n_frac)
+    error = np.empty(cycles)
+    for cycle in range(cycles):
+        word_int, word_frac = profile.next() if spread else (n_int, n_frac)
+        mash.rising(word_frac)
+        modulus = 24 + mash.falling(word_int)
+        error[cycle] = modulus - (word_int + word_frac / MODULUS)
+    phase = 2 * np.pi * np.cumsum(error)
+    return phase - np.mean(phase)
+
+
+def mash_phase_noise(f, sequence, f_ref, segment=MASH_SEGMENT):
+    """Single-sided density (rad^2/Hz) of the sampled divider phase error, zero above half f_ref."""
+    frequencies, density = signal.welch(sequence, fs=f_ref, window="hann", nperseg=segment, detrend="constant")
+    f = np.asarray(f, dtype=float)
+    if f.min() < frequencies[1]:
+        raise NoiseError(f"MASH spectrum resolves {frequencies[1]:.3g} Hz, {f.min():.3g} Hz asked")
+    out = np.zeros(f.shape)
+    below = f < frequencies[-1]
+    out[below] = interpolate(f[below], frequencies[1:], density[1:])
+    return out
+
+
+# the estimate
+
+def shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_out,
+                   open_loop=linear.open_loop):
+    """Output phase noise of each source (rad^2/Hz), shaped by the loop, and the free-running oscillator."""
+    reference, oscillator = transfers(f, parameters, kvco, icp, n, open_loop)
+    free_running = vco_phase_noise(f, measured["isf"], measured["frozen"], measured["push"], measured["low"])
+    pump = pump_noise(f, measured["pump"], pump_duties(parameters, code))
+    shaped = {
+        "vco": np.abs(oscillator) ** 2 * free_running,
+        "pump": np.abs(reference * 2 * np.pi * n / icp) ** 2 * pump,
+        "filter": np.abs(oscillator * kvco / f) ** 2 * filter_vtune_noise(f, parameters, temperature),
+        "divider_pfd": np.abs(reference) ** 2 * edge_phase_noise(f, measured["edge_jitter"], parameters.f_ref, f_out),
+        "mash": np.abs(reference) ** 2 * mash_phase_noise(f, measured["mash"], parameters.f_ref),
+    }
+    return shaped, free_running
+
+
+def jitter_by_source(f, shaped, f_out, band=BAND):
+    """rms jitter of each source and their root-sum-square (ps)."""
+    figures = {f"rj_{name}_ps": integrated_jitter(f, shaped[name], f_out, band) * 1e12 for name in SOURCES}
+    figures["rj_ps"] = float(np.sqrt(sum(value ** 2 for value in figures.values())))
+    return figures
+
+
+def write_spectra(path, f, shaped, free_running):
+    """Output phase noise of each source as L(f) in dBc/Hz, half the single-sided phase density.
+
+    A density of zero (the MASH term above half the reference frequency) is written as nan.
+    """
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency_hz", *[f"{name}_dbc_hz" for name in SOURCES], "total_dbc_hz",
+                         "vco_free_running_dbc_hz"])
+        total = sum(shaped.values())
+        for index, frequency in enumerate(f):
+            columns = [shaped[name][index] for name in SOURCES] + [total[index], free_running[index]]
+            writer.writerow([f"{frequency:.6g}"] + [f"{10 * np.log10(value / 2):.3f}" if value > 0 else "nan"
+                                                    for value in columns])
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def jitter_estimate(env, parameters, f_target=F_TARGET, n=None, band=None, vtune=None, code=None, folder=None):
+    """Estimated random jitter at env's corner, in total and for each source (ps), from short ngspice runs.
+
+    The lock point follows the model bench: the band and vtune that give f_target, the nearest tap, and
+    that tap's pump code.
+    """
+    from gerspan import noise_measure
+
+    if band is None or vtune is None:
+        point = parameters.lock_point(f_target)
+        if point is None:
+            raise NoiseError(f"no band reaches {f_target / 1e9:.4f} GHz")
+        band, vtune = point
+    if code is None:
+        tap = int(np.argmin([abs(value - vtune) for value in parameters.taps]))
+        code = parameters.icp_table[tap]
+    n = f_target / parameters.f_ref if n is None else n
+    kvco = parameters.kvco(band, vtune)
+    icp = parameters.icp_up[code]
+    folder = env["dir"] / "noise" if folder is None else folder
+    folder.mkdir(parents=True, exist_ok=True)
+    log(f"jitter estimate at {env['corner']}: band {band}, vtune {vtune:.3f} V, pump code {code}, "
+        f"Kvco {kvco / 1e6:.1f} MHz/V, N {n:.3f}")
+
+    cost = []
+    measured = noise_measure.measure_oscillator(env, band, vtune, parameters.frequency(band, vtune), folder, cost)
+    measured["pump"] = noise_measure.measure_pump(env, code, vtune, folder, cost)
+    stage = noise_measure.measure_stage(env, folder, cost)
+    stages = sum(noise_measure.EDGE_STAGES.values())
+    measured["edge_jitter"] = stage * np.sqrt(stages)
+    measured["mash"] = mash_sequence()
+    for name, steps, cpu in cost:
+        log(f"noise run {name}: {steps} steps, {cpu:.1f} CPU s")
+
+    f = frequency_grid()
+    shaped, free_running = shaped_sources(f, parameters, measured, kvco, icp, code, n,
+                                          env["temp"] + 273.15, f_target)
+    write_spectra(folder / "phase_noise.csv", f, shaped, free_running)
+    figures = jitter_by_source(f, shaped, f_target)
+
+    at_1mhz = 10 * np.log10(np.interp(1e6, f, free_running) / 2)
+    tank_only = vco_phase_noise(np.array([1e6]), measured["isf"], measured["frozen"], 0.0, measured["low"])[0]
+    log(f"oscillator at 1 MHz: {10 * np.log10(tank_only / 2):.1f} dBc/Hz from the tank's own noise, the rest "
+        "from bias noise through the pushing (estimate)")
+    log(f"oscillator: {measured['frequency'] / 1e9:.4f} GHz, tank loaded by the prescaler's input stage alone, "
+        f"free-running phase noise {at_1mhz:.1f} dBc/Hz at 1 MHz (estimate), "
+        f"pushing {measured['push'] / 1e12:.3g} MHz/uA")
+    log(f"divider and PFD: {stage * 1e15:.0f} fs a stage over {stages} stages, {measured['edge_jitter'] * 1e15:.0f} fs "
+        "an edge (upper estimate, white only)")
+    log("random jitter 10 kHz to 100 MHz, spread on with the profile removed, estimated from simulated "
+        "sensitivities and device noise; the reference is taken as noiseless:")
+    for name in SOURCES:
+        log(f"  {name:12s} {figures[f'rj_{name}_ps']:.3f} ps (estimate)")
+    log(f"  {'total':12s} {figures['rj_ps']:.3f} ps (estimate, root-sum-square)")
+    figures["noise_steps"] = float(sum(entry[1] for entry in cost))
+    figures["noise_cpu_s"] = float(sum(entry[2] for entry in cost))
+    return figures

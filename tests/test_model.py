@@ -1,0 +1,263 @@
+"""Known answers for the loop model (model/)."""
+
+import dataclasses
+
+import numpy as np
+import pytest
+
+from model import linear
+from model.mash import Mash11, codes
+from model.parameters import ParameterError, Parameters, plan
+from model.pll import Loop
+from model.sequence import lock_from_reset
+from model.spread import Spread
+
+from tests.test_mash import NOMINAL_FRAC, reference_codes
+
+PERIOD = 1 / 150e6
+
+
+# MASH twin
+
+def test_mash_twin_follows_reference_codes():
+    for n_frac in (NOMINAL_FRAC, 1, 2**23, 2**24 - 1):
+        assert codes(25, n_frac, 4096) == reference_codes(25, n_frac, 4096)
+
+
+def test_mash_twin_mean_and_range():
+    trace = codes(25, NOMINAL_FRAC, 16384)
+    assert min(trace) == 0 and max(trace) == 3
+    assert abs(24 + np.mean(trace) - 25.6) < 1e-3
+    assert set(codes(26, 0, 512)) == {2}
+    assert set(codes(25, 0, 512)) == {1}
+
+
+def test_mash_twin_reset_and_enable():
+    mash = Mash11()
+    assert mash.s == 1
+    for _ in range(10):
+        mash.rising(NOMINAL_FRAC, enable=False)
+        assert mash.falling(26) == 2
+    with pytest.raises(ValueError):
+        mash.rising(2**24)
+
+
+# Spread profile
+
+def test_spread_triangle():
+    spread = Spread()
+    words = [spread.next() for _ in range(2 * 2344 + 1)]
+    values = np.array([n_int + n_frac / 2**24 for n_int, n_frac in words])
+    nominal = 25 + NOMINAL_FRAC / 2**24
+    assert values[0] == nominal
+    assert values.min() == pytest.approx(nominal - 916 * 2344 / 2**24, abs=1e-12)
+    assert values.min() == pytest.approx(25.472, abs=1e-4)
+    assert np.argmin(values) == 2344
+    assert values[-1] == nominal
+    assert (nominal - values.min()) / nominal * 100 == pytest.approx(0.4999, abs=1e-4)
+    assert {n_int for n_int, _ in words} == {25}
+
+
+def test_spread_borrows_from_the_integer():
+    spread = Spread(n_int=26, n_frac=0)
+    spread.next()
+    n_int, n_frac = spread.next()
+    assert (n_int, n_frac) == (25, 2**24 - 916)
+
+
+# Linear loop
+
+def second_order(f_ref=1e15):
+    """A filter whose C2, C3, varactor and R3 are negligible, so the loop is the textbook second order."""
+    return dataclasses.replace(plan(), f_ref=f_ref, c2=1e-18, c3=1e-18, c_vtune=1e-18, r3=1e-3)
+
+
+def test_linear_second_order_known_answers():
+    p = second_order()
+    icp, kvco, n = 250e-6, 80e6, 25.6
+    gain = icp * kvco / n
+    tau = p.r1 * p.c1
+    # crossover from C1^2 w^4 = K^2 (1 + w^2 tau^2)
+    u = (gain**2 * tau**2 + np.sqrt(gain**4 * tau**4 + 4 * p.c1**2 * gain**2)) / (2 * p.c1**2)
+    crossover = np.sqrt(u)
+    assert linear.crossover(p, kvco, icp, n) == pytest.approx(crossover / (2 * np.pi), rel=1e-4)
+    assert linear.phase_margin(p, kvco, icp, n) == pytest.approx(np.degrees(np.arctan(crossover * tau)), abs=0.01)
+    # -3 dB of (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)
+    natural = np.sqrt(gain / p.c1)
+    zeta = gain * tau / p.c1 / (2 * natural)
+    corner = natural * np.sqrt(1 + 2 * zeta**2 + np.sqrt((1 + 2 * zeta**2)**2 + 1))
+    assert linear.bandwidth(p, kvco, icp, n) == pytest.approx(corner / (2 * np.pi), rel=1e-4)
+
+
+def test_linear_sampling_delay_costs_phase():
+    plain, sampled = second_order(), second_order(150e6)
+    crossover = linear.crossover(sampled, 80e6, 250e-6)
+    loss = linear.phase_margin(plain, 80e6, 250e-6) - linear.phase_margin(sampled, 80e6, 250e-6)
+    assert loss == pytest.approx(360 * crossover / 300e6, rel=1e-3)
+
+
+def test_linear_plan_and_vtune_load():
+    p = plan()
+    assert linear.bandwidth(p, 80e6, 250e-6) == pytest.approx(1.815e6, rel=0.01)
+    margins = [linear.phase_margin(dataclasses.replace(p, c_vtune=c), 80e6, 250e-6) for c in (0.5e-12, 1.5e-12)]
+    assert margins[0] > margins[1] + 2
+    # gain doubled moves the bandwidth far out of the tolerance of the row
+    assert linear.bandwidth(p, 80e6, 500e-6) > 1.5 * linear.bandwidth(p, 80e6, 250e-6)
+
+
+def test_linear_decimal_slip_in_r1_breaks_margin():
+    p = plan()
+    assert linear.phase_margin(p, 80e6, 250e-6) > 55
+    assert linear.phase_margin(dataclasses.replace(p, r1=p.r1 / 10), 80e6, 250e-6) < 30
+    assert linear.phase_margin(dataclasses.replace(p, r1=p.r1 * 10), 80e6, 250e-6) < 30
+
+
+# Edge-by-edge loop
+
+def run(loop, cycles, modulus):
+    errors = []
+    edges = []
+    late = []
+    start = round(loop.time / PERIOD - 0.5)
+    for k in range(start, start + cycles):
+        new_edges, new_late = loop.advance((k + 1.5) * PERIOD, modulus() if callable(modulus) else modulus)
+        edges += new_edges
+        late += [flag for _, flag in new_late]
+        errors.append(loop.phase_error)
+    return np.array(errors), np.array(edges), np.array(late)
+
+
+def linear_oscillator(offset):
+    return lambda band, vtune: 3.75e9 + 80e6 * (vtune - 1.2) + offset["f"]
+
+
+def test_edge_model_locks_at_the_bleed_offset_with_the_mash():
+    p = plan()
+    loop = Loop(p)
+    mash = Mash11()
+
+    def modulus():
+        mash.rising(NOMINAL_FRAC)
+        return 24 + mash.falling(25)
+
+    errors, edges, late = run(loop, 3000, modulus)
+    assert np.mean(errors[-500:]) == pytest.approx(p.locked_offset(6), abs=3e-12)
+    # a line through the edges, because the MASH moves each one by up to 0.2 ns
+    slope = np.polyfit(np.arange(1000), edges[-1000:], 1)[0]
+    assert 1 / slope == pytest.approx(150e6, rel=1e-6)
+    assert loop.frequency == pytest.approx(3.84e9, rel=1e-3)
+    assert not late[-1000:].any()
+
+
+def test_edge_model_frequency_step_follows_linear_loop():
+    p = plan()
+    offset = {"f": 0.0}
+    loop = Loop(p, vco_frequency=linear_oscillator(offset))
+    before, _, _ = run(loop, 3000, 25)
+    settled = np.mean(before[-64:])
+    assert settled == pytest.approx(p.locked_offset(6), abs=1e-12)
+
+    offset["f"] = 1e6
+    after, _, _ = run(loop, 600, 25)
+    after -= settled
+    times = (np.arange(after.size) + 0.5) * PERIOD
+    expected = linear.vco_step_response(times, p, 80e6, 250e-6, 1e6, n=25)
+    assert np.argmin(after) == pytest.approx(np.argmin(expected), abs=3)
+    assert after.min() == pytest.approx(expected.min(), rel=0.03)
+    assert np.max(np.abs(after - expected)) < 0.05 * abs(expected.min())
+
+
+def test_edge_model_late_when_the_oscillator_slips():
+    p = plan()
+    offset = {"f": 0.0}
+    loop = Loop(p, vco_frequency=linear_oscillator(offset))
+    _, _, late = run(loop, 1500, 25)
+    assert not late[-500:].any()
+    # 10 MHz fast with vtune railed: the divider gains a period every 375 cycles
+    loop.vco_frequency = lambda band, vtune: 3.76e9
+    _, _, late = run(loop, 800, 25)
+    assert late.sum() > 100
+
+
+def test_edge_model_late_is_the_same_for_short_calls():
+    p = plan()
+    loops = [Loop(p, vco_frequency=lambda band, vtune: 3.76e9) for _ in range(2)]
+    _, _, halves = run(loops[0], 300, 25)
+    short = []
+    for k in range(300):
+        # just after each reference edge, where the UP side is still open, then on to the falling edge
+        for moment in ((k + 1) * PERIOD + 0.05e-9, (k + 1.5) * PERIOD):
+            short += [flag for _, flag in loops[1].advance(moment, 25)[1]]
+    assert len(short) == len(halves) == 300
+    assert short == list(halves)
+    assert 50 < sum(short) < 300
+
+
+def test_edge_model_preset_holds_out_and_stops_the_pump():
+    p = plan()
+    loop = Loop(p)
+    loop.tap = 5
+    loop.pre_en = True
+    run(loop, 1000, 26)
+    assert loop.state[0] == pytest.approx(p.taps[5])
+    # c1 follows through R1 C1 = 1.5 us
+    assert loop.state[1] == pytest.approx(p.taps[5] - (p.taps[5] - p.taps[3]) * np.exp(-1000 * PERIOD / 1.5e-6),
+                                          abs=1e-3)
+
+
+def test_edge_model_power_down_gives_no_divider_edges():
+    loop = Loop(plan())
+    loop.pd = True
+    _, edges, _ = run(loop, 20, 25)
+    assert edges.size == 0 and loop.frequency == 0
+
+
+def test_edge_model_rejects_bad_modulus_and_time():
+    loop = Loop(plan())
+    with pytest.raises(ValueError):
+        loop.advance(1e-9, 28)
+    loop.advance(2e-9, 25)
+    with pytest.raises(ValueError):
+        loop.advance(1e-9, 25)
+
+
+# Parameters
+
+def test_parameters_round_trip_and_garbled_input():
+    p = plan()
+    assert Parameters.from_json(p.to_json()) == p
+    with pytest.raises(ParameterError):
+        Parameters.from_json(p.to_json().replace('"r1"', '"r_one"'))
+    with pytest.raises(ParameterError):
+        Parameters.from_json("{not json")
+    with pytest.raises(ParameterError):
+        dataclasses.replace(p, icp_up=p.icp_up[:15])
+    with pytest.raises(ParameterError):
+        dataclasses.replace(p, r1=float("nan"))
+
+
+def test_parameters_band_table_and_lock_point():
+    p = plan()
+    assert p.frequency(4, 1.2) == pytest.approx(3.84e9)
+    assert p.frequency(4, 0.5) == pytest.approx(3.84e9 - 0.7 * 80e6)
+    assert p.kvco(2, 1.0) == pytest.approx(80e6)
+    band, vtune = p.lock_point(3.84e9)
+    assert (band, vtune) == (4, pytest.approx(1.2))
+    assert p.lock_point(5e9) is None
+    assert p.locked_offset(6) == pytest.approx(0.08 / 150e6, rel=1e-9)
+
+
+# Python sequence, the stand-in for the RTL
+
+def test_sequence_locks_from_reset_at_the_plan():
+    result = lock_from_reset(plan())
+    assert not result["cal_fail"] and result["band"] == 4 and result["tap"] == 3
+    assert 8 < result["lock_us"] < 20
+    assert result["lock_us"] >= result["settled_us"] and result["late_after_lock"] == 0
+
+
+def test_sequence_ends_in_cal_fail_out_of_reach():
+    # every band 400 MHz too fast: the search ends at band 0, five counts above the target
+    fast = plan()
+    result = lock_from_reset(fast, vco_frequency=lambda band, vtune: fast.frequency(band, vtune) + 400e6)
+    assert result["cal_fail"] and result["band"] == 0 and result["lock_us"] is None

@@ -1,0 +1,242 @@
+"""Known answers for the block measurements of the model bench (gerspan/model_measure.py)."""
+
+import numpy as np
+import pytest
+
+from gerspan import model_measure as mm
+
+PERIOD = mm.PERIOD
+
+
+def test_echo_values_and_garbled_lines():
+    log = "noise\nfilter r1_current 1e-05\nfilter c1 1.5e-10\n"
+    assert mm.echo_values(log, "filter") == {"r1_current": 1e-5, "c1": 1.5e-10}
+    with pytest.raises(mm.MeasurementError):
+        mm.echo_values("filter r1_current nan?\n", "filter")
+    with pytest.raises(mm.MeasurementError):
+        mm.echo_values("nothing here\n", "filter")
+
+
+def filter_log(r1=10e3, r3=400.0, c1=150e-12, c2=4.5e-12, c3=0.5e-12):
+    delta = mm.FILTER_DELTA
+    return (f"filter r1_current {2 * delta / r1:.9e}\nfilter r3_current {2 * delta / r3:.9e}\n"
+            f"filter c2 {c2:.9e}\nfilter c1 {c1:.9e}\nfilter c3 {c3:.9e}\n")
+
+
+def test_filter_values_known_and_swapped():
+    values = mm.filter_values(filter_log(r1=10.5e3, r3=390.0))
+    assert values["r1"] == pytest.approx(10.5e3) and values["r3"] == pytest.approx(390.0)
+    assert values["c1"] == pytest.approx(150e-12) and values["c3"] == pytest.approx(0.5e-12)
+    # a current of the wrong sign is a source that does not take what R1 carries
+    with pytest.raises(mm.MeasurementError):
+        mm.filter_values(filter_log(r1=-10e3))
+    with pytest.raises(mm.MeasurementError):
+        mm.filter_values("filter c1 1e-10\n")
+
+
+def test_pump_currents_known_and_swapped():
+    idle = np.array([-20e-6, -21e-6])
+    up = np.array([236e-6, 240e-6])
+    down = np.array([-276e-6, -280e-6])
+    source, sink, bleed = mm.pump_currents(idle, up, down)
+    assert source == pytest.approx([256e-6, 261e-6])
+    assert sink == pytest.approx([256e-6, 259e-6])
+    assert bleed == pytest.approx([20e-6, 21e-6])
+    with pytest.raises(mm.MeasurementError):
+        mm.pump_currents(idle, down, up)
+    with pytest.raises(mm.MeasurementError):
+        mm.pump_currents(-idle, up, down)
+    with pytest.raises(mm.MeasurementError):
+        mm.pump_currents(idle, up[:1], down)
+
+
+def test_at_voltage_inside_and_outside():
+    assert mm.at_voltage([0.63, 0.82], [1.0, 2.0], 0.725) == pytest.approx(1.5)
+    with pytest.raises(mm.MeasurementError):
+        mm.at_voltage([0.63, 0.82], [1.0, 2.0], 1.5)
+
+
+def test_late_threshold_both_sides_and_bad_sweeps():
+    assert mm.late_threshold([0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9], [0, 0, 1, 1], +1) == pytest.approx(0.75e-9)
+    assert mm.late_threshold([-0.6e-9, -0.75e-9, -0.9e-9], [0, 1, 1], -1) == pytest.approx(-0.675e-9)
+    with pytest.raises(mm.MeasurementError):
+        mm.late_threshold([0.6e-9, 0.7e-9, 0.8e-9], [0, 1, 0], +1)
+    with pytest.raises(mm.MeasurementError):
+        mm.late_threshold([0.6e-9, 0.7e-9, 0.8e-9], [0, 0, 0], +1)
+    with pytest.raises(mm.MeasurementError):
+        mm.late_threshold([0.8e-9, 0.7e-9, 0.6e-9], [0, 0, 1], +1)
+
+
+def synthetic_pfd(offsets, reset=0.2e-9, widening=0.25e-9, up_current=250e-6, dn_current=250e-6, bleed=20e-6,
+                  late_up=1.0e-9, late_dn=-1.1e-9, step=2e-12):
+    """Waveforms of a tri-state PFD and pump with the given behaviour, one offset a cycle."""
+    ref, div = mm.pfd_edges(offsets)
+    time = np.arange(0, ref[-1] + PERIOD, step)
+    high = lambda start, end: ((time >= start) & (time < end)).astype(float)  # noqa: E731
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    current = np.full_like(time, -bleed)
+    late = np.zeros_like(time)
+    for r, d, e in zip(ref, div, offsets):
+        clear = max(r, d) + reset
+        up += high(r, clear)
+        dn += high(d, clear)
+        current += up_current * high(r, clear + widening) - dn_current * high(d, clear)
+        if e > late_up or e < late_dn:
+            late += high(r + PERIOD / 2, r + PERIOD * 1.5)
+    clock = lambda edges: sum(high(edge, edge + PERIOD / 2) for edge in edges)  # noqa: E731
+    return time, clock(ref) * 1.2, clock(div) * 1.2, up * 1.2, dn * 1.2, np.clip(late, 0, 1) * 1.2, current
+
+
+PLAN = mm.pfd_plan(0.28e-9)
+
+
+def test_pfd_plan_groups():
+    offsets = mm.pfd_offsets(PLAN)
+    groups = mm.pfd_groups(list(range(len(offsets) - 2)), PLAN)
+    # cycle k of pfd_cycles is offset k + 1, so each group maps back onto its own offsets
+    for name, group in PLAN:
+        if name in ("locked", "late_up", "late_dn"):
+            assert [offsets[k + 1] for k in groups[name]] == group
+    assert len(groups["late_dn"]) == 8 and groups["late_dn"][-1] == len(offsets) - 3
+    with pytest.raises(mm.MeasurementError):
+        mm.pfd_groups(list(range(len(offsets) - 3)), PLAN)
+
+
+def test_pfd_cycles_and_figures_known_answers():
+    offsets = mm.pfd_offsets(PLAN)
+    waves = synthetic_pfd(offsets)
+    cycles = mm.pfd_cycles(*waves, 0.6)
+    assert len(cycles) == len(offsets) - 2
+    first = mm.pfd_groups(cycles, PLAN)["locked"][0]
+    assert first["error"] == pytest.approx(0.08e-9, abs=3e-12)
+    assert first["dn"] == pytest.approx(0.2e-9, abs=3e-12)
+    assert first["up"] == pytest.approx(0.28e-9, abs=3e-12)
+    # net charge of a cycle: Iup (e + reset + widening) - Idn reset - Ibleed T
+    expected = 250e-6 * (0.08e-9 + 0.45e-9) - 250e-6 * 0.2e-9 - 20e-6 * PERIOD
+    assert first["charge"] == pytest.approx(expected, abs=0.5e-15)
+
+    figures = mm.pfd_figures(cycles, PLAN, 250e-6, 250e-6, 20e-6)
+    assert figures["reset_delay"] == pytest.approx(0.2e-9, abs=3e-12)
+    assert figures["up_widening"] == pytest.approx(0.25e-9, abs=5e-12)
+    assert figures["offset"] == pytest.approx((20e-6 * PERIOD + 50e-15) / 250e-6 - 0.45e-9, abs=5e-12)
+    assert figures["slope"] == pytest.approx(250e-6, rel=0.02)
+    assert figures["history"] == pytest.approx(0, abs=0.5e-15)
+    assert figures["late_up"] == pytest.approx(1.03e-9, abs=1e-12)
+    assert figures["late_dn"] == pytest.approx(-1.125e-9, abs=1e-12)
+
+
+def test_late_at_the_first_dn_point_fails():
+    offsets = mm.pfd_offsets(PLAN)
+    waves = synthetic_pfd(offsets, late_dn=-0.1e-9)
+    with pytest.raises(mm.MeasurementError):
+        mm.pfd_figures(mm.pfd_cycles(*waves, 0.6), PLAN, 250e-6, 250e-6, 20e-6)
+
+
+def test_pfd_figures_follow_a_longer_widening_and_a_stronger_pump():
+    offsets = mm.pfd_offsets(PLAN)
+    longer = mm.pfd_figures(mm.pfd_cycles(*synthetic_pfd(offsets, widening=0.35e-9), 0.6), PLAN, 250e-6, 250e-6,
+                            20e-6)
+    assert longer["up_widening"] == pytest.approx(0.35e-9, abs=5e-12)
+    # a stronger UP current with a shorter widening: the slope follows, the offset is where the charge
+    # crosses zero, and the widening read against the DC current puts the model's own offset there
+    stronger = synthetic_pfd(offsets, up_current=350e-6, widening=0.1e-9)
+    stronger = mm.pfd_figures(mm.pfd_cycles(*stronger, 0.6), PLAN, 250e-6, 250e-6, 20e-6)
+    assert stronger["slope"] == pytest.approx(350e-6, rel=0.02)
+    zero = (20e-6 * PERIOD + 250e-6 * 0.2e-9) / 350e-6 - 0.3e-9
+    assert stronger["offset"] == pytest.approx(zero, abs=5e-12)
+    assert (20e-6 * PERIOD + 250e-6 * 0.2e-9) / 250e-6 - 0.2e-9 - stronger["up_widening"] == pytest.approx(zero, abs=5e-12)
+
+
+def test_pfd_figures_fail_on_a_reversed_pump_or_no_zero():
+    offsets = mm.pfd_offsets(PLAN)
+    reversed_pump = synthetic_pfd(offsets, up_current=-250e-6, dn_current=-250e-6)
+    with pytest.raises(mm.MeasurementError):
+        mm.pfd_figures(mm.pfd_cycles(*reversed_pump, 0.6), PLAN, 250e-6, 250e-6, 20e-6)
+    # a bleed so strong that the charge stays below zero over the whole locked range
+    with pytest.raises(mm.MeasurementError):
+        mm.pfd_figures(mm.pfd_cycles(*synthetic_pfd(offsets, bleed=60e-6), 0.6), PLAN, 250e-6, 250e-6, 60e-6)
+
+
+def test_pfd_cycles_fail_on_a_missing_pulse():
+    time, ref, div, up, dn, late, current = synthetic_pfd(mm.pfd_offsets(PLAN))
+    dn[(time > mm.PFD_START + 3 * PERIOD - 0.2e-9) & (time < mm.PFD_START + 4 * PERIOD - 0.2e-9)] = 0
+    with pytest.raises(mm.MeasurementError):
+        mm.pfd_cycles(time, ref, div, up, dn, late, current, 0.6)
+
+
+def tank(frequencies, step=2e-12, stop_at=None):
+    time = np.arange(0, mm.VCO_START + len(mm.TAPS) * mm.VCO_DWELL, step)
+    rate = np.full_like(time, 3.8e9)
+    for index, frequency in enumerate(frequencies):
+        rate[time >= mm.VCO_START + index * mm.VCO_DWELL] = frequency
+    phase = np.cumsum(rate) * step
+    wave = np.sin(2 * np.pi * phase)
+    if stop_at is not None:
+        wave[time > stop_at] = 0.0
+    return time, wave
+
+
+def test_dwell_frequencies_known_and_stopped():
+    wanted = [3.5e9 + 15e6 * index for index in range(len(mm.TAPS))]
+    measured = mm.dwell_frequencies(*tank(wanted))
+    assert measured == pytest.approx(wanted, rel=2e-4)
+    with pytest.raises(mm.MeasurementError):
+        mm.dwell_frequencies(*tank(wanted, stop_at=mm.VCO_START + 3.2 * mm.VCO_DWELL))
+
+
+
+ENV = {"vdd": 1.2, "vdd33": 3.3, "header": "header.spice", "netlist": "cells.spice"}
+
+
+def _tank_file(path, frequency, stop):
+    time = np.arange(0, stop, 1 / frequency / 50)
+    np.savetxt(path, np.column_stack([time, np.sin(2 * np.pi * frequency * time)]))
+
+
+def test_oscillator_runs_retry_only_the_stopped_band(tmp_path, monkeypatch):
+    from gerspan import model_measure
+    from gerspan.spice import SimulationError
+
+    _, stop = model_measure.vco_vtune_source()
+    usage_lines = "Transient timepoints = 100\nTotal analysis time = 1.5\n"
+    calls = []
+
+    def fake_run(deck, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        calls.append(name)
+        if name == "vco":
+            for band in model_measure.BANDS:
+                if band != 3:
+                    _tank_file(folder / f"vco_{band}.dat", 3.8e9 + band * 1e7, stop)
+            cin = "".join(f"cin {voltage:.4f} 1e-12\n" for voltage in model_measure.TAPS)
+            (folder / "vco.log").write_text(cin + "doAnalyses: TRAN:  Timestep too small\n" + usage_lines)
+            raise SimulationError("vco: Timestep too small")
+        _tank_file(folder / "vco_3.dat", 3.83e9, stop)
+        return usage_lines
+
+    monkeypatch.setattr(model_measure, "run", fake_run)
+    totals = []
+    text, retried = model_measure.oscillator_runs(ENV, tmp_path, totals)
+    assert calls == ["vco", "vco_band3_retry1"]
+    assert list(retried) == [3]
+    path, edge = retried[3]
+    assert edge == model_measure.VCO_RETRIES[0][0]
+    data = model_measure.read_wrdata(path, ["tank"])
+    frequencies = model_measure.dwell_frequencies(data["time"], data["tank"], edge)
+    assert abs(frequencies[0] - 3.83e9) < 1e6
+    assert "cin" in text
+
+
+def test_oscillator_runs_other_errors_fail(tmp_path, monkeypatch):
+    from gerspan import model_measure
+    from gerspan.spice import SimulationError
+
+    def fake_run(deck, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "vco.log").write_text("Error: no such vector\n")
+        raise SimulationError("vco: no such vector")
+
+    monkeypatch.setattr(model_measure, "run", fake_run)
+    with pytest.raises(SimulationError):
+        model_measure.oscillator_runs(ENV, tmp_path, [])

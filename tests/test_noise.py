@@ -1,0 +1,231 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from model import noise
+from model.parameters import plan
+
+F_OUT = 3.84e9
+BOLTZMANN = 1.380649e-23
+
+
+def wide_grid(low=1e3, high=1e9, points=6001):
+    return np.logspace(np.log10(low), np.log10(high), points)
+
+
+# integration
+
+def test_white_phase_noise_gives_known_jitter():
+    f = wide_grid()
+    level = 1e-13
+    expected = np.sqrt(level * (1e8 - 1e4)) / (2 * np.pi * F_OUT)
+    assert noise.integrated_jitter(f, np.full(f.size, level), F_OUT) == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(131.1e-15, rel=1e-3)
+
+
+def test_doubled_density_is_not_the_same_jitter():
+    f = wide_grid()
+    once = noise.integrated_jitter(f, np.full(f.size, 1e-13), F_OUT)
+    twice = noise.integrated_jitter(f, np.full(f.size, 2e-13), F_OUT)
+    assert twice / once == pytest.approx(np.sqrt(2), rel=1e-9)
+
+
+def test_lower_band_edge_sets_a_falling_spectrum():
+    f = wide_grid(points=40001)
+    scale = 1e-3
+    expected = np.sqrt(scale * (1 / 1e4 - 1 / 1e8)) / (2 * np.pi * F_OUT)
+    assert noise.integrated_jitter(f, scale / f ** 2, F_OUT) == pytest.approx(expected, rel=1e-3)
+    shifted = noise.integrated_jitter(f, scale / f ** 2, F_OUT, band=(1e3, 1e8))
+    assert shifted > 3 * expected
+
+
+def test_upper_band_edge_sets_a_rising_spectrum():
+    f = wide_grid(points=40001)
+    expected = np.sqrt(1e-28 * (1e8 ** 3 - 1e4 ** 3) / 3) / (2 * np.pi * F_OUT)
+    assert noise.integrated_jitter(f, 1e-28 * f ** 2, F_OUT) == pytest.approx(expected, rel=1e-3)
+
+
+def test_spectrum_short_of_the_band_fails():
+    f = wide_grid(1e5, 1e9)
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(f, np.full(f.size, 1e-13), F_OUT)
+
+
+def test_negative_or_missing_density_fails():
+    f = wide_grid()
+    density = np.full(f.size, 1e-13)
+    density[10] = -1e-13
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(f, density, F_OUT)
+    density[10] = np.nan
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(f, density, F_OUT)
+
+
+# shaping by a known loop
+
+def first_order(corner):
+    return lambda f, parameters, kvco, icp, n: corner / (1j * np.asarray(f, dtype=float))
+
+
+def test_reference_source_through_first_order_loop():
+    corner, level = 2e6, 1e-14
+    f = wide_grid(points=40001)
+    reference, _ = noise.transfers(f, None, 0, 0, 25.6, open_loop=first_order(corner))
+    shaped = np.abs(reference) ** 2 * level
+    variance = level * corner * (np.arctan(1e8 / corner) - np.arctan(1e4 / corner))
+    expected = np.sqrt(variance) / (2 * np.pi * F_OUT)
+    assert noise.integrated_jitter(f, shaped, F_OUT) == pytest.approx(expected, rel=1e-3)
+
+
+def test_oscillator_source_through_first_order_loop():
+    corner, scale = 2e6, 1e2
+    f = wide_grid(points=40001)
+    _, oscillator = noise.transfers(f, None, 0, 0, 25.6, open_loop=first_order(corner))
+    shaped = np.abs(oscillator) ** 2 * scale / f ** 2
+    variance = scale / corner * (np.arctan(1e8 / corner) - np.arctan(1e4 / corner))
+    expected = np.sqrt(variance) / (2 * np.pi * F_OUT)
+    assert noise.integrated_jitter(f, shaped, F_OUT) == pytest.approx(expected, rel=1e-3)
+
+
+def test_transfers_are_not_swapped():
+    f = np.array([1e4, 1e8])
+    reference, oscillator = noise.transfers(f, None, 0, 0, 25.6, open_loop=first_order(2e6))
+    assert abs(reference[0]) == pytest.approx(1, abs=1e-4) and abs(reference[1]) < 0.05
+    assert abs(oscillator[0]) < 0.01 and abs(oscillator[1]) == pytest.approx(1, abs=1e-3)
+
+
+def test_plan_loop_shapes_with_the_model():
+    parameters = plan()
+    f = np.array([1e3, 1e9])
+    reference, oscillator = noise.transfers(f, parameters, 80e6, 250e-6, 25.6)
+    assert abs(reference[0]) == pytest.approx(1, abs=1e-3)
+    assert abs(oscillator[1]) == pytest.approx(1, abs=0.05)
+
+
+# sources with known answers
+
+def test_filter_noise_integrates_to_kt_over_c():
+    parameters = plan()
+    f = np.logspace(0, 14, 20001)
+    density = noise.filter_vtune_noise(f, parameters, 300.0)
+    variance = np.trapezoid(density, f)
+    assert variance == pytest.approx(BOLTZMANN * 300.0 / (parameters.c3 + parameters.c_vtune), rel=0.01)
+
+
+def test_filter_noise_scales_with_temperature_not_twice():
+    parameters = plan()
+    f = np.array([1e5, 1e6])
+    cold, hot = (noise.filter_vtune_noise(f, parameters, kelvin) for kelvin in (150.0, 300.0))
+    assert np.allclose(hot / cold, 2.0)
+
+
+def test_filter_noise_without_r3_is_r1_alone_at_low_frequency():
+    parameters = dataclasses.replace(plan(), r3=1e-3)
+    f = np.array([1e3])
+    density = noise.filter_vtune_noise(f, parameters, 300.0)
+    # far below every pole the capacitors divide R1's noise: C1 / (C1 + C2 + C3 + Cv)
+    total = parameters.c1 + parameters.c2 + parameters.c3 + parameters.c_vtune
+    r1 = 4 * BOLTZMANN * 300.0 * parameters.r1 * (parameters.c1 / total) ** 2
+    omega = 2 * np.pi * f[0]
+    corner = abs(1 / (1 + 1j * omega * parameters.r1 * parameters.c1 * (total - parameters.c1) / total)) ** 2
+    assert density[0] == pytest.approx(r1 * corner, rel=0.01)
+
+
+def test_edge_noise_level():
+    sigma = 1e-12
+    level = noise.edge_phase_noise(np.array([1e6]), sigma, 150e6, F_OUT)[0]
+    assert level == pytest.approx(2 * (2 * np.pi * F_OUT * sigma) ** 2 / 150e6, rel=1e-9)
+
+
+def test_cycle_mean_of_cosine_squared():
+    phases = 2 * np.pi * np.arange(24) / 24
+    assert noise.cycle_mean((phases, np.cos(phases) ** 2), (phases, np.ones(24))) == pytest.approx(0.5, rel=0.01)
+    assert noise.cycle_mean((phases, np.cos(phases)), (phases, np.ones(24))) == pytest.approx(0, abs=1e-3)
+
+
+def test_oscillator_white_level():
+    phases = 2 * np.pi * np.arange(16) / 16
+    sensitivity, density = 5e11, 4e-22
+    low = (np.array([1e3, 1e9]), np.array([1e-24, 1e-24]))
+    f = np.array([1e6])
+    level = noise.vco_phase_noise(f, (phases, np.full(16, sensitivity)), (phases, np.full(16, density)), 0.0, low)
+    assert level[0] == pytest.approx(sensitivity ** 2 * density / (2 * np.pi * 1e6) ** 2, rel=1e-9)
+    pushed = noise.vco_phase_noise(f, (phases, np.zeros(16)), (phases, np.full(16, density)), 1e12, low)
+    assert pushed[0] == pytest.approx(1e24 * 1e-24 / 1e12, rel=1e-6)
+
+
+def test_pump_shares_in_lock():
+    parameters = plan()
+    shares = noise.pump_duties(parameters, 6)
+    offset = parameters.locked_offset(6)
+    assert shares["both"] == pytest.approx(0.2e-9 * 150e6)
+    assert shares["up"] == pytest.approx(offset * 150e6)
+    assert shares["dn"] == 0
+    assert sum(shares.values()) == pytest.approx(1)
+
+
+def test_pump_noise_of_a_white_gated_state_is_its_share():
+    f = np.array([1e4, 1e6, 1e8])
+    spectra = {"idle": (f, np.full(3, 1e-24)), "up": (f, np.full(3, 1e-22))}
+    shares = {"idle": 0.92, "up": 0.08}
+    expected = 1e-24 + 0.08 * (1e-22 - 1e-24)
+    assert noise.pump_noise(f, spectra, shares) == pytest.approx(np.full(3, expected))
+
+
+def test_pump_flicker_of_a_gated_state_goes_as_share_squared():
+    f = np.array([1e4, 1e6, 1e8])
+    idle = np.full(3, 1e-26)
+    flicker = 1e-18 / f + 1e-26
+    spectra = {"idle": (f, idle), "up": (f, flicker), "both": (f, idle), "dn": (f, idle)}
+    shares = {"idle": 0.9, "up": 0.1, "both": 0.0, "dn": 0.0}
+    low = noise.pump_noise(f, spectra, shares)[0]
+    floor = flicker[-1] - idle[-1]
+    assert low == pytest.approx(1e-26 + 0.01 * 1e-22 + 0.09 * floor, rel=1e-6)
+    assert low < 0.2 * shares["up"] * flicker[0]
+
+
+def test_interpolation_refuses_to_extrapolate():
+    with pytest.raises(noise.NoiseError):
+        noise.interpolate([1e9], [1e4, 1e8], [1.0, 1.0])
+
+
+# MASH quantization
+
+@pytest.fixture(scope="module")
+def mash_phase():
+    return noise.mash_sequence(cycles=2 ** 16)
+
+
+@pytest.mark.parametrize("low, high", [(1e5, 1e6), (1e6, 1e7), (1e7, 7e7)])
+def test_mash_spectrum_is_second_order_shaped(mash_phase, low, high):
+    # Band powers, because the spread leaves tones that a point-by-point comparison would catch.
+    f_ref = 150e6
+    f = np.linspace(low, high, 20001)
+    measured = np.trapezoid(noise.mash_phase_noise(f, mash_phase, f_ref), f)
+    # cumulated MASH 1-1 error: first-order shaped white noise of 1/12 cycle^2
+    expected = np.trapezoid((2 * np.pi) ** 2 / 12 * (2 * np.sin(np.pi * f / f_ref)) ** 2 * 2 / f_ref, f)
+    assert measured == pytest.approx(expected, rel=0.1)
+
+
+def test_mash_phase_stays_within_two_cycles(mash_phase):
+    assert np.ptp(mash_phase) / (2 * np.pi) < 3
+    assert np.std(mash_phase) / (2 * np.pi) == pytest.approx(np.sqrt(1 / 6), rel=0.15)
+
+
+def test_mash_spectrum_needs_resolution(mash_phase):
+    with pytest.raises(noise.NoiseError):
+        noise.mash_phase_noise(np.array([1e3]), mash_phase, 150e6)
+
+
+def test_total_is_root_sum_square_of_sources():
+    f = wide_grid()
+    levels = {"vco": 1e-14, "pump": 4e-14, "filter": 0.0, "divider_pfd": 1e-15, "mash": 9e-14}
+    shaped = {name: np.full(f.size, level) for name, level in levels.items()}
+    figures = noise.jitter_by_source(f, shaped, F_OUT)
+    for name, level in levels.items():
+        expected = np.sqrt(level * (1e8 - 1e4)) / (2 * np.pi * F_OUT) * 1e12
+        assert figures[f"rj_{name}_ps"] == pytest.approx(expected, rel=1e-6, abs=1e-12)
+    total = np.sqrt(sum(levels.values()) * (1e8 - 1e4)) / (2 * np.pi * F_OUT) * 1e12
+    assert figures["rj_ps"] == pytest.approx(total, rel=1e-6)
