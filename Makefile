@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/gerspan.toml
 CORNER ?= tt
 
-.PHONY: all rtl test loop loop-full vco bias divider signoff lock clean
+.PHONY: all rtl test loop loop-full model vco bias divider pump signoff lock clean
 
 all: rtl
 
@@ -29,7 +29,18 @@ loop-full: rtl
 	$(PYTHON) benches/loop_full.py $(CORNER) build/loop_full
 	$(PYTHON) benches/plot_lock.py build/loop_full/$(CORNER) doc/plots/lock_transient_full_$(CORNER).png full
 
-vco bias divider:
+# The model bench at one corner, then its lock from reset and its phase noise by source as plots
+MODEL_RUN := build/signoff/gerspan.sim.model/spec/model/$(CORNER)
+
+model: rtl
+	@status=0; signoff sim $(CONFIG) model --corner $(CORNER) || status=$$?; \
+	$(PYTHON) benches/plot_lock_reset.py $(MODEL_RUN)/lock/lock doc/plots/lock_reset_$(CORNER).png \
+	  "Lock from reset at $(CORNER): RTL around the model (make model)" || exit 1; \
+	$(PYTHON) benches/plot_noise.py $(MODEL_RUN)/noise/phase_noise.csv "make model at $(CORNER)" \
+	  doc/plots/phase_noise_$(CORNER).png || exit 1; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: each unmet row or bench failure is printed above"; fi
+
+vco bias divider pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: rtl

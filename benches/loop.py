@@ -2,15 +2,18 @@
 """Closed-loop bench: the whole PLL on transistors with the MASH in d_cosim."""
 
 import concurrent.futures
+import copy
+import importlib.util
 import pathlib
 import subprocess
 import sys
+import time as clock
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from gerspan import measure  # noqa: E402
+from gerspan import measure, spice  # noqa: E402
 from gerspan import behavioural  # noqa: E402
 from gerspan.behavioural import mash_block  # noqa: E402
 from gerspan.spice import (ROOT, SimulationError, bench_env, bench_main, figure, preamble, read_raw,  # noqa: E402
@@ -24,6 +27,7 @@ F_TARGET = (N_INT + N_FRAC / 2**24) * F_REF
 ICP_CODE = 6
 TAPS = [0.63 + 0.19 * k for k in range(7)]
 CENTRE_TAP = 3
+CENTRE_BAND = 4
 
 STEP = 5e-12
 # The power-up run ramps both supplies from zero, as the chip does, because Newton finds no operating
@@ -32,45 +36,67 @@ STEP = 5e-12
 # that each output has stopped moving before its state seeds the later runs.
 RAMP = 10e-9
 POWER_UP_END = 700e-9
-POWER_UP_STEP = 50e-12
+POWER_UP_STEP = 100e-12
 BIAS_OUTPUTS = ("v(xpll.ib_cp)", "v(xpll.ib_vco)", "v(xpll.ib_pre)", "v(xpll.ib_buf)")
 BIAS_ON = 0.5           # a mirror gate above this carries current
 BIAS_DRIFT = 3e-3       # at most this much movement over the last 100 ns
 # Bench parts of the power-up run alone. As the tails come up, a balanced prescaler clock lets the CML
-# ring self-oscillate and a balanced tank lets the oscillator start, and at the power-up run's 50 ps
+# ring self-oscillate and a balanced tank lets the oscillator start, and at the power-up run's long
 # steps both blow up Newton ("timestep too small" at 170 to 350 ns). An offset on the prescaler's
 # input followers holds its clock still, and a resistor across the tank holds the oscillator off.
-# Neither node is in the snapshot, and no later run has these parts.
+# The PFD's divider input takes the reference through a kit inverter, so that UP sets at each rising
+# edge and DN at the next falling one, and the snapshot at 700 ns (1.3 ns after a falling edge) holds
+# the PFD at rest with div high. The counters of a later run start with div high or low, and neither
+# is a rising edge, so a run with the pump free from the start begins with no pulse. The reference
+# gives only its last two cycles, because every PFD pulse before them would cost steps for nothing.
+# None of these nodes is in the snapshot, and no later run has these parts.
 POWER_UP_HOLDS = (
     "Iclock_hold_p 0 xpll.xdivider.xprescaler.basep DC 30u",
     "Iclock_hold_n xpll.xdivider.xprescaler.basen 0 DC 30u",
     "Rtank_hold xpll.tankp xpll.tankn 20",
+    "xinv_div div refin vdd 0 sg13g2_inv_2",
 )
 # Nodes inside kit devices: the HBT's thermal and substrate nodes, the resistor's thermal node and the
 # MIM's series node. Clamped at the snapshot they stop the first time step.
 DEVICE_NODES = ("t", "s1", "dt", "1")
-FREE = ("xpll.xvco.", "xpll.xout.", "xpll.xdivider.xprescaler.base", "xpll.xdivider.xprescaler.ck")
-CENTRE_BAND = 4
+# The filter's inner nodes are left to the operating point too, so that R1's segments sit between the
+# starting voltages given to its ends rather than at the power-up's tap.
+FREE = ("xpll.xvco.", "xpll.xout.", "xpll.xdivider.xprescaler.base", "xpll.xdivider.xprescaler.ck", "xpll.xfilter.")
 EDGE = 100e-12
 FIRST_EDGE = 2e-9
 RELEASE = 20e-9
 PHASE_STEP = 0.5e-9
 TRIAL_END = 12e-9
 TRIAL_FROM = 6e-9
-ALIGN_END = 30e-9
-SETTLING_CYCLES = 450
-SETTLING_STEP = 40e-12
+ALIGN_END = 12e-9
+
+# The settling run's steps are mostly set by its edges and the XSPICE events. A 60-cycle run at tt with
+# a 100 ps limit took 16% fewer steps than with 40 ps, and its phase errors agreed within 1.6 ps.
+# 300 cycles (2.0 us) hold the settling to 25 ps (0.67 us at tt, 0.57 us at ss_hot), the 64-cycle window
+# with a margin, and the 256 cycles that the model comparison needs.
+SETTLING_CYCLES = 300
+SETTLING_STEP = 100e-12
 LOCKED_CYCLES = 10
-VARACTOR = 1.0e-12
+
+# vtune load: the whole top at the centre band with vtune taken off the filter and stepped through 500 Ohm
+VTUNE_LEVELS = (0.6, 0.9, 1.2, 1.5, 1.8)
+VTUNE_START = 4e-9
+VTUNE_HOLD = 5e-9
+VTUNE_SOURCE = 500.0
+
 # The loop is the longest chain of a sign-off run, so its ngspice runs go ahead of the other benches'.
 PRIORITY = -10
 WINDOW = 64
+AVERAGE = 32
 TOLERANCE = 25e-12
 
 TANK = ("v(xpll.tankp)", "v(xpll.tankn)")
-FILTER = {"v(xpll.cpout)": 4.5e-12, "v(xpll.xfilter.c1)": 150e-12, "v(vtune)": 0.5e-12}
+# A 0 V source in series with the pump output carries exactly the charge that enters the filter and the
+# varactor, so no capacitance has to be assumed to count it.
+SENSE = "i(v.xpll.vpump_sense)"
+FILTER_NODES = {"cpout": "xpll.cpout", "c1": "xpll.xfilter.c1", "vtune": "vtune", "dummy": "xpll.xcp.dummy"}
 SHORT_SAVE = ["v(ref)", "v(div)", *TANK]
-FULL_SAVE = SHORT_SAVE + ["v(s0)", "v(s1)", "v(late)", *FILTER, "i(vvdd33)", "i(vvdd)"]
+FULL_SAVE = SHORT_SAVE + ["v(s0)", "v(s1)", "v(late)", "v(vtune)", SENSE, "i(vvdd33)", "i(vvdd)"]
 
 
 def log(*text):
@@ -84,6 +110,8 @@ def ref_edges(first, end):
 
 def ref_source(edges):
     """PWL of the reference clock with a rising edge at each time given and 50% duty."""
+    if not len(edges):
+        return "Vrefsrc refsrc 0 0"
     points = ["0 0"]
     for rise in edges:
         fall = rise + T_REF / 2
@@ -113,55 +141,77 @@ def build_vvp(folder):
     return vvp
 
 
-def snapshot_lines(path, vtap):
-    """The start-up run's node voltages as .ic lines, less the oscillator, its loads and the preset filter nodes.
+def preset_state(vtap):
+    return {"xpll.xfilter.c1": vtap, "xpll.cpout": vtap, "vtune": vtap}
 
-    The oscillator and everything its swing reaches are left free, because an .ic across the coil or the
+
+def snapshot_lines(path, state):
+    """The start-up run's node voltages as .ic lines, less the oscillator, its loads and the nodes of state.
+
+    state maps nets to their starting voltages (a bare number is the preset tap on the filter). The
+    oscillator and everything its swing reaches are left free, because an .ic across the coil or the
     coupling capacitors has no consistent operating point; the tank restarts from the kick.
     Nets the bench drives are left to their sources.
     """
+    if not isinstance(state, dict):
+        state = preset_state(state)
     lines = []
     for line in pathlib.Path(path).read_text().splitlines():
         if not line.startswith(".ic v(xpll."):
             continue
         node = line[len(".ic v("):line.index(")")]
-        if node.startswith(FREE) or node in ("xpll.tankp", "xpll.tankn", "xpll.cpout", "xpll.xfilter.c1"):
+        if node.startswith(FREE) or node in ("xpll.tankp", "xpll.tankn") or node in state:
             continue
         if node.rsplit(".", 1)[-1] in DEVICE_NODES:
             continue
         lines.append(line)
     if len(lines) < 50:
         raise SimulationError(f"start-up snapshot {path} holds only {len(lines)} nodes")
-    lines.append(f".ic v(xpll.xfilter.c1)={vtap:.4f} v(xpll.cpout)={vtap:.4f} v(vtune)={vtap:.4f}")
+    lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in state.items()))
     return lines
 
 
-def start_up_top():
-    """The analog top with the counters left out, whose operating point Newton can solve.
+def analog_top(counters=True, vtune_driven=False):
+    """circuits/pll.sp with the 0 V pump sense, the counters left out for the power-up, vtune off the filter.
 
     With the counters in, pout sits at mid-rail at DC and half opens every TSPC stage, so the
-    whole loop has no operating point. The start-up run holds mc low instead; the counters then
+    whole loop has no operating point. The power-up run holds mc low instead; the counters then
     start in later runs from a snapshot in which pout sits at a rail.
     """
     text = (ROOT / "circuits/pll.sp").read_text()
-    instance = "xdivider vdd33 vdd vss tankp tankn s0 s1 ib_pre pout mc div divider"
-    if instance not in text:
-        raise SimulationError("circuits/pll.sp no longer has the divider instance the start-up run replaces")
+    pump = "xcp vdd33 vdd vss up upb dn dnb icp0 icp1 icp2 icp3 pre_en pre0 pre1 pre2 ib_cp ib_ota cpout cp"
+    divider = "xdivider vdd33 vdd vss tankp tankn s0 s1 ib_pre pout mc div divider"
+    loop_filter = "xfilter cpout vtune vss loop_filter"
+    for instance in (pump, divider, loop_filter):
+        if instance not in text:
+            raise SimulationError(f"circuits/pll.sp no longer has the instance: {instance}")
+    text = text.replace(pump, pump.replace(" cpout cp", " pump_out cp") + "\nVpump_sense pump_out cpout 0")
+    if vtune_driven:
+        text = text.replace(loop_filter, loop_filter.replace(" vtune ", " vtune_filter "))
+    if counters:
+        return "\n".join([f".include {ROOT / 'circuits/divider.sp'}", text])
     return "\n".join([
         ".subckt divider_start vdd33 vdd vss clkp clkn s0 s1 ib pout mc div",
         "xprescaler vdd33 vdd vss clkp clkn vss ib pout prescaler",
         ".ends divider_start",
-        text.replace(instance, instance + "_start"),
+        text.replace(divider, divider + "_start"),
     ])
 
 
-def deck(env, band, tap, end, edges, release, vvp, save, cosim=True):
-    """One loop run: the start-up top without counters when env has no snapshot yet, else the whole top from the snapshot."""
+def deck(env, band, tap, end, edges, release, vvp, save, cosim=True, state=None, drive=None):
+    """One loop run: the power-up top without counters when env has no snapshot yet, else the whole top.
+
+    release None holds the pump at its preset tap for the whole run, 0 frees it from the start and a
+    time frees it then. state gives the starting voltages of the filter nodes (the preset tap if None).
+    drive, when given, holds the lines of a bench source that takes over vtune from the filter.
+    """
     icp = " ".join(level((ICP_CODE >> i) & 1) for i in range(4))
     pre = " ".join(level((tap >> i) & 1) for i in range(3))
     bands = " ".join(level((band >> i) & 1) for i in range(3))
     if release is None:
         pre_en, pre_net = "", "reg_high"
+    elif release <= 0:
+        pre_en, pre_net = "", "reg_low"
     else:
         pre_en, pre_net = (f"Vpre_en pre_en_reg 0 PWL(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)\n"
                            "xbuf_pre_en pre_en pre_en_reg vdd 0 sg13g2_buf_1"), "pre_en"
@@ -169,20 +219,20 @@ def deck(env, band, tap, end, edges, release, vvp, save, cosim=True):
         logic, s_nets = mash_block(vvp, N_INT, N_FRAC, FIRST_EDGE / 2), "s0 s1"
     else:
         logic, s_nets = "* no modulator: the divider holds N = 25", "reg_high reg_low"
-    vtap = TAPS[min(tap, 6)]
+    state = preset_state(TAPS[min(tap, 6)]) if state is None else state
     snapshot = env.get("snapshot")
     supplies = ["Vvdd33 vdd33 0 {vdd33}", "Vvdd vdd 0 {vdd}"]
-    top = [f".include {ROOT / 'circuits/divider.sp'}", f".include {ROOT / 'circuits/pll.sp'}"]
+    top = [analog_top(vtune_driven=drive is not None)]
     max_step = STEP
     if snapshot is None:
-        top = [start_up_top()]
+        top = [analog_top(counters=False)]
         supplies = [f"Vvdd33 vdd33 0 PWL(0 0 {RAMP:.3e} {{vdd33}})", f"Vvdd vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})"]
-        initial = [f".ic v(xpll.xfilter.c1)={vtap:.4f} v(xpll.cpout)={vtap:.4f} v(vtune)={vtap:.4f}"]
+        initial = [".ic " + " ".join(f"v({node})={value:.5f}" for node, value in state.items())]
         snap = "wrnodev startup.ic"
         max_step = POWER_UP_STEP
         tank = ["* the prescaler clock and the oscillator held still while the supplies ramp", *POWER_UP_HOLDS]
     else:
-        initial = snapshot_lines(snapshot, vtap)
+        initial = snapshot_lines(snapshot, state)
         snap = ""
         tank = ["* one current pulse that starts the tank", "Ikick xpll.tankp xpll.tankn PULSE(0 4m 0 20p 20p 60p 1)"]
     return "\n".join([
@@ -207,9 +257,10 @@ def deck(env, band, tap, end, edges, release, vvp, save, cosim=True):
         "Cload_p clk_outp 0 100f",
         "Cload_n clk_outn 0 100f",
         "",
-        "* preset voltages",
+        "* starting voltages",
         *initial,
         *tank,
+        *(drive or []),
         ".save " + " ".join(save),
         ".option method=trap rshunt=1e12",
         f".tran {STEP:.3e} {end:.6e} 0 {max_step:.3e}",
@@ -225,21 +276,54 @@ def deck(env, band, tap, end, edges, release, vvp, save, cosim=True):
     ])
 
 
-def simulate(env, name, band, tap, end, edges, release, vvp, save, cosim=True):
+def simulate(env, name, band, tap, end, edges, release, vvp, save, cosim=True, state=None, drive=None):
     folder = env["dir"] / name
-    steps, cpu = usage(run(deck(env, band, tap, end, edges, release, vvp, save, cosim), folder, name, nice=PRIORITY), name)
+    text = deck(env, band, tap, end, edges, release, vvp, save, cosim, state, drive)
+    steps, cpu = usage(run(text, folder, name, nice=PRIORITY), name)
     data = read_raw(folder / "loop.raw")
     if data["time"][-1] < 0.999 * end:
         raise SimulationError(f"{name}: stopped at {data['time'][-1]:.4e} s of {end:.4e} s")
     return data, steps, cpu
 
 
+class Costs:
+    """Steps and CPU seconds of every ngspice run of the bench, by part."""
+
+    def __init__(self):
+        self.parts = {}
+        self.chain = 0.0
+
+    def add(self, part, steps, cpu):
+        total = self.parts.setdefault(part, [0, 0.0, 0])
+        total[0] += steps
+        total[1] += cpu
+        total[2] += 1
+
+    def stage(self, *cpu):
+        """The CPU of one stage of the chain, whose runs go side by side: the longest of them."""
+        self.chain += max(cpu)
+
+    def print(self):
+        for part, (steps, cpu, runs) in self.parts.items():
+            figure(f"{part}_runs", runs)
+            figure(f"{part}_steps", steps)
+            figure(f"{part}_cpu_s", cpu)
+        figure("bench_cpu_s", sum(cpu for _, cpu, _ in self.parts.values()))
+        figure("chain_cpu_s", self.chain)
+
+
+# Power-up and vtune load
+
 def start_up(env, vvp):
     """Power the loop up without its counters at the centre band and tap, and keep its final state.
 
     The tank is not kicked here: it starts in every later run, whose .ic leaves it free.
     """
-    edges = ref_edges(FIRST_EDGE, POWER_UP_END)
+    edges = ref_edges(FIRST_EDGE, POWER_UP_END)[-2:]
+    since_fall = POWER_UP_END - (edges[-1] + T_REF / 2)
+    if not 0.8e-9 < since_fall < T_REF / 2:
+        raise SimulationError(f"the power-up ends {since_fall * 1e9:.2f} ns after a falling reference edge, "
+                              "so its snapshot may catch the PFD in a pulse")
     data, steps, cpu = simulate(env, "startup", CENTRE_BAND, CENTRE_TAP, POWER_UP_END, edges, None, vvp,
                                 list(BIAS_OUTPUTS), cosim=False)
     time = data["time"]
@@ -253,6 +337,31 @@ def start_up(env, vvp):
     return steps, cpu
 
 
+def vtune_load(env, vvp):
+    """Large-signal capacitance of the oscillator's vtune input between each pair of levels, with the tank running.
+
+    The whole top runs from the snapshot at the centre band with the pump in preset, and no reference
+    edges, so that its step count stays low.
+    """
+    points = [f"0 {VTUNE_LEVELS[0]}"]
+    for index, value in enumerate(VTUNE_LEVELS[1:]):
+        step = VTUNE_START + index * VTUNE_HOLD
+        points += [f"{step:.4e} {VTUNE_LEVELS[index]}", f"{step + EDGE:.4e} {value}"]
+    drive = ["* vtune stepped through 500 Ohm, the filter left on its own node",
+             "Vvtune vtune_source 0 PWL(" + " ".join(points) + ")",
+             f"Rvtune vtune_source vtune {VTUNE_SOURCE:g}"]
+    end = VTUNE_START + (len(VTUNE_LEVELS) - 1) * VTUNE_HOLD + 0.1e-9
+    state = dict(preset_state(TAPS[CENTRE_TAP]), vtune=VTUNE_LEVELS[0])
+    data, steps, cpu = simulate(env, "vtune_load", CENTRE_BAND, CENTRE_TAP, end, [], None, vvp,
+                                ["i(vvtune)", "v(vtune)"], cosim=False, state=state, drive=drive)
+    starts = VTUNE_START + VTUNE_HOLD * np.arange(len(VTUNE_LEVELS) - 1)
+    load = measure.step_capacitance(data["time"], -data["i(vvtune)"], starts, np.diff(VTUNE_LEVELS), VTUNE_HOLD)
+    middles = 0.5 * (np.array(VTUNE_LEVELS[1:]) + np.array(VTUNE_LEVELS[:-1]))
+    return middles, load, steps, cpu
+
+
+# Preset: band search and taps
+
 def tank_edges(data):
     difference = data[TANK[0]] - data[TANK[1]]
     return measure.crossings(data["time"], difference, 0.0, +1)
@@ -264,6 +373,115 @@ def vco_frequency(data, start, stop):
     return measure.frequency(edges)
 
 
+def reference_delay(data, edges, half):
+    """Delay from the reference source's edges to the PFD's ref input, through 50 ohm and the kit buffer."""
+    arrived = measure.crossings(data["time"], data["v(ref)"], half, +1)
+    if len(arrived) != len(edges):
+        raise SimulationError(f"{len(arrived)} reference edges at the PFD for {len(edges)} from the source")
+    return float(np.median(arrived - edges))
+
+
+def trial_frequency(env, band, tap, vvp):
+    """Oscillator frequency, the vtune that the pump really holds and the reference delay, at one band and tap in preset."""
+    edges = ref_edges(FIRST_EDGE, TRIAL_END)
+    data, steps, cpu = simulate(env, f"trial_b{band}_t{tap}", band, tap, TRIAL_END, edges, None, vvp,
+                                [*TANK, "v(vtune)", "v(ref)"], cosim=False)
+    window = data["time"] >= TRIAL_FROM
+    held = float(np.mean(data["v(vtune)"][window]))
+    delay = reference_delay(data, edges[edges < TRIAL_END - 1e-9], env["vdd"] / 2)
+    return vco_frequency(data, TRIAL_FROM, TRIAL_END), held, delay, steps, cpu
+
+
+class Trials:
+    """Preset trials by (band, tap), run two at a time and kept for the rest of the bench."""
+
+    def __init__(self, env, vvp, pool, costs):
+        self.env, self.vvp, self.pool, self.costs = env, vvp, pool, costs
+        self.frequency, self.held, self.delay = {}, {}, {}
+
+    def run(self, keys, side=None):
+        """Run the trials of keys not yet measured; side is a job of the same stage running beside them."""
+        keys = [key for key in dict.fromkeys(keys) if key not in self.frequency]
+        jobs = {key: self.pool.submit(trial_frequency, self.env, *key, self.vvp) for key in keys}
+        stage = [side.result()[-1]] if side is not None else []
+        for (band, tap), job in jobs.items():
+            frequency, held, delay, steps, cpu = job.result()
+            self.frequency[(band, tap)], self.held[(band, tap)], self.delay[(band, tap)] = frequency, held, delay
+            self.costs.add("trials", steps, cpu)
+            stage.append(cpu)
+            log(f"trial band {band} tap {tap}: {frequency / 1e9:.5f} GHz at {held:.4f} V")
+        if stage:
+            self.costs.stage(*stage)
+
+
+def search_step(centre):
+    """One pass of the logic's band search over the centre-tap frequencies known so far.
+
+    Returns the band code reached and the trials still needed, in the order the search asks for them.
+    An unknown trial is taken as above the target for the rest of the pass, so the second trial named
+    is the one the search needs next if the first comes out above it.
+    """
+    known = dict(centre)
+    wanted = []
+    code = 0
+    for bit in (2, 1, 0):
+        candidate = code | (1 << bit)
+        if candidate not in known:
+            wanted.append(candidate)
+            known[candidate] = np.inf
+        if known[candidate] <= F_TARGET:
+            code = candidate
+    if code == 0 and 0 not in known:
+        wanted.append(0)
+    return code, wanted
+
+
+def find_preset(env, vvp, trials):
+    """Band search at the centre tap as the logic does it, then the tap nearest 3.84 GHz in that band.
+
+    The oscillator fit takes the measured frequency and held voltage at that tap and the slope to the
+    neighbouring tap on the side of the lock point.
+    """
+    while True:
+        code, wanted = search_step({band: f for (band, tap), f in trials.frequency.items() if tap == CENTRE_TAP})
+        if not wanted:
+            break
+        trials.run([(band, CENTRE_TAP) for band in wanted[:2]])
+    centre = {band: trials.frequency[(band, CENTRE_TAP)] for band in range(8) if (band, CENTRE_TAP) in trials.frequency}
+    bracket = [code, code + 1] if code < 7 else [6, 7]
+    if centre[code] > F_TARGET:
+        bracket = [0, 1]
+    band = min(bracket, key=lambda b: abs(centre[b] - F_TARGET))
+
+    # the two taps towards 3.84 GHz side by side, then further while the target lies beyond them
+    direction = 1 if centre[band] < F_TARGET else -1
+    trials.run([(band, CENTRE_TAP + direction), (band, CENTRE_TAP + 2 * direction)])
+    while True:
+        taps = sorted(tap for (b, tap) in trials.frequency if b == band)
+        outer = max(taps) if direction > 0 else min(taps)
+        beyond = (trials.frequency[(band, outer)] - F_TARGET) * direction < 0
+        if not beyond or outer + direction not in range(7):
+            break
+        trials.run([(band, outer + direction)])
+
+    volts = np.array([trials.held[(band, tap)] for tap in taps])
+    freqs = np.array([trials.frequency[(band, tap)] for tap in taps])
+    if np.any(np.diff(freqs) <= 0) or np.any(np.diff(volts) <= 0):
+        raise SimulationError(f"band {band}: frequency does not rise with the held vtune over taps {taps}")
+    # the pair of measured taps around the lock point, or the outer pair when it lies beyond them
+    upper = int(np.clip(np.searchsorted(freqs, F_TARGET), 1, len(taps) - 1))
+    kvco = (freqs[upper] - freqs[upper - 1]) / (volts[upper] - volts[upper - 1])
+    lock_vtune = volts[upper - 1] + (F_TARGET - freqs[upper - 1]) / kvco
+    tap = taps[int(np.argmin(np.abs(volts - lock_vtune)))]
+    if tap not in (taps[upper - 1], taps[upper]):
+        raise SimulationError(f"band {band}: nearest tap {tap} lies outside the pair {taps[upper - 1]}, {taps[upper]}")
+    return {"band": band, "tap": tap, "kvco": float(kvco), "lock_vtune": float(lock_vtune),
+            "frequency": trials.frequency[(band, tap)], "held": trials.held[(band, tap)],
+            "ref_delay": trials.delay.get((band, tap))}
+
+
+# Settling run
+
 def rising(time, wave, half):
     return measure.crossings(time, wave, half, +1)
 
@@ -273,11 +491,104 @@ def phase_error(ref, div, start, stop):
     return measure.phase_errors(ref[(ref >= start) & (ref <= stop)], div)
 
 
-def signs(time, traces, caps, t_ref, from_settled):
-    """Wrong-sign cycles: the filter's charge in each cycle against the phase error from its settled value."""
-    t_charge, charge = measure.cycle_charge(time, traces, caps, t_ref, T_REF)
+def signs(time, current, t_ref, from_settled):
+    """Wrong-sign cycles: the sensed pump charge of each cycle against the phase error from its settled value."""
+    t_charge, charge = measure.cycle_current_charge(time, current, t_ref, T_REF)
     index = np.searchsorted(t_ref, t_charge)
     return measure.wrong_sign(from_settled[index], charge), len(index)
+
+
+def settling_params(preset, cvar):
+    return {"f0": preset["frequency"], "kvco": preset["kvco"], "vtune0": preset["held"], "vstart": preset["held"],
+            "cvar": cvar, "cycles": SETTLING_CYCLES, "step": SETTLING_STEP, "first_edge": FIRST_EDGE, "hold": RELEASE,
+            "phase_step": PHASE_STEP}
+
+
+SETTLING_TRACES = ["ref", "div", "vtune", "cpout", "xfilter.c1", "xcp.dummy", "late", "i(vpump_sense)"]
+
+
+def settling_run(env, vvp, preset, cvar):
+    """Transistor PFD, pump, filter and bias around an oscillator fitted at this corner and an ideal divider."""
+    folder = env["dir"] / "settling"
+    folder.mkdir(parents=True, exist_ok=True)
+    params = settling_params(preset, cvar)
+    icp = " ".join(level((ICP_CODE >> i) & 1) for i in range(4))
+    pre = " ".join(level((preset["tap"] >> i) & 1) for i in range(3))
+    core = "\n".join([
+        "* transistor PFD, pump with its buffer, filter and bias",
+        "Vvdd33 vdd33 0 {vdd33}",
+        "xbias vdd33 0 reg_low ib_cp ib_vco ib_pre ib_buf ib_ota bias",
+        *[f"xload_{name} {name} {name} 0 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+          for name in ("ib_vco", "ib_pre", "ib_buf")],
+        "xpfd vdd 0 ref div up upb dn dnb late pfd",
+        f"xcp vdd33 vdd 0 up upb dn dnb {icp} pre_en {pre} ib_cp ib_ota pump_out cp",
+        "Vpump_sense pump_out cpout 0",
+        "xfilter cpout vtune 0 loop_filter",
+        "* the oscillator's varactor input, as measured at this corner",
+        f"Cvar vtune 0 {cvar:.4e}",
+        register_levels(),
+        f"Vpre_en pre_en_reg 0 PWL(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + EDGE:.6e} 0)",
+        "xbuf_pre_en pre_en pre_en_reg vdd 0 sg13g2_buf_1",
+    ])
+    held = preset["held"]
+    initial = f".ic v(xfilter.c1)={held:.4f} v(cpout)={held:.4f} v(vtune)={held:.4f}"
+    data_path = folder / "settling.txt"
+    text = behavioural.loop_deck(params, preamble(env), vvp, data_path, core=core, traces=SETTLING_TRACES,
+                                 initial=initial)
+    steps, cpu = usage(run(text, folder, "settling", nice=PRIORITY), "settling")
+    data = read_wrdata(data_path, SETTLING_TRACES)
+    stop = behavioural.run_length(params)
+    if data["time"][-1] < stop - SETTLING_STEP:
+        raise SimulationError(f"settling: stopped at {data['time'][-1]:.4e} s of {stop:.4e} s")
+
+    time, half = data["time"], env["vdd"] / 2
+    t_ref, error = phase_error(rising(time, data["ref"], half), rising(time, data["div"], half), RELEASE, time[-1])
+    settled = measure.settled_value(error, WINDOW)
+    wrong, _ = signs(time, data["i(vpump_sense)"], t_ref, error - settled)
+    write_phase_error(env["dir"] / "phase_error.csv", t_ref, error, time, data["vtune"])
+    return {
+        "lock_error": measure.lock_error(error, WINDOW, AVERAGE),
+        "drift": measure.drift(t_ref, error, WINDOW, AVERAGE),
+        "settled": settled,
+        "step": error[0] - settled,
+        "settle": measure.settling_time(t_ref, error, TOLERANCE, AVERAGE, WINDOW) - RELEASE,
+        "wrong_sign": wrong,
+        "late": int(np.sum(np.interp(t_ref[-WINDOW:] + T_REF / 2, time, data["late"]) > half)),
+        "vtune": float(np.mean(data["vtune"][time >= time[-1] - WINDOW * T_REF])),
+        "t_ref": t_ref,
+        "error": error,
+        "data": data,
+        "steps": steps,
+        "cpu": cpu,
+    }
+
+
+def final_state(settling, lead):
+    """The settling run's filter voltages at lead before one of its last reference edges.
+
+    The locked run starts there, so its first reference edge comes lead after its start.
+    """
+    data = settling["data"]
+    moment = settling["t_ref"][-3] - lead
+    nodes = {"cpout": "cpout", "c1": "xfilter.c1", "vtune": "vtune", "dummy": "xcp.dummy"}
+    state = {FILTER_NODES[key]: float(np.interp(moment, data["time"], data[name])) for key, name in nodes.items()}
+    state["xpll.xcp.buffer_in"] = state["xpll.cpout"]
+    return state
+
+
+# Transistor runs in lock
+
+def first_divider_edge(env, band, tap, vvp, state):
+    """The first divider edge of a run started in lock with no reference edges yet.
+
+    Until its first edge the divider does not depend on the reference, so the locked run with the
+    reference added has the same edge.
+    """
+    data, steps, cpu = simulate(env, "align", band, tap, ALIGN_END, [], 0, vvp, SHORT_SAVE, state=state)
+    div = measure.crossings(data["time"], data["v(div)"], env["vdd"] / 2, +1)
+    if not len(div):
+        raise SimulationError(f"the divider gave no edge in the first {ALIGN_END * 1e9:.0f} ns")
+    return div[0], steps, cpu
 
 
 def requested_moduli(data, div_edges, half):
@@ -295,183 +606,182 @@ def supply_power(env, data, start):
                                                         (env["vdd"], -data["i(vvdd)"][window])])
 
 
-def find_preset(env, vvp, trials=None):
-    """Band search at the centre tap as the logic does it, then the tap nearest 3.84 GHz.
+def dither_mean(cycles=1000):
+    """Mean divider phase (s) that the modulator's dither gives from its reset, against a start at zero.
 
-    trials may hold frequencies already measured, keyed by (band, tap), so that the caller can run
-    the centre-tap trials side by side.
+    The counters load the reset code (N = 25) at the first divider edge and the modulator's codes after
+    it, so the divider phase runs 0, -156, -313, -208, -104 ps and again at N = 25.6.
     """
-    trials = {} if trials is None else trials
-
-    def trial(band, tap):
-        if (band, tap) not in trials:
-            trials[(band, tap)] = trial_frequency(env, band, tap, vvp)
-            log(f"trial band {band} tap {tap}: {trials[(band, tap)] / 1e9:.5f} GHz")
-        return trials[(band, tap)]
-
-    code = 0
-    for bit in (2, 1, 0):
-        candidate = code | (1 << bit)
-        if trial(candidate, CENTRE_TAP) <= F_TARGET:
-            code = candidate
-    bracket = [code, code + 1] if code < 7 else [6, 7]
-    if trial(code, CENTRE_TAP) > F_TARGET:
-        bracket = [0, 1]
-    band = min(bracket, key=lambda b: abs(trial(b, CENTRE_TAP) - F_TARGET))
-
-    # Kvco from the centre tap and the next tap towards 3.84 GHz, then the nearest tap
-    step = 1 if trial(band, CENTRE_TAP) < F_TARGET else -1
-    other = CENTRE_TAP + step
-    kvco = (trial(band, other) - trial(band, CENTRE_TAP)) / (TAPS[other] - TAPS[CENTRE_TAP])
-    if kvco <= 0:
-        raise SimulationError(f"oscillator gain {kvco:.3e} Hz/V is not positive")
-    vtune = TAPS[CENTRE_TAP] + (F_TARGET - trial(band, CENTRE_TAP)) / kvco
-    tap = int(np.argmin([abs(v - vtune) for v in TAPS]))
-    return band, tap, vtune, kvco, trial(band, tap)
+    from model.mash import Mash11
+    mash = Mash11()
+    codes = [1]
+    for _ in range(cycles - 1):
+        mash.rising(N_FRAC)
+        codes.append(mash.falling(N_INT))
+    mean_modulus = N_INT + N_FRAC / 2**24
+    phase = np.concatenate(([0.0], np.cumsum(24 + np.array(codes[:-1]) - mean_modulus)))
+    return float(np.mean(phase) / (mean_modulus * F_REF))
 
 
-def trial_frequency(env, band, tap, vvp):
-    """Oscillator frequency at one band and tap with the pump held at its preset."""
-    edges = ref_edges(FIRST_EDGE, TRIAL_END)
-    data, _, _ = simulate(env, f"trial_b{band}_t{tap}", band, tap, TRIAL_END, edges, None, vvp, TANK, cosim=False)
-    return vco_frequency(data, TRIAL_FROM, TRIAL_END)
+def locked_run(env, vvp, preset, settling, first_div):
+    """Ten reference cycles and one on transistors alone, from the settling run's final state.
 
-
-def divider_edge(env, band, tap, vvp):
-    """The first divider edge after the preset window, with the reference on its nominal grid.
-
-    The reference is then moved by less than half a period, so that edge keeps its place.
+    The PFD sees the divider's first edge lag the reference by the settled offset less the mean of the
+    modulator's dither from its reset, so that the cycles centre on the settled phase; the reference
+    source leads by its own delay to the PFD more. The pump is free from the start.
     """
-    edges = ref_edges(FIRST_EDGE, ALIGN_END)
-    data, _, _ = simulate(env, "align", band, tap, ALIGN_END, edges, None, vvp, SHORT_SAVE)
-    div = measure.crossings(data["time"], data["v(div)"], env["vdd"] / 2, +1)
-    after = div[div > RELEASE + 2e-9]
-    if not len(after):
-        raise SimulationError("the divider gave no edge after the preset window")
-    return after[0]
-
-
-def aligned_edges(first_div, lag, end):
-    """Reference edges on the grid that leads the align run's divider edge by lag, up to end."""
-    shift = (first_div - lag - FIRST_EDGE) % T_REF
-    if shift > T_REF / 2:
-        shift -= T_REF
-    first = FIRST_EDGE + shift
-    if first < EDGE:
-        first += T_REF  # the reference source starts low at time zero
-    return ref_edges(first, end)
-
-
-def settling_run(env, vvp, vtap, kvco, f_tap):
-    """Transistor PFD, pump, filter and bias around an oscillator and divider fitted at this corner."""
-    folder = env["dir"] / "settling"
-    folder.mkdir(parents=True, exist_ok=True)
-    params = {"f0": f_tap, "kvco": kvco, "vtune0": vtap, "vstart": vtap, "cvar": VARACTOR,
-              "cycles": SETTLING_CYCLES, "step": SETTLING_STEP, "first_edge": FIRST_EDGE, "hold": RELEASE, "phase_step": PHASE_STEP}
-    icp = " ".join(level((ICP_CODE >> i) & 1) for i in range(4))
-    pre = " ".join(level((TAPS.index(vtap) >> i) & 1) for i in range(3))
-    core = "\n".join([
-        "* transistor PFD, pump with its buffer, filter and bias",
-        "Vvdd33 vdd33 0 {vdd33}",
-        "xbias vdd33 0 reg_low ib_cp ib_vco ib_pre ib_buf ib_ota bias",
-        *[f"xload_{name} {name} {name} 0 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
-          for name in ("ib_vco", "ib_pre", "ib_buf")],
-        "xpfd vdd 0 ref div up upb dn dnb late pfd",
-        f"xcp vdd33 vdd 0 up upb dn dnb {icp} pre_en {pre} ib_cp ib_ota cpout cp",
-        "xfilter cpout vtune 0 loop_filter",
-        "* the oscillator's varactor input",
-        f"Cvar vtune 0 {VARACTOR:.3e}",
-        register_levels(),
-        f"Vpre_en pre_en_reg 0 PWL(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + EDGE:.6e} 0)",
-        "xbuf_pre_en pre_en pre_en_reg vdd 0 sg13g2_buf_1",
-    ])
-    initial = f".ic v(xfilter.c1)={vtap:.4f} v(cpout)={vtap:.4f} v(vtune)={vtap:.4f}"
-    traces = ["ref", "div", "vtune", "cpout", "xfilter.c1", "late"]
-    data_path = folder / "settling.txt"
-    text = behavioural.loop_deck(params, preamble(env), vvp, data_path, core=core, traces=traces, initial=initial)
-    steps, cpu = usage(run(text, folder, "settling", nice=PRIORITY), "settling")
-    data = read_wrdata(data_path, traces)
-
+    lead = first_div - (settling["settled"] - dither_mean()) - preset["ref_delay"]
+    state = final_state(settling, lead)
+    end = lead + (LOCKED_CYCLES + 0.5) * T_REF + 0.2e-9
+    edges = ref_edges(lead, end)
+    data, steps, cpu = simulate(env, "locked", preset["band"], preset["tap"], end, edges, 0, vvp, FULL_SAVE,
+                                state=state)
     time, half = data["time"], env["vdd"] / 2
-    t_ref, error = phase_error(rising(time, data["ref"], half), rising(time, data["div"], half), RELEASE, time[-1])
-    settled = measure.settled_value(error, WINDOW)
-    caps = {"cpout": 4.5e-12, "xfilter.c1": 150e-12, "vtune": 0.5e-12 + VARACTOR}
-    wrong, _ = signs(time, {k: data[k] for k in caps}, caps, t_ref, error - settled)
-    write_phase_error(env["dir"] / "phase_error.csv", t_ref, error, time, data["vtune"])
+
+    div = rising(time, data["v(div)"], half)
+    t_ref, error = phase_error(rising(time, data["v(ref)"], half), div, lead - 1e-12, end)
+    from_settled = error - settling["settled"]
+    wrong, cycles = signs(time, data[SENSE], t_ref, from_settled)
+
+    vco = tank_edges(data)
+    div_run = div[div <= vco[-1]]
+    moduli = requested_moduli(data, div_run, half)
     return {
-        "lock_error": measure.lock_error(error, WINDOW, 32),
-        "settled": settled,
-        "step": error[0] - settled,
-        "settle": measure.settling_time(t_ref, error, TOLERANCE, 32, WINDOW) - RELEASE,
+        "count_errors": measure.count_errors(vco, div_run, moduli),
+        "count_periods": len(moduli),
         "wrong_sign": wrong,
-        "late": int(np.sum(np.interp(t_ref[-WINDOW:] + T_REF / 2, time, data["late"]) > half)),
-        "vtune": float(np.mean(data["vtune"][time >= time[-1] - WINDOW * T_REF])),
+        "cycles": cycles,
+        "power": supply_power(env, data, lead),
+        "first_divider_edge": div[0],
+        "divider_moved": div[0] - first_div,
+        "error_low": float(np.min(from_settled)),
+        "error_high": float(np.max(from_settled)),
+        "end": end,
         "steps": steps,
         "cpu": cpu,
     }
 
 
-def main():
-    env = bench_env()
+# Model comparison
+
+def block_measurements(env):
+    """The model bench's own block measurements at this corner, in their own folder.
+
+    They run on the slots that the loop's chain leaves free, so they add little to its wall time.
+    """
+    spice.SLOTS.background.on = True
+    specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    bench = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(bench)
+    parameters, point, totals = bench.measure_blocks(dict(env, dir=env["dir"] / "blocks"))
+    parameters.save(env["dir"] / "blocks" / "parameters.json")
+    return parameters, point, totals
+
+
+def model_comparison(parameters, preset, settling):
+    """The model on the settling run's 0.5 ns phase step from the measured start frequency.
+
+    The model runs at the transistor runs' pump code, whatever ICP table the model bench programs.
+    """
+    from model import compare
+    same = copy.copy(parameters)
+    same.icp_table = [ICP_CODE] * len(parameters.icp_table)
+    times = settling["t_ref"] - settling["t_ref"][0]
+    return compare.model_error(times, settling["error"], same, preset["band"], preset["frequency"], PHASE_STEP)
+
+
+def main(env=None):
+    started = clock.monotonic()
+    env = bench_env() if env is None else env
     vvp = build_vvp(env["dir"])
+    costs = Costs()
+    spice.SLOTS = spice.RunSlots(2)
+    side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
 
-    # transistor start-up, preset search and the oscillator fit
-    startup_steps, startup_cpu = start_up(env, vvp)
-    band, tap, vtune, kvco, f_tap = find_preset(env, vvp)
-
-    # settling run, from the preset with a 0.5 ns phase step, beside the run that finds the divider's phase
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        align = pool.submit(divider_edge, env, band, tap, vvp)
-        settling = settling_run(env, vvp, TAPS[tap], kvco, f_tap)
-        first_div = align.result()
+        # transistor power-up
+        startup_steps, startup_cpu = start_up(env, vvp)
+        costs.add("startup", startup_steps, startup_cpu)
+        costs.stage(startup_cpu)
 
-    # ten reference cycles on transistors alone, from the preset at the settled phase
-    end = RELEASE + (LOCKED_CYCLES + 2) * T_REF
-    edges = aligned_edges(first_div, settling["settled"], end)
-    pumped = edges[edges >= RELEASE + 2e-9][0]
-    release = pumped - 1.5e-9
-    data, steps, cpu = simulate(env, "locked", band, tap, end, edges, release, vvp, FULL_SAVE)
-    time = data["time"]
-    half = env["vdd"] / 2
-    start_frequency = vco_frequency(data, TRIAL_FROM, release)
+        # the first trial of the band search beside the vtune load, then the search and taps two at a time
+        trials = Trials(env, vvp, pool, costs)
+        load = pool.submit(vtune_load, env, vvp)
+        trials.run([(CENTRE_BAND, CENTRE_TAP)], side=load)
+        middles, capacitances, load_steps, load_cpu = load.result()
+        costs.add("vtune_load", load_steps, load_cpu)
+        preset = find_preset(env, vvp, trials)
+        cvar = float(np.interp(preset["lock_vtune"], middles, capacitances))
 
-    div = rising(time, data["v(div)"], half)
-    t_ref, error = phase_error(rising(time, data["v(ref)"], half), div, pumped - 1e-12, end - T_REF)
-    wrong, locked_cycles = signs(time, {k: data[k] for k in FILTER}, FILTER, t_ref, error - settling["settled"])
+        # settling run beside the first divider edge of a start at the fitted lock voltage
+        estimate = preset_state(preset["lock_vtune"])
+        estimate.update({"xpll.xcp.dummy": preset["lock_vtune"], "xpll.xcp.buffer_in": preset["lock_vtune"]})
+        align = pool.submit(first_divider_edge, env, preset["band"], preset["tap"], vvp, estimate)
+        settle = pool.submit(settling_run, env, vvp, preset, cvar)
+        first_div, align_steps, align_cpu = align.result()
+        costs.add("align", align_steps, align_cpu)
 
-    vco = tank_edges(data)
-    div_run = div[(div >= pumped - T_REF) & (div <= vco[-1])]
-    moduli = requested_moduli(data, div_run, half)
-    power = supply_power(env, data, release + 2e-9)
+        # the model bench's block measurements in the slot that the settling and locked runs leave free
+        blocks = side.submit(block_measurements, env)
+        settling = settle.result()
+        costs.add("settling", settling["steps"], settling["cpu"])
+        costs.stage(settling["cpu"], align_cpu)
 
-    # settling run: transistor PFD, pump, filter and bias; fitted oscillator and divider
+    # ten cycles on transistors alone, in lock
+    locked = locked_run(env, vvp, preset, settling, first_div)
+    costs.add("locked", locked["steps"], locked["cpu"])
+    costs.stage(locked["cpu"])
+
+    # settling run: transistor PFD, pump, filter and bias; fitted oscillator and ideal divider
     figure("lock_error_ps", settling["lock_error"] * 1e12)
     figure("settle_us", settling["settle"] * 1e6)
+    figure("drift_ps_per_us", settling["drift"] * 1e12 / 1e6)
     figure("phase_step_ps", settling["step"] * 1e12)
     figure("settled_offset_ps", settling["settled"] * 1e12)
     figure("settling_wrong_sign", settling["wrong_sign"])
     figure("settling_late_cycles", settling["late"])
     figure("settling_final_vtune_v", settling["vtune"])
-    figure("settling_steps", settling["steps"])
-    figure("settling_cpu_s", settling["cpu"])
+    figure("settling_cycles", SETTLING_CYCLES)
 
     # transistor runs
-    figure("count_errors", measure.count_errors(vco, div_run, moduli))
-    figure("count_periods", len(moduli))
-    figure("wrong_sign", wrong)
-    figure("locked_cycles", locked_cycles)
-    figure("power_mw", power * 1e3)
-    figure("start_error_mhz", (start_frequency - F_TARGET) / 1e6)
-    figure("band", band)
-    figure("tap", tap)
-    figure("preset_vtune_v", vtune)
-    figure("kvco_mhz_v", kvco / 1e6)
-    figure("steps", steps)
-    figure("cpu_s", cpu)
-    figure("startup_steps", startup_steps)
-    figure("startup_cpu_s", startup_cpu)
-    figure("full_run_estimate_h", cpu / steps * (3e-6 / STEP) / 3600)
+    figure("count_errors", locked["count_errors"])
+    figure("count_periods", locked["count_periods"])
+    figure("wrong_sign", locked["wrong_sign"])
+    figure("locked_cycles", locked["cycles"])
+    figure("locked_error_low_ps", locked["error_low"] * 1e12)
+    figure("locked_error_high_ps", locked["error_high"] * 1e12)
+    figure("locked_divider_moved_ps", locked["divider_moved"] * 1e12)
+    figure("power_mw", locked["power"] * 1e3)
+    figure("start_error_mhz", (preset["frequency"] - F_TARGET) / 1e6)
+    figure("band", preset["band"])
+    figure("tap", preset["tap"])
+    figure("preset_vtune_v", preset["held"])
+    figure("lock_vtune_v", preset["lock_vtune"])
+    figure("kvco_mhz_v", preset["kvco"] / 1e6)
+    figure("vtune_load_pf", cvar * 1e12)
+    figure("ref_delay_ps", preset["ref_delay"] * 1e12)
+    figure("dither_mean_ps", dither_mean() * 1e12)
+
+    # cost of each part; the all-transistor estimate scales the locked run's CPU by its simulated time
+    costs.print()
+    full_run = RELEASE + (450 + 2) * T_REF
+    figure("steps_per_ns", locked["steps"] / (locked["end"] * 1e9))
+    figure("full_run_estimate_h", locked["cpu"] * full_run / locked["end"] / 3600)
+    figure("chain_wall_s", clock.monotonic() - started)
+
+    # the model from its own block measurements, on the same step from the same start frequency
+    parameters, _, totals = blocks.result()
+    side.shutdown()
+    figure("blocks_steps", sum(entry[1] for entry in totals))
+    figure("blocks_cpu_s", sum(entry[2] for entry in totals))
+    comparison = model_comparison(parameters, preset, settling)
+    for name in ("first_crossing", "overshoot", "settling"):
+        unit, scale = ("ps", 1e12) if name == "overshoot" else ("us", 1e6)
+        figure(f"transistor_{name}_{unit}", comparison["measured"][name] * scale)
+        figure(f"model_{name}_{unit}", comparison["model"][name] * scale)
+    figure("model_error_pct", comparison["model_error_pct"])
+    figure("wall_s", clock.monotonic() - started)
 
 
 if __name__ == "__main__":
-    bench_main("loop", main, measure.MeasurementError)
+    bench_main("loop", main, measure.MeasurementError, ValueError)

@@ -15,16 +15,35 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import loop  # noqa: E402
 from gerspan import measure  # noqa: E402
-from gerspan.spice import bench_main, corner_env, figure, write_phase_error  # noqa: E402
+from gerspan.spice import SimulationError, bench_main, corner_env, figure, write_phase_error  # noqa: E402
 
 FULL_CYCLES = 450
+ALIGN_END = 30e-9
 
 
-def centre_trials(env, vvp):
-    """Every band at the centre tap, side by side, for the band search to read."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as pool:
-        runs = {band: pool.submit(loop.trial_frequency, env, band, loop.CENTRE_TAP, vvp) for band in range(8)}
-        return {(band, loop.CENTRE_TAP): run.result() for band, run in runs.items()}
+def divider_edge(env, band, tap, vvp):
+    """The first divider edge after the preset window, with the reference on its nominal grid.
+
+    The reference is then moved by less than half a period, so that edge keeps its place.
+    """
+    edges = loop.ref_edges(loop.FIRST_EDGE, ALIGN_END)
+    data, _, _ = loop.simulate(env, "align", band, tap, ALIGN_END, edges, None, vvp, loop.SHORT_SAVE)
+    div = measure.crossings(data["time"], data["v(div)"], env["vdd"] / 2, +1)
+    after = div[div > loop.RELEASE + 2e-9]
+    if not len(after):
+        raise SimulationError("the divider gave no edge after the preset window")
+    return after[0]
+
+
+def aligned_edges(first_div, lag, end):
+    """Reference edges on the grid that leads the align run's divider edge by lag, up to end."""
+    shift = (first_div - lag - loop.FIRST_EDGE) % loop.T_REF
+    if shift > loop.T_REF / 2:
+        shift -= loop.T_REF
+    first = loop.FIRST_EDGE + shift
+    if first < loop.EDGE:
+        first += loop.T_REF  # the reference source starts low at time zero
+    return loop.ref_edges(first, end)
 
 
 def main():
@@ -37,13 +56,17 @@ def main():
 
     # power-up, preset search and the divider's phase, as in the loop bench
     startup_steps, startup_cpu = loop.start_up(env, vvp)
-    band, tap, vtune, kvco, _ = loop.find_preset(env, vvp, centre_trials(env, vvp))
-    first_div = loop.divider_edge(env, band, tap, vvp)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as pool:
+        trials = loop.Trials(env, vvp, pool, loop.Costs())
+        trials.run([(band, loop.CENTRE_TAP) for band in range(8)])
+        preset = loop.find_preset(env, vvp, trials)
+    band, tap = preset["band"], preset["tap"]
+    first_div = divider_edge(env, band, tap, vvp)
 
     # The reference starts in phase with the divider and steps 0.5 ns early at the first pumped edge,
     # as the settling run's does, and the pump is released 1.5 ns before that edge.
     end = loop.RELEASE + (cycles + 2) * loop.T_REF
-    edges = loop.aligned_edges(first_div, 0.0, end)
+    edges = aligned_edges(first_div, 0.0, end)
     pumped = edges[edges >= loop.RELEASE + 2e-9][0]
     edges[edges >= pumped] -= loop.PHASE_STEP
     pumped -= loop.PHASE_STEP
@@ -58,10 +81,9 @@ def main():
     write_phase_error(env["dir"] / "phase_error.csv", t_ref, error, time, data["v(vtune)"])
     settled = measure.settled_value(error, loop.WINDOW)
     locked = t_ref >= t_ref[-loop.WINDOW]
-    filter_nodes = {k: data[k] for k in loop.FILTER}
-    wrong, signed = loop.signs(time, filter_nodes, loop.FILTER, t_ref, error - settled)
-    wrong_locked, _ = loop.signs(time, filter_nodes, loop.FILTER, t_ref[locked], error[locked] - settled)
-    drift = np.polyfit(t_ref[locked], error[locked], 1)[0]
+    wrong, signed = loop.signs(time, data[loop.SENSE], t_ref, error - settled)
+    wrong_locked, _ = loop.signs(time, data[loop.SENSE], t_ref[locked], error[locked] - settled)
+    drift = measure.drift(t_ref, error, loop.WINDOW, loop.AVERAGE)
 
     # divider counts over the whole run, power and late over the locked window
     vco = loop.tank_edges(data)
@@ -84,8 +106,8 @@ def main():
     figure("start_error_mhz", (start_frequency - loop.F_TARGET) / 1e6)
     figure("band", band)
     figure("tap", tap)
-    figure("preset_vtune_v", vtune)
-    figure("kvco_mhz_v", kvco / 1e6)
+    figure("preset_vtune_v", preset["held"])
+    figure("kvco_mhz_v", preset["kvco"] / 1e6)
     figure("final_vtune_v", float(np.mean(data["v(vtune)"][time >= t_ref[-loop.WINDOW]])))
     figure("steps", steps)
     figure("cpu_s", cpu)

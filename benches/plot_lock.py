@@ -16,8 +16,8 @@ import numpy as np
 
 
 TITLES = {
-    "settling": "loop bench settling run at {corner}: schematic PFD, pump, filter\n"
-                "and bias on transistors, oscillator and divider fitted to transistor trials",
+    "settling": "loop bench settling run at {corner}: schematic PFD, pump, filter and bias\n"
+                "on transistors, oscillator fitted to transistor trials, ideal divider",
     "full": "make loop-full at {corner}: every block of the schematic on transistors,\n"
             "MASH 1-1 in d_cosim",
 }

@@ -1,4 +1,4 @@
-"""Command bench vco: band coverage, gain, reach, swing and power of the loaded oscillator."""
+"""Command bench vco: bands, gain, lock point, drift with the band held, stress, swing and power."""
 
 import concurrent.futures
 import csv
@@ -14,35 +14,56 @@ from gerspan import vco_measure  # noqa: E402
 from gerspan.spice import SimulationError, bench_env, bench_main, figure, preamble, read_wrdata, run  # noqa: E402
 
 BANDS = range(8)
-REACH_POINTS = (0.5, 0.85, 1.2, 1.55, 1.9)
-GAIN_POINTS = (0.675, 1.025, 1.375, 1.725)
-CIN_POINTS = (0.5, 1.2, 1.9)
 LOW, CENTRE, HIGH = 0.5, 1.2, 1.9
+REACH_POINTS = (LOW, CENTRE, HIGH)
+GAIN_POINTS = (0.675, 0.85, 1.025, 1.375, 1.55, 1.725)
+DRIFT_POINTS = (LOW, CENTRE, HIGH)
+CIN_POINTS = (LOW, CENTRE, HIGH)
 TARGET = 3.84e9
+SPREAD_LOW = 3.8208e9
+SEARCH_TARGET = 0.5 * (TARGET + SPREAD_LOW)
+HOT, COLD = 125.0, -40.0
+SLICES = 7
+WORKERS = 2
+KICK = 4e-3
+# The stops come at a fixed time for a given ramp, so a retry first moves the ramp. Ramps from 1 to 2 ns
+# moved the frequency by up to 0.7 MHz (band 1 at 1.2 V, ff process at 125 C).
+RETRIES_WITH = ((1.5e-9, 4e-3), (1e-9, 4e-3), (2e-9, 3.8e-3))
+RETRIES = []
 
-# Windows are counted in cycles. The step gives 100 steps a cycle at 4 GHz, and the run is long
-# enough for SETTLE + MEASURE + 1 rising crossings down to 3.2 GHz. After the start pulse the
-# frequency holds within 0.01% from the sixth cycle on.
-STEP = 2.5e-12
-SETTLE = 8
-MEASURE = 12
+# A 4.5 ps step gives 50 steps a cycle at 4.4 GHz, enough for frequency; the trapezoidal rule reads
+# about 0.08% low there (3.77 GHz at ff_cold, against a 1.1 ps step), the same at every point. The
+# measurement takes MEASURE cycles from the first rising crossing after SETTLE, which lies after the
+# prescaler's supply ramp, and the run is long enough for them down to 3.2 GHz.
+STEP = 4.5e-12
+PRESCALER_RAMP = 2e-9
+SETTLE = 2.5e-9
+MEASURE = 10
 SLOWEST = 3.2e9
-STOP = (SETTLE + MEASURE + 3) / SLOWEST
+STOP = SETTLE + (MEASURE + 2) / SLOWEST
 
-COLUMNS = ["outp", "outn", "bufp", "bufn", "icore", "tail", "bq1", "bq2", "gp3", "gn3", "gp1", "gn1", "vtune"]
+GATES = [f"g{side}{k}" for k in range(SLICES) for side in "pn"]
+COLUMNS = ["outp", "outn", "bufp", "bufn", "icore", "tail", "bq1", "bq2", "bp", "bn", "buftail", "vtune", *GATES]
 VECTORS = ("v(outp) v(outn) v(bufp) v(bufn) i(vcore) v(xvco.tail) v(xvco.bq1) v(xvco.bq2) "
-           "v(xvco.gp3) v(xvco.gn3) v(xvco.gp1) v(xvco.gn1) v(vtune)")
+           "v(xbuf.bp) v(xbuf.bn) v(xbuf.tail) v(vtune) " + " ".join(f"v(xvco.{gate})" for gate in GATES))
 
 
-def netlist(env, kick=False):
+def log(*text):
+    print(*text, file=sys.stderr, flush=True)
+
+
+def netlist(env, temp=None, kick=None, ramp=None):
     """The oscillator with its bias, its loads and the bench drivers."""
     vdd, vdd33 = env["vdd"], env["vdd33"]
     start = ""
     if kick:
         # An .ic on the tank leaves the prescaler's operating point unsolvable, so the tank
         # is started by one 60 ps current pulse from the bench, which is zero afterwards.
-        start = "ikick outp outn pulse(0 4m 0 20p 20p 60p 1)\n"
-    return preamble(env) + f"""
+        start = f"ikick outp outn pulse(0 {kick:.3g} 0 20p 20p 60p 1)\n"
+    # The drift runs keep the corner's process and supplies and set their own temperature, which
+    # overrides the header's; every log is checked for the temperature it ran at.
+    heat = f".temp {temp:g}\n" if temp is not None else ""
+    return preamble(env) + heat + f"""
 * supplies, the core supply feeds only the oscillator and its buffer
 vcore vdd33c 0 dc {vdd33}
 vaux vdd33a 0 dc {vdd33}
@@ -74,40 +95,60 @@ cbufp bufp 0 100f
 cbufn bufn 0 100f
 
 * prescaler at divide by 8, its output into a kit inverter
+* Newton finds no operating point with the prescaler powered, so it gets its own supply, which is
+* off in the operating point and rises over the first 2 ns of each transient. A 0.5 ns ramp stopped
+* a third of the ff_cold points with "timestep too small" in the prescaler and bias HBTs.
+vprescaler vdd33p 0 pwl(0 0 {ramp or PRESCALER_RAMP:.3g} {vdd33})
 vmc mc_in 0 dc 0
 xmcbuf mc mc_in vdd 0 sg13g2_buf_1
-xpre vdd33a vdd 0 outp outn mc ib_pre pout prescaler
+xpre vdd33p vdd 0 outp outn mc ib_pre pout prescaler
 xpload pout_load pout vdd 0 sg13g2_inv_1
 
 {start}.option method=trap
+* A little damping in the trapezoidal rule (xmu 0.49) is needed beside the slow prescaler ramp: without
+* it a fifth of the ff_cold points stop with "timestep too small" near 5 ns in the bias and core HBTs.
+.option xmu=0.49
 * Some band codes leave the operating point unsolved (gmin and source stepping fail) unless
 * every node has a path to ground, so 1 Tohm shunts are added, far below any current here.
 .option rshunt=1e12
 """
 
 
+def check_temperature(text, temp, name):
+    """Every analysis in the log must have run at `temp`."""
+    try:
+        seen = [float(line.split("=")[1].split()[0]) for line in text.splitlines()
+                if line.startswith("Doing analysis at TEMP")]
+    except (IndexError, ValueError):
+        raise SimulationError(f"{name}: unreadable temperature line") from None
+    if not seen or any(abs(value - temp) > 1e-6 for value in seen):
+        raise SimulationError(f"{name}: analyses at {sorted(set(seen))} C, {temp:g} C asked")
+
+
 def operating_deck(env):
-    """Tank DC level and small-signal vtune capacitance at the non-oscillating bias point."""
-    lines = ["op", "let tank_dc = v(outp)", 'echo "tank_dc $&tank_dc"']
+    """Tank DC level, taps and small-signal vtune capacitance at the bias point, with the prescaler unpowered."""
+    lines = ["op", "let tank_dc = v(outp)", 'echo "tank_dc $&tank_dc"',
+             "let tap_low = v(xvco.tap0)", 'echo "tap_low $&tap_low"',
+             f"let tap_high = v(xvco.tap{SLICES - 1})", 'echo "tap_high $&tap_high"']
     for vtune in CIN_POINTS:
         lines += [f"alter vvt dc = {vtune}", "ac lin 1 1e6 1e6",
                   "let cin = abs(imag(i(vvt))) / (2 * pi * 1e6)", f'echo "cin {vtune} $&cin"']
     return f"* vco bench, operating point\n{netlist(env)}.control\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
-def transient_deck(env, points, tag):
+def transient_deck(env, points, tag, temp, kick=KICK, ramp=PRESCALER_RAMP):
     lines = []
     for index, (band, vtune) in enumerate(points):
         lines += [f"alter vband{bit} dc = {env['vdd'] * ((band >> bit) & 1)}" for bit in range(3)]
         lines += [f"alter vvt dc = {vtune}", f"tran {STEP} {STOP:.4e} 0 {STEP}",
                   f"wrdata {tag}_{index}.txt {VECTORS}"]
-    return (f"* vco bench, transient {tag}\n{netlist(env, kick=True)}.control\n" + "\n".join(lines)
+    return (f"* vco bench, transient {tag}\n{netlist(env, temp, kick, ramp)}.control\n" + "\n".join(lines)
             + "\n.endc\n.end\n")
 
 
-def parse_log(log, key):
+def parse_log(text, key):
     values = {}
-    for line in log.splitlines():
+    for line in text.splitlines():
         words = line.split()
         if words and words[0] == key:
             try:
@@ -119,104 +160,229 @@ def parse_log(log, key):
     return values
 
 
-def simulate(env, points, tag):
+def measure_point(data, band, vtune, vdd33):
+    tank = data["outp"] - data["outn"]
+    crossings = vco_measure.rising_crossings(data["time"], tank)
+    settle = int(np.searchsorted(crossings, SETTLE))
+    try:
+        freq = vco_measure.frequency_from_crossings(data["time"], tank, settle, MEASURE)
+    except vco_measure.MeasurementError as error:
+        raise SimulationError(f"band {band} at {vtune} V: {error}") from None
+    window = (data["time"] >= crossings[settle]) & (data["time"] <= crossings[settle + MEASURE])
+    pick = {name: values[window] for name, values in data.items()}
+    core_vce = np.concatenate([pick["outp"] - pick["tail"], pick["outn"] - pick["tail"]])
+    buffer_vce = np.concatenate([pick["bufn"] - pick["buftail"], pick["bufp"] - pick["buftail"]])
+    gate_channel = [max(vco_measure.stress_peak(pick[f"gp{k}"], pick["vtune"]),
+                        vco_measure.stress_peak(pick[f"gn{k}"], pick["vtune"])) for k in range(SLICES)]
+    ground = np.zeros(np.count_nonzero(window))
+    gate_body = max(vco_measure.stress_peak(pick[gate], ground) for gate in GATES)
+    return {
+        "band": band, "vtune": vtune, "freq": freq,
+        "swing": np.ptp(tank[window]), "out": np.ptp(pick["bufp"] - pick["bufn"]),
+        "power": -np.mean(pick["icore"]) * vdd33,
+        "vce_dc": max(np.mean(core_vce), np.mean(buffer_vce)),
+        "vce_peak": max(np.max(core_vce), np.max(buffer_vce)),
+        "core_vbc": max(vco_measure.forward_peak(pick["bq1"], pick["outp"]),
+                        vco_measure.forward_peak(pick["bq2"], pick["outn"])),
+        "buffer_vbc": max(vco_measure.forward_peak(pick["bp"], pick["bufn"]),
+                          vco_measure.forward_peak(pick["bn"], pick["bufp"])),
+        "gate_channel": gate_channel,
+        "gate_body": gate_body,
+        "steps": data["time"].size,
+    }
+
+
+def simulate(env, points, tag, temp):
+    """Run the points in one deck. A point that stops with "timestep too small" is run again alone with
+    another prescaler ramp or start pulse, which changes its path but not its step."""
     folder = env["dir"] / tag
-    run(transient_deck(env, points, tag), folder, tag)
+    files = {index: folder / f"{tag}_{index}.txt" for index in range(len(points))}
+    try:
+        text = run(transient_deck(env, points, tag, temp), folder, tag)
+    except SimulationError:
+        text = (folder / f"{tag}.log").read_text(errors="replace") if (folder / f"{tag}.log").exists() else ""
+        failed = vco_measure.failed_transients(text)
+        if not failed:
+            raise
+        for index in sorted(failed):
+            for attempt, (ramp, kick) in enumerate(RETRIES_WITH, 1):
+                name = f"{tag}_retry{index}_{attempt}"
+                try:
+                    retry = run(transient_deck(env, [points[index]], name, temp, kick, ramp), folder / name, name)
+                except SimulationError as error:
+                    log(f"{name}: {error}")
+                    continue
+                check_temperature(retry, temp, name)
+                files[index] = folder / name / f"{name}_0.txt"
+                RETRIES.append(name)
+                break
+            else:
+                raise SimulationError(f"{tag}: point {points[index]} stopped in every retry") from None
+    check_temperature(text, temp, tag)
     results = []
     for index, (band, vtune) in enumerate(points):
-        data = read_wrdata(folder / f"{tag}_{index}.txt", COLUMNS)
-        tank = data["outp"] - data["outn"]
-        try:
-            freq = vco_measure.frequency_from_crossings(data["time"], tank, SETTLE, MEASURE)
-        except vco_measure.MeasurementError as error:
-            raise SimulationError(f"band {band} at {vtune} V: {error}") from None
-        crossings = vco_measure.rising_crossings(data["time"], tank)
-        window = (data["time"] >= crossings[SETTLE]) & (data["time"] <= crossings[SETTLE + MEASURE])
-        buffer = data["bufp"] - data["bufn"]
-        vce = np.concatenate([data["outp"] - data["tail"], data["outn"] - data["tail"]])[np.tile(window, 2)]
-        vbc = np.concatenate([data["bq1"] - data["outp"], data["bq2"] - data["outn"]])[np.tile(window, 2)]
-        gates = np.concatenate([data[name][window] - data["vtune"][window] for name in ("gp3", "gn3", "gp1", "gn1")])
-        results.append({
-            "band": band, "vtune": vtune, "freq": freq,
-            "swing": np.ptp(tank[window]), "out": np.ptp(buffer[window]),
-            "power": -np.mean(data["icore"][window]) * env["vdd33"],
-            "vce_dc": np.mean(vce), "vce_peak": np.max(vce), "vbc_peak": np.max(vbc),
-            "gate_peak": np.max(np.abs(gates)),
-        })
+        data = read_wrdata(files[index], COLUMNS)
+        result = measure_point(data, band, vtune, env["vdd33"])
+        result["temp"] = temp
+        results.append(result)
     return results
 
 
-def sweep(env, points, name):
-    """Split the points over two ngspice runs at once."""
-    halves = [points[0::2], points[1::2]]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(simulate, env, half, f"{name}{index}") for index, half in enumerate(halves) if half]
-        return [result for job in jobs for result in job.result()]
+def sweep(env, jobs):
+    """Run (points, tag, temp) jobs, at most two ngspice runs at once."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(simulate, env, points, tag, temp) for points, tag, temp in jobs if points]
+        return [future.result() for future in futures]
+
+
+def halves(points, tag, temp):
+    return [(points[0::2], f"{tag}0", temp), (points[1::2], f"{tag}1", temp)]
+
+
+def measured(results):
+    return {(result["band"], result["vtune"]) for result in results}
+
+
+def curve(results, band, temp):
+    points = sorted((result["vtune"], result["freq"]) for result in results
+                    if result["band"] == band and result["temp"] == temp)
+    return [vtune for vtune, _ in points], [freq for _, freq in points]
+
+
+def search(env, trials, temp):
+    """Band search at `temp` from the corner's bracketing pair, with one more band where the pair no longer brackets."""
+    centre = {trial["band"]: trial["freq"] for trial in trials}
+    codes = sorted(centre)
+    extra = None
+    if SEARCH_TARGET < centre[codes[0]] and codes[0] > 0:
+        extra = codes[0] - 1
+    elif SEARCH_TARGET > centre[codes[-1]] and codes[-1] < max(BANDS):
+        extra = codes[-1] + 1
+    if extra is not None:
+        name = f"search_{temp:g}_{extra}".replace("-", "m")
+        (more,) = sweep(env, [([(extra, CENTRE)], name, temp)])
+        trials += more
+        centre[extra] = more[0]["freq"]
+    return vco_measure.choose_band(centre, SEARCH_TARGET)
 
 
 def main():
     env = bench_env()
     env["dir"].mkdir(parents=True, exist_ok=True)
+    temp = env["temp"]
 
     # bias point and vtune capacitance
-    log = run(operating_deck(env), env["dir"] / "operating", "operating")
-    tank_dc = parse_log(log, "tank_dc")[""]
-    cin = parse_log(log, "cin")
+    text = run(operating_deck(env), env["dir"] / "operating", "operating")
+    check_temperature(text, temp, "operating")
+    tank_dc = parse_log(text, "tank_dc")[""]
+    cin = parse_log(text, "cin")
     if sorted(float(key) for key in cin) != sorted(CIN_POINTS):
         raise SimulationError(f"vtune capacitance at {sorted(cin)} only")
+    cin_curve = [cin[key] for key in sorted(cin, key=float)]
 
-    # every band over the tuning range
-    results = sweep(env, [(band, vtune) for band in BANDS for vtune in REACH_POINTS], "reach")
+    # every band at the ends and centre of the tuning range
+    reach_points = [(band, vtune) for band in BANDS for vtune in REACH_POINTS]
+    (reach_a, reach_b) = sweep(env, halves(reach_points, "reach", temp))
+    results = reach_a + reach_b
     table = {band: {} for band in BANDS}
     for result in results:
         table[result["band"]][result["vtune"]] = result["freq"]
+    lock_band = vco_measure.choose_band({band: table[band][CENTRE] for band in BANDS}, SEARCH_TARGET)
+    lower = max(band for band in BANDS if band == 0 or table[band][CENTRE] <= SEARCH_TARGET)
+    candidates = sorted({lower, min(lower + 1, max(BANDS))})
 
-    # finer points for the gain in the band nearest the target
-    nearest = min(BANDS, key=lambda band: abs(table[band][CENTRE] - TARGET))
-    extra = sweep(env, [(nearest, vtune) for vtune in GAIN_POINTS], "gain")
-    for result in extra:
-        table[nearest][result["vtune"]] = result["freq"]
-    results += extra
+    # gain along vtune in the lock band, and band search at both ends of the temperature range
+    gain, hot_search, cold_search = sweep(env, [
+        ([(lock_band, vtune) for vtune in GAIN_POINTS], "gain", temp),
+        ([(band, CENTRE) for band in candidates], "search_hot", HOT),
+        ([(band, CENTRE) for band in candidates], "search_cold", COLD),
+    ])
+    results += gain
+    hot_band = search(env, hot_search, HOT)
+    cold_band = search(env, cold_search, COLD)
+
+    # each band held at the other end of the range, reusing the search's own point
+    held_cold, held_hot = sweep(env, [
+        ([(hot_band, vtune) for vtune in DRIFT_POINTS if (hot_band, vtune) not in measured(cold_search)],
+         "held_cold", COLD),
+        ([(cold_band, vtune) for vtune in DRIFT_POINTS if (cold_band, vtune) not in measured(hot_search)],
+         "held_hot", HOT),
+    ])
+    drift = hot_search + cold_search + held_cold + held_hot
 
     with open(env["dir"] / "vco_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "vtune_v", "frequency_ghz", "swing_vppd", "out_vppd", "power_mw"])
-        for result in sorted(results, key=lambda item: (item["band"], item["vtune"])):
-            writer.writerow([result["band"], f"{result['vtune']:.3f}", f"{result['freq'] / 1e9:.6f}",
-                             f"{result['swing']:.4f}", f"{result['out']:.4f}", f"{result['power'] * 1e3:.3f}"])
+        writer.writerow(["temp_c", "band", "vtune_v", "frequency_ghz", "swing_vppd", "out_vppd", "power_mw"])
+        for result in sorted(results + drift, key=lambda item: (item["temp"], item["band"], item["vtune"])):
+            writer.writerow([f"{result['temp']:g}", result["band"], f"{result['vtune']:.3f}",
+                             f"{result['freq'] / 1e9:.6f}", f"{result['swing']:.4f}", f"{result['out']:.4f}",
+                             f"{result['power'] * 1e3:.3f}"])
 
-    vtunes = sorted(table[nearest])
-    _, slopes = vco_measure.gain_segments(vtunes, [table[nearest][v] for v in vtunes])
-    centre_gain = vco_measure.gain_at(vtunes, [table[nearest][v] for v in vtunes], CENTRE)
+    # lock point and gain
+    vtunes, freqs = curve(results, lock_band, temp)
+    lock_vtune = vco_measure.vtune_for(vtunes, freqs, TARGET)
+    spread_vtune = vco_measure.vtune_for(vtunes, freqs, SPREAD_LOW)
+    _, slopes = vco_measure.gain_segments(vtunes, freqs)
+    mean_gain, spread = vco_measure.gain_spread(vtunes, freqs)
     below, above = vco_measure.reach_min(table, LOW, CENTRE, HIGH)
-    at_centre = [result for result in results if result["band"] == nearest and result["vtune"] == CENTRE][0]
 
+    # drift, each band held from one end of the range to the other
+    margins = []
+    for name, band, held_temp in (("hot_to_cold", hot_band, COLD), ("cold_to_hot", cold_band, HOT)):
+        held_vtunes, held_freqs = curve(drift, band, held_temp)
+        needed = [vco_measure.vtune_for(held_vtunes, held_freqs, SPREAD_LOW),
+                  vco_measure.vtune_for(held_vtunes, held_freqs, TARGET)]
+        margins.append(vco_measure.range_margin(needed, LOW, HIGH))
+        figure(f"drift_{name}_band", band)
+        figure(f"drift_{name}_vtune_low_v", needed[0])
+        figure(f"drift_{name}_vtune_high_v", needed[1])
+
+    everything = results + drift
     figure("fmin_ghz", min(table[band][LOW] for band in BANDS) / 1e9)
     figure("fmax_ghz", max(table[band][HIGH] for band in BANDS) / 1e9)
     figure("overlap_min_mhz", vco_measure.band_overlap_min(table, LOW, HIGH) / 1e6)
+    figure("overlap_min_pct", 100 * vco_measure.band_overlap_fraction_min(table, LOW, CENTRE, HIGH))
     for band in BANDS:
         figure(f"f_b{band}_ghz", table[band][CENTRE] / 1e9)
     figure("reach_low_mhz", below / 1e6)
     figure("reach_high_mhz", above / 1e6)
-    figure("gain_band", nearest)
+    figure("lock_band", lock_band)
+    figure("lock_vtune_v", lock_vtune)
+    figure("lock_spread_vtune_v", spread_vtune)
+    figure("kvco_lock_mhz_v", vco_measure.gain_at(vtunes, freqs, lock_vtune) / 1e6)
+    figure("cin_lock_pf", float(np.interp(lock_vtune, CIN_POINTS, cin_curve)) * 1e12)
     figure("kvco_min_mhz_v", np.min(slopes) / 1e6)
     figure("kvco_max_mhz_v", np.max(slopes) / 1e6)
-    figure("kvco_1v2_mhz_v", centre_gain / 1e6)
-    figure("cin_min_pf", min(cin.values()) * 1e12)
-    figure("cin_max_pf", max(cin.values()) * 1e12)
+    figure("kvco_mean_mhz_v", mean_gain / 1e6)
+    figure("kvco_spread_pct", 100 * spread)
+    figure("kvco_1v2_mhz_v", vco_measure.gain_at(vtunes, freqs, CENTRE) / 1e6)
+    figure("cin_min_pf", min(cin_curve) * 1e12)
+    figure("cin_max_pf", max(cin_curve) * 1e12)
+    figure("drift_margin_v", min(margins))
     figure("tank_dc_v", tank_dc)
+    figure("tap_low_v", parse_log(text, "tap_low")[""])
+    figure("tap_high_v", parse_log(text, "tap_high")[""])
     figure("swing_vppd", min(result["swing"] for result in results))
     figure("swing_max_vppd", max(result["swing"] for result in results))
     figure("out_vppd", min(result["out"] for result in results))
-    figure("power_mw", at_centre["power"] * 1e3)
-    figure("vce_dc_max_v", max(result["vce_dc"] for result in results))
-    figure("vce_peak_v", max(result["vce_peak"] for result in results))
-    figure("vbc_peak_v", max(result["vbc_peak"] for result in results))
-    figure("varactor_peak_v", max(result["gate_peak"] for result in results))
+    at_lock = min((result for result in results if result["band"] == lock_band),
+                  key=lambda result: abs(result["vtune"] - lock_vtune))
+    figure("power_mw", at_lock["power"] * 1e3)
+    figure("vce_dc_max_v", max(result["vce_dc"] for result in everything))
+    figure("vce_peak_v", max(result["vce_peak"] for result in everything))
+    figure("core_vbc_peak_v", max(result["core_vbc"] for result in everything))
+    figure("buffer_vbc_peak_v", max(result["buffer_vbc"] for result in everything))
+    figure("vbc_peak_v", max(max(result["core_vbc"], result["buffer_vbc"]) for result in everything))
+    for k in range(SLICES):
+        figure(f"varactor{k}_peak_v", max(result["gate_channel"][k] for result in everything))
+    figure("varactor_body_peak_v", max(result["gate_body"] for result in everything))
+    figure("varactor_peak_v", max(max(*result["gate_channel"], result["gate_body"]) for result in everything))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu seconds {usage.ru_utime + usage.ru_stime:.0f}, {len(results)} transients",
-          file=sys.stderr)
+    figure("transients", len(everything))
+    figure("retried_transients", len(RETRIES))
+    figure("steps", sum(result["steps"] for result in everything))
+    figure("cpu_s", usage.ru_utime + usage.ru_stime)
 
 
 if __name__ == "__main__":

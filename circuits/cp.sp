@@ -31,9 +31,9 @@ xcopy_cascode nref pcascode copy_mid vdd33 sg13_hv_pmos w=10u l=0.5u m=2 ad=6p a
 
 * dummy feed
 * The dummy takes on average the DN charge that balances the bleed, and in preset the bleed flows out of it
-* through xhold. A source of the same 8% cancels both, so the buffer carries no DC current.
-xfeed_bottom feed_mid pump_ref vdd33 vdd33 sg13_hv_pmos w=8u l=1u m=2 ad=4.8p as=4.8p pd=17.2u ps=17.2u $ 0.8x the diode
-xfeed_cascode dummy pcascode feed_mid vdd33 sg13_hv_pmos w=8u l=0.5u m=2 ad=4.8p as=4.8p pd=17.2u ps=17.2u
+* through xhold. A source of the same 12% cancels both, so the buffer carries no DC current.
+xfeed_bottom feed_mid pump_ref vdd33 vdd33 sg13_hv_pmos w=12u l=1u m=2 ad=7.2p as=7.2p pd=25.2u ps=25.2u $ 1.2x the diode
+xfeed_cascode dummy pcascode feed_mid vdd33 sg13_hv_pmos w=12u l=0.5u m=2 ad=7.2p as=7.2p pd=25.2u ps=25.2u
 
 * DN and bleed mirror
 * The DN steering switches have 1.2 V gates and work as the cascode of xdn_bottom. xnref_switch and
@@ -41,10 +41,10 @@ xfeed_cascode dummy pcascode feed_mid vdd33 sg13_hv_pmos w=8u l=0.5u m=2 ad=4.8p
 xnref nref_mid nref vss vss sg13_hv_nmos w=4u l=1u m=5 ad=2.4p as=2.4p pd=9.2u ps=9.2u
 xnref_switch nref vdd nref_mid vss sg13_hv_nmos w=1.5u l=0.45u m=5 ad=0.9p as=0.9p pd=4.2u ps=4.2u
 xdn_bottom dn_source nref vss vss sg13_hv_nmos w=4u l=1u m=50 ad=2.4p as=2.4p pd=9.2u ps=9.2u $ 10x the diode, Vov 0.18 V at 475 uA
-xbleed bleed_mid nref vss vss sg13_hv_nmos w=4u l=1u m=4 ad=2.4p as=2.4p pd=9.2u ps=9.2u $ 0.8x the diode, 8% of Icp
+xbleed bleed_mid nref vss vss sg13_hv_nmos w=4u l=1u m=6 ad=2.4p as=2.4p pd=9.2u ps=9.2u $ 1.2x the diode, 12% of Icp
 * In preset the bleed is parked on the dummy with the feed, so no DC current crosses xhold.
-xbleed_switch out pre_enb bleed_mid vss sg13_hv_nmos w=1.5u l=0.45u m=4 ad=0.9p as=0.9p pd=4.2u ps=4.2u
-xbleed_park dummy pre_en bleed_mid vss sg13_hv_nmos w=1.5u l=0.45u m=4 ad=0.9p as=0.9p pd=4.2u ps=4.2u
+xbleed_switch out pre_enb bleed_mid vss sg13_hv_nmos w=1.5u l=0.45u m=6 ad=0.9p as=0.9p pd=4.2u ps=4.2u
+xbleed_park dummy pre_en bleed_mid vss sg13_hv_nmos w=1.5u l=0.45u m=6 ad=0.9p as=0.9p pd=4.2u ps=4.2u
 
 * pulse gating
 * NOR with pre_en parks both currents on the dummy during preset.

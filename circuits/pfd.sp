@@ -96,9 +96,9 @@ xdnb_b dnb_n dnb vdd vss pfd_inv wn=1.5u wp=3u
 * A long DN pulse is seen as the delayed DN still high at the reference
 * edge, because DN is already cleared when a delayed reference edge comes.
 * A long UP pulse is seen as UP still high at the delayed reference edge.
-xdn_delay dn dn_late vdd vss pfd_rc_delay rl=10u cw=8u
+xdn_delay dn dn_late vdd vss pfd_rc_delay rl=2u cw=4u $ DN leading by about 0.4 to 0.8 ns over the corners
 xdn_sample dn_late refs vss vdd dn_long vdd vss pfd_dff
-xref_delay refs ref_late vdd vss pfd_rc_delay rl=23u cw=10u
+xref_delay refs ref_late vdd vss pfd_rc_delay rl=30u cw=10u $ UP lead of 1.0 to 1.3 ns, above the largest locked lead
 xup_sample up ref_late vss vdd up_long vdd vss pfd_dff
 xlong dn_long up_long longb vdd vss pfd_nor2
 xlong_inv longb long vdd vss pfd_inv

@@ -3,9 +3,9 @@
 * CML D latch, transparent while ck is high. The 300 mV swing lets the latch regenerate
 * well inside half an input period (High-Speed CMOS Dual-Modulus Prescalers for
 * Frequency Synthesis, 4.2.1).
-.subckt prescaler_latch vdd33 vss d db ck ckb q qb tailgate loadb=2.6u
+.subckt prescaler_latch vdd33 vss d db ck ckb q qb tailgate
 xrp vdd33 q vss rppd w=1u l=2.6u               ; 0.4 mA x 750 ohm = 300 mV swing
-xrn vdd33 qb vss rppd w=1u l={loadb}
+xrn vdd33 qb vss rppd w=1u l=2.6u
 xd1 qb d sample vss npn13G2 Nx=1
 xd2 q db sample vss npn13G2 Nx=1
 xh1 qb q hold vss npn13G2 Nx=1
@@ -44,13 +44,15 @@ Cwqb qb vss 5f
 
 * bias
 xdiode ib ib vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA from the bias block
-xrref1 vdd33 ref1 vss rppd w=1u l=13u          ; 40 uA x 3.75 kohm, half a swing below vdd33
+xrref1 vdd33 ref1 vss rppd w=1u l=13u          ; 40 uA x 3.75 kohm
 xrref0 ref1 ref0 vss rppd w=1u l=18u
 xmref ref0 ib vss vss sg13_hv_nmos w=4u l=1u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xqref2 vdd33 ref1 ref2 vss npn13G2 Nx=1        ; cascode bias, one VBE down like the y inputs
-xmref2 ref2 ib vss vss sg13_hv_nmos w=4u l=1u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcref1 ref1 vss cap_cmim w=12u l=12u            ; holds the cascode bases still under the hold current steps
-xcref2 ref2 vss cap_cmim w=12u l=12u
+xcref1 ref1 vss cap_cmim w=12u l=12u
+* The cascode base sits at the high level of the y inputs: a follower from vdd33 at the
+* y followers' current, so holdlow and sample match at every corner.
+xqref2 vdd33 vdd33 ref2 vss npn13G2 Nx=1
+xmref2 ref2 ib vss vss sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.16 mA like the y followers
+xcref2 ref2 vss cap_cmim w=12u l=12u            ; holds the cascode bases still under the hold current steps
 
 * input followers
 * The tank is AC coupled and the followers are biased 0.35 V below vdd33, so a tank
@@ -108,23 +110,39 @@ Cwm2 m2 vss 8f
 Cwmb2 mb2 vss 8f
 
 * asynchronous divide-by-2, toggles on B rising
-* The master's qb load is 6% long. A noiseless start otherwise leaves the divide-by-2
-* balanced at zero for tens of nanoseconds, because its loop is exactly symmetric.
-xtm vdd33 vss q4b q4 bb2 b2 tm tmb ib prescaler_latch loadb=2.75u
+* Its loop is exactly symmetric, so a noiseless simulation can hold it balanced at zero for
+* tens of nanoseconds. Benches break the balance with a kick, not the circuit.
+xtm vdd33 vss q4b q4 bb2 b2 tm tmb ib prescaler_latch
 xts vdd33 vss tm tmb b2 bb2 q4 q4b ib prescaler_latch
 
-* modulus gate: M = Q4.mc, with mc on a thick-oxide pair under the Q4 pair.
+* modulus gate: M = Q4.mc, the Q4 pair stacked on an HBT pair steered by mc
+* mc is a CMOS level, so a thick-oxide pair first turns it into a CML pair of levels
+* and followers bring those one VBE down, to the y level of the gated latches.
 * mc changes only while Q4 is low, when M is held low either way.
 xinmcp mcb mc vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinmcn mcb mc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrmch vdd33 mch vss rppd w=1u l=6.2u           ; 0.2 mA x 1.5 kohm, about the latch swing
+xrmchb vdd33 mchb vss rppd w=1u l=6.2u
+xmcon mchb mc mctail vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u ; keeps the tail out of triode with 1.14 V on the gate
+xmconb mch mcb mctail vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xmct mctail ib vss vss sg13_hv_nmos w=4u l=1u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.2 mA
+xqmc vdd33 mch mcy vss npn13G2 Nx=1
+xqmcb vdd33 mchb mcyb vss npn13G2 Nx=1
+xmmcy mcy ib vss vss sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.16 mA a follower
+xmmcyb mcyb ib vss vss sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrgm vdd33 m vss rppd w=1u l=2.6u              ; same swing as the latches
 xrgmb vdd33 mb vss rppd w=1u l=2.6u
 xg1 mb q4 gate vss npn13G2 Nx=1
 xg2 m q4b gate vss npn13G2 Nx=1
-xmgp gate mc gatetail vss sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xmgn m mcb gatetail vss sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xg3 gate mcy gatetail vss npn13G2 Nx=1
+xg4 m mcyb gatetail vss npn13G2 Nx=1
+xgdummy mb gatetail gatetail vss npn13G2 Nx=1   ; off, loads mb like xg4 loads m
 xmgt gatetail ib vss vss sg13_hv_nmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.4 mA
 Cwmcb mcb vss 5f                                ; estimated wire loads
+Cwmch mch vss 3f
+Cwmchb mchb vss 3f
+Cwmcy mcy vss 4f
+Cwmcyb mcyb vss 4f
 Cwm m vss 4f
 Cwmb mb vss 4f
 
@@ -139,8 +157,14 @@ xino3 outj outi vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 xino4 outj outi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xino5 pout outj vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; five TSPC clocks and the wire
 xino6 pout outj vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* dummy of the first stage on q4b, so both sides of the divide-by-2 carry the same load
+xcoutb q4b outb cap_cmim w=8u l=8u
+xroutb outb outbi vss rhigh w=0.5u l=15u
+xinb1 outbi outb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinb2 outbi outb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Cwq4 q4 vss 6f                                  ; estimated wire loads
 Cwq4b q4b vss 6f
 Cwouta outa vss 2f
+Cwoutb outb vss 2f
 Cwpout pout vss 10f
 .ends prescaler

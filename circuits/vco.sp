@@ -1,11 +1,11 @@
-* vco: cross-coupled npn13G2 LC oscillator, 8 bands with MOS varactor fine tuning
+* vco: cross-coupled npn13G2 LC oscillator, 8 bands with thick-oxide MOS varactor fine tuning
 .subckt vco vdd33 vdd vss vtune band0 band1 band2 ib outp outn
 
 * tank
 xcoil outp outn ct vss coil
 xrct vdd33 ct vss rppd w=20u l=7u               ; about 100 ohm, drops the tank to about 2.9 V for the followers it drives
 xcct ct vss cap_cmim w=40u l=40u                ; holds the centre tap at the second harmonic
-xcfix outp outn cap_cmim w=29.9u l=29.9u        ; fixed share, sets band 7 at 4.2 GHz
+xcfix outp outn cap_cmim w=28.75u l=28.75u      ; fixed share, sets band 7 at about 4.16 GHz
 Cwoutp outp vss 10f                             ; estimated wire loads
 Cwoutn outn vss 10f
 
@@ -29,45 +29,80 @@ xcgate gate vss cap_cmim w=25u l=25u
 xmtail tail gate vss vss sg13_hv_nmos w=4u l=1u ng=1 m=200 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; x200, 4 mA
 
 * varactor gate bias ladder
-* A mirrored bandgap V/R current into rppd sets the taps, so they hold over supply and sheet resistance.
-xmlad pref gate vss vss sg13_hv_nmos w=4u l=1u ng=1 m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; x5, 100 uA
-xmpref pref pref vdd33 vdd33 sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xmpout tap3 pref vdd33 vdd33 sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xrl3 tap3 tap2 vss rppd w=2u l=29.8u            ; taps 1.78, 1.36 and 0.93 V, top tap within 1.32 V of vtune 0.5 V
-xrl2 tap2 tap1 vss rppd w=2u l=30.5u
-xrl1 tap1 vss vss rppd w=2u l=66.8u
-xct3 tap3 vss cap_cmim w=20u l=20u
-xct2 tap2 vss cap_cmim w=20u l=20u
+* The ladder stands on one VBE and carries a mirrored bandgap V/R current, so every tap falls by about
+* 1 mV/K. That follows the varactor threshold and the tank's own drift, and holds the band over temperature.
+xmlad pref gate vss vss sg13_hv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; x2, 40 uA
+xmpref pref pref vdd33 vdd33 sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u ; wide, holds its current 0.14 V below vdd33
+xmpout tap6 pref vdd33 vdd33 sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+xrl6 tap6 tap5 vss rppd w=2u l=56.5u            ; 0.32 V a step, taps 1.0 to 2.9 V at 27 C
+xrl5 tap5 tap4 vss rppd w=2u l=56.5u
+xrl4 tap4 tap3 vss rppd w=2u l=56.5u
+xrl3 tap3 tap2 vss rppd w=2u l=56.5u
+xrl2 tap2 tap1 vss rppd w=2u l=56.5u
+xrl1 tap1 tap0 vss rppd w=2u l=56.5u
+xrl0 tap0 foot vss rppd w=2u l=42.9u
+xqfoot foot foot vss vss npn13G2 Nx=1           ; CTAT foot
+xct0 tap0 vss cap_cmim w=20u l=20u
 xct1 tap1 vss cap_cmim w=20u l=20u
+xct2 tap2 vss cap_cmim w=20u l=20u
+xct3 tap3 vss cap_cmim w=20u l=20u
+xct4 tap4 vss cap_cmim w=20u l=20u
+xct5 tap5 vss cap_cmim w=20u l=20u
+xct6 tap6 vss cap_cmim w=20u l=20u
 
 * varactor slices
-* The varactors sit in an isolated p-well tied to vtune, so only gate to channel sees a voltage.
-xiso vtune vdd33 vss isolbox w=30u l=30u        ; encloses the six varactors
-xccp1 outp gp1 cap_cmim w=19.6u l=19.6u         ; 4x the varactor, keeps most of its range
-xccn1 outn gn1 cap_cmim w=19.6u l=19.6u
-xrgp1 tap1 gp1 vss rppd w=1u l=40u              ; 10 kohm, light load on the tank
+* Thick-oxide NMOS in inversion, with source and drain on vtune and the body on the substrate. The gate sees
+* at most about 3 V, so no isolated well is needed, and the body effect is part of the tap spacing.
+Cwvtune vtune vss 20f                           ; estimated wire load, vtune runs past all fourteen varactors
+xccp0 outp gp0 cap_cmim w=14.9u l=14.9u         ; 2.5x the varactor's largest capacitance
+xrgp0 tap0 gp0 vss rppd w=1u l=40u              ; 10 kohm, light load on the tank
+xvp0 vtune gp0 vtune vss sg13_hv_nmos w=53u l=0.45u ng=20 rfmode=1 as=10.87p ad=10.07p ps=66.5u pd=60.6u ; end slices larger, one neighbour each
+xccn0 outn gn0 cap_cmim w=14.9u l=14.9u
+xrgn0 tap0 gn0 vss rppd w=1u l=40u
+xvn0 vtune gn0 vtune vss sg13_hv_nmos w=53u l=0.45u ng=20 rfmode=1 as=10.87p ad=10.07p ps=66.5u pd=60.6u
+xccp1 outp gp1 cap_cmim w=13.6u l=13.6u
+xrgp1 tap1 gp1 vss rppd w=1u l=40u
+xvp1 vtune gp1 vtune vss sg13_hv_nmos w=44u l=0.45u ng=16 rfmode=1 as=9.19p ad=8.36p ps=56.2u pd=50.1u
+xccn1 outn gn1 cap_cmim w=13.6u l=13.6u
 xrgn1 tap1 gn1 vss rppd w=1u l=40u
-xvp1 vtune gp1 vtune vtune sg13_lv_nmos w=18u l=0.5u ng=6 rfmode=1 as=4.32p ad=3.42p ps=26.9u pd=20.3u ; three slices give about 85 MHz/V
-xvn1 vtune gn1 vtune vtune sg13_lv_nmos w=18u l=0.5u ng=6 rfmode=1 as=4.32p ad=3.42p ps=26.9u pd=20.3u
-xccp2 outp gp2 cap_cmim w=19.6u l=19.6u
-xccn2 outn gn2 cap_cmim w=19.6u l=19.6u
+xvn1 vtune gn1 vtune vss sg13_hv_nmos w=44u l=0.45u ng=16 rfmode=1 as=9.19p ad=8.36p ps=56.2u pd=50.1u
+xccp2 outp gp2 cap_cmim w=13.6u l=13.6u
 xrgp2 tap2 gp2 vss rppd w=1u l=40u
+xvp2 vtune gp2 vtune vss sg13_hv_nmos w=44u l=0.45u ng=16 rfmode=1 as=9.19p ad=8.36p ps=56.2u pd=50.1u
+xccn2 outn gn2 cap_cmim w=13.6u l=13.6u
 xrgn2 tap2 gn2 vss rppd w=1u l=40u
-xvp2 vtune gp2 vtune vtune sg13_lv_nmos w=18u l=0.5u ng=6 rfmode=1 as=4.32p ad=3.42p ps=26.9u pd=20.3u
-xvn2 vtune gn2 vtune vtune sg13_lv_nmos w=18u l=0.5u ng=6 rfmode=1 as=4.32p ad=3.42p ps=26.9u pd=20.3u
-xccp3 outp gp3 cap_cmim w=19.6u l=19.6u
-xccn3 outn gn3 cap_cmim w=19.6u l=19.6u
+xvn2 vtune gn2 vtune vss sg13_hv_nmos w=44u l=0.45u ng=16 rfmode=1 as=9.19p ad=8.36p ps=56.2u pd=50.1u
+xccp3 outp gp3 cap_cmim w=13.6u l=13.6u
 xrgp3 tap3 gp3 vss rppd w=1u l=40u
+xvp3 vtune gp3 vtune vss sg13_hv_nmos w=44u l=0.45u ng=16 rfmode=1 as=9.19p ad=8.36p ps=56.2u pd=50.1u
+xccn3 outn gn3 cap_cmim w=13.6u l=13.6u
 xrgn3 tap3 gn3 vss rppd w=1u l=40u
-xvp3 vtune gp3 vtune vtune sg13_lv_nmos w=18u l=0.5u ng=6 rfmode=1 as=4.32p ad=3.42p ps=26.9u pd=20.3u
-xvn3 vtune gn3 vtune vtune sg13_lv_nmos w=18u l=0.5u ng=6 rfmode=1 as=4.32p ad=3.42p ps=26.9u pd=20.3u
+xvn3 vtune gn3 vtune vss sg13_hv_nmos w=44u l=0.45u ng=16 rfmode=1 as=9.19p ad=8.36p ps=56.2u pd=50.1u
+xccp4 outp gp4 cap_cmim w=13.6u l=13.6u
+xrgp4 tap4 gp4 vss rppd w=1u l=40u
+xvp4 vtune gp4 vtune vss sg13_hv_nmos w=44u l=0.45u ng=16 rfmode=1 as=9.19p ad=8.36p ps=56.2u pd=50.1u
+xccn4 outn gn4 cap_cmim w=13.6u l=13.6u
+xrgn4 tap4 gn4 vss rppd w=1u l=40u
+xvn4 vtune gn4 vtune vss sg13_hv_nmos w=44u l=0.45u ng=16 rfmode=1 as=9.19p ad=8.36p ps=56.2u pd=50.1u
+xccp5 outp gp5 cap_cmim w=13.6u l=13.6u
+xrgp5 tap5 gp5 vss rppd w=1u l=40u
+xvp5 vtune gp5 vtune vss sg13_hv_nmos w=44u l=0.45u ng=16 rfmode=1 as=9.19p ad=8.36p ps=56.2u pd=50.1u
+xccn5 outn gn5 cap_cmim w=13.6u l=13.6u
+xrgn5 tap5 gn5 vss rppd w=1u l=40u
+xvn5 vtune gn5 vtune vss sg13_hv_nmos w=44u l=0.45u ng=16 rfmode=1 as=9.19p ad=8.36p ps=56.2u pd=50.1u
+xccp6 outp gp6 cap_cmim w=14.6u l=14.6u
+xrgp6 tap6 gp6 vss rppd w=1u l=40u
+xvp6 vtune gp6 vtune vss sg13_hv_nmos w=51u l=0.45u ng=18 rfmode=1 as=10.54p ad=9.69p ps=64.1u pd=57.8u
+xccn6 outn gn6 cap_cmim w=14.6u l=14.6u
+xrgn6 tap6 gn6 vss rppd w=1u l=40u
+xvn6 vtune gn6 vtune vss sg13_hv_nmos w=51u l=0.45u ng=18 rfmode=1 as=10.54p ad=9.69p ps=64.1u pd=57.8u
 
 * band bank, a high bit takes its capacitor out
 * Off switches are held at 0.6 V by the dividers, so the tank swing reverse-biases neither junction too far.
 xip0 on0 band0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static, smallest inverter
 xin0 on0 band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcp0 outp a0 cap_cmim w=10.4u l=10.4u            ; 165 fF, one step
-xcn0 outn b0 cap_cmim w=10.4u l=10.4u
+xcp0 outp a0 cap_cmim w=10.3u l=10.3u            ; about 160 fF, one step
+xcn0 outn b0 cap_cmim w=10.3u l=10.3u
 xm0 a0 on0 b0 vss sg13_lv_nmos w=44u l=0.13u ng=8 as=10p ad=8.36p ps=58.6u pd=47u ; width scales with the MIM, Q of the bit about 40
 xrau0 band0 a0 vss rppd w=1u l=75u              ; 20 kohm dividers, 0.6 V when off and 0 when on
 xrad0 a0 vss vss rppd w=1u l=75u
@@ -76,8 +111,8 @@ xrbd0 b0 vss vss rppd w=1u l=75u
 
 xip1 on1 band1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xin1 on1 band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcp1 outp a1 cap_cmim w=14.5u l=14.5u
-xcn1 outn b1 cap_cmim w=14.5u l=14.5u
+xcp1 outp a1 cap_cmim w=14.35u l=14.35u
+xcn1 outn b1 cap_cmim w=14.35u l=14.35u
 xm1 a1 on1 b1 vss sg13_lv_nmos w=88u l=0.13u ng=16 as=18.4p ad=16.7p ps=106u pd=94.1u
 xrau1 band1 a1 vss rppd w=1u l=75u
 xrad1 a1 vss vss rppd w=1u l=75u
@@ -86,8 +121,8 @@ xrbd1 b1 vss vss rppd w=1u l=75u
 
 xip2 on2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xin2 on2 band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcp2 outp a2 cap_cmim w=20.3u l=20.3u
-xcn2 outn b2 cap_cmim w=20.3u l=20.3u
+xcp2 outp a2 cap_cmim w=20.1u l=20.1u
+xcn2 outn b2 cap_cmim w=20.1u l=20.1u
 xm2 a2 on2 b2 vss sg13_lv_nmos w=176u l=0.13u ng=32 as=35.1p ad=33.4p ps=200u pd=188u
 xrau2 band2 a2 vss rppd w=1u l=75u
 xrad2 a2 vss vss rppd w=1u l=75u

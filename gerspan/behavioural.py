@@ -104,11 +104,16 @@ Cw_s0 s0 0 5f
 """
 
 
+def trace_vector(name):
+    """A net name as its voltage vector; a name already written as a vector, such as i(vsense), stays."""
+    return name if name.endswith(")") and "(" in name else f"v({name})"
+
+
 def loop_deck(params, preamble, vvp, data_path, core=None, traces=TRACES, initial=None):
     """The deck text of one behavioural loop run; params is DEFAULTS updated by the caller.
 
     core, when given, replaces the behavioural PFD, pump and filter with other lines that take nets ref
-    and div and drive vtune; initial then gives its .ic lines and traces the nets to write.
+    and div and drive vtune; initial then gives its .ic lines and traces the nets or vectors to write.
     """
     unknown = set(params) - set(DEFAULTS)
     if unknown:
@@ -129,7 +134,7 @@ def loop_deck(params, preamble, vvp, data_path, core=None, traces=TRACES, initia
 
     pump_release = p["hold"]
     release = p["first_edge"] / 2
-    traces = " ".join(f"v({name})" for name in traces)
+    traces = " ".join(trace_vector(name) for name in traces)
 
     if core is None:
         core = f"""* PFD, reset through the AND gate and the flop reset

@@ -111,3 +111,35 @@ def modulus_margins(time, mc_gate, gate_clock, pout_edges, threshold):
     if not margins:
         raise MeasureError("mc never changed")
     return np.array(margins)
+
+
+def half_swing(time, signal, start, stop):
+    """Half the peak-to-peak of signal from start to stop: a CML pair's swing from its difference."""
+    time, (signal,) = _checked(time, signal)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"fewer than two samples from {start:.4g} to {stop:.4g} s")
+    return float(np.ptp(signal[window]) / 2)
+
+
+def settled_swing(time, positive, negative, cycles, tolerance):
+    """Smaller half swing of the two sides of an oscillating pair over its last `cycles` periods.
+
+    The same over the `cycles` periods before must agree within `tolerance` (a fraction), or the
+    swing is still moving. Returns the swing, the mean level of both sides and the frequency.
+    """
+    time, (positive, negative) = _checked(time, positive, negative)
+    edges = rising_edges(time, positive - negative, 0.0)
+    if edges.size < 2 * cycles + 1:
+        raise MeasureError(f"{edges.size} rising crossings, {2 * cycles + 1} needed")
+    last, before = edges[-cycles - 1:], edges[-2 * cycles - 1:-cycles]
+
+    def swing(span):
+        return min(half_swing(time, positive, span[0], span[-1]), half_swing(time, negative, span[0], span[-1]))
+
+    final, earlier = swing(last), swing(before)
+    if final <= 0 or abs(final - earlier) > tolerance * final:
+        raise MeasureError(f"swing still moving: {earlier:.4f} then {final:.4f} V")
+    window = (time >= last[0]) & (time <= last[-1])
+    level = float(np.mean(np.concatenate([positive[window], negative[window]])))
+    return final, level, cycles / (last[-1] - last[0])

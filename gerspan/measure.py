@@ -166,6 +166,24 @@ def settling_time(t_ref, error, tolerance, average=32, window=64):
     return float(t_ref[first + average - 1])
 
 
+def drift(t_ref, error, window=64, average=32):
+    """Slope (s/s) of the phase error over the last window cycles, fitted to its average-cycle means.
+
+    The means take out most of the modulator's dither, whose own slope over 64 single cycles can
+    reach 46 ps a microsecond at N = 25.6.
+    """
+    window = _count("window", window, 2)
+    average = _count("average", average)
+    if average >= window:
+        raise MeasurementError(f"average ({average}) must be shorter than window ({window})")
+    t_ref = _times("t_ref", t_ref, window)
+    error = _series("error", error, window)
+    _same_length(("t_ref", t_ref), ("error", error))
+    means = _running_mean(error[-window:], average)
+    centres = _running_mean(t_ref[-window:], average)
+    return float(np.polyfit(centres, means, 1)[0])
+
+
 # Pump charge
 
 def cycle_charge(t, nodes, caps, t_ref, period):
@@ -195,6 +213,27 @@ def cycle_charge(t, nodes, caps, t_ref, period):
     return t_ref[inside], charge
 
 
+def cycle_current_charge(t, current, t_ref, period):
+    """Net charge (C) that a sensed pump current carries in a period centred on every reference edge.
+
+    Returns (t_ref, charge) for the cycles whose window lies inside the record.
+    """
+    t = _times("t", t)
+    current = _series("current", current, 2)
+    _same_length(("t", t), ("current", current))
+    t_ref = _times("t_ref", t_ref, 1)
+    period = _positive("period", period)
+
+    start = t_ref - period / 2
+    end = t_ref + period / 2
+    inside = (start >= t[0]) & (end <= t[-1])
+    if not np.any(inside):
+        raise MeasurementError("no reference cycle lies inside the record")
+    accumulated = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))))
+    charge = np.interp(end[inside], t, accumulated) - np.interp(start[inside], t, accumulated)
+    return t_ref[inside], charge
+
+
 def wrong_sign(error_from_settled, charge, threshold=20e-12):
     """Cycles whose phase error exceeds threshold while the charge does not push against it.
 
@@ -210,6 +249,36 @@ def wrong_sign(error_from_settled, charge, threshold=20e-12):
     large = np.abs(error) > threshold
     right = np.sign(charge) == np.sign(error)
     return int(np.count_nonzero(large & ~right))
+
+
+# Input capacitance
+
+def step_capacitance(t, current, starts, steps, hold):
+    """Capacitance (F) of a node from the charge that each voltage step of its source pushes into it.
+
+    current flows into the node. Step k starts at starts[k], changes the source by steps[k] volts and
+    is held for hold seconds, which must be long enough for the node to settle.
+    """
+    t = _times("t", t)
+    current = _series("current", current, 2)
+    _same_length(("t", t), ("current", current))
+    starts = _times("starts", starts, 1)
+    steps = _series("steps", steps)
+    _same_length(("starts", starts), ("steps", steps))
+    hold = _positive("hold", hold)
+    if np.any(steps == 0):
+        raise MeasurementError("a step of 0 V gives no capacitance")
+    if np.any(np.diff(starts) < hold * (1 - 1e-9)):
+        raise MeasurementError("the steps overlap")
+    if starts[0] < t[0] or starts[-1] + hold > t[-1]:
+        raise MeasurementError("a step lies outside the record")
+
+    accumulated = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))))
+    charge = np.interp(starts + hold, t, accumulated) - np.interp(starts, t, accumulated)
+    capacitance = charge / steps
+    if np.any(capacitance <= 0):
+        raise MeasurementError(f"charge against the step: {capacitance}")
+    return capacitance
 
 
 # Divider count
@@ -287,7 +356,10 @@ def spur_dbc(t, vtune, f_ref, kvco_hz_per_v, cycles):
 # Power
 
 def average_power(t, supplies):
-    """Time-averaged power (W) from (volts, current) pairs, current flowing out of the supply."""
+    """Time-averaged power (W) from (volts, current) pairs, current flowing out of the supply.
+
+    A supply whose mean power is negative fails, because no supply of the chip takes power back.
+    """
     t = _times("t", t)
     if not supplies:
         raise MeasurementError("no supplies given")
@@ -300,6 +372,10 @@ def average_power(t, supplies):
         volts = _finite(f"supply {index} volts", volts)
         current = _series(f"supply {index} current", current, 2)
         _same_length(("t", t), (f"supply {index} current", current))
-        power += volts * current
+        supply = volts * current
+        mean = np.sum(0.5 * (supply[1:] + supply[:-1]) * np.diff(t)) / (t[-1] - t[0])
+        if mean < 0:
+            raise MeasurementError(f"supply {index} takes {mean:.4g} W back on average: a current of the wrong sign")
+        power += supply
     energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(t))
     return float(energy / (t[-1] - t[0]))

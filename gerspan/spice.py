@@ -4,6 +4,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import threading
 import tomllib
 
 import numpy as np
@@ -93,6 +94,43 @@ def write_spiceinit(folder):
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+class RunSlots:
+    """At most count ngspice runs at once across a bench's threads.
+
+    A thread marked as background waits for a slot while a foreground run waits, so that work on the
+    side takes only the slots that the bench's main chain leaves free.
+    """
+
+    def __init__(self, count):
+        self.count = count
+        self.busy = 0
+        self.waiting = 0
+        self.condition = threading.Condition()
+        self.background = threading.local()
+
+    def acquire(self):
+        background = getattr(self.background, "on", False)
+        with self.condition:
+            if not background:
+                self.waiting += 1
+            try:
+                while self.busy >= self.count or (background and self.waiting):
+                    self.condition.wait()
+                self.busy += 1
+            finally:
+                if not background:
+                    self.waiting -= 1
+
+    def release(self):
+        with self.condition:
+            self.busy -= 1
+            self.condition.notify_all()
+
+
+# A bench that runs ngspice from several threads sets this to a RunSlots.
+SLOTS = None
+
+
 def _raise_priority(nice):
     # Only a privileged user may raise priority; elsewhere the run keeps the default.
     try:
@@ -113,10 +151,17 @@ def run(deck, folder, name, nice=0):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    result = subprocess.run(
-        ["ngspice", "-b", "-o", log_path.name, deck_path.name],
-        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-        preexec_fn=(lambda: _raise_priority(nice)) if nice else None)
+    slots = SLOTS
+    if slots is not None:
+        slots.acquire()
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "-o", log_path.name, deck_path.name],
+            cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+            preexec_fn=(lambda: _raise_priority(nice)) if nice else None)
+    finally:
+        if slots is not None:
+            slots.release()
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     (folder / f"{name}.out").write_text(result.stdout)
     bad = [line for line in (log + result.stdout).splitlines()
@@ -168,10 +213,15 @@ def read_raw(path):
     names = []
     in_vars = False
     for line in header:
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
+        if line.startswith(("No. Variables:", "No. Points:")):
+            try:
+                number = int(line.split(":")[1])
+            except ValueError:
+                raise SimulationError(f"{path.name}: garbled raw header line {line!r}") from None
+            if line.startswith("No. Variables:"):
+                count = number
+            else:
+                points = number
         elif line.startswith("Flags:") and "complex" in line:
             raise SimulationError(f"{path.name}: complex data is not read here")
         elif line.startswith("Variables:"):
@@ -181,12 +231,13 @@ def read_raw(path):
             names.append(fields[1].lower())
     if count is None or points is None or len(names) != count:
         raise SimulationError(f"{path.name}: garbled raw header")
-    data = np.frombuffer(blob[marker + len("Binary:\n"):], dtype="<f8")
-    if data.size < count * points:
-        points = data.size // count
+    block = blob[marker + len("Binary:\n"):]
+    if len(block) != 8 * count * points:
+        raise SimulationError(f"{path.name}: {len(block)} bytes of data where the header asks for "
+                              f"{points} points of {count} vectors ({8 * count * points} bytes)")
     if points < 2:
         raise SimulationError(f"{path.name}: no data")
-    data = data[:count * points].reshape(points, count)
+    data = np.frombuffer(block, dtype="<f8").reshape(points, count)
     return {name: data[:, index].copy() for index, name in enumerate(names)}
 
 

@@ -109,3 +109,102 @@ def reach_min(table, low, centre, high):
     below = min(frequency_at(table, band, centre) - frequency_at(table, band, low) for band in table)
     above = min(frequency_at(table, band, high) - frequency_at(table, band, centre) for band in table)
     return below, above
+
+
+def gain_spread(vtune, freq):
+    """Mean gain over the whole curve and the largest departure of any segment from it, as a fraction."""
+    vtune, freq = _curve(vtune, freq)
+    mean = (freq[-1] - freq[0]) / (vtune[-1] - vtune[0])
+    if mean <= 0:
+        raise MeasurementError("frequency does not rise over the tuned range")
+    _, slopes = gain_segments(vtune, freq)
+    return mean, float(np.max(np.abs(slopes - mean)) / mean)
+
+
+def vtune_for(vtune, freq, target):
+    """Tuning voltage that gives `target`, linear between points and along the end segment beyond them.
+
+    A target outside the curve gives a voltage outside it, so a band that does not reach fails a range check.
+    """
+    vtune, freq = _curve(vtune, freq)
+    if np.any(np.diff(freq) <= 0):
+        raise MeasurementError("frequency is not rising with vtune")
+    index = int(np.clip(np.searchsorted(freq, target), 1, freq.size - 1))
+    low, high = index - 1, index
+    return float(vtune[low] + (target - freq[low]) * (vtune[high] - vtune[low]) / (freq[high] - freq[low]))
+
+
+def choose_band(centre_freq, target, bands=8):
+    """The band that band search picks: of the two bands that bracket `target` at the centre tap, the nearer.
+
+    centre_freq maps consecutive band codes to their frequency at the centre tap. Outside every band the
+    end code wins, but only where the measured bands include that end code.
+    """
+    codes = sorted(centre_freq)
+    if not codes or codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasurementError(f"bands {codes} are not consecutive")
+    freq = [centre_freq[code] for code in codes]
+    if not np.all(np.isfinite(freq)) or np.any(np.diff(freq) <= 0):
+        raise MeasurementError("band frequencies do not rise with the band code")
+    if target <= freq[0]:
+        if codes[0] == 0:
+            return 0
+        raise MeasurementError(f"target below band {codes[0]}, the lowest one measured")
+    if target >= freq[-1]:
+        if codes[-1] == bands - 1:
+            return bands - 1
+        raise MeasurementError(f"target above band {codes[-1]}, the highest one measured")
+    index = int(np.searchsorted(freq, target))
+    below, above = index - 1, index
+    return codes[below] if target - freq[below] <= freq[above] - target else codes[above]
+
+
+def range_margin(values, low, high):
+    """Smallest distance of any value inside [low, high]; negative when one lies outside."""
+    values = _clean("values", values)
+    return float(min(np.min(values - low), np.min(high - values)))
+
+
+def forward_peak(anode, cathode):
+    """Largest anode-to-cathode voltage of a junction over a waveform."""
+    anode = _clean("anode", anode)
+    cathode = _clean("cathode", cathode)
+    if anode.size != cathode.size:
+        raise MeasurementError(f"anode has {anode.size} samples, cathode {cathode.size}")
+    return float(np.max(anode - cathode))
+
+
+def stress_peak(first, second):
+    """Largest magnitude of the voltage between two terminals over a waveform."""
+    first = _clean("first terminal", first)
+    second = _clean("second terminal", second)
+    if first.size != second.size:
+        raise MeasurementError(f"terminals have {first.size} and {second.size} samples")
+    return float(np.max(np.abs(first - second)))
+
+
+def band_overlap_fraction_min(table, low, centre, high):
+    """Smallest overlap of neighbouring bands as a fraction of their step at the centre point."""
+    bands = sorted(table)
+    if len(bands) < 2 or bands != list(range(bands[0], bands[0] + len(bands))):
+        raise MeasurementError(f"bands {bands} are not consecutive")
+    fractions = []
+    for band in bands[:-1]:
+        step = frequency_at(table, band + 1, centre) - frequency_at(table, band, centre)
+        if step <= 0:
+            raise MeasurementError(f"band {band + 1} is not above band {band} at {centre} V")
+        fractions.append((frequency_at(table, band, high) - frequency_at(table, band + 1, low)) / step)
+    return min(fractions)
+
+
+def failed_transients(text):
+    """Indices of the transients in an ngspice log, in order, that stopped with "timestep too small"."""
+    failed, count = set(), 0
+    for line in text.splitlines():
+        if line.startswith("Initial Transient Solution"):
+            count += 1
+        elif "timestep too small" in line.lower():
+            if count == 0:
+                raise MeasurementError("timestep too small before any transient")
+            failed.add(count - 1)
+    return failed

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from gerspan.divider_measure import MeasureError, count_periods, divider_periods, modulus_margins, rising_edges
+from gerspan.divider_measure import (MeasureError, count_periods, divider_periods, half_swing, modulus_margins,
+                                     rising_edges, settled_swing)
 
 PERIOD = 1 / 4.4e9
 VDD = 1.2
@@ -132,3 +133,42 @@ def test_late_mc_gives_negative_margin():
 def test_margin_without_mc_change_raises():
     with pytest.raises(MeasureError):
         modulus_margins(*gate_record([None, None]), VDD / 2)
+
+
+def test_half_swing_known_answer():
+    time = np.linspace(0, 10e-9, 20001)
+    wave = 0.3 * np.sin(2 * np.pi * 1e9 * time) + 2.9
+    wave[time > 6e-9] *= 1.5
+    assert half_swing(time, wave, 1e-9, 5e-9) == pytest.approx(0.3, rel=1e-4)
+    assert half_swing(time, wave - 2.9, 1e-9, 5e-9) == pytest.approx(0.3, rel=1e-4)
+
+
+def test_half_swing_empty_window_raises():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        half_swing(time, np.sin(time), 2e-9, 3e-9)
+
+
+def tank(positive_peak, negative_peak, growth=0.0, frequency=3.6e9, cycles=20):
+    time = np.arange(0, cycles / frequency, 1 / frequency / 200)
+    envelope = 1 + growth * time * frequency
+    phase = 2 * np.pi * frequency * time
+    return time, 2.9 + positive_peak * envelope * np.sin(phase), 2.9 - negative_peak * envelope * np.sin(phase)
+
+
+def test_settled_swing_takes_the_smaller_side_in_either_order():
+    for peaks in ((0.25, 0.3), (0.3, 0.25)):
+        swing, level, frequency = settled_swing(*tank(*peaks), 6, 0.02)
+        assert swing == pytest.approx(0.25, rel=1e-3)
+        assert level == pytest.approx(2.9, abs=2e-3)
+        assert frequency == pytest.approx(3.6e9, rel=1e-4)
+
+
+def test_growing_swing_is_refused():
+    with pytest.raises(MeasureError):
+        settled_swing(*tank(0.25, 0.25, growth=0.01), 6, 0.02)
+
+
+def test_too_few_cycles_raise():
+    with pytest.raises(MeasureError):
+        settled_swing(*tank(0.25, 0.25, cycles=8), 6, 0.02)

@@ -336,6 +336,39 @@ def test_settling_time_rejects_bad_input(t_ref, error, tolerance):
         measure.settling_time(t_ref, error, tolerance)
 
 
+@pytest.mark.parametrize("slope", [-86e-12 / 1e-6, 26e-12 / 1e-6])
+def test_drift_of_a_ramp_under_the_dither(slope):
+    t_ref = 1e-6 + T_REF * np.arange(200)
+    dither = T_VCO * np.concatenate(([0.0], np.cumsum(mash11(199) - 0.6)))
+    error = 0.33e-9 + slope * (t_ref - t_ref[0]) + dither
+    assert measure.drift(t_ref, error, 64) == approx(slope, abs=4e-12 / 1e-6)
+    assert measure.drift(t_ref, error - dither, 64) == approx(slope, rel=1e-9)
+
+
+def test_drift_uses_the_last_window_only():
+    t_ref = T_REF * np.arange(100)
+    error = np.where(t_ref < t_ref[36], 1e-9 - 1e-3 * t_ref, 0.5e-9)
+    assert measure.drift(t_ref, error, 64) == approx(0.0, abs=1e-15)
+    assert measure.drift(t_ref, error, 70) < 0
+
+
+@pytest.mark.parametrize("t_ref, error, window", [
+    (T_REF * np.arange(10), np.zeros(10), 64),
+    (T_REF * np.arange(10), np.zeros(9), 8),
+    (T_REF * np.arange(10)[::-1], np.zeros(10), 8),
+    (T_REF * np.arange(10), np.full(10, np.nan), 8),
+    (T_REF * np.arange(10), np.zeros(10), 1),
+])
+def test_drift_rejects_bad_input(t_ref, error, window):
+    with pytest.raises(MeasurementError):
+        measure.drift(t_ref, error, window, 4)
+
+
+def test_drift_rejects_an_average_as_long_as_the_window():
+    with pytest.raises(MeasurementError):
+        measure.drift(T_REF * np.arange(100), np.zeros(100), 64, 64)
+
+
 # Pump charge
 
 def test_cycle_charge_sums_cap_times_step_and_drops_edge_cycles():
@@ -362,6 +395,49 @@ def test_cycle_charge_rejects_bad_input(nodes, caps, t_ref):
         measure.cycle_charge([0.0, 1.0, 3.0], nodes, caps, t_ref, 1.0)
 
 
+def pump_current(t_ref, widths, amplitude=ICP, rise=20e-12, bleed=0.0):
+    """Sensed pump current: a trapezoid pulse after each reference edge, less a steady bleed."""
+    points = [(0.0, 0.0)]
+    for edge, width in zip(t_ref, widths):
+        if width == 0:
+            continue
+        sign = 1.0 if width > 0 else -1.0
+        start = edge + 0.1e-9
+        points += [(start, 0.0), (start + rise, sign * amplitude), (start + abs(width), sign * amplitude),
+                   (start + abs(width) + rise, 0.0)]
+    points.append((t_ref[-1] + 2 * T_REF, 0.0))
+    time, current = np.array(points).T
+    return time, current - bleed
+
+
+def test_cycle_current_charge_of_known_pulses_and_sign():
+    t_ref = 5e-9 + T_REF * np.arange(4)
+    time, current = pump_current(t_ref, [0.4e-9, -0.2e-9, 0.0, 0.8e-9])
+    cycles, charge = measure.cycle_current_charge(time, current, t_ref, T_REF)
+    assert cycles == approx(t_ref)
+    assert charge == approx(ICP * np.array([0.4e-9, -0.2e-9, 0.0, 0.8e-9]), rel=1e-9, abs=1e-24)
+
+
+def test_cycle_current_charge_nets_the_bleed_and_drops_edge_cycles():
+    t_ref = 2e-9 + T_REF * np.arange(4)
+    time, current = pump_current(t_ref, [0.4e-9] * 4, bleed=10e-6)
+    cycles, charge = measure.cycle_current_charge(time, current, t_ref, T_REF)
+    assert cycles == approx(t_ref[1:])
+    assert charge == approx(ICP * 0.4e-9 - 10e-6 * T_REF, rel=1e-9)
+
+
+@pytest.mark.parametrize("time, current, t_ref", [
+    ([0.0, 1.0, 3.0], [0.0, 1.0], [1.5]),
+    ([0.0, 1.0, 3.0], [0.0, np.nan, 1.0], [1.5]),
+    ([0.0, 3.0, 1.0], [0.0, 1.0, 1.0], [1.5]),
+    ([0.0, 1.0, 3.0], [0.0, 1.0, 1.0], [0.2, 2.8]),
+    ([0.0, 1.0, 3.0], [0.0, 1.0, 1.0], []),
+])
+def test_cycle_current_charge_rejects_bad_input(time, current, t_ref):
+    with pytest.raises(MeasurementError):
+        measure.cycle_current_charge(time, current, t_ref, 1.0)
+
+
 def test_wrong_sign_counts_each_way_and_zero_charge():
     error = np.array([30, -30, 30, -30, 10, 30, -30, 20, -20]) * PS
     charge = np.array([1, -1, -1, 1, -1, 0, 0, -1, 1]) * 1e-15
@@ -375,6 +451,64 @@ def test_wrong_sign_counts_each_way_and_zero_charge():
 def test_wrong_sign_rejects_garbled_input(error, charge):
     with pytest.raises(MeasurementError):
         measure.wrong_sign(error, charge)
+
+
+# Input capacitance
+
+def rc_steps(levels, capacitance, resistance=1e3, hold=8e-9, start=2e-9, ripple=0.0):
+    """Current into a capacitor driven through a resistor by a stepped source, with an optional ripple."""
+    time = np.linspace(0.0, start + hold * (len(levels) - 1), 20001)
+    source = np.full(time.size, levels[0])
+    for index, value in enumerate(levels[1:]):
+        source[time >= start + index * hold] = value
+    voltage = np.empty(time.size)
+    voltage[0] = levels[0]
+    tau = resistance * capacitance
+    for k in range(1, time.size):
+        decay = np.exp(-(time[k] - time[k - 1]) / tau)
+        voltage[k] = source[k] + (voltage[k - 1] - source[k]) * decay
+    current = capacitance * np.gradient(voltage, time) + ripple * np.sin(2 * np.pi * 7.68e9 * time)
+    starts = start + hold * np.arange(len(levels) - 1)
+    return time, current, starts, np.diff(levels)
+
+
+@pytest.mark.parametrize("levels", [(0.5, 0.7, 0.9), (1.9, 1.7, 1.5), (0.5, 1.9, 0.5)])
+def test_step_capacitance_of_a_known_capacitor_both_ways(levels):
+    time, current, starts, steps = rc_steps(levels, 1.1e-12)
+    assert measure.step_capacitance(time, current, starts, steps, 8e-9) == approx(1.1e-12, rel=2e-3)
+
+
+def test_step_capacitance_averages_out_a_ripple():
+    # a part cycle of the ripple is left in each window, about 1 fC against 0.18 pC
+    time, current, starts, steps = rc_steps((0.5, 0.7, 0.9), 0.9e-12, ripple=50e-6)
+    assert measure.step_capacitance(time, current, starts, steps, 8e-9) == approx(0.9e-12, rel=1e-2)
+
+
+def test_step_capacitance_fails_on_a_reversed_current():
+    time, current, starts, steps = rc_steps((0.5, 0.7, 0.9), 1e-12)
+    with pytest.raises(MeasurementError):
+        measure.step_capacitance(time, -current, starts, steps, 8e-9)
+
+
+@pytest.mark.parametrize("change", ["outside", "overlap", "zero_step", "mismatch", "nan", "hold"])
+def test_step_capacitance_rejects_bad_input(change):
+    time, current, starts, steps = rc_steps((0.5, 0.7, 0.9), 1e-12)
+    hold = 8e-9
+    if change == "outside":
+        starts = starts + 2e-9
+    elif change == "overlap":
+        hold = 9e-9
+    elif change == "zero_step":
+        steps = np.array([0.2, 0.0])
+    elif change == "mismatch":
+        steps = steps[:1]
+    elif change == "nan":
+        current = current.copy()
+        current[100] = np.nan
+    elif change == "hold":
+        hold = 0.0
+    with pytest.raises(MeasurementError):
+        measure.step_capacitance(time, current, starts, steps, hold)
 
 
 # Divider count
@@ -507,10 +641,26 @@ def test_spur_rejects_bad_input(change):
 
 # Power
 
-def test_average_power_of_constant_supply_and_reversed_current():
+def test_average_power_of_constant_supply():
     time = np.array([0.0, 1e-9, 5e-9, 6e-9])
     assert measure.average_power(time, [(3.3, np.full(4, 10e-3))]) == approx(33e-3, rel=1e-12)
-    assert measure.average_power(time, [(3.3, np.full(4, -10e-3))]) == approx(-33e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("supplies", [
+    [(3.3, np.full(4, -10e-3))],
+    [(3.3, np.full(4, 10e-3)), (1.2, np.full(4, -5e-3))],
+    [(1.2, np.full(4, -5e-3)), (3.3, np.full(4, 10e-3))],
+])
+def test_average_power_fails_on_a_supply_taking_power_back(supplies):
+    # a sign slip on either supply, in either order, must not pass as a smaller total
+    with pytest.raises(MeasurementError):
+        measure.average_power(np.array([0.0, 1e-9, 5e-9, 6e-9]), supplies)
+
+
+def test_average_power_keeps_a_supply_that_reverses_briefly():
+    time = np.array([0.0, 1e-9, 2e-9, 10e-9])
+    current = np.array([-5e-3, -5e-3, 10e-3, 10e-3])
+    assert measure.average_power(time, [(1.2, current)]) == approx(1.2 * (-5e-3 + 2.5e-3 + 80e-3) / 10, rel=1e-12)
 
 
 def test_average_power_sums_supplies_on_uneven_steps():

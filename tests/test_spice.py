@@ -4,7 +4,7 @@ corner settings of a run by hand."""
 import numpy as np
 import pytest
 
-from gerspan.spice import ROOT, SimulationError, corner_env, usage, write_phase_error
+from gerspan.spice import ROOT, SimulationError, corner_env, read_raw, usage, write_phase_error
 
 REPORT = """Total elapsed time (seconds) = 939.837
 Total iterations = 103242
@@ -34,6 +34,51 @@ def test_usage_missing_line_fails(drop):
 def test_usage_garbled_number_fails():
     with pytest.raises(SimulationError):
         usage(REPORT.replace("28206", "28 2o6"), "run")
+
+
+def raw_bytes(names, rows, points=None, cut=0):
+    """An ngspice binary raw file of real transient data, as ngspice's write command lays it out."""
+    rows = np.asarray(rows, dtype="<f8")
+    header = ["Title: * test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    block = rows.tobytes()
+    return ("\n".join(header) + "\nBinary:\n").encode() + block[:len(block) - cut]
+
+
+RAW_ROWS = [[0.0, 0.1, -1e-3], [1e-9, 0.6, -2e-3], [3e-9, 1.2, -4e-3]]
+
+
+def test_read_raw_known_answer(tmp_path):
+    path = tmp_path / "loop.raw"
+    path.write_bytes(raw_bytes(["time", "v(Ref)", "i(vvdd)"], RAW_ROWS))
+    data = read_raw(path)
+    assert sorted(data) == ["i(vvdd)", "time", "v(ref)"]
+    assert data["time"] == pytest.approx([0.0, 1e-9, 3e-9], abs=0)
+    assert data["v(ref)"] == pytest.approx([0.1, 0.6, 1.2], abs=0)
+    assert data["i(vvdd)"] == pytest.approx([-1e-3, -2e-3, -4e-3], abs=0)
+
+
+@pytest.mark.parametrize("content", [
+    raw_bytes(["time", "v(ref)", "i(vvdd)"], RAW_ROWS, cut=8),
+    raw_bytes(["time", "v(ref)", "i(vvdd)"], RAW_ROWS, points=4),
+    raw_bytes(["time", "v(ref)", "i(vvdd)"], RAW_ROWS, points=2),
+    raw_bytes(["time", "v(ref)", "i(vvdd)"], RAW_ROWS[:1]),
+    raw_bytes(["time", "v(ref)", "i(vvdd)"], RAW_ROWS).replace(b"No. Variables: 3", b"No. Variables: 4"),
+    raw_bytes(["time", "v(ref)", "i(vvdd)"], RAW_ROWS).replace(b"No. Points: 3", b"No. Points: three"),
+    raw_bytes(["time", "v(ref)", "i(vvdd)"], RAW_ROWS).replace(b"Binary:", b"Values:"),
+    b"",
+])
+def test_read_raw_short_or_garbled_fails(tmp_path, content):
+    path = tmp_path / "loop.raw"
+    path.write_bytes(content)
+    with pytest.raises(SimulationError):
+        read_raw(path)
+
+
+def test_read_raw_missing_file_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        read_raw(tmp_path / "loop.raw")
 
 
 def test_phase_error_file_holds_vtune_at_each_edge(tmp_path):
@@ -93,3 +138,40 @@ def test_corner_env_corner_without_vdd33_fails(tmp_path, monkeypatch):
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
     with pytest.raises(SimulationError):
         corner_env("tt", tmp_path / "run", limits=limits)
+
+
+def test_run_slots_hold_the_count_and_keep_background_behind_foreground():
+    import threading
+    import time
+
+    from gerspan.spice import RunSlots
+
+    slots = RunSlots(2)
+    order, busy, most = [], [0], [0]
+    lock = threading.Lock()
+
+    def job(name, background, hold):
+        slots.background.on = background
+        slots.acquire()
+        with lock:
+            order.append(name)
+            busy[0] += 1
+            most[0] = max(most[0], busy[0])
+        time.sleep(hold)
+        with lock:
+            busy[0] -= 1
+        slots.release()
+
+    first = [threading.Thread(target=job, args=(f"chain{k}", False, 0.2)) for k in range(2)]
+    for thread in first:
+        thread.start()
+    time.sleep(0.05)
+    later = [threading.Thread(target=job, args=("side", True, 0.01)),
+             threading.Thread(target=job, args=("chain2", False, 0.01))]
+    later[0].start()
+    time.sleep(0.05)
+    later[1].start()
+    for thread in first + later:
+        thread.join()
+    assert most[0] == 2
+    assert order.index("chain2") < order.index("side")

@@ -1,8 +1,11 @@
+import pathlib
+
 import numpy as np
 import pytest
 
-from gerspan.vco_measure import (MeasurementError, band_overlap_min, frequency_from_crossings, gain_at,
-                                 gain_segments, reach_min)
+from gerspan.vco_measure import (MeasurementError, band_overlap_fraction_min, band_overlap_min, choose_band,
+                                 failed_transients, forward_peak, frequency_from_crossings, gain_at, gain_segments,
+                                 gain_spread, range_margin, reach_min, stress_peak, vtune_for)
 
 FREQ = 3.84e9
 
@@ -149,3 +152,163 @@ def test_reach_picks_worst_both_orders():
     assert reach_min(curves, 0.5, 1.2, 1.9) == pytest.approx((0.06, 0.05))
     swapped = {0: curves[1], 1: curves[0]}
     assert reach_min(swapped, 0.5, 1.2, 1.9) == pytest.approx((0.06, 0.05))
+
+
+# gain flatness
+
+def test_flat_gain_has_no_spread():
+    vtune = np.linspace(0.5, 1.9, 9)
+    mean, spread = gain_spread(vtune, 3.7e9 + 80e6 * vtune)
+    assert mean == pytest.approx(80e6)
+    assert spread == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_spread_known_answer_both_orders():
+    vtune = np.array([0.5, 1.0, 1.5, 1.9])
+    freq = np.array([3.70e9, 3.74e9, 3.79e9, 3.812e9])
+    mean, spread = gain_spread(vtune, freq)
+    assert mean == pytest.approx(80e6)
+    assert spread == pytest.approx(0.3125)
+    assert gain_spread(vtune[::-1], freq[::-1]) == pytest.approx((mean, spread))
+
+
+def test_falling_curve_has_no_spread():
+    with pytest.raises(MeasurementError):
+        gain_spread([0.5, 1.2, 1.9], [3.9e9, 3.8e9, 3.7e9])
+
+
+# tuning voltage for a frequency
+
+def test_vtune_for_inside():
+    vtune = [0.5, 1.2, 1.9]
+    freq = [3.78e9, 3.84e9, 3.92e9]
+    assert vtune_for(vtune, freq, 3.84e9) == pytest.approx(1.2)
+    assert vtune_for(vtune, freq, 3.88e9) == pytest.approx(1.55)
+    assert vtune_for(vtune[::-1], freq[::-1], 3.81e9) == pytest.approx(0.85)
+
+
+def test_vtune_for_outside_extrapolates():
+    vtune = [0.5, 1.2, 1.9]
+    freq = [3.78e9, 3.84e9, 3.92e9]
+    assert vtune_for(vtune, freq, 3.75e9) == pytest.approx(0.15)
+    assert vtune_for(vtune, freq, 3.96e9) == pytest.approx(2.25)
+
+
+def test_vtune_for_falling_curve_fails():
+    with pytest.raises(MeasurementError):
+        vtune_for([0.5, 1.2, 1.9], [3.9e9, 3.8e9, 3.85e9], 3.84e9)
+
+
+def test_vtune_for_nan_fails():
+    with pytest.raises(MeasurementError):
+        vtune_for([0.5, 1.2, 1.9], [3.78e9, np.nan, 3.92e9], 3.84e9)
+
+
+# band choice
+
+CENTRES = {0: 3.50e9, 1: 3.58e9, 2: 3.66e9, 3: 3.74e9, 4: 3.82e9, 5: 3.90e9, 6: 3.98e9, 7: 4.06e9}
+
+
+def test_choose_band_nearer_of_bracket():
+    assert choose_band(CENTRES, 3.83e9) == 4
+    assert choose_band(CENTRES, 3.87e9) == 5
+
+
+def test_choose_band_end_codes():
+    assert choose_band(CENTRES, 3.40e9) == 0
+    assert choose_band(CENTRES, 4.20e9) == 7
+
+
+def test_choose_band_subset():
+    subset = {band: CENTRES[band] for band in (3, 4, 5)}
+    assert choose_band(subset, 3.8304e9) == 4
+
+
+def test_choose_band_subset_not_bracketed_fails():
+    subset = {band: CENTRES[band] for band in (3, 4, 5)}
+    with pytest.raises(MeasurementError):
+        choose_band(subset, 3.95e9)
+    with pytest.raises(MeasurementError):
+        choose_band(subset, 3.70e9)
+
+
+def test_choose_band_gap_or_disorder_fails():
+    with pytest.raises(MeasurementError):
+        choose_band({3: 3.74e9, 5: 3.90e9}, 3.8e9)
+    with pytest.raises(MeasurementError):
+        choose_band({3: 3.74e9, 4: 3.70e9, 5: 3.90e9}, 3.8e9)
+
+
+# overlap as a share of the step
+
+def test_overlap_fraction_picks_worst_both_orders():
+    first = {0: {0.5: 3.50, 1.2: 3.56, 1.9: 3.62}, 1: {0.5: 3.58, 1.2: 3.64, 1.9: 3.70},
+             2: {0.5: 3.67, 1.2: 3.74, 1.9: 3.80}}
+    assert band_overlap_fraction_min(first, 0.5, 1.2, 1.9) == pytest.approx(0.3)
+    second = {0: {0.5: 3.50, 1.2: 3.56, 1.9: 3.60}, 1: first[1], 2: first[2]}
+    assert band_overlap_fraction_min(second, 0.5, 1.2, 1.9) == pytest.approx(0.25)
+
+
+def test_overlap_fraction_missing_point_fails():
+    partial = {0: {0.5: 3.50, 1.9: 3.62}, 1: {0.5: 3.58, 1.2: 3.64, 1.9: 3.70}}
+    with pytest.raises(MeasurementError):
+        band_overlap_fraction_min(partial, 0.5, 1.2, 1.9)
+
+
+# range margin and junction peaks
+
+def test_range_margin_both_sides():
+    assert range_margin([0.7, 1.6], 0.5, 1.9) == pytest.approx(0.2)
+    assert range_margin([1.6, 0.7], 0.5, 1.9) == pytest.approx(0.2)
+    assert range_margin([0.45, 1.2], 0.5, 1.9) == pytest.approx(-0.05)
+    assert range_margin([1.2, 1.95], 0.5, 1.9) == pytest.approx(-0.05)
+
+
+def test_range_margin_empty_fails():
+    with pytest.raises(MeasurementError):
+        range_margin([], 0.5, 1.9)
+
+
+def test_forward_peak_known_sine():
+    time = np.linspace(0, 1e-9, 400)
+    base = 2.7 + 0.25 * np.sin(2 * np.pi * 4e9 * time)
+    collector = 3.0 - 0.15 * np.sin(2 * np.pi * 4e9 * time)
+    assert forward_peak(base, collector) == pytest.approx(0.1, abs=1e-3)
+    assert forward_peak(collector, base) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_forward_peak_length_mismatch_fails():
+    with pytest.raises(MeasurementError):
+        forward_peak(np.zeros(5), np.zeros(4))
+
+
+def test_stress_peak_takes_either_sign():
+    gate = np.array([1.0, 1.4, 0.6])
+    channel = np.array([1.9, 1.9, 1.9])
+    assert stress_peak(gate, channel) == pytest.approx(1.3)
+    assert stress_peak(channel, gate) == pytest.approx(1.3)
+    assert stress_peak(np.array([2.9, 3.1]), np.array([0.5, 0.5])) == pytest.approx(2.6)
+
+
+def test_stress_peak_nan_fails():
+    with pytest.raises(MeasurementError):
+        stress_peak(np.array([1.0, np.nan]), np.array([0.5, 0.5]))
+
+
+# transients stopped by the step control
+
+LOG = (pathlib.Path(__file__).parent / "cases/vco/timestep.log").read_text()
+
+
+def test_failed_transients_known_log():
+    assert failed_transients(LOG) == {1, 3}
+
+
+def test_clean_log_has_no_failure():
+    clean = "\n".join(line for line in LOG.splitlines() if "Timestep" not in line)
+    assert failed_transients(clean) == set()
+
+
+def test_failure_before_any_transient_fails():
+    with pytest.raises(MeasurementError):
+        failed_transients("doAnalyses: TRAN:  Timestep too small; time = 0\n" + LOG)

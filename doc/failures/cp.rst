@@ -43,6 +43,28 @@ decks at tt unless a corner is named.
      - The testbench first measures the net charge per cycle with out held at the tap and sets the UP width that
        balances the bleed, as the loop would (about 0.49 ns at tt). In the closed loop the PFD settles about
        0.29 ns from zero instead of 0.53 ns
+   * - With the bleed at 8% of Icp the PFD crossed zero at the bottom of the spread
+     - The pump's UP widening supplies most of the bleed charge, so the locked UP lead was only about 250 ps at
+       tt (pump bench), while the modulator moves the divider edge by up to 260 ps at N = 25.472
+     - The bleed and its two switches are six units of the DN diode (12% of Icp) and the dummy feed is 1.2 times
+       the UP diode, so the feed still cancels the bleed in preset. The locked lead is now about 0.5 ns
+   * - The pump and bias term of the jitter estimate was 0.81 ps at tt with the 8% bleed (model bench run
+       by hand), against 0.30 ps in Gerspan architecture, Budgets
+     - A noise analysis of the pump with the bias block at the lock point (code 6, out at 1.107 V), in the
+       static PFD states as the estimate runs it, put 61% of the idle output noise and 77% of the UP-state
+       noise at 100 kHz in the bias block's own devices, and another 8 to 10% in the ib diode. That noise
+       reaches out at the mirror ratio, and through the bleed in every state. 70% of the term's power lay
+       between 0.3 and 3 MHz
+     - Open. A low-pass of 152 kohm of rppd and 9.6 pF of MIM (108 kHz) between ib and the gates of the
+       slices and the fixed slice, with an NMOS switch on pre_high that shorts the resistor while pre_en is
+       high, brought the term from 0.66 to 0.43 ps at tt with the 12% bleed (0.43 ps in the model bench run
+       by hand, rj_ps 1.35 ps). It is not in the schematic, because the DC sweep of the model bench's pump
+       measurement then found no operating point at ss_hot (trouble in the bias core's xq1) and it also
+       slowed ib at start-up (the tap voltage 7% low at tt and 31% low at ss_hot at the end of the bias wait)
+   * - A second filter of the same kind on the DN and bleed gates made the term worse (0.54 against 0.53 ps)
+     - With 10 or 21 kohm and 5.4 pF the resistor's own noise on those gates outweighed the noise it removed
+       from nref
+     - Dropped
    * - The pump has 80 MOS and its buffer 8, against a plan of about 60 for both
      - Every figure above needed its own devices: the matched DAC switches, the dummy feed and bleed parking,
        the cascode bias for the UP shifter, and the tap DAC with its k = 7 clamp (17 MOS)

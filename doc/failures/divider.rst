@@ -20,8 +20,13 @@ counted one cycle too many or too few, and the time from pout to the next Q4
 edge drifted by about 350 ps over the first 200 ns while the HBTs' self-heating
 settled. With the bias block, which starts from zero current in about 170 ns,
 the divider counted wrong until about 210 ns at tt and ss_hot. Periods that
-start before 240 ns are now start-up and are not judged, and the run is long
-enough to judge at least 40 periods after that.
+started before 240 ns were then treated as start-up and not judged.
+
+That start-up cost more than half of each run (53,000 of about 108,000 steps
+at 4.5 ps). The bench now powers the divider up in a run of its own, at 200 ps
+steps with the prescaler clock held still, and starts the clocked run from
+its node voltages. The operating point that ngspice solves under those
+voltages also settles the HBTs' thermal nodes, which are left free.
 
 Divide-by-2 stalls at balance after start-up
 --------------------------------------------
@@ -30,9 +35,12 @@ At 3.84 GHz and tt, and at ss_hot with the bias block, pout stopped for 44 to
 60 ns after start-up while Q4 sat at zero differential. The divide-by-2 is a
 loop of two identical latches driven by a balanced clock, so in a run without
 noise its balanced state is exactly preserved until rounding breaks it. The
-load on qb of its master latch is now 6% longer than on q (about 17 mV of
-offset against a 300 mV swing), so the balanced state is no longer a fixed
-point.
+first fix made the load on qb of its master latch 6% longer.
+
+That put an offset into the product to cure a property of the simulator, so
+the loads are equal again and the bench breaks the balance instead. Its
+power-up run puts one 50 uA, 60 ps current pulse across each latch of the
+divide-by-2 (q4 and tm) once the tails are up.
 
 Kit buffer pins in the wrong order
 ----------------------------------
@@ -59,9 +67,105 @@ margin from mc at the gating pair to Q4 rising went from 212 ps to 500 ps at
 tt and to 330 ps at ss_hot (runs of benches/divider.py on the schematic, with
 an ideal 20 uA bias current).
 
-Mismatch samples at 4.4 GHz (open)
-----------------------------------
+Modulus gate starved
+--------------------
 
-In the divide_mismatch run at tt, mismatch sample 1 miscounts 13 of 41 periods and sample 4
-one, and samples 3 and 5 stop with "timestep too small" in the prescaler's reference follower
-and the bias block. The cause is not found yet; the row stays in the pending list.
+The gate that forms M = Q4.mc steered its 0.4 mA tail with a thick-oxide NMOS
+pair (5 um by 0.45 um) whose gates sat at the 1.14 to 1.26 V logic levels of mc.
+It could not carry the tail. A DC run of the gate alone with 20 uA into ib gave
+96, 151 and 207 mV of swing on M at ss_hot, tt and ff_cold, against the
+latches' 300 mV, with the tail's drain at 50 to 141 mV. This was the likely
+cause of the mismatch misses below.
+
+mc now steers an HBT pair under the Q4 pair, stacked like the gated latches.
+A thick-oxide pair with its own 0.2 mA tail turns mc and its complement into a
+300 mV pair of levels below vdd33 (it only has to switch, and 20 um devices
+keep its tail out of triode at 1.14 V), and two followers bring those levels
+one VBE down. mb carries an idle HBT collector like m. The same DC run of the
+gate alone now gives 304, 322 and 282 mV on M at tt, ss_hot and ff_cold.
+
+The converter and its followers lengthen the mc path. The margin from mc at the
+gating pair (now the followers' outputs crossing) to Q4 rising fell from 500 to
+375 ps at tt and from 330 to 135 ps at ss_hot, and it is 75 ps at ss with
+-40 C and low supplies. It is still positive everywhere, and the prescaler
+divides right up to about one input cycle past it.
+
+Divider bench drove harder than the tank
+----------------------------------------
+
+The bench drove the prescaler with 0.3 V peak a side, more than the tank gives
+at its smallest (0.249 V at band 0 and vtune 1.9 V, tt, with the Q = 11 coil).
+The bench now starts with a short run of the oscillator at band 0 and vtune
+1.9 V with a Q = 10 coil, loaded by its output buffer and the prescaler, and
+drives the divider with the swing and level it measures there. That swing is
+much smaller at ss_hot than at tt: 212 mV a side at tt, 161 mV at ss_hot and
+261 mV at ff_cold in the divider bench's runs on the schematic, and the divider
+counted every period right on each.
+
+Prescaler asymmetries
+---------------------
+
+Apart from the divide-by-2 load above, q4 carried the output MIM and the
+self-biased inverter while q4b carried nothing. q4b now carries a copy of that
+first stage. The cascode under the hold pair of the gated latches had its base
+half a swing below the level of the y inputs, so holdlow sat about 0.28 V away
+from sample at ss_hot. The base now comes from a follower off vdd33 at the y
+followers' current, which puts it at the high level of y.
+
+Oscillator operating point with the new prescaler
+-------------------------------------------------
+
+With the new prescaler on the tank, the operating point of the oscillator
+deck failed ("timestep too small" in the isolation diode of the varactor well)
+or passed depending only on the order of the subcircuits in the netlist. The
+bench's oscillator run now gives the prescaler a supply of its own that ramps
+up over the first nanosecond, so the operating point is that of the
+oscillator without it.
+
+Prescaler bias settles slowly
+-----------------------------
+
+A 300 ns power-up was not enough. ib_pre still moved 39 mV in its last 50 ns at
+tt, because after the bias block is up (about 150 ns) its 20 uA charges all the
+prescaler's mirror gates with a time constant of about 60 ns. A 500 ns run
+served at the three corners, but at ss with -40 C and low supplies the bias
+block comes up only at about 275 ns and ib_pre still moved 12 mV in the last
+50 ns. The power-up run now lasts 650 ns, just inside the sequencer's 667 ns
+bias wait.
+
+Counters run wild in the power-up run
+-------------------------------------
+
+In mismatch sample 3 at tt the power-up run stopped with "timestep too small"
+at 495 ns, in a latch of the divide-by-2, after 12,477 steps where the other
+samples took about 3,000. With the clock held, Q4 stands still, so the
+AC-coupled output stage settles at its own threshold and pout sits near
+mid-rail. That half opens every TSPC stage of the counters, and in this sample
+pout wandered around mid-rail and clocked them at random. The power-up run now
+puts 5 uA into the output stage's input, which holds pout low (the loop bench
+leaves the counters out of its power-up run for the same reason). The same
+sample's power-up then took 2,570 steps and 12 CPU seconds.
+
+Second period miscounted at the cold crossing
+---------------------------------------------
+
+At ss with -40 C and low supplies, the period from the second divider edge
+of the clocked run counted 23 where 24 was commanded, and the 15 after it
+counted right. The first prescaler cycles after the clock starts came out 7.7,
+7.9 and 8.0 input cycles long while the self-bias of the AC-coupled output
+stage settled (its time constant is about 4 ns), so pout and div moved by a
+fraction of an input cycle from period to period. Letting that stage start from
+its own threshold in the clocked run did not remove it. The bench now treats
+the first two periods as start-up and judges from the third divider edge on.
+
+Mismatch samples at 4.4 GHz
+---------------------------
+
+In the divide_mismatch run at tt with the first prescaler, mismatch sample 1
+miscounted 13 of 41 periods and sample 4 one, and samples 3 and 5 stopped with
+"timestep too small" in the prescaler's reference follower and the bias block.
+With the modulus gate rebuilt, the loads balanced and the drive taken from the
+tank, every one of the five samples counted all 17 periods right (divider
+bench at tt on the schematic, with the bench as it now stands), with tank
+swings of 206 to 219 mV a side, the mc margin between 373 and 379 ps and the
+gate swing 105 to 109% of the latch swing.

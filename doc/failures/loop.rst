@@ -59,9 +59,8 @@ twenty ngspice jobs on eight cores. At one job a core the same transistor runs c
 d_cosim instance adds rejected steps to the 200 of the 5 ps step), so a 3 us run is about
 867,000 steps and four CPU hours at one corner. That is far beyond the 30-minute line of
 the specification, so the loop bench uses the specification's two-run form at every corner: the settling run with the
-transistor PFD, pump, filter and bias around an oscillator and divider fitted at the
-corner, and ten reference cycles on transistors alone from the preset at the settled
-phase.
+transistor PFD, pump, filter and bias around an oscillator fitted at the corner and an
+ideal divider, and ten reference cycles on transistors alone started in lock.
 
 d_cosim makes the operating point slow
 --------------------------------------
@@ -84,18 +83,141 @@ A wrong-sign cycle at ss_hot
 
 The first loop runs at ss_hot and ff_cold met lock_error, count_errors and power, and at
 ss_hot the ten transistor cycles showed one wrong-sign cycle of eleven: 25.8 ps below the
-settled value, with +1.4 fC into the filter. Those cycles start from the preset tap,
-which at ss_hot leaves the oscillator 6.2 MHz below 3.84 GHz, and not from the settling
-run's final filter state, so the pump is still pulling the frequency up and a cycle a
-little below the settled phase still gets net UP charge. At tt the same start is 7.1 MHz
-off and the 11 cycles happened to stay clear of the band. The fix is to start the ten
-cycles in lock, as the specification asks: the filter at the settling run's final
-voltages, the pump free from the first edge, and the divider's phase found at that state.
-The row stays open until that run is made.
+settled value, with +1.4 fC into the filter. Those cycles started from the preset tap,
+which at ss_hot left the oscillator 6.2 MHz below 3.84 GHz, and not from the settling
+run's final filter state, so the pump was still pulling the frequency up and a cycle a
+little below the settled phase still got net UP charge.
 
-The settling run's own charge count (settling_wrong_sign, which holds no row) is 19 at tt,
-35 at ss_hot and 0 at ff_cold. Every counted cycle is the low cycle of the modulator's
-five-cycle pattern between 1.3 and 2.4 us, 20 to 47 ps below the final settled value, with
-a small positive charge that falls steadily: the R1 C1 tail is still moving the settled
-phase (26 ps a microsecond at ss_hot), so the value taken over the last 64 cycles is not
-yet the phase those cycles are pulled to.
+The ten cycles now start in lock. The pump is free from the first instant, and the filter
+nodes (C1, the pump output, vtune and the pump's dummy) start at the settling run's
+voltages at the matching moment of one of its last cycles. The divider's first edge comes
+from a short run started at the fitted lock voltage with no reference edges, beside the
+settling run, because until its first edge the divider does not depend on the reference.
+
+The first run of that start at tt was still not in lock. Its eleven cycles lay 100 to 430 ps
+below the settled value and every one pulled DN, so none could show a wrong sign. The
+reference had been placed the settled offset ahead of the divider's first edge, which left
+out two things. The reference source reaches the PFD through 50 ohm and a kit buffer, 124 ps
+later at tt. And the modulator restarts from its reset, so the divider phase runs 0, -156,
+-313, -208 and -104 ps against its mean, and the first edge sits 156 ps above the mean
+phase. The reference now leads by the settled offset plus 156 ps, and by the delay to the
+PFD that each trial measures.
+
+Rerun that way from the same settling runs, the eleven cycles at tt lay between 178 ps below
+and 158 ps above the settled value, the dither's own span, and at ss_hot between 126 ps
+below and 216 ps above it, creeping up by about 6 ps a cycle. At both corners the charge of
+every cycle beyond 20 ps had the sign of its error (at ss_hot +38 fC at +158 ps, -26 fC at
+-126 ps, and -1.1 fC at -22 ps, the closest), and all ten divider periods counted right.
+These reruns took the settling run, the snapshot and the divider's first edge of the bench's
+own runs and ran only the locked run again, outside signoff. ff_cold has not been run with
+this start.
+
+The settling run's own charge count (settling_wrong_sign, which holds no row) was 19 at tt,
+35 at ss_hot and 0 at ff_cold on the first runs. Every counted cycle was the low cycle of
+the modulator's five-cycle pattern between 1.3 and 2.4 us, 20 to 47 ps below the final
+settled value, with a small positive charge that fell steadily: the R1 C1 tail was still
+moving the settled phase (26 ps a microsecond at ss_hot), so the value taken over the last
+64 cycles was not yet the phase those cycles were pulled to. The bench now prints that drift
+(drift_ps_per_us, from 32-cycle means over the last 64 cycles, because the modulator's
+dither alone moves a fit to single cycles by up to 46 ps a microsecond). With the larger
+bleed and presets 0.3 MHz (tt) and 1.2 MHz (ss_hot) below 3.84 GHz, the settling run at tt
+settles in 0.67 us, drifts -0.4 ps a microsecond and counts no wrong-sign cycle, and at
+ss_hot settles in 0.57 us, drifts -1.9 ps a microsecond and counts none.
+
+Nominal values in the oscillator fit and the charge count
+---------------------------------------------------------
+
+The settling run's oscillator was fitted with the nominal tap voltages (0.63 V plus 0.19 V a
+tap), its vtune load was typed in as 1.0 pF, and the transistor run counted each cycle's
+charge as C times the voltage step on the pump output, C1 and C3, which left out the
+varactor. Each of these is now measured at the corner:
+
+- Every trial saves vtune and takes its mean over the same window as the frequency. On the
+  present schematic at tt the pump held taps 1 to 5 at 1.025, 1.110, 1.193, 1.280 and
+  1.360 V, against 0.82 to 1.58 V nominal, and vtune still crept up by about 2.5 mV a
+  nanosecond in the window. Between taps 2 and 3 a fit on the nominal voltages would have
+  given 39 MHz/V where the held voltages give 90 MHz/V.
+- The vtune load is measured in the whole top, started from the power-up snapshot at the
+  centre band with vtune taken off the filter and stepped from 0.6 to 1.8 V in 0.3 V steps
+  through 500 Ohm. The charge of each step gives the large-signal capacitance with the tank
+  running, and the value at the fitted lock voltage goes into the settling run.
+- A 0 V source in series with the pump output (in a copy of the analog top that the deck
+  writes, and in the settling run's core) gives the charge of every cycle directly.
+
+A first deck for the vtune load held the oscillator alone with its bias and loads, as the
+vco bench does, and it found no operating point at tt ("The temperature limiting function
+received NaN", then gmin and source stepping failed). The vco bench's own operating deck
+failed the same way on the same schematics. Started from the snapshot, the whole top
+needs no such solution.
+
+A DN pulse at the start of the locked run
+-----------------------------------------
+
+The first run with the pump free from the start showed DN set 0.36 ns in, and the pump
+sank 256 uA until the first divider edge, pulling vtune down by 0.2 V in 5.5 ns. The counters start
+with div high from their own operating point, while the power-up had fed the PFD's divider
+input with the reference and left its flip-flops with div low, so the PFD saw a rising
+edge at time zero. The power-up now feeds that input through a kit inverter, for its last
+two reference cycles only, so the snapshot holds the PFD at rest with div high. A counter
+output that starts high or low then gives no rising edge.
+
+Cost of the loop bench
+----------------------
+
+The loop bench is the longest chain of a sign-off run, so it runs its independent parts side
+by side, at most two ngspice processes at once: the band search's trials two at a time (the
+second one is the trial that the search needs next if the first lands above 3.84 GHz), the
+vtune load beside the first trial, the run that finds the divider's first edge beside the
+settling run, and the model bench's block measurements in the slot that the settling and
+locked runs leave free. The power-up takes 100 ps steps where it took 50 ps, and its
+reference gives only its last two cycles. The settling run takes 100 ps steps where it took
+40 ps (a 60-cycle run at tt took 16% fewer steps, and its phase errors agreed within 1.6 ps
+and vtune within 0.34 mV).
+
+The bench prints the steps and CPU seconds of every part, and the chain's CPU (the longest
+run of each stage). At tt, on the machine shared with other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - Steps
+     - CPU (s)
+   * - Power-up, 700 ns
+     - 1
+     - 17,554
+     - 188
+   * - vtune load, 24 ns
+     - 1
+     - 4,897
+     - 142
+   * - Trials, 12 ns each
+     - 6
+     - 14,809
+     - 511
+   * - First divider edge, 12 ns
+     - 1
+     - 5,203
+     - 158
+   * - Settling run, 420 cycles
+     - 1
+     - 115,773
+     - 909
+   * - Locked run, 76.7 ns
+     - 1
+     - 30,662
+     - 499
+   * - Model bench's block measurements (the two runs it counts)
+     - 2
+     - 30,672
+     - 187
+
+That is 2,407 CPU seconds in all and 1,993 on the chain (2,007 s of wall time), against
+about 33 CPU minutes before, so the chain was no shorter. The settling run has since been cut
+to 300 cycles, because it now settles in 0.67 us at tt and 0.57 us at ss_hot. The first 300
+cycles of the 420-cycle runs give lock errors of 7.9 and 7.6 ps (against 7.6 and 7.4 ps) and
+the same settling times, and should take about 260 s off the chain. That cut has not been
+run through the bench yet. Each trial spends about 30 s in its operating point, where an
+HBT's self-heating node starts from NaN and dynamic gmin stepping follows, and the locked run
+takes 400 steps a nanosecond while the tank starts. Those are the next places to look.

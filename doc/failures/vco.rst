@@ -2,6 +2,10 @@ Oscillator, coil and output buffer
 ==================================
 
 Failures met while designing the VCO, its coil model and the output buffer, and while building the vco bench.
+Every figure is from the schematic. It comes from the vco bench, or from the bench's own decks run by hand for
+single points (the comparisons of ramps, options and prescaler versions), or, where a row says so, from scratch
+decks. Those held the oscillator and its buffer alone, with ideal 20 uA bias currents and the prescaler's
+input as 20 fF a side.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +24,8 @@ Failures met while designing the VCO, its coil model and the output buffer, and 
      - The C-V step of the lv NMOS lies near 0.45 V of gate to channel. To reach it at vtune = 1.9 V, a slice's gate
        would need about 2.3 V, which puts 1.8 V across the oxide at vtune = 0.5 V. The highest tap is held at
        1.79 V, so the top slice flattens out by 1.7 V
-     - Not fixed. The three taps sit at 0.93, 1.36 and 1.78 V, which keeps Kvco within 5% from 0.5 to 1.375 V.
-       A thick-oxide varactor would allow taps up to 2.3 V and a flat gain to 1.9 V
+     - Fixed by the thick-oxide varactors below, whose taps may go up to 2.9 V
+
    * - A ladder from vdd33 would move the taps by 5% with the supply, and the top tap would then reach 1.41 V
        above vtune = 0.5 V at 3.465 V
      - The taps were a plain resistive divider of the supply
@@ -56,4 +60,77 @@ Failures met while designing the VCO, its coil model and the output buffer, and 
    * - At ss_hot adjacent bands overlap by only 25 to 32% of a step (15.7 MHz at least), against 44 to 51% at tt
      - The varactor's C-V step moves with temperature and process, so the top of each band's reach flattens
        earlier, while the MIM steps grow by 10%
-     - Not fixed. Bands still overlap at tt, ss_hot and ff_cold, so the band_overlap row holds
+     - Superseded by the thick-oxide design, see the overlap row below
+   * - The varactor gates of the thin-oxide design reached 1.53 V above vtune in the top slice (band 7, vtune 0.5 V,
+       tt) and 1.22 V below it in the bottom slice at vtune 1.9 V, against 1.32 V for thin oxide
+     - The coupling MIM is four times the varactor, so about 80% of the tank swing rides on the tap bias
+     - The slices are sg13_hv_nmos (thick oxide, 3.63 V) in inversion, with source and drain on vtune and the body
+       on the substrate, so the isolated well is gone. The bench prints the peak of every slice against vtune and
+       of every gate against the body, and the varactor_stress row holds the largest
+   * - In a first thick-oxide scratch deck that kept the isolated well, vtune sat at -4.7 V in the operating point.
+       The kit's isolbox alone, behind 1 kOhm from 1.2 V, settles at -4.2 V (30 um a side) to -5.0 V (50 um)
+     - Not isolated. The diode models inside the isolbox subcircuit admit a second DC solution, which Newton
+       finds from its default start
+     - Avoided, since the thick-oxide varactors need no isolated well
+   * - The thick-oxide C-V step is as sharp as the thin one (about 0.25 V wide) and lies at 0.75 to 0.95 V of gate
+       to channel, higher with vtune because of the body effect. Four slices 0.45 V apart gave a Kvco ripple of
+       ±11% (scratch decks, tt)
+     - The slices' steps, smoothed only by the gate swing, were too far apart
+     - Seven slices with taps 0.317 V apart, from 1.0 to 2.9 V at 27 C. The two end slices are larger because
+       each has a neighbour on one side only
+   * - At ss_hot Kvco fell by about a quarter in the last segment below 1.9 V, while ff_cold kept its gain to
+       2.1 V (scratch decks)
+     - Between ss_hot and ff_cold the tuning window moves by about 0.3 V of vtune (threshold, the taps' temperature
+       coefficient and the smaller swing at ss_hot)
+     - The taps were raised by 0.07 V, which the ff_cold window allows at 0.5 V. The top tap then sits within
+       0.14 V of vdd33 at ss and -40 C (scratch decks), so the ladder's PMOS is 60 um wide
+   * - The band at 1.2 V moved 16.3 MHz from -40 to 125 C (band 4, tt, thin-oxide design), more than the reach
+       allows beside half a band step and half the spread
+     - With fixed taps the frequency falls as the varactor threshold falls and the HBT and MIM capacitances grow,
+       about 11.5 MHz over the range with thick oxide (scratch decks, tt)
+     - The ladder stands on one npn VBE, so every tap falls by about 1 mV/K. With the band chosen at one end of
+       the range held at the other, 3.8208 to 3.84 GHz now needs vtune 0.86 to 1.12 V at tt, 1.05 to 1.28 V at
+       ss_hot and 1.00 to 1.27 V at ff_cold. The vco_drift row holds the distance to 0.5 and 1.9 V
+   * - With varactors sized for about 80 MHz/V, adjacent bands overlapped by 43% of a step at tt but 29% at ss_hot
+     - The bank's MIM steps grow by about 10% at the wcs corner and the varactor's reach does not, so the share
+       falls by about a tenth from tt to ss_hot
+     - The varactors were made 8% wider and the bank MIMs 5% smaller in area. The smallest overlap is now 63%
+       of a step at tt, 47% at ss_hot and 79% at ff_cold, held by the band_overlap_share row. Kvco at lock rose
+       to 84, 85 and 76 MHz/V at those corners
+   * - The output buffer's base-collector junction was forward by 0.415 V at tt and 0.456 V at ff_cold, against
+       0.4 V
+     - The bases sat on the tank, about 0.4 V below vdd33, while the collectors swing down by 0.3 V and more
+     - The bases are AC-coupled through 17 um MIMs and biased about 0.6 V below vdd33 through 1 kOhm, the base
+       drive the VCE rating assumes. The buffer's peak is now 0.15 V at tt, 0.07 V at ss_hot and 0.24 V at
+       ff_cold. A lower bias would cut it further but bring VCE near 1.5 V at -40 C. The hbt_forward row holds
+       the larger of the buffer's and the core pair's peak
+   * - With the prescaler's symmetric divide-by-2 and HBT modulus gate in the deck, the operating point failed
+       (gmin and source stepping, then transient op, "trouble with xbias.xq1"), with or without a nodeset on the
+       bias block. The prescaler on DC inputs alone fails the same way
+     - Not isolated inside the prescaler
+     - The prescaler gets its own supply, off in the operating point and ramped up over the first 2 ns of each
+       transient, and the frequency is measured from 2.5 ns. Against the committed prescaler powered from the
+       start, the frequency moved by 0.9 MHz (ff_cold, band 0, 1.2 V). The vtune capacitance is measured with
+       the prescaler off, which its AC-coupled input allows
+   * - At ff_cold, transients stopped with "timestep too small" near 5 ns in the bias, core and prescaler HBTs.
+       Of the 24 band points, 8 stopped with a 0.5 ns ramp and xmu 0.49, and 5 with a 2 ns ramp and plain
+       trapezoidal steps
+     - Not isolated. The committed prescaler ran the two points tried cleanly
+     - The 2 ns ramp with xmu 0.49 (which moved a frequency by 0.08 MHz) leaves 1 to 3 stops in the 38 points
+       of a run. A point that still stops is run again alone with the prescaler ramped over 1.5 or 1 ns, then
+       with a 3.8 mA start pulse. Two start pulses alone did not help, because the stop came at the same time
+       (5.112 ns) in both. The ramps move a frequency by up to 0.7 MHz, and the bench prints how many points it
+       ran again (3 at ff_cold, none at tt and ss_hot)
+   * - The vtune capacitance reaches 1.51 pF at tt and 1.58 pF at ff_cold (vtune 0.5 V), above the 0.5 to 1.5 pF
+       that the loop filter is designed for. At the lock point it is 1.13, 0.95 and 1.14 pF (tt, ss_hot, ff_cold)
+     - Fourteen thick-oxide varactors, each with its source and drain junctions on vtune, against six thin ones
+     - Not fixed. The vco bench prints cin_min_pf, cin_max_pf and cin_lock_pf at every corner
+   * - A larger tail-gate filter against bias noise (20 kOhm and a 40 by 40 um MIM, gate pole 1.1 MHz, tau
+       140 ns) left the oscillator's supply current at 82% of its final value 667 ns after the bias block's pd
+       fell, the end of the sequencer's bias wait. With the present 10 kOhm and 25 by 25 um MIM (pole 2.7 MHz,
+       tau 60 ns) it is at 98.3% by then
+     - The bias block brings up ib only about 200 ns after pd falls, so the gate filter has about 450 ns left,
+       and the tail current follows the last tens of millivolts on the gate
+     - The filter stays at 10 kOhm and 25 by 25 um. Both figures come from a cold-start transient at tt run by
+       hand (bias block, VCO and prescaler input stage, tank held still by 1 Ohm across it), and the poles from
+       an AC run of the gate against ib

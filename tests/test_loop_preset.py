@@ -1,0 +1,127 @@
+"""The loop bench's band search, tap choice and deck text, without ngspice."""
+
+import sys
+
+import numpy as np
+import pytest
+
+from gerspan.spice import ROOT, SimulationError
+
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+
+TARGET = loop.F_TARGET
+
+
+def plain_search(centre):
+    code = 0
+    for bit in (2, 1, 0):
+        if centre[code | (1 << bit)] <= TARGET:
+            code |= 1 << bit
+    return code
+
+
+def walk(centre):
+    """search_step until nothing is wanted, measuring two trials a round as the bench does."""
+    known, rounds = {}, []
+    while True:
+        code, wanted = loop.search_step(known)
+        if not wanted:
+            return code, known, rounds
+        rounds.append(wanted[:2])
+        known.update({band: centre[band] for band in wanted[:2]})
+
+
+@pytest.mark.parametrize("position", [-0.5, 0.3, 1.5, 3.7, 4.2, 6.9, 7.5])
+def test_search_step_ends_where_the_plain_search_ends(position):
+    # bands 82 MHz apart, with 3.84 GHz at `position` steps above band 0
+    centre = {band: TARGET + (band - position) * 82e6 for band in range(8)}
+    code, known, rounds = walk(centre)
+    assert code == plain_search(centre)
+    assert code in known and all(len(round) <= 2 for round in rounds)
+    if code == 0:
+        assert 0 in known
+
+
+def test_search_step_asks_for_the_next_candidate_of_an_unknown_trial_above_the_target():
+    assert loop.search_step({}) == (0, [4, 2, 1, 0])
+    assert loop.search_step({4: TARGET - 1e6}) == (4, [6, 5])
+    assert loop.search_step({4: TARGET + 1e6}) == (0, [2, 1, 0])
+    assert loop.search_step({4: TARGET - 1e6, 6: TARGET + 1e6, 5: TARGET - 2e6}) == (5, [])
+
+
+class FakeTrials:
+    """Trials with a straight band curve, measured at held voltages below the nominal taps."""
+
+    def __init__(self, band_offsets, kvco=85e6, held=(1.0, 1.05, 1.12, 1.19, 1.28, 1.36, 1.43)):
+        self.band_offsets, self.kvco, self.held_at = band_offsets, kvco, held
+        self.frequency, self.held, self.delay = {}, {}, {}
+
+    def run(self, keys, side=None):
+        for band, tap in keys:
+            volts = self.held_at[tap]
+            self.held[(band, tap)] = volts
+            self.delay[(band, tap)] = 120e-12
+            self.frequency[(band, tap)] = TARGET + self.band_offsets[band] + self.kvco * (volts - 1.19)
+
+
+@pytest.mark.parametrize("offset, tap", [(-6e6, 4), (-2e6, 3), (2e6, 3), (7e6, 2), (14e6, 1)])
+def test_find_preset_fits_the_held_voltages(offset, tap):
+    offsets = {band: offset + (band - 4) * 82e6 for band in range(8)}
+    trials = FakeTrials(offsets)
+    preset = loop.find_preset({}, None, trials)
+    assert preset["band"] == 4 and preset["tap"] == tap
+    assert preset["kvco"] == pytest.approx(85e6, rel=1e-9)
+    assert preset["lock_vtune"] == pytest.approx(1.19 - offset / 85e6, abs=1e-9)
+    assert preset["held"] == trials.held_at[tap]
+
+
+def test_find_preset_fails_when_the_frequency_falls_with_vtune():
+    trials = FakeTrials({band: (band - 4) * 82e6 - 6e6 for band in range(8)}, kvco=-85e6)
+    with pytest.raises(SimulationError):
+        loop.find_preset({}, None, trials)
+
+
+def test_snapshot_leaves_given_nodes_and_the_filter_inside_to_the_caller(tmp_path):
+    path = tmp_path / "startup.ic"
+    lines = [f".ic v(xpll.xbias.n{k}) = 1.0" for k in range(60)]
+    lines += [".ic v(xpll.cpout) = 1.18", ".ic v(xpll.xfilter.r1ab) = 1.18", ".ic v(xpll.xcp.dummy) = 1.18",
+              ".ic v(xpll.xvco.gp1) = 2.0", ".ic v(xpll.xbias.xq1.t) = 27"]
+    path.write_text("\n".join(lines) + "\n")
+    state = {"xpll.cpout": 1.25, "xpll.xcp.dummy": 1.25, "vtune": 1.26}
+    text = "\n".join(loop.snapshot_lines(path, state))
+    assert "xfilter.r1ab" not in text and "xvco" not in text and "xq1.t" not in text
+    assert "v(xpll.cpout) = 1.18" not in text and "v(xpll.xcp.dummy) = 1.18" not in text
+    assert text.endswith(".ic v(xpll.cpout)=1.25000 v(xpll.xcp.dummy)=1.25000 v(vtune)=1.26000")
+
+
+def test_analog_top_puts_the_sense_in_series_with_the_pump_only():
+    text = loop.analog_top()
+    assert "Vpump_sense pump_out cpout 0" in text
+    assert " ib_cp ib_ota pump_out cp" in text and "xfilter cpout vtune vss loop_filter" in text
+    driven = loop.analog_top(vtune_driven=True)
+    assert "xfilter cpout vtune_filter vss loop_filter" in driven
+
+
+def test_power_up_ends_after_a_falling_edge_of_its_last_two_reference_cycles():
+    edges = loop.ref_edges(loop.FIRST_EDGE, loop.POWER_UP_END)[-2:]
+    since_fall = loop.POWER_UP_END - (edges[-1] + loop.T_REF / 2)
+    assert 0.8e-9 < since_fall < loop.T_REF / 2
+    assert np.all(edges > loop.POWER_UP_END - 3 * loop.T_REF)
+
+
+def test_dither_mean_of_the_modulator_from_reset():
+    # the divider phase runs 0, -156, -313, -208, -104 ps at N = 25.6, so its mean is -156 ps
+    assert loop.dither_mean() == pytest.approx(-156.25e-12, abs=0.5e-12)
+
+
+def test_reference_delay_of_known_edges_and_a_missing_edge():
+    edges = np.array([2e-9, 2e-9 + loop.T_REF])
+    time = np.linspace(0, 12e-9, 12001)
+    wave = np.zeros(time.size)
+    for edge in edges:
+        wave = np.where((time >= edge + 0.12e-9) & (time < edge + 0.12e-9 + loop.T_REF / 2), 1.2, wave)
+    data = {"time": time, "v(ref)": wave}
+    assert loop.reference_delay(data, edges, 0.6) == pytest.approx(0.12e-9, abs=2e-12)
+    with pytest.raises(SimulationError):
+        loop.reference_delay(data, edges[:1], 0.6)
