@@ -2,54 +2,19 @@
 
 import numpy as np
 
+from gerspan.measure import MeasurementError, _same_length, _series, _times  # noqa: F401
+from model import mash
+
 FRACTION_BITS = 24
-
-
-class MeasurementError(ValueError):
-    pass
-
-
-def _series(name, values, least=1):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"{name}: not a numeric array ({error})") from None
-    if array.ndim != 1 or array.size < least:
-        raise MeasurementError(f"{name}: expected a 1-D array of at least {least} values, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise MeasurementError(f"{name}: contains NaN or infinity")
-    return array
-
-
-def _times(name, values, least=2):
-    array = _series(name, values, least)
-    if np.any(np.diff(array) <= 0):
-        raise MeasurementError(f"{name}: times are not strictly increasing")
-    return array
-
-
-def _same_length(*pairs):
-    if len({array.size for _, array in pairs}) != 1:
-        raise MeasurementError("length mismatch: " + ", ".join(f"{name} {array.size}" for name, array in pairs))
 
 
 # Modulator and divider edges
 
 def mash_moduli(n_int, n_frac, cycles):
-    """Divider moduli N = 24 + s of the MASH 1-1 in rtl/mash11.sv, one a reference cycle, from reset."""
+    """Divider moduli N = 24 + s from the MASH twin (model/mash.py), one a reference cycle, from reset."""
     if n_int not in (25, 26) or not 0 <= n_frac < 2**FRACTION_BITS or cycles < 1:
         raise MeasurementError(f"divider word {n_int} + {n_frac} / 2^24 or {cycles} cycles out of range")
-    modulus = 2**FRACTION_BITS
-    first = second = carry_last = 0
-    moduli = np.empty(cycles, dtype=int)
-    for index in range(cycles):
-        first += n_frac
-        carry1, first = divmod(first, modulus)
-        second += first
-        carry2, second = divmod(second, modulus)
-        moduli[index] = min(max(n_int + carry1 + carry2 - carry_last, 24), 27)
-        carry_last = carry2
-    return moduli
+    return 24 + np.array(mash.codes(n_int, n_frac, cycles), dtype=int)
 
 
 def excursion(moduli, mean_modulus):

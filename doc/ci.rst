@@ -1,0 +1,171 @@
+CI cost
+=======
+
+CI (.ci/run) installs the tools, builds the logic, runs the project's tests and then ``signoff run`` on
+signoff/gerspan.toml with one job a core. signoff starts the benches in the order in which the
+specification's rows first name them (vco, divider, model, pump, loop, logic, then the project's own rows),
+so the loop bench's three corners start only once fourteen other runs have finished, and the loop bench is
+the longest chain. After this main phase, each planted fault reruns its bench at every corner it has, on a
+share of the cores.
+
+The table comes from the clean-clone run of commit d3b4bcd on eight cores, with an empty HOME. Steps and CPU
+are the sums of ngspice's own reports (``rusage``) over the runs of a bench at a corner; the vco bench
+prints its own sums. CPU seconds are those of a fully loaded machine (eight jobs, and up to two ngspice
+runs inside the vco and loop benches), which costs about a third more a step than a quiet one.
+
+Main phase
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 10 12 12 12
+
+   * - Bench
+     - Corner
+     - Runs
+     - Steps
+     - ms a step
+     - CPU minutes
+   * - vco
+     - tt
+     - 38
+     - 54,290
+     - 9.8
+     - 8.9
+   * - vco
+     - ss_hot
+     - 38
+     - 54,202
+     - 8.8
+     - 7.9
+   * - vco
+     - ff_cold
+     - 41
+     - 55,375
+     - 13.3
+     - 12.3
+   * - divider
+     - tt
+     - 3
+     - 30,943
+     - 11.0
+     - 5.7
+   * - divider
+     - ss_hot
+     - 3
+     - 30,941
+     - 10.6
+     - 5.5
+   * - divider
+     - ff_cold
+     - 3
+     - 30,985
+     - 12.5
+     - 6.5
+   * - divider
+     - tt, 5 samples
+     - 15
+     - 154,814
+     - 8.9
+     - 22.9
+   * - model
+     - tt
+     - 11
+     - 95,707
+     - 6.0
+     - 9.5
+   * - model
+     - ss_hot
+     - 10
+     - 92,098
+     - 5.7
+     - 8.8
+   * - model
+     - ff_cold
+     - 13
+     - 99,956
+     - 8.4
+     - 14.0
+   * - pump
+     - tt
+     - 9
+     - 17,655
+     - 9.8
+     - 2.9
+   * - pump
+     - ss_hot
+     - 9
+     - 16,946
+     - 9.2
+     - 2.6
+   * - pump
+     - ff_cold
+     - 10
+     - 19,481
+     - 11.2
+     - 3.6
+   * - pump
+     - tt, 5 samples
+     - 45
+     - 87,873
+     - 10.8
+     - 15.8
+   * - loop
+     - tt
+     - 14
+     - 197,697
+     - 14.9
+     - 48.9 (chain 36.9)
+   * - loop
+     - ss_hot
+     - 13
+     - 156,599
+     - 15.7
+     - 41.0 (chain 30.2)
+   * - loop
+     - ff_cold
+     - 15
+     - 235,903
+     - 16.9
+     - 66.3 (chain 48.8)
+   * - divider_short
+     - tt, ss_hot, ff_cold
+     - 9
+     - 52,297
+     - 11.6
+     - 10.2
+   * - logic
+     - none
+     - 1 (Icarus)
+     - none
+     - none
+     - 0.7
+   * - bias, cp
+     - tt, ss_hot, ff_cold
+     - 21
+     - not printed
+     - not printed
+     - under 3 minutes of wall time a corner
+
+Fault phase
+-----------
+
+The loop bench's CPU includes the model's block measurements, which run beside its chain on the second
+slot. Its chain (power-up, trials, settling run, transistor run) is the critical path: 36.9, 30.2 and
+48.8 CPU minutes at tt, ss_hot and ff_cold, where the ten locked cycles alone took 20,000 to 38,000 steps.
+The loops started 13 minutes into the run, and the main phase ended after 62 minutes (signoff's spec
+check, 3,730 s).
+
+Each fault reruns its bench at every corner it has once the main phase ends: band_compare the logic
+bench (about a CPU minute), mc_sense the divider_short bench (3.1 to 3.8 CPU minutes a corner) and
+r1_decimal the model bench (8.8 to 14.0 CPU minutes a corner). The model bench is the fault phase's longest
+run.
+
+Wall time
+---------
+
+The main phase alone took 62 minutes on eight cores, over the 60 minutes that CI must keep to (the hard
+limit is 120), and the fault phase adds the model bench's rerun. The loop chain is the reason: it starts
+13 minutes in and takes 30 to 49 CPU minutes at a corner, against the 20 that were aimed at. The
+settling run (74,000 to 84,000 steps) and the ten locked cycles (20,000 to 38,000 steps at 15 to 24 ms a
+step) are most of it. CI's printed wall time stands in signoff/pending as ci_wall_time.

@@ -5,7 +5,8 @@ Gerspan is PLL clocking IP on IHP SG13G2. It makes the 3.84 GHz transmit clock o
 charge-pump PLL: a tri-state PFD, a current-steering pump with a 4-bit current DAC, a bleed and seven preset
 taps, a passive third-order filter, an HBT LC oscillator with eight bands, and a pulse-swallow divider built
 from a CML 8/9 prescaler and TSPC counters (N = 8P + S with P = 3 and S = 0 to 3). A MASH 1-1 modulator
-dithers S around a mean N of 25.6.
+dithers S around a mean N of 25.6. The control logic starts the loop, searches the band, presets vtune,
+watches the lock and makes the spread, and an edge-by-edge Python model of the loop comes with it.
 
 ```
  ref 150 MHz --> PFD --up/dn--> charge pump + cp_buffer --> loop filter --vtune--> LC VCO, 8 bands --> out_buffer --> clk_out
@@ -13,103 +14,162 @@ dithers S around a mean N of 25.6.
         |         v                 |                                                   v
         +--- div <---- counters P=3, S <---- mc / pout ----> prescaler 8/9 (HBT CML) <---+
                           ^ s[1:0] (N = 24 + s)
-   logic at ref_clk: MASH 1-1 (built); registers, sequencer, band search, lock detect, spread (not built yet)
+   logic at ref_clk: registers, sequencer, band search, lock detect, MASH 1-1, spread
    bias: beta-multiplier core and bandgap-referenced V/R currents for every block
 ```
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (transistors with junction areas and
-estimated wire loads, no layout yet) and names the bench that made it. The bench rows come from a
-clean-clone run of `.ci/run` on the commit that added `make loop-full` (signoff run on six cores, beside
-the all-transistor run). Its figures are the same as those of the earlier CI runs, but for the CPU
-seconds, which were then inflated by twenty jobs on eight cores. The all-transistor rows come from one
-`make loop-full` at tt on the same commit. tt is 1.2 V and 3.3 V at 27 C, ss_hot is ss at 1.14 V and
-3.135 V, 125 C with wcs passives and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs
-passives and HBTs.
+Unless a row says otherwise, the figures come from the clean-clone CI run of `.ci/run` described under
+"Cost of a run", on the schematic (transistors with junction areas and estimated wire loads; no layout is
+drawn yet). The model rows come from the model bench, whose model takes its parameters from block runs at
+the same corner. Jitter and phase noise are estimates (see below). tt is 1.2 V and 3.3 V at 27 C, ss_hot is
+ss at 1.14 V and 3.135 V, 125 C with wcs passives and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C
+with bcs passives and HBTs.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest band at 0.5 V (GHz) | at most 3.75 | 3.540 | 3.371 | 3.731 | vco bench |
-| Highest band at 1.9 V (GHz) | at least 3.90 | 4.158 | 3.954 | 4.389 | vco bench |
-| Smallest band overlap (MHz) | at least 0 | 28.2 | 15.7 | 45.2 | vco bench |
-| Kvco at 1.2 V (MHz/V) | | 93.1 | 87.3 | 93.5 | vco bench |
-| Vtune input capacitance (pF) | | 0.84 to 1.16 | 0.87 to 1.13 | 0.80 to 1.19 | vco bench |
-| Divider errors at 4.4 GHz, s changing every cycle | 0 | 0 | 0 | 0 | divider bench |
-| Divider errors in the 5 mismatch samples at tt | 0 | 13, 0, stopped, 1, stopped | | | divider bench |
+| Lowest band at 0.5 V (GHz) | at most 3.75 | 3.543 | 3.388 | 3.719 | vco bench |
+| Highest band at 1.9 V (GHz) | at least 3.90 | 4.159 | 3.980 | 4.356 | vco bench |
+| Smallest band overlap (MHz, % of a step) | at least 0, and 40% | 37.8, 63 | 27.6, 47 | 48.8, 79 | vco bench |
+| Lock band and vtune for 3.84 GHz | | 4, 1.10 V | 6, 1.28 V | 1, 1.27 V | vco bench |
+| Kvco at lock (MHz/V), its spread over 0.5 to 1.9 V | at most 10% | 83.7, 6.6% | 85.3, 3.2% | 76.2, 6.8% | vco bench |
+| Vtune input capacitance (pF) | | 0.70 to 1.51 | 0.60 to 1.41 | 0.76 to 1.58 | vco bench |
+| Band held from 125 to -40 C and back: vtune's least distance to 0.5 or 1.9 V (V) | at least 0 | 0.36 | 0.55 | 0.50 | vco bench |
+| Varactor peak across two terminals (V) | at most 3.63 | 3.24 | 3.17 | 3.33 | vco bench |
+| HBT base-collector forward peak (V) | at most 0.4 | 0.15 | 0.07 | 0.24 | vco bench |
+| Output buffer swing into 100 fF a side (Vppd) | at least 0.4 | 0.84 | 0.74 | 0.93 | vco bench |
+| Tank swing at band 0, vtune 1.9 V, Q = 10 coil (mV a side) | | 212 | 161 | 261 | divider bench |
+| Divider errors at 4.4 GHz on that swing, s changing every period | 0 | 0 | 0 | 0 | divider bench |
+| Divider errors in the 5 mismatch samples at tt | 0 | 0, 0, 0, 0, 0 | | | divider bench |
+| Modulus gate swing against the divide-by-2 latch (%) | at least 80 | 106.8 | 104.4 | 111.7 | divider bench |
+| Divider errors over 6 periods (the modulus-slip fault's run) | 0 | 0 | 0 | 0 | divider_short bench |
 | Icp R1 at the default code (V) | | 2.669 | 2.684 | 2.674 | bias bench |
 | Bias start-up after pd falls (us) | at most 0.667 | 0.167 | 0.222 | 0.165 | bias bench |
-| Pump current at code 6 (uA) | | 256 | 231 | 287 | cp bench |
 | Pump UP and DN mismatch (%) | at most 5 | 0.51 | 0.77 | 0.64 | cp bench |
-| Lock error over the last 64 cycles (ps) | at most 25 | 8.8 | 9.0 | 8.7 | loop bench, settling run |
-| Settling time to 25 ps after the 0.5 ns step (us) | | 2.12 | 1.89 | 1.97 | loop bench, settling run |
-| Settled PFD offset (ps) | | 329 | 340 | 322 | loop bench, settling run |
-| Divider count errors, 12 periods on transistors | 0 | 0 | 0 | 0 | loop bench, transistor run |
-| Wrong-sign cycles, 11 cycles on transistors | 0 | 0 | 1 | 0 | loop bench, transistor run |
-| Power from both supplies in lock (mW) | at most 90 | 49.4 | 41.4 | 59.5 | loop bench, transistor run |
-| Start frequency error in the preset (MHz) | | -7.1 (band 4, tap 1) | -6.2 (band 6, tap 4) | +1.3 (band 1, tap 2) | loop bench, transistor run |
-| Transistor run: steps, CPU seconds | | 26,625, 431 | 20,434, 379 | 37,728, 663 | loop bench, transistor run |
-| Lock error over the last 64 cycles, every block on transistors (ps) | at most 25 | 11.1 | | | make loop-full |
-| Settling time to 25 ps after the 0.5 ns step, every block on transistors (us) | | 2.56 | | | make loop-full |
-| Divider count errors, 452 periods on transistors | 0 | 0 | | | make loop-full |
-| Wrong-sign cycles in the last 64, on transistors | 0 | 13 | | | make loop-full |
-| Power from both supplies over the last 64 cycles (mW) | at most 90 | 49.1 | | | make loop-full |
-| All-transistor run: steps, CPU hours | | 890,892, 4.33 | | | make loop-full |
+| Reference spur (dBc) | at most -40 (stretch -45) | -52.2 | -53.5 | -50.8 | pump bench |
+| Reference spur, 5 mismatch samples at tt (dBc) | at most -40 | -53.0 to -51.1 | | | pump bench |
+| Smallest UP lead in lock over the modulator's extremes (ps) | at least 50 | 277 | 228 | 336 | pump bench |
+| Late margin over the largest locked lead (ps) | at least 50 | 348 | 517 | 159 | pump bench |
+| Late cases missed (both signs, slips both ways) | 0 | 0 | 0 | 0 | pump bench |
+| Bandwidth, closed-loop -3 dB (MHz) | 1.6 to 2.4 | 1.84 | 1.85 | 1.66 | model bench (model) |
+| Phase margin (deg) | at least 55 | 59.7 | 57.1 | 63.3 | model bench (model) |
+| Peak down-spread deviation (%) | 0.45 to 0.55 | 0.5005 | 0.5006 | 0.5004 | model bench (model), RTL spread |
+| Lock from reset, band search included (us) | at most 20 | 10.08 | 8.67 | 12.00 | model bench (model), RTL sequencer |
+| Random jitter 10 kHz to 100 MHz (ps), estimate | at most 1.5 (stretch 1.2) | 1.44 | 1.59 | 1.34 | model bench (model) |
+| Jitter by source: VCO, pump and bias, filter, divider and PFD, MASH (ps), estimate | | 0.89, 0.66, 0.05, 0.11, 0.90 | 1.06, 0.78, 0.06, 0.18, 0.86 | 0.84, 0.54, 0.04, 0.07, 0.89 | model bench (model) |
+| Lock error over the last 64 cycles (ps) | at most 25 | 7.9 | 7.7 | 8.3 | loop bench, settling run |
+| Settling time to 25 ps after the 0.5 ns step (us) | | 0.64 | 0.57 | 0.94 | loop bench, settling run |
+| Drift of the settled phase over the last 64 cycles (ps/us) | | 2.4 | -6.8 | 8.7 | loop bench, settling run |
+| Divider count errors, 10 periods on transistors | 0 | 0 | 0 | 0 | loop bench, transistor run |
+| Wrong-sign cycles, 11 cycles on transistors started in lock | 0 | 0 | 0 | 0 | loop bench, transistor run |
+| Power from both supplies in lock (mW) | at most 90 | 52.1 | 43.7 | 62.6 | loop bench, transistor run |
+| Model against the settling run (%) | at most 20 | 17.9 | 36.0 | 45.4 | loop bench (model and schematic) |
+| Failed cases of the logic bench (21 cases) | 0 | 0 | | | logic bench, RTL in Icarus around the model |
+| Unknown outputs after reset | 0 | 0 | | | logic bench, reset test in Icarus |
+| Lock error over the last 64 cycles, every block on transistors (ps) | at most 25 | 11.1 | | | make loop-full, before the repairs |
+| Divider count errors, 452 periods on transistors | 0 | 0 | | | make loop-full, before the repairs |
+| Power over the last 64 cycles, every block on transistors (mW) | at most 90 | 49.1 | | | make loop-full, before the repairs |
 
-Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which CI
-prints. The one loop row missed is sign_corners at ss_hot (see below).
+Rows that are not met or not built yet are listed, with their reasons and attempts, in signoff/pending,
+which CI prints: the model's agreement with the settling run (17.9% at tt, 36.0% at ss_hot and 45.4% at ff_cold;
+at ss_hot the model's band table gives 77 MHz/V against the 91 MHz/V that the settling run's oscillator is
+fitted to), the jitter
+row at ss_hot, and the logic's flow. The
+all-transistor rows come from one `make loop-full` at tt on the schematic before the repairs of this
+release (commit 96cd978), and have not been run again since.
+
+Plots (small PNGs; each names its run in its title):
+
+| Plot | Run |
+|---|---|
+| ![tuning at tt](doc/plots/vco_tuning_tt.png) | vco bench at tt (schematic); ss_hot and ff_cold in doc/plots/vco_tuning_ss_hot.png and vco_tuning_ff_cold.png |
+| ![lock from reset](doc/plots/lock_reset_tt.png) | `make model` at tt: the RTL around the model from reset (model) |
+| ![phase noise by source](doc/plots/phase_noise_tt.png) | `make model` at tt: phase noise by source (estimate, model) |
+| ![settling run](doc/plots/lock_transient_tt.png) | loop bench at tt: the settling run (schematic PFD, pump, filter and bias) |
+| ![all transistors](doc/plots/lock_transient_full_tt.png) | `make loop-full` at tt before the repairs (schematic) |
 
 ## The closed loop
 
-With every block on transistors a time step costs 16 to 19 ms at one job a core (the transistor runs
-above), and the deck takes about 285 steps a nanosecond at its 5 ps step, so a 3 us run costs about
-four CPU hours at one corner. The loop bench in CI therefore uses the specification's two-run form at
-every corner, and `make loop-full` runs the whole loop on transistors at tt by hand:
+With every block on transistors a time step costs 16 to 19 ms at one job a core, and the deck takes 285 to
+465 steps a nanosecond, so a 3 us run costs four to nine CPU hours at one corner. The loop bench in CI
+therefore uses the specification's two-run form at every corner, and `make loop-full` runs the whole loop
+on transistors at tt by hand:
 
-1. A power-up run without the counters ramps both supplies from zero, lets the bias block start as it
-   does on the chip, and keeps a snapshot of every node once the bias outputs have stopped moving
-   (700 ns, about 6 CPU minutes). Each later run starts from it. Band search trials at the centre tap
-   pick the band as the logic will (the nearer bracketing band) and the tap nearest 3.84 GHz, and
-   measure the oscillator's frequency and gain there.
-2. The settling run keeps the PFD, the pump with its buffer, the filter and the bias on transistors and
-   replaces the oscillator and the divider by a model fitted to those trials. It starts from the preset
-   with a 0.5 ns phase step and runs 450 reference cycles (3 us). It gives lock_error_ps. It took
-   143,980 steps and 2,071 CPU seconds at tt.
-3. Ten reference cycles on transistors alone, with the MASH in d_cosim, start from the preset at the
-   settled phase. They give count_errors, wrong_sign and power_mw.
+1. A power-up run without the counters ramps both supplies from zero and lets the bias block start as it
+   does on the chip. For its last two cycles the PFD's div input follows an inverted copy of the reference,
+   so the snapshot holds the PFD at rest. Band search trials, two at a time, pick the band as the logic does
+   (the nearer bracketing band) and the tap nearest 3.84 GHz, and measure the oscillator there.
+2. The settling run keeps the PFD, the pump with its buffer, the filter and the bias on transistors. The
+   oscillator is a linear model fitted to the trials at the corner: the frequency and the vtune that the
+   preset really held at the chosen tap, the slope to the neighbouring tap on the side of the lock point,
+   and the oscillator's vtune load measured at the corner. The divider is an ideal divide-by-(24 + s) phase
+   accumulator, with nothing fitted and no delay of its own. The run starts from the preset with a 0.5 ns
+   phase step and runs 300 reference cycles (2 us). It gives lock_error_ps, settle_us and drift_ps_per_us.
+3. Eleven reference cycles on transistors alone, with the MASH in d_cosim, start in lock: the filter at the
+   settling run's final voltages, the pump free from the start, and the reference placed so that the PFD
+   sees the settled offset plus the 156 ps mean of the modulator's dither from reset. They give
+   count_errors, wrong_sign (charge through a 0 V source in series with the pump output) and power_mw.
+4. The model bench's block measurements run beside the chain, and the model then runs the same 0.5 ns step
+   from the measured start frequency, which gives model_error_pct.
 
-Phase error is measured from its settled value, because the bleed holds the locked PFD away from zero.
+Phase error is measured from its settled value, because the bleed (12% of Icp) holds the locked PFD about
+0.5 ns away from zero.
 
-`make loop-full` runs the same power-up, band search and align run, then the whole loop on transistors
-from the preset with the same 0.5 ns step, for 450 reference cycles after the pump is released. It counts
-every divider period against the modulator's s, and gives lock error, wrong-sign cycles, late cycles and
-power over the last 64 cycles. At tt it took 890,892 steps and 15,572 CPU seconds (4.3 hours,
-17.5 ms a step). Lock error over the last 64 cycles was 11.1 ps, every one of the 452 divider periods
-counted right, late never rose, and power was 49.1 mW. The settled value still moved -86 ps a
-microsecond over those 64 cycles (the R1 C1 tail), so 13 of them count as wrong-sign against the
-window's mean; the two-run form's ten cycles do not see this (pending: loop_full_drift).
-doc/plots/lock_transient_full_tt.png is its transient.
+`make loop-full` runs the same power-up and band search, then the whole loop on transistors from the preset
+with the same 0.5 ns step for 450 reference cycles after the pump is released. At tt, before the repairs of
+this release, it took 890,892 steps and 15,572 CPU seconds. Lock error over the last 64 cycles was 11.1 ps,
+all 452 divider periods counted right, late never rose and power was 49.1 mW. A plain fit to single
+cycles put the drift of the settled value at -86 ps a microsecond, which the modulator's dither alone can
+move by up to 46 ps a microsecond, so 13 cycles counted as wrong-sign against that window's mean (pending:
+loop_full_drift). doc/plots/lock_transient_full_tt.png is its transient.
 
-Two things are not right yet. The ten transistor cycles start from the preset tap, not from the settling
-run's final filter state, so the oscillator begins 6 to 7 MHz off at tt and ss_hot and the pump is
-still pulling it in: at ss_hot one cycle 25.8 ps below the settled value gets +1.4 fC and counts as
-wrong, which misses sign_corners. The specification asks for these cycles to start in lock, and that is
-the next change to the bench. The settling run's own charge count (settling_wrong_sign, no row: 19 at
-tt, 35 at ss_hot, 0 at ff_cold) comes from the slow R1 C1 tail: at ss_hot the settled value still moves
-26 ps a microsecond from 1 to 2.9 us, so the low cycle of the modulator's five-cycle pattern sits 20 to 47 ps
-below the final value while the pump still charges up.
+## Logic
 
-The plots in doc/plots are made by benches/plot_vco.py (from the vco bench's table at tt) and
-benches/plot_lock.py (from the loop bench's phase_error.csv at tt); `make loop` remakes the second.
+The control logic is in rtl/ (doc/logic.rst gives its ports, registers and states). After reset it starts
+on its own at N = 25.6 with spread off: a 100-cycle bias wait, a 3-bit band search with vtune held at 1.2 V
+(256 cycles a count, the nearer bracketing band, a fourth window at code 0), a preset tap from the remaining
+count error, then acquisition with the pump code that the ICP table gives for that tap. locked needs 256
+cycles within one count and no late; a window off by two or four late cycles in 64 drop it and set lol. The
+logic bench (`make logic`, about a CPU minute) drives the RTL in Icarus with cocotb and closes its loops
+around the model, in 21 cases (placed band tables, a calibration that cannot succeed, a slipping oscillator,
+spread at N = 26.0, both write orders, refused writes, spread at a band's edge and at the profile's lowest
+point, acquisition from half a band step), and checks s bit for bit against the model's MASH twin.
 
+## The model and the jitter estimate
+
+The edge-by-edge loop model is in model/ (numpy and scipy). It runs from one reference or divider edge to
+the next: the tri-state PFD with its measured reset delay and UP widening, the pump and bleed, the filter
+solved exactly between edges with the vtune load, and the oscillator phase from the measured band table.
+model/mash.py is a cycle-exact twin of rtl/mash11.sv, model/linear.py gives the loop with the PFD's sampling
+delay, and model/compare.py compares a phase-step response with a transistor run. The model bench
+(`make model`) measures every block at the corner in short runs and prints bandwidth, phase margin,
+deviation (the RTL's spread in Icarus), lock time from reset (the RTL around the model) and the jitter
+estimate. doc/plots/lock_reset_tt.png shows a lock from reset at tt.
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an
+estimate from simulated sensitivities and device noise. model/noise.py runs its own short decks: the
+oscillator's impulse sensitivity from 20 kicks of each sign in two transients, .noise at held points of the
+cycle, .noise of the pump with its bias at the lock point, the filter resistors, the PFD's edges, and the
+MASH's own sequence with the spread on and its profile removed. Each source is shaped by the linear loop and
+integrated from 10 kHz to 100 MHz. The reference is taken as noiseless, and the tank is loaded by the
+prescaler's input stage alone in these runs. doc/plots/phase_noise_tt.png shows the phase noise by source at
+tt. The VCO and pump terms are each about three times their budget of 0.3 ps: about 85% of the VCO's
+in-band noise is the bias block's noise on ib_vco, pushed into frequency through the tail, and most of the
+pump's is the bias core's noise on ib_cp copied by its mirrors. A filter on either path that reaches below
+the loop bandwidth cannot settle inside the 667 ns bias wait (doc/failures/noise.rst).
+
+## Cost of a run
+
+doc/ci.rst gives the runs, steps and CPU of each bench and CI's wall time.
 
 ## Running it
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE d_cosim and its Icarus shim, Icarus
-Verilog 13, Python 3 with the packages in requirements.txt, the IHP SG13G2 kit in `$PDK_ROOT`, and
-`signoff`, the sign-off command, which judges every row of the specification. The last line `signoff`
-prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
-stands in signoff/pending.
+Verilog 13, Python 3 with the packages in requirements.txt (cocotb and cocotbext-apb for the logic bench),
+the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the sign-off command, which judges every row of the
+specification. The last line `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item stands in signoff/pending.
 
 Two commands do everything on a fresh machine:
 
@@ -118,10 +178,14 @@ bash .ci/setup && make loop     # the closed loop at tt: prints its figures, wri
 bash .ci/setup && make test     # the project's own tests
 ```
 
-`make loop` took 36 minutes on six cores, beside `make loop-full` on a seventh. While any loop row is
-open or not built yet (model_agreement now), `signoff sim` exits 1 and prints that row as not measured.
-The target still draws the plot whenever the bench wrote its phase error, prints signoff's exit status,
-and finishes. It stops with an error only when the bench left no phase error behind.
+`make loop` takes about 40 minutes at tt on a quiet machine. While any loop row is open (model_agreement
+now), `signoff sim` exits 1 and prints that row as unmet. The target still draws the plot whenever the
+bench wrote its phase error, prints signoff's exit status, and finishes. It stops with an error only when
+the bench left no phase error behind.
+
+`make model` runs the model bench at tt (about 10 CPU minutes) and redraws doc/plots/lock_reset_tt.png and
+doc/plots/phase_noise_tt.png. `make logic`, `make vco`, `make bias`, `make divider` and `make pump` run one
+bench each (`CORNER=ss_hot` picks another corner).
 
 `make loop-full` runs the whole loop on transistors for 3 us at tt (see above). It runs by hand, outside
 signoff, with the kit's corner libraries for the corner of the limits file (`CORNER=ss_hot` picks another)
@@ -129,5 +193,8 @@ and the leaf cells' schematics, in build/loop_full/, and writes doc/plots/lock_t
 
 `.ci/run` is what CI runs: it installs the tools, builds the logic, runs `make test`, then `signoff run` on
 every configuration in signoff/ with one job a core, prints signoff/pending and its own wall time, and fails
-on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Single benches run with `make vco`, `make bias` or `make divider`
-(`CORNER=ss_hot` picks another corner).
+on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+The plots in doc/plots are drawn by benches/plot_vco.py (doc/plots/vco_tuning_CORNER.png from the vco
+bench's table at that corner), benches/plot_lock.py (from the loop bench's phase_error.csv), and
+benches/plot_lock_reset.py and benches/plot_noise.py (from the model bench's run, by `make model`).
