@@ -4,11 +4,23 @@ PYTHON ?= python3
 CONFIG := signoff/gerspan.toml
 CORNER ?= tt
 
-.PHONY: all rtl test loop loop-full model vco bias divider pump signoff lock clean
+.PHONY: all rtl layout layout-plot test loop loop-full model vco bias divider pump prescaler prescaler-speed signoff lock clean
 
 all: rtl
 
 -include rtl/Makefile.inc
+
+# The prescaler's layout, drawn by its KLayout script from the kit's PCells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/prescaler.gds
+
+build/gds/prescaler.gds: layout/prescaler.py
+	klayout -zz -r layout/prescaler.py
+
+layout-plot: build/gds/prescaler.gds
+	klayout -zz -r layout/plot_prescaler.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -42,6 +54,17 @@ model: rtl
 
 vco bias divider pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The drawn prescaler alone on its extracted layout; SCHEMATIC=1 simulates its schematic instead
+prescaler: layout
+	signoff sim signoff/prescaler.toml prescaler --corner $(CORNER) $(if $(SCHEMATIC),--schematic)
+
+# Highest input frequency that the prescaler alone divides cleanly, schematic and extracted, at every
+# corner: about twenty CPU minutes a sweep, one ngspice run at a time. Writes build/prescaler_speed/.
+prescaler-speed: layout
+	$(PYTHON) benches/prescaler_speed.py --netlist schematic
+	signoff extract signoff/prescaler.toml prescaler
+	$(PYTHON) benches/prescaler_speed.py --netlist extracted
 
 signoff: rtl
 	signoff run $(CONFIG)

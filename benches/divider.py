@@ -306,8 +306,9 @@ def main():
     amplitude, level, tank_cost = tank_swing(env)
     snapshot, power_up_cost = power_up(env, amplitude, level)
 
-    # clocked run, long enough for the periods judged after two start-up periods of any length
-    stop = (periods + 2.2) * LONGEST / FREQUENCY
+    # clocked run, long enough for the periods judged after two start-up periods of any length and
+    # one longest period to spare for a slow start
+    stop = (periods + 3.2) * LONGEST / FREQUENCY
     folder = env["dir"] / "clocked"
     clocked_cost = simulate(divider_deck(env, amplitude, level, stop, snapshot), folder, "divider")
     data = spice.read_wrdata(folder / "divider.dat", COLUMNS)

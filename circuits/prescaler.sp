@@ -1,4 +1,5 @@
 * prescaler: npn13G2 CML 8/9, synchronous 4/5 with stacked symmetric gating and an asynchronous 2
+* Drawn by layout/prescaler.py. The benches simulate its extraction, which carries the wire loads.
 
 * CML D latch, transparent while ck is high. The 300 mV swing lets the latch regenerate
 * well inside half an input period (High-Speed CMOS Dual-Modulus Prescalers for
@@ -13,8 +14,6 @@ xh2 q qb hold vss npn13G2 Nx=1
 xc1 sample ck tail vss npn13G2 Nx=1
 xc2 hold ckb tail vss npn13G2 Nx=1
 xt tail tailgate vss vss sg13_hv_nmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; x20 of the 20 uA diode
-Cwq q vss 4f                                    ; estimated wire loads
-Cwqb qb vss 4f
 .ends prescaler_latch
 
 * CML latch that samples x AND y, x at the top level and y one VBE lower.
@@ -36,8 +35,6 @@ xcascode hold ref2 holdlow vss npn13G2 Nx=1
 xc1 sample ck tail vss npn13G2 Nx=1
 xc2 holdlow ckb tail vss npn13G2 Nx=1
 xt tail tailgate vss vss sg13_hv_nmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Cwq q vss 5f                                    ; estimated wire loads
-Cwqb qb vss 5f
 .ends prescaler_gated_latch
 
 .subckt prescaler vdd33 vdd vss clkp clkn mc ib pout
@@ -73,11 +70,6 @@ xcsp ckhp cklp cap_cmim w=14u l=14u            ; 300 fF, ten times the clock bas
 xcsn ckhn ckln cap_cmim w=14u l=14u
 xmsp cklp ib vss vss sg13_hv_nmos w=4u l=1u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.2 mA
 xmsn ckln ib vss vss sg13_hv_nmos w=4u l=1u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Cwckh ckhp ckhn 10f                             ; estimated wire loads
-Cwckhp ckhp vss 15f
-Cwckhn ckhn vss 15f
-Cwcklp cklp vss 8f
-Cwckln ckln vss 8f
 
 * synchronous 4/5: A takes /B./C, B takes A, C takes B.M
 * The swallow gate sits inside the masters of A and C, which keeps the feedback to one
@@ -102,12 +94,6 @@ xmm m2 ib vss vss sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmmb mb2 ib vss vss sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmb b2 ib vss vss sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmbb bb2 ib vss vss sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Cwb b vss 6f                                    ; estimated wire loads
-Cwbb bb vss 6f
-Cwc2 c2 vss 6f
-Cwcb2 cb2 vss 6f
-Cwm2 m2 vss 8f
-Cwmb2 mb2 vss 8f
 
 * asynchronous divide-by-2, toggles on B rising
 * Its loop is exactly symmetric, so a noiseless simulation can hold it balanced at zero for
@@ -138,13 +124,6 @@ xg3 gate mcy gatetail vss npn13G2 Nx=1
 xg4 m mcyb gatetail vss npn13G2 Nx=1
 xgdummy mb gatetail gatetail vss npn13G2 Nx=1   ; off, loads mb like xg4 loads m
 xmgt gatetail ib vss vss sg13_hv_nmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.4 mA
-Cwmcb mcb vss 5f                                ; estimated wire loads
-Cwmch mch vss 3f
-Cwmchb mchb vss 3f
-Cwmcy mcy vss 4f
-Cwmcyb mcyb vss 4f
-Cwm m vss 4f
-Cwmb mb vss 4f
 
 * output: Q4 AC coupled into a self-biased inverter on vdd, then two inverters
 * The inverter sits at its own threshold through the feedback resistor, so the
@@ -162,9 +141,4 @@ xcoutb q4b outb cap_cmim w=8u l=8u
 xroutb outb outbi vss rhigh w=0.5u l=15u
 xinb1 outbi outb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinb2 outbi outb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cwq4 q4 vss 6f                                  ; estimated wire loads
-Cwq4b q4b vss 6f
-Cwouta outa vss 2f
-Cwoutb outb vss 2f
-Cwpout pout vss 10f
 .ends prescaler

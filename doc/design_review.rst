@@ -224,7 +224,8 @@ Review of the first closed loop
      - moderate
      - Equal loads, with the balance broken by a kick in the bench's power-up. q4b has a copy of the first
        output stage. The cascode base comes from a follower at the y level.
-     - divide_4g4 and divide_mismatch. The matched nets wait for the layout.
+     - divide_4g4 and divide_mismatch, on the extracted prescaler since it is drawn. In the layout both
+       nets of each pair run on neighbouring tracks of equal length (layout/prescaler.py).
    * - L6
      - The bleed left about 34 ps before the PFD crossed zero under the MASH dither.
      - serious

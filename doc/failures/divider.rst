@@ -169,3 +169,13 @@ tank, every one of the five samples counted all 17 periods right (divider
 bench at tt on the schematic, with the bench as it now stands), with tank
 swings of 206 to 219 mV a side, the mc margin between 373 and 379 ps and the
 gate swing 105 to 109% of the latch swing.
+
+A mismatch sample one period short
+----------------------------------
+
+With the extracted prescaler, the third mismatch sample at ss_hot
+(`signoff sim` of the divider bench) gave its first judged divider edge at
+18.8 ns against 13.3 ns in the nominal run, so only 15 of the 16 periods fit
+in the clocked run, although every one counted right. The run stopped at
+16 + 2.2 of the longest periods. It now lasts one longest period more
+(6 ns, about 1,300 steps).

@@ -1,0 +1,32 @@
+# Layout picture for the README and the datasheet. Run by `make layout-plot`.
+import os
+import sys
+
+import pya
+
+GDS = os.environ.get("PRESCALER_GDS", "build/gds/prescaler.gds")
+PNG = os.environ.get("PRESCALER_PNG", "doc/plots/prescaler_layout.png")
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (31, 0), (63, 0)}
+
+view = pya.LayoutView()
+view.load_layout(GDS, True)
+lyp = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
+view.load_layer_props(lyp)
+iterator = view.begin_layers()
+while not iterator.at_end():
+    props = iterator.current()
+    props.visible = (props.source_layer, props.source_datatype) in SHOWN
+    if (props.source_layer, props.source_datatype) in ((67, 0), (126, 0)):
+        props.transparent = True
+    view.set_layer_properties(iterator, props)
+    iterator.next()
+view.set_config("background-color", "#ffffff")
+view.set_config("text-font", "0")
+view.set_config("default-text-size", "4")
+view.set_config("apply-text-trans", "true")
+view.set_config("text-color", "#000000")
+view.set_config("grid-visible", "false")
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, 2400, 320)
+print(f"wrote {PNG}", file=sys.stderr)

@@ -21,8 +21,8 @@ watches the lock and makes the spread, and an edge-by-edge Python model of the l
 ## Results
 
 Unless a row says otherwise, the figures come from the clean-clone CI run of `.ci/run` described under
-"Cost of a run", on the schematic (transistors with junction areas and estimated wire loads; no layout is
-drawn yet). The model rows come from the model bench, whose model takes its parameters from block runs at
+"Cost of a run", on the schematic (transistors with junction areas and estimated wire loads), except the
+prescaler, which every bench simulates extracted from its layout. The model rows come from the model bench, whose model takes its parameters from block runs at
 the same corner. Jitter and phase noise are estimates (see below). tt is 1.2 V and 3.3 V at 27 C, ss_hot is
 ss at 1.14 V and 3.135 V, 125 C with wcs passives and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C
 with bcs passives and HBTs.
@@ -88,6 +88,52 @@ Plots (small PNGs; each names its run in its title):
 | ![phase noise by source](doc/plots/phase_noise_tt.png) | `make model` at tt: phase noise by source (estimate, model) |
 | ![settling run](doc/plots/lock_transient_tt.png) | loop bench at tt: the settling run (schematic PFD, pump, filter and bias) |
 | ![all transistors](doc/plots/lock_transient_full_tt.png) | `make loop-full` at tt before the repairs (schematic) |
+
+## The prescaler layout
+
+![prescaler layout](doc/plots/prescaler_layout.png)
+
+The prescaler is the one block drawn in layout. layout/prescaler.py places the kit's PCells (npn13G2, rppd,
+rhigh, cmim and the thick- and thin-oxide MOS) and draws every wire as an explicit rectangle on a fixed
+floorplan. `make layout` runs it under KLayout and writes build/gds/prescaler.gds, which is never committed,
+and `make layout-plot` draws the picture above. The cell is 560 um by 71 um (39,788 um2) and its wiring carries 1,506 fF
+(figures of `signoff run signoff/prescaler.toml --only drawn` on this layout).
+
+The cell is one row. From the left: the input followers, the ckl shifters and the bias references with
+their MIMs above them, then the 4/5's six latches as A slave, B master, A master, B slave, B followers,
+C master and C slave, then the C and M followers, the modulus gate, the divide-by-2's slave and master,
+the output stage and the mc converter. B's slave sits between the two masters it feeds, so b reaches both
+through one gap each, and Q4 reaches the modulus gate through one gap. Every latch is drawn as its
+schematic: the data and hold pairs in the top row, the clock pair under them (the gated masters have the
+y pair and the hold cascode between), one 20-finger tail at the bottom. Each pair is a mirror image about
+its shared emitter node, and both nets of a pair (clock, data, output) run on neighbouring tracks of equal
+length. The six clock buses run the length of the row under the HBTs on Metal3, and the follower mirrors
+and the input mirrors are common-centroid (A B B A). Each HBT's substrate ring is contacted to vss on its
+lower side and each cell has a p+ tie strip under its vss rail; there is no separate guard ring around the
+HBT core. vss and vdd33 run on wide Metal5 straps below and above the row. The coil stays outside the cell.
+
+signoff/prescaler.toml signs the prescaler off alone (kind analog): zero DRC errors in the kit's KLayout
+deck, an LVS match (145 devices, 8 ports), capacitance extraction, and the prescaler bench on the extracted
+netlist at 4.4 GHz on the tank's smallest swing, with mc changing on consecutive prescaler cycles, at the
+three corners. In signoff/gerspan.toml the prescaler has its layout key, so the vco, divider, model, pump
+and loop benches all simulate the extracted netlist, and the schematic no longer carries estimated wire
+loads. doc/failures/prescaler_layout.rst lists the DRC, LVS and extraction failures met on the way; the
+first floorplan put 134 fF on b and bb, and the present one 30 fF.
+
+The extracted prescaler loses about 40% of its bare schematic's speed to wiring. `make prescaler-speed`
+steps the prescaler bench's clocked run up from 4.4 GHz, with mc driven by a kit buffer right after each
+pout edge, to the first failure and then halves the interval down to 0.25 GHz. It was run by hand, one
+corner and netlist at a time, on this layout's extraction:
+
+| Corner | Schematic, highest clean (GHz) | Extracted, highest clean (GHz) | Extracted, first failure (GHz) | Loss |
+|---|---|---|---|---|
+| ss_hot | 7.90 | 4.90 | 5.15 (run too short for 45 periods); 5.90 (12 wrong periods) | 38% |
+| tt | 10.40 | 5.65 | 5.90 (clock edges did not span the periods) | 46% |
+| ff_cold | at least 11.90 (the sweep's top) | 6.65 | 6.90 (run too short for 45 periods) | at least 44% |
+
+The schematic here carries no wire loads at all. The clock buses (80 to 115 fF each, driven by the input
+followers and, for ckl, through the 300 fF coupling MIMs) and the 21 to 32 fF on the latch outputs that
+cross a cell are the largest additions. At ss_hot the extracted prescaler keeps 11% of margin over 4.4 GHz.
 
 ## The closed loop
 
@@ -166,7 +212,8 @@ doc/ci.rst gives the runs, steps and CPU of each bench and CI's wall time.
 ## Running it
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE d_cosim and its Icarus shim, Icarus
-Verilog 13, Python 3 with the packages in requirements.txt (cocotb and cocotbext-apb for the logic bench),
+Verilog 13, KLayout with Python (the prescaler's layout), Magic and netgen (which `signoff` uses for LVS and
+extraction), Python 3 with the packages in requirements.txt (cocotb and cocotbext-apb for the logic bench),
 the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the sign-off command, which judges every row of the
 specification. The last line `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in signoff/pending.
@@ -183,6 +230,11 @@ now), `signoff sim` exits 1 and prints that row as unmet. The target still draws
 bench wrote its phase error, prints signoff's exit status, and finishes. It stops with an error only when
 the bench left no phase error behind.
 
+`make layout` draws the prescaler (a few seconds), `make prescaler` runs the prescaler bench alone on its
+extracted layout (`SCHEMATIC=1` on its schematic), and `make prescaler-speed` finds the highest input
+frequency that the prescaler divides cleanly, schematic and extracted, at the three corners (about 15 CPU
+minutes a corner and netlist).
+
 `make model` runs the model bench at tt (about 10 CPU minutes) and redraws doc/plots/lock_reset_tt.png and
 doc/plots/phase_noise_tt.png. `make logic`, `make vco`, `make bias`, `make divider` and `make pump` run one
 bench each (`CORNER=ss_hot` picks another corner).
@@ -191,9 +243,9 @@ bench each (`CORNER=ss_hot` picks another corner).
 signoff, with the kit's corner libraries for the corner of the limits file (`CORNER=ss_hot` picks another)
 and the leaf cells' schematics, in build/loop_full/, and writes doc/plots/lock_transient_full_tt.png.
 
-`.ci/run` is what CI runs: it installs the tools, builds the logic, runs `make test`, then `signoff run` on
-every configuration in signoff/ with one job a core, prints signoff/pending and its own wall time, and fails
-on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`.ci/run` is what CI runs: it installs the tools, builds the logic and the layout, runs `make test`, then
+`signoff run` on every configuration in signoff/ (the prescaler's on one core beside the whole design's on
+the rest), prints signoff/pending and its own wall time, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 The plots in doc/plots are drawn by benches/plot_vco.py (doc/plots/vco_tuning_CORNER.png from the vco
 bench's table at that corner), benches/plot_lock.py (from the loop bench's phase_error.csv), and
