@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/gerspan.toml
 CORNER ?= tt
 
-.PHONY: all rtl layout layout-plot test loop loop-full model vco bias divider pump prescaler prescaler-speed signoff lock clean
+.PHONY: all rtl layout extracted layout-plot test loop loop-full model vco bias divider pump prescaler prescaler-speed signoff lock clean
 
 all: rtl
 
@@ -18,6 +18,14 @@ layout: build/gds/prescaler.gds
 
 build/gds/prescaler.gds: layout/prescaler.py
 	klayout -zz -r layout/prescaler.py
+
+# Magic's extraction through signoff, with each MOS's fingers joined into one instance with m, which the
+# configurations name as the prescaler's extracted netlist
+extracted: build/extracted/prescaler_merged.spice
+
+build/extracted/prescaler_merged.spice: build/gds/prescaler.gds circuits/prescaler.sp gerspan/fingers.py
+	signoff extract layout/extract.toml prescaler
+	$(PYTHON) -m gerspan.fingers build/extracted/prescaler.spice $@
 
 layout-plot: build/gds/prescaler.gds
 	klayout -zz -r layout/plot_prescaler.py
@@ -56,14 +64,13 @@ vco bias divider pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The drawn prescaler alone on its extracted layout; SCHEMATIC=1 simulates its schematic instead
-prescaler: layout
+prescaler: extracted
 	signoff sim signoff/prescaler.toml prescaler --corner $(CORNER) $(if $(SCHEMATIC),--schematic)
 
 # Highest input frequency that the prescaler alone divides cleanly, schematic and extracted, at every
 # corner: about twenty CPU minutes a sweep, one ngspice run at a time. Writes build/prescaler_speed/.
-prescaler-speed: layout
+prescaler-speed: extracted
 	$(PYTHON) benches/prescaler_speed.py --netlist schematic
-	signoff extract signoff/prescaler.toml prescaler
 	$(PYTHON) benches/prescaler_speed.py --netlist extracted
 
 signoff: rtl

@@ -33,8 +33,7 @@ def corner_setup(corner, netlist, folder):
     env = spice.corner_env(corner, folder, limits=CONFIG, config=CONFIG)
     if netlist == "extracted":
         if not EXTRACTED.exists():
-            raise spice.SimulationError(f"{EXTRACTED} is missing: run signoff extract {CONFIG.relative_to(spice.ROOT)} "
-                                        "prescaler first")
+            raise spice.SimulationError(f"{EXTRACTED} is missing: run make extracted first")
         # a copy, so that a new extraction during the sweep does not change its later points
         copy = pathlib.Path(env["dir"]) / "prescaler.extracted.spice"
         copy.write_text(EXTRACTED.read_text())

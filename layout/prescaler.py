@@ -9,15 +9,12 @@ LAYERS = {
     "tgo": (44, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
     "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0), "text": (63, 0),
 }
-PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
-LABEL = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25)}
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2)}
+LABEL = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 CUT = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4"}
 
-PORTS = ["vdd33", "vdd", "vss", "clkp", "clkn", "mc", "ib", "pout"]
-
-# grid
-PITCH = 7.0             # HBT columns: the PCell with its substrate ring is 6.7 um wide
+# grid: HBT columns 7 um apart, as the PCell with its substrate ring is 6.7 um wide
 TRACK = 0.55            # M3 tracks 0.3 wide with 0.29 via pads
 STUB = 0.29             # M2 stub width
 ROW = 7.6               # HBT row to row
@@ -164,7 +161,7 @@ class Mos:
         """Unflipped, the device spans y to y + width with its gate bar above; flipped, y - width to y
         with the gate bar below."""
         self.dw, self.x, self.y, self.n, self.w, self.l = drawing, x, y, fingers, width, length
-        self.dn, self.g, self.s, self.flip = d, g, s, flip
+        self.dn, self.g, self.s = d, g, s
         params = {"w": f"{width * fingers:.3f}u", "l": f"{length:.3f}u", "ng": str(fingers)}
         drawing.place(kind, params, x, y, 0, flip)
         self.pitch = length + 0.38
@@ -249,7 +246,7 @@ def thick_oxide(drawing, x1, y, x2):
     drawing.rect("tgo", x1, y + 1.08, x2, y + 6.12)
 
 
-def tail(drawing, x, y, fingers, drain, group_ib):
+def tail(drawing, x, y, fingers, drain):
     """Tail source of one latch: 4 um / 1 um fingers on ib, sources on the vss rail."""
     device = Mos(drawing, "nmosHV", x, y + 1.6, fingers, 4.0, 1.0, drain, "ib", "vss")
     device.sources_down(y + 0.9)
@@ -299,7 +296,7 @@ def latch(drawing, tracks, name, x, y, d, db, ck, ckb, q, qb):
     y_q, y_qb = (yt + h for h in TOP)
 
     rails(drawing, x, y, LATCH_WIDTH, LATCH_HEIGHT, (yb, yt))
-    tail(drawing, x + 0.55, y, 20, tail_net, group)
+    tail(drawing, x + 0.55, y, 20, tail_net)
     ib_line(drawing, x, y, LATCH_WIDTH, x + 14.5)
 
     # clock pair
@@ -353,7 +350,7 @@ def gated_latch(drawing, tracks, name, x, y, xp, xn, yp, yn, ck, ckb, q, qb):
     y_q, y_qb = (yt + h for h in TOP)
 
     rails(drawing, x, y, GATED_WIDTH, GATED_HEIGHT, (yb, ym, yt))
-    tail(drawing, x + 4.05, y, 20, tail_net, group)
+    tail(drawing, x + 4.05, y, 20, tail_net)
     ib_line(drawing, x, y, GATED_WIDTH, x + 21.5)
 
     # clock pair
@@ -414,13 +411,6 @@ def gated_latch(drawing, tracks, name, x, y, xp, xn, yp, yn, ck, ckb, q, qb):
     jog(drawing, x + 21.0, y_qbl, y_qb, qb, group)
     loads(drawing, x + 17.5, x + 19.5, y_qb + 1.25, q, qb, y_q, y_qb, group)
     return {"x": y_x, "xb": y_xb, "y": y_y, "yb": y_yb, "ref2": y_ref, "q": y_q, "qb": y_qb, "group": group}
-
-
-def wire(drawing, layer, points, net, width=0.3):
-    """A Manhattan path of rectangles through points, width across its run."""
-    half = width / 2
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        drawing.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half, net)
 
 
 def mirror_pair(drawing, x, y, fingers, drain_a, drain_b):
@@ -513,7 +503,7 @@ def modulus_gate(drawing, tracks, x, y):
     y_mcy, y_mcyb = y + BUS["ckhp"], y + BUS["ckhn"]
 
     rails(drawing, x, y, GATE_WIDTH, LATCH_HEIGHT, (yb, yt))
-    tail(drawing, x + 0.55, y, 20, "gatetail", group)
+    tail(drawing, x + 0.55, y, 20, "gatetail")
     ib_line(drawing, x, y, GATE_WIDTH, x + 14.5)
 
     # mc pair and the dummy

@@ -76,3 +76,17 @@ masters through a gap each, and am and bm pass over one cell on tracks of
 their own. b and bb came down to 30 and 32 fF, am and bm to 27 and 21 fF.
 The follower outputs c2, m2 and mcy, driven from about 160 ohm, stay in the
 wiring channel (35 to 67 fF).
+
+Extracted netlist three times dearer
+------------------------------------
+
+Magic extracts every gate finger of a MOS as an instance of its own. The
+drawn prescaler came out with 343 MOS instances where its schematic has 37
+(the tails and mirrors carry m), so each time step evaluated about 300 more
+PSP devices. The prescaler bench took 280 CPU s at tt instead of about 90,
+and the divider bench's tank and clocked runs in CI took about 2.5 times
+their earlier CPU, which would have pushed CI past its time limit.
+`make extracted` now joins the fingers of each device back into one
+instance with m (gerspan/fingers.py), and both configurations name that
+netlist as the prescaler's extraction. The prescaler bench at tt gives the
+same figures on it (0 of 50 periods wrong, mc margin 326 ps) in 87 CPU s.

@@ -117,23 +117,30 @@ deck, an LVS match (145 devices, 8 ports), capacitance extraction, and the presc
 netlist at 4.4 GHz on the tank's smallest swing, with mc changing on consecutive prescaler cycles, at the
 three corners. In signoff/gerspan.toml the prescaler has its layout key, so the vco, divider, model, pump
 and loop benches all simulate the extracted netlist, and the schematic no longer carries estimated wire
-loads. doc/failures/prescaler_layout.rst lists the DRC, LVS and extraction failures met on the way; the
+loads. Magic extracts each finger of a MOS as an instance of its own, 343 in all, which made every bench
+that holds the prescaler about three times dearer (the prescaler bench took 280 CPU s at tt). `make
+extracted` therefore joins the fingers of each device back into one instance with m (gerspan/fingers.py,
+37 instances, junction areas kept per net), and both configurations name that file as the prescaler's
+extracted netlist, which signoff matches against the schematic and against Magic's capacitance. The
+prescaler bench then takes 87 CPU s at tt with the same result (0 of 50 periods wrong, mc margin 326 ps). doc/failures/prescaler_layout.rst lists the DRC, LVS and extraction failures met on the way; the
 first floorplan put 134 fF on b and bb, and the present one 30 fF.
 
-The extracted prescaler loses about 40% of its bare schematic's speed to wiring. `make prescaler-speed`
-steps the prescaler bench's clocked run up from 4.4 GHz, with mc driven by a kit buffer right after each
-pout edge, to the first failure and then halves the interval down to 0.25 GHz. It was run by hand, one
-corner and netlist at a time, on this layout's extraction:
+The extracted prescaler is slower than its bare schematic. `make prescaler-speed` steps the prescaler
+bench's clocked run up from 4.4 GHz, with mc driven by a kit buffer right after each pout edge, to the
+first failure and then halves the interval down to 0.25 GHz. It was run by hand on this layout's
+extraction with each finger still an instance of its own (benches/prescaler_speed.py at ss_hot, single
+points in 0.25 GHz steps at tt and ff_cold), and on the schematic at each corner:
 
-| Corner | Schematic, highest clean (GHz) | Extracted, highest clean (GHz) | Extracted, first failure (GHz) | Loss |
-|---|---|---|---|---|
-| ss_hot | 7.90 | 4.90 | 5.15 (run too short for 45 periods); 5.90 (12 wrong periods) | 38% |
-| tt | 10.40 | 5.65 | 5.90 (clock edges did not span the periods) | 46% |
-| ff_cold | at least 11.90 (the sweep's top) | 6.65 | 6.90 (run too short for 45 periods) | at least 44% |
+| Corner | Schematic, highest clean (GHz) | Extracted, highest clean (GHz) | Extracted, first failure (GHz) |
+|---|---|---|---|
+| ss_hot | 7.90 (8.15 fails, 6 wrong periods) | 5.65 | 5.90 (13 wrong periods) |
+| tt | 10.40 (10.65 fails, 18 wrong periods) | at least 6.65 (not pushed further) | none found |
+| ff_cold | at least 11.90 (the sweep's top) | at least 7.65 (not pushed further) | none found |
 
+At ss_hot the wiring takes 28% of the speed, and the extracted prescaler keeps 28% of margin over 4.4 GHz.
 The schematic here carries no wire loads at all. The clock buses (80 to 115 fF each, driven by the input
 followers and, for ckl, through the 300 fF coupling MIMs) and the 21 to 32 fF on the latch outputs that
-cross a cell are the largest additions. At ss_hot the extracted prescaler keeps 11% of margin over 4.4 GHz.
+cross a cell are the largest additions.
 
 ## The closed loop
 
@@ -230,8 +237,8 @@ now), `signoff sim` exits 1 and prints that row as unmet. The target still draws
 bench wrote its phase error, prints signoff's exit status, and finishes. It stops with an error only when
 the bench left no phase error behind.
 
-`make layout` draws the prescaler (a few seconds), `make prescaler` runs the prescaler bench alone on its
-extracted layout (`SCHEMATIC=1` on its schematic), and `make prescaler-speed` finds the highest input
+`make layout` draws the prescaler (a few seconds), `make extracted` has signoff extract it and joins its
+MOS fingers, `make prescaler` runs the prescaler bench alone on its extracted layout (`SCHEMATIC=1` on its schematic), and `make prescaler-speed` finds the highest input
 frequency that the prescaler divides cleanly, schematic and extracted, at the three corners (about 15 CPU
 minutes a corner and netlist).
 
@@ -243,7 +250,7 @@ bench each (`CORNER=ss_hot` picks another corner).
 signoff, with the kit's corner libraries for the corner of the limits file (`CORNER=ss_hot` picks another)
 and the leaf cells' schematics, in build/loop_full/, and writes doc/plots/lock_transient_full_tt.png.
 
-`.ci/run` is what CI runs: it installs the tools, builds the logic and the layout, runs `make test`, then
+`.ci/run` is what CI runs: it installs the tools, builds the logic, the layout and its extraction, runs `make test`, then
 `signoff run` on every configuration in signoff/ (the prescaler's on one core beside the whole design's on
 the rest), prints signoff/pending and its own wall time, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
