@@ -169,3 +169,15 @@ limit is 120), and the fault phase adds the model bench's rerun. The loop chain 
 13 minutes in and takes 30 to 49 CPU minutes at a corner, against the 20 that were aimed at. The
 settling run (74,000 to 84,000 steps) and the ten locked cycles (20,000 to 38,000 steps at 15 to 24 ms a
 step) are most of it. CI's printed wall time stands in signoff/pending as ci_wall_time.
+
+The drawn prescaler
+-------------------
+
+The clean-clone run of commit 991b34e, the first with the prescaler simulated from its extracted layout,
+took 82 minutes on eight cores: 3,622 s in signoff's spec check, 1,275 s in the fault phase, and the
+prescaler's own configuration beside them on one core (DRC 33 s, LVS and extraction 14 s, the prescaler
+bench 119 to 181 CPU s a corner, its layout fault 5 s). The loop chain started 16 minutes in, three
+minutes later than before, and its locked run at ss_hot took 52,298 steps and 1,092 CPU s. Before the
+extracted netlist had each MOS's fingers joined into one instance, the divider bench's clocked run at tt
+took 811 CPU s for 25,970 steps in CI, and the prescaler bench 280 CPU s at tt on a quiet machine against
+87 s after the join.

@@ -221,3 +221,31 @@ the same settling times, and should take about 260 s off the chain. That cut has
 run through the bench yet. Each trial spends about 30 s in its operating point, where an
 HBT's self-heating node starts from NaN and dynamic gmin stepping follows, and the locked run
 takes 400 steps a nanosecond while the tank starts. Those are the next places to look.
+
+Locked run at ss_hot miscounts on the extracted prescaler
+---------------------------------------------------------
+
+In the first CI run with the prescaler simulated from its extracted layout
+(commit 991b34e), the ten locked cycles at ss_hot counted 3 of 10 divider
+periods wrong and gave 10 wrong-sign cycles, where the schematic prescaler
+had given 0 and 0. tt and ff_cold gave 0 and 0 again. The first period after
+the run's first divider edge (4.70 to 9.50 ns) counted 18 oscillator cycles
+where the counters had loaded 25, which is two prescaler cycles of 9 rather
+than three. That early edge moved the divider 1.8 ns against the reference,
+the phase error swung to -2.15 ns, and two later periods then took their
+modulus one period late (26 counted where 25 was asked, then 25 where 26
+was asked) because the counters now loaded s before the modulator changed it.
+The tank was already at full swing (445 mV a side) by 3 ns, and the periods
+from 9.5 to 36 ns counted right, so the prescaler divides. The counters are
+not in the loop bench's power-up run and start every later run from the DC
+operating point, with the prescaler's output stage at its own threshold, so
+the first period after the start depends on how that operating point leaves
+the TSPC stages. The cause is not isolated yet. The next step is to put the
+counters into the power-up run with pout held low, as the divider bench does,
+so that the locked run starts them from a defined state.
+
+The same CI run moved the model rows: the jitter estimate rose to 1.68,
+1.79 and 1.51 ps and the model's agreement with the settling run fell to
+42, 594 and 111% at tt, ss_hot and ff_cold. At ss_hot the model's first zero
+crossing came at 1.78 us against the settling run's 0.26 us. Those rows were
+already open; the cause of the change is not isolated either.

@@ -20,10 +20,21 @@ watches the lock and makes the spread, and an edge-by-edge Python model of the l
 
 ## Results
 
-Unless a row says otherwise, the figures come from the clean-clone CI run of `.ci/run` described under
-"Cost of a run", on the schematic (transistors with junction areas and estimated wire loads), except the
-prescaler, which every bench simulates extracted from its layout. The model rows come from the model bench, whose model takes its parameters from block runs at
-the same corner. Jitter and phase noise are estimates (see below). tt is 1.2 V and 3.3 V at 27 C, ss_hot is
+Unless a row says otherwise, the figures come from the clean-clone CI run of commit d3b4bcd described under
+"Cost of a run", on the schematic (transistors with junction areas and estimated wire loads). The prescaler
+rows come from the clean-clone CI run of commit 991b34e, in which every bench simulates the prescaler
+extracted from its layout. The model rows come from the model bench, whose model takes its parameters from
+block runs at the same corner.
+
+That CI run (991b34e) ends in `SIGNOFF FAIL`. With the extracted prescaler the ten locked cycles at ss_hot
+count 3 of 10 divider periods wrong and give 10 wrong-sign cycles (rows count_corners and sign_corners,
+met before and 0 again at tt and ff_cold). The first period after the run's start counts 18 cycles where
+25 were loaded, which sets the loop 1.8 ns off; the cause is not isolated (doc/failures/loop.rst). The
+open model rows moved too: jitter 1.68, 1.79 and 1.51 ps and model agreement 42, 594 and 111% at tt,
+ss_hot and ff_cold. Every other row held: divide_4g4 and divide_short 0 at every corner and the five
+mismatch samples 0, modulus gate swing 107.6, 110.4 and 108.0%, bandwidth 1.83, 1.80 and 1.75 MHz, phase
+margin 60.2, 58.1 and 63.1 deg, lock time 10.1, 10.8 and 10.1 us, reference spur -52.3, -52.5 and
+-50.0 dBc, lock error 7.5, 8.6 and 7.9 ps and power 52.3 mW. Jitter and phase noise are estimates (see below). tt is 1.2 V and 3.3 V at 27 C, ss_hot is
 ss at 1.14 V and 3.135 V, 125 C with wcs passives and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C
 with bcs passives and HBTs.
 
@@ -44,6 +55,9 @@ with bcs passives and HBTs.
 | Divider errors in the 5 mismatch samples at tt | 0 | 0, 0, 0, 0, 0 | | | divider bench |
 | Modulus gate swing against the divide-by-2 latch (%) | at least 80 | 106.8 | 104.4 | 111.7 | divider bench |
 | Divider errors over 6 periods (the modulus-slip fault's run) | 0 | 0 | 0 | 0 | divider_short bench |
+| Prescaler alone at 4.4 GHz on 160 mV a side, mc changing every cycle: wrong periods | 0 | 0 of 50 | 0 of 49 | 0 of 51 | prescaler bench (extracted layout) |
+| mc at the gating pair ahead of Q4 opening the gate, prescaler alone (ps) | | 326 | 77 | 499 | prescaler bench (extracted layout) |
+| Prescaler DRC errors, LVS | 0, match | 0, match (145 devices, 8 ports) | | | signoff/prescaler.toml (layout) |
 | Icp R1 at the default code (V) | | 2.669 | 2.684 | 2.674 | bias bench |
 | Bias start-up after pd falls (us) | at most 0.667 | 0.167 | 0.222 | 0.165 | bias bench |
 | Pump UP and DN mismatch (%) | at most 5 | 0.51 | 0.77 | 0.64 | cp bench |
@@ -72,10 +86,9 @@ with bcs passives and HBTs.
 | Power over the last 64 cycles, every block on transistors (mW) | at most 90 | 49.1 | | | make loop-full, before the repairs |
 
 Rows that are not met or not built yet are listed, with their reasons and attempts, in signoff/pending,
-which CI prints: the model's agreement with the settling run (17.9% at tt, 36.0% at ss_hot and 45.4% at ff_cold;
-at ss_hot the model's band table gives 77 MHz/V against the 91 MHz/V that the settling run's oscillator is
-fitted to), the jitter
-row at ss_hot, and the logic's flow. The
+which CI prints: the model's agreement with the settling run, the jitter row, the logic's flow, CI's wall
+time and the parts not built yet. count_corners and sign_corners are not in it, because they were met
+before and a met row that is missed must fail CI. The
 all-transistor rows come from one `make loop-full` at tt on the schematic before the repairs of this
 release (commit 96cd978), and have not been run again since.
 
