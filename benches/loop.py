@@ -49,10 +49,15 @@ BIAS_DRIFT = 3e-3       # at most this much movement over the last 100 ns
 # the PFD at rest with div high. The counters of a later run start with div high or low, and neither
 # is a rising edge, so a run with the pump free from the start begins with no pulse. The reference
 # gives only its last two cycles, because every PFD pulse before them would cost steps for nothing.
+# With Q4 still, the AC-coupled output stage sits at its own threshold and leaves pout at mid-rail,
+# where the counters of a later run start from an operating point that half opens every TSPC stage
+# (at ss_hot on the extracted prescaler their first period counted 18 where 25 was loaded), so 5 uA
+# into the stage's input holds pout low, as in the divider bench.
 # None of these nodes is in the snapshot, and no later run has these parts.
 POWER_UP_HOLDS = (
     "Iclock_hold_p 0 xpll.xdivider.xprescaler.basep DC 30u",
     "Iclock_hold_n xpll.xdivider.xprescaler.basen 0 DC 30u",
+    "Iout_hold 0 xpll.xdivider.xprescaler.outa DC 5u",
     "Rtank_hold xpll.tankp xpll.tankn 20",
     "xinv_div div refin vdd 0 sg13g2_inv_2",
 )

@@ -240,9 +240,13 @@ from 9.5 to 36 ns counted right, so the prescaler divides. The counters are
 not in the loop bench's power-up run and start every later run from the DC
 operating point, with the prescaler's output stage at its own threshold, so
 the first period after the start depends on how that operating point leaves
-the TSPC stages. The cause is not isolated yet. The next step is to put the
-counters into the power-up run with pout held low, as the divider bench does,
-so that the locked run starts them from a defined state.
+the TSPC stages. The snapshot showed pout at 0.39 V at ss_hot (0.43 V at tt),
+not at a rail. The power-up run now holds pout low with 5 uA into the output
+stage's input, as the divider bench does, so that the counters of the later
+runs start from a defined state. `signoff sim` of the loop bench at ss_hot
+then gave 0 count errors in 10 periods and 0 wrong-sign cycles, a lock error
+of 8.4 ps and 43.9 mW. tt and ff_cold were not run again with it, and no
+whole CI run has been made on it.
 
 The same CI run moved the model rows: the jitter estimate rose to 1.68,
 1.79 and 1.51 ps and the model's agreement with the settling run fell to

@@ -29,7 +29,10 @@ block runs at the same corner.
 That CI run (991b34e) ends in `SIGNOFF FAIL`. With the extracted prescaler the ten locked cycles at ss_hot
 count 3 of 10 divider periods wrong and give 10 wrong-sign cycles (rows count_corners and sign_corners,
 met before and 0 again at tt and ff_cold). The first period after the run's start counts 18 cycles where
-25 were loaded, which sets the loop 1.8 ns off; the cause is not isolated (doc/failures/loop.rst). The
+25 were loaded, which sets the loop 1.8 ns off: the loop bench's power-up left pout at mid-rail, so the
+counters started the later runs half open (doc/failures/loop.rst). The power-up now holds pout low, and
+`signoff sim` of the loop bench at ss_hot then gives 0 count errors and 0 wrong-sign cycles (lock error
+8.4 ps, 43.9 mW). tt and ff_cold and a whole CI run have not been run on that change. The
 open model rows moved too: jitter 1.68, 1.79 and 1.51 ps and model agreement 42, 594 and 111% at tt,
 ss_hot and ff_cold. Every other row held: divide_4g4 and divide_short 0 at every corner and the five
 mismatch samples 0, modulus gate swing 107.6, 110.4 and 108.0%, bandwidth 1.83, 1.80 and 1.75 MHz, phase
