@@ -167,7 +167,7 @@ def divider_deck(env, amplitude, tank_dc, stop, snapshot=None):
         drive, hold, kick, hold_out = amplitude, 0.0, 0.0, 0.0
         analysis = f".tran {step:.4g} {stop:.4g} 0 {step:.4g}"
         output = [f"wrdata divider.dat {VECTORS}"]
-        initial = snapshot_lines(snapshot)
+        initial = spice.snapshot_lines(snapshot, FREE, DEVICE_NODES, 100)
     title = "power-up" if power_up else "clocked run"
     return spice.preamble(env) + f"""* divider bench, {title} at {FREQUENCY / 1e9:.2f} GHz
 .include {spice.ROOT / 'circuits/divider.sp'}
@@ -241,30 +241,9 @@ rusage all
 """
 
 
-def snapshot_lines(path):
-    """The power-up run's node voltages as .ic lines, less the free nodes."""
-    lines = []
-    for line in pathlib.Path(path).read_text().splitlines():
-        if not line.startswith(".ic v("):
-            continue
-        node = line[len(".ic v("):line.index(")")]
-        if node.startswith(FREE) or node.rsplit(".", 1)[-1] in DEVICE_NODES:
-            continue
-        lines.append(line)
-    if len(lines) < 100:
-        raise spice.SimulationError(f"power-up snapshot {path} holds only {len(lines)} nodes")
-    return lines
-
-
-def simulate(deck, folder, name):
-    steps, cpu = spice.usage(spice.run(deck, folder, name), name)
-    log(f"{name}: {steps} steps, {cpu:.1f} CPU seconds")
-    return steps, cpu
-
-
 def tank_swing(env):
     folder = env["dir"] / "tank"
-    cost = simulate(tank_deck(env), folder, "tank")
+    cost = spice.simulate(tank_deck(env), folder, "tank")
     data = spice.read_wrdata(folder / "tank.dat", ["outp", "outn"])
     if data["time"][-1] < 0.999 * TANK_STOP:
         raise spice.SimulationError(f"tank run stopped at {data['time'][-1]:.4e} s")
@@ -276,7 +255,7 @@ def tank_swing(env):
 
 def power_up(env, amplitude, level):
     folder = env["dir"] / "power_up"
-    cost = simulate(divider_deck(env, amplitude, level, POWER_UP_END), folder, "power_up")
+    cost = spice.simulate(divider_deck(env, amplitude, level, POWER_UP_END), folder, "power_up")
     data = spice.read_wrdata(folder / "power_up.dat", list(BIAS_OUTPUTS))
     time = data["time"]
     if time[-1] < 0.999 * POWER_UP_END:
@@ -310,7 +289,7 @@ def main():
     # one longest period to spare for a slow start
     stop = (periods + 3.2) * LONGEST / FREQUENCY
     folder = env["dir"] / "clocked"
-    clocked_cost = simulate(divider_deck(env, amplitude, level, stop, snapshot), folder, "divider")
+    clocked_cost = spice.simulate(divider_deck(env, amplitude, level, stop, snapshot), folder, "divider")
     data = spice.read_wrdata(folder / "divider.dat", COLUMNS)
     time = data["time"]
     if time[-1] < 0.999 * stop:

@@ -86,7 +86,7 @@ def deck(env, frequency, stop, snapshot=None, buffered=False):
         step = 1 / frequency / STEPS_PER_CYCLE
         analysis = f".tran {step:.4g} {stop:.4g} 0 {step:.4g}"
         output = ["wrdata prescaler.dat " + VECTORS.format(sequence=sequence)]
-        initial = snapshot_lines(snapshot)
+        initial = spice.snapshot_lines(snapshot, FREE, DEVICE_NODES, 50)
     title = "power-up" if power_up else "clocked run"
     # The sequence moves at 30% of a divide-by-8 period after each pout edge, well clear of the
     # flip-flop that samples it on the next one.
@@ -159,30 +159,9 @@ rusage all
 """
 
 
-def snapshot_lines(path):
-    """The power-up run's node voltages as .ic lines, less the free nodes."""
-    lines = []
-    for line in pathlib.Path(path).read_text().splitlines():
-        if not line.startswith(".ic v("):
-            continue
-        node = line[len(".ic v("):line.index(")")]
-        if node.startswith(FREE) or node.rsplit(".", 1)[-1] in DEVICE_NODES:
-            continue
-        lines.append(line)
-    if len(lines) < 50:
-        raise spice.SimulationError(f"power-up snapshot {path} holds only {len(lines)} nodes")
-    return lines
-
-
-def simulate(deck_text, folder, name):
-    steps, cpu = spice.usage(spice.run(deck_text, folder, name), name)
-    log(f"{name}: {steps} steps, {cpu:.1f} CPU seconds")
-    return steps, cpu
-
-
 def power_up(env, folder, buffered=False):
     """Supplies and ib from zero with the clock held; returns the snapshot and the run's cost."""
-    cost = simulate(deck(env, FREQUENCY, POWER_UP_END, buffered=buffered), folder, "power_up")
+    cost = spice.simulate(deck(env, FREQUENCY, POWER_UP_END, buffered=buffered), folder, "power_up")
     data = spice.read_wrdata(pathlib.Path(folder) / "power_up.dat", ["ib"])
     time, gate = data["time"], data["ib"]
     if time[-1] < 0.999 * POWER_UP_END:
@@ -198,7 +177,7 @@ def power_up(env, folder, buffered=False):
 def run_at(env, frequency, folder, snapshot, buffered=False):
     """One clocked run at one input frequency from the power-up snapshot; returns its figures."""
     stop = stop_time(frequency)
-    steps, cpu = simulate(deck(env, frequency, stop, snapshot, buffered), folder, "prescaler")
+    steps, cpu = spice.simulate(deck(env, frequency, stop, snapshot, buffered), folder, "prescaler")
     data = spice.read_wrdata(pathlib.Path(folder) / "prescaler.dat", COLUMNS)
     time = data["time"]
     if time[-1] < 0.999 * stop:

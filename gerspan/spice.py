@@ -257,6 +257,29 @@ def usage(log_text, name):
     return steps, cpu
 
 
+def simulate(deck, folder, name):
+    """Run one deck and log its time steps and CPU seconds; returns both."""
+    steps, cpu = usage(run(deck, folder, name), name)
+    print(f"{name}: {steps} steps, {cpu:.1f} CPU seconds", file=sys.stderr, flush=True)
+    return steps, cpu
+
+
+def snapshot_lines(path, free, device_nodes, least):
+    """A power-up run's node voltages (wrnodev) as .ic lines, less the nodes that start with one of free
+    and the nodes inside kit devices, whose last name is one of device_nodes."""
+    lines = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        if not line.startswith(".ic v("):
+            continue
+        node = line[len(".ic v("):line.index(")")]
+        if node.startswith(free) or node.rsplit(".", 1)[-1] in device_nodes:
+            continue
+        lines.append(line)
+    if len(lines) < least:
+        raise SimulationError(f"power-up snapshot {path} holds only {len(lines)} nodes")
+    return lines
+
+
 def write_phase_error(path, t_ref, error, time, vtune):
     """The phase error of each reference cycle beside Vtune at its edge, for the lock-transient plot."""
     with open(path, "w") as handle:

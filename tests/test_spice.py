@@ -175,3 +175,13 @@ def test_run_slots_hold_the_count_and_keep_background_behind_foreground():
         thread.join()
     assert most[0] == 2
     assert order.index("chain2") < order.index("side")
+
+
+def test_snapshot_lines_drop_free_and_device_nodes(tmp_path):
+    from gerspan.spice import SimulationError, snapshot_lines
+    path = tmp_path / "startup.ic"
+    path.write_text("\n".join([".ic v(xpre.q4) = 3.1", ".ic v(xpre.basep) = 2.9", ".ic v(xpre.x3.t) = 0.0",
+                               ".ic v(pout) = 0.0", "* comment", ".ic v(xpre.tm) = 2.8"]) + "\n")
+    assert snapshot_lines(path, ("xpre.base", "pout"), ("t",), 2) == [".ic v(xpre.q4) = 3.1", ".ic v(xpre.tm) = 2.8"]
+    with pytest.raises(SimulationError):
+        snapshot_lines(path, ("xpre.base", "pout"), ("t",), 3)
