@@ -61,6 +61,15 @@ POWER_UP_HOLDS = (
     "Rtank_hold xpll.tankp xpll.tankn 20",
     "xinv_div div refin vdd 0 sg13g2_inv_2",
 )
+# Counter flip-flops at the start of every run with counters, as q and its held inner node qn. The
+# prescaler only starts dividing once the kicked tank has grown (3.3 ns at tt), and with the P counter
+# at 00 its first division came 0.2 ns later and counted 26 where 25 was loaded (tt, extracted
+# prescaler). Starting at 01 with the modulus register clear, the first divider edge comes three
+# prescaler cycles later, once the prescaler runs in step. qn is held by charge while pout is low, so it
+# is set with q.
+COUNTER_START = {"q0": 1, "q1": 0, "mc": 0, "r1": 0, "r2": 0}
+COUNTER_FLOPS = {"q0": "xf0", "q1": "xf1", "mc": "xfmc", "r1": "xfr1", "r2": "xfr2"}
+
 # Nodes inside kit devices: the HBT's thermal and substrate nodes, the resistor's thermal node and the
 # MIM's series node. Clamped at the snapshot they stop the first time step.
 DEVICE_NODES = ("t", "s1", "dt", "1")
@@ -176,6 +185,16 @@ def snapshot_lines(path, state):
     return lines
 
 
+def counter_start(vdd):
+    """.ic line of the counters' flip-flops in their starting state."""
+    nodes = []
+    for name, bit in COUNTER_START.items():
+        q = "xpll.mc" if name == "mc" else f"xpll.xdivider.xcounters.{name}"
+        nodes.append(f"v({q})={bit * vdd:.3f}")
+        nodes.append(f"v(xpll.xdivider.xcounters.{COUNTER_FLOPS[name]}.qn)={(1 - bit) * vdd:.3f}")
+    return ".ic " + " ".join(nodes)
+
+
 def analog_top(counters=True, vtune_driven=False):
     """circuits/pll.sp with the 0 V pump sense, the counters left out for the power-up, vtune off the filter.
 
@@ -237,7 +256,7 @@ def deck(env, band, tap, end, edges, release, vvp, save, cosim=True, state=None,
         max_step = POWER_UP_STEP
         tank = ["* the prescaler clock and the oscillator held still while the supplies ramp", *POWER_UP_HOLDS]
     else:
-        initial = snapshot_lines(snapshot, state)
+        initial = snapshot_lines(snapshot, state) + [counter_start(env["vdd"])]
         snap = ""
         tank = ["* one current pulse that starts the tank", "Ikick xpll.tankp xpll.tankn PULSE(0 4m 0 20p 20p 60p 1)"]
     return "\n".join([
@@ -605,10 +624,13 @@ def requested_moduli(data, div_edges, half):
 
 
 def supply_power(env, data, start):
-    """Mean power from both supplies from start to the end of the run."""
+    """Mean power from both supplies, and the mean current from each, from start to the end of the run."""
     window = data["time"] >= start
-    return measure.average_power(data["time"][window], [(env["vdd33"], -data["i(vvdd33)"][window]),
-                                                        (env["vdd"], -data["i(vvdd)"][window])])
+    time = data["time"][window]
+    currents = [measure.average_power(time, [(1.0, -data[name][window])]) for name in ("i(vvdd33)", "i(vvdd)")]
+    power = measure.average_power(time, [(env["vdd33"], -data["i(vvdd33)"][window]),
+                                         (env["vdd"], -data["i(vvdd)"][window])])
+    return power, currents
 
 
 def dither_mean(cycles=1000):
@@ -648,6 +670,7 @@ def locked_run(env, vvp, preset, settling, first_div):
     from_settled = error - settling["settled"]
     wrong, cycles = signs(time, data[SENSE], t_ref, from_settled)
 
+    power, currents = supply_power(env, data, lead)
     vco = tank_edges(data)
     div_run = div[div <= vco[-1]]
     moduli = requested_moduli(data, div_run, half)
@@ -656,7 +679,8 @@ def locked_run(env, vvp, preset, settling, first_div):
         "count_periods": len(moduli),
         "wrong_sign": wrong,
         "cycles": cycles,
-        "power": supply_power(env, data, lead),
+        "power": power,
+        "currents": currents,
         "first_divider_edge": div[0],
         "divider_moved": div[0] - first_div,
         "error_low": float(np.min(from_settled)),
@@ -757,6 +781,8 @@ def main(env=None):
     figure("locked_error_high_ps", locked["error_high"] * 1e12)
     figure("locked_divider_moved_ps", locked["divider_moved"] * 1e12)
     figure("power_mw", locked["power"] * 1e3)
+    figure("vdd33_current_ma", locked["currents"][0] * 1e3)
+    figure("vdd_current_ma", locked["currents"][1] * 1e3)
     figure("start_error_mhz", (preset["frequency"] - F_TARGET) / 1e6)
     figure("band", preset["band"])
     figure("tap", preset["tap"])

@@ -89,7 +89,7 @@ def main():
     vco = loop.tank_edges(data)
     div_run = div[(div >= pumped - loop.T_REF) & (div <= vco[-1])]
     moduli = loop.requested_moduli(data, div_run, half)
-    power = loop.supply_power(env, data, t_ref[-loop.WINDOW])
+    power, _ = loop.supply_power(env, data, t_ref[-loop.WINDOW])
     late = np.interp(t_ref[locked] + loop.T_REF / 2, time, data["v(late)"]) > half
 
     figure("lock_error_ps", measure.lock_error(error, loop.WINDOW, 32) * 1e12)

@@ -253,3 +253,24 @@ The same CI run moved the model rows: the jitter estimate rose to 1.68,
 42, 594 and 111% at tt, ss_hot and ff_cold. At ss_hot the model's first zero
 crossing came at 1.78 us against the settling run's 0.26 us. Those rows were
 already open; the cause of the change is not isolated either.
+
+The first divider period at tt after pout was held low
+------------------------------------------------------
+
+The CI run of commit 1c15166, the first with pout held low in the power-up,
+counted 1 of 10 divider periods wrong at tt (count_typical and count_corners),
+where ss_hot now gave 0. A rerun of the transistor run at tt with the
+prescaler's and counters' nodes saved showed why. The tank starts from a kick
+at the run's start, and the prescaler's Q4 did not move until 3.3 ns, once
+the swing had grown. The counters started from their DC operating point with
+the P counter at 00, so the first prescaler edge (3.5 ns) already loaded the
+modulus and raised div. That first prescaler cycle is not a clean one: it
+counted 10 oscillator cycles where mc asked for 9 (and 9 where mc asked for 8
+in a second start with mc low), so the first divider period counted 26 where
+25 was loaded, and the phase error jumped to 300 ps. The later runs now start
+the counters' flip-flops in a defined state, the P counter at 01 with the
+modulus register clear (q and its charge-held inner node qn are both set).
+The first divider edge then comes three prescaler cycles after the start
+(8.0 ns at tt), and the first period counted 25 in a hand run of the same
+deck. The start-up cycle of the prescaler still counts one extra, but it now
+lies before the first divider edge that the PFD sees.
