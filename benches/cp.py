@@ -9,17 +9,18 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from gerspan.cp_measure import (MeasurementError, largest_deviation, mismatch_percent,  # noqa: E402
                                 pump_currents, step_across)
-from gerspan.spice import bench_env, bench_main, figure, preamble, read_wrdata, run  # noqa: E402
+from gerspan import deck  # noqa: E402
+from gerspan.spice import bench_env, bench_main, figure, read_wrdata, run  # noqa: E402
 
+# the decks' icp levels and the static deck's file names hold code 6
 DEFAULT_CODE = 6
 OUT_POINTS = (0.5, 1.2, 1.9)
 OUT_NOMINAL = 1.2
-FORCE_RESISTANCE = 10
 TAPS = 7
 TAP_STEP = 0.19
 TAP_BASE = 0.63
 
-# preset, release, then locked-like PFD pulses
+# preset at tap 3, which the kick deck's pre levels hold, release, then locked-like PFD pulses
 KICK_TAP = 3
 THIN_OXIDE_LIMIT = 1.32
 # a short run at the nominal widths finds the UP width that balances the bleed, as the loop would
@@ -38,136 +39,37 @@ STEP = 2e-12
 MAX_STEP = 5e-12
 
 
-def bias_block():
-    """Bias block with its unused outputs on diode loads, pd held low through a kit buffer."""
-    lines = ["vpd_in pd_in 0 0", "xpd_buffer pd pd_in vdd_logic 0 sg13g2_buf_1",
-             "xbias vdd33_bias 0 pd ib_cp ib_vco ib_pre ib_buf ib_ota bias"]
-    for name in ("vco", "pre", "buf"):
-        lines.append(f"xload_{name} ib_{name} ib_{name} 0 0 sg13_hv_nmos w=16u l=1u "
-                     "ad=9.6p as=9.6p pd=33.2u ps=33.2u")
-    return "\n".join(lines) + "\n"
-
-
-def logic_inputs(env, values):
-    """Kit buffers on vdd driving every logic input of the pump from sources.
-
-    `values` maps an input name to its source text (a DC level or a PULSE).
-    """
-    lines = []
-    for name, source in values.items():
-        lines.append(f"v{name}_in {name}_in 0 {source}")
-        lines.append(f"x{name}_buffer {name} {name}_in vdd_logic 0 sg13g2_buf_1")
-    return "\n".join(lines) + "\n"
-
-
-def supplies(env):
-    vdd33 = env["vdd33"]
-    vdd = env["vdd"]
-    return f"""vbias33 vdd33_bias 0 {vdd33:g}
-vcp33 vdd33_cp 0 {vdd33:g}
-vcp vdd_cp 0 {vdd:g}
-vlogic vdd_logic 0 {vdd:g}
-"""
-
-
-PUMP = ("xcp vdd33_cp vdd_cp 0 up upb dn dnb icp0 icp1 icp2 icp3 pre_en pre0 pre1 pre2 "
-        "ib_cp ib_ota out cp\n")
-
-
-def code_levels(env, code):
-    return {f"icp{bit}": f"{env['vdd'] if code >> bit & 1 else 0:g}" for bit in range(4)}
-
-
 def static_deck(env):
-    """Out forced through a small resistor; each sweep steps out over the three points."""
-    vdd = env["vdd"]
-    inputs = {"up": "0", "upb": f"{vdd:g}", "dn": "0", "dnb": f"{vdd:g}",
-              **code_levels(env, DEFAULT_CODE), "pre_en": "0", "pre0": "0", "pre1": "0", "pre2": "0"}
-    sweep = f"dc vforce {OUT_POINTS[0]:g} {OUT_POINTS[-1]:g} {OUT_POINTS[1] - OUT_POINTS[0]:g}"
-    states = {"idle": [], "up": ["alter vup_in dc=vdd", "alter vupb_in dc=0"],
-              "dn": ["alter vdn_in dc=vdd", "alter vdnb_in dc=0"]}
-    control = []
-    for code in (DEFAULT_CODE, 0, 15):
-        for bit in range(4):
-            control.append(f"alter vicp{bit}_in dc={vdd if code >> bit & 1 else 0:g}")
-        for state, changes in states.items():
-            control += changes
-            control.append(sweep)
-            control.append(f"wrdata static_{code}_{state}.dat i(vforce)")
-            control += ["alter vup_in dc=0", f"alter vupb_in dc={vdd:g}",
-                        "alter vdn_in dc=0", f"alter vdnb_in dc={vdd:g}"]
-    body = "\n".join(control).replace("dc=vdd", f"dc={vdd:g}")
-    load = f"vforce force 0 {OUT_NOMINAL:g}\nrforce force out {FORCE_RESISTANCE}"
-    return pump_deck(env, "cp static currents", inputs, load, body)
+    return deck.fill("cp_static", env, out_start=OUT_POINTS[0], out_stop=OUT_POINTS[-1],
+                     out_step=OUT_POINTS[1] - OUT_POINTS[0])
 
 
 def tap_deck(env):
-    """Preset on, out on the loop filter; each sweep steps pre0 over 0 and 1."""
-    vdd = env["vdd"]
-    inputs = {"up": "0", "upb": f"{vdd:g}", "dn": "0", "dnb": f"{vdd:g}",
-              **code_levels(env, DEFAULT_CODE), "pre_en": f"{vdd:g}", "pre0": "0", "pre1": "0", "pre2": "0"}
-    control = []
-    for upper in range(4):
-        control.append(f"alter vpre1_in dc={vdd if upper & 1 else 0:g}")
-        control.append(f"alter vpre2_in dc={vdd if upper & 2 else 0:g}")
-        control.append(f"dc vpre0_in 0 {vdd:g} {vdd:g}")
-        control.append(f"wrdata tap_{upper}.dat v(out)")
-    return pump_deck(env, "cp preset taps", inputs, "xfilter out vtune 0 loop_filter", "\n".join(control))
+    return deck.fill("cp_taps", env)
 
 
-def pulse(env, width, inverted, start=None):
-    low, high = (env["vdd"], 0) if inverted else (0, env["vdd"])
-    start = FIRST_PULSE if start is None else start
-    return (f"PULSE({low:g} {high:g} {start:g} {EDGE:g} {EDGE:g} {width - EDGE:g} "
-            f"{REFERENCE_PERIOD:g})")
-
-
-def pump_deck(env, title, inputs, load, control):
-    """The pump with its bias block and its logic inputs driven, around the given load."""
-    return f"""* {title}
-{preamble(env)}
-{supplies(env)}
-{bias_block()}
-{logic_inputs(env, inputs)}
-{PUMP}
-{load}
-.option method=trap
-.control
-{control}
-.endc
-.end
-"""
-
-
-def transient(stop, traces, data_name):
-    return f"tran {STEP:g} {stop:g} 0 {MAX_STEP:g}\nwrdata {data_name} {traces}"
+def six_digits(value):
+    """Times and levels go into the transient decks to six significant digits."""
+    return float(f"{value:.6g}")
 
 
 def balance_deck(env, out_voltage):
     """Out forced at the kick tap while the pump sees the nominal locked pulses."""
-    inputs = {"up": pulse(env, UP_WIDTH, False, BALANCE_START), "upb": pulse(env, UP_WIDTH, True, BALANCE_START),
-              "dn": pulse(env, DN_WIDTH, False, BALANCE_START), "dnb": pulse(env, DN_WIDTH, True, BALANCE_START),
-              **code_levels(env, DEFAULT_CODE), "pre_en": "0", "pre0": "0", "pre1": "0", "pre2": "0"}
     stop = BALANCE_START + (BALANCE_CYCLES + 0.5) * REFERENCE_PERIOD
-    load = f"vforce force 0 {out_voltage:.6g}\nrforce force out {FORCE_RESISTANCE}"
-    control = transient(stop, "i(vforce)", "balance.dat")
-    return pump_deck(env, "cp net charge of one locked cycle", inputs, load, control)
+    return deck.fill("cp_balance", env, first_pulse=BALANCE_START, period=six_digits(REFERENCE_PERIOD), edge=EDGE,
+                     up_width=UP_WIDTH, dn_width=DN_WIDTH, step=STEP, max_step=MAX_STEP, stop=six_digits(stop),
+                     out_voltage=six_digits(out_voltage))
 
 
 def kick_deck(env, up_width):
-    vdd = env["vdd"]
-    fall = f"PWL(0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + EDGE:g} 0)"
-    pre = {f"pre{bit}": f"{vdd if KICK_TAP >> bit & 1 else 0:g}" for bit in range(3)}
-    inputs = {"up": pulse(env, up_width, False), "upb": pulse(env, up_width, True),
-              "dn": pulse(env, DN_WIDTH, False), "dnb": pulse(env, DN_WIDTH, True),
-              **code_levels(env, DEFAULT_CODE), "pre_en": fall, **pre}
     stop = FIRST_PULSE + CYCLES * REFERENCE_PERIOD
     # the filter starts at the nominal tap voltage, as in the loop testbench
     start = TAP_BASE + KICK_TAP * TAP_STEP
-    load = (f"xfilter out vtune 0 loop_filter\n"
-            f".ic v(out)={start:.6g} v(xfilter.c1)={start:.6g} v(vtune)={start:.6g}")
-    traces = "v(out) v(xcp.dummy) i(vcp33) i(vcp) v(xcp.shift_a_low) v(xcp.shift_b_low)"
-    return pump_deck(env, "cp preset release and pumping", inputs, load, transient(stop, traces, "kick.dat"))
+    # the deck takes the UP pulse's flat top to six digits, like the times
+    up_width = six_digits(up_width - EDGE) + EDGE
+    return deck.fill("cp_kick", env, release=RELEASE, first_pulse=FIRST_PULSE, period=six_digits(REFERENCE_PERIOD),
+                     edge=EDGE, up_width=up_width, dn_width=DN_WIDTH, step=STEP, max_step=MAX_STEP,
+                     stop=six_digits(stop), tap_voltage=six_digits(start))
 
 
 def static_figures(env, folder):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Pump bench: reference spur, smallest UP lead and late flag of the transistor PFD, pump and filter in lock."""
 
+import argparse
 import pathlib
 import sys
 
@@ -8,17 +9,15 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from gerspan import measure, pump_measure, vco_measure  # noqa: E402
+from gerspan import deck, measure, pump_measure, vco_measure  # noqa: E402
 from gerspan.pump_measure import MeasurementError  # noqa: E402
-from gerspan.spice import (SimulationError, bench_env, bench_main, figure, preamble, read_raw,  # noqa: E402
-                           read_wrdata, run, usage)
+from gerspan.spice import SimulationError, bench_env, bench_main, figure, read_raw, read_wrdata, run, usage  # noqa: E402
 
 F_REF = 150e6
 T_REF = 1 / F_REF
 NOMINAL = (25, round(0.6 * 2**24))
 # lowest mean N of the 0.5% down-spread
 SPREAD_LOW = (25, round(0.472 * 2**24))
-ICP_CODE = 6
 
 # oscillator runs
 VCO_STEP = 4e-12
@@ -64,40 +63,24 @@ def log(*text):
     print(*text, file=sys.stderr, flush=True)
 
 
-def pwl(name, node, rises, high, stop):
-    """A logic PWL source with a rising edge at each time and a fall `high` later."""
+def pwl_points(rises, high, stop):
+    """PWL points of a logic source with a rising edge at each time and a fall `high` later, as the
+    continuation lines that the pump deck includes."""
     points = ["0 0"]
     for rise in rises:
         points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}", f"{rise + high:.6e} {{vdd}}",
                    f"{rise + high + EDGE:.6e} 0"]
     if stop > rises[-1] + high + EDGE:
         points.append(f"{stop:.6e} 0")
-    lines = [f"V{name} {node} 0 PWL("]
-    lines += ["+ " + " ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
-    return "\n".join(lines + ["+ )"])
+    return "".join("+ " + " ".join(points[start:start + 8]) + "\n" for start in range(0, len(points), 8))
 
 
 # Oscillator gain at this corner
 
-def bias_seed(env):
-    """A .nodeset of the bias block's own operating point, so Newton starts the oscillator deck near it."""
-    deck = f"""* pump bench, bias seed at {env['corner']}
-{preamble(env)}
-vaux vdd33a 0 dc {env['vdd33']:g}
-vlogic vdd 0 dc {env['vdd']:g}
-vpd pd_in 0 dc 0
-xpdbuf pd pd_in vdd 0 sg13g2_buf_1
-xbias vdd33a 0 pd ib_cp ib_vco ib_pre ib_buf ib_ota bias
-""" + "".join(f"xd{name} {name} {name} 0 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
-              for name in ("ib_cp", "ib_vco", "ib_pre", "ib_buf", "ib_ota")) + """.option rshunt=1e12
-.control
-op
-print all
-.endc
-.end
-"""
+def seed_line(log_text):
+    """The bias nodes of an operating point's `print all` as one .nodeset line."""
     nodes = []
-    for line in run(deck, env["dir"] / "bias_seed", "bias_seed").splitlines():
+    for line in log_text.splitlines():
         words = line.split()
         if (len(words) == 3 and words[1] == "=" and words[0].startswith(("xbias.", "ib_"))
                 and "#" not in words[0] and words[0].split(".")[-1] not in DEVICE_NODES):
@@ -110,78 +93,31 @@ print all
     return ".nodeset " + " ".join(nodes)
 
 
-def vco_deck(env, band, vtunes, with_cin):
-    """Oscillator with bias, output buffer and prescaler as loads; one transient a tuning voltage."""
-    bands = "\n".join(f"vband{bit} band{bit}_in 0 dc {env['vdd'] * ((band >> bit) & 1):g}\n"
-                      f"xband{bit} band{bit} band{bit}_in vdd 0 sg13g2_buf_1" for bit in range(3))
-    control = []
-    if with_cin:
-        control += [f"alter vvt dc = {vtunes[0]:.4f}", "ac lin 1 1e6 1e6",
-                    "let cin = abs(imag(i(vvt))) / (2 * pi * 1e6)", 'echo "cin $&cin"',
-                    "let cprobe = abs(imag(i(vprobe))) / (2 * pi * 1e6)", 'echo "cprobe $&cprobe"']
-    for index, vtune in enumerate(vtunes):
-        control += [f"alter vvt dc = {vtune:.4f}", f"tran {VCO_STEP} {VCO_STOP:.4e} 0 {VCO_STEP}",
-                    f"wrdata tank_{index}.txt v(outp) v(outn)"]
-    return f"""* pump bench, oscillator gain at {env['corner']}, band {band}
-{preamble(env)}
-{env['bias_seed']}
-vcore vdd33c 0 dc {env['vdd33']:g}
-vaux vdd33a 0 dc {env['vdd33']:g}
-vlogic vdd 0 dc {env['vdd']:g}
-
-* bias, unused outputs on diode loads
-vpd pd_in 0 dc 0
-xpdbuf pd pd_in vdd 0 sg13g2_buf_1
-xbias vdd33a 0 pd ib_cp ib_vco ib_pre ib_buf ib_ota bias
-xdcp ib_cp ib_cp 0 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdota ib_ota ib_ota 0 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* band and tuning voltage
-{bands}
-vvt vtune_in 0 dc {SEARCH_VTUNE} ac 1
-rvt vtune_in vtune 1k
-
-xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco outp outn vco
-xbuf vdd33c 0 outp outn ib_buf bufp bufn out_buffer
-cbufp bufp 0 100f
-cbufn bufn 0 100f
-* Newton finds no operating point with the prescaler powered, so it gets its own supply, which is off in
-* the operating point and rises in the first half nanosecond of each transient.
-vprescaler vdd33p 0 pwl(0 0 {PRESCALER_RAMP:.3g} {env['vdd33']:g})
-vmc mc_in 0 dc 0
-xmcbuf mc mc_in vdd 0 sg13g2_buf_1
-xpre vdd33p vdd 0 outp outn mc ib_pre pout prescaler
-xpload pout_load pout vdd 0 sg13g2_inv_1
-
-* MIM density probe
-vprobe probe 0 dc 0 ac 1
-xprobe probe 0 cap_cmim w={PROBE_SIDE}u l={PROBE_SIDE}u
-
-* The tank is started by one 60 ps current pulse, because an .ic on it leaves the prescaler unsolved.
-ikick outp outn pulse(0 4m 0 20p 20p 60p 1)
-.option method=trap rshunt=1e12
-.control
-{chr(10).join(control)}
-rusage all
-.endc
-.end
-"""
+def bias_seed(env):
+    """A .nodeset of the bias block's own operating point, so Newton starts the oscillator deck near it."""
+    return seed_line(run(deck.fill("pump_bias_seed", env), env["dir"] / "bias_seed", "bias_seed"))
 
 
-def vco_run(env, band, vtunes, with_cin=False):
-    name = f"vco_b{band}_" + "_".join(f"{v:.3f}" for v in vtunes) + ("_cin" if with_cin else "")
+def vco_deck(env, band, vtune, with_cin):
+    """Oscillator with bias, output buffer and prescaler as loads at one band and tuning voltage."""
+    return deck.fill("pump_oscillator", env, band0=band & 1, band1=band >> 1 & 1, band2=band >> 2 & 1,
+                     vtune=float(f"{vtune:.4f}"), with_cin=int(with_cin), prescaler_ramp=PRESCALER_RAMP,
+                     probe_side=PROBE_SIDE * 1e-6, step=VCO_STEP, stop=float(f"{VCO_STOP:.4e}"))
+
+
+def vco_run(env, band, vtune, with_cin=False):
+    name = f"vco_b{band}_{vtune:.3f}" + ("_cin" if with_cin else "")
     folder = env["dir"] / name
-    text = run(vco_deck(env, band, vtunes, with_cin), folder, "vco")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bias_seed.ic").write_text(env["bias_seed"] + "\n")
+    text = run(vco_deck(env, band, vtune, with_cin), folder, "vco")
     steps, cpu = usage(text, name)
-    freqs = []
-    for index, vtune in enumerate(vtunes):
-        data = read_wrdata(folder / f"tank_{index}.txt", ["outp", "outn"])
-        try:
-            freqs.append(vco_measure.frequency_from_crossings(data["time"], data["outp"] - data["outn"],
-                                                              VCO_SETTLE, VCO_MEASURE))
-        except vco_measure.MeasurementError as error:
-            raise SimulationError(f"band {band} at {vtune} V: {error}") from None
-        log(f"band {band} at {vtune:.3f} V: {freqs[-1] / 1e9:.5f} GHz")
+    data = read_wrdata(folder / "tank.txt", ["outp", "outn"])
+    try:
+        freq = vco_measure.frequency_from_crossings(data["time"], data["outp"] - data["outn"], VCO_SETTLE, VCO_MEASURE)
+    except vco_measure.MeasurementError as error:
+        raise SimulationError(f"band {band} at {vtune} V: {error}") from None
+    log(f"band {band} at {vtune:.3f} V: {freq / 1e9:.5f} GHz")
     capacitances = {}
     if with_cin:
         for key in ("cin", "cprobe"):
@@ -189,7 +125,7 @@ def vco_run(env, band, vtunes, with_cin=False):
             if len(lines) != 1 or len(lines[0]) != 2:
                 raise SimulationError(f"no {key} line in the oscillator log")
             capacitances[key] = float(lines[0][1])
-    return freqs, capacitances, steps, cpu
+    return freq, capacitances, steps, cpu
 
 
 def oscillator_gain(env):
@@ -199,7 +135,7 @@ def oscillator_gain(env):
 
     def trial(band):
         if band not in found:
-            (freq,), _, steps, cpu = vco_run(env, band, [SEARCH_VTUNE])
+            freq, _, steps, cpu = vco_run(env, band, SEARCH_VTUNE)
             found[band] = freq
             cost[0] += steps
             cost[1] += cpu
@@ -216,7 +152,7 @@ def oscillator_gain(env):
     band = min(bracket, key=lambda b: abs(trial(b) - SEARCH_TARGET))
 
     other = SEARCH_VTUNE + (GAIN_SPAN if trial(band) < SEARCH_TARGET else -GAIN_SPAN)
-    (f_other,), capacitances, steps, cpu = vco_run(env, band, [other], with_cin=True)
+    f_other, capacitances, steps, cpu = vco_run(env, band, other, with_cin=True)
     cost[0] += steps
     cost[1] += cpu
     gain = measure.kvco([SEARCH_VTUNE, other], [trial(band), f_other])
@@ -232,75 +168,19 @@ def lock_vtune(oscillator, frequency):
 
 # PFD, pump and filter
 
-def register_levels():
-    return "\n".join(["Vreg_high reg_high_in 0 {vdd}", "xbuf_high reg_high reg_high_in vdd 0 sg13g2_buf_1",
-                      "Vreg_low reg_low_in 0 0", "xbuf_low reg_low reg_low_in vdd 0 sg13g2_buf_1"])
-
-
-def level(bit):
-    return "reg_high" if bit else "reg_low"
-
-
-def varactor_load(capacitance, density):
-    side = np.sqrt(capacitance / density)
-    return f"xvaractor vtune 0 cap_cmim w={side:.2f}u l={side:.2f}u"
-
-
-def pump_deck(env, name, ref_rises, div_rises, vstart, load, stop):
-    icp = " ".join(level((ICP_CODE >> bit) & 1) for bit in range(4))
-    saves = "v(ref) v(div) v(up) v(dn) v(late) v(vtune) v(cpout) i(vsense)"
-    return "\n".join([
-        f"* pump bench, {name} at {env['corner']}",
-        preamble(env),
-        "Vvdd33 vdd33 0 {vdd33}",
-        "Vvdd vdd 0 {vdd}",
-        "",
-        "* bias, unused outputs on diode loads",
-        "xbias vdd33 0 reg_low ib_cp ib_vco ib_pre ib_buf ib_ota bias",
-        *[f"xload_{net} {net} {net} 0 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
-          for net in ("ib_vco", "ib_pre", "ib_buf")],
-        register_levels(),
-        "",
-        "* reference and divider through 50 ohm and kit buffers",
-        pwl("ref_source", "ref_source", ref_rises, T_REF / 2, stop),
-        "Rref ref_source ref_in 50",
-        "xbuf_ref ref ref_in vdd 0 sg13g2_buf_2",
-        pwl("div_source", "div_source", div_rises, DIV_HIGH, stop),
-        "Rdiv div_source div_in 50",
-        "xbuf_div div div_in vdd 0 sg13g2_buf_2",
-        "",
-        "xpfd vdd 0 ref div up upb dn dnb late pfd",
-        f"xcp vdd33 vdd 0 up upb dn dnb {icp} reg_low reg_low reg_low reg_low ib_cp ib_ota pump cp",
-        "* pump current into the filter",
-        "Vsense pump cpout 0",
-        "xfilter cpout vtune 0 loop_filter",
-        "* the oscillator's vtune input as measured",
-        varactor_load(*load),
-        "* late into the logic's input",
-        "xlate_load late_in late vdd 0 sg13g2_buf_1",
-        "",
-        "* filter settled at the lock voltage",
-        f".ic v(xfilter.c1)={vstart:.4f} v(cpout)={vstart:.4f} v(pump)={vstart:.4f} v(vtune)={vstart:.4f}",
-        "* The PFD starts idle. A flip-flop that the operating point leaves set pairs every divider edge with",
-        "* the next reference edge, a slip that an open-loop run keeps until the reset swallows an edge.",
-        ".ic v(xpfd.qu)=0 v(xpfd.qd)=0",
-        f".save {saves}",
-        ".option method=trap rshunt=1e12",
-        f".tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-        ".control",
-        "set filetype=binary",
-        "run",
-        f"write pump.raw {saves}",
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ])
+def pump_deck(env, vstart, load, stop):
+    capacitance, density = load
+    return deck.fill("pump_lock", env, vstart=float(f"{vstart:.4f}"),
+                     varactor_side=float(f"{np.sqrt(capacitance / density):.2f}") * 1e-6,
+                     step=STEP, max_step=MAX_STEP, stop=float(f"{stop:.6e}"))
 
 
 def pump_run(env, name, ref_rises, div_rises, vstart, load, stop):
     folder = env["dir"] / name
-    steps, cpu = usage(run(pump_deck(env, name, ref_rises, div_rises, vstart, load, stop), folder, name), name)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ref.pwl").write_text(pwl_points(ref_rises, T_REF / 2, stop))
+    (folder / "div.pwl").write_text(pwl_points(div_rises, DIV_HIGH, stop))
+    steps, cpu = usage(run(pump_deck(env, vstart, load, stop), folder, name), name)
     data = read_raw(folder / "pump.raw")
     if data["time"][-1] < 0.999 * stop:
         raise SimulationError(f"{name}: stopped at {data['time'][-1]:.4e} s of {stop:.4e} s")
@@ -383,6 +263,16 @@ def error_cases(drive_lead, skew, locked_lead):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seed", nargs=2, metavar=("LOG", "OUT"),
+                        help="write the oscillator deck's bias_seed.ic from the output of pump_bias_seed.cir, and stop")
+    arguments = parser.parse_args()
+    if arguments.seed:
+        log_path, out = (pathlib.Path(name) for name in arguments.seed)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(seed_line(log_path.read_text(errors="replace")) + "\n")
+        return
+
     env = bench_env()
     env["dir"].mkdir(parents=True, exist_ok=True)
     steps = cpu = 0

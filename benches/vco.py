@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from gerspan import vco_measure  # noqa: E402
-from gerspan.spice import SimulationError, bench_env, bench_main, figure, preamble, read_wrdata, run  # noqa: E402
+from gerspan import deck, vco_measure  # noqa: E402
+from gerspan.spice import SimulationError, bench_env, bench_main, figure, read_wrdata, run  # noqa: E402
 
 BANDS = range(8)
 LOW, CENTRE, HIGH = 0.5, 1.2, 1.9
@@ -23,6 +23,7 @@ TARGET = 3.84e9
 SPREAD_LOW = 3.8208e9
 SEARCH_TARGET = 0.5 * (TARGET + SPREAD_LOW)
 HOT, COLD = 125.0, -40.0
+# the decks' tap and gate vectors are those of seven varactor slices
 SLICES = 7
 WORKERS = 2
 KICK = 4e-3
@@ -42,76 +43,13 @@ MEASURE = 10
 SLOWEST = 3.2e9
 STOP = SETTLE + (MEASURE + 2) / SLOWEST
 
+# in the order of the transient deck's wrdata
 GATES = [f"g{side}{k}" for k in range(SLICES) for side in "pn"]
 COLUMNS = ["outp", "outn", "bufp", "bufn", "icore", "tail", "bq1", "bq2", "bp", "bn", "buftail", "vtune", *GATES]
-VECTORS = ("v(outp) v(outn) v(bufp) v(bufn) i(vcore) v(xvco.tail) v(xvco.bq1) v(xvco.bq2) "
-           "v(xbuf.bp) v(xbuf.bn) v(xbuf.tail) v(vtune) " + " ".join(f"v(xvco.{gate})" for gate in GATES))
 
 
 def log(*text):
     print(*text, file=sys.stderr, flush=True)
-
-
-def netlist(env, temp=None, kick=None, ramp=None):
-    """The oscillator with its bias, its loads and the bench drivers."""
-    vdd, vdd33 = env["vdd"], env["vdd33"]
-    start = ""
-    if kick:
-        # An .ic on the tank leaves the prescaler's operating point unsolvable, so the tank
-        # is started by one 60 ps current pulse from the bench, which is zero afterwards.
-        start = f"ikick outp outn pulse(0 {kick:.3g} 0 20p 20p 60p 1)\n"
-    # The drift runs keep the corner's process and supplies and set their own temperature, which
-    # overrides the header's; every log is checked for the temperature it ran at.
-    heat = f".temp {temp:g}\n" if temp is not None else ""
-    return preamble(env) + heat + f"""
-* supplies, the core supply feeds only the oscillator and its buffer
-vcore vdd33c 0 dc {vdd33}
-vaux vdd33a 0 dc {vdd33}
-vlogic vdd 0 dc {vdd}
-
-* bias, with diode loads on the outputs this bench does not use
-vpd pd_in 0 dc 0
-xpdbuf pd pd_in vdd 0 sg13g2_buf_1
-xbias vdd33a 0 pd ib_cp ib_vco ib_pre ib_buf ib_ota bias
-xdcp ib_cp ib_cp 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdota ib_ota ib_ota 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* band code and tuning voltage
-vband0 band0_in 0 dc 0
-vband1 band1_in 0 dc 0
-vband2 band2_in 0 dc 0
-xband0 band0 band0_in vdd 0 sg13g2_buf_1
-xband1 band1 band1_in vdd 0 sg13g2_buf_1
-xband2 band2 band2_in vdd 0 sg13g2_buf_1
-vvt vtune_in 0 dc {CENTRE} ac 1
-rvt vtune_in vtune 1k
-
-* oscillator
-xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco outp outn vco
-
-* output buffer into 100 fF a side
-xbuf vdd33c 0 outp outn ib_buf bufp bufn out_buffer
-cbufp bufp 0 100f
-cbufn bufn 0 100f
-
-* prescaler at divide by 8, its output into a kit inverter
-* Newton finds no operating point with the prescaler powered, so it gets its own supply, which is
-* off in the operating point and rises over the first 2 ns of each transient. A 0.5 ns ramp stopped
-* a third of the ff_cold points with "timestep too small" in the prescaler and bias HBTs.
-vprescaler vdd33p 0 pwl(0 0 {ramp or PRESCALER_RAMP:.3g} {vdd33})
-vmc mc_in 0 dc 0
-xmcbuf mc mc_in vdd 0 sg13g2_buf_1
-xpre vdd33p vdd 0 outp outn mc ib_pre pout prescaler
-xpload pout_load pout vdd 0 sg13g2_inv_1
-
-{start}.option method=trap
-* A little damping in the trapezoidal rule (xmu 0.49) is needed beside the slow prescaler ramp: without
-* it a fifth of the ff_cold points stop with "timestep too small" near 5 ns in the bias and core HBTs.
-.option xmu=0.49
-* Some band codes leave the operating point unsolved (gmin and source stepping fail) unless
-* every node has a path to ground, so 1 Tohm shunts are added, far below any current here.
-.option rshunt=1e12
-"""
 
 
 def check_temperature(text, temp, name):
@@ -127,23 +65,16 @@ def check_temperature(text, temp, name):
 
 def operating_deck(env):
     """Tank DC level, taps and small-signal vtune capacitance at the bias point, with the prescaler unpowered."""
-    lines = ["op", "let tank_dc = v(outp)", 'echo "tank_dc $&tank_dc"',
-             "let tap_low = v(xvco.tap0)", 'echo "tap_low $&tap_low"',
-             f"let tap_high = v(xvco.tap{SLICES - 1})", 'echo "tap_high $&tap_high"']
-    for vtune in CIN_POINTS:
-        lines += [f"alter vvt dc = {vtune}", "ac lin 1 1e6 1e6",
-                  "let cin = abs(imag(i(vvt))) / (2 * pi * 1e6)", f'echo "cin {vtune} $&cin"']
-    return f"* vco bench, operating point\n{netlist(env)}.control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    return deck.fill("vco_operating", env, low=CIN_POINTS[0], centre=CIN_POINTS[1], high=CIN_POINTS[2],
+                     prescaler_ramp=PRESCALER_RAMP)
 
 
-def transient_deck(env, points, tag, temp, kick=KICK, ramp=PRESCALER_RAMP):
-    lines = []
-    for index, (band, vtune) in enumerate(points):
-        lines += [f"alter vband{bit} dc = {env['vdd'] * ((band >> bit) & 1)}" for bit in range(3)]
-        lines += [f"alter vvt dc = {vtune}", f"tran {STEP} {STOP:.4e} 0 {STEP}",
-                  f"wrdata {tag}_{index}.txt {VECTORS}"]
-    return (f"* vco bench, transient {tag}\n{netlist(env, temp, kick, ramp)}.control\n" + "\n".join(lines)
-            + "\n.endc\n.end\n")
+def transient_deck(env, band, vtune, temp, kick=KICK, ramp=PRESCALER_RAMP):
+    # The drift runs keep the corner's process and supplies and set their own temperature, which
+    # overrides the header's; every log is checked for the temperature it ran at.
+    return deck.fill("vco_transient", env, temperature=temp, band0=band & 1, band1=band >> 1 & 1,
+                     band2=band >> 2 & 1, vtune=vtune, prescaler_ramp=float(f"{ramp:.3g}"),
+                     kick=float(f"{kick:.3g}"), step=STEP, stop=float(f"{STOP:.4e}"))
 
 
 def parse_log(text, key):
@@ -192,37 +123,37 @@ def measure_point(data, band, vtune, vdd33):
     }
 
 
-def simulate(env, points, tag, temp):
-    """Run the points in one deck. A point that stops with "timestep too small" is run again alone with
-    another prescaler ramp or start pulse, which changes its path but not its step."""
-    folder = env["dir"] / tag
-    files = {index: folder / f"{tag}_{index}.txt" for index in range(len(points))}
+def simulate_point(env, folder, name, band, vtune, temp):
+    """One point in its own run. A point that stops with "timestep too small" is run again with another
+    prescaler ramp or start pulse, which changes its path but not its step. Returns the data file."""
     try:
-        text = run(transient_deck(env, points, tag, temp), folder, tag)
+        text = run(transient_deck(env, band, vtune, temp), folder / name, name)
     except SimulationError:
-        text = (folder / f"{tag}.log").read_text(errors="replace") if (folder / f"{tag}.log").exists() else ""
-        failed = vco_measure.failed_transients(text)
-        if not failed:
+        log_path = folder / name / f"{name}.log"
+        text = log_path.read_text(errors="replace") if log_path.exists() else ""
+        if not vco_measure.failed_transients(text):
             raise
-        for index in sorted(failed):
-            for attempt, (ramp, kick) in enumerate(RETRIES_WITH, 1):
-                name = f"{tag}_retry{index}_{attempt}"
-                try:
-                    retry = run(transient_deck(env, [points[index]], name, temp, kick, ramp), folder / name, name)
-                except SimulationError as error:
-                    log(f"{name}: {error}")
-                    continue
-                check_temperature(retry, temp, name)
-                files[index] = folder / name / f"{name}_0.txt"
-                RETRIES.append(name)
-                break
-            else:
-                raise SimulationError(f"{tag}: point {points[index]} stopped in every retry") from None
-    check_temperature(text, temp, tag)
+        for attempt, (ramp, kick) in enumerate(RETRIES_WITH, 1):
+            retry = f"{name}_retry{attempt}"
+            try:
+                text = run(transient_deck(env, band, vtune, temp, kick, ramp), folder / retry, retry)
+            except SimulationError as error:
+                log(f"{retry}: {error}")
+                continue
+            check_temperature(text, temp, retry)
+            RETRIES.append(retry)
+            return folder / retry / "point.txt"
+        raise SimulationError(f"{name}: point {(band, vtune)} stopped in every retry") from None
+    check_temperature(text, temp, name)
+    return folder / name / "point.txt"
+
+
+def simulate(env, points, tag, temp):
+    """Run the points one after another, each in its own run under the tag's folder."""
     results = []
     for index, (band, vtune) in enumerate(points):
-        data = read_wrdata(files[index], COLUMNS)
-        result = measure_point(data, band, vtune, env["vdd33"])
+        path = simulate_point(env, env["dir"] / tag, f"{tag}_{index}", band, vtune, temp)
+        result = measure_point(read_wrdata(path, COLUMNS), band, vtune, env["vdd33"])
         result["temp"] = temp
         results.append(result)
     return results

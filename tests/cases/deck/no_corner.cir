@@ -1,0 +1,3 @@
+* deck test: no corner line
+.param width = 2u
+.end

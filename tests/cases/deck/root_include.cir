@@ -1,0 +1,4 @@
+* deck that includes a project file
+.include corner.spice
+.include $ROOT/circuits/divider.sp
+.end
