@@ -20,6 +20,15 @@ SOURCES = ["div_counter.sv", "regs.sv", "spread.sv", "band_search.sv", "lock_det
 TOP = "gerspan_logic"
 CASE_MODULES = ["test_reset", "test_cases", "test_spread"]
 
+# the analog macro's Verilog view driven by the logic, compared with lock_from_reset around the model
+MACRO_SOURCES = [ROOT / "rtl" / name for name in SOURCES] + [ROOT / "views" / "gerspan_analog.v",
+                                                             BENCH / "macro_top.sv"]
+MACRO_TOP = "macro_top"
+MACRO_MODULES = ["test_macro"]
+MACRO_REFERENCE = "lock_from_reset"
+MACRO_FIGURES = ["macro_band", "model_band", "macro_tap", "model_tap", "macro_locked_us", "model_locked_us",
+                 "macro_lock_error_pct", "macro_freq_error_ppm"]
+
 
 class BenchError(RuntimeError):
     pass
@@ -38,13 +47,15 @@ def run_dir():
     return folder.resolve()
 
 
-def simulate(folder, modules, environment, only=None):
+def simulate(folder, modules, environment, only=None, sources=None, top=TOP):
     """Builds the RTL and runs the cocotb modules in one Icarus process. Returns the xUnit results."""
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
+    folder.mkdir(parents=True, exist_ok=True)
     build = folder / "sim_build"
-    runner.build(sources=[ROOT / "rtl" / name for name in SOURCES], hdl_toplevel=TOP, build_dir=build,
+    sources = sources or [ROOT / "rtl" / name for name in SOURCES]
+    runner.build(sources=sources, hdl_toplevel=top, build_dir=build,
                  always=True, timescale=("1ns", "1ps"), log_file=folder / "build.log")
     # the runner hands this process's sys.path to the simulator's Python
     for path in (str(ROOT), str(BENCH)):
@@ -52,7 +63,7 @@ def simulate(folder, modules, environment, only=None):
             sys.path.insert(0, path)
     results = folder / "results.xml"
     results.unlink(missing_ok=True)
-    runner.test(test_module=",".join(modules), hdl_toplevel=TOP, build_dir=build, test_dir=folder,
+    runner.test(test_module=",".join(modules), hdl_toplevel=top, build_dir=build, test_dir=folder,
                 results_xml=str(results), extra_env=environment,
                 log_file=folder / "sim.log", seed=1, testcase=only)
     if not results.exists():
@@ -84,10 +95,28 @@ def bench(only=None):
     records_path = folder / "cases.jsonl"
     records_path.unlink(missing_ok=True)
     started = cpu_seconds(), time.time()
-    results = simulate(folder, CASE_MODULES, {"GERSPAN_LOGIC_RESULTS": str(records_path)}, only)
-    cases = read_results(results)
+    macro_cases = expected_cases(MACRO_MODULES)
+    if only is None:
+        case_only = macro_only = None
+        wanted = expected_cases(CASE_MODULES) + macro_cases
+    else:
+        macro_only = [name for name in only if name in macro_cases]
+        case_only = [name for name in only if name not in macro_cases]
+        if macro_only and MACRO_REFERENCE not in case_only:
+            case_only.append(MACRO_REFERENCE)
+        wanted = case_only + macro_only
+
+    cases = []
+    if case_only is None or case_only:
+        results = simulate(folder, CASE_MODULES, {"GERSPAN_LOGIC_RESULTS": str(records_path)}, case_only)
+        cases += read_results(results)
+    # after the cases, because the macro case reads the model's lock from their records
+    if macro_only is None or macro_only:
+        environment = {"GERSPAN_LOGIC_RESULTS": str(records_path), "GERSPAN_MACRO_REFERENCE": str(records_path)}
+        results = simulate(folder / "macro", MACRO_MODULES, environment, macro_only, MACRO_SOURCES, MACRO_TOP)
+        cases += read_results(results)
     records = read_records(records_path)
-    missing = set(only or expected_cases(CASE_MODULES)) - {name for name, _, _ in cases}
+    missing = set(wanted) - {name for name, _, _ in cases}
     if missing:
         raise BenchError(f"cases missing from the results: {', '.join(sorted(missing))}")
     if "reset_known" not in records and only is None:
@@ -102,6 +131,10 @@ def bench(only=None):
     for name, message in failures:
         print(f"failed case {name}: {message}")
 
+    macro = records.get("macro_lock", {}).get("figures", {})
+    for name in MACRO_FIGURES:
+        if name in macro:
+            print(f"{name} = {macro[name]:.4f}" if isinstance(macro[name], float) else f"{name} = {macro[name]}")
     twin_cycles = sum(record["figures"].get("twin_cycles", 0) for record in records.values())
     twin_mismatches = sum(record["figures"].get("twin_mismatches", 0) for record in records.values())
     cpu = cpu_seconds() - started[0]
