@@ -42,11 +42,19 @@ def levels_at(time, signal, instants, threshold):
     return (np.interp(instants, time, signal) > threshold).astype(int)
 
 
+# A period may differ from a whole number of input cycles by this much before it counts as wrong. The
+# divider's delay moves with the modulus history (up to 0.29 cycles at ss and -40 C), so an edge that
+# lies near an input edge would flip a plain count of edges by one in pairs that sum right.
+RESIDUAL_LIMIT = 0.35
+
+
 def count_periods(clock_edges, div_edges, moduli):
     """Input cycles in each divider period against the modulus it was given.
 
-    Period k runs from div edge k to div edge k + 1 and counts the clock edges in
-    (div_edges[k], div_edges[k + 1]]. moduli[k] is what period k must count.
+    Period k runs from div edge k to div edge k + 1. Its length in input cycles comes from
+    the fractional position of each div edge among the clock edges, and it counts as
+    wrong when it rounds to another modulus than moduli[k] or lies more than
+    RESIDUAL_LIMIT from a whole number of cycles.
     """
     clock_edges = np.asarray(clock_edges, dtype=float)
     div_edges = np.asarray(div_edges, dtype=float)
@@ -57,11 +65,13 @@ def count_periods(clock_edges, div_edges, moduli):
         raise MeasureError("edge times are not strictly rising")
     if moduli.shape != (div_edges.size - 1,):
         raise MeasureError(f"{moduli.size} moduli for {div_edges.size - 1} periods")
-    if clock_edges.size == 0 or clock_edges[0] > div_edges[0] or clock_edges[-1] < div_edges[-1]:
+    if clock_edges.size < 2 or clock_edges[0] > div_edges[0] or clock_edges[-1] < div_edges[-1]:
         raise MeasureError("clock edges do not span the divider periods")
-    counts = np.searchsorted(clock_edges, div_edges[1:], side="right") - \
-        np.searchsorted(clock_edges, div_edges[:-1], side="right")
-    return {"counts": counts, "moduli": moduli, "errors": int(np.sum(counts != moduli)),
+    position = np.interp(div_edges, clock_edges, np.arange(clock_edges.size))
+    cycles = np.diff(position)
+    counts = np.rint(cycles).astype(int)
+    wrong = (counts != moduli) | (np.abs(cycles - counts) > RESIDUAL_LIMIT)
+    return {"counts": counts, "cycles": cycles, "moduli": moduli, "errors": int(np.sum(wrong)),
             "periods": int(counts.size)}
 
 

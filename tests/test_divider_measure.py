@@ -172,3 +172,24 @@ def test_growing_swing_is_refused():
 def test_too_few_cycles_raise():
     with pytest.raises(MeasureError):
         settled_swing(*tank(0.25, 0.25, cycles=8), 6, 0.02)
+
+
+def test_delay_moving_across_a_clock_edge_counts_right():
+    clock_edges = np.arange(200) * PERIOD
+    moduli = np.array([25, 26, 25, 26, 25])
+    starts = np.concatenate([[3], 3 + np.cumsum(moduli)])
+    # each div edge 0.05 cycles before or 0.25 cycles after its clock edge, in turn
+    wobble = np.array([-0.05, 0.25, -0.05, 0.25, -0.05, 0.25])
+    div_edges = (starts + wobble) * PERIOD
+    result = count_periods(clock_edges, div_edges, moduli)
+    assert result["errors"] == 0
+    assert list(result["counts"]) == list(moduli)
+
+
+def test_period_between_whole_cycles_is_an_error():
+    clock_edges = np.arange(200) * PERIOD
+    moduli = np.array([25, 25, 25])
+    div_edges = np.array([3, 28, 53.45, 78.45]) * PERIOD
+    result = count_periods(clock_edges, div_edges, moduli)
+    assert result["errors"] == 1
+    assert np.isclose(result["cycles"][1], 25.45)
