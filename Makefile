@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/gerspan.toml
 CORNER ?= tt
 
-.PHONY: all rtl layout extracted layout-plot test loop loop-full model vco bias divider pump prescaler prescaler-speed signoff lock clean
+.PHONY: all rtl layout extracted layout-plot test loop loop-full model vco bias divider pump prescaler prescaler-speed crossings flow signoff lock clean
 
 all: rtl
 
@@ -62,6 +62,16 @@ model: rtl
 
 vco bias divider pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The control logic through the kit's OpenROAD flow, then its timing at the slow and fast corners, each in a
+# session of its own. Writes build/signoff/gerspan.sim.flow/.
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
+# Each block's shortest bench at the four crossings of process, supply, temperature and passives, outside
+# CI: about 50 CPU minutes, half an hour at two ngspice runs at a time. Writes build/crossings/table.md.
+crossings: rtl extracted
+	$(PYTHON) benches/crossings.py
 
 # The drawn prescaler alone on its extracted layout; SCHEMATIC=1 simulates its schematic instead
 prescaler: extracted

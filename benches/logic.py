@@ -1,10 +1,8 @@
 """Logic bench: the RTL in Icarus under cocotb around the model, and the reset test."""
 
 import json
-import os
 import pathlib
 import re
-import resource
 import sys
 import time
 
@@ -13,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from gerspan.logic_measure import read_results  # noqa: E402
 from gerspan.measure import MeasurementError  # noqa: E402
+from gerspan.spice import cpu_seconds, run_folder  # noqa: E402
 
 BENCH = ROOT / "benches" / "logic"
 SOURCES = ["div_counter.sv", "regs.sv", "spread.sv", "band_search.sv", "lock_detect.sv", "sequencer.sv",
@@ -32,19 +31,6 @@ MACRO_FIGURES = ["macro_band", "model_band", "macro_tap", "model_tap", "macro_lo
 
 class BenchError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    """CPU time of this process and of the simulators it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def run_dir():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder.resolve()
 
 
 def simulate(folder, modules, environment, only=None, sources=None, top=TOP):
@@ -91,7 +77,7 @@ def read_records(path):
 
 
 def bench(only=None):
-    folder = run_dir()
+    folder = run_folder("logic")
     records_path = folder / "cases.jsonl"
     records_path.unlink(missing_ok=True)
     started = cpu_seconds(), time.time()
@@ -151,7 +137,7 @@ def bench(only=None):
 
 
 def lock(parameters_file):
-    folder = run_dir() / "lock"
+    folder = run_folder("logic") / "lock"
     folder.mkdir(parents=True, exist_ok=True)
     records_path = folder / "cases.jsonl"
     records_path.unlink(missing_ok=True)

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 import threading
@@ -16,6 +17,20 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """CPU time of this process and of the tools it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_folder(name):
+    """signoff's run folder, or build/NAME for a run by hand."""
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder.resolve()
 
 
 def bench_env():

@@ -1,0 +1,42 @@
+# Gerspan control logic in the kit's OpenROAD flow (run by flow/run.sh)
+
+export DESIGN_NAME     = gerspan_logic
+export DESIGN_NICKNAME = gerspan_logic
+export PLATFORM        = ihp-sg13g2
+
+GERSPAN_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+# LOGIC_SOURCES
+include $(GERSPAN_ROOT)/rtl/Makefile.inc
+
+export VERILOG_FILES      = $(addprefix $(GERSPAN_ROOT)/,$(LOGIC_SOURCES))
+export SDC_FILE           = $(GERSPAN_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# The flow unsets SDC_FILE before its CTS hook, which reads the constraints again.
+export GERSPAN_SDC = $(SDC_FILE)
+
+# Repair at both corners of the platform's Liberty, not the typical one alone
+export CORNERS = slow fast
+export SETUP_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN  = 0.1
+export TNS_END_PERCENT    = 100
+
+# floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+export MAKE_TRACKS      = $(GERSPAN_ROOT)/flow/tracks.tcl
+
+# The Liberty's fanout limit of 8 binds the clock tree too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Timing repair after the tree runs in the hook, once the port delays can count from the built tree.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(GERSPAN_ROOT)/flow/post_cts.tcl
+
+# routing
+export FASTROUTE_TCL = $(GERSPAN_ROOT)/flow/fastroute.tcl
+
+# Fillers only: the platform's list also places decap cells.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

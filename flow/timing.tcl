@@ -1,0 +1,45 @@
+# One corner of the routed logic in its own session, with the on-chip variation derate
+
+# The flow extracts one set of parasitics (the kit's nominal RC rules), so both corners read the same SPEF.
+read_liberty $::env(GERSPAN_LIBERTY)
+read_db $::env(GERSPAN_ODB)
+read_spef $::env(GERSPAN_SPEF)
+
+set ::clock_tree_built 1
+source $::env(GERSPAN_SDC)
+set_propagated_clock [all_clocks]
+
+puts "--- corner $::env(GERSPAN_CORNER)"
+puts "--- check_setup"
+check_setup -verbose
+
+# without the derate, so that its effect shows
+puts "--- slack max underated"
+report_checks -path_delay max -format slack_only -digits 4
+puts "--- slack min underated"
+report_checks -path_delay min -format slack_only -digits 4
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+puts "--- slack max"
+report_checks -path_delay max -format slack_only -digits 4
+report_worst_slack -max -digits 4
+puts "--- slack min"
+report_checks -path_delay min -format slack_only -digits 4
+report_worst_slack -min -digits 4
+
+# The derate as the timer holds it, read back from its own constraints
+puts "--- derate"
+set written [file join $::env(GERSPAN_DIR) "constraints_$::env(GERSPAN_CORNER).sdc"]
+write_sdc -no_timestamp $written
+set file [open $written]
+foreach line [split [read $file] "\n"] {
+  if {[string match "set_timing_derate*" $line]} { puts $line }
+}
+close $file
+
+puts "--- worst paths"
+report_checks -path_delay max -digits 3 -fields {slew cap fanout}
+report_checks -path_delay min -digits 3 -fields {slew cap fanout}
+puts "--- end"
