@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Closed-loop bench: the whole PLL on transistors with the MASH in d_cosim."""
 
+import argparse
 import concurrent.futures
 import copy
 import importlib.util
 import pathlib
+import shutil
 import subprocess
 import sys
 import time as clock
@@ -15,8 +17,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from gerspan import measure, spice  # noqa: E402
 from gerspan import behavioural  # noqa: E402
-from gerspan.behavioural import mash_block  # noqa: E402
-from gerspan.spice import (ROOT, SimulationError, bench_env, bench_main, figure, preamble, read_raw,  # noqa: E402
+from gerspan.deck import fill, parameters  # noqa: E402
+from gerspan.spice import (ROOT, SimulationError, bench_env, bench_main, corner_env, figure, read_raw,  # noqa: E402
                            read_wrdata, run, usage, write_phase_error)
 
 F_REF = 150e6
@@ -40,27 +42,6 @@ POWER_UP_STEP = 100e-12
 BIAS_OUTPUTS = ("v(xpll.ib_cp)", "v(xpll.ib_vco)", "v(xpll.ib_pre)", "v(xpll.ib_buf)")
 BIAS_ON = 0.5           # a mirror gate above this carries current
 BIAS_DRIFT = 3e-3       # at most this much movement over the last 100 ns
-# Bench parts of the power-up run alone. As the tails come up, a balanced prescaler clock lets the CML
-# ring self-oscillate and a balanced tank lets the oscillator start, and at the power-up run's long
-# steps both blow up Newton ("timestep too small" at 170 to 350 ns). An offset on the prescaler's
-# input followers holds its clock still, and a resistor across the tank holds the oscillator off.
-# The PFD's divider input takes the reference through a kit inverter, so that UP sets at each rising
-# edge and DN at the next falling one, and the snapshot at 700 ns (1.3 ns after a falling edge) holds
-# the PFD at rest with div high. The counters of a later run start with div high or low, and neither
-# is a rising edge, so a run with the pump free from the start begins with no pulse. The reference
-# gives only its last two cycles, because every PFD pulse before them would cost steps for nothing.
-# With Q4 still, the AC-coupled output stage sits at its own threshold and leaves pout at mid-rail,
-# where the counters of a later run start from an operating point that half opens every TSPC stage
-# (at ss_hot on the extracted prescaler their first period counted 18 where 25 was loaded), so 5 uA
-# into the stage's input holds pout low, as in the divider bench.
-# None of these nodes is in the snapshot, and no later run has these parts.
-POWER_UP_HOLDS = (
-    "Iclock_hold_p 0 xpll.xdivider.xprescaler.basep DC 30u",
-    "Iclock_hold_n xpll.xdivider.xprescaler.basen 0 DC 30u",
-    "Iout_hold 0 xpll.xdivider.xprescaler.outa DC 5u",
-    "Rtank_hold xpll.tankp xpll.tankn 20",
-    "xinv_div div refin vdd 0 sg13g2_inv_2",
-)
 # Counter flip-flops at the start of every run with counters, as q and its held inner node qn. The
 # prescaler only starts dividing once the kicked tank has grown (3.3 ns at tt), and with the P counter
 # at 00 its first division came 0.2 ns later and counted 26 where 25 was loaded (tt, extracted
@@ -96,7 +77,6 @@ LOCKED_CYCLES = 10
 VTUNE_LEVELS = (0.6, 0.9, 1.2, 1.5, 1.8)
 VTUNE_START = 4e-9
 VTUNE_HOLD = 5e-9
-VTUNE_SOURCE = 500.0
 
 # The loop is the longest chain of a sign-off run, so its ngspice runs go ahead of the other benches'.
 PRIORITY = -10
@@ -111,6 +91,10 @@ SENSE = "i(v.xpll.vpump_sense)"
 FILTER_NODES = {"cpout": "xpll.cpout", "c1": "xpll.xfilter.c1", "vtune": "vtune", "dummy": "xpll.xcp.dummy"}
 SHORT_SAVE = ["v(ref)", "v(div)", *TANK]
 FULL_SAVE = SHORT_SAVE + ["v(s0)", "v(s1)", "v(late)", "v(vtune)", SENSE, "i(vvdd33)", "i(vvdd)"]
+TRIAL_SAVE = [*TANK, "v(vtune)", "v(ref)"]
+VTUNE_SAVE = ["i(vvtune)", "v(vtune)"]
+# save_set of benches/loop_run.cir, from 1
+SAVE_SETS = (SHORT_SAVE, FULL_SAVE, TRIAL_SAVE, VTUNE_SAVE)
 
 
 def log(*text):
@@ -122,27 +106,13 @@ def ref_edges(first, end):
     return first + T_REF * np.arange(count)
 
 
-def ref_source(edges):
-    """PWL of the reference clock with a rising edge at each time given and 50% duty."""
-    if not len(edges):
-        return "Vrefsrc refsrc 0 0"
-    points = ["0 0"]
+def reference_points(edges):
+    """PWL points of the reference clock, one cycle a line, with a rising edge at each time given and 50% duty."""
+    lines = []
     for rise in edges:
         fall = rise + T_REF / 2
-        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
-    lines = ["Vrefsrc refsrc 0 PWL("]
-    lines += ["+ " + " ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
-    return "\n".join(lines + ["+ )"])
-
-
-def register_levels():
-    """Static register bits reach the analog blocks through kit buffers, one for each level.
-
-    Every static bit of one level shares a buffer, because each buffer costs four PSP transistors
-    at every time step and the bits never move during a run.
-    """
-    return "\n".join(["Vreg_high reg_high_in 0 {vdd}", "xbuf_high reg_high reg_high_in vdd 0 sg13g2_buf_1",
-                      "Vreg_low reg_low_in 0 0", "xbuf_low reg_low reg_low_in vdd 0 sg13g2_buf_1"])
+        lines.append(f"+ {rise:.6e} 0 {rise + EDGE:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + EDGE:.6e} 0")
+    return "".join(line + "\n" for line in lines)
 
 
 def level(bit):
@@ -195,114 +165,60 @@ def counter_start(vdd):
     return ".ic " + " ".join(nodes)
 
 
-def analog_top(counters=True, vtune_driven=False):
-    """circuits/pll.sp with the 0 V pump sense, the counters left out for the power-up, vtune off the filter.
+def deck(env, folder, band, tap, end, edges, release, vvp, save, cosim=True, state=None, drive=False):
+    """One loop run: benches/loop_power_up.cir when env has no snapshot yet, else benches/loop_run.cir.
 
-    With the counters in, pout sits at mid-rail at DC and half opens every TSPC stage, so the
-    whole loop has no operating point. The power-up run holds mc low instead; the counters then
-    start in later runs from a snapshot in which pout sits at a rail.
+    The run's data files go into folder. release None holds the pump at its preset tap for the whole
+    run, 0 frees it from the start and a time frees it then. state gives the starting voltages of the
+    filter nodes (the preset tap if None). drive takes vtune off the filter and steps it through 500 Ohm.
     """
-    text = (ROOT / "circuits/pll.sp").read_text()
-    pump = "xcp vdd33 vdd vss up upb dn dnb icp0 icp1 icp2 icp3 pre_en pre0 pre1 pre2 ib_cp ib_ota cpout cp"
-    divider = "xdivider vdd33 vdd vss tankp tankn s0 s1 ib_pre pout mc div divider"
-    loop_filter = "xfilter cpout vtune vss loop_filter"
-    for instance in (pump, divider, loop_filter):
-        if instance not in text:
-            raise SimulationError(f"circuits/pll.sp no longer has the instance: {instance}")
-    text = text.replace(pump, pump.replace(" cpout cp", " pump_out cp") + "\nVpump_sense pump_out cpout 0")
-    if vtune_driven:
-        text = text.replace(loop_filter, loop_filter.replace(" vtune ", " vtune_filter "))
-    if counters:
-        return "\n".join([f".include {ROOT / 'circuits/divider.sp'}", text])
-    return "\n".join([
-        ".subckt divider_start vdd33 vdd vss clkp clkn s0 s1 ib pout mc div",
-        "xprescaler vdd33 vdd vss clkp clkn vss ib pout prescaler",
-        ".ends divider_start",
-        text.replace(divider, divider + "_start"),
-    ])
-
-
-def deck(env, band, tap, end, edges, release, vvp, save, cosim=True, state=None, drive=None):
-    """One loop run: the power-up top without counters when env has no snapshot yet, else the whole top.
-
-    release None holds the pump at its preset tap for the whole run, 0 frees it from the start and a
-    time frees it then. state gives the starting voltages of the filter nodes (the preset tap if None).
-    drive, when given, holds the lines of a bench source that takes over vtune from the filter.
-    """
-    icp = " ".join(level((ICP_CODE >> i) & 1) for i in range(4))
-    pre = " ".join(level((tap >> i) & 1) for i in range(3))
-    bands = " ".join(level((band >> i) & 1) for i in range(3))
+    icp = [level((ICP_CODE >> i) & 1) for i in range(4)]
+    pre = [level((tap >> i) & 1) for i in range(3)]
+    bands = [level((band >> i) & 1) for i in range(3)]
     if release is None:
-        pre_en, pre_net = "", "reg_high"
+        pre_net = "reg_high"
     elif release <= 0:
-        pre_en, pre_net = "", "reg_low"
+        pre_net = "reg_low"
     else:
-        pre_en, pre_net = (f"Vpre_en pre_en_reg 0 PWL(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)\n"
-                           "xbuf_pre_en pre_en pre_en_reg vdd 0 sg13g2_buf_1"), "pre_en"
-    if cosim:
-        logic, s_nets = mash_block(vvp, N_INT, N_FRAC, FIRST_EDGE / 2), "s0 s1"
-    else:
-        logic, s_nets = "* no modulator: the divider holds N = 25", "reg_high reg_low"
+        pre_net = "pre_en"
+    s_nets = ["s0", "s1"] if cosim else ["reg_high", "reg_low"]
     state = preset_state(TAPS[min(tap, 6)]) if state is None else state
     snapshot = env.get("snapshot")
-    supplies = ["Vvdd33 vdd33 0 {vdd33}", "Vvdd vdd 0 {vdd}"]
-    top = [analog_top(vtune_driven=drive is not None)]
-    max_step = STEP
+
+    # register levels in the pll's port order, and the reference
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pll_pins.txt").write_text("+ " + " ".join(s_nets + icp + [pre_net] + pre + bands + ["reg_low"]) + "\n")
+    (folder / "ref.pwl").write_text(reference_points(edges))
+
     if snapshot is None:
-        top = [analog_top(counters=False)]
-        supplies = [f"Vvdd33 vdd33 0 PWL(0 0 {RAMP:.3e} {{vdd33}})", f"Vvdd vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})"]
+        if list(save) != list(BIAS_OUTPUTS) or release is not None or cosim or drive or not len(edges):
+            raise SimulationError("the power-up run takes the bias outputs, preset, no modulator and reference edges")
         initial = [".ic " + " ".join(f"v({node})={value:.5f}" for node, value in state.items())]
-        snap = "wrnodev startup.ic"
-        max_step = POWER_UP_STEP
-        tank = ["* the prescaler clock and the oscillator held still while the supplies ramp", *POWER_UP_HOLDS]
-    else:
-        initial = snapshot_lines(snapshot, state) + [counter_start(env["vdd"])]
-        snap = ""
-        tank = ["* one current pulse that starts the tank", "Ikick xpll.tankp xpll.tankn PULSE(0 4m 0 20p 20p 60p 1)"]
-    return "\n".join([
-        f"* gerspan loop at {env['corner']}, band {band}, tap {tap}",
-        preamble(env),
-        *top,
-        *supplies,
-        "",
-        "* reference through 50 ohm and a kit buffer",
-        ref_source(edges),
-        "Rref refsrc refin 50",
-        "xbuf_ref ref refin vdd 0 sg13g2_buf_2",
-        "",
-        "* register bits",
-        register_levels(),
-        pre_en,
-        "",
-        logic,
-        "",
-        f"xpll vdd33 vdd 0 ref {s_nets} {icp} {pre_net} {pre} {bands} reg_low",
-        "+ clk_outp clk_outn div late vtune pll",
-        "Cload_p clk_outp 0 100f",
-        "Cload_n clk_outn 0 100f",
-        "",
-        "* starting voltages",
-        *initial,
-        *tank,
-        *(drive or []),
-        ".save " + " ".join(save),
-        ".option method=trap rshunt=1e12",
-        f".tran {STEP:.3e} {end:.6e} 0 {max_step:.3e}",
-        ".control",
-        "set filetype=binary",
-        "run",
-        f"write loop.raw {' '.join(save)}",
-        snap,
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ])
+        (folder / "snapshot.ic").write_text("\n".join(initial) + "\n")
+        return fill("loop_power_up", env, inline=True, tstop=f"{end:.6e}")
+
+    # starting state, and the modulator's word, also read when it is left out
+    initial = snapshot_lines(snapshot, state) + [counter_start(env["vdd"])]
+    (folder / "snapshot.ic").write_text("\n".join(initial) + "\n")
+    word = [behavioural.word_bits(N_INT, 5), behavioural.word_bits(N_FRAC, behavioural.FRACTION_BITS)]
+    (folder / "mash_word.txt").write_text("".join("+ " + " ".join(bits) + "\n" for bits in word))
+    image = folder / "mash11.vvp"
+    if cosim and pathlib.Path(vvp).resolve() != image.resolve():
+        shutil.copyfile(vvp, image)
+    sets = [list(entry) for entry in SAVE_SETS]
+    if list(save) not in sets:
+        raise SimulationError("the loop deck saves no set " + " ".join(save))
+    timed = release is not None and release > 0
+    return fill("loop_run", env, inline=True, tstop=f"{end:.6e}", edges=int(len(edges) > 0), cosim=int(cosim),
+                release=f"{release:.6e}" if timed else 0, release_end=f"{release + EDGE:.6e}" if timed else 0,
+                vtune_driven=int(bool(drive)), save_set=sets.index(list(save)) + 1,
+                rst_release=f"{FIRST_EDGE / 2:.4e}", rst_release_end=f"{FIRST_EDGE / 2 + 10e-12:.4e}")
 
 
-def simulate(env, name, band, tap, end, edges, release, vvp, save, cosim=True, state=None, drive=None):
+def simulate(env, name, band, tap, end, edges, release, vvp, save, cosim=True, state=None, drive=False):
     folder = env["dir"] / name
-    text = deck(env, band, tap, end, edges, release, vvp, save, cosim, state, drive)
+    text = deck(env, folder, band, tap, end, edges, release, vvp, save, cosim, state, drive)
     steps, cpu = usage(run(text, folder, name, nice=PRIORITY), name)
     data = read_raw(folder / "loop.raw")
     if data["time"][-1] < 0.999 * end:
@@ -343,6 +259,7 @@ def start_up(env, vvp):
 
     The tank is not kicked here: it starts in every later run, whose .ic leaves it free.
     """
+    # only the reference's last two cycles, because every PFD pulse before them would cost steps for nothing
     edges = ref_edges(FIRST_EDGE, POWER_UP_END)[-2:]
     since_fall = POWER_UP_END - (edges[-1] + T_REF / 2)
     if not 0.8e-9 < since_fall < T_REF / 2:
@@ -367,17 +284,10 @@ def vtune_load(env, vvp):
     The whole top runs from the snapshot at the centre band with the pump in preset, and no reference
     edges, so that its step count stays low.
     """
-    points = [f"0 {VTUNE_LEVELS[0]}"]
-    for index, value in enumerate(VTUNE_LEVELS[1:]):
-        step = VTUNE_START + index * VTUNE_HOLD
-        points += [f"{step:.4e} {VTUNE_LEVELS[index]}", f"{step + EDGE:.4e} {value}"]
-    drive = ["* vtune stepped through 500 Ohm, the filter left on its own node",
-             "Vvtune vtune_source 0 PWL(" + " ".join(points) + ")",
-             f"Rvtune vtune_source vtune {VTUNE_SOURCE:g}"]
     end = VTUNE_START + (len(VTUNE_LEVELS) - 1) * VTUNE_HOLD + 0.1e-9
     state = dict(preset_state(TAPS[CENTRE_TAP]), vtune=VTUNE_LEVELS[0])
     data, steps, cpu = simulate(env, "vtune_load", CENTRE_BAND, CENTRE_TAP, end, [], None, vvp,
-                                ["i(vvtune)", "v(vtune)"], cosim=False, state=state, drive=drive)
+                                VTUNE_SAVE, cosim=False, state=state, drive=True)
     starts = VTUNE_START + VTUNE_HOLD * np.arange(len(VTUNE_LEVELS) - 1)
     load = measure.step_capacitance(data["time"], -data["i(vvtune)"], starts, np.diff(VTUNE_LEVELS), VTUNE_HOLD)
     middles = 0.5 * (np.array(VTUNE_LEVELS[1:]) + np.array(VTUNE_LEVELS[:-1]))
@@ -409,7 +319,7 @@ def trial_frequency(env, band, tap, vvp):
     """Oscillator frequency, the vtune that the pump really holds and the reference delay, at one band and tap in preset."""
     edges = ref_edges(FIRST_EDGE, TRIAL_END)
     data, steps, cpu = simulate(env, f"trial_b{band}_t{tap}", band, tap, TRIAL_END, edges, None, vvp,
-                                [*TANK, "v(vtune)", "v(ref)"], cosim=False)
+                                TRIAL_SAVE, cosim=False)
     window = data["time"] >= TRIAL_FROM
     held = float(np.mean(data["v(vtune)"][window]))
     delay = reference_delay(data, edges[edges < TRIAL_END - 1e-9], env["vdd"] / 2)
@@ -536,29 +446,8 @@ def settling_run(env, vvp, preset, cvar):
     folder = env["dir"] / "settling"
     folder.mkdir(parents=True, exist_ok=True)
     params = settling_params(preset, cvar)
-    icp = " ".join(level((ICP_CODE >> i) & 1) for i in range(4))
-    pre = " ".join(level((preset["tap"] >> i) & 1) for i in range(3))
-    core = "\n".join([
-        "* transistor PFD, pump with its buffer, filter and bias",
-        "Vvdd33 vdd33 0 {vdd33}",
-        "xbias vdd33 0 reg_low ib_cp ib_vco ib_pre ib_buf ib_ota bias",
-        *[f"xload_{name} {name} {name} 0 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
-          for name in ("ib_vco", "ib_pre", "ib_buf")],
-        "xpfd vdd 0 ref div up upb dn dnb late pfd",
-        f"xcp vdd33 vdd 0 up upb dn dnb {icp} pre_en {pre} ib_cp ib_ota pump_out cp",
-        "Vpump_sense pump_out cpout 0",
-        "xfilter cpout vtune 0 loop_filter",
-        "* the oscillator's varactor input, as measured at this corner",
-        f"Cvar vtune 0 {cvar:.4e}",
-        register_levels(),
-        f"Vpre_en pre_en_reg 0 PWL(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + EDGE:.6e} 0)",
-        "xbuf_pre_en pre_en pre_en_reg vdd 0 sg13g2_buf_1",
-    ])
-    held = preset["held"]
-    initial = f".ic v(xfilter.c1)={held:.4f} v(cpout)={held:.4f} v(vtune)={held:.4f}"
     data_path = folder / "settling.txt"
-    text = behavioural.loop_deck(params, preamble(env), vvp, data_path, core=core, traces=SETTLING_TRACES,
-                                 initial=initial)
+    text = behavioural.settling_deck(params, env, vvp, folder, preset["tap"], cvar, RELEASE, EDGE)
     steps, cpu = usage(run(text, folder, "settling", nice=PRIORITY), "settling")
     data = read_wrdata(data_path, SETTLING_TRACES)
     stop = behavioural.run_length(params)
@@ -814,5 +703,28 @@ def main(env=None):
     figure("wall_s", clock.monotonic() - started)
 
 
+def files_by_hand(arguments):
+    """Write the data files of loop_power_up, or with --startup those of a 12 ns loop_run at the centre band
+    and tap with the modulator and the pump in preset, and print the parameters that go with them."""
+    parser = argparse.ArgumentParser(description="Data files of a loop deck run by hand.")
+    parser.add_argument("--files", metavar="FOLDER", required=True)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--startup", help="startup.ic of a power-up run")
+    options = parser.parse_args(arguments)
+    folder = pathlib.Path(options.files)
+    env = corner_env(options.corner, folder)
+    if options.startup:
+        env["snapshot"] = pathlib.Path(options.startup)
+        text = deck(env, folder, CENTRE_BAND, CENTRE_TAP, ALIGN_END, ref_edges(FIRST_EDGE, ALIGN_END), None,
+                    build_vvp(env["dir"]), SHORT_SAVE)
+    else:
+        text = deck(env, folder, CENTRE_BAND, CENTRE_TAP, POWER_UP_END, ref_edges(FIRST_EDGE, POWER_UP_END)[-2:],
+                    None, None, list(BIAS_OUTPUTS), cosim=False)
+    print(" ".join(f"--param {name}={value}" for name, value in parameters(text).items()))
+    return 0
+
+
 if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        sys.exit(files_by_hand(sys.argv[1:]))
     bench_main("loop", main, measure.MeasurementError, ValueError)

@@ -16,8 +16,8 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from gerspan import behavioural, measure  # noqa: E402
-from gerspan.spice import (ROOT, SimulationError, bench_env, bench_main, figure, preamble,  # noqa: E402
-                           read_wrdata, run, usage, write_phase_error)
+from gerspan.spice import (ROOT, SimulationError, bench_env, bench_main, figure, read_wrdata, run,  # noqa: E402
+                           usage, write_phase_error)
 
 WINDOW = 64
 AVERAGE = 32
@@ -45,9 +45,9 @@ def build_vvp():
     return vvp
 
 
-def simulate(folder, text_preamble, params, vvp):
+def simulate(folder, env, params, vvp):
     data_path = folder / "loop_behavioural.txt"
-    deck = behavioural.loop_deck(params, text_preamble, vvp, data_path.name)
+    deck = behavioural.behavioural_deck(params, env, vvp, folder)
     steps, cpu = usage(run(deck, folder, "loop_behavioural"), "loop_behavioural")
     data = read_wrdata(data_path, behavioural.TRACES)
     stop = behavioural.run_length(params)
@@ -67,19 +67,20 @@ def main():
     if os.environ.get("SIGNOFF_DIR") and not arguments.header:
         env = bench_env()
         folder = env["dir"] / "loop_behavioural"
-        text_preamble = preamble(env)
         vdd = env["vdd"]
+        folder.mkdir(parents=True, exist_ok=True)
     else:
         if not arguments.header or not arguments.dir:
             raise SystemExit("outside signoff, --header and --dir are needed")
         folder = pathlib.Path(arguments.dir)
-        stdcell = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-        text_preamble = f".include {pathlib.Path(arguments.header).resolve()}\n.include {stdcell}\n"
+        folder.mkdir(parents=True, exist_ok=True)
+        cells = folder / "no_cells.spice"
+        cells.write_text("* the behavioural loop instantiates no cell of the project\n")
+        env = {"header": str(pathlib.Path(arguments.header).resolve()), "netlist": str(cells.resolve())}
         vdd = None
-    folder.mkdir(parents=True, exist_ok=True)
 
     vvp = build_vvp()
-    data, steps, cpu = simulate(folder, text_preamble, params, vvp)
+    data, steps, cpu = simulate(folder, env, params, vvp)
     time = data["time"]
     if vdd is None:
         vdd = float(np.max(data["ref"]))

@@ -41,11 +41,11 @@ def corner_setup(corner, netlist, folder):
     return env
 
 
-def point(env, frequency, folder, snapshot):
+def point(env, frequency, folder, startup):
     """One clocked run; a record that cannot be counted is a failure at that frequency, with its reason."""
     row = {"frequency_ghz": f"{frequency / 1e9:.4f}"}
     try:
-        figures = bench.run_at(env, frequency, folder, snapshot, buffered=True)
+        figures = bench.run_at(env, frequency, folder, startup, buffered=True)
     except MeasureError as error:
         steps, cpu = spice.usage((pathlib.Path(folder) / "prescaler.log").read_text(), "prescaler")
         row.update(errors="", periods="", mc_margin_ps="", edge_offset_ps="", steps=steps, cpu_s=f"{cpu:.1f}",
@@ -60,12 +60,12 @@ def point(env, frequency, folder, snapshot):
 def sweep(corner, netlist, out):
     folder = out / netlist / corner
     env = corner_setup(corner, netlist, folder)
-    snapshot, (steps, cpu) = bench.power_up(env, folder / "power_up", buffered=True)
+    startup, (steps, cpu) = bench.power_up(env, folder / "power_up", buffered=True)
     rows, points = [], []
 
     def visit(frequency):
         nonlocal steps, cpu
-        row, errors, point_steps, point_cpu = point(env, frequency, folder / f"{frequency / 1e9:.4f}", snapshot)
+        row, errors, point_steps, point_cpu = point(env, frequency, folder / f"{frequency / 1e9:.4f}", startup)
         steps, cpu = steps + point_steps, cpu + point_cpu
         row.update(netlist=netlist, corner=corner)
         rows.append(row)

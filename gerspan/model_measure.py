@@ -1,10 +1,12 @@
 """Block measurements for the loop model: decks at one corner and the parsing of their results."""
 
+import argparse
+import pathlib
 import sys
 
 import numpy as np
 
-from gerspan import measure
+from gerspan import deck, measure
 from gerspan.spice import SimulationError, figure, preamble, read_wrdata, run, usage
 from model.parameters import Parameters
 
@@ -48,41 +50,12 @@ def echo_values(log, key):
 
 # Loop filter
 
-FILTER_LEVEL = 1.2
 FILTER_DELTA = 0.05
-FILTER_FREQUENCY = 1e6
 
 
 def filter_deck(env):
     """The filter alone with every node held by a source, so each element is read from one current."""
-    high, low = FILTER_LEVEL + FILTER_DELTA, FILTER_LEVEL - FILTER_DELTA
-    omega = 2 * np.pi * FILTER_FREQUENCY
-    control = [
-        # R1 alone carries current
-        f"alter vin dc={high}", f"alter vc1 dc={low}", f"alter vvt dc={high}", "op",
-        'echo "filter r1_current $&i(vc1)"',
-        # R3 alone carries current
-        f"alter vin dc={high}", f"alter vc1 dc={high}", f"alter vvt dc={low}", "op",
-        'echo "filter r3_current $&i(vvt)"',
-        f"alter vin dc={FILTER_LEVEL}", f"alter vc1 dc={FILTER_LEVEL}", f"alter vvt dc={FILTER_LEVEL}",
-    ]
-    for source, name in (("vin", "c2"), ("vc1", "c1"), ("vvt", "c3")):
-        others = [other for other in ("vin", "vc1", "vvt") if other != source]
-        control += [f"alter {source} ac=1"] + [f"alter {other} ac=0" for other in others]
-        control += [f"ac lin 1 {FILTER_FREQUENCY:g} {FILTER_FREQUENCY:g}",
-                    f"let admittance = -imag(i({source})) / {omega:.9e}",
-                    f'echo "filter {name} $&admittance"']
-    return f"""* loop filter elements
-{preamble(env)}
-xfilter in vtune 0 loop_filter
-vin in 0 dc {FILTER_LEVEL} ac 0
-vc1 xfilter.c1 0 dc {FILTER_LEVEL} ac 0
-vvt vtune 0 dc {FILTER_LEVEL} ac 0
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+    return deck.fill("model_filter", env, inline=True, vdelta=FILTER_DELTA)
 
 
 def filter_values(log):
@@ -103,7 +76,6 @@ def filter_values(log):
 
 # Charge pump, static
 
-FORCE_RESISTANCE = 10
 STATES = ("idle", "up", "dn")
 
 
@@ -111,44 +83,10 @@ def _logic_source(name, value):
     return f"v{name}_in {name}_in 0 {value}\nx{name}_buffer {name} {name}_in vdd 0 sg13g2_buf_1"
 
 
-def pump_block(env, code, inputs):
-    """Bias, pump and the pump's logic inputs through kit buffers; inputs maps up, upb, dn, dnb to sources."""
-    vdd = env["vdd"]
-    levels = {f"icp{bit}": f"{vdd if code >> bit & 1 else 0:g}" for bit in range(4)}
-    levels.update({"pre_en": "0", "pre0": "0", "pre1": "0", "pre2": "0"})
-    lines = [f"vvdd vdd 0 {vdd:g}", f"vvdd33 vdd33 0 {env['vdd33']:g}",
-             _logic_source("pd", "0"),
-             "xbias vdd33 0 pd ib_cp ib_vco ib_pre ib_buf ib_ota bias"]
-    for name in ("vco", "pre", "buf"):
-        lines.append(f"xload_{name} ib_{name} ib_{name} 0 0 sg13_hv_nmos w=16u l=1u ad=9.6p as=9.6p pd=33.2u ps=33.2u")
-    lines += [_logic_source(name, value) for name, value in {**inputs, **levels}.items()]
-    lines.append("xcp vdd33 vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 pre_en pre0 pre1 pre2 ib_cp ib_ota out cp")
-    return "\n".join(lines)
-
-
 def pump_deck(env):
     """Pump currents idle, UP on and DN on, for every code, with out forced over the tap voltages."""
-    vdd = env["vdd"]
-    inputs = {"up": "0", "upb": f"{vdd:g}", "dn": "0", "dnb": f"{vdd:g}"}
-    sweep = f"dc vforce {TAPS[0]:.4f} {TAPS[-1] + 0.001:.4f} {TAPS[1] - TAPS[0]:.4f}"
-    states = {"idle": [], "up": [f"alter vup_in dc={vdd:g}", "alter vupb_in dc=0"],
-              "dn": [f"alter vdn_in dc={vdd:g}", "alter vdnb_in dc=0"]}
-    control = []
-    for code in CODES:
-        control += [f"alter vicp{bit}_in dc={vdd if code >> bit & 1 else 0:g}" for bit in range(4)]
-        for state, changes in states.items():
-            control += changes + [sweep, f"wrdata pump_{code}_{state}.dat i(vforce)"]
-            control += ["alter vup_in dc=0", f"alter vupb_in dc={vdd:g}", "alter vdn_in dc=0", f"alter vdnb_in dc={vdd:g}"]
-    return f"""* pump currents at every code
-{preamble(env)}
-{pump_block(env, 0, inputs)}
-vforce force 0 {TAPS[3]:.4f}
-rforce force out {FORCE_RESISTANCE}
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+    return deck.fill("model_pump", env, inline=True, vforce=f"{TAPS[3]:.4f}", tap_first=f"{TAPS[0]:.4f}",
+                     tap_last=f"{TAPS[-1] + 0.001:.4f}", tap_step=f"{TAPS[1] - TAPS[0]:.4f}")
 
 
 def pump_currents(idle, up, down):
@@ -176,7 +114,6 @@ def at_voltage(voltages, values, vtune):
 PFD_START = 2e-9
 PFD_EDGE = 60e-12
 PFD_SETTLE = 0.3e-9
-PFD_MAX_STEP = 100e-12
 # The locked offset is expected near bleed T / Iup less this, the pump's usual widening plus the reset.
 PFD_GUESS = 0.25e-9
 
@@ -213,15 +150,13 @@ def pfd_groups(cycles, plan):
     return groups
 
 
-def _clock_source(name, edges):
-    points = ["0 0"]
+def clock_points(edges):
+    """PWL points of a clock with a rising edge at each time given and 50% duty, one cycle a line."""
+    lines = []
     for rise in edges:
         fall = rise + PERIOD / 2
-        points += [f"{rise:.6e} 0", f"{rise + PFD_EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}",
-                   f"{fall + PFD_EDGE:.6e} 0"]
-    lines = [f"v{name}_source {name}_source 0 PWL("]
-    lines += ["+ " + " ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
-    return "\n".join(lines + ["+ )"])
+        lines.append(f"+ {rise:.6e} 0 {rise + PFD_EDGE:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + PFD_EDGE:.6e} 0")
+    return "\n".join(lines) + "\n"
 
 
 def pfd_edges(offsets):
@@ -229,34 +164,23 @@ def pfd_edges(offsets):
     return ref, ref + np.array(offsets)
 
 
-def pfd_deck(env, code, vout, plan):
-    """The PFD driving the pump into out forced at vout, with ref and div through 50 ohm and kit buffers."""
+def write_pfd_clocks(folder, plan):
+    """The clocks' PWL points, pfd_ref.pwl and pfd_div.pwl, for the PFD deck in folder; returns the run's stop."""
     ref, div = pfd_edges(pfd_offsets(plan))
-    stop = ref[-1] + PERIOD
-    return f"""* PFD and pump, one phase error a cycle
-{preamble(env)}
-.param vdd={env['vdd']:g}
-{pump_block(env, code, {})}
-{_clock_source("ref", ref)}
-{_clock_source("div", div)}
-rref ref_source ref_in 50
-rdiv div_source div_in 50
-xref_buffer ref ref_in vdd 0 sg13g2_buf_2
-xdiv_buffer div div_in vdd 0 sg13g2_buf_2
-xpfd vdd 0 ref div up upb dn dnb late pfd
-* estimated wire loads
-cwref ref 0 10f
-cwdiv div 0 5f
-vforce force 0 {vout:.4f}
-rforce force out {FORCE_RESISTANCE}
-.option method=trap
-.control
-tran 2p {stop:.6e} 0 {PFD_MAX_STEP:g}
-wrdata pfd.dat v(ref) v(div) v(up) v(dn) v(late) i(vforce)
-rusage all
-.endc
-.end
-"""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pfd_ref.pwl").write_text(clock_points(ref))
+    (folder / "pfd_div.pwl").write_text(clock_points(div))
+    return ref[-1] + PERIOD
+
+
+def pfd_deck(env, code, vout, plan, folder):
+    """The PFD driving the pump into out forced at vout, with ref and div through 50 ohm and kit buffers.
+
+    The clocks' points go into folder, where the deck runs.
+    """
+    stop = write_pfd_clocks(folder, plan)
+    return deck.fill("model_pfd", env, inline=True, code=code, vout=f"{vout:.4f}", tstop=f"{stop:.6e}")
 
 
 def pfd_cycles(time, ref, div, up, dn, late, current, half):
@@ -568,7 +492,7 @@ def measure_blocks(env):
     # PFD into the pump: reset delay, UP widening and the late flag
     centre = round((bleed[code] * PERIOD / up[code] - PFD_GUESS) / 10e-12) * 10e-12
     plan = pfd_plan(centre)
-    text = run(pfd_deck(env, code, vtune, plan), folder / "pfd", "pfd")
+    text = run(pfd_deck(env, code, vtune, plan, folder / "pfd"), folder / "pfd", "pfd")
     spent("pfd", text, totals)
     data = read_wrdata(folder / "pfd" / "pfd.dat", ["ref", "div", "up", "dn", "late", "i"])
     cycles = pfd_cycles(data["time"], data["ref"], data["div"], data["up"], data["dn"], data["late"], data["i"],
@@ -589,3 +513,16 @@ def measure_blocks(env):
     parameters.check()
     return parameters, {"band": band, "vtune": vtune, "tap": tap, "code": code, "slope": pfd["slope"],
                         "history": pfd["history"]}, totals
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Write the PFD deck's clocks for a run by hand.")
+    parser.add_argument("--pfd-clocks", metavar="FOLDER", required=True, help="run folder of model_pfd")
+    parser.add_argument("--centre", type=float, default=0.55e-9, help="centre of the locked range (s), 0.55 ns at tt")
+    options = parser.parse_args(arguments)
+    write_pfd_clocks(options.pfd_clocks, pfd_plan(options.centre))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

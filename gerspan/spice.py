@@ -295,6 +295,15 @@ def snapshot_lines(path, free, device_nodes, least):
     return lines
 
 
+def write_snapshot(startup, path, free, device_nodes, least):
+    """snapshot_lines of a power-up run written as a later run's .ic file."""
+    lines = snapshot_lines(startup, free, device_nodes, least)
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def write_phase_error(path, t_ref, error, time, vtune):
     """The phase error of each reference cycle beside Vtune at its edge, for the lock-transient plot."""
     with open(path, "w") as handle:

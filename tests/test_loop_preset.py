@@ -1,5 +1,6 @@
 """The loop bench's band search, tap choice and deck text, without ngspice."""
 
+import re
 import sys
 
 import numpy as np
@@ -95,14 +96,6 @@ def test_snapshot_leaves_given_nodes_and_the_filter_inside_to_the_caller(tmp_pat
     assert text.endswith(".ic v(xpll.cpout)=1.25000 v(xpll.xcp.dummy)=1.25000 v(vtune)=1.26000")
 
 
-def test_analog_top_puts_the_sense_in_series_with_the_pump_only():
-    text = loop.analog_top()
-    assert "Vpump_sense pump_out cpout 0" in text
-    assert " ib_cp ib_ota pump_out cp" in text and "xfilter cpout vtune vss loop_filter" in text
-    driven = loop.analog_top(vtune_driven=True)
-    assert "xfilter cpout vtune_filter vss loop_filter" in driven
-
-
 def test_power_up_ends_after_a_falling_edge_of_its_last_two_reference_cycles():
     edges = loop.ref_edges(loop.FIRST_EDGE, loop.POWER_UP_END)[-2:]
     since_fall = loop.POWER_UP_END - (edges[-1] + loop.T_REF / 2)
@@ -125,3 +118,113 @@ def test_reference_delay_of_known_edges_and_a_missing_edge():
     assert loop.reference_delay(data, edges, 0.6) == pytest.approx(0.12e-9, abs=2e-12)
     with pytest.raises(SimulationError):
         loop.reference_delay(data, edges[:1], 0.6)
+
+
+def deck_lines(name, **values):
+    """The lines of a loop deck, continuation lines joined, with its .if blocks taken for values."""
+    text = (ROOT / "benches" / f"{name}.cir").read_text()
+    lines, taken = [], []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        condition = re.match(r"^\.(if|elseif)\s*\((\w+) (==|>) (\d+)\)", line)
+        if condition:
+            value, limit = values.get(condition.group(2), 0), int(condition.group(4))
+            hit = value == limit if condition.group(3) == "==" else value > limit
+        if condition and condition.group(1) == "if":
+            taken.append([hit, hit])
+        elif condition:
+            hit = hit and not taken[-1][0]
+            taken[-1] = [taken[-1][0] or hit, hit]
+        elif line.startswith(".else"):
+            taken[-1] = [True, not taken[-1][0]]
+        elif line.startswith(".endif"):
+            taken.pop()
+        elif all(active for _, active in taken):
+            lines.append(line)
+    return lines
+
+
+def top_instances(lines):
+    start = lines.index(next(line for line in lines if line.startswith(".subckt pll ")))
+    end = lines.index(".ends pll")
+    return [line for line in lines[start:end + 1] if line and not line.startswith("*")]
+
+
+def test_loop_decks_hold_the_analog_top_with_the_pump_sense():
+    # circuits/pll.sp's own lines, the pump's output through the 0 V sense
+    pll = [line for line in re.sub(r"\n\+", " ", (ROOT / "circuits/pll.sp").read_text()).splitlines()
+           if line and not line.startswith("*")]
+    pump = next(line for line in pll if line.startswith("xcp "))
+    sensed = []
+    for line in pll:
+        if line == pump:
+            sensed += [line.replace(" cpout cp", " pump_out cp"), "Vpump_sense pump_out cpout 0"]
+        else:
+            sensed.append(line)
+    assert top_instances(deck_lines("loop_run")) == sensed
+    driven = [line.replace("xfilter cpout vtune ", "xfilter cpout vtune_filter ") for line in sensed]
+    assert top_instances(deck_lines("loop_run", vtune_driven=1)) == driven
+    started = [line + "_start" if line.startswith("xdivider ") else line for line in sensed]
+    assert top_instances(deck_lines("loop_power_up")) == started
+
+
+def test_loop_deck_saves_the_sets_of_the_bench():
+    for index, vectors in enumerate(loop.SAVE_SETS, 1):
+        [save] = [line for line in deck_lines("loop_run", save_set=index) if line.startswith(".save ")]
+        assert save.split()[1:] == list(vectors)
+    [save] = [line for line in deck_lines("loop_power_up") if line.startswith(".save ")]
+    assert save.split()[1:] == list(loop.BIAS_OUTPUTS)
+
+
+def test_loop_deck_steps_vtune_at_the_bench_levels():
+    [source] = [line for line in deck_lines("loop_run", vtune_driven=1) if line.startswith("Vvtune ")]
+    points = [float(value) for value in source[source.index("(") + 1:source.index(")")].split()]
+    times, levels = points[0::2], points[1::2]
+    expected_times = [0.0]
+    expected_levels = [loop.VTUNE_LEVELS[0]]
+    for index, value in enumerate(loop.VTUNE_LEVELS[1:]):
+        step = loop.VTUNE_START + index * loop.VTUNE_HOLD
+        expected_times += [step, step + loop.EDGE]
+        expected_levels += [loop.VTUNE_LEVELS[index], value]
+    assert times == pytest.approx(expected_times) and levels == pytest.approx(expected_levels)
+
+
+@pytest.fixture
+def startup(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    path = tmp_path / "startup.ic"
+    path.write_text("".join(f".ic v(xpll.xbias.n{k})=1.0\n" for k in range(60)))
+    image = tmp_path / "image.vvp"
+    image.write_text("image")
+    env = {"header": "/models/header.spice", "netlist": "/cells/cells.spice", "vdd": 1.2, "snapshot": path}
+    return env, image, tmp_path
+
+
+def test_loop_deck_pins_and_parameters(startup):
+    env, image, folder = startup
+    edges = loop.ref_edges(loop.FIRST_EDGE, 30e-9)
+    text = loop.deck(env, folder / "run", 5, 6, 30e-9, edges, 21e-9, image, loop.FULL_SAVE)
+    pins = (folder / "run" / "pll_pins.txt").read_text().split()
+    # s0 s1, pump code 6, pre_en released, tap 6, band 5, pd low
+    assert pins == ["+", "s0", "s1", "reg_low", "reg_high", "reg_high", "reg_low", "pre_en", "reg_low", "reg_high",
+                    "reg_high", "reg_high", "reg_low", "reg_high", "reg_low"]
+    assert ".param save_set = 2" in text and ".param release = 2.100000e-08" in text
+    assert ".param release_end = 2.110000e-08" in text and ".param edges = 1" in text
+    assert (folder / "run" / "mash11.vvp").read_text() == "image"
+    assert len((folder / "run" / "ref.pwl").read_text().splitlines()) == len(edges)
+
+    plain = loop.deck(env, folder / "trial", 0, 3, 12e-9, [], None, image, loop.TRIAL_SAVE, cosim=False)
+    pins = (folder / "trial" / "pll_pins.txt").read_text().split()
+    assert pins[1:3] == ["reg_high", "reg_low"] and pins[7] == "reg_high" and pins[8:14] == ["reg_high"] * 2 + [
+        "reg_low"] + ["reg_low"] * 3
+    assert ".param edges = 0" in plain and ".param cosim = 0" in plain and ".param save_set = 3" in plain
+    assert not (folder / "trial" / "mash11.vvp").exists()
+
+
+def test_loop_deck_refuses_an_unknown_save_set_and_a_wrong_power_up(startup):
+    env, image, folder = startup
+    with pytest.raises(SimulationError):
+        loop.deck(env, folder, 4, 3, 12e-9, [], 0, image, ["v(ref)"])
+    power_up = dict(env, snapshot=None)
+    with pytest.raises(SimulationError):
+        loop.deck(power_up, folder, 4, 3, 700e-9, loop.ref_edges(2e-9, 700e-9)[-2:], None, image, loop.SHORT_SAVE,
+                  cosim=False)

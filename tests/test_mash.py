@@ -227,12 +227,8 @@ def test_cosim_integer_26(cosim_image, tmp_path):
 
 
 # Behavioural loop deck around the modulator
-def test_loop_deck_word_and_step():
+def test_word_bits_and_the_reference_step():
     assert behavioural.word_bits(25, 5) == ["one", "one", "zero", "zero", "one"]
-    deck = behavioural.loop_deck({}, "* no models", "/nowhere/mash11.vvp", "loop.txt")
-    word = " ".join(behavioural.word_bits(25, 5) + behavioural.word_bits(NOMINAL_FRAC, 24))
-    assert f"[ref_d rst_n one {word}]" in deck
-    assert 'sim_args=["/nowhere/mash11.vvp"]' in deck
 
     # a positive step brings the reference edges earlier from the end of the hold on
     params = dict(behavioural.DEFAULTS, phase_step=0.5e-9, cycles=10)
@@ -244,8 +240,57 @@ def test_loop_deck_word_and_step():
     assert np.allclose(shift[~before], -0.5e-9)
 
 
-def test_loop_deck_rejects_bad_settings():
+# Behavioural loop deck and its data files
+DECK_ENV = {"header": "/models/header.spice", "netlist": "/cells/cells.spice"}
+
+
+@pytest.fixture
+def loop_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    image = tmp_path / "image.vvp"
+    image.write_text("image")
+    return image, tmp_path / "run"
+
+
+def test_behavioural_deck_files(loop_files):
+    image, folder = loop_files
+    params = {"cycles": 10, "n_int": 26, "n_frac": 1}
+    text = behavioural.behavioural_deck(params, DECK_ENV, image, folder)
+    assert 'sim_args=["mash11.vvp"]' in text
+    assert (folder / "mash11.vvp").read_text() == "image"
+
+    # n_int then n_frac, most significant bit first
+    word = (folder / "mash_word.txt").read_text().split()
+    assert word[:6] == ["+", "one", "one", "zero", "one", "zero"]
+    assert word[6] == "+" and word[7:] == ["zero"] * 23 + ["one"]
+
+    # one line a reference cycle, the first edge at first_edge and its fall half a period later
+    edges, stop = behavioural.reference_edges(dict(behavioural.DEFAULTS, **params))
+    lines = (folder / "ref.pwl").read_text().splitlines()
+    assert len(lines) == len(edges)
+    first = lines[0].split()
+    assert float(first[1]) == pytest.approx(1e-9)
+    assert float(first[5]) - float(first[1]) == pytest.approx(0.5 / 150e6, rel=1e-6)
+    assert f".param tstop = {stop:.6e}" in text
+
+
+def test_behavioural_deck_values(loop_files):
+    image, folder = loop_files
+    text = behavioural.behavioural_deck({"reset_delay": 180e-12, "icp": 300e-6, "hold": 30e-9}, DECK_ENV, image, folder)
+    assert ".param and_delay = 1.3000e-10" in text
+    assert ".param icp = 0.0003" in text
+    assert ".param pump_release = 3.000000e-08" in text
+
+
+def test_behavioural_deck_rejects_bad_settings(loop_files):
+    image, folder = loop_files
     with pytest.raises(ValueError):
-        behavioural.loop_deck({"icp_typo": 1.0}, "", "x.vvp", "loop.txt")
+        behavioural.behavioural_deck({"icp_typo": 1.0}, DECK_ENV, image, folder)
     with pytest.raises(ValueError):
-        behavioural.loop_deck({"n_int": 27}, "", "x.vvp", "loop.txt")
+        behavioural.behavioural_deck({"n_int": 27}, DECK_ENV, image, folder)
+
+
+def test_behavioural_deck_writes_the_traces_read_back():
+    text = (behavioural.deck.DECKS / "loop_behavioural.cir").read_text()
+    [line] = [line for line in text.splitlines() if line.startswith("wrdata loop_behavioural.txt")]
+    assert line.split()[2:] == [f"v({name})" for name in behavioural.TRACES]

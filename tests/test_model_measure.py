@@ -240,3 +240,35 @@ def test_oscillator_runs_other_errors_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(model_measure, "run", fake_run)
     with pytest.raises(SimulationError):
         model_measure.oscillator_runs(ENV, tmp_path, [])
+
+
+# Decks of the block measurements
+DECK_ENV = {"header": "/models/header.spice", "netlist": "/cells/cells.spice"}
+
+
+def test_pfd_clocks_follow_the_plan(tmp_path):
+    plan = mm.pfd_plan(0.3e-9)
+    offsets = mm.pfd_offsets(plan)
+    stop = mm.write_pfd_clocks(tmp_path, plan)
+    ref = [float(line.split()[1]) for line in (tmp_path / "pfd_ref.pwl").read_text().splitlines()]
+    div = [float(line.split()[1]) for line in (tmp_path / "pfd_div.pwl").read_text().splitlines()]
+    assert len(ref) == len(div) == len(offsets)
+    assert ref[0] == pytest.approx(mm.PFD_START)
+    assert np.allclose(np.diff(ref), PERIOD, rtol=1e-5)
+    # div after ref by each cycle's error, positive when the reference leads
+    assert np.allclose(np.array(div) - np.array(ref), offsets, atol=1e-15)
+    assert stop == pytest.approx(ref[-1] + PERIOD)
+    fields = (tmp_path / "pfd_ref.pwl").read_text().splitlines()[0].split()
+    assert fields[0] == "+" and fields[4] == "{vdd}"
+    assert float(fields[5]) - float(fields[1]) == pytest.approx(PERIOD / 2, rel=1e-5)
+
+
+def test_block_decks_fill(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    pfd = mm.pfd_deck(DECK_ENV, 11, 1.23456, mm.pfd_plan(0.3e-9), tmp_path)
+    assert ".param code = 11" in pfd and ".param vout = 1.2346" in pfd
+    assert ".include pfd_ref.pwl" in pfd and (tmp_path / "pfd_div.pwl").exists()
+    pump = mm.pump_deck(DECK_ENV)
+    assert ".param tap_first = 0.6300" in pump and ".param tap_last = 1.7710" in pump
+    assert ".param tap_step = 0.1900" in pump
+    assert f".param vdelta = {mm.FILTER_DELTA:g}" in mm.filter_deck(DECK_ENV)

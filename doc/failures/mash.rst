@@ -37,7 +37,21 @@ Failures met while building the modulator, its Icarus testbench and the behaviou
      - The divider's start phase is placed later by (mean N - 25) VCO periods
    * - ngspice stopped on ``.param vvp='.../mash11.vvp'``
      - numparam reads a .param value as an expression, and a path is not one
-     - The loop deck is generated in Python, which writes the path into ``sim_args``
+     - The loop decks under benches/ name the image by a fixed relative path (``sim_args=["mash11.vvp"]``),
+       and the bench copies the image into the run folder
+   * - Run by hand from a folder with capitals in its name, the behavioural loop ran without its modulator and
+       failed only in the phase measurement, with a missing divider edge
+     - ngspice lower-cases the deck, the absolute image path in ``sim_args`` included, so Icarus found no image
+       and d_cosim only warned of mismatched input and output counts
+     - The same relative path as above
+   * - A 20-cycle settling run at tt from the plain deck took 6459 steps where the same run written by Python
+       took 6408, and its phase errors moved by up to 1.0 ps
+     - numparam reads some numbers one ulp away from ngspice's own reader (``{x}`` with x = 0.2120 against a
+       literal 0.2120), and ngspice reads ``5p`` and ``5.000e-12`` one ulp apart. The loop's time steps, and
+       with them its sampled edges, follow such differences
+     - The bench fills its decks with ``inline`` (gerspan/deck.py), which writes each such parameter as the
+       number it holds, and the decks keep the number forms that the runs behind the recorded figures used.
+       The 20-cycle run then matched in every sample
    * - Icarus printed "constant selects in always_* processes are not fully supported"
      - A part select of the signed code inside ``always_comb``
      - The saturation is a continuous assignment
