@@ -27,7 +27,7 @@ Findings of the first review
      - All trial counts are kept and the nearer bracketing band wins, with a fourth window at code 0 or 7.
        cal_fail only beyond the reach of the preset taps.
      - Logic bench cases band_placed_0p3, 0p5, 0p7 and 0p95 and band_code0 and band_code7 (RTL around the
-       model with placed band tables) pass. The planted fault band_compare fails 13 of the 21 cases. The loop
+       model with placed band tables) pass. The planted fault band_compare fails 14 of the 22 cases (macro_lock among them, on a patched copy by hand). The loop
        bench runs the same rule to pick its preset band.
    * - 2
      - A lock window of one count in 64 is wider than any band miss, so locked rises with the phase still
@@ -63,10 +63,11 @@ Findings of the first review
      - serious
      - A VBE plus delta-VBE voltage across rppd drawn like R1 sets the pump and CML currents, so Icp R1
        depends on a resistor ratio.
-     - The bias bench prints bias.icp_r1_v at every corner. The crossings were run once outside CI on the
-       bias block alone (doc/failures/bias.rst gives the figures). The model bench prints bandwidth at every
-       corner (1.84 MHz at tt and ss_hot in signoff sim). Model bandwidth at the crossings and over the gain
-       and RC grid: not run (pending crossings).
+     - The bias bench prints bias.icp_r1_v at every corner, and `make crossings` at the four crossings
+       (2.64 to 2.71 V, schematic). At the passive crossings the model bench gives 1.66 MHz and 63.8
+       degrees (ss with bcs passives) and 1.88 MHz and 57.1 degrees (ff with wcs), both met (model). With
+       the vco bench's Kvco in place of the model's band table, the linear loop gives 55.1 degrees at ff
+       with wcs passives (doc/failures/crossings.rst). The gain and RC grid: not run.
    * - 6
      - The varactor's 0.5 to 1.5 pF on vtune pulls the third pole down, and phase margin falls to 43.6
        degrees.
@@ -293,7 +294,10 @@ Review of the first closed loop
      - serious
      - None needed.
      - The divider bench at ss, -40 C, 1.14 and 3.135 V with wcs passives and HBTs, outside signoff: 0 errors
-       in 16 periods on a 183 mV swing, gate swing 101.7%, mc margin 75 ps (the smallest of any run).
+       in 16 periods on a 183 mV swing, gate swing 101.7%, mc margin 75 ps (the smallest of any run). On the
+       extracted prescaler, ``signoff sim signoff/crossings.toml divider`` at that crossing gives 0 of 17
+       with the divider count mended (doc/failures/crossings.rst) and an mc margin of -88 ps, with the
+       prescaler still swallowing in the right cycle.
    * - P6
      - lock_error did not see a slow drift.
      - moderate
@@ -304,3 +308,11 @@ Review of the first closed loop
      - moderate
      - Rows still unmet stand in signoff/pending with their attempts.
      - signoff/pending.
+   * - P8
+     - The register block's range check (step times half_period, then the compare with the lowest N) must
+       settle inside a zero-wait-state APB access, about 10 ns at the kit's slow corner against 4.5 ns.
+       Behind it, the spread's modulator word feeds the MASH's two chained 24-bit accumulators in one cycle.
+     - serious
+     - Not fixed. The check needs registers and wait states, and the spread and modulator path a register
+       stage, with the model's MASH twin moved by the same cycle.
+     - Flow rows setup_slow and setup_fast (-9.73 and -2.59 ns in signoff sim of the flow bench), pending.

@@ -291,6 +291,10 @@ process corner bears on an RTL simulation.
    * - illegal_n_refused, spread_below_25_refused
      - Writes of N outside 25.0 to 26.0 and of spread reaching below 25.0 refused with nothing
        changed, both ends of the range accepted
+   * - macro_lock
+     - A lock from reset with the logic driving the analog macro's Verilog view (views/gerspan_analog.v):
+       band, tap and the rise of locked within 20% of the same lock around the model, and the output over
+       2048 cycles after lock within 200 ppm of 25.6 times the reference
 
 In ``signoff sim signoff/gerspan.toml logic --corner tt`` at this revision (RTL around the model,
 plan parameters) all 21 cases passed, with unknown_outputs 0 and 70,029 cycles compared with the
@@ -299,7 +303,9 @@ modulator twin without a mismatch. The run simulated 70,018 reference cycles in 
 The planted fault tests/faults/band_compare.patch inverts the nearer-band comparison. Run by hand
 on a patched copy, the bench failed 13 of its 21 cases (among them band_placed_0p3, 0p7 and 0p95,
 which ended in cal_fail, and spread_on_after_lock, where vtune fell to 0.47 V), and the clean copy
-failed none.
+failed none. With macro_lock added, the bench has 22 cases: ``signoff sim`` at tt passed all 22 (the view
+and the model both chose band 4 and tap 4 and raised locked at 10.08 us), and the patched copy failed 14,
+macro_lock among them.
 
 One lock for the model bench
 ----------------------------

@@ -18,6 +18,10 @@ watches the lock and makes the spread, and an edge-by-edge Python model of the l
    bias: beta-multiplier core and bandgap-referenced V/R currents for every block
 ```
 
+doc/datasheet.rst is the integrator's datasheet: ports and supplies, the figures at the three CI corners
+with their runs, the registers, start-up, modes, calibration and its failure flags, the Verilog view and
+the open rows.
+
 ## Results
 
 Unless a row says otherwise, the figures come from the clean-clone CI run of commit d3b4bcd described under
@@ -82,7 +86,7 @@ with bcs passives and HBTs.
 | Wrong-sign cycles, 11 cycles on transistors started in lock | 0 | 0 | 0 | 0 | loop bench, transistor run |
 | Power from both supplies in lock (mW) | at most 90 | 52.1 | 43.7 | 62.6 | loop bench, transistor run |
 | Model against the settling run (%) | at most 20 | 17.9 | 36.0 | 45.4 | loop bench (model and schematic) |
-| Failed cases of the logic bench (21 cases) | 0 | 0 | | | logic bench, RTL in Icarus around the model |
+| Failed cases of the logic bench (22 cases) | 0 | 0 | | | logic bench, RTL in Icarus around the model and the macro's Verilog view |
 | Unknown outputs after reset | 0 | 0 | | | logic bench, reset test in Icarus |
 | Lock error over the last 64 cycles, every block on transistors (ps) | at most 25 | 11.1 | | | make loop-full, before the repairs |
 | Divider count errors, 452 periods on transistors | 0 | 0 | | | make loop-full, before the repairs |
@@ -104,6 +108,47 @@ Plots (small PNGs; each names its run in its title):
 | ![phase noise by source](doc/plots/phase_noise_tt.png) | `make model` at tt: phase noise by source (estimate, model) |
 | ![settling run](doc/plots/lock_transient_tt.png) | loop bench at tt: the settling run (schematic PFD, pump, filter and bias) |
 | ![all transistors](doc/plots/lock_transient_full_tt.png) | `make loop-full` at tt before the repairs (schematic) |
+
+## Crossings
+
+CI signs off at tt, ss_hot and ff_cold. `make crossings` runs each block's shortest bench once, outside CI,
+at the four crossings of signoff/crossings.toml, which adds them as corners to the whole design's
+configuration: ss at -40 C and ff at 125 C, both at 1.14 V and 3.135 V, and ss MOS and HBTs with bcs
+resistors and capacitors and ff MOS and HBTs with wcs ones, both at 27 C and 1.2 V and 3.3 V. It runs the
+bias, cp, vco, divider_short and pump benches at every crossing and the model bench at the two passive
+ones, which are the loop bandwidth's worst. The run of 2026-12-21 (21:00 to 21:29 UTC, 3,050 CPU s) was
+on the schematic with the prescaler extracted, at commit 1c15166 with the benches' decks being moved out;
+the divider_short column comes from `signoff sim signoff/crossings.toml divider_short` after the divider
+count was mended (commit c90ad5e). Model rows come from the model.
+
+| Figure | Limit | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| Icp R1 (V) | | 2.691 | 2.707 | 2.700 | 2.643 |
+| Bias start-up after pd (us) | at most 0.667 | 0.251 | 0.177 | 0.184 | 0.203 |
+| Pump UP and DN mismatch (%) | at most 5 | bench stops: 1.383 V on a thin-oxide drain | 0.62 | bench stops: 1.379 V | 0.49 |
+| Lowest and highest band (GHz) | at most 3.75, at least 3.90 | 3.377, 3.967 | 3.709, 4.339 | 3.712, 4.333 | 3.373, 3.966 |
+| Smallest band overlap (% of a step) | at least 40 | 51.5 | 81.8 | 73.1 | 53.9 |
+| Kvco spread over 0.5 to 1.9 V (%) | at most 10 | **11.0** | 3.5 | 9.5 | 4.3 |
+| Band held over temperature, vtune margin (V) | at least 0 | 0.431 | 0.489 | 0.437 | 0.417 |
+| Buffer swing (Vppd), HBT forward (V), varactor peak (V) | 0.4, 0.4, 3.63 | 0.81, 0.09, 3.18 | 0.86, 0.19, 3.16 | 0.87, 0.17, 3.23 | 0.82, 0.11, 3.24 |
+| Divider errors over 6 or 7 periods at 4.4 GHz | 0 | 0 | 0 | 0 | 0 |
+| Reference spur (dBc) | at most -40 | bench stops: late never rises in its sweep | -49.7 | -49.9 | -52.6 |
+| Smallest UP lead, late margin (ps) | at least 50, 50 | bench stops | 326, 143 | 260, 367 | 312, 348 |
+| Bandwidth (MHz), model | 1.6 to 2.4 | not run | not run | 1.66 | 1.88 |
+| Phase margin (deg), model | at least 55 | not run | not run | 63.8 | 57.1 |
+| Deviation (%), lock from reset (us), model | 0.45 to 0.55, at most 20 | not run | not run | 0.500, 10.1 | 0.501, 11.8 |
+| Random jitter (ps), estimate, model | at most 1.5 | not run | not run | **1.71** | **1.69** |
+
+Icp R1 stays within 2.64 to 2.71 V at every crossing, so the loop gain follows Kvco alone and both passive
+crossings keep the bandwidth and phase margin. With the vco bench's Kvco in place of the model's band table
+(77.7 and 89.8 MHz/V against 67.6 and 80.0), the linear loop gives 1.92 MHz and 62.2 degrees at ss_bcs and
+2.08 MHz and 55.1 degrees at ff_wcs, at the margin's limit (by hand on the saved parameters). The misses
+stand in signoff/pending and doc/failures/crossings.rst: the pump's UP shifter puts a 1.38 V spike on a
+thin-oxide drain at ss_cold and ss_bcs, the late flag's delay is too slow at ss_cold for the pump bench's
+sweep, Kvco is 11% off flat at ss_cold, and the jitter estimate misses as at the CI corners. The divider
+benches first counted 2 of 6 and 5 of 7 periods wrong at ss_cold and ss_bcs, where the divider's delay
+moved with the modulus history across an input edge; the count now comes from each div edge's position
+among the input edges. The full divider bench then gave 0 of 17 at ss_cold, with an mc margin of -88 ps.
 
 ## The prescaler layout
 
@@ -201,9 +246,32 @@ on its own at N = 25.6 with spread off: a 100-cycle bias wait, a 3-bit band sear
 count error, then acquisition with the pump code that the ICP table gives for that tap. locked needs 256
 cycles within one count and no late; a window off by two or four late cycles in 64 drop it and set lol. The
 logic bench (`make logic`, about a CPU minute) drives the RTL in Icarus with cocotb and closes its loops
-around the model, in 21 cases (placed band tables, a calibration that cannot succeed, a slipping oscillator,
+around the model, in 22 cases (placed band tables, a calibration that cannot succeed, a slipping oscillator,
 spread at N = 26.0, both write orders, refused writes, spread at a band's edge and at the profile's lowest
 point, acquisition from half a band step), and checks s bit for bit against the model's MASH twin.
+
+The control logic goes through the kit's stock OpenROAD flow (flow/run.sh and its config and constraints,
+`make flow`, bench flow). ref_clk is 150 MHz, div clocks the divider's Gray counter and its reset release,
+and the two crossings into ref_clk are bounded by set_max_delay with hold cut. The flow leaves out its own
+`make lvs`, which fails as installed. `signoff sim` of the flow bench (before the final CI) gave 9,080
+cells from synthesis and 11,573 placed, 134,567 um2 of cells at 50% utilisation of a 555 um square die,
+routed with no violation, and then, with one corner a timing session and a 5% derate, hold slack 0.29 ns
+(slow) and 0.09 ns (fast) but setup slack -9.73 ns (slow) and -2.59 ns (fast). The worst path is the
+register block's range check (step times half_period, then the compare with the lowest N) inside a
+zero-wait-state APB access; with that check registered and two wait states, a trial on a copy of the RTL
+gave -6.69 ns on the spread's modulator word feeding the MASH's two chained 24-bit accumulators. Both need
+registers in the RTL (doc/failures/flow.rst, pending setup_slow and setup_fast). The flow took 23 minutes
+and 44 CPU minutes on two cores. The kit's minimal KLayout deck finds only density errors on its GDS,
+because the flow places no metal fill (pending flow_klayout_drc).
+
+views/gerspan_analog.v is a behavioural Verilog view of the analog macro for integrators, with the ports of
+circuits/pll.sp in their order. It models the band table with one tuning gain, the tri-state PFD with the
+bleed's offset and its late flag, the pump's code and preset taps, the filter's R1, C1 and C2 solved
+between events, and the 24 + s divider, and it has no noise and no analog start-up. The logic bench's case
+macro_lock runs the RTL against it from reset and compares with the same lock around the model: band,
+tap, the rise of locked within 20% (rows macro_view_lock and macro_view_frequency), and the output over
+2048 cycles after lock within 200 ppm of 25.6 times the reference. `make macro-view` compiles the view with
+the logic and fails on any warning.
 
 ## The model and the jitter estimate
 
@@ -257,6 +325,41 @@ the bench left no phase error behind.
 MOS fingers, `make prescaler` runs the prescaler bench alone on its extracted layout (`SCHEMATIC=1` on its schematic), and `make prescaler-speed` finds the highest input
 frequency that the prescaler divides cleanly, schematic and extracted, at the three corners (about 15 CPU
 minutes a corner and netlist).
+
+Every bench's circuit is a plain ngspice deck, benches/NAME.cir. A bench fills it with the corner's
+models, the cells and its own parameters (gerspan/deck.py), and keeps the sweeps and the measurement in
+Python. To run one deck by hand at a corner of the limits file:
+
+```
+python3 -m gerspan.deck cp_taps --corner ss_hot
+```
+
+This writes the corner's files and the filled deck into build/deck/cp_taps-ss_hot/ and runs ngspice there,
+on the schematics of every cell. `--param name=value` changes one of the deck's `.param` values. A deck
+that starts from another run's data (a snapshot, an edge list) says in its first lines which run writes
+that file, for example:
+
+```
+python3 -m gerspan.deck divider_power_up --corner tt
+python3 benches/divider.py --snapshot build/deck/divider_power_up-tt/startup.ic build/deck/divider_clocked-tt/snapshot.ic
+python3 -m gerspan.deck divider_clocked --corner tt
+```
+
+| Deck | What it runs |
+|---|---|
+| bias_r1, bias_startup | R1 replica in a DC sweep; supply ramp with pd released through a kit buffer (the ramp run holds pd low) |
+| cp_static, cp_taps | Pump currents at codes 6, 0 and 15 with out forced; preset tap voltages on the loop filter |
+| cp_balance, cp_kick | Locked-like cycles at tap 3 for the UP width that balances the bleed; release from tap 3 into eight cycles |
+| pump_bias_seed, pump_oscillator, pump_lock | Bias operating point; oscillator, buffer and prescaler at one band and vtune; PFD, pump and filter on edge lists |
+| vco_operating, vco_transient | Tank DC level, taps and vtune capacitance; one band and vtune point from a current kick |
+| divider_tank, divider_power_up, divider_clocked | The tank's smallest swing; the divider from zero supplies; 4.4 GHz with s from a 4-bit LFSR |
+| prescaler_power_up, prescaler_clocked | The 8/9 alone, power-up and clocked (`buffered=1` for the speed sweep) |
+| model_filter, model_pump, model_pfd | The model bench's filter elements, pump currents at all 16 codes, PFD into the pump |
+| loop_behavioural, loop_settling | Behavioural loop with the MASH in d_cosim; the loop bench's settling run |
+| loop_power_up, loop_run | Whole PLL power-up without counters; whole PLL on transistors from it |
+
+The model bench's band-table deck and the jitter estimate's decks are still written by Python (pending
+decks_model_noise).
 
 `make model` runs the model bench at tt (about 10 CPU minutes) and redraws doc/plots/lock_reset_tt.png and
 doc/plots/phase_noise_tt.png. `make logic`, `make vco`, `make bias`, `make divider` and `make pump` run one
