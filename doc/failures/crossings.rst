@@ -77,7 +77,8 @@ still caught, and a delay that wanders with the modulus history is not. With it,
 signoff/crossings.toml divider_short`` gave 0 of 6 at ss_cold and 0 of 7 at ss_bcs, and the full divider
 bench 0 of 17 at ss_cold (extracted prescaler). The mc margin there stays at -88 ps: mc reaches the
 gating pair after the point that the margin takes as the gate's opening, and the prescaler still
-swallows in the right cycle. The full bench at ss_bcs was not run again.
+swallows in the right cycle. The full bench at ss_bcs then gave 0 of 18 with an mc margin of 196 ps
+(run while its circuit was being moved into plain decks, whose text matched the old deck's).
 
 Gain flatness at ss_cold
 ------------------------
