@@ -181,3 +181,12 @@ minutes later than before, and its locked run at ss_hot took 52,298 steps and 1,
 extracted netlist had each MOS's fingers joined into one instance, the divider bench's clocked run at tt
 took 811 CPU s for 25,970 steps in CI, and the prescaler bench 280 CPU s at tt on a quiet machine against
 87 s after the join.
+
+The logic's flow
+----------------
+
+The flow bench runs the kit's OpenROAD flow on the control logic once, with no corners, on two cores
+(FLOW_CORES) inside one of signoff's jobs, and then one OpenSTA session for each of the kit's slow and fast
+corners. ``signoff sim`` of the bench took 1,406 s of wall time and 2,615 CPU s, 15 minutes of it in
+detailed routing of 11,573 placed cells. Its rows come late in the limits file, so it starts once the
+loop benches run.
