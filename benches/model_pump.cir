@@ -9,11 +9,16 @@
 .csparam tap_first = {tap_first}
 .csparam tap_last = {tap_last}
 .csparam tap_step = {tap_step}
-.csparam logic_high = {vdd}
+.csparam logic_high = {supply}
+
+* supplies as plain numbers, as the bench fills them: at ff_cold the pump's sweep found no operating
+* point at code 12 with the supplies read through numparam
+.param supply = 1.2
+.param supply33 = 3.3
 
 * supplies and bias, pd held low through a kit buffer
-vvdd vdd 0 {vdd}
-vvdd33 vdd33 0 {vdd33}
+vvdd vdd 0 {supply}
+vvdd33 vdd33 0 {supply33}
 vpd_in pd_in 0 0
 xpd_buffer pd pd_in vdd 0 sg13g2_buf_1
 xbias vdd33 0 pd ib_cp ib_vco ib_pre ib_buf ib_ota bias
@@ -24,11 +29,11 @@ xload_buf ib_buf ib_buf 0 0 sg13_hv_nmos w=16u l=1u ad=9.6p as=9.6p pd=33.2u ps=
 * pump inputs through kit buffers, UP and DN off, code 0, no preset
 vup_in up_in 0 0
 xup_buffer up up_in vdd 0 sg13g2_buf_1
-vupb_in upb_in 0 {vdd}
+vupb_in upb_in 0 {supply}
 xupb_buffer upb upb_in vdd 0 sg13g2_buf_1
 vdn_in dn_in 0 0
 xdn_buffer dn dn_in vdd 0 sg13g2_buf_1
-vdnb_in dnb_in 0 {vdd}
+vdnb_in dnb_in 0 {supply}
 xdnb_buffer dnb dnb_in vdd 0 sg13g2_buf_1
 vicp0_in icp0_in 0 0
 xicp0_buffer icp0 icp0_in vdd 0 sg13g2_buf_1

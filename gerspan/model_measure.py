@@ -85,7 +85,8 @@ def _logic_source(name, value):
 
 def pump_deck(env):
     """Pump currents idle, UP on and DN on, for every code, with out forced over the tap voltages."""
-    return deck.fill("model_pump", env, inline=True, vforce=f"{TAPS[3]:.4f}", tap_first=f"{TAPS[0]:.4f}",
+    return deck.fill("model_pump", env, inline=True, supply=f"{env['vdd']:g}", supply33=f"{env['vdd33']:g}",
+                     vforce=f"{TAPS[3]:.4f}", tap_first=f"{TAPS[0]:.4f}",
                      tap_last=f"{TAPS[-1] + 0.001:.4f}", tap_step=f"{TAPS[1] - TAPS[0]:.4f}")
 
 
@@ -180,7 +181,8 @@ def pfd_deck(env, code, vout, plan, folder):
     The clocks' points go into folder, where the deck runs.
     """
     stop = write_pfd_clocks(folder, plan)
-    return deck.fill("model_pfd", env, inline=True, code=code, vout=f"{vout:.4f}", tstop=f"{stop:.6e}")
+    return deck.fill("model_pfd", env, inline=True, supply=f"{env['vdd']:g}", supply33=f"{env['vdd33']:g}",
+                     code=code, vout=f"{vout:.4f}", tstop=f"{stop:.6e}")
 
 
 def pfd_cycles(time, ref, div, up, dn, late, current, half):

@@ -243,7 +243,7 @@ def test_oscillator_runs_other_errors_fail(tmp_path, monkeypatch):
 
 
 # Decks of the block measurements
-DECK_ENV = {"header": "/models/header.spice", "netlist": "/cells/cells.spice"}
+DECK_ENV = {"header": "/models/header.spice", "netlist": "/cells/cells.spice", "vdd": 1.26, "vdd33": 3.465}
 
 
 def test_pfd_clocks_follow_the_plan(tmp_path):
@@ -271,4 +271,7 @@ def test_block_decks_fill(tmp_path, monkeypatch):
     pump = mm.pump_deck(DECK_ENV)
     assert ".param tap_first = 0.6300" in pump and ".param tap_last = 1.7710" in pump
     assert ".param tap_step = 0.1900" in pump
+    # the supplies as plain numbers, never through numparam
+    assert "vvdd vdd 0 1.26" in pump and "vvdd33 vdd33 0 3.465" in pump and "{vdd" not in pump
+    assert "vvdd vdd 0 1.26" in pfd and "{vdd" not in pfd
     assert f".param vdelta = {mm.FILTER_DELTA:g}" in mm.filter_deck(DECK_ENV)

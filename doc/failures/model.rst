@@ -74,3 +74,15 @@ gerspan/model_measure.py). Figures are from the bench's block runs on the schema
        (Budgets), and the bench prints pump_slope_ua, bandwidth_slope_mhz and phase_margin_slope_deg beside
        them. The comparison with the transistor loop (model_agreement) will show which holds. A pump whose
        charge is linear over the locked range would remove the question
+
+The pump deck's supplies through numparam at ff_cold
+----------------------------------------------------
+
+The CI run of commit bc14a77 stopped the model bench at ff_cold, and with it the loop bench's model
+comparison: in the pump sweep, code 12 with DN on found no operating point at vforce = 0.82 V ("trouble
+with xbias.xq1"). The bench's circuit had just moved from Python into the plain deck
+benches/model_pump.cir, which took vdd and vdd33 as `{vdd}` and `{vdd33}`, while the old deck wrote
+them as plain numbers (1.26 and 3.465). numparam reads such values back up to one ulp away, and the
+bias block's operating point at that sweep point sits close enough to the edge of convergence for that
+to matter. The pump and PFD decks now take the supplies as their own parameters, which the bench writes
+in as plain numbers. The pump deck filled that way at ff_cold ran all 48 sweeps by hand.
