@@ -168,7 +168,7 @@ The main phase alone took 62 minutes on eight cores, over the 60 minutes that CI
 limit is 120), and the fault phase adds the model bench's rerun. The loop chain is the reason: it starts
 13 minutes in and takes 30 to 49 CPU minutes at a corner, against the 20 that were aimed at. The
 settling run (74,000 to 84,000 steps) and the ten locked cycles (20,000 to 38,000 steps at 15 to 24 ms a
-step) are most of it. CI's printed wall time stands in signoff/pending as ci_wall_time.
+step) are most of it. CI's printed wall time stood in signoff/pending as ci_wall_time until the run of 00ada7a.
 
 The drawn prescaler
 -------------------
@@ -190,3 +190,11 @@ The flow bench runs the kit's OpenROAD flow on the control logic once, with no c
 corners. ``signoff sim`` of the bench took 1,406 s of wall time and 2,615 CPU s, 15 minutes of it in
 detailed routing of 11,573 placed cells. Its rows come late in the limits file, so it starts once the
 loop benches run.
+
+The release of the plain decks
+------------------------------
+
+The clean-clone run of commit 00ada7a took 47 minutes 42 seconds on eight cores, within the 60 that CI
+must keep to: 2,118 s in signoff's spec check with the flow bench among the benches, 729 s in the fault
+phase, and the prescaler's own configuration beside them on one core (its bench 322 s in all). The runs'
+step counts were not tallied bench by bench for this table.

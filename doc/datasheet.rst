@@ -214,10 +214,10 @@ and 3.135 V, 125 C with wcs passives and HBTs. ff_cold is ff at 1.26 V and 3.465
 passives and HBTs. Typ is tt, and min and max are the extremes over the three corners, with the corner in
 parentheses.
 
-Two clean-clone CI runs give the figures. The run of d3b4bcd simulated every block on its schematic, with
-junction areas and estimated wire loads. The run of 991b34e simulated the prescaler extracted from its
-layout in every bench, which is the design as it stands, and we quote it wherever it reported a figure at
-all three corners. That run ended in ``SIGNOFF FAIL`` on its locked run at ss_hot (see Open items). The
+Three clean-clone CI runs give the figures. The run of 00ada7a, the latest, simulated the prescaler
+extracted from its layout in every bench and every other block on its schematic, and ended with every
+failing row on the pending list. The rows that name the run of 991b34e (also on the extracted prescaler)
+or of d3b4bcd (every block on its schematic, with estimated wire loads) come from those earlier runs. The
 model rows come from the model bench, whose edge-by-edge model takes its parameters from block
 simulations at the same corner. Random jitter is an estimate from simulated sensitivities and device
 noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
@@ -241,7 +241,7 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - 1.83 (tt)
      - 1.6 to 2.4
      - met
-     - CI of 991b34e, extracted prescaler, model bench (model)
+     - CI of 00ada7a (the same figures as the CI of 991b34e), extracted prescaler, model bench (model)
    * - Phase margin (deg)
      - Open loop, with the PFD's sampling delay and the measured vtune load
      - 58.1 (ss_hot)
@@ -249,7 +249,7 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - 63.1 (ff_cold)
      - at least 55
      - met
-     - CI of 991b34e, extracted prescaler, model bench (model)
+     - CI of 00ada7a (the same figures as the CI of 991b34e), extracted prescaler, model bench (model)
    * - Random jitter (ps rms), estimate
      - 10 kHz to 100 MHz, spread on with its profile removed, reference taken as noiseless
      - 1.51 (ff_cold)
@@ -257,7 +257,7 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - 1.79 (ss_hot)
      - at most 1.5 (stretch 1.2)
      - not met
-     - CI of 991b34e, extracted prescaler, model bench (model)
+     - CI of 00ada7a (the same figures as the CI of 991b34e), extracted prescaler, model bench (model)
    * - Reference spur (dBc)
      - PFD, pump and filter at the lock point, with the measured oscillator gain
      - -52.5 (ss_hot)
@@ -265,7 +265,7 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - -50.0 (ff_cold)
      - at most -40 (stretch -45)
      - met, stretch met
-     - CI of 991b34e, extracted prescaler, pump bench (schematic)
+     - CI of 00ada7a (the same figures as the CI of 991b34e), extracted prescaler, pump bench (schematic)
    * - Peak down-spread deviation (%)
      - Reset value of SPREAD at N = 25.6, output frequency in 64-cycle means
      - 0.5004 (ff_cold)
@@ -282,24 +282,24 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - 10.8 (ss_hot)
      - at most 20
      - met
-     - CI of 991b34e, extracted prescaler, model bench (model), RTL sequencer
+     - CI of 00ada7a (the same figures as the CI of 991b34e), extracted prescaler, model bench (model), RTL sequencer
    * - Lock error (ps)
      - Largest departure of a 32-cycle mean phase from its settled value over the last 64 of 300 cycles
        after a 0.5 ns step
      - 7.5 (tt)
      - 7.5
-     - 8.6 (ss_hot)
+     - 9.0 (ss_hot)
      - at most 25
      - met
-     - CI of 991b34e, extracted prescaler, loop bench settling run (schematic)
+     - CI of 00ada7a, extracted prescaler, loop bench settling run (schematic)
    * - Settling time (us)
      - To 25 ps after the 0.5 ns phase step
-     - 0.57 (ss_hot)
-     - 0.64
-     - 0.94 (ff_cold)
+     - 0.51 (tt)
+     - 0.51
+     - 0.92 (ss_hot)
      -
      -
-     - CI of d3b4bcd, loop bench settling run (schematic)
+     - CI of 00ada7a, extracted prescaler, loop bench settling run (schematic)
    * - Output swing (Vppd)
      - clk_outp and clk_outn into 100 fF a side
      - 0.74 (ss_hot)
@@ -323,7 +323,7 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - 17.94 (ff_cold)
      -
      -
-     - ``signoff sim`` of the loop bench at each corner, commit b6441f8, extracted prescaler (schematic)
+     - CI of 00ada7a, extracted prescaler, loop bench transistor run (schematic)
    * - Current from vdd (mA)
      - The same run
      - 0.370 (ss_hot)
@@ -331,19 +331,17 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - 0.448 (ff_cold)
      -
      -
-     - ``signoff sim`` of the loop bench at each corner, commit b6441f8, extracted prescaler (schematic)
+     - CI of 00ada7a, extracted prescaler, loop bench transistor run (schematic)
    * - Power (mW)
      - Both supplies, eleven reference cycles on transistors started in lock
-     - 43.7 (ss_hot)
-     - 52.1
-     - 62.6 (ff_cold)
+     - 43.9 (ss_hot)
+     - 52.3
+     - 62.7 (ff_cold)
      - at most 90 at tt
      - met
-     - CI of d3b4bcd, loop bench transistor run (schematic)
+     - CI of 00ada7a, extracted prescaler, loop bench transistor run (schematic)
 
-With the prescaler extracted, the CI run of 991b34e gave 52.3 mW at tt. ``signoff sim`` of the loop bench
-at ss_hot, with the power-up holding pout low (6b1a6c2, extracted prescaler), gave 43.9 mW and a lock
-error of 8.4 ps. The settling run keeps the PFD, the pump with its buffer, the filter and the bias on
+The settling run keeps the PFD, the pump with its buffer, the filter and the bias on
 transistors, with the oscillator fitted to transistor trials at the corner and an ideal divider. The lock
 error is measured from the settled phase, because the bleed (12% of Icp) holds the locked PFD about 0.5 ns
 away from zero.
@@ -396,10 +394,11 @@ the lock point of the search.
      - 0.50
      - at least 0
 
-The jitter estimate by source (10 kHz to 100 MHz) is available from the CI run of d3b4bcd only. Its totals (1.44, 1.59 and
-1.34 ps) are lower than those of 991b34e above, and the cause of the change is not isolated yet.
+The jitter estimate by source (10 kHz to 100 MHz) comes from the same CI run. Against the CI of d3b4bcd,
+on the schematic prescaler (1.44, 1.59 and 1.34 ps), the VCO term grew most once the prescaler was
+extracted, and the cause is not isolated yet.
 
-.. list-table:: Random jitter by source in ps rms (estimate, CI of d3b4bcd, model bench, model)
+.. list-table:: Random jitter by source in ps rms (estimate, CI of 00ada7a, model bench, model)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -408,13 +407,13 @@ The jitter estimate by source (10 kHz to 100 MHz) is available from the CI run o
      - ss_hot
      - ff_cold
    * - VCO
-     - 0.89
-     - 1.06
-     - 0.84
+     - 1.24
+     - 1.37
+     - 1.03
    * - Pump and bias
      - 0.66
-     - 0.78
-     - 0.54
+     - 0.77
+     - 0.55
    * - Filter resistors
      - 0.05
      - 0.06
@@ -424,13 +423,13 @@ The jitter estimate by source (10 kHz to 100 MHz) is available from the CI run o
      - 0.18
      - 0.07
    * - MASH quantization
-     - 0.90
-     - 0.86
-     - 0.89
+     - 0.91
+     - 0.84
+     - 0.95
    * - Total
-     - 1.44
-     - 1.59
-     - 1.34
+     - 1.68
+     - 1.79
+     - 1.51
 
 About 85% of the VCO's in-band noise is the bias block's noise on the oscillator's tail current, and most
 of the pump's is the bias core's noise copied by its mirrors. Both terms are about three times their budget
@@ -674,22 +673,21 @@ fails CI instead.
      - Best figure and reason
      - Status
    * - Random jitter
-     - 1.68, 1.79 and 1.51 ps at tt, ss_hot and ff_cold against 1.5 ps (CI of 991b34e, model), 1.44, 1.59
+     - 1.68, 1.79 and 1.51 ps at tt, ss_hot and ff_cold against 1.5 ps (CI of 00ada7a, model), 1.44, 1.59
        and 1.34 ps in the CI of d3b4bcd. The VCO and pump terms come from the bias block's noise, and a
        filter below the loop bandwidth does not settle within the bias wait.
      - not met, attempt 2 of 3
    * - Model against transistors
-     - 42.1, 593.6 and 111.1% at tt, ss_hot and ff_cold against 20% (CI of 991b34e, model and schematic),
+     - 41.8, 590.3 and 111.2% at tt, ss_hot and ff_cold against 20% (CI of 00ada7a, model and schematic),
        17.9, 36.0 and 45.4% in the CI of d3b4bcd. In that run the model's oscillator gain at ss_hot was
        77 MHz/V against the settling run's 91 MHz/V. The cause of the change in 991b34e is not isolated.
      - not met, attempt 1 of 3
    * - Count and sign on transistors at every corner
      - The CI of 991b34e counted 3 of 10 divider periods wrong at ss_hot and the CI of 1c15166 1 of 10 at
        tt, both in the first period after the transistor run's start. The counters now start in a defined
-       state with the first divider edge after the prescaler's start-up cycle, and ``signoff sim`` of the
-       loop bench (commit b6441f8, extracted prescaler) gave 0 count errors and 0 wrong-sign cycles at tt,
-       ss_hot and ff_cold.
-     - met in signoff sim at every corner
+       state with the first divider edge after the prescaler's start-up cycle, and the CI of 00ada7a
+       (extracted prescaler) gave 0 count errors and 0 wrong-sign cycles at tt, ss_hot and ff_cold.
+     - met at every corner
    * - Logic flow timing
      - Routed with no violation, hold slack 0.29 ns (slow) and 0.09 ns (fast), but setup slack -9.73 ns
        (slow) and -2.59 ns (fast) with the 5% derate (``signoff sim`` of the flow bench). The register
@@ -700,9 +698,6 @@ fails CI instead.
      - The kit's minimal KLayout deck finds 13 density errors on the flow's GDS and no spacing or width
        error, because the flow places no metal fill.
      - open
-   * - CI wall time
-     - 82 minutes for the clean-clone CI of 991b34e on eight cores, against 60.
-     - not met, attempt 1 of 3
    * - Whole loop on transistors
      - ``make loop-full`` at tt before the repairs (96cd978, schematic) gave a lock error of 11.1 ps,
        0 count errors in 452 periods and 49.1 mW, but the settled phase drifted -86 ps/us over the last

@@ -24,22 +24,22 @@ the open rows.
 
 ## Results
 
-Unless a row says otherwise, the figures come from the clean-clone CI run of commit bc14a77, in which every
+Unless a row says otherwise, the figures come from the clean-clone CI run of commit 00ada7a, in which every
 bench simulates the prescaler extracted from its layout and every other block on its schematic
 (transistors with junction areas and estimated wire loads). The model rows come from the model bench,
 whose model takes its parameters from block runs at the same corner. The prescaler-alone and layout rows
 come from the CI run of 991b34e, and `signoff run --release signoff/prescaler.toml` on c89ea3f gave the
 same verdict.
 
-That CI run (bc14a77) ends in `SIGNOFF FAIL` because the model bench and the loop bench's model
-comparison stopped at ff_cold: the model bench's pump deck, newly a plain deck, read the supplies through
-numparam, and the bias found no operating point at one point of the pump sweep (doc/failures/model.rst).
-The deck now takes the supplies as plain numbers, as the old deck wrote them; the model rows at ff_cold
-read "stopped" for that run. Every transistor row of the loop bench was met at every corner,
-count and sign included (the counters now start in a defined state, doc/failures/loop.rst). The rows
-still open are the jitter estimate, the model's agreement with the settling run, and setup slack of the
-logic's flow. tt is 1.2 V and 3.3 V at 27 C, ss_hot is ss at 1.14 V and 3.135 V, 125 C with wcs passives
-and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs passives and HBTs.
+That CI run ends with signoff's spec check `OPEN`: 42 of 46 items passed, and the four that failed are
+the pending rows jitter, model_agreement, setup_slow and setup_fast. Every transistor row of the loop
+bench was met at every corner, count and sign included (the counters now start in a defined state,
+doc/failures/loop.rst). The CI run of bc14a77 before it gave the same figures at tt and ss_hot but
+stopped the model bench and the loop bench's model comparison at ff_cold: the model bench's pump deck,
+newly a plain deck, read the supplies through numparam, and the bias found no operating point at one
+point of the pump sweep (doc/failures/model.rst). tt is 1.2 V and 3.3 V at 27 C, ss_hot is ss at 1.14 V
+and 3.135 V, 125 C with wcs passives and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs
+passives and HBTs.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -69,12 +69,12 @@ and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs passives and H
 | Smallest UP lead in lock over the modulator's extremes (ps) | at least 50 | 275 | 227 | 339 | pump bench |
 | Late margin over the largest locked lead (ps) | at least 50 | 348 | 517 | 159 | pump bench |
 | Late cases missed (both signs, slips both ways) | 0 | 0 | 0 | 0 | pump bench |
-| Bandwidth, closed-loop -3 dB (MHz) | 1.6 to 2.4 | 1.83 | 1.80 | stopped | model bench (model) |
-| Phase margin (deg) | at least 55 | 60.2 | 58.1 | stopped | model bench (model) |
-| Peak down-spread deviation (%) | 0.45 to 0.55 | 0.5005 | 0.5006 | stopped | model bench (model), RTL spread |
-| Lock from reset, band search included (us) | at most 20 | 10.08 | 10.80 | stopped | model bench (model), RTL sequencer |
-| Random jitter 10 kHz to 100 MHz (ps), estimate | at most 1.5 (stretch 1.2) | 1.68 | 1.79 | stopped | model bench (model) |
-| Jitter by source: VCO, pump and bias, filter, divider and PFD, MASH (ps), estimate | | 1.24, 0.66, 0.05, 0.11, 0.91 | 1.37, 0.77, 0.06, 0.18, 0.84 | stopped | model bench (model) |
+| Bandwidth, closed-loop -3 dB (MHz) | 1.6 to 2.4 | 1.83 | 1.80 | 1.75 | model bench (model) |
+| Phase margin (deg) | at least 55 | 60.2 | 58.1 | 63.1 | model bench (model) |
+| Peak down-spread deviation (%) | 0.45 to 0.55 | 0.5005 | 0.5006 | 0.5005 | model bench (model), RTL spread |
+| Lock from reset, band search included (us) | at most 20 | 10.08 | 10.80 | 10.08 | model bench (model), RTL sequencer |
+| Random jitter 10 kHz to 100 MHz (ps), estimate | at most 1.5 (stretch 1.2) | 1.68 | 1.79 | 1.51 | model bench (model) |
+| Jitter by source: VCO, pump and bias, filter, divider and PFD, MASH (ps), estimate | | 1.24, 0.66, 0.05, 0.11, 0.91 | 1.37, 0.77, 0.06, 0.18, 0.84 | 1.03, 0.55, 0.04, 0.07, 0.95 | model bench (model) |
 | Lock error over the last 64 cycles (ps) | at most 25 | 7.5 | 9.0 | 7.9 | loop bench, settling run |
 | Settling time to 25 ps after the 0.5 ns step (us) | | 0.51 | 0.92 | 0.61 | loop bench, settling run |
 | Drift of the settled phase over the last 64 cycles (ps/us) | | -3.1 | -21.6 | 3.3 | loop bench, settling run |
@@ -82,7 +82,7 @@ and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs passives and H
 | Wrong-sign cycles, 11 cycles on transistors started in lock | 0 | 0 | 0 | 0 | loop bench, transistor run |
 | Power from both supplies in lock (mW) | at most 90 | 52.3 | 43.9 | 62.7 | loop bench, transistor run |
 | Current from vdd33 and from vdd in lock (mA) | | 15.70, 0.381 | 13.86, 0.370 | 17.94, 0.448 | loop bench, transistor run |
-| Model against the settling run (%) | at most 20 | 41.8 | 590.3 | stopped | loop bench (model and schematic) |
+| Model against the settling run (%) | at most 20 | 41.8 | 590.3 | 111.2 | loop bench (model and schematic) |
 | Failed cases of the logic bench (22 cases) | 0 | 0 | | | logic bench, RTL in Icarus around the model and the macro's Verilog view |
 | Unknown outputs after reset | 0 | 0 | | | logic bench, reset test in Icarus |
 | Macro view against the model: lock from reset (%), output after lock (ppm) | within 20, within 200 | 0.0, -0.58 | | | logic bench, macro_lock (RTL and the Verilog view) |
@@ -95,7 +95,7 @@ and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs passives and H
 
 Rows that are not met or not built yet are listed, with their reasons and attempts, in signoff/pending,
 which CI prints: the model's agreement with the settling run, the jitter row, the flow's setup slack, the
-crossings' misses, CI's wall time and the parts not built yet. The all-transistor rows come from one
+crossings' misses and the parts not built yet. The all-transistor rows come from one
 `make loop-full` at tt on the schematic before the repairs of an earlier release (commit 96cd978), and
 have not been run again since.
 
@@ -253,7 +253,7 @@ point, acquisition from half a band step), and checks s bit for bit against the 
 The control logic goes through the kit's stock OpenROAD flow (flow/run.sh and its config and constraints,
 `make flow`, bench flow). ref_clk is 150 MHz, div clocks the divider's Gray counter and its reset release,
 and the two crossings into ref_clk are bounded by set_max_delay with hold cut. The flow leaves out its own
-`make lvs`, which fails as installed. The CI run of bc14a77 (and `signoff sim` before it) gave 9,080
+`make lvs`, which fails as installed. The CI runs of bc14a77 and 00ada7a (and `signoff sim` before them) gave 9,080
 cells from synthesis and 11,573 placed, 134,567 um2 of cells at 50% utilisation of a 555 um square die,
 routed with no violation, and then, with one corner a timing session and a 5% derate, hold slack 0.29 ns
 (slow) and 0.09 ns (fast) but setup slack -9.73 ns (slow) and -2.59 ns (fast). The worst path is the
@@ -307,7 +307,8 @@ attempts yet, so none can stand as out of reach.
 
 ## Cost of a run
 
-doc/ci.rst gives the runs, steps and CPU of each bench and CI's wall time.
+doc/ci.rst gives the runs, steps and CPU of each bench and CI's wall time. The clean-clone CI run of
+00ada7a took 47 minutes 42 seconds on eight cores (spec check 2,118 s, fault phase 729 s).
 
 ## Running it
 
