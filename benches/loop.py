@@ -6,7 +6,6 @@ import concurrent.futures
 import copy
 import importlib.util
 import pathlib
-import shutil
 import subprocess
 import sys
 import time as clock
@@ -17,7 +16,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from gerspan import measure, spice  # noqa: E402
 from gerspan import behavioural  # noqa: E402
-from gerspan.deck import fill, parameters  # noqa: E402
+from gerspan.deck import clock_points, fill, parameters  # noqa: E402
 from gerspan.spice import (ROOT, SimulationError, bench_env, bench_main, corner_env, figure, read_raw,  # noqa: E402
                            read_wrdata, run, usage, write_phase_error)
 
@@ -106,15 +105,6 @@ def ref_edges(first, end):
     return first + T_REF * np.arange(count)
 
 
-def reference_points(edges):
-    """PWL points of the reference clock, one cycle a line, with a rising edge at each time given and 50% duty."""
-    lines = []
-    for rise in edges:
-        fall = rise + T_REF / 2
-        lines.append(f"+ {rise:.6e} 0 {rise + EDGE:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + EDGE:.6e} 0")
-    return "".join(line + "\n" for line in lines)
-
-
 def level(bit):
     return "reg_high" if bit else "reg_low"
 
@@ -189,7 +179,7 @@ def deck(env, folder, band, tap, end, edges, release, vvp, save, cosim=True, sta
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "pll_pins.txt").write_text("+ " + " ".join(s_nets + icp + [pre_net] + pre + bands + ["reg_low"]) + "\n")
-    (folder / "ref.pwl").write_text(reference_points(edges))
+    (folder / "ref.pwl").write_text(clock_points(edges, T_REF, EDGE))
 
     if snapshot is None:
         if list(save) != list(BIAS_OUTPUTS) or release is not None or cosim or drive or not len(edges):
@@ -201,11 +191,7 @@ def deck(env, folder, band, tap, end, edges, release, vvp, save, cosim=True, sta
     # starting state, and the modulator's word, also read when it is left out
     initial = snapshot_lines(snapshot, state) + [counter_start(env["vdd"])]
     (folder / "snapshot.ic").write_text("\n".join(initial) + "\n")
-    word = [behavioural.word_bits(N_INT, 5), behavioural.word_bits(N_FRAC, behavioural.FRACTION_BITS)]
-    (folder / "mash_word.txt").write_text("".join("+ " + " ".join(bits) + "\n" for bits in word))
-    image = folder / "mash11.vvp"
-    if cosim and pathlib.Path(vvp).resolve() != image.resolve():
-        shutil.copyfile(vvp, image)
+    behavioural.modulator_files(folder, vvp if cosim else None, N_INT, N_FRAC)
     sets = [list(entry) for entry in SAVE_SETS]
     if list(save) not in sets:
         raise SimulationError("the loop deck saves no set " + " ".join(save))
@@ -517,9 +503,7 @@ def supply_power(env, data, start):
     window = data["time"] >= start
     time = data["time"][window]
     currents = [measure.average_power(time, [(1.0, -data[name][window])]) for name in ("i(vvdd33)", "i(vvdd)")]
-    power = measure.average_power(time, [(env["vdd33"], -data["i(vvdd33)"][window]),
-                                         (env["vdd"], -data["i(vvdd)"][window])])
-    return power, currents
+    return env["vdd33"] * currents[0] + env["vdd"] * currents[1], currents
 
 
 def dither_mean(cycles=1000):

@@ -79,13 +79,15 @@ def settings(params):
     return p
 
 
-def clock_points(edges, period, edge):
-    """PWL points of a clock with a rising edge at each time given and 50% duty, one cycle a line."""
-    lines = []
-    for rise in edges:
-        fall = rise + period / 2
-        lines.append(f"+ {rise:.6e} 0 {rise + edge:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + edge:.6e} 0")
-    return "\n".join(lines) + "\n"
+def modulator_files(folder, vvp, n_int, n_frac):
+    """The modulator's files in a run folder: the divider word as levels (mash_word.txt) and, when vvp is
+    given, its Icarus image (mash11.vvp)."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if vvp is not None and pathlib.Path(vvp).resolve() != (folder / "mash11.vvp").resolve():
+        shutil.copyfile(vvp, folder / "mash11.vvp")
+    word = [word_bits(int(n_int), 5), word_bits(int(n_frac), FRACTION_BITS)]
+    (folder / "mash_word.txt").write_text("".join("+ " + " ".join(bits) + "\n" for bits in word))
 
 
 def run_files(params, vvp, folder):
@@ -106,14 +108,8 @@ def run_files(params, vvp, folder):
     first_div = p["first_edge"] + p["bleed"] * period + (mean_modulus - 25) / p["f0"]
     div_phase0 = -(p["fref"] * first_div) % 1.0
 
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "mash11.vvp"
-    if pathlib.Path(vvp).resolve() != image.resolve():
-        shutil.copyfile(vvp, image)
-    word = [word_bits(int(p["n_int"]), 5), word_bits(int(p["n_frac"]), FRACTION_BITS)]
-    (folder / "mash_word.txt").write_text("".join("+ " + " ".join(bits) + "\n" for bits in word))
-    (folder / "ref.pwl").write_text(clock_points(edges, period, p["edge"]))
+    modulator_files(folder, vvp, p["n_int"], p["n_frac"])
+    (pathlib.Path(folder) / "ref.pwl").write_text(deck.clock_points(edges, period, p["edge"]))
     return {"fref": f"{p['fref']:.9g}", "f0": f"{p['f0']:.9g}", "kvco": f"{p['kvco']:.6g}",
             "vtune0": f"{p['vtune0']:.6g}", "sharpness": f"{sharpness:.6g}", "div_phase0": f"{div_phase0:.9f}",
             "rst_release": f"{p['first_edge'] / 2:.4e}", "rst_release_end": f"{p['first_edge'] / 2 + 10e-12:.4e}",

@@ -52,6 +52,16 @@ def parameters(text):
     return found
 
 
+def clock_points(edges, period, edge):
+    """PWL points of a clock for an included data file: a rising edge at each time given, 50% duty and
+    the given edge time, one cycle a line."""
+    lines = []
+    for rise in edges:
+        fall = rise + period / 2
+        lines.append(f"+ {rise:.6e} 0 {rise + edge:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + edge:.6e} 0\n")
+    return "".join(lines)
+
+
 def fill(name, env, inline=False, **values):
     """Text of benches/NAME.cir for a run at env's corner, with the given parameter values.
 

@@ -151,15 +151,6 @@ def pfd_groups(cycles, plan):
     return groups
 
 
-def clock_points(edges):
-    """PWL points of a clock with a rising edge at each time given and 50% duty, one cycle a line."""
-    lines = []
-    for rise in edges:
-        fall = rise + PERIOD / 2
-        lines.append(f"+ {rise:.6e} 0 {rise + PFD_EDGE:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + PFD_EDGE:.6e} 0")
-    return "\n".join(lines) + "\n"
-
-
 def pfd_edges(offsets):
     ref = PFD_START + PERIOD * np.arange(len(offsets))
     return ref, ref + np.array(offsets)
@@ -170,8 +161,8 @@ def write_pfd_clocks(folder, plan):
     ref, div = pfd_edges(pfd_offsets(plan))
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "pfd_ref.pwl").write_text(clock_points(ref))
-    (folder / "pfd_div.pwl").write_text(clock_points(div))
+    (folder / "pfd_ref.pwl").write_text(deck.clock_points(ref, PERIOD, PFD_EDGE))
+    (folder / "pfd_div.pwl").write_text(deck.clock_points(div, PERIOD, PFD_EDGE))
     return ref[-1] + PERIOD
 
 
