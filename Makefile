@@ -4,7 +4,8 @@ PYTHON ?= python3
 CONFIG := signoff/gerspan.toml
 CORNER ?= tt
 
-.PHONY: all rtl layout extracted layout-plot test loop loop-full model vco bias divider pump prescaler prescaler-speed crossings flow signoff lock clean
+.PHONY: all rtl layout extracted layout-plot test loop loop-full model vco bias cp divider divider_short pump \
+        prescaler prescaler-speed crossings flow signoff lock clean
 
 all: rtl
 
@@ -33,18 +34,20 @@ layout-plot: build/gds/prescaler.gds
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+# Every bench that holds the prescaler simulates its extracted netlist, which a fresh clone has yet to build.
 # signoff sim exits non-zero while any loop row is unmet or unbuilt, so the plot is drawn whenever the
 # bench wrote its phase error, and the exit status is printed rather than stopping make.
 LOOP_RUN := build/signoff/gerspan.sim.loop/spec/loop/$(CORNER)
 
-loop: rtl
+loop: rtl extracted
 	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
 	if [ ! -f $(LOOP_RUN)/phase_error.csv ]; then echo "loop bench wrote no phase error (signoff sim exit $$status)"; exit 1; fi; \
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient_$(CORNER).png || exit 1; \
 	echo "wrote doc/plots/lock_transient_$(CORNER).png"; \
 	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: each unmet row or bench failure is printed above"; fi
 
-# The whole loop on transistors for 3 us, about four CPU hours at tt on a quiet machine
+# The whole loop on transistors for 3 us, about four CPU hours at tt on a quiet machine. It runs outside
+# signoff on every cell's schematic, the prescaler's included, so it needs no extraction.
 loop-full: rtl
 	$(PYTHON) benches/loop_full.py $(CORNER) build/loop_full
 	$(PYTHON) benches/plot_lock.py build/loop_full/$(CORNER) doc/plots/lock_transient_full_$(CORNER).png full
@@ -52,7 +55,7 @@ loop-full: rtl
 # The model bench at one corner, then its lock from reset and its phase noise by source as plots
 MODEL_RUN := build/signoff/gerspan.sim.model/spec/model/$(CORNER)
 
-model: rtl
+model: rtl extracted
 	@status=0; signoff sim $(CONFIG) model --corner $(CORNER) || status=$$?; \
 	$(PYTHON) benches/plot_lock_reset.py $(MODEL_RUN)/lock/lock doc/plots/lock_reset_$(CORNER).png \
 	  "Lock from reset at $(CORNER): RTL around the model (make model)" || exit 1; \
@@ -60,7 +63,10 @@ model: rtl
 	  doc/plots/phase_noise_$(CORNER).png || exit 1; \
 	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: each unmet row or bench failure is printed above"; fi
 
-vco bias divider pump:
+vco divider divider_short pump: extracted
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+bias cp:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The control logic through the kit's OpenROAD flow, then its timing at the slow and fast corners, each in a
@@ -83,7 +89,7 @@ prescaler-speed: extracted
 	$(PYTHON) benches/prescaler_speed.py --netlist schematic
 	$(PYTHON) benches/prescaler_speed.py --netlist extracted
 
-signoff: rtl
+signoff: rtl extracted
 	signoff run $(CONFIG)
 
 lock:
