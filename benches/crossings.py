@@ -18,7 +18,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gerspan import crossings  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CONFIG = "signoff/crossings.toml"
+CONFIG = "benches/crossings.toml"
 OUT = ROOT / "build/crossings"
 
 CORNERS = ("ss_cold", "ff_hot", "ss_bcs", "ff_wcs")

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import pathlib
 
@@ -6,6 +7,7 @@ import pytest
 from gerspan import crossings
 from gerspan.crossings import CrossingError
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).parent / "cases" / "crossings"
 CORNERS = ("cold", "hot", "warm", "mild", "dry")
 
@@ -37,6 +39,29 @@ def test_mismatch_and_other_corner_rows_are_left_out():
                                                                                               "spur_stretch"]
     assert crossings.rows_for(loaded, "demo.power_mw", "hot") == []
     assert [entry["name"] for entry in crossings.rows_for(loaded, "demo.power_mw", "tt")] == ["power"]
+
+
+def runner():
+    spec = importlib.util.spec_from_file_location("crossings_runner", ROOT / "benches" / "crossings.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_project_crossings_stay_out_of_signoff():
+    # CI runs every configuration in signoff/ whole, and the crossings are run by hand one bench at a time
+    path = ROOT / runner().CONFIG
+    assert path.is_file()
+    assert path.resolve().parent != (ROOT / "signoff").resolve()
+    assert not list((ROOT / "signoff").glob("crossings*.toml"))
+
+
+def test_project_crossings_add_their_corners_to_the_whole_design():
+    module = runner()
+    loaded = crossings.load_config(ROOT / module.CONFIG)
+    assert set(module.CORNERS) <= set(loaded["corners"])
+    assert {"tt", "ss_hot", "ff_cold"} <= set(loaded["corners"])
+    assert {"divide_short", "pump_lead", "kvco_flatness"} <= {row["name"] for row in loaded["rows"]}
 
 
 def test_missing_include_fails(tmp_path):
