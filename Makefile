@@ -63,7 +63,18 @@ model: rtl extracted
 	  doc/plots/phase_noise_$(CORNER).png || exit 1; \
 	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: each unmet row or bench failure is printed above"; fi
 
-vco divider divider_short pump: extracted
+# The vco bench at one corner, then its tuning table as a plot
+VCO_RUN := build/signoff/gerspan.sim.vco/spec/vco/$(CORNER)
+
+vco: extracted
+	@status=0; signoff sim $(CONFIG) vco --corner $(CORNER) || status=$$?; \
+	if [ ! -f $(VCO_RUN)/vco_table.csv ]; then echo "vco bench wrote no tuning table (signoff sim exit $$status)"; exit 1; fi; \
+	$(PYTHON) benches/plot_vco.py $(VCO_RUN)/vco_table.csv $(CORNER) doc/plots/vco_tuning_$(CORNER).png \
+	  "make vco, schematic with the prescaler extracted" || exit 1; \
+	echo "wrote doc/plots/vco_tuning_$(CORNER).png"; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: each unmet row or bench failure is printed above"; fi
+
+divider divider_short pump: extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 bias cp:

@@ -14,11 +14,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from gerspan.plot_title import commit  # noqa: E402
 
 TITLES = {
-    "settling": "loop bench settling run at {corner}: schematic PFD, pump, filter and bias\n"
+    "settling": "loop bench settling run at {corner}, commit {commit}\nschematic PFD, pump, filter and bias "
                 "on transistors, oscillator fitted to transistor trials, ideal divider",
-    "full": "make loop-full at {corner}: every block of the schematic on transistors,\n"
+    "full": "make loop-full at {corner}, commit {commit}\nevery block of the schematic on transistors, "
             "MASH 1-1 in d_cosim",
 }
 
@@ -47,7 +49,7 @@ def main(folder, output, run="settling"):
     bottom.plot(time, vtune, color="C2")
     bottom.set_ylabel("vtune (V)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle("Lock transient, " + TITLES[run].format(corner=corner), fontsize=9)
+    figure.suptitle("Lock transient, " + TITLES[run].format(corner=corner, commit=commit()), fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

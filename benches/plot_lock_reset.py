@@ -10,6 +10,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from gerspan.plot_title import commit  # noqa: E402
+
 STATES = ["reset", "bias wait", "band search", "preset", "acquire", "locked", "loss of lock", "cal_fail",
           "lock_fail", "power-down"]
 
@@ -63,7 +66,7 @@ def main(folder, out, title):
             axis.axvline(locked, color="k", lw=0.8, ls="--")
         top.text(locked, -2.8, " locked", fontsize=7, va="bottom")
 
-    top.set_title(title, fontsize=9)
+    top.set_title(f"{title}\ncommit {commit()}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 

@@ -1,4 +1,4 @@
-"""Plot the vco bench's tuning table: python3 benches/plot_vco.py TABLE.csv CORNER OUTPUT.png"""
+"""Plot the vco bench's tuning table: python3 benches/plot_vco.py TABLE.csv CORNER OUTPUT.png [RUN]"""
 
 import csv
 import pathlib
@@ -10,6 +10,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from gerspan.plot_title import commit  # noqa: E402
+
 LIMITS = pathlib.Path(__file__).resolve().parent.parent / "signoff/gerspan.limits.toml"
 
 
@@ -20,7 +23,7 @@ def corner_temperature(corner):
     return float(corners[corner]["temp"])
 
 
-def main(table_path, corner, output):
+def main(table_path, corner, output, run="vco bench"):
     temp = corner_temperature(corner)
     curves = {}
     with open(table_path, newline="") as handle:
@@ -40,7 +43,7 @@ def main(table_path, corner, output):
     axes.axhline(3.84, color="0.4", linewidth=0.6, linestyle="--")
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"vco bench, {corner}, schematic")
+    axes.set_title(f"Tuning at {corner}, {run}\ncommit {commit()}", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, ncol=2, loc="upper left")
     figure.tight_layout()
@@ -48,6 +51,6 @@ def main(table_path, corner, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) not in (4, 5):
         raise SystemExit(__doc__)
     main(*sys.argv[1:])
