@@ -1,20 +1,29 @@
 CI cost
 =======
 
-CI (.ci/run) installs the tools, builds the logic, runs the project's tests and then ``signoff run`` on
-signoff/gerspan.toml with one job a core. signoff starts the benches in the order in which the
-specification's rows first name them (vco, divider, model, pump, loop, logic, then the project's own rows),
-so the loop bench's three corners start only once fourteen other runs have finished, and the loop bench is
-the longest chain. After this main phase, each planted fault reruns its bench at every corner it has, on a
-share of the cores.
+CI (.ci/run) installs the tools, builds the logic, the prescaler's layout and its extraction, runs the
+project's tests and then ``signoff run`` on every configuration in signoff/: the whole design's with one
+job a core, and each other one (today the drawn prescaler's) on one core beside it. signoff starts the
+benches in the order in which the specification's rows first name them (vco, divider, model, pump, loop,
+logic, then the project's own rows), so the loop bench's three corners start only once fourteen other runs
+have finished, and the loop bench is the longest chain. After this main phase, each planted fault reruns
+its bench at every corner it has, on a share of the cores. The crossings run outside CI, from their own
+configuration in benches/.
 
-The table comes from the clean-clone run of commit d3b4bcd on eight cores, with an empty HOME. Steps and CPU
+The latest clean-clone run, of commit 00ada7a, took 47 minutes 42 seconds on eight cores (see The release
+of the plain decks below). Its steps and CPU were not tallied bench by bench, so the table below is the
+last one that was, and it is older.
+
+Main phase in the CI of d3b4bcd (older)
+---------------------------------------
+
+This table comes from the clean-clone run of commit d3b4bcd on eight cores, with an empty HOME, when every
+block was simulated on its schematic with estimated wire loads. Since then the prescaler is simulated from
+its extracted layout with each MOS's fingers joined, the benches' circuits are plain decks, and the flow
+bench runs among the benches, so the figures of a bench that holds the prescaler have moved. Steps and CPU
 are the sums of ngspice's own reports (``rusage``) over the runs of a bench at a corner; the vco bench
 prints its own sums. CPU seconds are those of a fully loaded machine (eight jobs, and up to two ngspice
 runs inside the vco and loop benches), which costs about a third more a step than a quiet one.
-
-Main phase
-----------
 
 .. list-table::
    :header-rows: 1
@@ -147,8 +156,8 @@ Main phase
      - not printed
      - under 3 minutes of wall time a corner
 
-Fault phase
------------
+Fault phase in the CI of d3b4bcd (older)
+----------------------------------------
 
 The loop bench's CPU includes the model's block measurements, which run beside its chain on the second
 slot. Its chain (power-up, trials, settling run, transistor run) is the critical path: 36.9, 30.2 and
@@ -161,8 +170,8 @@ bench (about a CPU minute), mc_sense the divider_short bench (3.1 to 3.8 CPU min
 r1_decimal the model bench (8.8 to 14.0 CPU minutes a corner). The model bench is the fault phase's longest
 run.
 
-Wall time
----------
+Wall time in the CI of d3b4bcd (older)
+--------------------------------------
 
 The main phase alone took 62 minutes on eight cores, over the 60 minutes that CI must keep to (the hard
 limit is 120), and the fault phase adds the model bench's rerun. The loop chain is the reason: it starts

@@ -214,10 +214,10 @@ and 3.135 V, 125 C with wcs passives and HBTs. ff_cold is ff at 1.26 V and 3.465
 passives and HBTs. Typ is tt, and min and max are the extremes over the three corners, with the corner in
 parentheses.
 
-Three clean-clone CI runs give the figures. The run of 00ada7a, the latest, simulated the prescaler
-extracted from its layout in every bench and every other block on its schematic, and ended with every
-failing row on the pending list. The rows that name the run of 991b34e (also on the extracted prescaler)
-or of d3b4bcd (every block on its schematic, with estimated wire loads) come from those earlier runs. The
+The figures come from the clean-clone CI run of 00ada7a, the latest, which simulated the prescaler
+extracted from its layout in every bench that holds it and every other block on its schematic, and ended
+with every failing row on the pending list. They are the README's figures of the same run. Where a row
+also names the CI of 991b34e (also on the extracted prescaler), that run gave the same figures. The
 model rows come from the model bench, whose edge-by-edge model takes its parameters from block
 simulations at the same corner. Random jitter is an estimate from simulated sensitivities and device
 noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
@@ -268,12 +268,12 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - CI of 00ada7a (the same figures as the CI of 991b34e), extracted prescaler, pump bench (schematic)
    * - Peak down-spread deviation (%)
      - Reset value of SPREAD at N = 25.6, output frequency in 64-cycle means
-     - 0.5004 (ff_cold)
+     - 0.5005 (tt, ff_cold)
      - 0.5005
      - 0.5006 (ss_hot)
      - 0.45 to 0.55
      - met
-     - CI of d3b4bcd, model bench (model), RTL spread
+     - CI of 00ada7a, extracted prescaler, model bench (model), RTL spread
    * - Lock time from reset (us)
      - From the release of rst_n, band search included, the later of locked and the phase within 100 ps of
        its settled value
@@ -304,10 +304,10 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - clk_outp and clk_outn into 100 fF a side
      - 0.74 (ss_hot)
      - 0.84
-     - 0.93 (ff_cold)
+     - 0.92 (ff_cold)
      - at least 0.4
      - met
-     - CI of d3b4bcd, vco bench (schematic)
+     - CI of 00ada7a, extracted prescaler, vco bench (schematic)
    * - Bias start-up (us)
      - From the fall of pd, within the sequencer's 0.667 us bias wait
      - 0.165 (ff_cold)
@@ -315,7 +315,7 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - 0.222 (ss_hot)
      - at most 0.667
      - met
-     - CI of d3b4bcd, bias bench (schematic)
+     - CI of 00ada7a, bias bench (schematic)
    * - Current from vdd33 (mA)
      - Eleven reference cycles on transistors started in lock
      - 13.86 (ss_hot)
@@ -349,7 +349,7 @@ away from zero.
 The oscillator covers the output range at every corner. The table gives the reach of the eight bands and
 the lock point of the search.
 
-.. list-table:: Tuning at each corner (CI of d3b4bcd, vco bench, schematic)
+.. list-table:: Tuning at each corner (CI of 00ada7a, vco bench, schematic with the extracted prescaler as the tank's load)
    :header-rows: 1
    :widths: 40 14 14 14 18
 
@@ -359,29 +359,29 @@ the lock point of the search.
      - ff_cold
      - Limit
    * - Lowest band at vtune 0.5 V (GHz)
-     - 3.543
-     - 3.388
-     - 3.719
+     - 3.531
+     - 3.377
+     - 3.705
      - at most 3.75
    * - Highest band at vtune 1.9 V (GHz)
-     - 4.159
-     - 3.980
-     - 4.356
+     - 4.139
+     - 3.962
+     - 4.333
      - at least 3.90
    * - Smallest overlap of adjacent bands (MHz, share of a step)
-     - 37.8, 63%
-     - 27.6, 47%
-     - 48.8, 79%
+     - 37.4, 63%
+     - 27.3, 47%
+     - 48.2, 79%
      - at least 0 and 40%
    * - Band and vtune for 3.84 GHz
-     - 4, 1.10 V
-     - 6, 1.28 V
-     - 1, 1.27 V
+     - 4, 1.29 V
+     - 6, 1.47 V
+     - 1, 1.47 V
      -
    * - Kvco at lock (MHz/V), its spread over 0.5 to 1.9 V
-     - 83.7, 6.6%
-     - 85.3, 3.2%
-     - 76.2, 6.8%
+     - 85.5, 6.3%
+     - 84.8, 3.1%
+     - 84.2, 6.4%
      - spread at most 10%
    * - Vtune input capacitance (pF)
      - 0.70 to 1.51
@@ -389,9 +389,9 @@ the lock point of the search.
      - 0.76 to 1.58
      -
    * - Band held from 125 to -40 C and back, vtune's least distance to 0.5 or 1.9 V (V)
-     - 0.36
-     - 0.55
-     - 0.50
+     - 0.56
+     - 0.43
+     - 0.44
      - at least 0
 
 The jitter estimate by source (10 kHz to 100 MHz) comes from the same CI run. Against the CI of d3b4bcd,
@@ -431,9 +431,13 @@ extracted, and the cause is not isolated yet.
      - 1.79
      - 1.51
 
-About 85% of the VCO's in-band noise is the bias block's noise on the oscillator's tail current, and most
-of the pump's is the bias core's noise copied by its mirrors. Both terms are about three times their budget
-of 0.3 ps.
+The VCO term is over its budget of 0.55 ps (the oscillator with its bias and the varactor ladder), and the
+pump term over its budget of 0.30 ps (pump, bias and bleed). The review of the drawn prescaler and the
+flow found faults in the estimate itself. It adds the pump's sources common to UP, DN and the bleed as
+power, although they move almost no charge in lock, it leaves out the oscillator's pushing through the
+varactor ladder, and it does not count the divider's delay against the modulus history, which folds the
+MASH noise into the loop's band. With these put right the total stands near 1.8 ps at tt (the review's
+estimate).
 
 Registers
 ---------
@@ -656,7 +660,7 @@ oscillator start-up, no PFD reset delay, no R3 pole and no divider delay. Its de
 planned values (band 4 at 3.84 GHz at 1.2 V, 82 MHz a band, 80 MHz/V), and every value is a parameter.
 It needs Icarus with -g2012. The logic bench's case macro_lock drives it from reset with the RTL: at tt
 both it and the model chose band 4 and tap 4 and raised locked at 10.08 us, and the output after lock was
-0.6 ppm from 25.6 times the reference (``signoff sim`` of the logic bench, RTL in Icarus).
+0.58 ppm below 25.6 times the reference (logic bench in the CI of 00ada7a, RTL in Icarus).
 
 Open items
 ----------
@@ -674,13 +678,17 @@ fails CI instead.
      - Status
    * - Random jitter
      - 1.68, 1.79 and 1.51 ps at tt, ss_hot and ff_cold against 1.5 ps (CI of 00ada7a, model), 1.44, 1.59
-       and 1.34 ps in the CI of d3b4bcd. The VCO and pump terms come from the bias block's noise, and a
-       filter below the loop bandwidth does not settle within the bias wait.
+       and 1.34 ps in the CI of d3b4bcd. The VCO and pump terms are over their budgets, and the estimate's
+       own faults are listed under the jitter table above. The varactor ladder's filter needs a bypass and
+       a precharge while pre_en is high to settle within the bias wait, and the prescaler's output stage
+       ties the div edge to the modulus history. Neither is built yet.
      - not met, attempt 2 of 3
    * - Model against transistors
      - 41.8, 590.3 and 111.2% at tt, ss_hot and ff_cold against 20% (CI of 00ada7a, model and schematic),
        17.9, 36.0 and 45.4% in the CI of d3b4bcd. In that run the model's oscillator gain at ss_hot was
-       77 MHz/V against the settling run's 91 MHz/V. The cause of the change in 991b34e is not isolated.
+       77 MHz/V against the settling run's 91 MHz/V. The review of the drawn prescaler and the flow traced
+       the misses to the model and the settling run starting from different states and to two different
+       oscillator fits.
      - not met, attempt 1 of 3
    * - Count and sign on transistors at every corner
      - The CI of 991b34e counted 3 of 10 divider periods wrong at ss_hot and the CI of 1c15166 1 of 10 at
@@ -690,7 +698,7 @@ fails CI instead.
      - met at every corner
    * - Logic flow timing
      - Routed with no violation, hold slack 0.29 ns (slow) and 0.09 ns (fast), but setup slack -9.73 ns
-       (slow) and -2.59 ns (fast) with the 5% derate (``signoff sim`` of the flow bench). The register
+       (slow) and -2.59 ns (fast) with the 5% derate (flow bench in the CI of 00ada7a). The register
        block's range check must settle inside a zero-wait-state APB access, and the spread's modulator word
        feeds the MASH's two accumulators in one cycle. Both need registers in the RTL.
      - not met, attempt 1 of 3
@@ -719,8 +727,9 @@ Plots
 .. figure:: plots/vco_tuning_tt.png
    :width: 60%
 
-   Frequency of every band against vtune, vco bench at tt (schematic, plot committed with d3b4bcd). The
-   grey strip is 3.75 to 3.90 GHz.
+   Frequency of every band against vtune, vco bench at tt (schematic, before the prescaler was drawn,
+   plot committed with d3b4bcd, older than the tuning table above). The grey strip is 3.75 to 3.90 GHz.
+   ``make vco`` redraws it.
 
 .. figure:: plots/vco_tuning_ss_hot.png
    :width: 60%
@@ -738,26 +747,26 @@ Plots
    :width: 70%
 
    Lock from reset, ``make model`` at tt with the RTL around the model (model, plot committed with
-   8aa21dd). The shading marks the band search, the preset and the acquisition, and locked rises at about
-   10 us.
+   8aa21dd with the first model, older than the figures above). The shading marks the band search, the
+   preset and the acquisition, and locked rises at about 10 us.
 
 .. figure:: plots/phase_noise_tt.png
    :width: 60%
 
    Phase noise at the output by source, ``make model`` at tt (estimate, model, plot committed with
-   8aa21dd). The reference is taken as noiseless.
+   8aa21dd with the first model, older than the figures above). The reference is taken as noiseless.
 
 .. figure:: plots/lock_transient_tt.png
    :width: 70%
 
    Settling after the 0.5 ns phase step, loop bench settling run at tt (schematic PFD, pump, filter and
-   bias, oscillator fitted to transistor trials, ideal divider, plot committed with 7995567). The dashed
-   lines are 25 ps either side of the settled phase.
+   bias, oscillator fitted to transistor trials, ideal divider, before the prescaler was drawn, plot
+   committed with 7995567). The dashed lines are 25 ps either side of the settled phase.
 
 .. figure:: plots/prescaler_layout.png
    :width: 100%
 
-   The prescaler layout, 560 um by 71 um, drawn by ``make layout-plot`` from layout/prescaler.py (plot
-   committed with 3f1bd98). The prescaler is the one block drawn in layout. The CI of 991b34e gave 0 DRC
+   The prescaler layout, 560 um by 71 um, drawn by ``make layout-plot`` from layout/prescaler.py at
+   3b51a36. The prescaler is the one block drawn in layout. The CI of 991b34e gave 0 DRC
    errors and an LVS match (145 devices, 8 ports) on it, and its extracted netlist divided 4.4 GHz with
    mc changing every cycle without a wrong period at the three corners.

@@ -4,9 +4,10 @@ Design review findings
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
 through it and kept only faults they could show. A second review of the plan added five more cases
 (R1 to R5 below). The table gives each failing case, its severity, what the design does about it, and the
-test or run that covers it. A later review of the first closed loop (L1 to L11, P1 to P7) follows in the
-same form. Runs named "signoff sim" were made on the schematic, one bench at one corner, while the repairs
-went in; the figures of the CI run are in the README.
+test or run that covers it. A later review of the first closed loop (L1 to L11, P1 to P7) and the
+review of the drawn prescaler and the flow (D1 to D23, Q1 to Q5) follow in the same form. Runs named
+"signoff sim" were made on the schematic, one bench at one corner, while the repairs went in, and the
+figures of the CI run are in the README.
 
 Findings of the first review
 ----------------------------
@@ -295,14 +296,15 @@ Review of the first closed loop
      - None needed.
      - The divider bench at ss, -40 C, 1.14 and 3.135 V with wcs passives and HBTs, outside signoff: 0 errors
        in 16 periods on a 183 mV swing, gate swing 101.7%, mc margin 75 ps (the smallest of any run). On the
-       extracted prescaler, ``signoff sim signoff/crossings.toml divider`` at that crossing gives 0 of 17
+       extracted prescaler, ``signoff sim benches/crossings.toml divider`` at that crossing gives 0 of 17
        with the divider count mended (doc/failures/crossings.rst) and an mc margin of -88 ps, with the
        prescaler still swallowing in the right cycle.
    * - P6
      - lock_error did not see a slow drift.
      - moderate
      - The settling run prints drift_ps_per_us from 32-cycle means over its last 64 cycles.
-     - Loop bench figure drift_ps_per_us (-0.38 ps a microsecond at tt, -1.9 at ss_hot).
+     - Loop bench figure drift_ps_per_us: -0.38 and -1.9 ps a microsecond at tt and ss_hot in signoff sim on
+       the schematic prescaler, -3.1, -21.6 and 3.3 at tt, ss_hot and ff_cold in the CI of 00ada7a.
    * - P7
      - A row shown out of reach needs out_of_reach in the locked limits file.
      - moderate
@@ -316,3 +318,231 @@ Review of the first closed loop
      - Not fixed. The check needs registers and wait states, and the spread and modulator path a register
        stage, with the model's MASH twin moved by the same cycle.
      - Flow rows setup_slow and setup_fast (-9.73 and -2.59 ns in signoff sim of the flow bench), pending.
+
+Review of the drawn prescaler and the flow
+------------------------------------------
+
+Five reviewers read the design once the prescaler was drawn and the logic went through the flow (D1 to
+D23), and a sixth read the plan's revision that followed (Q1 to Q5). The figures in the failing cases
+come from the reviewers' own short runs on the landed design (schematic, with the prescaler extracted)
+and their loop arithmetic. The table names what is done about each finding and what covers it. A row
+that is still open names what is missing, and its figures will come from CI once the fix lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The model and the settling run start from different states: at ss_hot the model starts 3.25
+       MHz low with every filter node at one voltage, while the settling run releases the pump
+       with 83 mV across R1 and takes a 363 ps step, so model_agreement reads 590%.
+     - serious
+     - The model starts from the settling run's own state at the pump's release (cpout, C1 and
+       vtune, the fitted oscillator's frequency at that vtune and the phase error of the first
+       divider edge) and runs the same modulator sequence.
+     - Row model_agreement at every corner in CI, and tests/test_model_compare.py.
+   * - D2
+     - The agreement metric jumps on small changes: a response that never crosses zero is found to
+       cross inside the final averaging window, and an overshoot is divided by a 14 ps feature, so
+       close runs give 15.6% or 590%.
+     - serious
+     - A feature that one response has and the other lacks, or a zero crossing found only inside
+       the final window, fails the row.
+     - tests/test_model_compare.py, with responses of known answer, and model_agreement in CI.
+   * - D3
+     - Two oscillator fits are compared: at ss_hot the model bench's band table gives 74.5 MHz/V,
+       the loop's trials 89.9 and the vco bench 84.8, and with the vco bench's gain the bandwidth
+       at tt is 2.06 MHz, not 1.83.
+     - serious
+     - One oscillator description at a corner, measured by the vco bench's method at the lock band
+       with the extracted prescaler as load, is used by the model bench, the settling run and the
+       bandwidth rows.
+     - Rows bandwidth, phase_margin and model_agreement in CI.
+   * - D4
+     - The pump's gain is taken as its DC current, while its charge slope near lock is 217 against
+       256 uA at tt and 285 against 231 uA at ss_hot, so the loop spans 1.47 to 2.29 MHz over the
+       corners.
+     - serious
+     - Partly fixed. The model and the linear loop use the pump's charge slope, and there is one
+       ICP table, the RTL's reset values, for every bench. Open: the pump itself, whose charge
+       slope must track its DC current within 5% at every corner and crossing.
+     - Rows bandwidth and phase_margin in CI. At the crossings: not run since the fix.
+   * - D5
+     - The jitter estimate adds the pump's sources common to UP, DN and the bleed as power,
+       although their transfers per PFD state nearly cancel in lock (0.593 ps as summed against
+       0.017 ps with signs at tt).
+     - serious
+     - Common sources are summed with their signs in each PFD state, private sources as power.
+     - Known-answer tests of the noise sum (tests/test_noise.py), and row jitter in CI.
+   * - D6
+     - The oscillator is pushed mostly through the varactor-bias ladder (-4.64 MHz/uA against
+       +0.62 through the tail), whose noise was left out of the estimate.
+     - serious
+     - Both pushing paths and the ladder's devices are sources in the estimate. Open: the RC
+       filter on the ladder mirror's gate, with its bypass and precharge while pre_en is high.
+     - Row jitter in CI. The ladder filter: none yet.
+   * - D7
+     - The noise decks ran the oscillator at 3.8749 GHz with only the prescaler's input stage as
+       load, and the div edge's wander with the modulus history, hidden from the count by its
+       0.35-cycle tolerance, was not counted.
+     - moderate
+     - The oscillator runs at the lock point with the whole divider as load, and the divider's
+       delay against the modulus history is measured and counted as a source.
+     - Row jitter in CI and the divider bench's delay figure.
+   * - D8
+     - The MASH term sets a floor of 0.80 to 1.19 ps over 1.6 to 2.4 MHz of bandwidth, and moving
+       the third pole buys almost nothing.
+     - moderate
+     - Open. The bandwidth is to be centred in 1.65 to 1.95 MHz with the ICP table. A total of 1.0
+       ps needs a change on the modulator's side.
+     - Row jitter by source in CI. The bandwidth aim: none yet.
+   * - D9
+     - The thin-oxide drain of the pump's UP level shifter sits at 1.277 V through the preset at
+       ss and -40 C against 1.32 V, with peaks of 1.383 V.
+     - serious
+     - Open: a weak keeper to vss on each drain, checked with the bleed balance.
+     - The cp bench at every corner and crossing (pending crossing_ss_cold_cp and
+       crossing_ss_bcs_cp).
+   * - D10
+     - The late delay moves 1.65:1 over the corners, so the pump bench's sweep never sees late at
+       ss_cold.
+     - moderate
+     - Open: the late window timed from the locked oscillator or from a ratio to the reference
+       period (Q5).
+     - The pump bench's late rows at the corners and crossings (pending crossing_ss_cold_pump).
+   * - D11
+     - The prescaler's tails lack headroom: the gated masters' tail drains sit at 0.183 V at
+       ss_cold, where a tail gives 341 against 400 uA.
+     - moderate
+     - Open: the ckl shift lowered to about 0.5 V, so every tail keeps at least 0.25 V at ss and
+       -40 C.
+     - None yet. A headroom figure of the prescaler bench is to come.
+   * - D12
+     - The pulse-swallow feedback is short in the schematic and long in the layout's single row
+       (100 to 200 um), so the extracted prescaler reaches 5.65 GHz at ss_hot against 7.90 on the
+       schematic, and the mc margin at ss_cold falls to -88 ps.
+     - serious
+     - Open: the prescaler redrawn in two rows with every feedback and swallow net at most 50 um
+       long.
+     - None yet. The prescaler bench at 6.6 GHz on the extracted layout is to come.
+   * - D13
+     - The layout script is a 987-line generator library with its own track router.
+     - moderate
+     - Open: subcells for the latch, the gated latch and the follower pair, joined by explicit
+       wires, in about 450 lines.
+     - Reading.
+   * - D14
+     - Band search ignores power-down and restart: power cycled during the search ends in CAL_FAIL
+       on a part that locks.
+     - serious
+     - Open: an abort from the sequencer, after which the search starts again.
+     - None yet. Logic bench cases are to come.
+   * - D15
+     - The logic misses setup by up to 13 ns at the kit's slow corner (pslverr, the write enables
+       and the MASH accumulators).
+     - serious
+     - Open: wait states and registered checks, the incremental spread, a registered modulator
+       word and tap offset, and a pipelined MASH.
+     - Rows setup_slow and setup_fast (pending).
+   * - D16
+     - The MASH reads n_int a cycle out of step, so at N = 26.0 with spread the mean phase jumps
+       by one VCO cycle each time the spread starts or stops.
+     - moderate
+     - Open: n_int captured with the accumulators.
+     - None yet. A logic bench case at N = 26.0 is to come.
+   * - D17
+     - The logic bench has no case for a restart or an enable toggle during the search, an NDIV
+       write while locked, a relock, cal_fail on the fast side, the spread switched off while
+       locked, or pready and pslverr after reset.
+     - moderate
+     - Open: the cases, each checking itself.
+     - None yet.
+   * - D18
+     - The flow repairs timing to 0.2 ns of margin and applies the 5% derate only afterwards.
+     - moderate
+     - Open: the derate in the constraints.
+     - Flow rows.
+   * - D19
+     - On a fresh clone, ``bash .ci/setup && make loop`` stops in 1.9 s, because no target builds
+       the extracted prescaler netlist first.
+     - serious
+     - Every make target whose bench holds the prescaler (loop, model, vco, divider,
+       divider_short, pump, prescaler, prescaler-speed, crossings, signoff) depends on
+       ``extracted``, and those that need the RTL on ``rtl``. make loop-full runs every cell on
+       its schematic and needs no extraction.
+     - ``make -n`` of each target on a fresh clone lists the layout and the extraction first. A
+       clean-clone run of the README's two commands: not made yet.
+   * - D20
+     - The README's crossings table showed passes where benches had stopped, because one edit put
+       the CI corners' figures into the cp and spur rows.
+     - serious
+     - The cells are restored from the crossings run, stopped benches included, and the one row
+       from a later run says so.
+     - Reading against the crossings run's own table.
+   * - D21
+     - Figures and plots from older runs were not marked: the datasheet's tuning table (lock at tt
+       in band 4 at 1.10 V against 1.29 V), plots from three older commits, and a drift of -0.38
+       against -3.1 ps/us.
+     - moderate
+     - The datasheet takes the README's figures of the CI of 00ada7a and names the run of each.
+       Every plot script puts its run and commit in the title, and the plots not redrawn are
+       marked with the commit they came with. Open: the plots that need their bench's run to be
+       redrawn.
+     - Reading.
+   * - D22
+     - CI left out a configuration in signoff/ (the crossings'), while every configuration there
+       must run.
+     - moderate
+     - The crossings' configuration is benches/crossings.toml, and .ci/run runs every
+       configuration in signoff/.
+     - tests/test_crossings.py (the configuration stays outside signoff/) and CI.
+   * - D23
+     - The div edge moves 32 to 41 ps with the modulus history, almost all of it in the
+       prescaler's AC-coupled output stage, which adds about 1.1 ps of jitter at tt and 1.4 ps at
+       ss_hot (estimate).
+     - serious
+     - Measured by the divider bench and counted in the jitter estimate. Open: the output stage
+       DC-coupled and differential, with the delay's spread over modulus histories at the lock
+       point at most 4 ps at every corner.
+     - The divider bench's delay figure and row jitter in CI. The 4 ps row: none yet.
+   * - Q1
+     - If the pump's charge slope drifts from its DC current (0.85 of it at tt, 1.23 at ss_hot),
+       one pump table cannot hold the bandwidth: 1.75 MHz at tt gives 2.47 MHz at ss_hot. A table
+       derived by the benches at each corner would pass every row while a programmed part fails.
+     - serious
+     - Partly fixed. One ICP table, the RTL's reset values, serves every corner and crossing, and
+       no bench derives its own. Open: the pump's charge slope tracking its DC current within 5%.
+     - Rows bandwidth and phase_margin in CI. A pump row of the project's own: none yet.
+   * - Q2
+     - A divider delay tied to the modulus history folds the MASH noise into the loop's band: 10
+       ps tied to s = 3 costs 0.44 ps at 1.8 MHz.
+     - serious
+     - Open, as D23: the delay's spread at most 4 ps, with a retimer at the oscillator's rate only
+       if the core and counters leave more.
+     - None yet. The divider bench row at every corner and the jitter row are to come.
+   * - Q3
+     - A settling run that acquires, settles and steps again would grow from 2.0 to 7.7 us and
+       cost 23 to 68 CPU minutes more a corner, past CI's limit.
+     - serious
+     - The settling run keeps its length, and the model starts from its state at the pump's
+       release (D1).
+     - Row model_agreement and CI's printed wall time.
+   * - Q4
+     - With the bandwidth at 2.1 MHz the MASH term is 1.04 ps and the total 1.24 ps, over the
+       stretch row.
+     - moderate
+     - Open: bandwidth aim 1.65 to 1.95 MHz, with a budget of 1.13 ps at 1.8 MHz and 1.19 ps at
+       1.95 MHz.
+     - None yet. The jitter row at both ends of the aim is to come.
+   * - Q5
+     - An RC late delay cannot reach 1.25:1, because R times C alone moves 1.49:1 between bcs and
+       wcs passives.
+     - moderate
+     - Open: the late window timed from the locked oscillator or from a ratio to the reference
+       period.
+     - The pump bench's late rows at the corners and crossings.

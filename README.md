@@ -99,40 +99,48 @@ crossings' misses and the parts not built yet. The all-transistor rows come from
 `make loop-full` at tt on the schematic before the repairs of an earlier release (commit 96cd978), and
 have not been run again since.
 
-Plots (small PNGs; each names its run in its title):
+Plots (small PNGs). Each names its run in its title, but not its commit, because these were drawn before
+the titles did (the layout picture further down does). The table gives the commit each came with. All are
+older than the figures above and have not been redrawn, since each needs its bench's run.
 
-| Plot | Run |
-|---|---|
-| ![tuning at tt](doc/plots/vco_tuning_tt.png) | vco bench at tt (schematic); ss_hot and ff_cold in doc/plots/vco_tuning_ss_hot.png and vco_tuning_ff_cold.png |
-| ![lock from reset](doc/plots/lock_reset_tt.png) | `make model` at tt: the RTL around the model from reset (model) |
-| ![phase noise by source](doc/plots/phase_noise_tt.png) | `make model` at tt: phase noise by source (estimate, model) |
-| ![settling run](doc/plots/lock_transient_tt.png) | loop bench at tt: the settling run (schematic PFD, pump, filter and bias) |
-| ![all transistors](doc/plots/lock_transient_full_tt.png) | `make loop-full` at tt before the repairs (schematic) |
+| Plot | Run | Committed with |
+|---|---|---|
+| ![tuning at tt](doc/plots/vco_tuning_tt.png) | vco bench at tt (schematic, before the prescaler was drawn); ss_hot and ff_cold in doc/plots/vco_tuning_ss_hot.png and vco_tuning_ff_cold.png | d3b4bcd |
+| ![lock from reset](doc/plots/lock_reset_tt.png) | `make model` at tt: the RTL around the model from reset (model) | 8aa21dd, the first model |
+| ![phase noise by source](doc/plots/phase_noise_tt.png) | `make model` at tt: phase noise by source (estimate, model) | 8aa21dd, the first model |
+| ![settling run](doc/plots/lock_transient_tt.png) | loop bench at tt: the settling run (schematic PFD, pump, filter and bias), before the prescaler was drawn | 7995567 |
+| ![all transistors](doc/plots/lock_transient_full_tt.png) | `make loop-full` at tt before the repairs (schematic, run at 96cd978) | 8df016e |
 
 ## Crossings
 
 CI signs off at tt, ss_hot and ff_cold. `make crossings` runs each block's shortest bench once, outside CI,
-at the four crossings of signoff/crossings.toml, which adds them as corners to the whole design's
+at the four crossings of benches/crossings.toml, which adds them as corners to the whole design's
 configuration: ss at -40 C and ff at 125 C, both at 1.14 V and 3.135 V, and ss MOS and HBTs with bcs
 resistors and capacitors and ff MOS and HBTs with wcs ones, both at 27 C and 1.2 V and 3.3 V. It runs the
 bias, cp, vco, divider_short and pump benches at every crossing and the model bench at the two passive
-ones, which are the loop bandwidth's worst. The run of 2026-12-21 (21:00 to 21:29 UTC, 3,050 CPU s) was
-on the schematic with the prescaler extracted, at commit 1c15166 with the benches' decks being moved out;
-the divider_short column comes from `signoff sim signoff/crossings.toml divider_short` after the divider
-count was mended (commit c90ad5e). Model rows come from the model.
+ones, which are the loop bandwidth's worst. The configuration stays out of signoff/, because CI runs every
+configuration there whole. One bench at one crossing runs with, for example,
+`signoff sim benches/crossings.toml bias --corner ss_cold`.
+
+The table holds what the run of 2026-12-21 printed (21:00 to 21:29 UTC, 3,050 CPU s, on the schematic
+with the prescaler extracted, at commit 1c15166 with the benches' decks being moved out), a stopped bench
+included. The divider row alone comes from a later run, `signoff sim divider_short` at each crossing
+after the divider count was mended (commit c90ad5e). Every figure is older than the CI of 00ada7a, and
+the crossings have not been run since, except the bias bench at ss_cold from the moved configuration at
+4ff4c6d, which printed the same 2.691 V and 0.251 us. Model rows come from the model.
 
 | Figure | Limit | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | Icp R1 (V) | | 2.691 | 2.707 | 2.700 | 2.643 |
 | Bias start-up after pd (us) | at most 0.667 | 0.251 | 0.177 | 0.184 | 0.203 |
-| Pump UP and DN mismatch (%) | at most 5 | 0.50 | 0.77 | 0.64 | cp bench |
+| Pump UP and DN mismatch (%) | at most 5 | bench stops: 1.383 V on a thin-oxide drain | 0.62 | bench stops: 1.379 V | 0.49 |
 | Lowest and highest band (GHz) | at most 3.75, at least 3.90 | 3.377, 3.967 | 3.709, 4.339 | 3.712, 4.333 | 3.373, 3.966 |
 | Smallest band overlap (% of a step) | at least 40 | 51.5 | 81.8 | 73.1 | 53.9 |
 | Kvco spread over 0.5 to 1.9 V (%) | at most 10 | **11.0** | 3.5 | 9.5 | 4.3 |
 | Band held over temperature, vtune margin (V) | at least 0 | 0.431 | 0.489 | 0.437 | 0.417 |
 | Buffer swing (Vppd), HBT forward (V), varactor peak (V) | 0.4, 0.4, 3.63 | 0.81, 0.09, 3.18 | 0.86, 0.19, 3.16 | 0.87, 0.17, 3.23 | 0.82, 0.11, 3.24 |
-| Divider errors over 6 or 7 periods at 4.4 GHz | 0 | 0 | 0 | 0 | 0 |
-| Reference spur (dBc) | at most -40 (stretch -45) | -52.3 | -52.5 | -50.0 | pump bench |
+| Divider errors over 6 or 7 periods at 4.4 GHz (run after c90ad5e) | 0 | 0 | 0 | 0 | 0 |
+| Reference spur (dBc) | at most -40 (stretch -45) | bench stops: late never rises in its sweep | -49.7 | -49.9 | -52.6 |
 | Smallest UP lead, late margin (ps) | at least 50, 50 | bench stops | 326, 143 | 260, 367 | 312, 348 |
 | Bandwidth (MHz), model | 1.6 to 2.4 | not run | not run | 1.66 | 1.88 |
 | Phase margin (deg), model | at least 55 | not run | not run | 63.8 | 57.1 |
@@ -149,6 +157,9 @@ sweep, Kvco is 11% off flat at ss_cold, and the jitter estimate misses as at the
 benches first counted 2 of 6 and 5 of 7 periods wrong at ss_cold and ss_bcs, where the divider's delay
 moved with the modulus history across an input edge; the count now comes from each div edge's position
 among the input edges. The full divider bench then gave 0 of 17 at ss_cold, with an mc margin of -88 ps.
+That wander is more than a counting hazard. A div edge that moves with the modulus history folds the
+MASH noise into the loop's band, so it is a noise source that the jitter estimate does not count yet
+(see The model and the jitter estimate below).
 
 ## The prescaler layout
 
@@ -236,7 +247,9 @@ this release, it took 890,892 steps and 15,572 CPU seconds. Lock error over the 
 all 452 divider periods counted right, late never rose and power was 49.1 mW. A plain fit to single
 cycles put the drift of the settled value at -86 ps a microsecond, which the modulator's dither alone can
 move by up to 46 ps a microsecond, so 13 cycles counted as wrong-sign against that window's mean (pending:
-loop_full_drift). doc/plots/lock_transient_full_tt.png is its transient.
+loop_full_drift). The settling run now prints its drift from 32-cycle means instead, -3.1 ps a microsecond
+at tt in the CI of 00ada7a, and `make loop-full` has not been run again. doc/plots/lock_transient_full_tt.png
+is its transient.
 
 ## Logic
 
@@ -291,33 +304,63 @@ cycle, .noise of the pump with its bias at the lock point, the filter resistors,
 MASH's own sequence with the spread on and its profile removed. Each source is shaped by the linear loop and
 integrated from 10 kHz to 100 MHz. The reference is taken as noiseless, and the tank is loaded by the
 prescaler's input stage alone in these runs. doc/plots/phase_noise_tt.png shows the phase noise by source at
-tt. The VCO and pump terms are each about three times their budget of 0.3 ps: about 85% of the VCO's
-in-band noise is the bias block's noise on ib_vco, pushed into frequency through the tail, and most of the
-pump's is the bias core's noise on ib_cp copied by its mirrors. A filter on either path that reaches below
-the loop bandwidth cannot settle inside the 667 ns bias wait (doc/failures/noise.rst).
+tt from an older run (see the plots under Results).
+
+In the CI of 00ada7a the VCO term is 1.24 ps at tt against its budget of 0.55 ps (the VCO with its bias and
+the varactor ladder), and the pump term 0.66 ps against 0.30 ps (pump, bias and bleed), both estimates from
+the model. The review of the drawn prescaler and the flow found four faults in the estimate itself:
+
+- The pump's sources common to UP, DN and the bleed (ib_cp, the pump's reference, the DAC) are added as
+  power, although a common change of every pump current moves almost no charge in lock. Summed with their
+  signs in each PFD state, the pump term is about 0.24 ps.
+- ib_vco pushes the oscillator mostly through the varactor-bias ladder (-4.6 MHz/uA, against +0.6 MHz/uA
+  through the tail), and the ladder's own devices are left out. Counted, the VCO term is about 1.04 ps.
+- The noise decks run the oscillator at 3.8749 GHz, off the lock point, with only the prescaler's input
+  stage as its load.
+- The div edge moves with the modulus history, 32 ps peak to peak at tt and 40 ps at ss_hot (divider
+  bench, extracted prescaler). That folds the MASH noise into the loop's band and adds about 1.1 ps at tt
+  and 1.4 ps at ss_hot, which the estimate does not count.
+
+With both terms corrected and the divider's delay counted, the row stands near 1.8 ps at tt (review
+estimate). A filter on the ladder mirror's gate that reaches below the loop bandwidth settles inside the
+667 ns bias wait only with a bypass and a precharge while pre_en is high, which is not built yet
+(doc/failures/noise.rst), and the div edge's tie to the modulus history comes from the prescaler's
+AC-coupled output stage (doc/failures/crossings.rst).
 
 ## Release
 
 `signoff run --release signoff/prescaler.toml` (commit c89ea3f, one core, 4.4 minutes) ends `SIGNOFF PASS
 prescaler: 6 passed`: DRC, LVS, extraction, divide_4g4_extracted at the three corners and the layout fault.
-`signoff run --release signoff/gerspan.toml` was not run. A release run costs as much as CI (over an hour
-on eight cores), and the release bar allows nothing open, so every row of signoff/pending under a gerspan
-key would fail it: model_agreement, jitter, setup_slow and setup_fast. None of them has three recorded
-attempts yet, so none can stand as out of reach.
+`signoff run --release signoff/gerspan.toml` was not run. A release run costs as much as CI (48 minutes on
+eight cores in the CI of 00ada7a), and the release bar allows nothing open, so every row of
+signoff/pending under a gerspan key would fail it: model_agreement, jitter, setup_slow and setup_fast.
+None of them has three recorded attempts yet, so none can stand as out of reach.
 
 ## Cost of a run
 
-doc/ci.rst gives the runs, steps and CPU of each bench and CI's wall time. The clean-clone CI run of
-00ada7a took 47 minutes 42 seconds on eight cores (spec check 2,118 s, fault phase 729 s).
+The clean-clone CI run of 00ada7a took 47 minutes 42 seconds on eight cores (spec check 2,118 s, fault
+phase 729 s). doc/ci.rst gives CI's wall time in each recorded run, and the runs, steps and CPU of each
+bench from the older CI of d3b4bcd, the last one tallied bench by bench.
 
 ## Running it
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE d_cosim and its Icarus shim, Icarus
-Verilog 13, KLayout with Python (the prescaler's layout), Magic and netgen (which `signoff` uses for LVS and
-extraction), Python 3 with the packages in requirements.txt (cocotb and cocotbext-apb for the logic bench),
-the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the sign-off command, which judges every row of the
-specification. The last line `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failing item stands in signoff/pending.
+.ci/setup checks for every tool below and stops on the first one missing. It installs make and rsync
+with apt-get when they are absent and the Python packages with pip; the others come with the machine's
+image.
+
+- ngspice 45 with XSPICE d_cosim and its Icarus shim
+- Icarus Verilog 13 (iverilog and vvp)
+- KLayout with Python (0.30 here), which draws the prescaler and its picture
+- Magic and netgen, which `signoff` uses for extraction and LVS
+- OpenROAD and Yosys, for the logic's flow bench
+- `signoff`, the sign-off command, which judges every row of the specification
+- the IHP SG13G2 kit in `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`)
+- the OpenROAD flow scripts in `$FLOW_HOME` (a Makefile there), which the flow bench runs with the kit
+- Python 3.11 with the packages in requirements.txt: numpy, scipy, matplotlib, pytest, and cocotb and
+  cocotbext-apb for the logic bench
+
+The last line `signoff` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failing item stands in signoff/pending.
 
 Two commands do everything on a fresh machine:
 
@@ -326,10 +369,14 @@ bash .ci/setup && make loop     # the closed loop at tt: prints its figures, wri
 bash .ci/setup && make test     # the project's own tests
 ```
 
-`make loop` takes about 40 minutes at tt on a quiet machine. While any loop row is open (model_agreement
-now), `signoff sim` exits 1 and prints that row as unmet. The target still draws the plot whenever the
-bench wrote its phase error, prints signoff's exit status, and finishes. It stops with an error only when
-the bench left no phase error behind.
+On a fresh clone `make loop` first compiles the RTL, draws the prescaler and extracts it (about 12 s),
+because every bench that holds the prescaler simulates its extracted netlist. Every target that runs
+such a bench (loop, model, vco, divider, divider_short, pump, prescaler, prescaler-speed, crossings and
+signoff) does the same. `make loop-full` runs every cell on its schematic and needs no extraction. The
+loop bench itself took 22 minutes at tt after `make extracted` in the review of the drawn prescaler and
+the flow. While any loop row is open (model_agreement now), `signoff sim` exits 1 and prints that row as
+unmet. The target still draws the plot whenever the bench wrote its phase error, prints signoff's exit
+status, and finishes. It stops with an error only when the bench left no phase error behind.
 
 `make layout` draws the prescaler (a few seconds), `make extracted` has signoff extract it and joins its
 MOS fingers, `make prescaler` runs the prescaler bench alone on its extracted layout (`SCHEMATIC=1` on its schematic), and `make prescaler-speed` finds the highest input
@@ -372,17 +419,20 @@ The model bench's band-table deck and the jitter estimate's decks are still writ
 decks_model_noise).
 
 `make model` runs the model bench at tt (about 10 CPU minutes) and redraws doc/plots/lock_reset_tt.png and
-doc/plots/phase_noise_tt.png. `make logic`, `make vco`, `make bias`, `make divider` and `make pump` run one
-bench each (`CORNER=ss_hot` picks another corner).
+doc/plots/phase_noise_tt.png. `make vco` runs the vco bench and redraws doc/plots/vco_tuning_tt.png.
+`make logic`, `make bias`, `make cp`, `make divider`, `make divider_short` and `make pump` run one bench each
+(`CORNER=ss_hot` picks another corner).
 
 `make loop-full` runs the whole loop on transistors for 3 us at tt (see above). It runs by hand, outside
 signoff, with the kit's corner libraries for the corner of the limits file (`CORNER=ss_hot` picks another)
 and the leaf cells' schematics, in build/loop_full/, and writes doc/plots/lock_transient_full_tt.png.
 
-`.ci/run` is what CI runs: it installs the tools, builds the logic, the layout and its extraction, runs `make test`, then
-`signoff run` on every configuration in signoff/ (the prescaler's on one core beside the whole design's on
-the rest), prints signoff/pending and its own wall time, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`.ci/run` is what CI runs: it installs the tools, builds the logic, the layout and its extraction, runs
+`make test`, then `signoff run` on every configuration in signoff/ (the prescaler's on one core beside the
+whole design's on the rest), prints signoff/pending and its own wall time, and fails on `SIGNOFF FAIL` or
+`SIGNOFF ERROR`. The crossings' configuration is kept in benches/ for that reason.
 
-The plots in doc/plots are drawn by benches/plot_vco.py (doc/plots/vco_tuning_CORNER.png from the vco
-bench's table at that corner), benches/plot_lock.py (from the loop bench's phase_error.csv), and
-benches/plot_lock_reset.py and benches/plot_noise.py (from the model bench's run, by `make model`).
+The plots in doc/plots are drawn by benches/plot_vco.py (by `make vco`, from the vco bench's table),
+benches/plot_lock.py (by `make loop` and `make loop-full`, from the phase error), benches/plot_lock_reset.py
+and benches/plot_noise.py (by `make model`) and layout/plot_prescaler.py (by `make layout-plot`). Each title
+names the run and the commit it was drawn at, marked when the working tree differed from that commit.
