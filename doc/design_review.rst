@@ -83,7 +83,7 @@ Findings of the first review
      - serious
      - The pump table is indexed by the preset tap, which follows the lock Vtune.
      - The vco bench prints Kvco along Vtune and holds its spread within 10% (6.6, 3.2 and 6.8% at tt,
-       ss_hot and ff_cold). The model bench prints bandwidth with the programmed table at every corner. The
+       ss_hot and ff_cold in the CI of d3b4bcd, 6.3, 3.1 and 6.4% in the CI of 00ada7a). The model bench prints bandwidth with the programmed table at every corner. The
        table now holds code 6 on every tap, because Kvco is flat enough that one code meets the bandwidth at
        the three corners.
    * - 8
@@ -107,7 +107,7 @@ Findings of the first review
        there.
      - The loop bench prints start_error_mhz and runs the model from that frequency with the same 0.5 ns
        step (model/compare.py, tests/test_model_compare.py), printing model_error_pct (pending:
-       model_agreement).
+       model_agreement). The 20 ns hold did not settle the start, and D1 below replaces it.
    * - 11
      - From half a band step, acquisition takes 6.4 to 6.7 us, and a lock read from the coarse flag claims
        an off-frequency clock.
