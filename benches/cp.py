@@ -11,9 +11,8 @@ from gerspan.cp_measure import (MeasurementError, largest_deviation, mismatch_pe
                                 pump_currents, step_across)
 from gerspan import deck  # noqa: E402
 from gerspan.spice import bench_env, bench_main, figure, read_wrdata, run  # noqa: E402
+from model.parameters import ICP_RESET  # noqa: E402
 
-# the decks' icp levels and the static deck's file names hold code 6
-DEFAULT_CODE = 6
 OUT_POINTS = (0.5, 1.2, 1.9)
 OUT_NOMINAL = 1.2
 TAPS = 7
@@ -22,6 +21,8 @@ TAP_BASE = 0.63
 
 # preset at tap 3, which the kick deck's pre levels hold, release, then locked-like PFD pulses
 KICK_TAP = 3
+# The decks' icp levels and the static deck's file names hold the ICP table's code for tap 3, 6 at reset.
+DEFAULT_CODE = ICP_RESET[KICK_TAP]
 THIN_OXIDE_LIMIT = 1.32
 # a short run at the nominal widths finds the UP width that balances the bleed, as the loop would
 BALANCE_START = 5e-9

@@ -3,7 +3,6 @@
 
 import argparse
 import concurrent.futures
-import copy
 import importlib.util
 import pathlib
 import subprocess
@@ -17,6 +16,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gerspan import measure, spice  # noqa: E402
 from gerspan import behavioural  # noqa: E402
 from gerspan.deck import clock_points, fill, parameters  # noqa: E402
+from model.parameters import ICP_RESET  # noqa: E402
 from gerspan.spice import (ROOT, SimulationError, bench_env, bench_main, corner_env, figure, read_raw,  # noqa: E402
                            read_wrdata, run, usage, write_phase_error)
 
@@ -25,7 +25,6 @@ T_REF = 1 / F_REF
 N_INT = 25
 N_FRAC = round(0.6 * 2**24)
 F_TARGET = (N_INT + N_FRAC / 2**24) * F_REF
-ICP_CODE = 6
 TAPS = [0.63 + 0.19 * k for k in range(7)]
 CENTRE_TAP = 3
 CENTRE_BAND = 4
@@ -162,7 +161,7 @@ def deck(env, folder, band, tap, end, edges, release, vvp, save, cosim=True, sta
     run, 0 frees it from the start and a time frees it then. state gives the starting voltages of the
     filter nodes (the preset tap if None). drive takes vtune off the filter and steps it through 500 Ohm.
     """
-    icp = [level((ICP_CODE >> i) & 1) for i in range(4)]
+    icp = [level((ICP_RESET[min(tap, 6)] >> i) & 1) for i in range(4)]
     pre = [level((tap >> i) & 1) for i in range(3)]
     bands = [level((band >> i) & 1) for i in range(3)]
     if release is None:
@@ -581,15 +580,10 @@ def block_measurements(env):
 
 
 def model_comparison(parameters, preset, settling):
-    """The model on the settling run's 0.5 ns phase step from the measured start frequency.
-
-    The model runs at the transistor runs' pump code, whatever ICP table the model bench programs.
-    """
+    """The model on the settling run's 0.5 ns phase step from the measured start frequency."""
     from model import compare
-    same = copy.copy(parameters)
-    same.icp_table = [ICP_CODE] * len(parameters.icp_table)
     times = settling["t_ref"] - settling["t_ref"][0]
-    return compare.model_error(times, settling["error"], same, preset["band"], preset["frequency"], PHASE_STEP)
+    return compare.model_error(times, settling["error"], parameters, preset["band"], preset["frequency"], PHASE_STEP)
 
 
 def main(env=None):

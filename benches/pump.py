@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gerspan import deck, measure, pump_measure, vco_measure  # noqa: E402
 from gerspan.pump_measure import MeasurementError  # noqa: E402
 from gerspan.spice import SimulationError, bench_env, bench_main, figure, read_raw, read_wrdata, run, usage  # noqa: E402
+from model.parameters import ICP_RESET  # noqa: E402
 
 F_REF = 150e6
 T_REF = 1 / F_REF
@@ -38,6 +39,7 @@ EDGE = 100e-12
 FIRST_EDGE = 2e-9
 DIV_HIGH = 1.5e-9
 STEP = 5e-12
+TAPS = [0.63 + 0.19 * index for index in range(7)]
 MAX_STEP = 50e-12
 SETTLE_CYCLES = 3
 BALANCE_CYCLES = 10
@@ -168,9 +170,14 @@ def lock_vtune(oscillator, frequency):
 
 # PFD, pump and filter
 
+def pump_code(vstart):
+    """The ICP table's code for the preset tap nearest the lock voltage, as the logic programs it."""
+    return ICP_RESET[int(np.argmin([abs(vstart - tap) for tap in TAPS]))]
+
+
 def pump_deck(env, vstart, load, stop):
     capacitance, density = load
-    return deck.fill("pump_lock", env, vstart=float(f"{vstart:.4f}"),
+    return deck.fill("pump_lock", env, vstart=float(f"{vstart:.4f}"), code=pump_code(vstart),
                      varactor_side=float(f"{np.sqrt(capacitance / density):.2f}") * 1e-6,
                      step=STEP, max_step=MAX_STEP, stop=float(f"{stop:.6e}"))
 

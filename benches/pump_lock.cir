@@ -12,6 +12,8 @@
 .param step = 5p
 .param max_step = 50p
 .param stop = 88.66667n
+* pump code, the ICP table's entry for the preset tap nearest vstart
+.param code = 6
 
 * supplies
 Vvdd33 vdd33 0 {vdd33}
@@ -26,6 +28,14 @@ Vreg_high reg_high_in 0 {vdd}
 xbuf_high reg_high reg_high_in vdd 0 sg13g2_buf_1
 Vreg_low reg_low_in 0 0
 xbuf_low reg_low reg_low_in vdd 0 sg13g2_buf_1
+vicp0_in icp0_in 0 {vdd*(floor(code/1)-2*floor(code/2))}
+xicp0_buffer icp0 icp0_in vdd 0 sg13g2_buf_1
+vicp1_in icp1_in 0 {vdd*(floor(code/2)-2*floor(code/4))}
+xicp1_buffer icp1 icp1_in vdd 0 sg13g2_buf_1
+vicp2_in icp2_in 0 {vdd*(floor(code/4)-2*floor(code/8))}
+xicp2_buffer icp2 icp2_in vdd 0 sg13g2_buf_1
+vicp3_in icp3_in 0 {vdd*(floor(code/8)-2*floor(code/16))}
+xicp3_buffer icp3 icp3_in vdd 0 sg13g2_buf_1
 
 * reference and divider through 50 ohm and kit buffers
 Vref_source ref_source 0 PWL(
@@ -39,9 +49,9 @@ Vdiv_source div_source 0 PWL(
 Rdiv div_source div_in 50
 xbuf_div div div_in vdd 0 sg13g2_buf_2
 
-* pump at code 6, preset off
+* pump at the code above, preset off
 xpfd vdd 0 ref div up upb dn dnb late pfd
-xcp vdd33 vdd 0 up upb dn dnb reg_low reg_high reg_high reg_low reg_low reg_low reg_low reg_low ib_cp ib_ota pump cp
+xcp vdd33 vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 reg_low reg_low reg_low reg_low ib_cp ib_ota pump cp
 * pump current into the filter
 Vsense pump cpout 0
 xfilter cpout vtune 0 loop_filter

@@ -8,13 +8,12 @@ import numpy as np
 
 from gerspan import deck, measure
 from gerspan.spice import SimulationError, figure, preamble, read_wrdata, run, usage
-from model.parameters import Parameters
+from model.parameters import ICP_RESET, Parameters
 
 F_REF = 150e6
 PERIOD = 1 / F_REF
 F_TARGET = 3.84e9
-# The reset value of the ICP table in the register block, one pump code for every preset tap.
-ICP_TABLE = [6] * 7
+ICP_TABLE = ICP_RESET
 TAPS = [0.63 + 0.19 * index for index in range(7)]
 CODES = range(16)
 BANDS = range(8)

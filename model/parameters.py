@@ -12,6 +12,9 @@ F_REF = 150e6
 CODES = 16
 TAP_COUNT = 7
 BAND_COUNT = 8
+# The ICP table's reset value in the register block (regs), one pump code for each preset tap. Every bench
+# and corner programs this table.
+ICP_RESET = [6] * TAP_COUNT
 
 
 class ParameterError(ValueError):
@@ -163,5 +166,5 @@ def plan():
         r1=10e3, c1=150e-12, c2=4.5e-12, r3=400.0, c3=0.5e-12, c_vtune=1e-12,
         icp_up=icp, icp_dn=list(icp), bleed=[0.08 * value for value in icp],
         reset_delay=0.2e-9, up_widening=0.0, late_threshold=0.6e-9,
-        taps=taps, band_table=band_table, icp_table=[6] * TAP_COUNT,
+        taps=taps, band_table=band_table, icp_table=ICP_RESET,
     )

@@ -5,9 +5,11 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, Timer
 
 from harness import CTRL, ICP, LOCK, NDIV, OUTPUTS, PERIOD_PS, SPREAD, STATUS, Case
+from model.parameters import ICP_RESET
 
 # the register map's reset values, with STATUS read in the bias wait (state 1), band 4 and tap 3
-RESET_VALUES = {CTRL: 0x00000041, NDIV: 0x1999999A, SPREAD: 0x09280394, ICP: 0x06666666, LOCK: 0x00000641,
+RESET_VALUES = {CTRL: 0x00000041, NDIV: 0x1999999A, SPREAD: 0x09280394,
+                ICP: sum(code << 4 * tap for tap, code in enumerate(ICP_RESET)), LOCK: 0x00000641,
                 STATUS: 0x00003401}
 
 
