@@ -6,7 +6,10 @@
 
 .param code = 6
 .param vout = 1.2
-.param tstop = 2.086667e-07
+.param tstop = 3.020000e-07
+* With a 100 ps largest step the pump's UP switch turned on up to 11 ps later from one phase error to the
+* next and the reset pulse read 20 ps long, which bent the charge slope near lock by 9% at tt.
+.param max_step = 20p
 
 * supplies as plain numbers, as the bench fills them: at ff_cold the pump's sweep found no operating
 * point at code 12 with the supplies read through numparam
@@ -63,7 +66,7 @@ vforce force 0 {vout}
 rforce force out 10
 
 .option method=trap
-.tran 2p {tstop} 0 1e-10
+.tran 2p {tstop} 0 {max_step}
 .control
 run
 wrdata pfd.dat v(ref) v(div) v(up) v(dn) v(late) i(vforce)

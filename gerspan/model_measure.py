@@ -8,7 +8,7 @@ import numpy as np
 
 from gerspan import deck, measure
 from gerspan.spice import SimulationError, figure, preamble, read_wrdata, run, usage
-from model.parameters import ICP_RESET, Parameters
+from model.parameters import ICP_RESET, SLOPE_SPAN, Parameters
 
 F_REF = 150e6
 PERIOD = 1 / F_REF
@@ -114,17 +114,21 @@ def at_voltage(voltages, values, vtune):
 PFD_START = 2e-9
 PFD_EDGE = 60e-12
 PFD_SETTLE = 0.3e-9
+# The operating point leaves the dummy branch about 1.2 V below out, and the buffer takes some 15 cycles
+# to bring it back. Cycles read before then carry up to 10 fC of that slew.
+PFD_SETTLE_CYCLES = 16
 # The locked offset is expected near bleed T / Iup less this, the pump's usual widening plus the reset.
 PFD_GUESS = 0.25e-9
 
 
 def pfd_plan(centre):
     """The phase error of each cycle (divider edge minus reference edge, positive when the reference
-    leads), in named groups: settling cycles, the locked range around centre with each error run twice,
-    a sweep of each sign for the late flag, and one cycle at the end that closes the last sweep."""
-    steps = np.round(centre + 0.1e-9 * np.arange(-2, 3), 12)
+    leads), in named groups: settling cycles at centre, the locked range of centre plus and minus
+    SLOPE_SPAN with each error run twice, a sweep of each sign for the late flag, and one cycle at the
+    end that closes the last sweep."""
+    steps = np.round(centre + np.linspace(-SLOPE_SPAN, SLOPE_SPAN, 5), 12)
     return [
-        ("settle", [PFD_SETTLE] * 2),
+        ("settle", [float(round(centre, 12))] * PFD_SETTLE_CYCLES),
         ("locked", [float(error) for error in np.repeat(steps, 2)]),
         ("late_up", [float(error) for error in np.round(centre + 0.1e-9 * np.arange(3, 11), 12)]),
         ("settle", [PFD_SETTLE] * 2),
@@ -234,40 +238,55 @@ def late_threshold(errors, flags, sign):
     return sign * (errors[index] + errors[index + 1]) / 2
 
 
+def charge_line(errors, charges):
+    """Slope (A) and zero (s) of the line through each cycle's net charge against its phase error, and the
+    largest distance of a cycle from that line (C). The zero must lie inside the errors given."""
+    errors, charges = _finite("errors", errors), _finite("charges", charges)
+    if errors.shape != charges.shape or errors.size < 3:
+        raise MeasurementError(f"{errors.size} errors and {charges.size} charges, three pairs or more needed")
+    if np.ptp(errors) <= 0:
+        raise MeasurementError("the phase errors of the locked range are all the same")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope <= 0:
+        raise MeasurementError(f"net charge falls as the reference leads further ({slope * 1e6:.1f} uA)")
+    zero = -intercept / slope
+    if not errors.min() <= zero <= errors.max():
+        raise MeasurementError(f"net charge is zero at {zero * 1e12:.0f} ps, outside the locked range: "
+                               + " ".join(f"{value * 1e15:.1f}" for value in charges) + " fC")
+    residual = float(np.max(np.abs(charges - slope * (errors - zero))))
+    return float(slope), float(zero), residual
+
+
 def pfd_figures(cycles, plan, up_current, dn_current, bleed):
     """Reset delay, UP widening, the charge slope near lock and both late thresholds from pfd_cycles.
 
-    The pump turns on about 0.2 ns after its input, so the charge of a cycle is not linear in the phase
-    error: near the locked offset its slope was 0.85 of the DC UP current at tt and 1.11 at ss_hot.
-    Each error of the locked range is run twice and only the second cycle is read, because the first
-    still carries up to 20 fC from the cycle before. The locked offset is where the charge crosses zero,
-    and the widening is set so that the model's charge with the DC currents, Iup (e + reset + widening)
-    - Idn reset - Ibleed T, is zero at that offset. The slope of a line through those cycles is returned
-    beside them.
+    The pump's charge per cycle is not its DC UP current times the UP width, so the slope of the charge
+    against the phase error near the locked offset is the pump's gain in the loop. Each error of the
+    locked range is run twice and only the second cycle is read. The slope and the locked offset are
+    those of a line through those cycles, and the widening is set so that the model's charge with the
+    DC currents, Iup (e + reset + widening) - Idn reset - Ibleed T, is zero at that offset.
     """
     groups = pfd_groups(cycles, plan)
-    locked = groups["locked"]
+    locked = groups.get("locked", [])
+    if len(locked) < 6 or len(locked) % 2:
+        raise MeasurementError(f"the locked range holds {len(locked)} cycles, pairs of three errors or more needed")
+    first, second = locked[0::2], locked[1::2]
+    if any(abs(a["error"] - b["error"]) > 5e-12 for a, b in zip(first, second)):
+        raise MeasurementError("the two cycles of a locked error differ in phase error")
     # the DN pulse lasts the reset delay whenever the reference leads
     reset_delay = float(np.mean([cycle["dn"] for cycle in locked]))
-    errors = np.array([cycle["error"] for cycle in locked[1::2]])
-    charges = np.array([cycle["charge"] for cycle in locked[1::2]])
-    history = max(abs(first["charge"] - second["charge"]) for first, second in zip(locked[0::2], locked[1::2]))
-    slope = np.polyfit(errors, charges, 1)[0]
-    if slope <= 0:
-        raise MeasurementError(f"net charge falls as the reference leads further ({slope * 1e6:.1f} uA)")
-    crossing = np.flatnonzero((charges[:-1] < 0) & (charges[1:] >= 0))
-    if crossing.size != 1:
-        raise MeasurementError("net charge does not cross zero once over the locked range: "
-                               + " ".join(f"{value * 1e15:.1f}" for value in charges) + " fC")
-    index = crossing[0]
-    offset = errors[index] - charges[index] * (errors[index + 1] - errors[index]) / (charges[index + 1] - charges[index])
+    errors = np.array([cycle["error"] for cycle in second])
+    charges = np.array([cycle["charge"] for cycle in second])
+    history = max(abs(a["charge"] - b["charge"]) for a, b in zip(first, second))
+    slope, offset, residual = charge_line(errors, charges)
     widening = (bleed * PERIOD + dn_current * reset_delay) / up_current - reset_delay - offset
     up_sweep, dn_sweep = groups["late_up"], groups["late_dn"]
     return {
         "reset_delay": reset_delay,
         "up_widening": float(widening),
-        "offset": float(offset),
-        "slope": float(slope),
+        "offset": offset,
+        "slope": slope,
+        "residual": residual,
         "history": float(history),
         "late_up": late_threshold([c["error"] for c in up_sweep], [c["late"] for c in up_sweep], +1),
         "late_dn": late_threshold([c["error"] for c in dn_sweep], [c["late"] for c in dn_sweep], -1),
@@ -493,18 +512,20 @@ def measure_blocks(env):
     log(f"pfd: reset delay {pfd['reset_delay'] * 1e12:.0f} ps, locked offset {pfd['offset'] * 1e12:.0f} ps, "
         f"UP widening {pfd['up_widening'] * 1e12:.0f} ps, charge slope {pfd['slope'] * 1e6:.0f} uA there against "
         f"{up[code] * 1e6:.0f} uA DC, late beyond {pfd['late_up'] * 1e12:.0f} ps and below "
-        f"{pfd['late_dn'] * 1e12:.0f} ps, cycle history up to {pfd['history'] * 1e15:.1f} fC")
+        f"{pfd['late_dn'] * 1e12:.0f} ps, cycle history up to {pfd['history'] * 1e15:.1f} fC, "
+        f"cycles up to {pfd['residual'] * 1e15:.1f} fC off the line")
 
     parameters = Parameters(f_ref=F_REF, **elements, c_vtune=c_vtune, icp_up=up, icp_dn=dn,
                             bleed=bleed, reset_delay=pfd["reset_delay"], up_widening=pfd["up_widening"],
-                            late_threshold=1e-9, taps=TAPS, band_table=band_table, icp_table=ICP_TABLE)
+                            late_threshold=1e-9, taps=TAPS, band_table=band_table, icp_table=ICP_TABLE,
+                            pump_slope=pfd["slope"], slope_code=code, slope_span=SLOPE_SPAN)
     # the model counts the late thresholds from the locked offset
     offset = parameters.locked_offset(code)
     parameters.late_threshold = pfd["late_up"] - offset
     parameters.late_threshold_dn = offset - pfd["late_dn"]
     parameters.check()
     return parameters, {"band": band, "vtune": vtune, "tap": tap, "code": code, "slope": pfd["slope"],
-                        "history": pfd["history"]}, totals
+                        "history": pfd["history"], "residual": pfd["residual"]}, totals
 
 
 def main(arguments=None):

@@ -158,6 +158,61 @@ def test_pfd_figures_fail_on_a_reversed_pump_or_no_zero():
         mm.pfd_figures(mm.pfd_cycles(*synthetic_pfd(offsets, bleed=60e-6), 0.6), PLAN, 250e-6, 250e-6, 60e-6)
 
 
+def test_charge_line_known_answer_and_factor_two():
+    errors = 0.52e-9 + np.linspace(-0.2e-9, 0.2e-9, 5)
+    slope, zero, residual = mm.charge_line(errors, 230e-6 * (errors - 0.52e-9))
+    assert slope == pytest.approx(230e-6, rel=1e-6) and zero == pytest.approx(0.52e-9, abs=1e-14)
+    assert residual == pytest.approx(0, abs=1e-20)
+    doubled, _, _ = mm.charge_line(errors, 460e-6 * (errors - 0.52e-9))
+    assert doubled == pytest.approx(460e-6, rel=1e-6)
+    # one cycle 3 fC off the line shows in the residual
+    bent = 230e-6 * (errors - 0.52e-9)
+    bent[1] += 3e-15
+    assert mm.charge_line(errors, bent)[2] == pytest.approx(2.4e-15, rel=0.01)
+
+
+def test_charge_line_fails_on_a_swapped_sign_or_garbled_input():
+    errors = 0.52e-9 + np.linspace(-0.2e-9, 0.2e-9, 5)
+    with pytest.raises(mm.MeasurementError):
+        mm.charge_line(errors, -230e-6 * (errors - 0.52e-9))
+    # zero outside the range
+    with pytest.raises(mm.MeasurementError):
+        mm.charge_line(errors, 230e-6 * (errors - 0.9e-9))
+    with pytest.raises(mm.MeasurementError):
+        mm.charge_line(errors[:4], 230e-6 * (errors - 0.52e-9))
+    with pytest.raises(mm.MeasurementError):
+        mm.charge_line(errors[:2], 230e-6 * (errors[:2] - 0.52e-9))
+    with pytest.raises(mm.MeasurementError):
+        mm.charge_line(np.full(5, 0.52e-9), np.linspace(-1e-15, 1e-15, 5))
+    with pytest.raises(mm.MeasurementError):
+        mm.charge_line(errors, np.array([np.nan, 0, 0, 0, 1e-15]))
+
+
+def test_pfd_plan_settles_at_the_centre_and_spans_the_slope_range():
+    plan = dict(mm.pfd_plan(0.55e-9)[:2])
+    assert plan["settle"] == [0.55e-9] * mm.PFD_SETTLE_CYCLES
+    locked = plan["locked"]
+    assert locked[0::2] == locked[1::2]
+    assert min(locked) == pytest.approx(0.35e-9) and max(locked) == pytest.approx(0.75e-9)
+
+
+def test_pfd_figures_fail_on_a_garbled_plan():
+    offsets = mm.pfd_offsets(PLAN)
+    cycles = mm.pfd_cycles(*synthetic_pfd(offsets), 0.6)
+    # the same cycles read against a plan without the locked range, or with an odd one
+    unlocked = [(name if name != "locked" else "sweep", group) for name, group in PLAN]
+    with pytest.raises(mm.MeasurementError):
+        mm.pfd_figures(cycles, unlocked, 250e-6, 250e-6, 20e-6)
+    odd = [(name, group[:-1] if name == "locked" else group) for name, group in PLAN]
+    odd[-1] = ("end", [mm.PFD_SETTLE, mm.PFD_SETTLE])
+    with pytest.raises(mm.MeasurementError):
+        mm.pfd_figures(cycles, odd, 250e-6, 250e-6, 20e-6)
+    # pairs whose two cycles were run at different errors
+    swapped = [(name, group[1:] + group[:1] if name == "locked" else group) for name, group in PLAN]
+    with pytest.raises(mm.MeasurementError):
+        mm.pfd_figures(mm.pfd_cycles(*synthetic_pfd(mm.pfd_offsets(swapped)), 0.6), swapped, 250e-6, 250e-6, 20e-6)
+
+
 def test_pfd_cycles_fail_on_a_missing_pulse():
     time, ref, div, up, dn, late, current = synthetic_pfd(mm.pfd_offsets(PLAN))
     dn[(time > mm.PFD_START + 3 * PERIOD - 0.2e-9) & (time < mm.PFD_START + 4 * PERIOD - 0.2e-9)] = 0
@@ -275,3 +330,9 @@ def test_block_decks_fill(tmp_path, monkeypatch):
     assert "vvdd vdd 0 1.26" in pump and "vvdd33 vdd33 0 3.465" in pump and "{vdd" not in pump
     assert "vvdd vdd 0 1.26" in pfd and "{vdd" not in pfd
     assert f".param vdelta = {mm.FILTER_DELTA:g}" in mm.filter_deck(DECK_ENV)
+
+
+def test_pfd_deck_stops_after_the_hand_plan(tmp_path):
+    from gerspan import deck
+    stop = mm.write_pfd_clocks(tmp_path, mm.pfd_plan(0.55e-9))
+    assert float(deck.parameters(deck.path_of("model_pfd").read_text())["tstop"]) == pytest.approx(stop, rel=1e-6)
