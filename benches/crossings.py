@@ -36,7 +36,7 @@ BENCHES = {
 # Figures with no row that the short table keeps beside the judged ones
 SHOWN = ("bias.icp_r1_v", "cp.icp_ua", "vco.kvco_lock_mhz_v", "divider_short.tank_swing_mv",
          "pump.late_threshold_ps", "model.kvco_mhz_v", "model.icp_up_ua", "model.r1_kohm",
-         "model.bandwidth_slope_mhz", "model.phase_margin_slope_deg")
+         "model.pump_slope_ratio", "model.bandwidth_dc_mhz", "model.phase_margin_dc_deg")
 
 # The vco bench runs two ngspice processes of its own, so it takes both slots
 SLOTS = 2

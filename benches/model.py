@@ -136,16 +136,18 @@ def main():
     band, vtune, code = point["band"], point["vtune"], point["code"]
     kvco = parameters.kvco(band, vtune)
     icp = parameters.icp_up[code]
-    log(f"linear loop at the lock point: Kvco {kvco / 1e6:.1f} MHz/V, UP current {icp * 1e6:.1f} uA, "
-        f"R1 {parameters.r1:.0f} ohm, C1 {parameters.c1 * 1e12:.1f} pF, vtune load {parameters.c_vtune * 1e12:.2f} pF")
+    slope = parameters.charge_slope(code)
+    log(f"linear loop at the lock point: Kvco {kvco / 1e6:.1f} MHz/V, charge slope {slope * 1e6:.1f} uA, "
+        f"DC UP current {icp * 1e6:.1f} uA, R1 {parameters.r1:.0f} ohm, C1 {parameters.c1 * 1e12:.1f} pF, "
+        f"vtune load {parameters.c_vtune * 1e12:.2f} pF")
 
-    # linear loop
-    figure("bandwidth_mhz", linear.bandwidth(parameters, kvco, icp, N_NOMINAL) / 1e6)
-    figure("phase_margin_deg", linear.phase_margin(parameters, kvco, icp, N_NOMINAL))
-    figure("crossover_mhz", linear.crossover(parameters, kvco, icp, N_NOMINAL) / 1e6)
-    # the same loop with the pump's charge slope near lock in place of its DC UP current
-    figure("bandwidth_slope_mhz", linear.bandwidth(parameters, kvco, point["slope"], N_NOMINAL) / 1e6)
-    figure("phase_margin_slope_deg", linear.phase_margin(parameters, kvco, point["slope"], N_NOMINAL))
+    # linear loop with the pump's charge slope as its gain
+    figure("bandwidth_mhz", linear.bandwidth(parameters, kvco, slope, N_NOMINAL) / 1e6)
+    figure("phase_margin_deg", linear.phase_margin(parameters, kvco, slope, N_NOMINAL))
+    figure("crossover_mhz", linear.crossover(parameters, kvco, slope, N_NOMINAL) / 1e6)
+    # the same loop on the DC UP current, for comparison
+    figure("bandwidth_dc_mhz", linear.bandwidth(parameters, kvco, icp, N_NOMINAL) / 1e6)
+    figure("phase_margin_dc_deg", linear.phase_margin(parameters, kvco, icp, N_NOMINAL))
 
     # spread on, from reset of the profile
     cycles = SPREAD_SETTLE + SPREAD_CYCLES
@@ -178,7 +180,8 @@ def main():
     figure("reset_delay_ps", parameters.reset_delay * 1e12)
     figure("up_widening_ps", parameters.up_widening * 1e12)
     figure("locked_offset_ps", parameters.locked_offset(code) * 1e12)
-    figure("pump_slope_ua", point["slope"] * 1e6)
+    figure("pump_slope_ua", slope * 1e6)
+    figure("pump_slope_ratio", parameters.slope_ratio)
     figure("pump_history_fc", point["history"] * 1e15)
     figure("late_threshold_ps", parameters.late_threshold * 1e12)
     figure("late_threshold_dn_ps", parameters.late_threshold_dn * 1e12)

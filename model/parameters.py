@@ -15,6 +15,8 @@ BAND_COUNT = 8
 # The ICP table's reset value in the register block (regs), one pump code for each preset tap. Every bench
 # and corner programs this table.
 ICP_RESET = [6] * TAP_COUNT
+# Half-width of the phase error range around the locked offset over which the pump's charge slope holds.
+SLOPE_SPAN = 0.2e-9
 
 
 class ParameterError(ValueError):
@@ -31,6 +33,11 @@ class Parameters:
     (the reference leads further) or more than late_threshold_dn on the DN side. band_table holds, for
     each band, (vtune, frequency) points that the model interpolates linearly and extends beyond the ends
     along the end segments.
+
+    pump_slope is the charge a cycle sends out per unit phase error near the locked offset, measured at
+    code slope_code by the PFD running into the pump. It is not the DC UP current, because the pump's
+    switching moves the charge of a pulse away from Iup times its width. We take the ratio of slope to DC
+    current as the same at every code. Without a slope the DC UP current stands in for it.
     """
 
     f_ref: float
@@ -50,6 +57,9 @@ class Parameters:
     band_table: list
     icp_table: list
     late_threshold_dn: float = None
+    pump_slope: float = None
+    slope_code: int = None
+    slope_span: float = SLOPE_SPAN
 
     def __post_init__(self):
         self.icp_up = [float(value) for value in self.icp_up]
@@ -60,6 +70,11 @@ class Parameters:
         self.band_table = [[(float(v), float(f)) for v, f in band] for band in self.band_table]
         if self.late_threshold_dn is None:
             self.late_threshold_dn = self.late_threshold
+        if (self.pump_slope is None) != (self.slope_code is None):
+            raise ParameterError("pump_slope and slope_code go together")
+        if self.pump_slope is not None:
+            self.pump_slope, self.slope_code = float(self.pump_slope), int(self.slope_code)
+        self.slope_span = float(self.slope_span)
         self.check()
 
     @property
@@ -74,6 +89,13 @@ class Parameters:
                 raise ParameterError(f"{name} = {value} is not a positive number")
         if not np.isfinite(self.up_widening):
             raise ParameterError("up_widening is not finite")
+        if not np.isfinite(self.slope_span) or self.slope_span <= 0:
+            raise ParameterError(f"slope_span = {self.slope_span} is not a positive number")
+        if self.pump_slope is not None:
+            if not np.isfinite(self.pump_slope) or self.pump_slope <= 0:
+                raise ParameterError(f"pump_slope = {self.pump_slope} is not a positive current")
+            if not 0 <= self.slope_code < CODES:
+                raise ParameterError(f"slope_code {self.slope_code} is outside 0..{CODES - 1}")
         for name in ("icp_up", "icp_dn", "bleed"):
             values = getattr(self, name)
             if len(values) != CODES or not all(np.isfinite(values)) or min(values) < 0:
@@ -101,6 +123,26 @@ class Parameters:
 
     def kvco(self, band, vtune, step=1e-3):
         return (self.frequency(band, vtune + step) - self.frequency(band, vtune - step)) / (2 * step)
+
+    @property
+    def slope_ratio(self):
+        """The pump's charge slope near lock over its DC UP current, 1 without a measured slope."""
+        if self.pump_slope is None:
+            return 1.0
+        return self.pump_slope / self.icp_up[self.slope_code]
+
+    def charge_slope(self, code):
+        """Charge per cycle per unit phase error near the locked offset (A), the pump's gain in the loop."""
+        return self.slope_ratio * self.icp_up[code]
+
+    def up_stretch(self, code, error):
+        """Time added to the UP current's pulse at a phase error, so that a cycle's charge has the slope
+        charge_slope near the locked offset and the DC current's beyond slope_span on either side.
+
+        The stretch is zero at the locked offset, which therefore stays where the DC currents put it.
+        """
+        distance = min(max(error - self.locked_offset(code), -self.slope_span), self.slope_span)
+        return (self.slope_ratio - 1) * distance
 
     def locked_offset(self, code):
         """Phase error (divider minus reference edge) at which one cycle's net pump charge is zero.

@@ -71,6 +71,10 @@ class Loop:
     """The loop from edge to edge: reference and divider edges, the tri-state PFD with its reset delay
     and UP widening, the pump and bleed, the filter's exact state and the oscillator's phase.
 
+    The pump gives its DC currents. Its UP pulse is stretched or shortened by Parameters.up_stretch, in
+    proportion to the phase error's distance from the locked offset and up to slope_span, so that a cycle's
+    charge rises with the measured charge slope near lock and with the DC UP current further out.
+
     Controls (band, tap, pre_en, icp, pd) are plain attributes that the caller may change between calls
     of advance(). vco_frequency, when given, is a callable (band, vtune) -> Hz that replaces the band table.
     """
@@ -167,7 +171,8 @@ class Loop:
     def _both_set(self):
         self.phase_error = self.dn_time - self.up_time
         self.reset_time = self.time + self.parameters.reset_delay
-        self.up_current_end = max(self.time, self.reset_time + self.parameters.up_widening)
+        stretch = self.parameters.up_stretch(self.icp, self.phase_error)
+        self.up_current_end = max(self.time, self.reset_time + self.parameters.up_widening + stretch)
 
     def _reference_edge(self):
         p = self.parameters

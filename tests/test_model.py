@@ -1,6 +1,7 @@
 """Known answers for the loop model (model/)."""
 
 import dataclasses
+import json
 
 import numpy as np
 import pytest
@@ -149,6 +150,48 @@ def test_edge_model_locks_at_the_bleed_offset_with_the_mash():
     assert not late[-1000:].any()
 
 
+def cycle_charge(parameters, error, code=6):
+    """Net pump charge of one reference cycle at a fixed phase error, from the filter's capacitors.
+
+    The oscillator runs at exactly 24 times the reference, so every divider edge comes error after its
+    reference edge.
+    """
+    f_vco = 24 * parameters.f_ref
+    loop = Loop(parameters, vco_frequency=lambda band, vtune: f_vco)
+    loop.icp = code
+    loop.remaining, loop.modulus = 24 + error * f_vco, 24
+    loop.advance(2.5 * PERIOD, 24)
+    start = loop.filter.capacitance @ loop.state
+    loop.advance(3.5 * PERIOD, 24)
+    return loop.filter.capacitance @ loop.state - start
+
+
+def test_edge_model_charge_has_the_measured_slope_near_lock():
+    measured = dataclasses.replace(plan(), pump_slope=0.8 * plan().icp_up[6], slope_code=6)
+    offset = measured.locked_offset(6)
+    assert offset == plan().locked_offset(6)
+    assert cycle_charge(measured, offset) == pytest.approx(0, abs=1e-18)
+    near = [cycle_charge(measured, offset + step) for step in (-0.15e-9, 0.0, 0.15e-9)]
+    assert np.polyfit([-0.15e-9, 0.0, 0.15e-9], near, 1)[0] == pytest.approx(0.8 * measured.icp_up[6], rel=1e-3)
+    # beyond the span the DC current takes over
+    far = [cycle_charge(measured, offset + step) for step in (0.5e-9, 0.9e-9)]
+    assert (far[1] - far[0]) / 0.4e-9 == pytest.approx(measured.icp_up[6], rel=1e-3)
+    # the ratio holds at another code, and a slope above the DC current works the same way
+    steeper = dataclasses.replace(plan(), pump_slope=1.25 * plan().icp_up[6], slope_code=6)
+    offset = steeper.locked_offset(9)
+    slope = (cycle_charge(steeper, offset + 0.1e-9, 9) - cycle_charge(steeper, offset - 0.1e-9, 9)) / 0.2e-9
+    assert slope == pytest.approx(1.25 * steeper.icp_up[9], rel=1e-3)
+    assert steeper.charge_slope(9) == pytest.approx(1.25 * steeper.icp_up[9])
+
+
+def test_edge_model_without_a_slope_uses_the_dc_current():
+    p = plan()
+    assert p.slope_ratio == 1.0 and p.charge_slope(6) == p.icp_up[6]
+    offset = p.locked_offset(6)
+    slope = (cycle_charge(p, offset + 0.1e-9) - cycle_charge(p, offset - 0.1e-9)) / 0.2e-9
+    assert slope == pytest.approx(p.icp_up[6], rel=1e-3)
+
+
 def test_edge_model_frequency_step_follows_linear_loop():
     p = plan()
     offset = {"f": 0.0}
@@ -234,6 +277,23 @@ def test_parameters_round_trip_and_garbled_input():
         dataclasses.replace(p, icp_up=p.icp_up[:15])
     with pytest.raises(ParameterError):
         dataclasses.replace(p, r1=float("nan"))
+    with pytest.raises(ParameterError):
+        dataclasses.replace(p, pump_slope=200e-6)
+    with pytest.raises(ParameterError):
+        dataclasses.replace(p, pump_slope=-200e-6, slope_code=6)
+    with pytest.raises(ParameterError):
+        dataclasses.replace(p, pump_slope=200e-6, slope_code=16)
+
+
+def test_parameters_with_a_slope_round_trip_and_older_files_load():
+    measured = dataclasses.replace(plan(), pump_slope=217e-6, slope_code=6)
+    again = Parameters.from_json(measured.to_json())
+    assert again == measured and again.slope_ratio == pytest.approx(217e-6 / plan().icp_up[6])
+    fields = json.loads(plan().to_json())
+    for name in ("pump_slope", "slope_code", "slope_span"):
+        del fields[name]
+    older = Parameters.from_json(json.dumps(fields))
+    assert older.pump_slope is None and older.slope_ratio == 1.0
 
 
 def test_parameters_band_table_and_lock_point():
