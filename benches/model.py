@@ -183,6 +183,7 @@ def main():
     figure("pump_slope_ua", slope * 1e6)
     figure("pump_slope_ratio", parameters.slope_ratio)
     figure("pump_history_fc", point["history"] * 1e15)
+    figure("pump_line_residual_fc", point["residual"] * 1e15)
     figure("late_threshold_ps", parameters.late_threshold * 1e12)
     figure("late_threshold_dn_ps", parameters.late_threshold_dn * 1e12)
     figure("r1_kohm", parameters.r1 / 1e3)

@@ -22,10 +22,11 @@ def filter_impedance(f, parameters):
 
 
 def open_loop(f, parameters, kvco, icp, n=N_NOMINAL):
-    """Loop gain at f (Hz) for an oscillator gain kvco (Hz/V) and a pump current icp (A).
+    """Loop gain at f (Hz) for an oscillator gain kvco (Hz/V) and a pump gain icp (A).
 
-    The PFD samples once a reference period, which we count as a delay of half a period. With the bleed
-    the locked PFD works on one side of zero, so icp is the UP current alone.
+    The PFD samples once a reference period, which we count as a delay of half a period. icp is the
+    charge a cycle per unit phase error near lock (Parameters.charge_slope). With the bleed the locked
+    PFD works on one side of zero, so it scales with the UP current alone.
     """
     s = 2j * np.pi * np.asarray(f, dtype=float)
     sampling = np.exp(-s / (2 * parameters.f_ref))
