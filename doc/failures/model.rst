@@ -35,7 +35,8 @@ gerspan/model_measure.py). Figures are from the bench's block runs on the schema
    * - Two cycles at the same phase error differed by up to 20 fC
      - Slow nodes of the pump carry charge over from the cycle before
      - Every error of the locked range is run twice and only the second cycle is read. pump_history_fc
-       prints the largest difference
+       prints the largest difference. The slow node was the dummy branch coming back from the operating
+       point, and after 16 settling cycles the two cycles agree within 0.2 fC (hand runs of model_pfd)
    * - After the late flag of the PFD was retimed, the DN threshold read -157 ps, between a settling cycle
        and the first point of the DN sweep
      - The last cycle of a run has no following edge and is not read, so the DN sweep was taken one cycle
@@ -70,10 +71,12 @@ gerspan/model_measure.py). Figures are from the bench's block runs on the schema
        does not track Icp R1 as the bandgap V/R bias intends. No run isolated it. The slope is also
        uncertain, because two cycles at the same error differ by up to 16 fC, as much as 0.1 ns of phase
        error changes the charge
-     - Not fixed. The model keeps the DC currents, as the loop's gain is defined in Gerspan architecture
-       (Budgets), and the bench prints pump_slope_ua, bandwidth_slope_mhz and phase_margin_slope_deg beside
-       them. The comparison with the transistor loop (model_agreement) will show which holds. A pump whose
-       charge is linear over the locked range would remove the question
+     - Most of the ratio came from the run: the dummy branch was still slewing from its operating point and
+       the deck's 100 ps largest step moved the pump's switching (PFD, charge pump and loop filter: design
+       failures, "Charge slope near lock against the DC current"). The run now settles for 16 cycles and
+       steps at most 20 ps. The model and the linear loop take the slope as the pump's gain, as Gerspan
+       architecture (Revision after the drawn prescaler and the flow) asks, and the bench prints the DC
+       figures (bandwidth_dc_mhz, phase_margin_dc_deg) and the ratio (pump_slope_ratio) beside them
 
 The pump deck's supplies through numparam at ff_cold
 ----------------------------------------------------

@@ -79,3 +79,90 @@ alone), so the pump bench's case of DN leading by 1 ns missed. The stage
 was cut to rppd 2 um into a 4 um MIM. Late now rises for DN leading by
 443 ps at tt, 742 ps at ss_hot and 437 ps at ff_cold. A locked cycle never
 has DN leading, so the short delay costs no margin in lock.
+
+Charge slope near lock against the DC current
+---------------------------------------------
+
+The loop's gain is the pump's charge slope near lock: the slope of a cycle's net charge against the phase
+error, read by the model bench's PFD run (deck model_pfd, out forced at the lock vtune) over the locked
+offset plus and minus 0.2 ns. Earlier model bench runs gave 217 uA against 256 uA of DC UP current at tt
+(0.85) and 285 against 231 uA at ss_hot (1.23), and at ss_hot the slope moved from 255 to 285 uA between
+the schematic and the extracted prescaler, although only the lock vtune, and with it out, had changed
+(Gerspan architecture, Revision after the drawn prescaler and the flow).
+
+We ran model_pfd by hand at code 6 on the schematic, with out at 1.29 V at tt and 1.47 V at ss_hot, the
+locked range centred on 0.55 ns and the pump's inner nodes saved. Two of the three parts of the ratio came
+from the run and one from the pump.
+
+The operating point starts the dummy branch about 1.2 V below out, because UP sits high in it and the
+buffer cannot source the DN current that the dummy then carries. The buffer brings the dummy back in
+about 15 cycles (at tt 1.18 V at the first cycle, 60 mV at the eleventh, 4 mV at the twentieth), while the
+run had two settling cycles before its locked range. Each volt of that difference moved about 25 fC a
+cycle onto out through the UP steering node, so the two cycles of one error differed by up to 10 fC. The
+run now settles for 16 cycles at the range's centre, and the two cycles then agree within 0.2 fC.
+
+The deck's largest step of 100 ps moved the pump's switching with the time step sequence. The UP switch's
+gate turned on 11 ps later at some phase errors than at others, in steps, though nothing in the circuit
+differs before the divider edge, and the PFD's reset pulse read 214 to 222 ps at tt instead of 201 ps
+(262 ps at ss_hot instead of 243 ps). The deck now takes a largest step of 20 ps (max_step). With the
+longer settling the bench's PFD run then takes about 300 CPU s.
+
+What remains is the UP level shifter at ss_hot. In the runs at a 10 ps step, the charge of a cycle follows
+the UP switch's gate width times the DC current within 1% at both corners, and the gate turns on a fixed
+delay after UP rises (169 ps at tt, 242 ps at ss_hot). Its turn-off delay after UP falls is fixed too at tt
+(428 to 431 ps for UP pulses of 540 ps and more), but at ss_hot the latch's slow side (shift_b) rises 517 ps
+after up_on, against 337 ps at tt, so the latch is still regenerating when an UP pulse of the locked width,
+about 750 ps, ends. The turn-off delay then grows with the pulse (505, 601, 630, 639, 642 and 644 ps for UP
+pulses of 473 to 973 ps), and the gate width grows 11% faster than UP over the locked range. The switches'
+charge injection is a fixed charge a pulse and does not enter the slope. Nor does out: at ss_hot the DC
+current is 230.6 uA from 0.63 to 1.77 V, and the slope at a 20 ps step is 255.1 uA with out at 1.29 V
+against 253.4 uA at 1.47 V. The old run's cycles lay up to 9 fC (ss_hot) and 12 fC (tt) off a line through
+them, so the move from 255 to 285 uA between two runs at ss_hot lies within its own scatter.
+
+.. list-table:: Charge slope over the locked offset plus and minus 0.2 ns, code 6, schematic (uA)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_hot
+   * - DC UP current at the lock vtune (model_pump by hand)
+     - 255.9
+     - 230.6
+   * - Two settling cycles, 100 ps step (the old plan)
+     - 243.5
+     - 278.4
+   * - 16 settling cycles, 100 ps step
+     - 233.4
+     - 260.9
+   * - 16 settling cycles, 20 ps step (tt at 25 ps)
+     - 255.5
+     - 253.4
+   * - 16 settling cycles, 10 ps step
+     - 256.8
+     - 253.4
+
+The model bench on the mended run (``signoff sim signoff/gerspan.toml model`` on commit 0307255, the
+prescaler extracted, every other block on its schematic) gives these figures from the model's linear loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slope, DC current (uA)
+     - Ratio
+     - Bandwidth from the slope, from DC (MHz)
+     - Phase margin from the slope, from DC (deg)
+   * - tt
+     - 255.3, 255.9
+     - 0.998
+     - 1.826, 1.830
+     - 60.2, 60.2
+   * - ss_hot
+     - 254.0, 230.6
+     - 1.102
+     - 1.957, 1.797
+     - 56.4, 58.1
+
+The pump is left as it is here, and its slope at ss_hot stays 10% above its DC current, against the 5%
+that Gerspan architecture asks of every corner. To track its DC current, the UP shifter's latch must
+finish well inside the locked UP pulse, which at ss_hot is about 750 ps.
