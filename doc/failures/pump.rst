@@ -141,8 +141,10 @@ them, so the move from 255 to 285 uA between two runs at ss_hot lies within its 
      - 256.8
      - 253.4
 
-The model bench on the mended run (``signoff sim signoff/gerspan.toml model`` on commit 0307255, the
-prescaler extracted, every other block on its schematic) gives these figures from the model's linear loop:
+The model bench on the mended run gives these figures from the model's linear loop, with the prescaler
+extracted and every other block on its schematic. tt and ss_hot come from ``signoff sim
+signoff/gerspan.toml model`` on commit 0307255, and the two passive crossings from ``signoff sim
+signoff/crossings.toml model`` on commit 7841b43, which changed no measurement.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +164,18 @@ prescaler extracted, every other block on its schematic) gives these figures fro
      - 1.102
      - 1.957, 1.797
      - 56.4, 58.1
+   * - ss_bcs
+     - 288.2, 287.7
+     - 1.002
+     - 1.666, 1.662
+     - 63.8, 63.8
+   * - ff_wcs
+     - 230.9, 230.7
+     - 1.001
+     - 1.885, 1.883
+     - 57.1, 57.1
 
 The pump is left as it is here, and its slope at ss_hot stays 10% above its DC current, against the 5%
-that Gerspan architecture asks of every corner. To track its DC current, the UP shifter's latch must
+that Gerspan architecture asks of every corner and crossing. ff_cold and the two crossings at -40 C and
+125 C were not run. To track its DC current, the UP shifter's latch must
 finish well inside the locked UP pulse, which at ss_hot is about 750 ps.
