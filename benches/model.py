@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gerspan import measure  # noqa: E402
+from gerspan import measure, noise_measure  # noqa: E402
 from gerspan.model_measure import MeasurementError, measure_blocks  # noqa: E402
 from gerspan.spice import bench_env, bench_main, figure  # noqa: E402
 from model import linear, noise  # noqa: E402
@@ -192,8 +192,18 @@ def main():
     figure("lock_point_vtune_v", vtune)
 
     # jitter estimate
-    for name, value in noise.jitter_estimate(env, parameters).items():
+    noise_band, noise_vtune, noise_code = noise.lock_point(parameters)
+    folder = env["dir"] / "noise"
+    log(f"noise runs at {env['corner']}")
+    measured, cost = noise_measure.measure(env, noise_band, noise_vtune, noise_code,
+                                           parameters.frequency(noise_band, noise_vtune), folder)
+    for name, steps, cpu in cost:
+        log(f"noise run {name}: {steps} steps, {cpu:.1f} CPU s")
+    for name, value in noise.jitter_estimate(parameters, measured, noise_band, noise_vtune, noise_code,
+                                             env["temp"] + 273.15, spectra=folder / "phase_noise.csv").items():
         figure(name, value)
+    figure("noise_steps", float(sum(entry[1] for entry in cost)))
+    figure("noise_cpu_s", float(sum(entry[2] for entry in cost)))
 
     steps = sum(entry[1] for entry in totals)
     cpu = sum(entry[2] for entry in totals)

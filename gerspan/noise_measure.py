@@ -1,11 +1,12 @@
-"""Decks and parsing for the noise runs behind the jitter estimate."""
+"""Noise runs behind the jitter estimate: the benches/noise_*.cir decks filled, run and read."""
 
 import pathlib
 import re
 
 import numpy as np
 
-from gerspan.spice import ROOT, SimulationError, preamble, read_wrdata, run, usage
+from gerspan import deck
+from gerspan.spice import ROOT, SimulationError, read_wrdata, run, usage
 
 # oscillator runs
 STEPS_PER_CYCLE = 200
@@ -47,63 +48,21 @@ def band_levels(env, band):
     return {bit: env["vdd"] * ((band >> bit) & 1) for bit in range(3)}
 
 
-def oscillator_netlist(env, band, vtune, extra=""):
-    """Oscillator with its bias, loaded by the prescaler's input stage alone, vtune held at the lock point.
-
-    The core supply feeds the oscillator alone, so its current is the tail and ladder current.
-    """
+def lock_values(env, band, vtune):
+    """Supplies, band bits and vtune of the oscillator decks, as plain numbers."""
     levels = band_levels(env, band)
-    return preamble(env) + prescaler_input_stage() + f"""
-* supplies
-vcore vdd33c 0 dc {env['vdd33']}
-vaux vdd33a 0 dc {env['vdd33']}
-vlogic vdd 0 dc {env['vdd']}
-
-* bias, unused outputs on diodes
-vpd_in pd_in 0 dc 0
-xpdbuf pd pd_in vdd 0 sg13g2_buf_1
-xbias vdd33a 0 pd ib_cp ib_vco ib_pre ib_buf ib_ota bias
-xdcp ib_cp ib_cp 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdbuf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdota ib_ota ib_ota 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* band code and vtune
-vband0 band0_in 0 dc {levels[0]:g}
-vband1 band1_in 0 dc {levels[1]:g}
-vband2 band2_in 0 dc {levels[2]:g}
-xband0 band0 band0_in vdd 0 sg13g2_buf_1
-xband1 band1 band1_in vdd 0 sg13g2_buf_1
-xband2 band2 band2_in vdd 0 sg13g2_buf_1
-* vtune is held by a source here because its noise is counted with the filter and the pump
-vvt vtune 0 dc {vtune:.6g}
-
-* oscillator and its load
-xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco outp outn vco
-xpre vdd33a 0 outp outn ib_pre prescaler_input
-
-{extra}
-.option method=trap
-.option rshunt=1e12
-"""
+    return {"supply": f"{env['vdd']:g}", "supply33": f"{env['vdd33']:g}", "band0": f"{levels[0]:g}",
+            "band1": f"{levels[1]:g}", "band2": f"{levels[2]:g}", "vtune": f"{vtune:.6g}"}
 
 
-SHAPE_VECTORS = "v(outp) v(outn) v(xvco.bq1) v(xvco.bq2)"
+def write_load(folder):
+    """The tank's load, the prescaler's input stage, into the run folder of an oscillator deck."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "prescaler_input.sp").write_text(prescaler_input_stage())
+
+
 SHAPE_COLUMNS = ["outp", "outn", "bq1", "bq2"]
-
-
-def start_pulse():
-    # An .ic on the tank leaves the prescaler's operating point unsolvable, so a 60 ps pulse starts it.
-    return "istart outp outn pulse(0 4m 0 20p 20p 60p 1)\n"
-
-
-def push_deck(env, band, vtune, period, current):
-    """Free-running oscillator with a DC current added into ib_vco, up to where the kicks would begin."""
-    step = period / STEPS_PER_CYCLE
-    stop = KICK_SETTLE * period
-    extra = start_pulse() + f"ipush 0 ib_vco dc {current:.6g}\n"
-    return (f"* oscillator pushed by its bias current\n{oscillator_netlist(env, band, vtune, extra)}.control\n"
-            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\nwrdata push.txt {SHAPE_VECTORS}\nrusage all\n"
-            ".endc\n.end\n")
 
 
 def rising_crossings(time, signal):
@@ -142,24 +101,28 @@ def kick_times(period, kicks=KICKS, spacing=KICK_SPACING, settle=KICK_SETTLE):
     return [(settle + index * spacing + (index * stride % kicks) / kicks) * period for index in range(kicks)]
 
 
-def kick_deck(env, band, vtune, period, sign):
-    """One transient with every kick of one sign. Runs of both signs share their time steps to the first kick."""
+def kick_points(times, height, width=KICK_WIDTH):
+    """PWL continuation lines of the kick current, one kick a line, each a trapezoid of the given height."""
+    edge = width / 4
+    return "".join(f"+ {moment:.6e} 0 {moment + edge:.6e} {height:.6g} {moment + width - edge:.6e} {height:.6g} "
+                   f"{moment + width:.6e} 0\n" for moment in times)
+
+
+def oscillator_deck(env, band, vtune, period, folder, sign=0, push=0.0):
+    """The free-running oscillator with kicks of one sign, or none, and a DC current push into ib_vco.
+
+    A kicked run stops a few cycles after its last kick and a pushed one where the kicks would begin,
+    so runs of both signs and the pushed one share their time steps up to the first kick. Returns the
+    deck and the kick times.
+    """
     step = period / STEPS_PER_CYCLE
     times = kick_times(period)
-    height = sign * KICK_CHARGE / KICK_WIDTH
-    edge = KICK_WIDTH / 4
-    points = ["0 0"]
-    for moment in times:
-        points += [f"{moment:.6e} 0", f"{moment + edge:.6e} {height:.6g}",
-                   f"{moment + KICK_WIDTH - edge:.6e} {height:.6g}", f"{moment + KICK_WIDTH:.6e} 0"]
-    # Positive kick current enters outp and leaves outn.
-    extra = start_pulse() + "ikick outn outp pwl(" + " ".join(points) + ")\n"
-    stop = times[-1] + (KICK_SPACING + 1) * period
-    name = "plus" if sign > 0 else "minus"
-    deck = (f"* oscillator impulse sensitivity, {KICKS} kicks\n{oscillator_netlist(env, band, vtune, extra)}"
-            f".control\ntran {step:.4e} {stop:.4e} 0 {step:.4e}\nwrdata kicks_{name}.txt {SHAPE_VECTORS}\n"
-            "rusage all\n.endc\n.end\n")
-    return deck, times
+    stop = times[-1] + (KICK_SPACING + 1) * period if sign else KICK_SETTLE * period
+    write_load(folder)
+    (pathlib.Path(folder) / "kicks.pwl").write_text(kick_points(times, sign * KICK_CHARGE / KICK_WIDTH))
+    text = deck.fill("noise_oscillator", env, inline=True, **lock_values(env, band, vtune), push=f"{push:.6g}",
+                     step=f"{step:.4e}", stop=f"{stop:.4e}")
+    return text, times
 
 
 def sensitivity(plus, minus, times, recovery=2):
@@ -210,51 +173,22 @@ def push_gain(pushed, nominal, current, skip=16):
 
 # oscillator device noise at the cycle's bias points
 
-def frozen_deck(env, band, vtune, points, frequency, nodeset=""):
-    """Tank and core bases held at each phase's voltages, with the differential tank current as output.
-
-    The bases are held at DC only, through large inductors, so their own networks stay live in the
-    noise analysis. The output is half the difference of the currents into outp and outn, which is the
-    differential current a kick injects.
-    """
-    first = points[0]
-    extra = f"""* frozen bias point
-vfp outp 0 dc {first['outp']:.6g} ac 1
-vfn outn 0 dc {first['outn']:.6g}
-vfb1 fb1 0 dc {first['bq1']:.6g}
-lfb1 fb1 xvco.bq1 1e6
-vfb2 fb2 0 dc {first['bq2']:.6g}
-lfb2 fb2 xvco.bq2 1e6
-hsense sense 0 poly(2) vfp vfn 0 0.5 -0.5
-{nodeset}"""
-    # Each noise analysis of two or more points leaves its integrated plot current, with the spectrum one
-    # plot back. Every plot is destroyed once written, so a failed analysis cannot leave an old spectrum there.
-    control = []
-    for index, point in enumerate(points):
-        control += [f"alter vfp dc={point['outp']:.6g}", f"alter vfn dc={point['outn']:.6g}",
-                    f"alter vfb1 dc={point['bq1']:.6g}", f"alter vfb2 dc={point['bq2']:.6g}",
-                    f"noise v(sense) vfp lin 2 {frequency:.6e} {2 * frequency:.6e}",
-                    "setplot previous", f"wrdata frozen_{index}.txt onoise_spectrum", "destroy all"]
-    # At ss_hot stepping from zero lost the bias core at one held point, so every node starts from
-    # the free operating point, the thermal nodes of the HBTs among them.
-    return (f"* oscillator noise at {len(points)} bias points of the cycle\n"
-            f"{oscillator_netlist(env, band, vtune, extra)}.control\n"
-            + "\n".join(control) + "\nrusage all\n.endc\n.end\n")
+HELD = ("xosc.xvco.bq1", "xosc.xvco.bq2")
 
 
-def low_frequency_deck(env, band, vtune, band_edges=LOW_BAND):
-    """Noise of the oscillator's supply current at its DC point, and that current's gain from ib_vco.
-
-    It also prints the operating point, from which the held points take their starting node voltages.
-    """
-    extra = "hsupply supply 0 vcore 1\niprobe 0 ib_vco dc 0 ac 1\n"
-    sweep = sweep_text(band_edges)
-    return (f"* oscillator bias noise\n{oscillator_netlist(env, band, vtune, extra)}.control\nop\nprint all\n"
-            f"noise v(supply) iprobe {sweep}\nsetplot previous\nwrdata low_output.txt onoise_spectrum\n"
-            "wrdata low_input.txt inoise_spectrum\nrusage all\n.endc\n.end\n")
+def frozen_deck(env, band, vtune, point, frequency, nodeset, folder):
+    """The oscillator held at one point of its cycle, for the tank current's noise at its frequency."""
+    write_load(folder)
+    (pathlib.Path(folder) / "nodeset.inc").write_text(nodeset)
+    return deck.fill("noise_frozen", env, inline=True, **lock_values(env, band, vtune),
+                     outp=f"{point['outp']:.6g}", outn=f"{point['outn']:.6g}", base1=f"{point['bq1']:.6g}",
+                     base2=f"{point['bq2']:.6g}", frequency=f"{frequency:.6e}", frequency2=f"{2 * frequency:.6e}")
 
 
-HELD = ("xvco.bq1", "xvco.bq2")
+def bias_deck(env, band, vtune, folder, band_edges=LOW_BAND):
+    """Noise of the oscillator's supply current at its DC point and that current's gain from ib_vco."""
+    write_load(folder)
+    return deck.fill("noise_bias", env, inline=True, **lock_values(env, band, vtune), **sweep_values(band_edges))
 
 
 def operating_nodeset(log):
@@ -267,7 +201,7 @@ def operating_nodeset(log):
             if not np.isfinite(value):
                 raise MeasurementError(f"operating point of {match.group(1)} is {value}")
             lines.append(f".nodeset v({match.group(1)})={value:.6g}")
-    if not any(".nodeset v(xbias." in line for line in lines) or not any("v(ib_vco)" in line for line in lines):
+    if not any(".nodeset v(xosc.xbias." in line for line in lines) or not any("v(ib_vco)" in line for line in lines):
         raise MeasurementError("the operating point lacks the bias block's nodes")
     return "\n".join(lines) + "\n"
 
@@ -282,10 +216,6 @@ def bias_referred(output, referred):
     if frequency.shape != check.shape or not np.allclose(frequency, check) or input_referred[0] <= 0:
         raise MeasurementError("supply and input noise spectra do not match")
     return frequency, supply * input_referred[0] / supply[0]
-
-
-def sweep_text(band_edges=LOW_BAND, points=POINTS_PER_DECADE):
-    return f"dec {points} {band_edges[0]:g} {band_edges[1]:g}"
 
 
 def read_spectrum(path, points=None):
@@ -317,50 +247,20 @@ def sweep_points(band_edges=LOW_BAND, points=POINTS_PER_DECADE):
     return int(round(np.log10(band_edges[1] / band_edges[0]) * points)) + 1
 
 
+def sweep_values(band_edges=LOW_BAND, points=POINTS_PER_DECADE):
+    return {"low": f"{band_edges[0]:g}", "high": f"{band_edges[1]:g}", "points": points}
+
+
 # pump and bias at the lock point
 
 PUMP_STATES = {"idle": (0, 0), "up": (1, 0), "both": (1, 1), "dn": (0, 1)}
 
 
 def pump_deck(env, code, out_voltage, band_edges=LOW_BAND):
-    """The pump and its bias with out held at the lock voltage; output is the current into the filter.
-
-    Every state of the PFD outputs is a static point of its own. ngspice's KLU solver breaks .noise, so
-    this deck keeps the default solver.
-    """
-    vdd, vdd33 = env["vdd"], env["vdd33"]
-    inputs = {"up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "pre_en": 0, "pre0": 0, "pre1": 0, "pre2": 0}
-    inputs.update({f"icp{bit}": vdd if code >> bit & 1 else 0 for bit in range(4)})
-    drivers = "\n".join(f"v{name}_in {name}_in 0 dc {level:g}\nx{name}_buffer {name} {name}_in vdd_logic 0 sg13g2_buf_1"
-                        for name, level in inputs.items())
-    loads = "\n".join(f"xload_{name} ib_{name} ib_{name} 0 0 sg13_hv_nmos w=16u l=1u ad=9.6p as=9.6p pd=33.2u ps=33.2u"
-                      for name in ("vco", "pre", "buf"))
-    control = []
-    for state, (up, dn) in PUMP_STATES.items():
-        control += [f"alter vup_in dc={vdd * up:g}", f"alter vupb_in dc={vdd * (1 - up):g}",
-                    f"alter vdn_in dc={vdd * dn:g}", f"alter vdnb_in dc={vdd * (1 - dn):g}",
-                    f"noise v(sense) vforce {sweep_text(band_edges)}", "setplot previous",
-                    f"wrdata pump_{state}.txt onoise_spectrum", "destroy all"]
-    return f"""* pump and bias noise at the lock point
-{preamble(env)}
-vbias33 vdd33_bias 0 {vdd33:g}
-vcp33 vdd33_cp 0 {vdd33:g}
-vcp vdd_cp 0 {vdd:g}
-vlogic vdd_logic 0 {vdd:g}
-vpd_in pd_in 0 0
-xpd_buffer pd pd_in vdd_logic 0 sg13g2_buf_1
-xbias vdd33_bias 0 pd ib_cp ib_vco ib_pre ib_buf ib_ota bias
-{loads}
-{drivers}
-xcp vdd33_cp vdd_cp 0 up upb dn dnb icp0 icp1 icp2 icp3 pre_en pre0 pre1 pre2 ib_cp ib_ota out cp
-vforce out 0 dc {out_voltage:.6g} ac 1
-hsense sense 0 vforce 1
-.control
-{chr(10).join(control)}
-rusage all
-.endc
-.end
-"""
+    """The pump and its bias with out held at the lock voltage, for the current noise in each PFD state."""
+    bits = {f"icp{bit}": f"{env['vdd'] * (code >> bit & 1):g}" for bit in range(4)}
+    return deck.fill("noise_pump", env, inline=True, supply=f"{env['vdd']:g}", supply33=f"{env['vdd33']:g}",
+                     vout=f"{out_voltage:.6g}", **bits, **sweep_values(band_edges))
 
 
 # divider and PFD edges
@@ -370,52 +270,19 @@ rusage all
 # three stages and the two div drivers; on either PFD input two buffers, the flip-flop's clock inverter,
 # its transmission gate and its output NOR.
 EDGE_STAGES = {"divider": 9, "pfd_reference_side": 5, "pfd_divider_side": 5}
-STAGE_FANOUT = 3
 
 
 def stage_noise_deck(env):
-    """One PFD inverter at its switching threshold, loaded by three more, for its output noise."""
+    """One PFD inverter at its switching threshold, loaded by three more."""
     vdd = env["vdd"]
-    loads = "\n".join(f"xload{index} out load{index} vdd 0 pfd_inv" for index in range(STAGE_FANOUT))
-    return f"""* inverter noise at its threshold
-{preamble(env)}
-vsupply vdd 0 {vdd:g}
-vin in 0 dc {vdd / 2:g} ac 1
-xstage in out vdd 0 pfd_inv
-{loads}
-.control
-dc vin 0 {vdd:g} {vdd / 600:g}
-meas dc threshold find v(in) when v(out)={vdd / 2:g}
-alter vin dc=$&threshold
-echo "stage_threshold $&threshold"
-noise v(out) vin dec 10 1e5 1e12
-setplot noise2
-echo "stage_output_noise $&onoise_total"
-rusage all
-.endc
-.end
-"""
+    return deck.fill("noise_stage", env, inline=True, supply=f"{vdd:g}", sweep_step=f"{vdd / 600:g}",
+                     half=f"{vdd / 2:g}")
 
 
 def stage_edge_deck(env, edge=30e-12):
-    """The same inverter driven by another through a real edge, for its output slew."""
-    vdd = env["vdd"]
-    loads = "\n".join(f"xload{index} out load{index} vdd 0 pfd_inv" for index in range(STAGE_FANOUT))
-    return f"""* inverter output edge
-{preamble(env)}
-vsupply vdd 0 {vdd:g}
-vsource source 0 pwl(0 0 100p 0 {100e-12 + edge:.4e} {vdd:g} 400p {vdd:g} {400e-12 + edge:.4e} 0)
-xdriver source in vdd 0 pfd_inv
-xstage in out vdd 0 pfd_inv
-{loads}
-.option method=trap
-.control
-tran 0.2p 700p 0 0.2p
-wrdata edge.txt v(out)
-rusage all
-.endc
-.end
-"""
+    """The same inverter driven by another through a real edge."""
+    return deck.fill("noise_edge", env, inline=True, supply=f"{env['vdd']:g}", rise_end=f"{100e-12 + edge:.4e}",
+                     fall_end=f"{400e-12 + edge:.4e}")
 
 
 def echo_value(log, key):
@@ -468,14 +335,14 @@ def measure_oscillator(env, band, vtune, frequency_guess, folder, cost):
     period_guess = 1 / frequency_guess
     runs = {}
     for sign, name in ((1, "plus"), (-1, "minus")):
-        deck, times = kick_deck(env, band, vtune, period_guess, sign)
-        log = run(deck, folder / f"kicks_{name}", f"kicks_{name}")
+        text, times = oscillator_deck(env, band, vtune, period_guess, folder / f"kicks_{name}", sign)
+        log = run(text, folder / f"kicks_{name}", f"kicks_{name}")
         cost.append((f"kicks_{name}", *analysis_cpu(log, f"kicks_{name}")))
-        runs[name] = read_wrdata(folder / f"kicks_{name}" / f"kicks_{name}.txt", SHAPE_COLUMNS)
+        runs[name] = read_wrdata(folder / f"kicks_{name}" / "oscillator.txt", SHAPE_COLUMNS)
     tanks = {name: (data["time"], data["outp"] - data["outn"]) for name, data in runs.items()}
     period, phases, values = sensitivity(tanks["plus"], tanks["minus"], times)
 
-    log = run(low_frequency_deck(env, band, vtune), folder / "low", "low")
+    log = run(bias_deck(env, band, vtune, folder / "low"), folder / "low", "low")
     cost.append(("low", *analysis_cpu(log, "low")))
     nodeset = operating_nodeset(log)
     low = bias_referred(read_spectrum(folder / "low" / "low_output.txt", sweep_points()),
@@ -484,18 +351,20 @@ def measure_oscillator(env, band, vtune, frequency_guess, folder, cost):
     # bias points from the last whole cycle before the first kick
     early = {name: column[runs["plus"]["time"] < times[0]] for name, column in runs["plus"].items()}
     _, points = cycle_points(early, skip=16)
-    log = run(frozen_deck(env, band, vtune, points, 1 / period, nodeset), folder / "frozen", "frozen")
-    cost.append(("frozen", *analysis_cpu(log, "frozen")))
     frozen = []
-    for index in range(len(points)):
-        frequency, density = read_spectrum(folder / "frozen" / f"frozen_{index}.txt", 2)
+    for index, point in enumerate(points):
+        name = f"frozen_{index}"
+        log = run(frozen_deck(env, band, vtune, point, 1 / period, nodeset, folder / name), folder / name, name)
+        cost.append((name, *analysis_cpu(log, name)))
+        frequency, density = read_spectrum(folder / name / "frozen.txt", 2)
         if abs(frequency[0] * period - 1) > 1e-6:
             raise MeasurementError(f"frozen point {index}: density at {frequency[0]:.6g} Hz, not the oscillator's")
         frozen.append(density[0])
 
-    log = run(push_deck(env, band, vtune, period_guess, PUSH_CURRENT), folder / "push", "push")
+    text, _ = oscillator_deck(env, band, vtune, period_guess, folder / "push", push=PUSH_CURRENT)
+    log = run(text, folder / "push", "push")
     cost.append(("push", *analysis_cpu(log, "push")))
-    pushed = read_wrdata(folder / "push" / "push.txt", SHAPE_COLUMNS)
+    pushed = read_wrdata(folder / "push" / "oscillator.txt", SHAPE_COLUMNS)
     gain = push_gain(crossings_before(pushed, times[0]), crossings_before(runs["plus"], times[0]), PUSH_CURRENT)
 
     return {"frequency": 1 / period, "isf": (phases, values),
@@ -518,3 +387,21 @@ def measure_stage(env, folder, cost):
     cost.append(("edge", *analysis_cpu(log, "edge")))
     data = read_wrdata(folder / "edge" / "edge.txt", ["out"])
     return noise / slew_at_middle(data["time"], data["out"], env["vdd"])
+
+
+def measure(env, band, vtune, code, frequency, folder):
+    """Every measured input of the jitter estimate at one lock point, and the runs' cost.
+
+    Returns the oscillator's sensitivity and noise, the pump's spectra in each PFD state and the edge
+    jitter of the divider and PFD path, with a list of (run, steps, CPU seconds).
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cost = []
+    measured = measure_oscillator(env, band, vtune, frequency, folder, cost)
+    measured["pump"] = measure_pump(env, code, vtune, folder, cost)
+    stage = measure_stage(env, folder, cost)
+    measured["stage_jitter"] = stage
+    measured["edge_stages"] = sum(EDGE_STAGES.values())
+    measured["edge_jitter"] = stage * np.sqrt(measured["edge_stages"])
+    return measured, cost

@@ -218,44 +218,38 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def jitter_estimate(env, parameters, f_target=F_TARGET, n=None, band=None, vtune=None, code=None, folder=None):
-    """Estimated random jitter at env's corner, in total and for each source (ps), from short ngspice runs.
+def lock_point(parameters, f_target=F_TARGET):
+    """Band, vtune and pump code of the estimate: the band and vtune that give f_target, and the nearest
+    tap's code."""
+    point = parameters.lock_point(f_target)
+    if point is None:
+        raise NoiseError(f"no band reaches {f_target / 1e9:.4f} GHz")
+    band, vtune = point
+    tap = int(np.argmin([abs(value - vtune) for value in parameters.taps]))
+    return band, vtune, parameters.icp_table[tap]
 
-    The lock point follows the model bench: the band and vtune that give f_target, the nearest tap, and
-    that tap's pump code.
+
+def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_target=F_TARGET, n=None, spectra=None):
+    """Estimated random jitter, in total and for each source (ps), from the measured sensitivities and spectra.
+
+    measured holds the oscillator's impulse sensitivity ("isf"), its tank noise at held points of the
+    cycle ("frozen"), its bias noise ("low") and pushing ("push"), the pump's spectrum in each PFD state
+    ("pump") and the edge jitter of the divider and PFD path ("edge_jitter"). The output phase noise of
+    each source goes to the file spectra when given.
     """
-    from gerspan import noise_measure
-
-    if band is None or vtune is None:
-        point = parameters.lock_point(f_target)
-        if point is None:
-            raise NoiseError(f"no band reaches {f_target / 1e9:.4f} GHz")
-        band, vtune = point
-    if code is None:
-        tap = int(np.argmin([abs(value - vtune) for value in parameters.taps]))
-        code = parameters.icp_table[tap]
     n = f_target / parameters.f_ref if n is None else n
     kvco = parameters.kvco(band, vtune)
     icp = parameters.icp_up[code]
-    folder = env["dir"] / "noise" if folder is None else folder
-    folder.mkdir(parents=True, exist_ok=True)
-    log(f"jitter estimate at {env['corner']}: band {band}, vtune {vtune:.3f} V, pump code {code}, "
-        f"Kvco {kvco / 1e6:.1f} MHz/V, N {n:.3f}")
+    log(f"jitter estimate: band {band}, vtune {vtune:.3f} V, pump code {code}, Kvco {kvco / 1e6:.1f} MHz/V, "
+        f"N {n:.3f}")
 
-    cost = []
-    measured = noise_measure.measure_oscillator(env, band, vtune, parameters.frequency(band, vtune), folder, cost)
-    measured["pump"] = noise_measure.measure_pump(env, code, vtune, folder, cost)
-    stage = noise_measure.measure_stage(env, folder, cost)
-    stages = sum(noise_measure.EDGE_STAGES.values())
-    measured["edge_jitter"] = stage * np.sqrt(stages)
-    measured["mash"] = mash_sequence()
-    for name, steps, cpu in cost:
-        log(f"noise run {name}: {steps} steps, {cpu:.1f} CPU s")
-
+    measured = dict(measured)
+    if "mash" not in measured:
+        measured["mash"] = mash_sequence()
     f = frequency_grid()
-    shaped, free_running = shaped_sources(f, parameters, measured, kvco, icp, code, n,
-                                          env["temp"] + 273.15, f_target)
-    write_spectra(folder / "phase_noise.csv", f, shaped, free_running)
+    shaped, free_running = shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_target)
+    if spectra is not None:
+        write_spectra(spectra, f, shaped, free_running)
     figures = jitter_by_source(f, shaped, f_target)
 
     at_1mhz = 10 * np.log10(np.interp(1e6, f, free_running) / 2)
@@ -265,13 +259,12 @@ def jitter_estimate(env, parameters, f_target=F_TARGET, n=None, band=None, vtune
     log(f"oscillator: {measured['frequency'] / 1e9:.4f} GHz, tank loaded by the prescaler's input stage alone, "
         f"free-running phase noise {at_1mhz:.1f} dBc/Hz at 1 MHz (estimate), "
         f"pushing {measured['push'] / 1e12:.3g} MHz/uA")
-    log(f"divider and PFD: {stage * 1e15:.0f} fs a stage over {stages} stages, {measured['edge_jitter'] * 1e15:.0f} fs "
-        "an edge (upper estimate, white only)")
+    if "stage_jitter" in measured:
+        log(f"divider and PFD: {measured['stage_jitter'] * 1e15:.0f} fs a stage over {measured['edge_stages']} "
+            f"stages, {measured['edge_jitter'] * 1e15:.0f} fs an edge (upper estimate, white only)")
     log("random jitter 10 kHz to 100 MHz, spread on with the profile removed, estimated from simulated "
         "sensitivities and device noise; the reference is taken as noiseless:")
     for name in SOURCES:
         log(f"  {name:12s} {figures[f'rj_{name}_ps']:.3f} ps (estimate)")
     log(f"  {'total':12s} {figures['rj_ps']:.3f} ps (estimate, root-sum-square)")
-    figures["noise_steps"] = float(sum(entry[1] for entry in cost))
-    figures["noise_cpu_s"] = float(sum(entry[2] for entry in cost))
     return figures

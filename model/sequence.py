@@ -101,11 +101,12 @@ class Sequence:
         return None
 
 
-def lock_from_reset(parameters, settle_cycles=1500, tolerance=100e-12, **options):
+def lock_from_reset(parameters, settling_time, settle_cycles=1500, tolerance=100e-12, **options):
     """Time from reset to lock: the later of the locked flag and the phase error's 32-cycle mean staying
-    within tolerance of its settled value (the mean of the last 64 cycles of a run settle_cycles longer)."""
-    from gerspan import measure
+    within tolerance of its settled value (the mean of the last 64 cycles of a run settle_cycles longer).
 
+    settling_time(t_ref, error, tolerance, average, window) is the benches' measurement of that time.
+    """
     sequence = Sequence(parameters, **options)
     start = sequence.start()
     if start["cal_fail"]:
@@ -115,7 +116,7 @@ def lock_from_reset(parameters, settle_cycles=1500, tolerance=100e-12, **options
     release = start["release"]
     t_ref = np.array(sequence.t_ref[release:])
     errors = np.array(sequence.errors[release:])
-    settled = measure.settling_time(t_ref, errors, tolerance, 32, 64)
+    settled = settling_time(t_ref, errors, tolerance, 32, 64)
     locked_us = None if locked is None else locked * sequence.loop.period * 1e6
     lock_us = None if locked is None else max(locked_us, settled * 1e6)
     return dict(start, locked_us=locked_us, settled_us=settled * 1e6, lock_us=lock_us,

@@ -5,6 +5,7 @@ import dataclasses
 import numpy as np
 import pytest
 
+from gerspan.measure import settling_time
 from model import linear
 from model.mash import Mash11, codes
 from model.parameters import ParameterError, Parameters, plan
@@ -250,7 +251,7 @@ def test_parameters_band_table_and_lock_point():
 # Python sequence, the stand-in for the RTL
 
 def test_sequence_locks_from_reset_at_the_plan():
-    result = lock_from_reset(plan())
+    result = lock_from_reset(plan(), settling_time)
     assert not result["cal_fail"] and result["band"] == 4 and result["tap"] == 3
     assert 8 < result["lock_us"] < 20
     assert result["lock_us"] >= result["settled_us"] and result["late_after_lock"] == 0
@@ -259,5 +260,5 @@ def test_sequence_locks_from_reset_at_the_plan():
 def test_sequence_ends_in_cal_fail_out_of_reach():
     # every band 400 MHz too fast: the search ends at band 0, five counts above the target
     fast = plan()
-    result = lock_from_reset(fast, vco_frequency=lambda band, vtune: fast.frequency(band, vtune) + 400e6)
+    result = lock_from_reset(fast, settling_time, vco_frequency=lambda band, vtune: fast.frequency(band, vtune) + 400e6)
     assert result["cal_fail"] and result["band"] == 0 and result["lock_us"] is None

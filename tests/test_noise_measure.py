@@ -1,4 +1,5 @@
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -160,3 +161,85 @@ def test_input_stage_is_cut_from_the_prescaler():
 def test_input_stage_without_followers_fails():
     with pytest.raises(noise_measure.SimulationError):
         noise_measure.prescaler_input_stage(CASES / "prescaler_no_followers.sp")
+
+
+# the plain decks, filled
+
+ENV = {"header": "/models/header.spice", "netlist": "/cells/cells.spice", "vdd": 1.2, "vdd33": 3.3, "temp": 27.0}
+
+
+@pytest.fixture
+def kit(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+
+
+def params(text):
+    return dict(re.findall(r"^\.param (\w+) = (\S+)$", text, re.MULTILINE))
+
+
+def test_kicked_deck_holds_the_lock_point_and_its_kicks(kit, tmp_path):
+    period = 1 / 3.84e9
+    text, times = noise_measure.oscillator_deck(ENV, 6, 1.4712345, period, tmp_path, sign=-1)
+    values = params(text)
+    assert (values["band0"], values["band1"], values["band2"]) == ("0", "1.2", "1.2")
+    assert values["vtune"] == "1.47123" and values["push"] == "0"
+    assert float(values["step"]) == pytest.approx(period / 200, rel=1e-4)
+    assert float(values["stop"]) == pytest.approx(times[-1] + 6 * period, rel=1e-4)
+    kicks = (tmp_path / "kicks.pwl").read_text().splitlines()
+    assert len(kicks) == noise_measure.KICKS
+    first = [float(value) for value in kicks[0].split()[1:]]
+    assert first[0] == pytest.approx(times[0], rel=1e-6)
+    assert first[1::2] == [0, -0.01, -0.01, 0]
+    assert "prescaler_input" in (tmp_path / "prescaler_input.sp").read_text()
+
+
+def test_pushed_deck_stops_before_the_kicks_and_has_none(kit, tmp_path):
+    period = 1 / 3.84e9
+    text, times = noise_measure.oscillator_deck(ENV, 4, 1.29, period, tmp_path, push=0.4e-6)
+    values = params(text)
+    assert values["push"] == "4e-07"
+    assert float(values["stop"]) == pytest.approx(times[0], rel=1e-4)
+    heights = [float(value) for line in (tmp_path / "kicks.pwl").read_text().splitlines()
+               for value in line.split()[2::2]]
+    assert heights and not any(heights)
+
+
+def test_frozen_deck_holds_its_point(kit, tmp_path):
+    point = {"outp": 2.91234567, "outn": 2.71, "bq1": 2.41, "bq2": 2.39}
+    text = noise_measure.frozen_deck(ENV, 4, 1.29, point, 3.84e9, ".nodeset v(ib_vco)=0.8\n", tmp_path)
+    values = params(text)
+    assert [values[name] for name in ("outp", "outn", "base1", "base2")] == ["2.91235", "2.71", "2.41", "2.39"]
+    assert float(values["frequency2"]) == 2 * float(values["frequency"]) == 7.68e9
+    assert (tmp_path / "nodeset.inc").read_text() == ".nodeset v(ib_vco)=0.8\n"
+
+
+@pytest.mark.parametrize("code, bits", [(6, ("0", "1.2", "1.2", "0")), (9, ("1.2", "0", "0", "1.2"))])
+def test_pump_deck_code_bits(kit, code, bits):
+    values = params(noise_measure.pump_deck(ENV, code, 1.29))
+    assert tuple(values[f"icp{bit}"] for bit in range(4)) == bits
+    assert (values["vout"], values["low"], values["high"], values["points"]) == ("1.29", "10000", "1e+08", "3")
+
+
+def test_pump_deck_writes_every_state(kit):
+    written = re.findall(r"^wrdata (\S+)", noise_measure.pump_deck(ENV, 6, 1.29), re.MULTILINE)
+    assert sorted(written) == sorted(f"pump_{state}.txt" for state in noise_measure.PUMP_STATES)
+
+
+def test_stage_decks_follow_the_supply(kit):
+    low = dict(ENV, vdd=1.14)
+    assert params(noise_measure.stage_noise_deck(low))["half"] == "0.57"
+    assert params(noise_measure.stage_noise_deck(low))["sweep_step"] == "0.0019"
+    values = params(noise_measure.stage_edge_deck(low))
+    assert (values["supply"], values["rise_end"], values["fall_end"]) == ("1.14", "1.3000e-10", "4.3000e-10")
+
+
+def test_nodeset_from_the_printed_operating_point():
+    log = "\n".join(["xosc.xbias.n1 = 1.5", "xosc.xvco.bq1 = 2.4", "ib_vco = 0.8", "outp = 2.9",
+                     "xosc.xvco.tail = 0.3"])
+    lines = noise_measure.operating_nodeset(log).splitlines()
+    assert lines == [".nodeset v(xosc.xbias.n1)=1.5", ".nodeset v(ib_vco)=0.8", ".nodeset v(xosc.xvco.tail)=0.3"]
+
+
+def test_nodeset_without_the_bias_fails():
+    with pytest.raises(MeasurementError):
+        noise_measure.operating_nodeset("ib_vco = 0.8\nxosc.xvco.tail = 0.3\n")
