@@ -1,5 +1,7 @@
 * Gerspan model bench: pump and bias noise at the lock point, out held at vtune, in each PFD state
-* The output is the current into the filter. ngspice's KLU solver breaks .noise, so this deck keeps the default solver.
+* The output is the current into the filter, with each device's share written to pump_STATE.raw. A unit
+* AC current into each node that all pump currents share gives that node's transfer to out in each state.
+* ngspice's KLU solver breaks .noise, so this deck keeps the default solver.
 .include corner.spice
 
 * supplies as plain numbers, pump code bits as levels
@@ -62,46 +64,85 @@ xcp vdd33_cp vdd_cp 0 up upb dn dnb icp0 icp1 icp2 icp3 pre_en pre0 pre1 pre2 ib
 vforce out 0 dc {vout} ac 1
 hsense sense 0 vforce 1
 
+* AC current into the shared nodes: the bias output, the UP mirror's gate line, the DN and bleed
+* mirror's gate line and the PMOS cascode bias
+iinj_ib 0 ib_cp dc 0 ac 0
+iinj_pump_ref 0 xcp.pump_ref dc 0 ac 0
+iinj_nref 0 xcp.nref dc 0 ac 0
+iinj_pcascode 0 xcp.pcascode dc 0 ac 0
+
 .control
 * idle
 alter vup_in dc = 0
 alter vupb_in dc = logic_high
 alter vdn_in dc = 0
 alter vdnb_in dc = logic_high
-noise v(sense) vforce dec $&points $&low $&high
+noise v(sense) vforce dec $&points $&low $&high 1
 setplot previous
 wrdata pump_idle.txt onoise_spectrum
+write pump_idle.raw
 destroy all
+foreach node ib pump_ref nref pcascode
+  alter @iinj_{$node}[acmag] = 1
+  ac dec $&points $&low $&high
+  wrdata transfer_idle_{$node}.txt i(vforce)
+  alter @iinj_{$node}[acmag] = 0
+  destroy all
+end
 
 * UP on
 alter vup_in dc = logic_high
 alter vupb_in dc = 0
 alter vdn_in dc = 0
 alter vdnb_in dc = logic_high
-noise v(sense) vforce dec $&points $&low $&high
+noise v(sense) vforce dec $&points $&low $&high 1
 setplot previous
 wrdata pump_up.txt onoise_spectrum
+write pump_up.raw
 destroy all
+foreach node ib pump_ref nref pcascode
+  alter @iinj_{$node}[acmag] = 1
+  ac dec $&points $&low $&high
+  wrdata transfer_up_{$node}.txt i(vforce)
+  alter @iinj_{$node}[acmag] = 0
+  destroy all
+end
 
 * both on
 alter vup_in dc = logic_high
 alter vupb_in dc = 0
 alter vdn_in dc = logic_high
 alter vdnb_in dc = 0
-noise v(sense) vforce dec $&points $&low $&high
+noise v(sense) vforce dec $&points $&low $&high 1
 setplot previous
 wrdata pump_both.txt onoise_spectrum
+write pump_both.raw
 destroy all
+foreach node ib pump_ref nref pcascode
+  alter @iinj_{$node}[acmag] = 1
+  ac dec $&points $&low $&high
+  wrdata transfer_both_{$node}.txt i(vforce)
+  alter @iinj_{$node}[acmag] = 0
+  destroy all
+end
 
 * DN on
 alter vup_in dc = 0
 alter vupb_in dc = logic_high
 alter vdn_in dc = logic_high
 alter vdnb_in dc = 0
-noise v(sense) vforce dec $&points $&low $&high
+noise v(sense) vforce dec $&points $&low $&high 1
 setplot previous
 wrdata pump_dn.txt onoise_spectrum
+write pump_dn.raw
 destroy all
+foreach node ib pump_ref nref pcascode
+  alter @iinj_{$node}[acmag] = 1
+  ac dec $&points $&low $&high
+  wrdata transfer_dn_{$node}.txt i(vforce)
+  alter @iinj_{$node}[acmag] = 0
+  destroy all
+end
 rusage all
 .endc
 .end

@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from gerspan import deck
-from gerspan.spice import ROOT, SimulationError, read_wrdata, run, usage
+from gerspan.spice import ROOT, SimulationError, read_raw, read_wrdata, run, usage
 
 # oscillator runs
 STEPS_PER_CYCLE = 200
@@ -256,6 +256,100 @@ def sweep_values(band_edges=LOW_BAND, points=POINTS_PER_DECADE):
 PUMP_STATES = {"idle": (0, 0), "up": (1, 0), "both": (1, 1), "dn": (0, 1)}
 
 
+# Devices whose noise reaches the pump through a node that every pump current shares, by instance path:
+# the bias block through ib_cp, the code DAC and UP mirror's diode through pump_ref, the copy leg and
+# the DN and bleed mirror's diode through nref, and the cascode bias.
+SHARED_DEVICES = {
+    "ib": ("xbias.",),
+    "pump_ref": ("xcp.xref.", "xcp.xref_switch.", "xcp.xfixed.", "xcp.xfixed_switch.", "xcp.xslice", "xcp.xcode",
+                 "xcp.xpref_bottom.", "xcp.xpref_cascode."),
+    "nref": ("xcp.xcopy_bottom.", "xcp.xcopy_cascode.", "xcp.xnref.", "xcp.xnref_switch."),
+    "pcascode": ("xcp.xpbias.", "xcp.xpbias_feed."),
+}
+
+
+def device_noise(raw, total, tolerance=0.02):
+    """Each device's output noise density (A^2/Hz) from a noise run's per-device vectors.
+
+    ngspice writes a device's total as onoise_<kind>.<path> and its separate sources under that name
+    with a suffix, all as root densities. The totals must add up to the run's own spectrum.
+    """
+    frequency, spectrum = total
+    names = [name for name in raw if name.startswith("onoise_") and name != "onoise_spectrum"]
+    devices = {}
+    for name in names:
+        if any(name.startswith(other + "_") for other in names if other != name):
+            continue
+        path = name[len("onoise_"):].partition(".")[2]
+        if not path:
+            raise MeasurementError(f"noise vector {name} names no device")
+        devices[path] = np.asarray(raw[name], dtype=float) ** 2
+    if not devices or "frequency" not in raw or not np.allclose(raw["frequency"], frequency):
+        raise MeasurementError("per-device noise does not match the run's spectrum")
+    summed = sum(devices.values())
+    if np.any(np.abs(summed - spectrum) > tolerance * spectrum):
+        raise MeasurementError(f"device noise adds to {summed[0]:.3g} A^2/Hz, the run's spectrum is {spectrum[0]:.3g}")
+    return devices
+
+
+def read_transfer(path, points=None):
+    """Frequency and complex transfer from a wrdata file of one complex vector."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasurementError(f"missing transfer output {path.name}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path.name}: unreadable transfer ({error})") from None
+    if data.shape[1] != 3 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] <= 0:
+        raise MeasurementError(f"{path.name}: expected rising frequencies with a real and an imaginary part")
+    if points is not None and data.shape[0] != points:
+        raise MeasurementError(f"{path.name}: {data.shape[0]} points where {points} were asked")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def shared_node(path):
+    found = [node for node, prefixes in SHARED_DEVICES.items() if path.startswith(prefixes)]
+    return found[0] if found else None
+
+
+def split_pump(totals, devices, transfers):
+    """The pump's noise as private spectra per PFD state and, for each shared node, the noise current
+    into it (A^2/Hz) with that node's transfer to out in each state.
+
+    A shared device's noise reaches out through its node, so its current into the node is its share in
+    the state of the node's largest transfer over that transfer squared. The private spectrum of a state
+    is the noise of every other device.
+    """
+    states = list(totals)
+    frequency = totals[states[0]][0]
+    for node, by_state in transfers.items():
+        if set(by_state) != set(states):
+            raise MeasurementError(f"transfers from {node} lack a PFD state")
+        for state, (check, _) in by_state.items():
+            if check.shape != frequency.shape or not np.allclose(check, frequency):
+                raise MeasurementError(f"transfer from {node} in state {state} is on other frequencies")
+    found = {shared_node(path) for path in devices[states[0]]}
+    missing = [node for node in transfers if node not in found]
+    if missing:
+        raise MeasurementError("no noisy device found behind " + ", ".join(missing))
+
+    private, common = {}, {}
+    for state in states:
+        private[state] = (frequency, sum(density for path, density in devices[state].items()
+                                         if shared_node(path) is None))
+    for node, by_state in transfers.items():
+        strongest = max(states, key=lambda state: np.mean(np.abs(by_state[state][1])))
+        gain = np.abs(by_state[strongest][1]) ** 2
+        if np.any(gain <= 0):
+            raise MeasurementError(f"no transfer from {node} in state {strongest}")
+        density = sum(value for path, value in devices[strongest].items() if shared_node(path) == node)
+        common[node] = (frequency, density / gain)
+    return {"pump": private, "pump_common": common,
+            "pump_transfers": {node: {state: value for state, value in by_state.items()}
+                               for node, by_state in transfers.items()}}
+
+
 def pump_deck(env, code, out_voltage, band_edges=LOW_BAND):
     """The pump and its bias with out held at the lock voltage, for the current noise in each PFD state."""
     bits = {f"icp{bit}": f"{env['vdd'] * (code >> bit & 1):g}" for bit in range(4)}
@@ -373,9 +467,16 @@ def measure_oscillator(env, band, vtune, frequency_guess, folder, cost):
 
 
 def measure_pump(env, code, out_voltage, folder, cost):
+    """The pump's output noise in each PFD state, split into the shared nodes' sources and the rest."""
     log = run(pump_deck(env, code, out_voltage), folder / "pump", "pump")
     cost.append(("pump", *analysis_cpu(log, "pump")))
-    return {state: read_spectrum(folder / "pump" / f"pump_{state}.txt", sweep_points()) for state in PUMP_STATES}
+    points = sweep_points()
+    totals = {state: read_spectrum(folder / "pump" / f"pump_{state}.txt", points) for state in PUMP_STATES}
+    devices = {state: device_noise(read_raw(folder / "pump" / f"pump_{state}.raw"), totals[state])
+               for state in PUMP_STATES}
+    transfers = {node: {state: read_transfer(folder / "pump" / f"transfer_{state}_{node}.txt", points)
+                        for state in PUMP_STATES} for node in SHARED_DEVICES}
+    return split_pump(totals, devices, transfers)
 
 
 def measure_stage(env, folder, cost):
@@ -399,7 +500,7 @@ def measure(env, band, vtune, code, frequency, folder):
     folder.mkdir(parents=True, exist_ok=True)
     cost = []
     measured = measure_oscillator(env, band, vtune, frequency, folder, cost)
-    measured["pump"] = measure_pump(env, code, vtune, folder, cost)
+    measured.update(measure_pump(env, code, vtune, folder, cost))
     stage = measure_stage(env, folder, cost)
     measured["stage_jitter"] = stage
     measured["edge_stages"] = sum(EDGE_STAGES.values())

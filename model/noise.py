@@ -98,12 +98,14 @@ def pump_duties(parameters, code):
 
 
 def pump_noise(f, spectra, duties):
-    """Pump output current noise (A^2/Hz) in lock, from the density of each static PFD state.
+    """Pump output current noise (A^2/Hz) in lock from its private sources, given as the density of each
+    static PFD state.
 
     The idle state's noise (bleed and off switches) flows all the time. The extra noise of a state that
     lasts a share d of each period is sampled by it: at low frequency it reaches the output as d^2 S(f),
     and its white floor, taken at the highest point of the sweep, folds down from the reference harmonics
-    as (d - d^2) S. We add the states' low-frequency parts as if fully correlated, since they share the bias.
+    as (d - d^2) S. We add the states' low-frequency parts as if fully correlated, since the UP branch is
+    on in both the UP and the both state.
     """
     idle = interpolate(f, *spectra["idle"])
     low = np.zeros(np.shape(f))
@@ -117,6 +119,54 @@ def pump_noise(f, spectra, duties):
         low = low + share * np.sqrt(extra)
         folded += (share - share ** 2) * floor
     return idle + low ** 2 + folded
+
+
+def complex_interpolate(f_new, f, values):
+    """A complex transfer at f_new, straight between points on a logarithmic frequency axis."""
+    f, values, f_new = np.asarray(f, dtype=float), np.asarray(values), np.asarray(f_new, dtype=float)
+    if np.min(f_new) < f[0] * (1 - 1e-9) or np.max(f_new) > f[-1] * (1 + 1e-9):
+        raise NoiseError(f"transfer known over {f[0]:.3g} to {f[-1]:.3g} Hz only")
+    axis = np.log10(f)
+    return np.interp(np.log10(f_new), axis, values.real) + 1j * np.interp(np.log10(f_new), axis, values.imag)
+
+
+def signed_transfer(transfers, duties):
+    """Mean transfer over a reference period, each PFD state's transfer weighted by its duty.
+
+    transfers maps each state to (frequencies, complex transfer). A state with a duty must have a transfer.
+    """
+    missing = [state for state, share in duties.items() if share and state not in transfers]
+    if missing:
+        raise NoiseError("no transfer for PFD state " + ", ".join(missing))
+    frequency = next(iter(transfers.values()))[0]
+    mean = np.zeros(np.shape(frequency), dtype=complex)
+    for state, share in duties.items():
+        if share:
+            check, values = transfers[state]
+            if np.shape(check) != np.shape(frequency) or not np.allclose(check, frequency):
+                raise NoiseError(f"transfer of state {state} is on other frequencies")
+            mean = mean + share * np.asarray(values)
+    return frequency, mean
+
+
+def pump_common_noise(f, common, transfers, duties):
+    """Pump output current noise (A^2/Hz) in lock from the sources that every pump current shares.
+
+    A common source moves the currents of all PFD states together, so its share at low frequency is
+    its current into the shared node times the duty-weighted sum of the states' transfers, signs kept.
+    In lock the bleed's charge balances UP's, so that sum is near zero. The rest of the periodic transfer
+    folds the source's floor, taken at the highest point of the sweep, down from the reference harmonics
+    as (<H^2> - <H>^2) S.
+    """
+    total = np.zeros(np.shape(f))
+    for node, (frequency, density) in common.items():
+        if node not in transfers:
+            raise NoiseError(f"no transfers from the shared node {node}")
+        transfer_frequency, mean = signed_transfer(transfers[node], duties)
+        total = total + np.abs(complex_interpolate(f, transfer_frequency, mean)) ** 2 * interpolate(f, frequency, density)
+        top = sum(share * abs(transfers[node][state][1][-1]) ** 2 for state, share in duties.items() if share)
+        total = total + max(top - abs(mean[-1]) ** 2, 0.0) * density[-1]
+    return total
 
 
 def filter_vtune_noise(f, parameters, temperature):
@@ -177,18 +227,22 @@ def mash_phase_noise(f, sequence, f_ref, segment=MASH_SEGMENT):
 
 def shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_out,
                    open_loop=linear.open_loop):
-    """Output phase noise of each source (rad^2/Hz), shaped by the loop, and the free-running oscillator."""
+    """Output phase noise of each source (rad^2/Hz), shaped by the loop, the free-running oscillator, and
+    the parts of some sources, also shaped, for the log."""
     reference, oscillator = transfers(f, parameters, kvco, icp, n, open_loop)
     free_running = vco_phase_noise(f, measured["isf"], measured["frozen"], measured["push"], measured["low"])
-    pump = pump_noise(f, measured["pump"], pump_duties(parameters, code))
+    duties = pump_duties(parameters, code)
+    pump_gain = np.abs(reference * 2 * np.pi * n / icp) ** 2
+    parts = {"pump_private": pump_gain * pump_noise(f, measured["pump"], duties)}
+    parts["pump_common"] = pump_gain * pump_common_noise(f, measured["pump_common"], measured["pump_transfers"], duties)
     shaped = {
         "vco": np.abs(oscillator) ** 2 * free_running,
-        "pump": np.abs(reference * 2 * np.pi * n / icp) ** 2 * pump,
+        "pump": parts["pump_private"] + parts["pump_common"],
         "filter": np.abs(oscillator * kvco / f) ** 2 * filter_vtune_noise(f, parameters, temperature),
         "divider_pfd": np.abs(reference) ** 2 * edge_phase_noise(f, measured["edge_jitter"], parameters.f_ref, f_out),
         "mash": np.abs(reference) ** 2 * mash_phase_noise(f, measured["mash"], parameters.f_ref),
     }
-    return shaped, free_running
+    return shaped, free_running, parts
 
 
 def jitter_by_source(f, shaped, f_out, band=BAND):
@@ -247,7 +301,7 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     if "mash" not in measured:
         measured["mash"] = mash_sequence()
     f = frequency_grid()
-    shaped, free_running = shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_target)
+    shaped, free_running, parts = shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_target)
     if spectra is not None:
         write_spectra(spectra, f, shaped, free_running)
     figures = jitter_by_source(f, shaped, f_target)
@@ -267,4 +321,8 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     for name in SOURCES:
         log(f"  {name:12s} {figures[f'rj_{name}_ps']:.3f} ps (estimate)")
     log(f"  {'total':12s} {figures['rj_ps']:.3f} ps (estimate, root-sum-square)")
+    for name, shaped_part in parts.items():
+        figures[f"rj_{name}_ps"] = integrated_jitter(f, shaped_part, f_target) * 1e12
+    log(f"pump: {figures['rj_pump_common_ps']:.3f} ps from the sources that every pump current shares, summed "
+        f"with their signs over the PFD states, and {figures['rj_pump_private_ps']:.3f} ps from the rest (estimate)")
     return figures

@@ -229,3 +229,65 @@ def test_total_is_root_sum_square_of_sources():
         assert figures[f"rj_{name}_ps"] == pytest.approx(expected, rel=1e-6, abs=1e-12)
     total = np.sqrt(sum(levels.values()) * (1e8 - 1e4)) / (2 * np.pi * F_OUT) * 1e12
     assert figures["rj_ps"] == pytest.approx(total, rel=1e-6)
+
+
+# pump sources common to every PFD state
+
+def flat(value, f=np.array([1e4, 1e6, 1e8])):
+    return f, np.full(f.size, value, dtype=complex)
+
+
+def test_opposite_transfers_of_equal_duty_cancel():
+    _, mean = noise.signed_transfer({"idle": flat(-2.0), "up": flat(2.0)}, {"idle": 0.5, "up": 0.5})
+    assert np.abs(mean) == pytest.approx(np.zeros(3), abs=1e-15)
+
+
+def test_single_state_gives_its_transfer_times_its_duty():
+    _, mean = noise.signed_transfer({"idle": flat(-1.5), "up": flat(11.0)}, {"idle": 0.0, "up": 0.25})
+    assert mean.real == pytest.approx(np.full(3, 2.75))
+
+
+def test_signed_transfer_catches_sign_and_factor_of_two():
+    duties = {"idle": 0.88, "up": 0.12}
+    _, kept = noise.signed_transfer({"idle": flat(-1.5), "up": flat(11.0)}, duties)
+    _, flipped = noise.signed_transfer({"idle": flat(1.5), "up": flat(11.0)}, duties)
+    _, doubled = noise.signed_transfer({"idle": flat(-3.0), "up": flat(22.0)}, duties)
+    assert kept.real == pytest.approx(np.full(3, -1.32 + 1.32), abs=1e-12)
+    assert flipped.real == pytest.approx(np.full(3, 1.32 + 1.32))
+    assert doubled.real == pytest.approx(2 * kept.real, abs=1e-12)
+
+
+def test_signed_transfer_needs_every_state_with_a_duty():
+    with pytest.raises(noise.NoiseError):
+        noise.signed_transfer({"idle": flat(-1.5)}, {"idle": 0.9, "up": 0.1})
+
+
+def test_common_noise_low_part_and_fold():
+    f = np.array([1e4, 1e6, 1e8])
+    common = {"ib": (f, np.full(3, 1e-22))}
+    duties = {"idle": 0.75, "up": 0.25}
+    # A flat source gives <H^2> S whatever the signs: here <H^2> = 0.75 * 1 + 0.25 * 9 = 3.
+    balanced = {"ib": {"idle": flat(-1.0), "up": flat(3.0)}}
+    assert noise.pump_common_noise(f, common, balanced, duties) == pytest.approx(np.full(3, 3e-22))
+    # a common level through a constant transfer is that transfer squared, no fold
+    steady = {"ib": {"idle": flat(2.0), "up": flat(2.0)}}
+    assert noise.pump_common_noise(f, common, steady, duties) == pytest.approx(np.full(3, 4e-22))
+
+
+def test_common_noise_low_part_follows_the_source():
+    f = np.array([1e4, 1e6, 1e8])
+    common = {"ib": (f, np.array([1e-20, 1e-21, 1e-22]))}
+    duties = {"idle": 0.5, "up": 0.5}
+    transfers = {"ib": {"idle": flat(1.0), "up": flat(3.0)}}
+    # <H> = 2 and <H^2> = 5: 4 S(f) plus the fold 1 * S(1e8)
+    expected = 4 * common["ib"][1] + 1e-22
+    assert noise.pump_common_noise(f, common, transfers, duties) == pytest.approx(expected)
+    # idle's sign flipped: <H> = 1 and <H^2> = 5, so S(f) plus the fold 4 S(1e8)
+    flipped = {"ib": {"idle": flat(-1.0), "up": flat(3.0)}}
+    assert noise.pump_common_noise(f, common, flipped, duties) == pytest.approx(common["ib"][1] + 4e-22)
+
+
+def test_common_noise_without_transfers_fails():
+    f = np.array([1e4, 1e6, 1e8])
+    with pytest.raises(noise.NoiseError):
+        noise.pump_common_noise(f, {"ib": (f, np.full(3, 1e-22))}, {}, {"idle": 1.0})

@@ -243,3 +243,101 @@ def test_nodeset_from_the_printed_operating_point():
 def test_nodeset_without_the_bias_fails():
     with pytest.raises(MeasurementError):
         noise_measure.operating_nodeset("ib_vco = 0.8\nxosc.xvco.tail = 0.3\n")
+
+
+# pump noise split into shared and private sources
+
+def test_transfer_is_complex():
+    f, transfer = noise_measure.read_transfer(CASES / "transfer_good.txt", 3)
+    assert f == pytest.approx([1e4, 1e5, 1e6])
+    assert transfer[2] == pytest.approx(-1.4 + 0.01j)
+
+
+@pytest.mark.parametrize("name", ["transfer_real_only.txt", "transfer_garbled.txt", "no_such_file.txt"])
+def test_bad_transfer_fails(name):
+    with pytest.raises(MeasurementError):
+        noise_measure.read_transfer(CASES / name)
+
+
+def test_short_transfer_fails():
+    with pytest.raises(MeasurementError):
+        noise_measure.read_transfer(CASES / "transfer_good.txt", 4)
+
+
+F3 = np.array([1e4, 1e6, 1e8])
+
+
+def raw_of(devices):
+    """A noise run's vectors: each device's total and one of its sources, as root densities."""
+    raw = {"frequency": F3, "onoise_spectrum": np.sqrt(sum(devices.values()))}
+    for path, density in devices.items():
+        raw[f"onoise_n.{path}"] = np.sqrt(density)
+        raw[f"onoise_n.{path}_flicker"] = np.sqrt(density) / 2
+    return raw
+
+
+def test_device_noise_takes_totals_not_their_sources():
+    devices = {"xbias.xq1.model": np.full(3, 4e-22), "xcp.xup_bottom.model": np.full(3, 1e-22)}
+    raw = raw_of(devices)
+    found = noise_measure.device_noise(raw, (F3, raw["onoise_spectrum"] ** 2))
+    assert set(found) == set(devices)
+    assert found["xbias.xq1.model"] == pytest.approx(devices["xbias.xq1.model"])
+
+
+def test_device_noise_must_add_up():
+    raw = raw_of({"xbias.xq1.model": np.full(3, 4e-22)})
+    with pytest.raises(MeasurementError):
+        noise_measure.device_noise(raw, (F3, np.full(3, 8e-22)))
+
+
+def transfers_of(values):
+    return {node: {state: (F3, np.full(3, value, dtype=complex)) for state, value in by_state.items()}
+            for node, by_state in values.items()}
+
+
+def split_case(bias_current=1e-22, private=3e-23):
+    """Every shared node with one device of noise current 1e-22 A^2/Hz and one private device."""
+    gains = {"ib": {"idle": -1.5, "up": 11.0, "both": -1.5, "dn": -14.0},
+             "pump_ref": {"idle": 1.2, "up": -8.8, "both": 1.2, "dn": 11.2},
+             "nref": {"idle": -1.2, "up": -1.2, "both": -11.2, "dn": -11.2},
+             "pcascode": {"idle": -0.001, "up": -0.001, "both": -0.003, "dn": -0.003}}
+    paths = {"ib": "xbias.xq1.model", "pump_ref": "xcp.xslice2.model", "nref": "xcp.xnref.model",
+             "pcascode": "xcp.xpbias.model"}
+    devices, totals = {}, {}
+    for state in ("idle", "up", "both", "dn"):
+        devices[state] = {paths[node]: np.full(3, bias_current * gains[node][state] ** 2) for node in gains}
+        devices[state]["xcp.xup_bottom.model"] = np.full(3, private * (state in ("up", "both")))
+        totals[state] = (F3, sum(devices[state].values()))
+    return totals, devices, transfers_of(gains)
+
+
+def test_split_refers_shared_devices_to_their_node():
+    totals, devices, transfers = split_case()
+    split = noise_measure.split_pump(totals, devices, transfers)
+    for node in noise_measure.SHARED_DEVICES:
+        assert split["pump_common"][node][1] == pytest.approx(np.full(3, 1e-22))
+    assert split["pump"]["up"][1] == pytest.approx(np.full(3, 3e-23))
+    assert split["pump"]["idle"][1] == pytest.approx(np.zeros(3))
+    assert split["pump_transfers"]["ib"]["up"][1][0] == 11.0
+
+
+def test_split_needs_every_shared_node():
+    totals, devices, transfers = split_case()
+    for state in devices:
+        del devices[state]["xcp.xnref.model"]
+    with pytest.raises(MeasurementError):
+        noise_measure.split_pump(totals, devices, transfers)
+
+
+def test_split_needs_every_state():
+    totals, devices, transfers = split_case()
+    del transfers["ib"]["dn"]
+    with pytest.raises(MeasurementError):
+        noise_measure.split_pump(totals, devices, transfers)
+
+
+@pytest.mark.parametrize("path, node", [("xbias.xbranch_a.nsg13_hv_pmos", "ib"), ("xcp.xslice3.nsg13_hv_nmos", "pump_ref"),
+                                        ("xcp.xcopy_cascode.nsg13_hv_pmos", "nref"), ("xcp.xup_bottom.nsg13_hv_pmos", None),
+                                        ("xcp.xbuffer.xpbias.nsg13_hv_pmos", None), ("xload_vco.nsg13_hv_nmos", None)])
+def test_shared_node_of_a_device(path, node):
+    assert noise_measure.shared_node(path) == node
