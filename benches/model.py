@@ -191,16 +191,15 @@ def main():
     figure("lock_point_band", band)
     figure("lock_point_vtune_v", vtune)
 
-    # jitter estimate
-    noise_band, noise_vtune, noise_code = noise.lock_point(parameters)
+    # jitter estimate at the lock point
     folder = env["dir"] / "noise"
-    log(f"noise runs at {env['corner']}")
-    measured, cost = noise_measure.measure(env, noise_band, noise_vtune, noise_code,
-                                           parameters.frequency(noise_band, noise_vtune), folder)
+    log(f"noise runs at {env['corner']}: band {band}, vtune {vtune:.3f} V, pump code {code}, the tank loaded by "
+        "the prescaler's input stage alone")
+    measured, cost = noise_measure.measure(env, band, vtune, code, parameters.frequency(band, vtune), folder)
     for name, steps, cpu in cost:
         log(f"noise run {name}: {steps} steps, {cpu:.1f} CPU s")
-    for name, value in noise.jitter_estimate(parameters, measured, noise_band, noise_vtune, noise_code,
-                                             env["temp"] + 273.15, spectra=folder / "phase_noise.csv").items():
+    for name, value in noise.jitter_estimate(parameters, measured, band, vtune, code, env["temp"] + 273.15,
+                                             spectra=folder / "phase_noise.csv").items():
         figure(name, value)
     figure("noise_steps", float(sum(entry[1] for entry in cost)))
     figure("noise_cpu_s", float(sum(entry[2] for entry in cost)))

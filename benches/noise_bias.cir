@@ -1,5 +1,8 @@
-* Gerspan model bench: noise of the oscillator's supply current and its gain from ib_vco, at the lock point
-* The printed operating point gives the held points of the frozen deck their starting node voltages.
+* Gerspan model bench: the oscillator's bias noise on its two paths to the frequency, at the lock point
+* The tail's noise is taken as the noise of the core supply's current, which is the tail's with a little
+* of the ladder's. The ladder's is the noise of the voltage across it, with its transresistance from a
+* DC current pulled from the ladder mirror's diode. The printed operating point gives the held points of
+* the frozen deck their starting node voltages.
 .include corner.spice
 .include $ROOT/benches/noise_oscillator.sp
 .include prescaler_input.sp
@@ -11,6 +14,10 @@
 .param band1 = 0
 .param band2 = 1.2
 .param vtune = 1.29
+
+* DC current step pulled from the ladder mirror's diode
+.param ladder_step = 4e-7
+.csparam ladder_step = {ladder_step}
 
 * sweep, points a decade
 .param low = 1e4
@@ -32,16 +39,28 @@ xpre vdd33a 0 outp outn ib_pre prescaler_input
 
 hsupply supply 0 vcore 1
 iprobe 0 ib_vco dc 0 ac 1
+iladder xosc.xvco.pref 0 dc 0
 
 .option method=trap
 .option rshunt=1e12
 .control
 op
 print all
+let ladder = v(xosc.xvco.tap6) - v(xosc.xvco.foot)
+print ladder
+alter @iladder[dc] = $&ladder_step
+op
+let ladder_pushed = v(xosc.xvco.tap6) - v(xosc.xvco.foot)
+print ladder_pushed
+alter @iladder[dc] = 0
 noise v(supply) iprobe dec $&points $&low $&high
 setplot previous
-wrdata low_output.txt onoise_spectrum
-wrdata low_input.txt inoise_spectrum
+wrdata tail_noise.txt onoise_spectrum
+destroy all
+noise v(xosc.xvco.tap6, xosc.xvco.foot) iprobe dec $&points $&low $&high
+setplot previous
+wrdata ladder_noise.txt onoise_spectrum
+destroy all
 rusage all
 .endc
 .end

@@ -13,8 +13,9 @@
 .param band2 = 1.2
 .param vtune = 1.29
 
-* DC current added into ib_vco, one 200th of a cycle a step
-.param push = 0
+* DC currents pulled from the ladder mirror's diode and from the tail, one 200th of a cycle a step
+.param ladder_push = 0
+.param tail_push = 0
 .param step = 1.2903e-12
 .param stop = 3.0967e-08
 
@@ -31,7 +32,8 @@ xpre vdd33a 0 outp outn ib_pre prescaler_input
 
 * An .ic on the tank leaves the prescaler's operating point unsolvable, so a 60 ps pulse starts it.
 istart outp outn pulse(0 4m 0 20p 20p 60p 1)
-ipush 0 ib_vco dc {push}
+iladder xosc.xvco.pref 0 dc {ladder_push}
+itail xosc.xvco.tail 0 dc {tail_push}
 * positive kick current enters outp and leaves outn
 ikick outn outp pwl(0 0
 .include kicks.pwl

@@ -16,7 +16,9 @@ KICK_SPACING = 5
 KICK_SETTLE = 24
 KICK_WIDTH = 2e-12
 KICK_CHARGE = 20e-15
-PUSH_CURRENT = 0.4e-6
+# DC currents pulled from the ladder mirror's diode (1% of the ladder's) and from the tail (5% of it)
+LADDER_PUSH = 0.4e-6
+TAIL_PUSH = 200e-6
 
 # noise sweeps, few points a decade
 LOW_BAND = (1e4, 1e8)
@@ -108,8 +110,9 @@ def kick_points(times, height, width=KICK_WIDTH):
                    f"{moment + width:.6e} 0\n" for moment in times)
 
 
-def oscillator_deck(env, band, vtune, period, folder, sign=0, push=0.0):
-    """The free-running oscillator with kicks of one sign, or none, and a DC current push into ib_vco.
+def oscillator_deck(env, band, vtune, period, folder, sign=0, ladder=0.0, tail=0.0):
+    """The free-running oscillator with kicks of one sign, or none, and DC currents pulled from the ladder
+    mirror's diode and from the tail.
 
     A kicked run stops a few cycles after its last kick and a pushed one where the kicks would begin,
     so runs of both signs and the pushed one share their time steps up to the first kick. Returns the
@@ -120,8 +123,8 @@ def oscillator_deck(env, band, vtune, period, folder, sign=0, push=0.0):
     stop = times[-1] + (KICK_SPACING + 1) * period if sign else KICK_SETTLE * period
     write_load(folder)
     (pathlib.Path(folder) / "kicks.pwl").write_text(kick_points(times, sign * KICK_CHARGE / KICK_WIDTH))
-    text = deck.fill("noise_oscillator", env, inline=True, **lock_values(env, band, vtune), push=f"{push:.6g}",
-                     step=f"{step:.4e}", stop=f"{stop:.4e}")
+    text = deck.fill("noise_oscillator", env, inline=True, **lock_values(env, band, vtune),
+                     ladder_push=f"{ladder:.6g}", tail_push=f"{tail:.6g}", step=f"{step:.4e}", stop=f"{stop:.4e}")
     return text, times
 
 
@@ -162,7 +165,7 @@ def sensitivity(plus, minus, times, recovery=2):
 
 
 def push_gain(pushed, nominal, current, skip=16):
-    """Frequency change per unit DC current into ib_vco (Hz/A), from the same cycles of two runs."""
+    """Frequency change per unit DC current (Hz/A), from the same cycles of two runs."""
     count = min(pushed.size, nominal.size)
     if count < skip + 4:
         raise MeasurementError(f"{count} crossings, too few for the pushed frequency")
@@ -174,8 +177,6 @@ def push_gain(pushed, nominal, current, skip=16):
 # oscillator device noise at the cycle's bias points
 
 HELD = ("xosc.xvco.bq1", "xosc.xvco.bq2")
-
-
 def frozen_deck(env, band, vtune, point, frequency, nodeset, folder):
     """The oscillator held at one point of its cycle, for the tank current's noise at its frequency."""
     write_load(folder)
@@ -186,9 +187,34 @@ def frozen_deck(env, band, vtune, point, frequency, nodeset, folder):
 
 
 def bias_deck(env, band, vtune, folder, band_edges=LOW_BAND):
-    """Noise of the oscillator's supply current at its DC point and that current's gain from ib_vco."""
+    """Noise of the tail's current and of the voltage across the ladder at the DC point, and the ladder's
+    transresistance."""
     write_load(folder)
-    return deck.fill("noise_bias", env, inline=True, **lock_values(env, band, vtune), **sweep_values(band_edges))
+    return deck.fill("noise_bias", env, inline=True, **lock_values(env, band, vtune), **sweep_values(band_edges),
+                     ladder_step=f"{LADDER_PUSH:.6g}")
+
+
+def printed_value(log, name):
+    """The value of `print name` in a log; a missing, repeated or unreadable line fails."""
+    values = [line.split("=", 1)[1].strip() for line in log.splitlines()
+              if line.split("=", 1)[0].strip() == name and "=" in line]
+    if len(values) != 1:
+        raise MeasurementError(f"expected one printed '{name}' in the log, found {len(values)}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise MeasurementError(f"unreadable printed '{name}': {values[0]}") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"printed '{name}' is not finite")
+    return value
+
+
+def transresistance(log, step=LADDER_PUSH):
+    """Change of the voltage across the ladder per unit current pulled from its mirror's diode (V/A)."""
+    change = printed_value(log, "ladder_pushed") - printed_value(log, "ladder")
+    if change <= 0:
+        raise MeasurementError(f"the ladder's voltage moved {change:.3g} V for more current")
+    return change / step
 
 
 def operating_nodeset(log):
@@ -204,18 +230,6 @@ def operating_nodeset(log):
     if not any(".nodeset v(xosc.xbias." in line for line in lines) or not any("v(ib_vco)" in line for line in lines):
         raise MeasurementError("the operating point lacks the bias block's nodes")
     return "\n".join(lines) + "\n"
-
-
-def bias_referred(output, referred):
-    """Supply-current noise over the DC gain from ib_vco (A^2/Hz), as a current into ib_vco.
-
-    The pushing is measured at DC, and the gate filter of the tail mirror rolls off the noise from ib_vco
-    and the pushing alike, so the supply noise is divided by the gain at the lowest frequency, not at each.
-    """
-    (frequency, supply), (check, input_referred) = output, referred
-    if frequency.shape != check.shape or not np.allclose(frequency, check) or input_referred[0] <= 0:
-        raise MeasurementError("supply and input noise spectra do not match")
-    return frequency, supply * input_referred[0] / supply[0]
 
 
 def read_spectrum(path, points=None):
@@ -418,32 +432,32 @@ def analysis_cpu(log, name):
     return 0, float(cpu[0])
 
 
-def crossings_before(data, moment):
-    tank = data["outp"] - data["outn"]
-    crossings = rising_crossings(data["time"], tank)
-    return crossings[crossings < moment]
-
-
 def measure_oscillator(env, band, vtune, frequency_guess, folder, cost):
-    """Impulse sensitivity, noise at the cycle's bias points, bias noise and pushing of the oscillator."""
+    """Impulse sensitivity, noise at the cycle's bias points, and the noise and pushing of both bias paths."""
     period_guess = 1 / frequency_guess
-    runs = {}
+    transients = {}
+
+    def transient(name, **options):
+        text, times = oscillator_deck(env, band, vtune, period_guess, folder / name, **options)
+        log = run(text, folder / name, name)
+        cost.append((name, *analysis_cpu(log, name)))
+        transients[name] = read_wrdata(folder / name / "oscillator.txt", SHAPE_COLUMNS)
+        return times
+
     for sign, name in ((1, "plus"), (-1, "minus")):
-        text, times = oscillator_deck(env, band, vtune, period_guess, folder / f"kicks_{name}", sign)
-        log = run(text, folder / f"kicks_{name}", f"kicks_{name}")
-        cost.append((f"kicks_{name}", *analysis_cpu(log, f"kicks_{name}")))
-        runs[name] = read_wrdata(folder / f"kicks_{name}" / "oscillator.txt", SHAPE_COLUMNS)
-    tanks = {name: (data["time"], data["outp"] - data["outn"]) for name, data in runs.items()}
-    period, phases, values = sensitivity(tanks["plus"], tanks["minus"], times)
+        times = transient(f"kicks_{name}", sign=sign)
+    period, phases, values = sensitivity(tank(transients["kicks_plus"]), tank(transients["kicks_minus"]), times)
 
     log = run(bias_deck(env, band, vtune, folder / "low"), folder / "low", "low")
     cost.append(("low", *analysis_cpu(log, "low")))
     nodeset = operating_nodeset(log)
-    low = bias_referred(read_spectrum(folder / "low" / "low_output.txt", sweep_points()),
-                        read_spectrum(folder / "low" / "low_input.txt", sweep_points()))
+    ladder_resistance = transresistance(log)
+    tail_noise = read_spectrum(folder / "low" / "tail_noise.txt", sweep_points())
+    ladder_noise = read_spectrum(folder / "low" / "ladder_noise.txt", sweep_points())
 
     # bias points from the last whole cycle before the first kick
-    early = {name: column[runs["plus"]["time"] < times[0]] for name, column in runs["plus"].items()}
+    early = {name: column[transients["kicks_plus"]["time"] < times[0]]
+             for name, column in transients["kicks_plus"].items()}
     _, points = cycle_points(early, skip=16)
     frozen = []
     for index, point in enumerate(points):
@@ -455,15 +469,27 @@ def measure_oscillator(env, band, vtune, frequency_guess, folder, cost):
             raise MeasurementError(f"frozen point {index}: density at {frequency[0]:.6g} Hz, not the oscillator's")
         frozen.append(density[0])
 
-    text, _ = oscillator_deck(env, band, vtune, period_guess, folder / "push", push=PUSH_CURRENT)
-    log = run(text, folder / "push", "push")
-    cost.append(("push", *analysis_cpu(log, "push")))
-    pushed = read_wrdata(folder / "push" / "oscillator.txt", SHAPE_COLUMNS)
-    gain = push_gain(crossings_before(pushed, times[0]), crossings_before(runs["plus"], times[0]), PUSH_CURRENT)
+    # each path pushed at its own node, against the same cycles of the kicked run before its first kick
+    nominal = crossings_before(transients["kicks_plus"], times[0])
+    push = {}
+    for name, currents in (("ladder", {"ladder": LADDER_PUSH}), ("tail", {"tail": TAIL_PUSH})):
+        transient(f"push_{name}", **currents)
+        push[name] = push_gain(crossings_before(transients[f"push_{name}"], times[0]), nominal, currents[name])
 
+    # The tail's current is the core supply's, and the ladder's voltage moves by its transresistance.
     return {"frequency": 1 / period, "isf": (phases, values),
             "frozen": (2 * np.pi * np.arange(len(points)) / len(points), np.asarray(frozen)),
-            "low": low, "push": gain}
+            "paths": {"tail": (push["tail"], tail_noise), "ladder": (push["ladder"] / ladder_resistance, ladder_noise)},
+            "push": push, "ladder_transresistance": ladder_resistance}
+
+
+def tank(data):
+    return data["time"], data["outp"] - data["outn"]
+
+
+def crossings_before(data, moment):
+    crossings = rising_crossings(*tank(data))
+    return crossings[crossings < moment]
 
 
 def measure_pump(env, code, out_voltage, folder, cost):

@@ -73,16 +73,20 @@ def cycle_mean(first, second, points=720):
     return float(np.mean(values[0] * values[1]))
 
 
-def vco_phase_noise(f, isf, frozen, push, low):
+def vco_phase_noise(f, isf, frozen, paths):
     """Free-running oscillator phase noise (rad^2/Hz, single-sided).
 
     White noise enters through the impulse sensitivity h (rad/C) weighted by the tank current's noise
-    at each point of the cycle, S_phi = <h^2 S> / (2 pi f)^2. Slow noise of the bias current moves the
-    frequency by the measured pushing, S_phi = (push / f)^2 S_ib.
+    at each point of the cycle, S_phi = <h^2 S> / (2 pi f)^2. Slow bias noise moves the frequency on each
+    path by that path's pushing, S_phi = (push / f)^2 S, where paths maps a path's name to its pushing
+    (Hz per unit) and its noise (frequencies, density in that unit squared per Hz).
     """
     phases, sensitivity = isf
     white = cycle_mean((phases, sensitivity ** 2), frozen)
-    return white / (2 * np.pi * f) ** 2 + push ** 2 * interpolate(f, *low) / f ** 2
+    total = white / (2 * np.pi * np.asarray(f, dtype=float)) ** 2
+    for push, spectrum in paths.values():
+        total = total + push ** 2 * interpolate(f, *spectrum) / np.asarray(f, dtype=float) ** 2
+    return total
 
 
 def pump_duties(parameters, code):
@@ -230,11 +234,15 @@ def shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_o
     """Output phase noise of each source (rad^2/Hz), shaped by the loop, the free-running oscillator, and
     the parts of some sources, also shaped, for the log."""
     reference, oscillator = transfers(f, parameters, kvco, icp, n, open_loop)
-    free_running = vco_phase_noise(f, measured["isf"], measured["frozen"], measured["push"], measured["low"])
+    free_running = vco_phase_noise(f, measured["isf"], measured["frozen"], measured["paths"])
     duties = pump_duties(parameters, code)
     pump_gain = np.abs(reference * 2 * np.pi * n / icp) ** 2
     parts = {"pump_private": pump_gain * pump_noise(f, measured["pump"], duties)}
     parts["pump_common"] = pump_gain * pump_common_noise(f, measured["pump_common"], measured["pump_transfers"], duties)
+    for name, path in measured["paths"].items():
+        parts[f"vco_{name}"] = np.abs(oscillator) ** 2 * vco_phase_noise(f, measured["isf"], measured["frozen"],
+                                                                         {name: path})
+    parts["vco_tank"] = np.abs(oscillator) ** 2 * vco_phase_noise(f, measured["isf"], measured["frozen"], {})
     shaped = {
         "vco": np.abs(oscillator) ** 2 * free_running,
         "pump": parts["pump_private"] + parts["pump_common"],
@@ -272,24 +280,15 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def lock_point(parameters, f_target=F_TARGET):
-    """Band, vtune and pump code of the estimate: the band and vtune that give f_target, and the nearest
-    tap's code."""
-    point = parameters.lock_point(f_target)
-    if point is None:
-        raise NoiseError(f"no band reaches {f_target / 1e9:.4f} GHz")
-    band, vtune = point
-    tap = int(np.argmin([abs(value - vtune) for value in parameters.taps]))
-    return band, vtune, parameters.icp_table[tap]
-
-
 def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_target=F_TARGET, n=None, spectra=None):
     """Estimated random jitter, in total and for each source (ps), from the measured sensitivities and spectra.
 
     measured holds the oscillator's impulse sensitivity ("isf"), its tank noise at held points of the
-    cycle ("frozen"), its bias noise ("low") and pushing ("push"), the pump's spectrum in each PFD state
-    ("pump") and the edge jitter of the divider and PFD path ("edge_jitter"). The output phase noise of
-    each source goes to the file spectra when given.
+    cycle ("frozen"), the pushing and noise of its bias paths ("paths"), the pump's private spectrum in
+    each PFD state ("pump"), the noise current into each node that every pump current shares with that
+    node's transfer to out in each state ("pump_common", "pump_transfers"), the edge jitter of the
+    divider and PFD path ("edge_jitter"). The output phase noise of each source goes to the file spectra
+    when given.
     """
     n = f_target / parameters.f_ref if n is None else n
     kvco = parameters.kvco(band, vtune)
@@ -297,9 +296,7 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     log(f"jitter estimate: band {band}, vtune {vtune:.3f} V, pump code {code}, Kvco {kvco / 1e6:.1f} MHz/V, "
         f"N {n:.3f}")
 
-    measured = dict(measured)
-    if "mash" not in measured:
-        measured["mash"] = mash_sequence()
+    measured = dict(measured, mash=mash_sequence())
     f = frequency_grid()
     shaped, free_running, parts = shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_target)
     if spectra is not None:
@@ -307,12 +304,20 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     figures = jitter_by_source(f, shaped, f_target)
 
     at_1mhz = 10 * np.log10(np.interp(1e6, f, free_running) / 2)
-    tank_only = vco_phase_noise(np.array([1e6]), measured["isf"], measured["frozen"], 0.0, measured["low"])[0]
-    log(f"oscillator at 1 MHz: {10 * np.log10(tank_only / 2):.1f} dBc/Hz from the tank's own noise, the rest "
-        "from bias noise through the pushing (estimate)")
+    one_mhz = np.array([1e6])
+    tank_only = vco_phase_noise(one_mhz, measured["isf"], measured["frozen"], {})[0]
+    pushed = {name: vco_phase_noise(one_mhz, measured["isf"], measured["frozen"], {name: path})[0] - tank_only
+              for name, path in measured["paths"].items()}
+    log(f"oscillator at 1 MHz: {10 * np.log10(tank_only / 2):.1f} dBc/Hz from the tank's own noise, "
+        + ", ".join(f"{10 * np.log10(value / 2):.1f} dBc/Hz from the {name} path" for name, value in pushed.items())
+        + " (estimate)")
     log(f"oscillator: {measured['frequency'] / 1e9:.4f} GHz, tank loaded by the prescaler's input stage alone, "
-        f"free-running phase noise {at_1mhz:.1f} dBc/Hz at 1 MHz (estimate), "
-        f"pushing {measured['push'] / 1e12:.3g} MHz/uA")
+        "free-running phase noise "
+        f"{at_1mhz:.1f} dBc/Hz at 1 MHz (estimate)")
+    if "push" in measured:
+        log("pushing: " + ", ".join(f"{gain / 1e12:.4g} MHz/uA of the {name}'s own current" for name, gain in
+                                     measured["push"].items())
+            + f", the ladder's transresistance {measured['ladder_transresistance'] / 1e3:.2f} kohm")
     if "stage_jitter" in measured:
         log(f"divider and PFD: {measured['stage_jitter'] * 1e15:.0f} fs a stage over {measured['edge_stages']} "
             f"stages, {measured['edge_jitter'] * 1e15:.0f} fs an edge (upper estimate, white only)")
@@ -323,6 +328,8 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     log(f"  {'total':12s} {figures['rj_ps']:.3f} ps (estimate, root-sum-square)")
     for name, shaped_part in parts.items():
         figures[f"rj_{name}_ps"] = integrated_jitter(f, shaped_part, f_target) * 1e12
+    log("oscillator: " + ", ".join(f"{figures[f'rj_{name}_ps']:.3f} ps from the {name[4:]}" for name in parts
+                                  if name.startswith("vco_")) + " (estimate)")
     log(f"pump: {figures['rj_pump_common_ps']:.3f} ps from the sources that every pump current shares, summed "
         f"with their signs over the PFD states, and {figures['rj_pump_private_ps']:.3f} ps from the rest (estimate)")
     return figures

@@ -150,10 +150,25 @@ def test_oscillator_white_level():
     sensitivity, density = 5e11, 4e-22
     low = (np.array([1e3, 1e9]), np.array([1e-24, 1e-24]))
     f = np.array([1e6])
-    level = noise.vco_phase_noise(f, (phases, np.full(16, sensitivity)), (phases, np.full(16, density)), 0.0, low)
+    level = noise.vco_phase_noise(f, (phases, np.full(16, sensitivity)), (phases, np.full(16, density)), {})
     assert level[0] == pytest.approx(sensitivity ** 2 * density / (2 * np.pi * 1e6) ** 2, rel=1e-9)
-    pushed = noise.vco_phase_noise(f, (phases, np.zeros(16)), (phases, np.full(16, density)), 1e12, low)
+    pushed = noise.vco_phase_noise(f, (phases, np.zeros(16)), (phases, np.full(16, density)), {"tail": (1e12, low)})
     assert pushed[0] == pytest.approx(1e24 * 1e-24 / 1e12, rel=1e-6)
+
+
+def test_oscillator_paths_add_as_power_whatever_their_sign():
+    phases = 2 * np.pi * np.arange(16) / 16
+    quiet = (phases, np.zeros(16))
+    f = np.array([1e5, 1e6])
+    tail = (np.array([1e3, 1e9]), np.full(2, 1e-22))
+    ladder = (np.array([1e3, 1e9]), np.full(2, 4e-12))
+    both = noise.vco_phase_noise(f, quiet, quiet, {"tail": (3e9, tail), "ladder": (-5e5, ladder)})
+    # (3e9)^2 1e-22 = 9e-4 and (5e5)^2 4e-12 = 1 Hz^2/Hz
+    assert both == pytest.approx((9e-4 + 1.0) / f ** 2, rel=1e-9)
+    flipped = noise.vco_phase_noise(f, quiet, quiet, {"tail": (3e9, tail), "ladder": (5e5, ladder)})
+    assert flipped == pytest.approx(both, rel=1e-12)
+    doubled = noise.vco_phase_noise(f, quiet, quiet, {"tail": (3e9, tail), "ladder": (-1e6, ladder)})
+    assert doubled == pytest.approx((9e-4 + 4.0) / f ** 2, rel=1e-9)
 
 
 def test_pump_shares_in_lock():
@@ -291,3 +306,4 @@ def test_common_noise_without_transfers_fails():
     f = np.array([1e4, 1e6, 1e8])
     with pytest.raises(noise.NoiseError):
         noise.pump_common_noise(f, {"ib": (f, np.full(3, 1e-22))}, {}, {"idle": 1.0})
+

@@ -53,16 +53,6 @@ def test_analysis_cpu_needs_its_line():
         noise_measure.analysis_cpu("no report here\n", "pump")
 
 
-def test_bias_noise_is_referred_by_the_dc_gain():
-    f = np.array([1e4, 1e6, 1e8])
-    supply = np.array([4e-18, 4e-18, 1e-20])
-    referred = supply / np.array([200.0, 200.0, 10.0]) ** 2
-    _, density = noise_measure.bias_referred((f, supply), (f, referred))
-    assert density == pytest.approx(supply / 200.0 ** 2)
-    with pytest.raises(MeasurementError):
-        noise_measure.bias_referred((f, supply), (f[:2], referred[:2]))
-
-
 # impulse sensitivity from two kicked runs
 
 def kicked_pair(sensitivity, kicks=24, spacing=6, steps=200, drift=2e-13):
@@ -182,7 +172,7 @@ def test_kicked_deck_holds_the_lock_point_and_its_kicks(kit, tmp_path):
     text, times = noise_measure.oscillator_deck(ENV, 6, 1.4712345, period, tmp_path, sign=-1)
     values = params(text)
     assert (values["band0"], values["band1"], values["band2"]) == ("0", "1.2", "1.2")
-    assert values["vtune"] == "1.47123" and values["push"] == "0"
+    assert values["vtune"] == "1.47123" and values["ladder_push"] == values["tail_push"] == "0"
     assert float(values["step"]) == pytest.approx(period / 200, rel=1e-4)
     assert float(values["stop"]) == pytest.approx(times[-1] + 6 * period, rel=1e-4)
     kicks = (tmp_path / "kicks.pwl").read_text().splitlines()
@@ -195,9 +185,11 @@ def test_kicked_deck_holds_the_lock_point_and_its_kicks(kit, tmp_path):
 
 def test_pushed_deck_stops_before_the_kicks_and_has_none(kit, tmp_path):
     period = 1 / 3.84e9
-    text, times = noise_measure.oscillator_deck(ENV, 4, 1.29, period, tmp_path, push=0.4e-6)
+    text, times = noise_measure.oscillator_deck(ENV, 4, 1.29, period, tmp_path, ladder=0.4e-6)
     values = params(text)
-    assert values["push"] == "4e-07"
+    assert (values["ladder_push"], values["tail_push"]) == ("4e-07", "0")
+    text, _ = noise_measure.oscillator_deck(ENV, 4, 1.29, period, tmp_path, tail=2e-4)
+    assert (params(text)["ladder_push"], params(text)["tail_push"]) == ("0", "0.0002")
     assert float(values["stop"]) == pytest.approx(times[0], rel=1e-4)
     heights = [float(value) for line in (tmp_path / "kicks.pwl").read_text().splitlines()
                for value in line.split()[2::2]]
@@ -341,3 +333,24 @@ def test_split_needs_every_state():
                                         ("xcp.xbuffer.xpbias.nsg13_hv_pmos", None), ("xload_vco.nsg13_hv_nmos", None)])
 def test_shared_node_of_a_device(path, node):
     assert noise_measure.shared_node(path) == node
+
+
+# the ladder's transresistance
+
+def test_transresistance_from_two_printed_points():
+    log = "ladder = 2.1000000000e+00\nladder_pushed = 2.1216000000e+00\n"
+    assert noise_measure.transresistance(log, 0.4e-6) == pytest.approx(54e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("log", ["ladder = 2.1\n", "ladder = 2.1\nladder_pushed = 2.05\n",
+                                 "ladder = 2.1\nladder = 2.1\nladder_pushed = 2.2\n", "ladder = nan\nladder_pushed = 2.2\n",
+                                 "ladder = v(tap6)\nladder_pushed = 2.2\n"])
+def test_bad_ladder_points_fail(log):
+    with pytest.raises(MeasurementError):
+        noise_measure.transresistance(log, 0.4e-6)
+
+
+def test_bias_deck_steps_the_ladder(kit, tmp_path):
+    values = params(noise_measure.bias_deck(ENV, 4, 1.29, tmp_path))
+    assert values["ladder_step"] == "4e-07"
+    assert (values["band2"], values["vtune"]) == ("1.2", "1.29")
