@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 CURVES = [("vco_free_running_dbc_hz", "VCO, free running", ":"), ("vco_dbc_hz", "VCO", "-"),
           ("pump_dbc_hz", "pump and bias", "-"), ("filter_dbc_hz", "filter resistors", "-"),
           ("divider_pfd_dbc_hz", "divider and PFD", "-"), ("mash_dbc_hz", "MASH quantization", "-"),
-          ("total_dbc_hz", "total", "-")]
+          ("total_dbc_hz", "total", "-"), ("reference_dbc_hz", "reference, assumed crystal, not in the total", "--")]
 
 
 def main(table_path, run_name, output):
@@ -41,7 +41,7 @@ def main(table_path, run_name, output):
     axes.set_xlim(frequency[0], frequency[-1])
     axes.set_xlabel("offset from 3.84 GHz (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
-    axes.set_title(f"Phase noise by source, estimate ({run_name})\nreference taken as noiseless", fontsize=9)
+    axes.set_title(f"Phase noise by source, estimate ({run_name})", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()

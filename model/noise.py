@@ -19,6 +19,10 @@ MASH_CYCLES = 2 ** 18
 MASH_SEGMENT = 2 ** 14
 SOURCES = ("vco", "pump", "filter", "divider_pfd", "mash")
 
+# An assumed 150 MHz crystal oscillator: L(f) in dBc/Hz at offsets in Hz, straight between points on a
+# logarithmic frequency axis and flat beyond the last.
+REFERENCE_PROFILE = ((1e2, -90.0), (1e3, -120.0), (1e4, -140.0), (1e5, -150.0), (1e6, -155.0))
+
 
 class NoiseError(ValueError):
     pass
@@ -192,6 +196,18 @@ def filter_vtune_noise(f, parameters, temperature):
     return total
 
 
+def reference_phase_noise(f, profile=REFERENCE_PROFILE):
+    """Single-sided phase noise (rad^2/Hz at the reference) of a profile of L(f) in dBc/Hz."""
+    offsets, levels = (np.array(column, dtype=float) for column in zip(*profile))
+    if offsets.size < 2 or np.any(np.diff(offsets) <= 0) or not np.all(np.isfinite(levels)):
+        raise NoiseError("reference profile must rise in offset with finite levels")
+    f = np.asarray(f, dtype=float)
+    if np.min(f) < offsets[0]:
+        raise NoiseError(f"reference profile starts at {offsets[0]:g} Hz")
+    level = np.interp(np.log10(f), np.log10(offsets), levels)
+    return 2 * 10 ** (level / 10)
+
+
 def edge_phase_noise(f, sigma_edge, f_ref, f_out):
     """White phase noise (output rad^2/Hz) of an edge jitter sigma_edge (s rms) at each PFD comparison."""
     sigma = 2 * np.pi * f_out * sigma_edge
@@ -250,6 +266,7 @@ def shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_o
         "divider_pfd": np.abs(reference) ** 2 * edge_phase_noise(f, measured["edge_jitter"], parameters.f_ref, f_out),
         "mash": np.abs(reference) ** 2 * mash_phase_noise(f, measured["mash"], parameters.f_ref),
     }
+    parts["reference"] = np.abs(reference * n) ** 2 * reference_phase_noise(f)
     return shaped, free_running, parts
 
 
@@ -260,18 +277,19 @@ def jitter_by_source(f, shaped, f_out, band=BAND):
     return figures
 
 
-def write_spectra(path, f, shaped, free_running):
-    """Output phase noise of each source as L(f) in dBc/Hz, half the single-sided phase density.
+def write_spectra(path, f, shaped, free_running, reference):
+    """Output phase noise of each source as L(f) in dBc/Hz, half the single-sided phase density, with the
+    total, the free-running oscillator and the reference's share, which the total leaves out.
 
     A density of zero (the MASH term above half the reference frequency) is written as nan.
     """
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["frequency_hz", *[f"{name}_dbc_hz" for name in SOURCES], "total_dbc_hz",
-                         "vco_free_running_dbc_hz"])
+                         "vco_free_running_dbc_hz", "reference_dbc_hz"])
         total = sum(shaped.values())
         for index, frequency in enumerate(f):
-            columns = [shaped[name][index] for name in SOURCES] + [total[index], free_running[index]]
+            columns = [shaped[name][index] for name in SOURCES] + [total[index], free_running[index], reference[index]]
             writer.writerow([f"{frequency:.6g}"] + [f"{10 * np.log10(value / 2):.3f}" if value > 0 else "nan"
                                                     for value in columns])
 
@@ -289,6 +307,10 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     node's transfer to out in each state ("pump_common", "pump_transfers"), the edge jitter of the
     divider and PFD path ("edge_jitter"). The output phase noise of each source goes to the file spectra
     when given.
+
+    The reference's share is given apart as rj_reference_ps and is not in rj_ps. It assumes a 150 MHz
+    crystal oscillator of -90 dBc/Hz at 100 Hz, -120 at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and a
+    floor of -155 from 1 MHz (REFERENCE_PROFILE), through N times the closed loop.
     """
     n = f_target / parameters.f_ref if n is None else n
     kvco = parameters.kvco(band, vtune)
@@ -300,7 +322,7 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     f = frequency_grid()
     shaped, free_running, parts = shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_target)
     if spectra is not None:
-        write_spectra(spectra, f, shaped, free_running)
+        write_spectra(spectra, f, shaped, free_running, parts["reference"])
     figures = jitter_by_source(f, shaped, f_target)
 
     at_1mhz = 10 * np.log10(np.interp(1e6, f, free_running) / 2)
@@ -322,12 +344,15 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
         log(f"divider and PFD: {measured['stage_jitter'] * 1e15:.0f} fs a stage over {measured['edge_stages']} "
             f"stages, {measured['edge_jitter'] * 1e15:.0f} fs an edge (upper estimate, white only)")
     log("random jitter 10 kHz to 100 MHz, spread on with the profile removed, estimated from simulated "
-        "sensitivities and device noise; the reference is taken as noiseless:")
+        "sensitivities and device noise, the reference counted apart:")
     for name in SOURCES:
         log(f"  {name:12s} {figures[f'rj_{name}_ps']:.3f} ps (estimate)")
     log(f"  {'total':12s} {figures['rj_ps']:.3f} ps (estimate, root-sum-square)")
     for name, shaped_part in parts.items():
         figures[f"rj_{name}_ps"] = integrated_jitter(f, shaped_part, f_target) * 1e12
+    profile = ", ".join(f"{level:g} dBc/Hz at {offset:g} Hz" for offset, level in REFERENCE_PROFILE)
+    log(f"reference: {figures['rj_reference_ps']:.3f} ps (estimate, not in the total) for an assumed 150 MHz "
+        f"crystal oscillator of {profile} and flat beyond, through N times the closed loop")
     log("oscillator: " + ", ".join(f"{figures[f'rj_{name}_ps']:.3f} ps from the {name[4:]}" for name in parts
                                   if name.startswith("vco_")) + " (estimate)")
     log(f"pump: {figures['rj_pump_common_ps']:.3f} ps from the sources that every pump current shares, summed "

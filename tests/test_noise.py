@@ -307,3 +307,28 @@ def test_common_noise_without_transfers_fails():
     with pytest.raises(noise.NoiseError):
         noise.pump_common_noise(f, {"ib": (f, np.full(3, 1e-22))}, {}, {"idle": 1.0})
 
+
+# the reference
+
+def test_reference_profile_levels():
+    density = noise.reference_phase_noise(np.array([1e3, 1e4, 1e7]))
+    assert 10 * np.log10(density / 2) == pytest.approx([-120, -140, -155])
+    between = noise.reference_phase_noise(np.array([np.sqrt(1e3 * 1e4)]))
+    assert 10 * np.log10(between[0] / 2) == pytest.approx(-130)
+
+
+def test_reference_profile_garbled_or_short_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.reference_phase_noise(np.array([1e4]), ((1e4, -140.0), (1e3, -120.0)))
+    with pytest.raises(noise.NoiseError):
+        noise.reference_phase_noise(np.array([10.0]))
+
+
+def test_reference_floor_through_the_loop_is_n_squared():
+    # a -155 dBc/Hz floor through a loop of flat unit transfer: N^2 times the reference's density
+    f = wide_grid(1e4, 1e8, 20001)
+    profile = ((1e3, -155.0), (1e9, -155.0))
+    shaped = 25.6 ** 2 * noise.reference_phase_noise(f, profile)
+    expected = np.sqrt(25.6 ** 2 * 2 * 10 ** -15.5 * (1e8 - 1e4)) / (2 * np.pi * F_OUT)
+    assert noise.integrated_jitter(f, shaped, F_OUT) == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(1.19e-12, rel=0.01)
