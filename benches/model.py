@@ -192,10 +192,17 @@ def main():
     figure("lock_point_vtune_v", vtune)
 
     # jitter estimate at the lock point
+    # The divider's delay by modulus history comes from its own runs at the same lock point, and the
+    # estimate stops here without them.
+    from gerspan import divider_history
     folder = env["dir"] / "noise"
     log(f"noise runs at {env['corner']}: band {band}, vtune {vtune:.3f} V, pump code {code}, the tank loaded by "
         "the prescaler's input stage alone")
     measured, cost = noise_measure.measure(env, band, vtune, code, parameters.frequency(band, vtune), folder)
+    history = divider_history.measure(env, folder / "divider_history", band, vtune)
+    measured["divider_delays"] = history["delays"]
+    cost.append(("divider_history", history["steps"], history["cpu"]))
+    log(f"divider: delay spread over modulus histories {history['spread'] * 1e12:.1f} ps")
     for name, steps, cpu in cost:
         log(f"noise run {name}: {steps} steps, {cpu:.1f} CPU s")
     for name, value in noise.jitter_estimate(parameters, measured, band, vtune, code, env["temp"] + 273.15,

@@ -214,20 +214,54 @@ def edge_phase_noise(f, sigma_edge, f_ref, f_out):
     return np.full(np.shape(f), 2 * sigma ** 2 / f_ref)
 
 
-def mash_sequence(cycles=MASH_CYCLES, n_int=N_INT, n_frac=N_FRAC, spread=True):
-    """The divider's instantaneous phase error from the MASH (output rad), from the model's MASH 1-1 and
-    spread cycle for cycle, with the spread profile removed: the sum of each period's modulus less the
-    deviated N of that cycle.
-    """
+def mash_codes(cycles=MASH_CYCLES, n_int=N_INT, n_frac=N_FRAC, spread=True):
+    """s of every period from the model's MASH 1-1 and spread, and each period's modulus less the deviated
+    N of that cycle."""
     mash = Mash11()
     profile = Spread(n_int, n_frac)
+    codes = np.empty(cycles, dtype=int)
     error = np.empty(cycles)
     for cycle in range(cycles):
         word_int, word_frac = profile.next() if spread else (n_int, n_frac)
         mash.rising(word_frac)
-        modulus = 24 + mash.falling(word_int)
-        error[cycle] = modulus - (word_int + word_frac / MODULUS)
+        codes[cycle] = mash.falling(word_int)
+        error[cycle] = 24 + codes[cycle] - (word_int + word_frac / MODULUS)
+    return codes, error
+
+
+def history_delays(codes, delays):
+    """The divider's delay (s) in each period from a table of delay by (previous s, s)."""
+    pairs = set(zip(codes[:-1].tolist(), codes[1:].tolist()))
+    for key, value in delays.items():
+        if (not isinstance(key, tuple) or len(key) != 2 or any(code not in (0, 1, 2, 3) for code in key)
+                or not np.isfinite(value)):
+            raise NoiseError(f"divider delay table: bad entry {key!r}: {value!r}")
+    missing = sorted(pairs - set(delays))
+    if missing:
+        raise NoiseError(f"divider delay table lacks the histories {missing}")
+    table = np.full((4, 4), np.nan)
+    for (previous, code), value in delays.items():
+        table[previous, code] = value
+    # the first period has no previous s and takes the second's delay
+    out = np.empty(codes.size)
+    out[1:] = table[codes[:-1], codes[1:]]
+    out[0] = out[1]
+    return out
+
+
+def mash_sequence(cycles=MASH_CYCLES, n_int=N_INT, n_frac=N_FRAC, spread=True, delays=None, f_out=F_TARGET):
+    """The divider's instantaneous phase error from the MASH (output rad), from the model's MASH 1-1 and
+    spread cycle for cycle, with the spread profile removed: the sum of each period's modulus less the
+    deviated N of that cycle.
+
+    With a table of the divider's delay by (previous s, s), each period's edge also moves by its delay,
+    2 pi f_out times the delay in output radians, so a delay tied to s or to its changes folds the MASH
+    noise into the loop's band, while a constant delay drops out.
+    """
+    codes, error = mash_codes(cycles, n_int, n_frac, spread)
     phase = 2 * np.pi * np.cumsum(error)
+    if delays is not None:
+        phase = phase + 2 * np.pi * f_out * history_delays(codes, delays)
     return phase - np.mean(phase)
 
 
@@ -305,8 +339,8 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     cycle ("frozen"), the pushing and noise of its bias paths ("paths"), the pump's private spectrum in
     each PFD state ("pump"), the noise current into each node that every pump current shares with that
     node's transfer to out in each state ("pump_common", "pump_transfers"), the edge jitter of the
-    divider and PFD path ("edge_jitter"). The output phase noise of each source goes to the file spectra
-    when given.
+    divider and PFD path ("edge_jitter") and the divider's delay by (previous s, s) ("divider_delays").
+    The output phase noise of each source goes to the file spectra when given.
 
     The reference's share is given apart as rj_reference_ps and is not in rj_ps. It assumes a 150 MHz
     crystal oscillator of -90 dBc/Hz at 100 Hz, -120 at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and a
@@ -318,7 +352,10 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     log(f"jitter estimate: band {band}, vtune {vtune:.3f} V, pump code {code}, Kvco {kvco / 1e6:.1f} MHz/V, "
         f"N {n:.3f}")
 
-    measured = dict(measured, mash=mash_sequence())
+    measured = dict(measured)
+    if "divider_delays" not in measured:
+        raise NoiseError("no table of the divider's delay by modulus history")
+    measured["mash"] = mash_sequence(delays=measured["divider_delays"], f_out=f_target)
     f = frequency_grid()
     shaped, free_running, parts = shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_target)
     if spectra is not None:
@@ -343,6 +380,9 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     if "stage_jitter" in measured:
         log(f"divider and PFD: {measured['stage_jitter'] * 1e15:.0f} fs a stage over {measured['edge_stages']} "
             f"stages, {measured['edge_jitter'] * 1e15:.0f} fs an edge (upper estimate, white only)")
+    delays = np.array(list(measured["divider_delays"].values()))
+    log(f"divider: delay over {delays.size} modulus histories spans {np.ptp(delays) * 1e12:.1f} ps, added to the "
+        "MASH phase period by period")
     log("random jitter 10 kHz to 100 MHz, spread on with the profile removed, estimated from simulated "
         "sensitivities and device noise, the reference counted apart:")
     for name in SOURCES:

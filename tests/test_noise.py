@@ -308,6 +308,86 @@ def test_common_noise_without_transfers_fails():
         noise.pump_common_noise(f, {"ib": (f, np.full(3, 1e-22))}, {}, {"idle": 1.0})
 
 
+# the divider's delay against the modulus history
+
+ALL_PAIRS = [(previous, code) for previous in range(4) for code in range(4)]
+
+
+@pytest.fixture(scope="module")
+def mash_codes():
+    return noise.mash_codes(cycles=2 ** 16)
+
+
+def delay_jitter(delays, spread=True):
+    """Jitter (ps) of the delay's own term in the divider's phase through the plan's loop at 1.8 MHz."""
+    parameters = plan()
+    f = noise.frequency_grid()
+    reference, _ = noise.transfers(f, parameters, 80e6, 250e-6, 25.6)
+    assert linear_bandwidth(parameters) == pytest.approx(1.8e6, rel=0.02)
+    term = noise.mash_sequence(spread=spread, delays=delays) - noise.mash_sequence(spread=spread)
+    shaped = np.abs(reference) ** 2 * noise.mash_phase_noise(f, term, parameters.f_ref)
+    return noise.integrated_jitter(f, shaped, F_OUT) * 1e12
+
+
+def linear_bandwidth(parameters):
+    from model import linear
+    return linear.bandwidth(parameters, 80e6, 250e-6, 25.6)
+
+
+def test_history_delays_follow_each_pair(mash_codes):
+    codes, _ = mash_codes
+    table = {pair: (10 * pair[0] + pair[1]) * 1e-12 for pair in ALL_PAIRS}
+    delays = noise.history_delays(codes, table)
+    assert delays[1:] == pytest.approx((10 * codes[:-1] + codes[1:]) * 1e-12)
+    assert delays[0] == delays[1]
+
+
+def test_history_delays_need_every_pair_used(mash_codes):
+    codes, _ = mash_codes
+    used = set(zip(codes[:-1].tolist(), codes[1:].tolist()))
+    table = {pair: 0.0 for pair in used}
+    noise.history_delays(codes, table)
+    del table[sorted(used)[0]]
+    with pytest.raises(noise.NoiseError):
+        noise.history_delays(codes, table)
+
+
+@pytest.mark.parametrize("table", [{(0, 4): 1e-12}, {(0, 1, 2): 1e-12}, {(0, 1): float("nan")}, {"01": 1e-12}])
+def test_garbled_delay_table_fails(mash_codes, table):
+    codes, _ = mash_codes
+    full = {pair: 0.0 for pair in ALL_PAIRS}
+    full.update(table)
+    with pytest.raises(noise.NoiseError):
+        noise.history_delays(codes, full)
+
+
+def test_constant_delay_drops_out():
+    plain = noise.mash_sequence(cycles=2 ** 12)
+    delayed = noise.mash_sequence(cycles=2 ** 12, delays={pair: 35e-12 for pair in ALL_PAIRS})
+    assert delayed == pytest.approx(plain, abs=1e-12)
+
+
+def test_delay_moves_the_phase_by_its_output_cycles():
+    codes, error = noise.mash_codes(cycles=2 ** 12)
+    delayed = noise.mash_sequence(cycles=2 ** 12, delays={pair: 10e-12 * (pair[1] == 3) for pair in ALL_PAIRS})
+    plain = noise.mash_sequence(cycles=2 ** 12)
+    step = 2 * np.pi * F_OUT * 10e-12
+    expected = step * (codes == 3)
+    assert delayed - plain == pytest.approx(expected - np.mean(expected), abs=1e-9)
+
+
+def test_delay_tied_to_s3_folds_mash_noise_into_the_band():
+    # 10 ps at s = 3 adds about 0.55 ps rms, spread on
+    assert 0.45 < delay_jitter({pair: 10e-12 * (pair[1] == 3) for pair in ALL_PAIRS}) < 0.65
+
+
+def test_delay_linear_in_s_adds_almost_nothing():
+    # Spread off, 1 ps a step of s is a second-order shaped term far below the loop's band. Spread on, the
+    # mean of s follows the profile, and the delay's 32 kHz share is a ps a step times the change of N.
+    assert delay_jitter({pair: 1e-12 * pair[1] for pair in ALL_PAIRS}, spread=False) < 0.005
+    assert delay_jitter({pair: 1e-12 * pair[1] for pair in ALL_PAIRS}) < 0.05
+
+
 # the reference
 
 def test_reference_profile_levels():
@@ -332,3 +412,8 @@ def test_reference_floor_through_the_loop_is_n_squared():
     expected = np.sqrt(25.6 ** 2 * 2 * 10 ** -15.5 * (1e8 - 1e4)) / (2 * np.pi * F_OUT)
     assert noise.integrated_jitter(f, shaped, F_OUT) == pytest.approx(expected, rel=1e-6)
     assert expected == pytest.approx(1.19e-12, rel=0.01)
+
+
+def test_estimate_without_the_delay_table_fails():
+    with pytest.raises(noise.NoiseError, match="delay"):
+        noise.jitter_estimate(plan(), {}, 4, 1.2, 6, 300.0)
