@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gerspan import measure  # noqa: E402
+from gerspan import measure, noise_measure  # noqa: E402
 from gerspan.model_measure import MeasurementError, measure_blocks  # noqa: E402
 from gerspan.spice import bench_env, bench_main, figure  # noqa: E402
 from model import linear, noise  # noqa: E402
@@ -195,9 +195,25 @@ def main():
     figure("lock_point_band", band)
     figure("lock_point_vtune_v", vtune)
 
-    # jitter estimate
-    for name, value in noise.jitter_estimate(env, parameters).items():
+    # jitter estimate at the lock point
+    # The divider's delay by modulus history comes from its own runs at the same lock point, and the
+    # estimate stops here without them.
+    from gerspan import divider_history
+    folder = env["dir"] / "noise"
+    log(f"noise runs at {env['corner']}: band {band}, vtune {vtune:.3f} V, pump code {code}, the tank loaded by "
+        "the prescaler's input stage alone")
+    measured, cost = noise_measure.measure(env, band, vtune, code, parameters.frequency(band, vtune), folder)
+    history = divider_history.measure(env, folder / "divider_history", band, vtune)
+    measured["divider_delays"] = history["delays"]
+    cost.append(("divider_history", history["steps"], history["cpu"]))
+    log(f"divider: delay spread over modulus histories {history['spread'] * 1e12:.1f} ps")
+    for name, steps, cpu in cost:
+        log(f"noise run {name}: {steps} steps, {cpu:.1f} CPU s")
+    for name, value in noise.jitter_estimate(parameters, measured, band, vtune, code, env["temp"] + 273.15,
+                                             spectra=folder / "phase_noise.csv").items():
         figure(name, value)
+    figure("noise_steps", float(sum(entry[1] for entry in cost)))
+    figure("noise_cpu_s", float(sum(entry[2] for entry in cost)))
 
     steps = sum(entry[1] for entry in totals)
     cpu = sum(entry[2] for entry in totals)

@@ -19,6 +19,10 @@ MASH_CYCLES = 2 ** 18
 MASH_SEGMENT = 2 ** 14
 SOURCES = ("vco", "pump", "filter", "divider_pfd", "mash")
 
+# An assumed 150 MHz crystal oscillator: L(f) in dBc/Hz at offsets in Hz, straight between points on a
+# logarithmic frequency axis and flat beyond the last.
+REFERENCE_PROFILE = ((1e2, -90.0), (1e3, -120.0), (1e4, -140.0), (1e5, -150.0), (1e6, -155.0))
+
 
 class NoiseError(ValueError):
     pass
@@ -73,16 +77,20 @@ def cycle_mean(first, second, points=720):
     return float(np.mean(values[0] * values[1]))
 
 
-def vco_phase_noise(f, isf, frozen, push, low):
+def vco_phase_noise(f, isf, frozen, paths):
     """Free-running oscillator phase noise (rad^2/Hz, single-sided).
 
     White noise enters through the impulse sensitivity h (rad/C) weighted by the tank current's noise
-    at each point of the cycle, S_phi = <h^2 S> / (2 pi f)^2. Slow noise of the bias current moves the
-    frequency by the measured pushing, S_phi = (push / f)^2 S_ib.
+    at each point of the cycle, S_phi = <h^2 S> / (2 pi f)^2. Slow bias noise moves the frequency on each
+    path by that path's pushing, S_phi = (push / f)^2 S, where paths maps a path's name to its pushing
+    (Hz per unit) and its noise (frequencies, density in that unit squared per Hz).
     """
     phases, sensitivity = isf
     white = cycle_mean((phases, sensitivity ** 2), frozen)
-    return white / (2 * np.pi * f) ** 2 + push ** 2 * interpolate(f, *low) / f ** 2
+    total = white / (2 * np.pi * np.asarray(f, dtype=float)) ** 2
+    for push, spectrum in paths.values():
+        total = total + push ** 2 * interpolate(f, *spectrum) / np.asarray(f, dtype=float) ** 2
+    return total
 
 
 def pump_duties(parameters, code):
@@ -98,12 +106,14 @@ def pump_duties(parameters, code):
 
 
 def pump_noise(f, spectra, duties):
-    """Pump output current noise (A^2/Hz) in lock, from the density of each static PFD state.
+    """Pump output current noise (A^2/Hz) in lock from its private sources, given as the density of each
+    static PFD state.
 
     The idle state's noise (bleed and off switches) flows all the time. The extra noise of a state that
     lasts a share d of each period is sampled by it: at low frequency it reaches the output as d^2 S(f),
     and its white floor, taken at the highest point of the sweep, folds down from the reference harmonics
-    as (d - d^2) S. We add the states' low-frequency parts as if fully correlated, since they share the bias.
+    as (d - d^2) S. We add the states' low-frequency parts as if fully correlated, since the UP branch is
+    on in both the UP and the both state.
     """
     idle = interpolate(f, *spectra["idle"])
     low = np.zeros(np.shape(f))
@@ -117,6 +127,54 @@ def pump_noise(f, spectra, duties):
         low = low + share * np.sqrt(extra)
         folded += (share - share ** 2) * floor
     return idle + low ** 2 + folded
+
+
+def complex_interpolate(f_new, f, values):
+    """A complex transfer at f_new, straight between points on a logarithmic frequency axis."""
+    f, values, f_new = np.asarray(f, dtype=float), np.asarray(values), np.asarray(f_new, dtype=float)
+    if np.min(f_new) < f[0] * (1 - 1e-9) or np.max(f_new) > f[-1] * (1 + 1e-9):
+        raise NoiseError(f"transfer known over {f[0]:.3g} to {f[-1]:.3g} Hz only")
+    axis = np.log10(f)
+    return np.interp(np.log10(f_new), axis, values.real) + 1j * np.interp(np.log10(f_new), axis, values.imag)
+
+
+def signed_transfer(transfers, duties):
+    """Mean transfer over a reference period, each PFD state's transfer weighted by its duty.
+
+    transfers maps each state to (frequencies, complex transfer). A state with a duty must have a transfer.
+    """
+    missing = [state for state, share in duties.items() if share and state not in transfers]
+    if missing:
+        raise NoiseError("no transfer for PFD state " + ", ".join(missing))
+    frequency = next(iter(transfers.values()))[0]
+    mean = np.zeros(np.shape(frequency), dtype=complex)
+    for state, share in duties.items():
+        if share:
+            check, values = transfers[state]
+            if np.shape(check) != np.shape(frequency) or not np.allclose(check, frequency):
+                raise NoiseError(f"transfer of state {state} is on other frequencies")
+            mean = mean + share * np.asarray(values)
+    return frequency, mean
+
+
+def pump_common_noise(f, common, transfers, duties):
+    """Pump output current noise (A^2/Hz) in lock from the sources that every pump current shares.
+
+    A common source moves the currents of all PFD states together, so its share at low frequency is
+    its current into the shared node times the duty-weighted sum of the states' transfers, signs kept.
+    In lock the bleed's charge balances UP's, so that sum is near zero. The rest of the periodic transfer
+    folds the source's floor, taken at the highest point of the sweep, down from the reference harmonics
+    as (<H^2> - <H>^2) S.
+    """
+    total = np.zeros(np.shape(f))
+    for node, (frequency, density) in common.items():
+        if node not in transfers:
+            raise NoiseError(f"no transfers from the shared node {node}")
+        transfer_frequency, mean = signed_transfer(transfers[node], duties)
+        total = total + np.abs(complex_interpolate(f, transfer_frequency, mean)) ** 2 * interpolate(f, frequency, density)
+        top = sum(share * abs(transfers[node][state][1][-1]) ** 2 for state, share in duties.items() if share)
+        total = total + max(top - abs(mean[-1]) ** 2, 0.0) * density[-1]
+    return total
 
 
 def filter_vtune_noise(f, parameters, temperature):
@@ -138,26 +196,72 @@ def filter_vtune_noise(f, parameters, temperature):
     return total
 
 
+def reference_phase_noise(f, profile=REFERENCE_PROFILE):
+    """Single-sided phase noise (rad^2/Hz at the reference) of a profile of L(f) in dBc/Hz."""
+    offsets, levels = (np.array(column, dtype=float) for column in zip(*profile))
+    if offsets.size < 2 or np.any(np.diff(offsets) <= 0) or not np.all(np.isfinite(levels)):
+        raise NoiseError("reference profile must rise in offset with finite levels")
+    f = np.asarray(f, dtype=float)
+    if np.min(f) < offsets[0]:
+        raise NoiseError(f"reference profile starts at {offsets[0]:g} Hz")
+    level = np.interp(np.log10(f), np.log10(offsets), levels)
+    return 2 * 10 ** (level / 10)
+
+
 def edge_phase_noise(f, sigma_edge, f_ref, f_out):
     """White phase noise (output rad^2/Hz) of an edge jitter sigma_edge (s rms) at each PFD comparison."""
     sigma = 2 * np.pi * f_out * sigma_edge
     return np.full(np.shape(f), 2 * sigma ** 2 / f_ref)
 
 
-def mash_sequence(cycles=MASH_CYCLES, n_int=N_INT, n_frac=N_FRAC, spread=True):
-    """The divider's instantaneous phase error from the MASH (output rad), from the model's MASH 1-1 and
-    spread cycle for cycle, with the spread profile removed: the sum of each period's modulus less the
-    deviated N of that cycle.
-    """
+def mash_codes(cycles=MASH_CYCLES, n_int=N_INT, n_frac=N_FRAC, spread=True):
+    """s of every period from the model's MASH 1-1 and spread, and each period's modulus less the deviated
+    N of that cycle."""
     mash = Mash11()
     profile = Spread(n_int, n_frac)
+    codes = np.empty(cycles, dtype=int)
     error = np.empty(cycles)
     for cycle in range(cycles):
         word_int, word_frac = profile.next() if spread else (n_int, n_frac)
         mash.rising(word_frac)
-        modulus = 24 + mash.falling(word_int)
-        error[cycle] = modulus - (word_int + word_frac / MODULUS)
+        codes[cycle] = mash.falling(word_int)
+        error[cycle] = 24 + codes[cycle] - (word_int + word_frac / MODULUS)
+    return codes, error
+
+
+def history_delays(codes, delays):
+    """The divider's delay (s) in each period from a table of delay by (previous s, s)."""
+    pairs = set(zip(codes[:-1].tolist(), codes[1:].tolist()))
+    for key, value in delays.items():
+        if (not isinstance(key, tuple) or len(key) != 2 or any(code not in (0, 1, 2, 3) for code in key)
+                or not np.isfinite(value)):
+            raise NoiseError(f"divider delay table: bad entry {key!r}: {value!r}")
+    missing = sorted(pairs - set(delays))
+    if missing:
+        raise NoiseError(f"divider delay table lacks the histories {missing}")
+    table = np.full((4, 4), np.nan)
+    for (previous, code), value in delays.items():
+        table[previous, code] = value
+    # the first period has no previous s and takes the second's delay
+    out = np.empty(codes.size)
+    out[1:] = table[codes[:-1], codes[1:]]
+    out[0] = out[1]
+    return out
+
+
+def mash_sequence(cycles=MASH_CYCLES, n_int=N_INT, n_frac=N_FRAC, spread=True, delays=None, f_out=F_TARGET):
+    """The divider's instantaneous phase error from the MASH (output rad), from the model's MASH 1-1 and
+    spread cycle for cycle, with the spread profile removed: the sum of each period's modulus less the
+    deviated N of that cycle.
+
+    With a table of the divider's delay by (previous s, s), each period's edge also moves by its delay,
+    2 pi f_out times the delay in output radians, so a delay tied to s or to its changes folds the MASH
+    noise into the loop's band, while a constant delay drops out.
+    """
+    codes, error = mash_codes(cycles, n_int, n_frac, spread)
     phase = 2 * np.pi * np.cumsum(error)
+    if delays is not None:
+        phase = phase + 2 * np.pi * f_out * history_delays(codes, delays)
     return phase - np.mean(phase)
 
 
@@ -177,18 +281,27 @@ def mash_phase_noise(f, sequence, f_ref, segment=MASH_SEGMENT):
 
 def shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_out,
                    open_loop=linear.open_loop):
-    """Output phase noise of each source (rad^2/Hz), shaped by the loop, and the free-running oscillator."""
+    """Output phase noise of each source (rad^2/Hz), shaped by the loop, the free-running oscillator, and
+    the parts of some sources, also shaped, for the log."""
     reference, oscillator = transfers(f, parameters, kvco, icp, n, open_loop)
-    free_running = vco_phase_noise(f, measured["isf"], measured["frozen"], measured["push"], measured["low"])
-    pump = pump_noise(f, measured["pump"], pump_duties(parameters, code))
+    free_running = vco_phase_noise(f, measured["isf"], measured["frozen"], measured["paths"])
+    duties = pump_duties(parameters, code)
+    pump_gain = np.abs(reference * 2 * np.pi * n / icp) ** 2
+    parts = {"pump_private": pump_gain * pump_noise(f, measured["pump"], duties)}
+    parts["pump_common"] = pump_gain * pump_common_noise(f, measured["pump_common"], measured["pump_transfers"], duties)
+    for name, path in measured["paths"].items():
+        parts[f"vco_{name}"] = np.abs(oscillator) ** 2 * vco_phase_noise(f, measured["isf"], measured["frozen"],
+                                                                         {name: path})
+    parts["vco_tank"] = np.abs(oscillator) ** 2 * vco_phase_noise(f, measured["isf"], measured["frozen"], {})
     shaped = {
         "vco": np.abs(oscillator) ** 2 * free_running,
-        "pump": np.abs(reference * 2 * np.pi * n / icp) ** 2 * pump,
+        "pump": parts["pump_private"] + parts["pump_common"],
         "filter": np.abs(oscillator * kvco / f) ** 2 * filter_vtune_noise(f, parameters, temperature),
         "divider_pfd": np.abs(reference) ** 2 * edge_phase_noise(f, measured["edge_jitter"], parameters.f_ref, f_out),
         "mash": np.abs(reference) ** 2 * mash_phase_noise(f, measured["mash"], parameters.f_ref),
     }
-    return shaped, free_running
+    parts["reference"] = np.abs(reference * n) ** 2 * reference_phase_noise(f)
+    return shaped, free_running, parts
 
 
 def jitter_by_source(f, shaped, f_out, band=BAND):
@@ -198,18 +311,19 @@ def jitter_by_source(f, shaped, f_out, band=BAND):
     return figures
 
 
-def write_spectra(path, f, shaped, free_running):
-    """Output phase noise of each source as L(f) in dBc/Hz, half the single-sided phase density.
+def write_spectra(path, f, shaped, free_running, reference):
+    """Output phase noise of each source as L(f) in dBc/Hz, half the single-sided phase density, with the
+    total, the free-running oscillator and the reference's share, which the total leaves out.
 
     A density of zero (the MASH term above half the reference frequency) is written as nan.
     """
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["frequency_hz", *[f"{name}_dbc_hz" for name in SOURCES], "total_dbc_hz",
-                         "vco_free_running_dbc_hz"])
+                         "vco_free_running_dbc_hz", "reference_dbc_hz"])
         total = sum(shaped.values())
         for index, frequency in enumerate(f):
-            columns = [shaped[name][index] for name in SOURCES] + [total[index], free_running[index]]
+            columns = [shaped[name][index] for name in SOURCES] + [total[index], free_running[index], reference[index]]
             writer.writerow([f"{frequency:.6g}"] + [f"{10 * np.log10(value / 2):.3f}" if value > 0 else "nan"
                                                     for value in columns])
 
@@ -218,60 +332,69 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def jitter_estimate(env, parameters, f_target=F_TARGET, n=None, band=None, vtune=None, code=None, folder=None):
-    """Estimated random jitter at env's corner, in total and for each source (ps), from short ngspice runs.
+def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_target=F_TARGET, n=None, spectra=None):
+    """Estimated random jitter, in total and for each source (ps), from the measured sensitivities and spectra.
 
-    The lock point follows the model bench: the band and vtune that give f_target, the nearest tap, and
-    that tap's pump code.
+    measured holds the oscillator's impulse sensitivity ("isf"), its tank noise at held points of the
+    cycle ("frozen"), the pushing and noise of its bias paths ("paths"), the pump's private spectrum in
+    each PFD state ("pump"), the noise current into each node that every pump current shares with that
+    node's transfer to out in each state ("pump_common", "pump_transfers"), the edge jitter of the
+    divider and PFD path ("edge_jitter") and the divider's delay by (previous s, s) ("divider_delays").
+    The output phase noise of each source goes to the file spectra when given.
+
+    The reference's share is given apart as rj_reference_ps and is not in rj_ps. It assumes a 150 MHz
+    crystal oscillator of -90 dBc/Hz at 100 Hz, -120 at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and a
+    floor of -155 from 1 MHz (REFERENCE_PROFILE), through N times the closed loop.
     """
-    from gerspan import noise_measure
-
-    if band is None or vtune is None:
-        point = parameters.lock_point(f_target)
-        if point is None:
-            raise NoiseError(f"no band reaches {f_target / 1e9:.4f} GHz")
-        band, vtune = point
-    if code is None:
-        tap = int(np.argmin([abs(value - vtune) for value in parameters.taps]))
-        code = parameters.icp_table[tap]
     n = f_target / parameters.f_ref if n is None else n
     kvco = parameters.kvco(band, vtune)
     icp = parameters.icp_up[code]
-    folder = env["dir"] / "noise" if folder is None else folder
-    folder.mkdir(parents=True, exist_ok=True)
-    log(f"jitter estimate at {env['corner']}: band {band}, vtune {vtune:.3f} V, pump code {code}, "
-        f"Kvco {kvco / 1e6:.1f} MHz/V, N {n:.3f}")
+    log(f"jitter estimate: band {band}, vtune {vtune:.3f} V, pump code {code}, Kvco {kvco / 1e6:.1f} MHz/V, "
+        f"N {n:.3f}")
 
-    cost = []
-    measured = noise_measure.measure_oscillator(env, band, vtune, parameters.frequency(band, vtune), folder, cost)
-    measured["pump"] = noise_measure.measure_pump(env, code, vtune, folder, cost)
-    stage = noise_measure.measure_stage(env, folder, cost)
-    stages = sum(noise_measure.EDGE_STAGES.values())
-    measured["edge_jitter"] = stage * np.sqrt(stages)
-    measured["mash"] = mash_sequence()
-    for name, steps, cpu in cost:
-        log(f"noise run {name}: {steps} steps, {cpu:.1f} CPU s")
-
+    measured = dict(measured)
+    if "divider_delays" not in measured:
+        raise NoiseError("no table of the divider's delay by modulus history")
+    measured["mash"] = mash_sequence(delays=measured["divider_delays"], f_out=f_target)
     f = frequency_grid()
-    shaped, free_running = shaped_sources(f, parameters, measured, kvco, icp, code, n,
-                                          env["temp"] + 273.15, f_target)
-    write_spectra(folder / "phase_noise.csv", f, shaped, free_running)
+    shaped, free_running, parts = shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_target)
+    if spectra is not None:
+        write_spectra(spectra, f, shaped, free_running, parts["reference"])
     figures = jitter_by_source(f, shaped, f_target)
 
     at_1mhz = 10 * np.log10(np.interp(1e6, f, free_running) / 2)
-    tank_only = vco_phase_noise(np.array([1e6]), measured["isf"], measured["frozen"], 0.0, measured["low"])[0]
-    log(f"oscillator at 1 MHz: {10 * np.log10(tank_only / 2):.1f} dBc/Hz from the tank's own noise, the rest "
-        "from bias noise through the pushing (estimate)")
+    one_mhz = np.array([1e6])
+    tank_only = vco_phase_noise(one_mhz, measured["isf"], measured["frozen"], {})[0]
+    pushed = {name: vco_phase_noise(one_mhz, measured["isf"], measured["frozen"], {name: path})[0] - tank_only
+              for name, path in measured["paths"].items()}
+    log(f"oscillator at 1 MHz: {10 * np.log10(tank_only / 2):.1f} dBc/Hz from the tank's own noise, "
+        + ", ".join(f"{10 * np.log10(value / 2):.1f} dBc/Hz from the {name} path" for name, value in pushed.items())
+        + " (estimate)")
     log(f"oscillator: {measured['frequency'] / 1e9:.4f} GHz, tank loaded by the prescaler's input stage alone, "
-        f"free-running phase noise {at_1mhz:.1f} dBc/Hz at 1 MHz (estimate), "
-        f"pushing {measured['push'] / 1e12:.3g} MHz/uA")
-    log(f"divider and PFD: {stage * 1e15:.0f} fs a stage over {stages} stages, {measured['edge_jitter'] * 1e15:.0f} fs "
-        "an edge (upper estimate, white only)")
+        "free-running phase noise "
+        f"{at_1mhz:.1f} dBc/Hz at 1 MHz (estimate)")
+    if "push" in measured:
+        log("pushing: " + ", ".join(f"{gain / 1e12:.4g} MHz/uA of the {name}'s own current" for name, gain in
+                                     measured["push"].items())
+            + f", the ladder's transresistance {measured['ladder_transresistance'] / 1e3:.2f} kohm")
+    if "stage_jitter" in measured:
+        log(f"divider and PFD: {measured['stage_jitter'] * 1e15:.0f} fs a stage over {measured['edge_stages']} "
+            f"stages, {measured['edge_jitter'] * 1e15:.0f} fs an edge (upper estimate, white only)")
+    delays = np.array(list(measured["divider_delays"].values()))
+    log(f"divider: delay over {delays.size} modulus histories spans {np.ptp(delays) * 1e12:.1f} ps, added to the "
+        "MASH phase period by period")
     log("random jitter 10 kHz to 100 MHz, spread on with the profile removed, estimated from simulated "
-        "sensitivities and device noise; the reference is taken as noiseless:")
+        "sensitivities and device noise, the reference counted apart:")
     for name in SOURCES:
         log(f"  {name:12s} {figures[f'rj_{name}_ps']:.3f} ps (estimate)")
     log(f"  {'total':12s} {figures['rj_ps']:.3f} ps (estimate, root-sum-square)")
-    figures["noise_steps"] = float(sum(entry[1] for entry in cost))
-    figures["noise_cpu_s"] = float(sum(entry[2] for entry in cost))
+    for name, shaped_part in parts.items():
+        figures[f"rj_{name}_ps"] = integrated_jitter(f, shaped_part, f_target) * 1e12
+    profile = ", ".join(f"{level:g} dBc/Hz at {offset:g} Hz" for offset, level in REFERENCE_PROFILE)
+    log(f"reference: {figures['rj_reference_ps']:.3f} ps (estimate, not in the total) for an assumed 150 MHz "
+        f"crystal oscillator of {profile} and flat beyond, through N times the closed loop")
+    log("oscillator: " + ", ".join(f"{figures[f'rj_{name}_ps']:.3f} ps from the {name[4:]}" for name in parts
+                                  if name.startswith("vco_")) + " (estimate)")
+    log(f"pump: {figures['rj_pump_common_ps']:.3f} ps from the sources that every pump current shares, summed "
+        f"with their signs over the PFD states, and {figures['rj_pump_private_ps']:.3f} ps from the rest (estimate)")
     return figures

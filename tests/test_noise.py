@@ -150,10 +150,25 @@ def test_oscillator_white_level():
     sensitivity, density = 5e11, 4e-22
     low = (np.array([1e3, 1e9]), np.array([1e-24, 1e-24]))
     f = np.array([1e6])
-    level = noise.vco_phase_noise(f, (phases, np.full(16, sensitivity)), (phases, np.full(16, density)), 0.0, low)
+    level = noise.vco_phase_noise(f, (phases, np.full(16, sensitivity)), (phases, np.full(16, density)), {})
     assert level[0] == pytest.approx(sensitivity ** 2 * density / (2 * np.pi * 1e6) ** 2, rel=1e-9)
-    pushed = noise.vco_phase_noise(f, (phases, np.zeros(16)), (phases, np.full(16, density)), 1e12, low)
+    pushed = noise.vco_phase_noise(f, (phases, np.zeros(16)), (phases, np.full(16, density)), {"tail": (1e12, low)})
     assert pushed[0] == pytest.approx(1e24 * 1e-24 / 1e12, rel=1e-6)
+
+
+def test_oscillator_paths_add_as_power_whatever_their_sign():
+    phases = 2 * np.pi * np.arange(16) / 16
+    quiet = (phases, np.zeros(16))
+    f = np.array([1e5, 1e6])
+    tail = (np.array([1e3, 1e9]), np.full(2, 1e-22))
+    ladder = (np.array([1e3, 1e9]), np.full(2, 4e-12))
+    both = noise.vco_phase_noise(f, quiet, quiet, {"tail": (3e9, tail), "ladder": (-5e5, ladder)})
+    # (3e9)^2 1e-22 = 9e-4 and (5e5)^2 4e-12 = 1 Hz^2/Hz
+    assert both == pytest.approx((9e-4 + 1.0) / f ** 2, rel=1e-9)
+    flipped = noise.vco_phase_noise(f, quiet, quiet, {"tail": (3e9, tail), "ladder": (5e5, ladder)})
+    assert flipped == pytest.approx(both, rel=1e-12)
+    doubled = noise.vco_phase_noise(f, quiet, quiet, {"tail": (3e9, tail), "ladder": (-1e6, ladder)})
+    assert doubled == pytest.approx((9e-4 + 4.0) / f ** 2, rel=1e-9)
 
 
 def test_pump_shares_in_lock():
@@ -229,3 +244,176 @@ def test_total_is_root_sum_square_of_sources():
         assert figures[f"rj_{name}_ps"] == pytest.approx(expected, rel=1e-6, abs=1e-12)
     total = np.sqrt(sum(levels.values()) * (1e8 - 1e4)) / (2 * np.pi * F_OUT) * 1e12
     assert figures["rj_ps"] == pytest.approx(total, rel=1e-6)
+
+
+# pump sources common to every PFD state
+
+def flat(value, f=np.array([1e4, 1e6, 1e8])):
+    return f, np.full(f.size, value, dtype=complex)
+
+
+def test_opposite_transfers_of_equal_duty_cancel():
+    _, mean = noise.signed_transfer({"idle": flat(-2.0), "up": flat(2.0)}, {"idle": 0.5, "up": 0.5})
+    assert np.abs(mean) == pytest.approx(np.zeros(3), abs=1e-15)
+
+
+def test_single_state_gives_its_transfer_times_its_duty():
+    _, mean = noise.signed_transfer({"idle": flat(-1.5), "up": flat(11.0)}, {"idle": 0.0, "up": 0.25})
+    assert mean.real == pytest.approx(np.full(3, 2.75))
+
+
+def test_signed_transfer_catches_sign_and_factor_of_two():
+    duties = {"idle": 0.88, "up": 0.12}
+    _, kept = noise.signed_transfer({"idle": flat(-1.5), "up": flat(11.0)}, duties)
+    _, flipped = noise.signed_transfer({"idle": flat(1.5), "up": flat(11.0)}, duties)
+    _, doubled = noise.signed_transfer({"idle": flat(-3.0), "up": flat(22.0)}, duties)
+    assert kept.real == pytest.approx(np.full(3, -1.32 + 1.32), abs=1e-12)
+    assert flipped.real == pytest.approx(np.full(3, 1.32 + 1.32))
+    assert doubled.real == pytest.approx(2 * kept.real, abs=1e-12)
+
+
+def test_signed_transfer_needs_every_state_with_a_duty():
+    with pytest.raises(noise.NoiseError):
+        noise.signed_transfer({"idle": flat(-1.5)}, {"idle": 0.9, "up": 0.1})
+
+
+def test_common_noise_low_part_and_fold():
+    f = np.array([1e4, 1e6, 1e8])
+    common = {"ib": (f, np.full(3, 1e-22))}
+    duties = {"idle": 0.75, "up": 0.25}
+    # A flat source gives <H^2> S whatever the signs: here <H^2> = 0.75 * 1 + 0.25 * 9 = 3.
+    balanced = {"ib": {"idle": flat(-1.0), "up": flat(3.0)}}
+    assert noise.pump_common_noise(f, common, balanced, duties) == pytest.approx(np.full(3, 3e-22))
+    # a common level through a constant transfer is that transfer squared, no fold
+    steady = {"ib": {"idle": flat(2.0), "up": flat(2.0)}}
+    assert noise.pump_common_noise(f, common, steady, duties) == pytest.approx(np.full(3, 4e-22))
+
+
+def test_common_noise_low_part_follows_the_source():
+    f = np.array([1e4, 1e6, 1e8])
+    common = {"ib": (f, np.array([1e-20, 1e-21, 1e-22]))}
+    duties = {"idle": 0.5, "up": 0.5}
+    transfers = {"ib": {"idle": flat(1.0), "up": flat(3.0)}}
+    # <H> = 2 and <H^2> = 5: 4 S(f) plus the fold 1 * S(1e8)
+    expected = 4 * common["ib"][1] + 1e-22
+    assert noise.pump_common_noise(f, common, transfers, duties) == pytest.approx(expected)
+    # idle's sign flipped: <H> = 1 and <H^2> = 5, so S(f) plus the fold 4 S(1e8)
+    flipped = {"ib": {"idle": flat(-1.0), "up": flat(3.0)}}
+    assert noise.pump_common_noise(f, common, flipped, duties) == pytest.approx(common["ib"][1] + 4e-22)
+
+
+def test_common_noise_without_transfers_fails():
+    f = np.array([1e4, 1e6, 1e8])
+    with pytest.raises(noise.NoiseError):
+        noise.pump_common_noise(f, {"ib": (f, np.full(3, 1e-22))}, {}, {"idle": 1.0})
+
+
+# the divider's delay against the modulus history
+
+ALL_PAIRS = [(previous, code) for previous in range(4) for code in range(4)]
+
+
+@pytest.fixture(scope="module")
+def mash_codes():
+    return noise.mash_codes(cycles=2 ** 16)
+
+
+def delay_jitter(delays, spread=True):
+    """Jitter (ps) of the delay's own term in the divider's phase through the plan's loop at 1.8 MHz."""
+    parameters = plan()
+    f = noise.frequency_grid()
+    reference, _ = noise.transfers(f, parameters, 80e6, 250e-6, 25.6)
+    assert linear_bandwidth(parameters) == pytest.approx(1.8e6, rel=0.02)
+    term = noise.mash_sequence(spread=spread, delays=delays) - noise.mash_sequence(spread=spread)
+    shaped = np.abs(reference) ** 2 * noise.mash_phase_noise(f, term, parameters.f_ref)
+    return noise.integrated_jitter(f, shaped, F_OUT) * 1e12
+
+
+def linear_bandwidth(parameters):
+    from model import linear
+    return linear.bandwidth(parameters, 80e6, 250e-6, 25.6)
+
+
+def test_history_delays_follow_each_pair(mash_codes):
+    codes, _ = mash_codes
+    table = {pair: (10 * pair[0] + pair[1]) * 1e-12 for pair in ALL_PAIRS}
+    delays = noise.history_delays(codes, table)
+    assert delays[1:] == pytest.approx((10 * codes[:-1] + codes[1:]) * 1e-12)
+    assert delays[0] == delays[1]
+
+
+def test_history_delays_need_every_pair_used(mash_codes):
+    codes, _ = mash_codes
+    used = set(zip(codes[:-1].tolist(), codes[1:].tolist()))
+    table = {pair: 0.0 for pair in used}
+    noise.history_delays(codes, table)
+    del table[sorted(used)[0]]
+    with pytest.raises(noise.NoiseError):
+        noise.history_delays(codes, table)
+
+
+@pytest.mark.parametrize("table", [{(0, 4): 1e-12}, {(0, 1, 2): 1e-12}, {(0, 1): float("nan")}, {"01": 1e-12}])
+def test_garbled_delay_table_fails(mash_codes, table):
+    codes, _ = mash_codes
+    full = {pair: 0.0 for pair in ALL_PAIRS}
+    full.update(table)
+    with pytest.raises(noise.NoiseError):
+        noise.history_delays(codes, full)
+
+
+def test_constant_delay_drops_out():
+    plain = noise.mash_sequence(cycles=2 ** 12)
+    delayed = noise.mash_sequence(cycles=2 ** 12, delays={pair: 35e-12 for pair in ALL_PAIRS})
+    assert delayed == pytest.approx(plain, abs=1e-12)
+
+
+def test_delay_moves_the_phase_by_its_output_cycles():
+    codes, error = noise.mash_codes(cycles=2 ** 12)
+    delayed = noise.mash_sequence(cycles=2 ** 12, delays={pair: 10e-12 * (pair[1] == 3) for pair in ALL_PAIRS})
+    plain = noise.mash_sequence(cycles=2 ** 12)
+    step = 2 * np.pi * F_OUT * 10e-12
+    expected = step * (codes == 3)
+    assert delayed - plain == pytest.approx(expected - np.mean(expected), abs=1e-9)
+
+
+def test_delay_tied_to_s3_folds_mash_noise_into_the_band():
+    # 10 ps at s = 3 adds about 0.55 ps rms, spread on
+    assert 0.45 < delay_jitter({pair: 10e-12 * (pair[1] == 3) for pair in ALL_PAIRS}) < 0.65
+
+
+def test_delay_linear_in_s_adds_almost_nothing():
+    # Spread off, 1 ps a step of s is a second-order shaped term far below the loop's band. Spread on, the
+    # mean of s follows the profile, and the delay's 32 kHz share is a ps a step times the change of N.
+    assert delay_jitter({pair: 1e-12 * pair[1] for pair in ALL_PAIRS}, spread=False) < 0.005
+    assert delay_jitter({pair: 1e-12 * pair[1] for pair in ALL_PAIRS}) < 0.05
+
+
+# the reference
+
+def test_reference_profile_levels():
+    density = noise.reference_phase_noise(np.array([1e3, 1e4, 1e7]))
+    assert 10 * np.log10(density / 2) == pytest.approx([-120, -140, -155])
+    between = noise.reference_phase_noise(np.array([np.sqrt(1e3 * 1e4)]))
+    assert 10 * np.log10(between[0] / 2) == pytest.approx(-130)
+
+
+def test_reference_profile_garbled_or_short_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.reference_phase_noise(np.array([1e4]), ((1e4, -140.0), (1e3, -120.0)))
+    with pytest.raises(noise.NoiseError):
+        noise.reference_phase_noise(np.array([10.0]))
+
+
+def test_reference_floor_through_the_loop_is_n_squared():
+    # a -155 dBc/Hz floor through a loop of flat unit transfer: N^2 times the reference's density
+    f = wide_grid(1e4, 1e8, 20001)
+    profile = ((1e3, -155.0), (1e9, -155.0))
+    shaped = 25.6 ** 2 * noise.reference_phase_noise(f, profile)
+    expected = np.sqrt(25.6 ** 2 * 2 * 10 ** -15.5 * (1e8 - 1e4)) / (2 * np.pi * F_OUT)
+    assert noise.integrated_jitter(f, shaped, F_OUT) == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(1.19e-12, rel=0.01)
+
+
+def test_estimate_without_the_delay_table_fails():
+    with pytest.raises(noise.NoiseError, match="delay"):
+        noise.jitter_estimate(plan(), {}, 4, 1.2, 6, 300.0)

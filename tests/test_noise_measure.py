@@ -1,4 +1,5 @@
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -50,16 +51,6 @@ def test_analysis_cpu_needs_its_line():
     assert noise_measure.analysis_cpu("Total analysis time (seconds) = 2.1\n", "pump") == (0, 2.1)
     with pytest.raises(MeasurementError):
         noise_measure.analysis_cpu("no report here\n", "pump")
-
-
-def test_bias_noise_is_referred_by_the_dc_gain():
-    f = np.array([1e4, 1e6, 1e8])
-    supply = np.array([4e-18, 4e-18, 1e-20])
-    referred = supply / np.array([200.0, 200.0, 10.0]) ** 2
-    _, density = noise_measure.bias_referred((f, supply), (f, referred))
-    assert density == pytest.approx(supply / 200.0 ** 2)
-    with pytest.raises(MeasurementError):
-        noise_measure.bias_referred((f, supply), (f[:2], referred[:2]))
 
 
 # impulse sensitivity from two kicked runs
@@ -160,3 +151,206 @@ def test_input_stage_is_cut_from_the_prescaler():
 def test_input_stage_without_followers_fails():
     with pytest.raises(noise_measure.SimulationError):
         noise_measure.prescaler_input_stage(CASES / "prescaler_no_followers.sp")
+
+
+# the plain decks, filled
+
+ENV = {"header": "/models/header.spice", "netlist": "/cells/cells.spice", "vdd": 1.2, "vdd33": 3.3, "temp": 27.0}
+
+
+@pytest.fixture
+def kit(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+
+
+def params(text):
+    return dict(re.findall(r"^\.param (\w+) = (\S+)$", text, re.MULTILINE))
+
+
+def test_kicked_deck_holds_the_lock_point_and_its_kicks(kit, tmp_path):
+    period = 1 / 3.84e9
+    text, times = noise_measure.oscillator_deck(ENV, 6, 1.4712345, period, tmp_path, sign=-1)
+    values = params(text)
+    assert (values["band0"], values["band1"], values["band2"]) == ("0", "1.2", "1.2")
+    assert values["vtune"] == "1.47123" and values["ladder_push"] == values["tail_push"] == "0"
+    assert float(values["step"]) == pytest.approx(period / 200, rel=1e-4)
+    assert float(values["stop"]) == pytest.approx(times[-1] + 6 * period, rel=1e-4)
+    kicks = (tmp_path / "kicks.pwl").read_text().splitlines()
+    assert len(kicks) == noise_measure.KICKS
+    first = [float(value) for value in kicks[0].split()[1:]]
+    assert first[0] == pytest.approx(times[0], rel=1e-6)
+    assert first[1::2] == [0, -0.01, -0.01, 0]
+    assert "prescaler_input" in (tmp_path / "prescaler_input.sp").read_text()
+
+
+def test_pushed_deck_stops_before_the_kicks_and_has_none(kit, tmp_path):
+    period = 1 / 3.84e9
+    text, times = noise_measure.oscillator_deck(ENV, 4, 1.29, period, tmp_path, ladder=0.4e-6)
+    values = params(text)
+    assert (values["ladder_push"], values["tail_push"]) == ("4e-07", "0")
+    text, _ = noise_measure.oscillator_deck(ENV, 4, 1.29, period, tmp_path, tail=2e-4)
+    assert (params(text)["ladder_push"], params(text)["tail_push"]) == ("0", "0.0002")
+    assert float(values["stop"]) == pytest.approx(times[0], rel=1e-4)
+    heights = [float(value) for line in (tmp_path / "kicks.pwl").read_text().splitlines()
+               for value in line.split()[2::2]]
+    assert heights and not any(heights)
+
+
+def test_frozen_deck_holds_its_point(kit, tmp_path):
+    point = {"outp": 2.91234567, "outn": 2.71, "bq1": 2.41, "bq2": 2.39}
+    text = noise_measure.frozen_deck(ENV, 4, 1.29, point, 3.84e9, ".nodeset v(ib_vco)=0.8\n", tmp_path)
+    values = params(text)
+    assert [values[name] for name in ("outp", "outn", "base1", "base2")] == ["2.91235", "2.71", "2.41", "2.39"]
+    assert float(values["frequency2"]) == 2 * float(values["frequency"]) == 7.68e9
+    assert (tmp_path / "nodeset.inc").read_text() == ".nodeset v(ib_vco)=0.8\n"
+
+
+@pytest.mark.parametrize("code, bits", [(6, ("0", "1.2", "1.2", "0")), (9, ("1.2", "0", "0", "1.2"))])
+def test_pump_deck_code_bits(kit, code, bits):
+    values = params(noise_measure.pump_deck(ENV, code, 1.29))
+    assert tuple(values[f"icp{bit}"] for bit in range(4)) == bits
+    assert (values["vout"], values["low"], values["high"], values["points"]) == ("1.29", "10000", "1e+08", "3")
+
+
+def test_pump_deck_writes_every_state(kit):
+    written = re.findall(r"^wrdata (\S+)", noise_measure.pump_deck(ENV, 6, 1.29), re.MULTILINE)
+    assert sorted(written) == sorted(f"pump_{state}.txt" for state in noise_measure.PUMP_STATES)
+
+
+def test_stage_decks_follow_the_supply(kit):
+    low = dict(ENV, vdd=1.14)
+    assert params(noise_measure.stage_noise_deck(low))["half"] == "0.57"
+    assert params(noise_measure.stage_noise_deck(low))["sweep_step"] == "0.0019"
+    values = params(noise_measure.stage_edge_deck(low))
+    assert (values["supply"], values["rise_end"], values["fall_end"]) == ("1.14", "1.3000e-10", "4.3000e-10")
+
+
+def test_nodeset_from_the_printed_operating_point():
+    log = "\n".join(["xosc.xbias.n1 = 1.5", "xosc.xvco.bq1 = 2.4", "ib_vco = 0.8", "outp = 2.9",
+                     "xosc.xvco.tail = 0.3"])
+    lines = noise_measure.operating_nodeset(log).splitlines()
+    assert lines == [".nodeset v(xosc.xbias.n1)=1.5", ".nodeset v(ib_vco)=0.8", ".nodeset v(xosc.xvco.tail)=0.3"]
+
+
+def test_nodeset_without_the_bias_fails():
+    with pytest.raises(MeasurementError):
+        noise_measure.operating_nodeset("ib_vco = 0.8\nxosc.xvco.tail = 0.3\n")
+
+
+# pump noise split into shared and private sources
+
+def test_transfer_is_complex():
+    f, transfer = noise_measure.read_transfer(CASES / "transfer_good.txt", 3)
+    assert f == pytest.approx([1e4, 1e5, 1e6])
+    assert transfer[2] == pytest.approx(-1.4 + 0.01j)
+
+
+@pytest.mark.parametrize("name", ["transfer_real_only.txt", "transfer_garbled.txt", "no_such_file.txt"])
+def test_bad_transfer_fails(name):
+    with pytest.raises(MeasurementError):
+        noise_measure.read_transfer(CASES / name)
+
+
+def test_short_transfer_fails():
+    with pytest.raises(MeasurementError):
+        noise_measure.read_transfer(CASES / "transfer_good.txt", 4)
+
+
+F3 = np.array([1e4, 1e6, 1e8])
+
+
+def raw_of(devices):
+    """A noise run's vectors: each device's total and one of its sources, as root densities."""
+    raw = {"frequency": F3, "onoise_spectrum": np.sqrt(sum(devices.values()))}
+    for path, density in devices.items():
+        raw[f"onoise_n.{path}"] = np.sqrt(density)
+        raw[f"onoise_n.{path}_flicker"] = np.sqrt(density) / 2
+    return raw
+
+
+def test_device_noise_takes_totals_not_their_sources():
+    devices = {"xbias.xq1.model": np.full(3, 4e-22), "xcp.xup_bottom.model": np.full(3, 1e-22)}
+    raw = raw_of(devices)
+    found = noise_measure.device_noise(raw, (F3, raw["onoise_spectrum"] ** 2))
+    assert set(found) == set(devices)
+    assert found["xbias.xq1.model"] == pytest.approx(devices["xbias.xq1.model"])
+
+
+def test_device_noise_must_add_up():
+    raw = raw_of({"xbias.xq1.model": np.full(3, 4e-22)})
+    with pytest.raises(MeasurementError):
+        noise_measure.device_noise(raw, (F3, np.full(3, 8e-22)))
+
+
+def transfers_of(values):
+    return {node: {state: (F3, np.full(3, value, dtype=complex)) for state, value in by_state.items()}
+            for node, by_state in values.items()}
+
+
+def split_case(bias_current=1e-22, private=3e-23):
+    """Every shared node with one device of noise current 1e-22 A^2/Hz and one private device."""
+    gains = {"ib": {"idle": -1.5, "up": 11.0, "both": -1.5, "dn": -14.0},
+             "pump_ref": {"idle": 1.2, "up": -8.8, "both": 1.2, "dn": 11.2},
+             "nref": {"idle": -1.2, "up": -1.2, "both": -11.2, "dn": -11.2},
+             "pcascode": {"idle": -0.001, "up": -0.001, "both": -0.003, "dn": -0.003}}
+    paths = {"ib": "xbias.xq1.model", "pump_ref": "xcp.xslice2.model", "nref": "xcp.xnref.model",
+             "pcascode": "xcp.xpbias.model"}
+    devices, totals = {}, {}
+    for state in ("idle", "up", "both", "dn"):
+        devices[state] = {paths[node]: np.full(3, bias_current * gains[node][state] ** 2) for node in gains}
+        devices[state]["xcp.xup_bottom.model"] = np.full(3, private * (state in ("up", "both")))
+        totals[state] = (F3, sum(devices[state].values()))
+    return totals, devices, transfers_of(gains)
+
+
+def test_split_refers_shared_devices_to_their_node():
+    totals, devices, transfers = split_case()
+    split = noise_measure.split_pump(totals, devices, transfers)
+    for node in noise_measure.SHARED_DEVICES:
+        assert split["pump_common"][node][1] == pytest.approx(np.full(3, 1e-22))
+    assert split["pump"]["up"][1] == pytest.approx(np.full(3, 3e-23))
+    assert split["pump"]["idle"][1] == pytest.approx(np.zeros(3))
+    assert split["pump_transfers"]["ib"]["up"][1][0] == 11.0
+
+
+def test_split_needs_every_shared_node():
+    totals, devices, transfers = split_case()
+    for state in devices:
+        del devices[state]["xcp.xnref.model"]
+    with pytest.raises(MeasurementError):
+        noise_measure.split_pump(totals, devices, transfers)
+
+
+def test_split_needs_every_state():
+    totals, devices, transfers = split_case()
+    del transfers["ib"]["dn"]
+    with pytest.raises(MeasurementError):
+        noise_measure.split_pump(totals, devices, transfers)
+
+
+@pytest.mark.parametrize("path, node", [("xbias.xbranch_a.nsg13_hv_pmos", "ib"), ("xcp.xslice3.nsg13_hv_nmos", "pump_ref"),
+                                        ("xcp.xcopy_cascode.nsg13_hv_pmos", "nref"), ("xcp.xup_bottom.nsg13_hv_pmos", None),
+                                        ("xcp.xbuffer.xpbias.nsg13_hv_pmos", None), ("xload_vco.nsg13_hv_nmos", None)])
+def test_shared_node_of_a_device(path, node):
+    assert noise_measure.shared_node(path) == node
+
+
+# the ladder's transresistance
+
+def test_transresistance_from_two_printed_points():
+    log = "ladder = 2.1000000000e+00\nladder_pushed = 2.1216000000e+00\n"
+    assert noise_measure.transresistance(log, 0.4e-6) == pytest.approx(54e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("log", ["ladder = 2.1\n", "ladder = 2.1\nladder_pushed = 2.05\n",
+                                 "ladder = 2.1\nladder = 2.1\nladder_pushed = 2.2\n", "ladder = nan\nladder_pushed = 2.2\n",
+                                 "ladder = v(tap6)\nladder_pushed = 2.2\n"])
+def test_bad_ladder_points_fail(log):
+    with pytest.raises(MeasurementError):
+        noise_measure.transresistance(log, 0.4e-6)
+
+
+def test_bias_deck_steps_the_ladder(kit, tmp_path):
+    values = params(noise_measure.bias_deck(ENV, 4, 1.29, tmp_path))
+    assert values["ladder_step"] == "4e-07"
+    assert (values["band2"], values["vtune"]) == ("1.2", "1.29")
