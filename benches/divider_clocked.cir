@@ -51,17 +51,22 @@ xdivload divload div vdd 0 sg13g2_buf_1
 cwdiv div 0 3f
 
 * s sequence: a 4-bit LFSR stepped 0.8 ns after each div falling edge, which puts the
-* change about half a divider period after the div rising edge
+* change about half a divider period after the div rising edge. The all-zero state is let in
+* after 0001, so the sequence repeats after 16 periods and any 16 successive periods hold
+* every pair of successive s values.
 adiv [div] [ddiv] divsense
 .model divsense adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
 alfsr1 feedback ~ddiv NULL NULL lfsr1 NULL stepfirst
 alfsr2 lfsr1 ~ddiv NULL NULL lfsr2 NULL step
 alfsr3 lfsr2 ~ddiv NULL NULL lfsr3 NULL step
 alfsr4 lfsr3 ~ddiv NULL NULL lfsr4 NULL step
-axor [lfsr3 lfsr4] feedback xor
+axor [lfsr3 lfsr4] taps xor
+anor [lfsr1 lfsr2 lfsr3] zeros nor
+afeed [taps zeros] feedback xor
 .model stepfirst d_dff(clk_delay=0.8n set_delay=30p reset_delay=30p ic=1 rise_delay=30p fall_delay=30p)
 .model step d_dff(clk_delay=0.8n set_delay=30p reset_delay=30p ic=0 rise_delay=30p fall_delay=30p)
 .model xor d_xor(rise_delay=30p fall_delay=30p)
+.model nor d_nor(rise_delay=30p fall_delay=30p)
 adrive [lfsr1 lfsr3] [s0drive s1drive] drive
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=60p t_fall=60p)
 xs0 s0 s0drive vdd 0 sg13g2_buf_1

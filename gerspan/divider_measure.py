@@ -153,3 +153,68 @@ def settled_swing(time, positive, negative, cycles, tolerance):
     window = (time >= last[0]) & (time <= last[-1])
     level = float(np.mean(np.concatenate([positive[window], negative[window]])))
     return final, level, cycles / (last[-1] - last[0])
+
+
+def edge_delays(clock_edges, div_edges, moduli):
+    """Delay of each div edge behind the edge of an ideal divider that counts the same input cycles.
+
+    Period k runs from div edge k to div edge k + 1 and holds moduli[k] input cycles. The ideal
+    divider's edges fall on the input edge at or before the first div edge and every moduli[k]
+    input edges after it, so the first delay lies within one input period and the others may
+    leave it. Every period must count right (count_periods), because a miscounted period would
+    move every later delay by a whole input period.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if not (np.all(np.isfinite(clock_edges)) and np.all(np.isfinite(div_edges))):
+        raise MeasureError("an edge time is not finite")
+    result = count_periods(clock_edges, div_edges, moduli)
+    if result["errors"]:
+        wrong = np.nonzero((result["counts"] != result["moduli"])
+                           | (np.abs(result["cycles"] - result["counts"]) > RESIDUAL_LIMIT))[0]
+        raise MeasureError(f"periods {list(wrong)} do not count their moduli, so the delays would slip")
+    first = int(np.searchsorted(clock_edges, div_edges[0], side="right")) - 1
+    ideal = first + np.concatenate([[0], np.cumsum(result["moduli"])])
+    if ideal[-1] >= clock_edges.size:
+        raise MeasureError("clock edges end before the ideal divider's last edge")
+    return div_edges - clock_edges[ideal]
+
+
+def history_delays(clock_edges, div_edges, s_values):
+    """Mean delay of the div edge for each modulus history, from a record of div and input edges.
+
+    The counters load s at the div edge that starts a period, so the period from div edge k - 1 to
+    div edge k has the modulus 24 + s sampled at edge k - 1. The delay of edge k is tabulated
+    against (previous s, s), where s belongs to the period that ends at edge k (its last prescaler
+    cycle divides by 9 when s is 3) and previous s to the period before it. s_values[k] is the s
+    of the period that ends at div_edges[k], so s_values[0] belongs to a period that ends at the
+    record's first edge and serves only as history. The divider bench's counts confirm this
+    assignment: periods counted against s sampled at their ending edge miss.
+
+    Returns the mean delay of each history present, less the mean of those means, the
+    peak-to-peak spread of the means, the number of edges of each history, the histories of
+    s in 0 to 3 that are missing, and the rms of the edge delays about their history's mean.
+    """
+    s_values = np.asarray(s_values)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if s_values.ndim != 1 or s_values.shape != div_edges.shape:
+        raise MeasureError(f"{s_values.size} values of s for {div_edges.size} div edges")
+    if div_edges.size < 3:
+        raise MeasureError("fewer than three div edges")
+    if not np.all(np.isin(s_values, (0, 1, 2, 3))):
+        raise MeasureError(f"s outside 0 to 3: {sorted(set(s_values.tolist()))}")
+    delays = edge_delays(clock_edges, div_edges, 24 + s_values[1:])
+
+    histories = {}
+    for k in range(1, div_edges.size):
+        histories.setdefault((int(s_values[k - 1]), int(s_values[k])), []).append(delays[k])
+    means = {history: float(np.mean(values)) for history, values in histories.items()}
+    centre = float(np.mean(list(means.values())))
+    residual = np.concatenate([np.asarray(values) - means[history] for history, values in histories.items()])
+    return {
+        "delays": {history: means[history] - centre for history in sorted(means)},
+        "spread": max(means.values()) - min(means.values()),
+        "edges": {history: len(histories[history]) for history in sorted(histories)},
+        "missing": [(before, after) for before in range(4) for after in range(4) if (before, after) not in means],
+        "residual_rms": float(np.sqrt(np.mean(residual ** 2))),
+    }
