@@ -78,7 +78,9 @@ signoff/crossings.toml divider_short`` gave 0 of 6 at ss_cold and 0 of 7 at ss_b
 bench 0 of 17 at ss_cold (extracted prescaler). The mc margin there stays at -88 ps: mc reaches the
 gating pair after the point that the margin takes as the gate's opening, and the prescaler still
 swallows in the right cycle. The full bench at ss_bcs then gave 0 of 18 with an mc margin of 196 ps
-(run while its circuit was being moved into plain decks, whose text matched the old deck's).
+(run while its circuit was being moved into plain decks, whose text matched the old deck's). The
+wander that the count now lets through is still a noise source in the loop (Divider design failures,
+section "Div edge moves with the modulus history").
 
 Gain flatness at ss_cold
 ------------------------

@@ -179,3 +179,85 @@ With the extracted prescaler, the third mismatch sample at ss_hot
 in the clocked run, although every one counted right. The run stopped at
 16 + 2.2 of the longest periods. It now lasts one longest period more
 (6 ns, about 1,300 steps).
+
+Div edge moves with the modulus history
+---------------------------------------
+
+The div edge does not come a fixed time after the input edge that the
+divider counts. Its delay moves with the moduli of the last two periods, by
+34 ps peak to peak at the lock point at tt. The divider bench measures it in
+its nominal run at 4.4 GHz and in a second clocked run at the lock point
+(3.84 GHz, the band and vtune that its own short tank runs find at the
+corner). Each div edge is taken against the edge of an ideal divider that
+counts the same input cycles, and the delays are averaged by history: the s
+of the period that the edge ends and the s of the period before it. The
+counters load s at the div edge that starts a period, so a period's s is the
+one sampled at its first edge. In the tt run at 4.4 GHz below, the delays
+grouped by the s of the period that ends at the edge scatter by 1.5 ps rms,
+and grouped by the s loaded at the edge by 11.3 ps. The decks' LFSR lets in its all-zero state, so any 16
+periods hold all 16 histories.
+
+``signoff sim signoff/gerspan.toml divider --corner tt`` (extracted prescaler,
+schematic of every other block) gave these delays, in ps from the mean of the
+16 histories, at the lock point (band 4, vtune 1.310 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Previous s
+     - s = 0
+     - s = 1
+     - s = 2
+     - s = 3
+   * - 0
+     - +12.3
+     - +10.0
+     - +1.5
+     - -19.4
+   * - 1
+     - +11.1
+     - +8.6
+     - -0.7
+     - -21.7
+   * - 2
+     - +12.8
+     - +9.6
+     - +1.7
+     - -18.2
+   * - 3
+     - +8.9
+     - +5.9
+     - -1.0
+     - -21.3
+
+The spread is 34.5 ps there and 33.2 ps at 4.4 GHz, and 32.4 to 33.3 ps over
+the five mismatch samples at 4.4 GHz. Every edge lies within 0.2 to 0.3 ps rms
+of its history's mean. A fit of the same waveforms (the tt runs repeated by
+hand, with the same figures) to the prescaler cycles that divided by 9 gives
+-18.7 ps for a divide-by-9 in the last prescaler cycle before the edge and
+-8.2 ps one cycle back at 4.4 GHz (-20.5 and -7.9 ps at the lock point), with
+0.6 ps rms left.
+
+The count is not disturbed. A period counts wrong only when its length lies
+more than 0.35 input cycles from the commanded modulus (Crossings: design
+failures, section "Divider periods counted wrong at ss_cold and ss_bcs"), and
+34 ps is 0.13 of a cycle at 3.84 GHz. In the loop, however, this delay is a
+noise source. The PFD compares the div edge with the reference, so each
+period's delay adds to the phase error. s follows the MASH 1-1, whose noise
+lies at high frequencies, and a delay that follows s linearly would stay
+there. The table is far from linear in s (steps of about 3, 8 and 20 ps from
+one s to the next), so the delay takes products of successive s values,
+whose spectrum is not shaped, and folds the MASH noise into the loop band.
+The design review (section "Review of the drawn prescaler and the flow",
+finding D23) traced most of it to the AC-coupled output stage of the
+prescaler and estimated 1.1 ps at tt and 1.4 ps at ss_hot of added jitter
+(estimate, model). The fix in the plan is a DC-coupled differential output
+stage, with the spread at the lock point at most 4 ps at every corner.
+gerspan/divider_history.py gives the same lock-point run to the model bench,
+which adds each period's delay to its MASH phase in the jitter estimate.
+
+The lock-point run (tank, power-up and clocked runs) takes 30,965 steps at tt.
+In that signoff run it took 1,165 CPU s (37.6 ms a step, with about twice as
+many jobs as cores on the machine), and a run by hand one period longer took
+505 CPU s (15.6 ms a step). The band search before it adds three or more short
+tank runs of about 1,400 steps each. Status: open.
