@@ -44,8 +44,8 @@ FIRST_BANDS = (3, 4)
 TRIAL_STEP = 4.5e-12
 TRIAL_STOP = 6.25e-9
 TRIAL_CYCLES = 10
-LOCK_TOLERANCE = 0.01   # the tank at the lock point within 1% of 3.84 GHz, well inside a band step
-# 15 judged periods end at 16 edges, which hold every history of the decks' 16-period s sequence
+LOCK_TOLERANCE = 0.01   # the tank at the lock point within 1% of 3.84 GHz, about half a band step
+# 15 judged periods have 16 edges, which hold every history of the decks' 16-period s sequence
 LOCK_PERIODS = 15
 
 
@@ -130,11 +130,11 @@ def power_up(env, folder, level, frequency, name="power_up"):
     time = data["time"]
     if time[-1] < 0.999 * POWER_UP_END:
         raise spice.SimulationError(f"power-up run stopped at {time[-1]:.4e} s")
-    for name in BIAS_OUTPUTS:
-        last = data[name][-1]
-        drift = last - np.interp(POWER_UP_END - 50e-9, time, data[name])
+    for output in BIAS_OUTPUTS:
+        last = data[output][-1]
+        drift = last - np.interp(POWER_UP_END - 50e-9, time, data[output])
         if last < BIAS_ON or abs(drift) > BIAS_DRIFT:
-            raise spice.SimulationError(f"the bias has not settled by the end of the power-up run: {name} is "
+            raise spice.SimulationError(f"the bias has not settled by the end of the power-up run: {output} is "
                                         f"{last:.4f} V and moved {drift * 1e3:+.2f} mV in its last 50 ns")
     return folder / "startup.ic", cost
 

@@ -194,46 +194,47 @@ of the period that the edge ends and the s of the period before it. The
 counters load s at the div edge that starts a period, so a period's s is the
 one sampled at its first edge. In the tt run at 4.4 GHz below, the delays
 grouped by the s of the period that ends at the edge scatter by 1.5 ps rms,
-and grouped by the s loaded at the edge by 11.3 ps. The decks' LFSR lets in its all-zero state, so any 16
-periods hold all 16 histories.
+and grouped by the s loaded at the edge by 11.3 ps. The decks' LFSR lets in
+its all-zero state, so any 16 periods hold all 16 histories. Mismatch samples
+leave the lock-point run out.
 
-``signoff sim signoff/gerspan.toml divider --corner tt`` (extracted prescaler,
-schematic of every other block) gave these delays, in ps from the mean of the
-16 histories, at the lock point (band 4, vtune 1.310 V):
+``signoff sim signoff/gerspan.toml divider`` at tt and at ss_hot (extracted
+prescaler, schematic of every other block) gave these delays at the lock point,
+in ps from the mean of the 16 histories:
 
-.. list-table::
-   :header-rows: 1
+==========  ==  ======  =======
+Previous s  s   tt      ss_hot
+==========  ==  ======  =======
+0           0    +12.3    +14.8
+0           1    +10.0    +12.3
+0           2     +1.5     +1.7
+0           3    -19.4    -24.0
+1           0    +11.1    +13.2
+1           1     +8.6    +11.2
+1           2     -0.7     -0.8
+1           3    -21.7    -27.1
+2           0    +12.8    +15.7
+2           1     +9.6    +12.7
+2           2     +1.7     +1.7
+2           3    -18.2    -22.3
+3           0     +8.9    +11.3
+3           1     +5.9     +7.6
+3           2     -1.0     -1.6
+3           3    -21.3    -26.5
+==========  ==  ======  =======
 
-   * - Previous s
-     - s = 0
-     - s = 1
-     - s = 2
-     - s = 3
-   * - 0
-     - +12.3
-     - +10.0
-     - +1.5
-     - -19.4
-   * - 1
-     - +11.1
-     - +8.6
-     - -0.7
-     - -21.7
-   * - 2
-     - +12.8
-     - +9.6
-     - +1.7
-     - -18.2
-   * - 3
-     - +8.9
-     - +5.9
-     - -1.0
-     - -21.3
+The same runs gave these spreads (peak to peak over the 16 histories):
 
-The spread is 34.5 ps there and 33.2 ps at 4.4 GHz, and 32.4 to 33.3 ps over
-the five mismatch samples at 4.4 GHz. Every edge lies within 0.2 to 0.3 ps rms
-of its history's mean. A fit of the same waveforms (the tt runs repeated by
-hand, with the same figures) to the prescaler cycles that divided by 9 gives
+=======  ===============  ==================  ===================  =====================
+Corner   Lock point       At the lock point   At 4.4 GHz           At 4.4 GHz, 5 samples
+=======  ===============  ==================  ===================  =====================
+tt       band 4, 1.310 V  34.5 ps             33.2 ps              32.4 to 33.3 ps
+ss_hot   band 6, 1.498 V  42.8 ps             41.1 ps              39.9 to 41.4 ps
+=======  ===============  ==================  ===================  =====================
+
+Every edge lies within 0.2 to 0.6 ps rms of its history's mean. A fit of the
+same waveforms (the tt runs repeated by hand, with the same figures) to the
+prescaler cycles that divided by 9 gives
 -18.7 ps for a divide-by-9 in the last prescaler cycle before the edge and
 -8.2 ps one cycle back at 4.4 GHz (-20.5 and -7.9 ps at the lock point), with
 0.6 ps rms left.
@@ -246,18 +247,21 @@ noise source. The PFD compares the div edge with the reference, so each
 period's delay adds to the phase error. s follows the MASH 1-1, whose noise
 lies at high frequencies, and a delay that follows s linearly would stay
 there. The table is far from linear in s (steps of about 3, 8 and 20 ps from
-one s to the next), so the delay takes products of successive s values,
-whose spectrum is not shaped, and folds the MASH noise into the loop band.
-The design review (section "Review of the drawn prescaler and the flow",
-finding D23) traced most of it to the AC-coupled output stage of the
+one s to the next), so the delay holds terms that the modulator does not
+shape, and they fold the MASH noise into the loop band. The design review
+(Design review of the plan, section "Review of the drawn prescaler and the
+flow", finding D23) traced most of it to the AC-coupled output stage of the
 prescaler and estimated 1.1 ps at tt and 1.4 ps at ss_hot of added jitter
-(estimate, model). The fix in the plan is a DC-coupled differential output
-stage, with the spread at the lock point at most 4 ps at every corner.
+(estimate, model). The plan (Gerspan architecture, section "Revision after
+the drawn prescaler and the flow") makes that stage DC-coupled and
+differential, and holds the spread at the lock point to at most 4 ps at every
+corner.
 gerspan/divider_history.py gives the same lock-point run to the model bench,
 which adds each period's delay to its MASH phase in the jitter estimate.
 
-The lock-point run (tank, power-up and clocked runs) takes 30,965 steps at tt.
-In that signoff run it took 1,165 CPU s (37.6 ms a step, with about twice as
-many jobs as cores on the machine), and a run by hand one period longer took
-505 CPU s (15.6 ms a step). The band search before it adds three or more short
-tank runs of about 1,400 steps each. Status: open.
+The lock-point run (tank, power-up and clocked runs) takes 30,965 steps at tt
+and 30,953 at ss_hot. In those signoff runs it took 1,165 and 879 CPU s (37.6
+and 28.4 ms a step, with about twice as many jobs as cores on the machine),
+and a run by hand at tt one period longer took 505 CPU s (15.6 ms a step). The
+band search before it takes three short tank runs of about 1,400 steps each at
+tt and five at ss_hot. Status: open.
