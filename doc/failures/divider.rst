@@ -183,45 +183,49 @@ in the clocked run, although every one counted right. The run stopped at
 Div edge moves with the modulus history
 ---------------------------------------
 
-The div edge does not come a fixed time after the input edge that the
-divider counts. Its delay moves with the moduli of the last two periods, by
-34 ps peak to peak at the lock point at tt. The divider bench measures it in
-its nominal run at 4.4 GHz and in a second clocked run at the lock point
-(3.84 GHz, the band and vtune that its own short tank runs find at the
-corner). Each div edge is taken against the edge of an ideal divider that
-counts the same input cycles, and the delays are averaged by history: the s
-of the period that the edge ends and the s of the period before it. The
-counters load s at the div edge that starts a period, so a period's s is the
-one sampled at its first edge. In the tt run at 4.4 GHz below, the delays
-grouped by the s of the period that ends at the edge scatter by 1.5 ps rms,
-and grouped by the s loaded at the edge by 11.3 ps. The decks' LFSR lets in
-its all-zero state, so any 16 periods hold all 16 histories. Mismatch samples
-leave the lock-point run out.
+The div edge does not come a fixed time after the input edge that the divider
+counts. Its delay moves with the moduli of the last two periods, by 34 ps peak
+to peak at the lock point at tt. The divider bench measures it in its nominal
+run at 4.4 GHz and in a second clocked run at the lock point (3.84 GHz, the
+band and vtune that its own short tank runs find at the corner). Each div edge
+is taken against the edge of an ideal divider that counts the same input
+cycles, and the delays are averaged by history: the s of the period that the
+edge ends and the s of the period before it. The counters load s at the div
+edge that starts a period, so a period's s is the one sampled at its first
+edge. In the tt run at 4.4 GHz below, the delays grouped by the s of the
+period that ends at the edge scatter by 1.5 ps rms, and grouped by the s
+loaded at the edge by 11.3 ps. A plain 4-bit LFSR never reaches its all-zero
+state, so its s sequence never holds s = 0 twice in a row and the history
+(0, 0) would be missing. The decks' LFSR lets that state in after 0001, so any
+16 periods hold all 16 histories. Mismatch samples leave the lock-point run
+out.
 
-``signoff sim signoff/gerspan.toml divider`` at tt and at ss_hot (extracted
-prescaler, schematic of every other block) gave these delays at the lock point,
-in ps from the mean of the 16 histories:
+``signoff sim signoff/gerspan.toml divider`` at tt and at ss_hot gave these
+delays at the lock point, in ps from the mean of the 16 histories, with the
+prescaler extracted and every other block on its schematic. The ff_cold column
+comes from the same bench run by hand with signoff's netlist and a header of the
+same form for ff_cold, nominal run only:
 
-==========  ==  ======  =======
-Previous s  s   tt      ss_hot
-==========  ==  ======  =======
-0           0    +12.3    +14.8
-0           1    +10.0    +12.3
-0           2     +1.5     +1.7
-0           3    -19.4    -24.0
-1           0    +11.1    +13.2
-1           1     +8.6    +11.2
-1           2     -0.7     -0.8
-1           3    -21.7    -27.1
-2           0    +12.8    +15.7
-2           1     +9.6    +12.7
-2           2     +1.7     +1.7
-2           3    -18.2    -22.3
-3           0     +8.9    +11.3
-3           1     +5.9     +7.6
-3           2     -1.0     -1.6
-3           3    -21.3    -26.5
-==========  ==  ======  =======
+==========  ==  ======  =======  =======
+Previous s  s   tt      ss_hot   ff_cold
+==========  ==  ======  =======  =======
+0           0    +12.3    +14.8     +8.2
+0           1    +10.0    +12.3     +7.5
+0           2     +1.5     +1.7     +2.2
+0           3    -19.4    -24.0    -15.2
+1           0    +11.1    +13.2     +7.4
+1           1     +8.6    +11.2     +6.1
+1           2     -0.7     -0.8     +0.6
+1           3    -21.7    -27.1    -16.8
+2           0    +12.8    +15.7     +8.8
+2           1     +9.6    +12.7     +7.0
+2           2     +1.7     +1.7     +2.7
+2           3    -18.2    -22.3    -14.3
+3           0     +8.9    +11.3     +6.2
+3           1     +5.9     +7.6     +4.8
+3           2     -1.0     -1.6     +1.0
+3           3    -21.3    -26.5    -16.2
+==========  ==  ======  =======  =======
 
 The same runs gave these spreads (peak to peak over the 16 histories):
 
@@ -230,14 +234,14 @@ Corner   Lock point       At the lock point   At 4.4 GHz           At 4.4 GHz, 5
 =======  ===============  ==================  ===================  =====================
 tt       band 4, 1.310 V  34.5 ps             33.2 ps              32.4 to 33.3 ps
 ss_hot   band 6, 1.498 V  42.8 ps             41.1 ps              39.9 to 41.4 ps
+ff_cold  band 1, 1.485 V  25.6 ps             24.7 ps              not run
 =======  ===============  ==================  ===================  =====================
 
-Every edge lies within 0.2 to 0.6 ps rms of its history's mean. A fit of the
+Every edge lies within 0.1 to 0.6 ps rms of its history's mean. A fit of the
 same waveforms (the tt runs repeated by hand, with the same figures) to the
-prescaler cycles that divided by 9 gives
--18.7 ps for a divide-by-9 in the last prescaler cycle before the edge and
--8.2 ps one cycle back at 4.4 GHz (-20.5 and -7.9 ps at the lock point), with
-0.6 ps rms left.
+prescaler cycles that divided by 9 gives -18.7 ps for a divide-by-9 in the
+last prescaler cycle before the edge and -8.2 ps one cycle back at 4.4 GHz
+(-20.5 and -7.9 ps at the lock point), with 0.6 ps rms left.
 
 The count is not disturbed. A period counts wrong only when its length lies
 more than 0.35 input cycles from the commanded modulus (Crossings: design
@@ -248,20 +252,21 @@ period's delay adds to the phase error. s follows the MASH 1-1, whose noise
 lies at high frequencies, and a delay that follows s linearly would stay
 there. The table is far from linear in s (steps of about 3, 8 and 20 ps from
 one s to the next), so the delay holds terms that the modulator does not
-shape, and they fold the MASH noise into the loop band. The design review
-(Design review of the plan, section "Review of the drawn prescaler and the
-flow", finding D23) traced most of it to the AC-coupled output stage of the
-prescaler and estimated 1.1 ps at tt and 1.4 ps at ss_hot of added jitter
-(estimate, model). The plan (Gerspan architecture, section "Revision after
-the drawn prescaler and the flow") makes that stage DC-coupled and
-differential, and holds the spread at the lock point to at most 4 ps at every
-corner.
-gerspan/divider_history.py gives the same lock-point run to the model bench,
-which adds each period's delay to its MASH phase in the jitter estimate.
+shape, and they fold the MASH noise into the loop band. The review of the
+drawn prescaler (Design review of the plan, section "Review of the drawn
+prescaler and the flow", finding D23) traced most of it to the AC-coupled
+output stage of the prescaler and estimated 1.1 ps at tt and 1.4 ps at ss_hot
+of added jitter (estimate, model). The plan (Gerspan architecture, section
+"Revision after the drawn prescaler and the flow") makes that stage DC-coupled
+and differential, and holds the spread at the lock point to at most 4 ps at
+every corner. gerspan/divider_history.py makes the same lock-point run for the
+model bench, whose jitter estimate is to add each period's delay to the MASH
+twin's phase.
 
-The lock-point run (tank, power-up and clocked runs) takes 30,965 steps at tt
-and 30,953 at ss_hot. In those signoff runs it took 1,165 and 879 CPU s (37.6
-and 28.4 ms a step, with about twice as many jobs as cores on the machine),
-and a run by hand at tt one period longer took 505 CPU s (15.6 ms a step). The
-band search before it takes three short tank runs of about 1,400 steps each at
-tt and five at ss_hot. Status: open.
+The lock-point run (tank, power-up and clocked runs) takes 30,965 steps at tt,
+30,953 at ss_hot and 30,984 at ff_cold. In the signoff runs it took 1,165 and
+879 CPU s (37.6 and 28.4 ms a step, with about twice as many jobs as cores on
+the machine), and 653 CPU s at ff_cold by hand (21.1 ms a step). A run by hand
+at tt one period longer took 505 CPU s (15.6 ms a step). The band search
+before it took three short tank runs of about 1,400 steps each at tt, six at
+ss_hot and five at ff_cold. Status: open.
