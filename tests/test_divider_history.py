@@ -186,3 +186,34 @@ def test_lock_point_out_of_reach_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(divider_history, "tank_frequency", Tank(3.0e9))
     with pytest.raises(MeasureError):
         divider_history.lock_point({}, tmp_path)
+
+
+def fake_runs(monkeypatch, s_values, frequency=3.841e9):
+    monkeypatch.setattr(divider_history, "tank",
+                        lambda env, folder, band, vtune, name: (0.24, 2.89, frequency, (3000, 40.0)))
+    monkeypatch.setattr(divider_history, "power_up",
+                        lambda env, folder, level, frequency, name: (folder / "startup.ic", (3300, 45.0)))
+    data = waveforms(s_values, lambda before, after: -20e-12 * (after == 3))
+    monkeypatch.setattr(divider_history, "clocked", lambda *arguments: (data, (25000, 400.0)))
+
+
+def test_measure_gives_every_history(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, lfsr(20))
+    result = divider_history.measure({"vdd": 1.2}, tmp_path, 4, 1.31)
+    assert sorted(result) == ["cpu", "delays", "spread", "steps"]
+    assert len(result["delays"]) == 16
+    assert result["spread"] == pytest.approx(20e-12, abs=0.5e-12)
+    assert result["delays"][(2, 3)] < -14e-12 < 4e-12 < result["delays"][(3, 0)]
+    assert result["steps"] == 31300 and result["cpu"] == pytest.approx(485.0)
+
+
+def test_measure_refuses_a_missing_history(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, lfsr(20, every_state=False))
+    with pytest.raises(MeasureError):
+        divider_history.measure({"vdd": 1.2}, tmp_path, 4, 1.31)
+
+
+def test_measure_refuses_a_tank_off_the_lock_point(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, lfsr(20), frequency=3.76e9)
+    with pytest.raises(MeasureError):
+        divider_history.measure({"vdd": 1.2}, tmp_path, 3, 1.31)
