@@ -1,4 +1,5 @@
-"""Divider bench: prescaler and counters at 4.4 GHz on the tank's smallest swing, s changing between periods."""
+"""Divider bench: prescaler and counters at 4.4 GHz on the tank's smallest swing, s changing between periods, and
+the div edge's delay against the modulus history there and at the lock point."""
 
 import argparse
 import concurrent.futures
@@ -10,7 +11,8 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from gerspan import divider_history, spice  # noqa: E402
-from gerspan.divider_history import COLUMNS, clocked, lock_point, lock_run, log, power_up, snapshot, tank  # noqa: E402,F401
+from gerspan.divider_history import (COLUMNS, clocked, lock_point, lock_run, log, power_up,  # noqa: E402,F401
+                                     snapshot, tank)
 from gerspan.divider_measure import MeasureError, half_swing, modulus_margins, rising_edges  # noqa: E402
 
 FREQUENCY = 4.4e9

@@ -194,7 +194,8 @@ def report(delays, suffix=""):
     log(f"spread {delays['spread'] * 1e12:.2f} ps peak to peak, {delays['residual_rms'] * 1e12:.2f} ps rms about "
         f"the history means")
     if delays["missing"]:
-        log("histories absent from the run: " + ", ".join(f"({before}, {after})" for before, after in delays["missing"]))
+        absent = ", ".join(f"({before}, {after})" for before, after in delays["missing"])
+        log(f"histories absent from the run: {absent}")
 
 
 def lock_run(env, folder, band, vtune):

@@ -137,7 +137,8 @@ def waveforms(s_values, delay, step=PERIOD / 40):
     data = {"time": time, "clock": np.sin(2 * np.pi * time / PERIOD), "div": np.zeros_like(time),
             "s0": np.zeros_like(time), "s1": np.zeros_like(time)}
     for k, edge in enumerate(edges):
-        pulse = np.minimum(np.clip((time - edge) / 30e-12 + 0.5, 0, 1), np.clip((edge + 8 * PERIOD - time) / 30e-12, 0, 1))
+        rise = np.clip((time - edge) / 30e-12 + 0.5, 0, 1)
+        pulse = np.minimum(rise, np.clip((edge + 8 * PERIOD - time) / 30e-12, 0, 1))
         data["div"] = np.maximum(data["div"], 1.2 * pulse)
         value = s_values[min(k + 1, len(s_values) - 1)]
         later = time >= edge + 12 * PERIOD
