@@ -218,3 +218,12 @@ def test_measure_refuses_a_tank_off_the_lock_point(monkeypatch, tmp_path):
     fake_runs(monkeypatch, lfsr(20), frequency=3.76e9)
     with pytest.raises(MeasureError):
         divider_history.measure({"vdd": 1.2}, tmp_path, 3, 1.31)
+
+
+def test_report_prints_only_the_histories_present(capsys):
+    s_values = lfsr(30, every_state=False)
+    divider_history.report(history_delays(*record(s_values, lambda before, after: 3e-12 * before), s_values), "_lock")
+    out, err = capsys.readouterr()
+    assert "delay_lock_s00_ps" not in out and "delay_lock_s01_ps" in out
+    assert "delay_histories_lock = 15" in out and "delay_spread_lock_ps = 9" in out
+    assert "absent" in err and "(0, 0)" in err
