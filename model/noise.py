@@ -348,7 +348,7 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     """
     n = f_target / parameters.f_ref if n is None else n
     kvco = parameters.kvco(band, vtune)
-    icp = parameters.icp_up[code]
+    icp = parameters.charge_slope(code)
     log(f"jitter estimate: band {band}, vtune {vtune:.3f} V, pump code {code}, Kvco {kvco / 1e6:.1f} MHz/V, "
         f"N {n:.3f}")
 
