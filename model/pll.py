@@ -92,6 +92,7 @@ class Loop:
         self.next_ref = 1
         self.remaining = None       # oscillator cycles left in the present divider period
         self.modulus = None
+        self.divider_time = None    # a placed divider edge, which ends the present period whatever its count
         self.cycles = 0.0           # oscillator cycles since time zero
 
         # PFD
@@ -120,6 +121,25 @@ class Loop:
         p = self.parameters
         return p.icp_up[self.icp] * self.up_current - p.icp_dn[self.icp] * self.dn_current - p.bleed[self.icp]
 
+    def start(self, state, lead, divider_edge):
+        """Free the pump with the filter nodes at state (out, c1, vtune), lead before the next reference
+        edge, and place the next divider edge divider_edge after that reference edge (negative when the
+        divider comes first). The divider counts its modulus from that edge on."""
+        state = np.array(state, dtype=float)
+        if state.shape != (3,) or not np.all(np.isfinite(state)):
+            raise ValueError(f"filter state {state} is not three voltages")
+        if not 0 < lead <= self.period or not abs(divider_edge) < self.period / 2:
+            raise ValueError(f"start {lead} s before the reference with the divider {divider_edge} s from it "
+                             "lies outside one period")
+        reference = self.next_ref * self.period
+        if reference + divider_edge < reference - lead:
+            raise ValueError("the placed divider edge comes before the start")
+        self.state = state
+        self.pre_en = False
+        self.time = reference - lead
+        self.divider_time = reference + divider_edge
+        self.remaining = 0.0
+
     # filter and oscillator over one interval
 
     def _evolve(self, h):
@@ -140,6 +160,9 @@ class Loop:
         """Time from now to the next divider edge if it comes within horizon, else None."""
         if self.pd or self.remaining is None:
             return None
+        if self.divider_time is not None:
+            h = max(self.divider_time - self.time, 0.0)
+            return h if h <= horizon else None
         if self.remaining <= 0:
             return 0.0
         _, cycles = self._evolve(horizon)
@@ -185,6 +208,9 @@ class Loop:
             self._both_set()
 
     def _divider_edge_event(self, modulus):
+        if self.divider_time is not None:
+            self.divider_time = None
+            self.remaining = 0.0
         self.remaining += modulus
         self.modulus = modulus
         if self.reset_time is None and not self.dn_set:
@@ -246,7 +272,7 @@ class Loop:
             t_next = max(min(candidates), self.time)
             h = self._divider_edge(t_next - self.time)
             if h is not None:
-                self._move(h)
+                self._move(h, exact=self.divider_time)
                 divider_edges.append(self.time)
                 self._divider_edge_event(modulus)
                 continue
