@@ -441,10 +441,24 @@ def settling_run(env, vvp, preset, cvar):
         raise SimulationError(f"settling: stopped at {data['time'][-1]:.4e} s of {stop:.4e} s")
 
     time, half = data["time"], env["vdd"] / 2
-    t_ref, error = phase_error(rising(time, data["ref"], half), rising(time, data["div"], half), RELEASE, time[-1])
+    ref, div = rising(time, data["ref"], half), rising(time, data["div"], half)
+    t_ref, error = phase_error(ref, div, RELEASE, time[-1])
     settled = measure.settled_value(error, WINDOW)
     wrong, _ = signs(time, data["i(vpump_sense)"], t_ref, error - settled)
     write_phase_error(env["dir"] / "phase_error.csv", t_ref, error, time, data["vtune"])
+
+    # The model starts from the filter as the pump is freed and the oscillator as the deck has it. The
+    # divider edge that meets the first reference edge after the release loads the modulator's code
+    # registered one cycle earlier.
+    freed = RELEASE + EDGE
+    deck_values = parameters(text)
+    oscillator = tuple(float(deck_values[name]) for name in ("f0", "kvco", "vtune0"))
+    state = [float(np.interp(freed, time, data[name])) for name in ("cpout", "xfilter.c1", "vtune")]
+    first_div = t_ref[0] + error[0]
+    start = {"state": state, "lead": float(t_ref[0] - freed), "phase_error": float(error[0]),
+             "codes_before": int(np.count_nonzero(ref < t_ref[0])) - 1, "oscillator": oscillator,
+             "frequency": oscillator[0] + oscillator[1] * (state[2] - oscillator[2]),
+             "divider": div[div >= first_div - EDGE]}
     return {
         "lock_error": measure.lock_error(error, WINDOW, AVERAGE),
         "drift": measure.drift(t_ref, error, WINDOW, AVERAGE),
@@ -456,6 +470,7 @@ def settling_run(env, vvp, preset, cvar):
         "vtune": float(np.mean(data["vtune"][time >= time[-1] - WINDOW * T_REF])),
         "t_ref": t_ref,
         "error": error,
+        "start": start,
         "data": data,
         "steps": steps,
         "cpu": cpu,
@@ -581,15 +596,26 @@ def block_measurements(env):
 
 
 def model_comparison(parameters, preset, settling):
-    """The model on the settling run's 0.5 ns phase step from the measured start frequency.
+    """The model from the settling run's own state at the pump's release, over the same cycles.
 
-    The model runs at the transistor runs' pump code, whatever ICP table the model bench programs.
+    The model runs at the transistor runs' pump code, whatever ICP table the model bench programs. The
+    run's divider periods, counted in oscillator cycles, must follow the modulator's twin from the
+    start's position.
     """
     from model import compare
     same = copy.copy(parameters)
     same.icp_table = [ICP_CODE] * len(parameters.icp_table)
+    begin = settling["start"]
+    f0, kvco, vtune0 = begin["oscillator"]
+    start = compare.Start(band=preset["band"], tap=preset["tap"], state=tuple(begin["state"]), lead=begin["lead"],
+                          phase_error=begin["phase_error"], codes_before=begin["codes_before"],
+                          oscillator=lambda band, vtune: f0 + kvco * (vtune - vtune0))
+    data = settling["data"]
+    counts = compare.divider_counts(data["time"], data["vtune"], begin["divider"], start.oscillator)
+    residual = compare.check_modulator(counts, start)
     times = settling["t_ref"] - settling["t_ref"][0]
-    return compare.model_error(times, settling["error"], same, preset["band"], preset["frequency"], PHASE_STEP)
+    return dict(compare.model_error(times, settling["error"], same, start), count_residual=residual,
+                periods=len(counts))
 
 
 def main(env=None):
@@ -644,6 +670,14 @@ def main(env=None):
     figure("settling_late_cycles", settling["late"])
     figure("settling_final_vtune_v", settling["vtune"])
     figure("settling_cycles", SETTLING_CYCLES)
+    begin = settling["start"]
+    figure("model_start_cpout_v", begin["state"][0])
+    figure("model_start_c1_v", begin["state"][1])
+    figure("model_start_vtune_v", begin["state"][2])
+    figure("model_start_offset_mhz", (begin["frequency"] - F_TARGET) / 1e6)
+    figure("model_start_phase_error_ps", begin["phase_error"] * 1e12)
+    figure("model_start_lead_ns", begin["lead"] * 1e9)
+    figure("model_start_codes_before", begin["codes_before"])
 
     # transistor runs
     figure("count_errors", locked["count_errors"])
@@ -679,10 +713,19 @@ def main(env=None):
     figure("blocks_steps", sum(entry[1] for entry in totals))
     figure("blocks_cpu_s", sum(entry[2] for entry in totals))
     comparison = model_comparison(parameters, preset, settling)
-    for name in ("first_crossing", "overshoot", "settling"):
-        unit, scale = ("ps", 1e12) if name == "overshoot" else ("us", 1e6)
-        figure(f"transistor_{name}_{unit}", comparison["measured"][name] * scale)
-        figure(f"model_{name}_{unit}", comparison["model"][name] * scale)
+    figure("model_divider_periods", comparison["periods"])
+    figure("model_divider_count_residual", comparison["count_residual"])
+    for side, features in (("transistor", comparison["measured"]), ("model", comparison["model"])):
+        figure(f"{side}_initial_ps", features["initial"] * 1e12)
+        figure(f"{side}_crosses", int(features["overshoots"]))
+        figure(f"{side}_overshoot_ps", features["overshoot"] * 1e12)
+        for name in ("first_crossing", "settling"):
+            if features[name] is not None:
+                figure(f"{side}_{name}_us", features[name] * 1e6)
+    for reason in comparison["failures"]:
+        log(f"model comparison fails: {reason}")
+    figure("model_compare_failures", len(comparison["failures"]))
+    figure("model_shape_error_pct", comparison["shape_error_pct"])
     figure("model_error_pct", comparison["model_error_pct"])
     figure("wall_s", clock.monotonic() - started)
 

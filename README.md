@@ -224,8 +224,13 @@ on transistors at tt by hand:
    settling run's final voltages, the pump free from the start, and the reference placed so that the PFD
    sees the settled offset plus the 156 ps mean of the modulator's dither from reset. They give
    count_errors, wrong_sign (charge through a 0 V source in series with the pump output) and power_mw.
-4. The model bench's block measurements run beside the chain, and the model then runs the same 0.5 ns step
-   from the measured start frequency, which gives model_error_pct.
+4. The model bench's block measurements run beside the chain. The model then starts from the settling
+   run's own state as the pump is released: cpout, C1 and vtune read from the run's record, the deck's
+   linear oscillator, the first divider edge at the phase error the run measured there, and the modulator
+   at the same place in its sequence (checked against the run's divider periods counted in oscillator
+   cycles). It runs the same 300 cycles, which gives model_error_pct from the three step features and
+   model_shape_error_pct, the largest difference between the two responses in percent of the run's
+   initial error. model/compare.py states when a response counts as crossing, overshooting or settling.
 
 Phase error is measured from its settled value, because the bleed (12% of Icp) holds the locked PFD about
 0.5 ns away from zero.
