@@ -1,22 +1,4 @@
-"""The model against a transistor run on the response to the same phase step from the same start.
-
-Each response is taken from its own settled value, the mean of its last WINDOW cycles, and smoothed
-over AVERAGE cycles, which takes out most of the modulator's dither at N = 25.6. Its initial error is
-the first smoothed value. We compare three features, and a feature is either had or lacked:
-
-- The response crosses when it goes beyond its settled value, on the far side from its initial error,
-  by more than SHARE of that error before the final window. Its first crossing is then where it first
-  reaches the settled value. A response that stays within that share on the far side has no crossing,
-  although its smoothed record may touch the settled value inside the final window.
-- Its overshoot is its largest excursion on the far side. It counts only when the response crosses, so
-  an overshoot below SHARE of the initial error is none.
-- It settles when it stays within SHARE of its initial error from some cycle before the final window on.
-
-Both lacking a feature agree in it, and no difference is taken. One having it and the other lacking it
-fails the comparison, and so do initial errors of opposite sign, a far-side excursion beyond the share
-that first comes inside the final window and a response that does not settle before it. A failure
-counts as a difference of FAILED percent, so the row reads above its limit.
-"""
+"""The model against a transistor run on the response to the same phase step from the same start."""
 
 import dataclasses
 from typing import Callable
@@ -49,7 +31,8 @@ def _record(times, error, window=WINDOW):
 
 
 def smoothed(times, error, average=AVERAGE, window=WINDOW):
-    """The record from its settled value, as means over average cycles, and the mean time of each."""
+    """The record from its settled value (the mean of its last window cycles) as means over average
+    cycles, which take out most of the modulator's dither at N = 25.6, and the mean time of each."""
     times, error = _record(times, error, window)
     kernel = np.ones(average) / average
     return (np.convolve(times, kernel, mode="valid"),
@@ -60,8 +43,20 @@ def step_features(times, error, average=AVERAGE, window=WINDOW):
     """Initial error, first crossing, overshoot and 5% settling time of a phase-error record after a step.
 
     times are the reference edges from the first one after the step (s), error the PFD error of each (s).
-    first_crossing and settling are None when the response lacks them, and overshoot is then reported
-    but not had. undecided names what the rules cannot settle.
+    The record is taken from its settled value and smoothed (see smoothed), and its initial error is the
+    first smoothed value. A feature is either had or lacked:
+
+    - The response crosses when it goes beyond its settled value, on the far side from its initial error,
+      by more than SHARE of that error before the final window. Its first crossing is then where it
+      first reaches the settled value. A response that stays within that share on the far side has no
+      crossing, although its smoothed record may touch the settled value inside the final window.
+    - Its overshoot is its largest excursion on the far side, and it is had only when the response
+      crosses, so an overshoot below SHARE of the initial error is none.
+    - It settles when it stays within SHARE of its initial error from some cycle before the final window.
+
+    first_crossing and settling are None when lacked. undecided names what these rules cannot settle:
+    a far-side excursion beyond the share that first comes inside the final window, or no settling
+    before it.
     """
     t, x = smoothed(times, error, average, window)
     initial = float(x[0])
@@ -95,9 +90,12 @@ def step_features(times, error, average=AVERAGE, window=WINDOW):
 def compare(times, error, model_times, model_error):
     """Largest relative difference (%) of the model from the transistor record in the three features.
 
-    Both records are taken cycle by cycle from their first reference edge after the step. Returns the
-    features of both, the difference in each, the failures and the shape error: the largest difference
-    between the two smoothed responses over the record, in percent of the transistor's initial error.
+    Both records are taken cycle by cycle from their first reference edge after the step. Both lacking a
+    feature agree in it, and no difference is taken. One having it and the other lacking it fails the
+    comparison, and so do initial errors of opposite sign and anything undecided in either record. A
+    failure counts as FAILED percent, so the row reads above its limit. Returns the features of both,
+    the difference in each, the failures and the shape error: the largest difference between the two
+    smoothed responses over the record, in percent of the transistor's initial error.
     """
     measured = step_features(times, error)
     modelled = step_features(model_times, model_error)
