@@ -274,3 +274,46 @@ The first divider edge then comes three prescaler cycles after the start
 (8.0 ns at tt), and the first period counted 25 in a hand run of the same
 deck. The start-up cycle of the prescaler still counts one extra, but it now
 lies before the first divider edge that the PFD sees.
+
+The model compared from a different start
+-----------------------------------------
+
+The model's agreement with the settling run (41.8, 590.3 and 111.2% at tt,
+ss_hot and ff_cold in the CI of 00ada7a) was mostly a difference of start.
+The model started with every filter node at the vtune of the preset tap's
+trial frequency and its first divider edge 0.5 ns behind its own locked
+offset, while the settling run is released from the preset with cpout, C1
+and vtune apart and its oscillator elsewhere. At ss_hot (`signoff sim` of
+the loop bench at 1be8077, PFD, pump, filter and bias on the schematic) the
+pump was freed at 20.1 ns with cpout at 1.514 V, C1 at 1.431 V and vtune at
+1.512 V, which the deck's oscillator turns into 3.844 GHz (+4.10 MHz), and
+its first divider edge lagged by 887 ps, 363 ps from the settled offset. The model had started at the tap's 3.8367 GHz
+(-3.25 MHz).
+
+The metric also gave a verdict it could not back. Each response was taken
+from the mean of its last 64 cycles, so a response that approaches from one
+side could be found to cross that mean inside those cycles, and an overshoot
+of a few ps then divided a real one.
+
+The model now starts from the run's own state: the filter voltages at the
+release, the deck's linear oscillator, the first divider edge at the phase
+error the run measured and the twin of the modulator at the run's place in
+its sequence. The run's divider periods, counted in oscillator cycles from
+the vtune record, follow the twin in all 299 periods at tt and ss_hot
+(within 0.007 cycles). The first twelve phase errors of model and run then
+agree within 17 ps at tt and 5 ps at ss_hot. The comparison takes a crossing
+and an overshoot only when a response goes beyond its settled value by more
+than 5% of its initial error before the final window, and fails when one
+response has a feature the other lacks.
+
+On the settling records of those runs the model then differs by 3.7% at tt
+(overshoot 31.4 against 30.2 ps, first crossing 0.232 against 0.233 us,
+settling 0.420 against 0.433 us) and by less than 0.001% at ss_hot, where
+neither response crosses by the rule (the run reaches its settled value at
+0.260 us and goes 14.1 ps beyond it, the model at 0.287 us and 6.0 ps,
+against a 19.6 ps share) and both settle at 0.793 us. The largest difference
+between the two responses is 11.3% of the initial error at tt and 3.5% at
+ss_hot, most of it the 44 and 10 ps between the two settled offsets. The tt
+figures come from the comparison run by hand on the record of the tt run of
+4ff4c6d (schematic), whose own comparison stopped because model/compare.py changed while
+it ran. ff_cold has not been run with the new start.
