@@ -10,152 +10,35 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from gerspan import deck, vco_measure  # noqa: E402
-from gerspan.spice import SimulationError, bench_env, bench_main, figure, read_wrdata, run  # noqa: E402
+from gerspan import oscillator, spice, vco_measure  # noqa: E402
+from gerspan.spice import bench_env, bench_main, figure  # noqa: E402
 
 BANDS = range(8)
-LOW, CENTRE, HIGH = 0.5, 1.2, 1.9
-REACH_POINTS = (LOW, CENTRE, HIGH)
-GAIN_POINTS = (0.675, 0.85, 1.025, 1.375, 1.55, 1.725)
+LOW, CENTRE, HIGH = oscillator.LOW, oscillator.CENTRE, oscillator.HIGH
+REACH_POINTS = oscillator.REACH_POINTS
+GAIN_POINTS = oscillator.GAIN_POINTS
 DRIFT_POINTS = (LOW, CENTRE, HIGH)
-CIN_POINTS = (LOW, CENTRE, HIGH)
+CIN_POINTS = oscillator.CIN_POINTS
 TARGET = 3.84e9
 SPREAD_LOW = 3.8208e9
 SEARCH_TARGET = 0.5 * (TARGET + SPREAD_LOW)
 HOT, COLD = 125.0, -40.0
-# the decks' tap and gate vectors are those of seven varactor slices
-SLICES = 7
+SLICES = oscillator.SLICES
 WORKERS = 2
-KICK = 4e-3
-# The stops come at a fixed time for a given ramp, so a retry first moves the ramp. Ramps from 1 to 2 ns
-# moved the frequency by up to 0.7 MHz (band 1 at 1.2 V, ff process at 125 C).
-RETRIES_WITH = ((1.5e-9, 4e-3), (1e-9, 4e-3), (2e-9, 3.8e-3))
-RETRIES = []
-
-# A 4.5 ps step gives 50 steps a cycle at 4.4 GHz, enough for frequency; the trapezoidal rule reads
-# about 0.08% low there (3.77 GHz at ff_cold, against a 1.1 ps step), the same at every point. The
-# measurement takes MEASURE cycles from the first rising crossing after SETTLE, which lies after the
-# prescaler's supply ramp, and the run is long enough for them down to 3.2 GHz.
-STEP = 4.5e-12
-PRESCALER_RAMP = 2e-9
-SETTLE = 2.5e-9
-MEASURE = 10
-SLOWEST = 3.2e9
-STOP = SETTLE + (MEASURE + 2) / SLOWEST
-
-# in the order of the transient deck's wrdata
-GATES = [f"g{side}{k}" for k in range(SLICES) for side in "pn"]
-COLUMNS = ["outp", "outn", "bufp", "bufn", "icore", "tail", "bq1", "bq2", "bp", "bn", "buftail", "vtune", *GATES]
+RETRIES = oscillator.RETRIES
+COLUMNS, GATES = oscillator.COLUMNS, oscillator.GATES
+operating_deck, transient_deck = oscillator.operating_deck, oscillator.transient_deck
 
 
 def log(*text):
     print(*text, file=sys.stderr, flush=True)
 
 
-def check_temperature(text, temp, name):
-    """Every analysis in the log must have run at `temp`."""
-    try:
-        seen = [float(line.split("=")[1].split()[0]) for line in text.splitlines()
-                if line.startswith("Doing analysis at TEMP")]
-    except (IndexError, ValueError):
-        raise SimulationError(f"{name}: unreadable temperature line") from None
-    if not seen or any(abs(value - temp) > 1e-6 for value in seen):
-        raise SimulationError(f"{name}: analyses at {sorted(set(seen))} C, {temp:g} C asked")
-
-
-def operating_deck(env):
-    """Tank DC level, taps and small-signal vtune capacitance at the bias point, with the prescaler unpowered."""
-    return deck.fill("vco_operating", env, low=CIN_POINTS[0], centre=CIN_POINTS[1], high=CIN_POINTS[2],
-                     prescaler_ramp=PRESCALER_RAMP)
-
-
-def transient_deck(env, band, vtune, temp, kick=KICK, ramp=PRESCALER_RAMP):
-    # The drift runs keep the corner's process and supplies and set their own temperature, which
-    # overrides the header's; every log is checked for the temperature it ran at.
-    return deck.fill("vco_transient", env, temperature=temp, band0=band & 1, band1=band >> 1 & 1,
-                     band2=band >> 2 & 1, vtune=vtune, prescaler_ramp=float(f"{ramp:.3g}"),
-                     kick=float(f"{kick:.3g}"), step=STEP, stop=float(f"{STOP:.4e}"))
-
-
-def parse_log(text, key):
-    values = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0] == key:
-            try:
-                values[words[-2] if len(words) == 3 else ""] = float(words[-1])
-            except ValueError:
-                raise SimulationError(f"unreadable line: {line}") from None
-    if not values:
-        raise SimulationError(f"no {key} line in the log")
-    return values
-
-
-def measure_point(data, band, vtune, vdd33):
-    tank = data["outp"] - data["outn"]
-    crossings = vco_measure.rising_crossings(data["time"], tank)
-    settle = int(np.searchsorted(crossings, SETTLE))
-    try:
-        freq = vco_measure.frequency_from_crossings(data["time"], tank, settle, MEASURE)
-    except vco_measure.MeasurementError as error:
-        raise SimulationError(f"band {band} at {vtune} V: {error}") from None
-    window = (data["time"] >= crossings[settle]) & (data["time"] <= crossings[settle + MEASURE])
-    pick = {name: values[window] for name, values in data.items()}
-    core_vce = np.concatenate([pick["outp"] - pick["tail"], pick["outn"] - pick["tail"]])
-    buffer_vce = np.concatenate([pick["bufn"] - pick["buftail"], pick["bufp"] - pick["buftail"]])
-    gate_channel = [max(vco_measure.stress_peak(pick[f"gp{k}"], pick["vtune"]),
-                        vco_measure.stress_peak(pick[f"gn{k}"], pick["vtune"])) for k in range(SLICES)]
-    ground = np.zeros(np.count_nonzero(window))
-    gate_body = max(vco_measure.stress_peak(pick[gate], ground) for gate in GATES)
-    return {
-        "band": band, "vtune": vtune, "freq": freq,
-        "swing": np.ptp(tank[window]), "out": np.ptp(pick["bufp"] - pick["bufn"]),
-        "power": -np.mean(pick["icore"]) * vdd33,
-        "vce_dc": max(np.mean(core_vce), np.mean(buffer_vce)),
-        "vce_peak": max(np.max(core_vce), np.max(buffer_vce)),
-        "core_vbc": max(vco_measure.forward_peak(pick["bq1"], pick["outp"]),
-                        vco_measure.forward_peak(pick["bq2"], pick["outn"])),
-        "buffer_vbc": max(vco_measure.forward_peak(pick["bp"], pick["bufn"]),
-                          vco_measure.forward_peak(pick["bn"], pick["bufp"])),
-        "gate_channel": gate_channel,
-        "gate_body": gate_body,
-        "steps": data["time"].size,
-    }
-
-
-def simulate_point(env, folder, name, band, vtune, temp):
-    """One point in its own run. A point that stops with "timestep too small" is run again with another
-    prescaler ramp or start pulse, which changes its path but not its step. Returns the data file."""
-    try:
-        text = run(transient_deck(env, band, vtune, temp), folder / name, name)
-    except SimulationError:
-        log_path = folder / name / f"{name}.log"
-        text = log_path.read_text(errors="replace") if log_path.exists() else ""
-        if not vco_measure.failed_transients(text):
-            raise
-        for attempt, (ramp, kick) in enumerate(RETRIES_WITH, 1):
-            retry = f"{name}_retry{attempt}"
-            try:
-                text = run(transient_deck(env, band, vtune, temp, kick, ramp), folder / retry, retry)
-            except SimulationError as error:
-                log(f"{retry}: {error}")
-                continue
-            check_temperature(text, temp, retry)
-            RETRIES.append(retry)
-            return folder / retry / "point.txt"
-        raise SimulationError(f"{name}: point {(band, vtune)} stopped in every retry") from None
-    check_temperature(text, temp, name)
-    return folder / name / "point.txt"
-
-
 def simulate(env, points, tag, temp):
     """Run the points one after another, each in its own run under the tag's folder."""
     results = []
     for index, (band, vtune) in enumerate(points):
-        path = simulate_point(env, env["dir"] / tag, f"{tag}_{index}", band, vtune, temp)
-        result = measure_point(read_wrdata(path, COLUMNS), band, vtune, env["vdd33"])
-        result["temp"] = temp
-        results.append(result)
+        results.append(oscillator.point(env, env["dir"] / tag, f"{tag}_{index}", band, vtune, temp))
     return results
 
 
@@ -202,15 +85,6 @@ def main():
     env["dir"].mkdir(parents=True, exist_ok=True)
     temp = env["temp"]
 
-    # bias point and vtune capacitance
-    text = run(operating_deck(env), env["dir"] / "operating", "operating")
-    check_temperature(text, temp, "operating")
-    tank_dc = parse_log(text, "tank_dc")[""]
-    cin = parse_log(text, "cin")
-    if sorted(float(key) for key in cin) != sorted(CIN_POINTS):
-        raise SimulationError(f"vtune capacitance at {sorted(cin)} only")
-    cin_curve = [cin[key] for key in sorted(cin, key=float)]
-
     # every band at the ends and centre of the tuning range
     reach_points = [(band, vtune) for band in BANDS for vtune in REACH_POINTS]
     (reach_a, reach_b) = sweep(env, halves(reach_points, "reach", temp))
@@ -222,13 +96,18 @@ def main():
     lower = max(band for band in BANDS if band == 0 or table[band][CENTRE] <= SEARCH_TARGET)
     candidates = sorted({lower, min(lower + 1, max(BANDS))})
 
-    # gain along vtune in the lock band, and band search at both ends of the temperature range
-    gain, hot_search, cold_search = sweep(env, [
-        ([(lock_band, vtune) for vtune in GAIN_POINTS], "gain", temp),
-        ([(band, CENTRE) for band in candidates], "search_hot", HOT),
-        ([(band, CENTRE) for band in candidates], "search_cold", COLD),
-    ])
-    results += gain
+    # the lock band's description beside the band search at both ends of the temperature range, all of
+    # them on the same two slots
+    spice.SLOTS = spice.RunSlots(WORKERS)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+        lock = side.submit(oscillator.describe, env, lock_band, "gain",
+                           [result for result in results if result["band"] == lock_band])
+        hot_search, cold_search = sweep(env, [
+            ([(band, CENTRE) for band in candidates], "search_hot", HOT),
+            ([(band, CENTRE) for band in candidates], "search_cold", COLD),
+        ])
+        description = lock.result()
+    results += [result for result in description.results if (lock_band, result["vtune"]) not in measured(results)]
     hot_band = search(env, hot_search, HOT)
     cold_band = search(env, cold_search, COLD)
 
@@ -250,9 +129,9 @@ def main():
                              f"{result['power'] * 1e3:.3f}"])
 
     # lock point and gain
-    vtunes, freqs = curve(results, lock_band, temp)
-    lock_vtune = vco_measure.vtune_for(vtunes, freqs, TARGET)
-    spread_vtune = vco_measure.vtune_for(vtunes, freqs, SPREAD_LOW)
+    vtunes, freqs = (list(values) for values in zip(*description.points))
+    lock_vtune = description.vtune_for(TARGET)
+    spread_vtune = description.vtune_for(SPREAD_LOW)
     _, slopes = vco_measure.gain_segments(vtunes, freqs)
     mean_gain, spread = vco_measure.gain_spread(vtunes, freqs)
     below, above = vco_measure.reach_min(table, LOW, CENTRE, HIGH)
@@ -280,19 +159,19 @@ def main():
     figure("lock_band", lock_band)
     figure("lock_vtune_v", lock_vtune)
     figure("lock_spread_vtune_v", spread_vtune)
-    figure("kvco_lock_mhz_v", vco_measure.gain_at(vtunes, freqs, lock_vtune) / 1e6)
-    figure("cin_lock_pf", float(np.interp(lock_vtune, CIN_POINTS, cin_curve)) * 1e12)
+    figure("kvco_lock_mhz_v", description.gain(lock_vtune) / 1e6)
+    figure("cin_lock_pf", description.load(lock_vtune) * 1e12)
     figure("kvco_min_mhz_v", np.min(slopes) / 1e6)
     figure("kvco_max_mhz_v", np.max(slopes) / 1e6)
     figure("kvco_mean_mhz_v", mean_gain / 1e6)
     figure("kvco_spread_pct", 100 * spread)
-    figure("kvco_1v2_mhz_v", vco_measure.gain_at(vtunes, freqs, CENTRE) / 1e6)
-    figure("cin_min_pf", min(cin_curve) * 1e12)
-    figure("cin_max_pf", max(cin_curve) * 1e12)
+    figure("kvco_1v2_mhz_v", description.gain(CENTRE) / 1e6)
+    figure("cin_min_pf", min(load for _, load in description.cin) * 1e12)
+    figure("cin_max_pf", max(load for _, load in description.cin) * 1e12)
     figure("drift_margin_v", min(margins))
-    figure("tank_dc_v", tank_dc)
-    figure("tap_low_v", parse_log(text, "tap_low")[""])
-    figure("tap_high_v", parse_log(text, "tap_high")[""])
+    figure("tank_dc_v", description.tank_dc)
+    figure("tap_low_v", description.tap_low)
+    figure("tap_high_v", description.tap_high)
     figure("swing_vppd", min(result["swing"] for result in results))
     figure("swing_max_vppd", max(result["swing"] for result in results))
     figure("out_vppd", min(result["out"] for result in results))
