@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from gerspan import measure, spice  # noqa: E402
+from gerspan import measure, oscillator, spice  # noqa: E402
 from gerspan import behavioural  # noqa: E402
 from gerspan.deck import clock_points, fill, parameters  # noqa: E402
 from gerspan.spice import (ROOT, SimulationError, bench_env, bench_main, corner_env, figure, read_raw,  # noqa: E402
@@ -418,8 +418,16 @@ def signs(time, current, t_ref, from_settled):
     return measure.wrong_sign(from_settled[index], charge), len(index)
 
 
+def lock_oscillator(description):
+    """The description's lock point: the vtune that gives 3.84 GHz, the frequency there and the gain."""
+    vtune = description.vtune_for(F_TARGET)
+    return {"vtune": vtune, "frequency": description.frequency(vtune), "kvco": description.gain(vtune)}
+
+
 def settling_params(preset, cvar):
-    return {"f0": preset["frequency"], "kvco": preset["kvco"], "vtune0": preset["held"], "vstart": preset["held"],
+    # the oscillator of the description at the search's band, started from the vtune the preset held
+    lock = preset["oscillator"]
+    return {"f0": lock["frequency"], "kvco": lock["kvco"], "vtune0": lock["vtune"], "vstart": preset["held"],
             "cvar": cvar, "cycles": SETTLING_CYCLES, "step": SETTLING_STEP, "first_edge": FIRST_EDGE, "hold": RELEASE,
             "phase_step": PHASE_STEP}
 
@@ -615,10 +623,17 @@ def main(env=None):
         preset = find_preset(env, vvp, trials)
         cvar = float(np.interp(preset["lock_vtune"], middles, capacitances))
 
-        # settling run beside the first divider edge of a start at the fitted lock voltage
+        # the oscillator's description at the search's band beside the first divider edge of a start at
+        # the trials' lock voltage, then the settling run around that description
         estimate = preset_state(preset["lock_vtune"])
         estimate.update({"xpll.xcp.dummy": preset["lock_vtune"], "xpll.xcp.buffer_in": preset["lock_vtune"]})
         align = pool.submit(first_divider_edge, env, preset["band"], preset["tap"], vvp, estimate)
+        described = clock.monotonic()
+        description = oscillator.describe(env, preset["band"], "oscillator")
+        described = clock.monotonic() - described
+        preset["oscillator"] = lock_oscillator(description)
+        log(f"oscillator in band {preset['band']}: {preset['oscillator']['kvco'] / 1e6:.1f} MHz/V at "
+            f"{preset['oscillator']['vtune']:.4f} V")
         settle = pool.submit(settling_run, env, vvp, preset, cvar)
         first_div, align_steps, align_cpu = align.result()
         costs.add("align", align_steps, align_cpu)
@@ -663,6 +678,13 @@ def main(env=None):
     figure("lock_vtune_v", preset["lock_vtune"])
     figure("kvco_mhz_v", preset["kvco"] / 1e6)
     figure("vtune_load_pf", cvar * 1e12)
+
+    # the settling run's oscillator: the description at the search's band, beside the trials' own fit
+    figure("kvco_oscillator_mhz_v", preset["oscillator"]["kvco"] / 1e6)
+    figure("oscillator_lock_vtune_v", preset["oscillator"]["vtune"])
+    figure("oscillator_preset_error_mhz", (description.frequency(preset["held"]) - preset["frequency"]) / 1e6)
+    figure("cin_oscillator_pf", description.load(preset["lock_vtune"]) * 1e12)
+    figure("oscillator_wall_s", described)
     figure("ref_delay_ps", preset["ref_delay"] * 1e12)
     figure("dither_mean_ps", dither_mean() * 1e12)
 

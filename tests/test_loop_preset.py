@@ -228,3 +228,34 @@ def test_loop_deck_refuses_an_unknown_save_set_and_a_wrong_power_up(startup):
     with pytest.raises(SimulationError):
         loop.deck(power_up, folder, 4, 3, 700e-9, loop.ref_edges(2e-9, 700e-9)[-2:], None, image, loop.SHORT_SAVE,
                   cosim=False)
+
+
+def description(kvco=85e6, lock=1.3):
+    from gerspan import oscillator
+    points = [{"band": 5, "vtune": v, "freq": TARGET + kvco * (v - lock), "temp": 27.0} for v in oscillator.POINTS]
+    log = "Doing analysis at TEMP = 27\ntank_dc 2.4\ntap_low 1.1\ntap_high 2.9\ncin 0.5 1.5e-12\ncin 1.2 1e-12\ncin 1.9 7e-13\n"
+    return oscillator.Description(5, 27.0, points, log)
+
+
+@pytest.mark.parametrize("kvco, lock", [(85e6, 1.3), (170e6, 1.3), (85e6, 0.9)])
+def test_lock_oscillator_from_the_description(kvco, lock):
+    point = loop.lock_oscillator(description(kvco, lock))
+    assert point["vtune"] == pytest.approx(lock, abs=1e-9)
+    assert point["frequency"] == pytest.approx(TARGET, rel=1e-12)
+    assert point["kvco"] == pytest.approx(kvco, rel=1e-9)
+
+
+def test_lock_oscillator_fails_beyond_the_band():
+    from gerspan.vco_measure import MeasurementError
+    with pytest.raises(MeasurementError):
+        loop.lock_oscillator(description(85e6, 2.1))
+
+
+def test_settling_oscillator_is_the_description_started_from_the_held_vtune():
+    preset = {"frequency": TARGET - 3e6, "kvco": 90e6, "held": 1.27,
+              "oscillator": loop.lock_oscillator(description(84e6, 1.3))}
+    params = loop.settling_params(preset, 1.1e-12)
+    assert params["kvco"] == pytest.approx(84e6) and params["vtune0"] == pytest.approx(1.3)
+    assert params["f0"] == pytest.approx(TARGET) and params["vstart"] == 1.27
+    with pytest.raises(KeyError):
+        loop.settling_params({"frequency": TARGET, "kvco": 90e6, "held": 1.27}, 1.1e-12)
