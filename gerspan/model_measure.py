@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from gerspan import deck, measure
+from gerspan import deck, measure, oscillator
 from gerspan.spice import SimulationError, figure, preamble, read_wrdata, run, usage
 from model.parameters import Parameters
 
@@ -77,10 +77,6 @@ def filter_values(log):
 # Charge pump, static
 
 STATES = ("idle", "up", "dn")
-
-
-def _logic_source(name, value):
-    return f"v{name}_in {name}_in 0 {value}\nx{name}_buffer {name} {name}_in vdd 0 sg13g2_buf_1"
 
 
 def pump_deck(env):
@@ -278,144 +274,107 @@ def pfd_figures(cycles, plan, up_current, dn_current, bleed):
 # Oscillator
 
 VCO_STEP = 4.5e-12
-VCO_START = 2.5e-9
-VCO_DWELL = 1.9e-9
-# A faster vtune ramp stopped the transient with "timestep too small" in an HBT: band 7 at tt after
-# 30 ps, bands 1 and 5 at ff_cold after 300 ps.
-VCO_EDGE = 500e-12
-# after its ramp vtune settles through 50 ohm within a period, and the tank within about one more
-VCO_SKIP = 0.45e-9
-VCO_PERIODS = 2
+VCO_SETTLE = 2.5e-9
+VCO_PERIODS = 6
+VCO_SLOWEST = 3.2e9
+VCO_STOP = VCO_SETTLE + (VCO_PERIODS + 2) / VCO_SLOWEST
+VCO_RAMP = 0.5e-9
+# half the bands in each of two decks side by side
+BAND_GROUPS = ((0, 3), (4, 7))
+# A band whose transients stop is run again alone with a slower prescaler ramp, then a shorter step.
+# The stop is the solver's, not the circuit's: each point that stopped passed alone or with another ramp.
+VCO_RETRIES = ((1e-9, 4.5e-12), (0.5e-9, 3.5e-12))
 
 
-# A band whose transient stops is run again alone with another ramp or step. The stop is the solver's,
-# not the circuit's: each point that stopped passed alone, or with another ramp.
-VCO_RETRIES = ((300e-12, 4.5e-12), (500e-12, 3.5e-12))
+def bands_deck(env, first=0, last=7, ramp=VCO_RAMP, step=VCO_STEP):
+    """Bands first to last at every tap, loaded by the output buffer and the prescaler, with the bias."""
+    return deck.fill("model_bands", env, inline=True, supply=f"{env['vdd']:g}", supply33=f"{env['vdd33']:g}",
+                     band_first=first, band_last=last, tap_first=f"{TAPS[0]:.4f}",
+                     tap_step=f"{TAPS[1] - TAPS[0]:.4f}", step=f"{step:.3g}", stop=f"{VCO_STOP:.4e}",
+                     prescaler_ramp=f"{ramp:.3g}")
 
 
-def vco_vtune_source(edge=VCO_EDGE):
-    """vtune at 1.2 V for the start, then each tap for one dwell, reached by a ramp at the dwell's start."""
-    points = ["0 1.2"]
-    previous = 1.2
-    for index, voltage in enumerate(TAPS):
-        start = VCO_START + index * VCO_DWELL
-        points += [f"{start:.4e} {previous:.4f}", f"{start + edge:.4e} {voltage:.4f}"]
-        previous = voltage
-    return "PWL(" + " ".join(points) + ")", VCO_START + len(TAPS) * VCO_DWELL
-
-
-def vco_deck(env, bands=BANDS, edge=VCO_EDGE, step=VCO_STEP, loads=True):
-    """The oscillator loaded by its output buffer and the prescaler, with its bias: the vtune input
-    capacitance at each tap (not oscillating), then one transient a band through the tap voltages."""
-    vdd = env["vdd"]
-    source, stop = vco_vtune_source(edge)
-    control = []
-    for voltage in TAPS if loads else ():
-        control += [f"alter vvt dc={voltage:.4f}", "ac lin 1 1e6 1e6",
-                    "let cin = abs(imag(i(vvt))) / (2 * pi * 1e6)", f'echo "cin {voltage:.4f} $&cin"']
-    control.append("alter vvt dc=1.2")
-    for band in bands:
-        control += [f"alter vband{bit}_in dc={vdd * (band >> bit & 1):g}" for bit in range(3)]
-        control += [f"tran {step:g} {stop:.4e} 0 {step:g}", f"wrdata vco_{band}.dat v(outp)-v(outn)"]
-    return f"""* oscillator band table
-{preamble(env)}
-vcore vdd33c 0 dc {env['vdd33']:g}
-vaux vdd33a 0 dc {env['vdd33']:g}
-vvdd vdd 0 dc {vdd:g}
-{_logic_source("pd", "0")}
-xbias vdd33a 0 pd ib_cp ib_vco ib_pre ib_buf ib_ota bias
-xdcp ib_cp ib_cp 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdota ib_ota ib_ota 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-{_logic_source("band0", "0")}
-{_logic_source("band1", "0")}
-{_logic_source("band2", "0")}
-* 50 ohm lets vtune settle within a cycle of each step
-vvt vtune_in 0 dc 1.2 ac 1 {source}
-rvt vtune_in vtune 50
-xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco outp outn vco
-xbuf vdd33c 0 outp outn ib_buf bufp bufn out_buffer
-cbufp bufp 0 100f
-cbufn bufn 0 100f
-* Newton finds no operating point with the prescaler powered, so it has its own supply, which is off in
-* the operating point and rises over the first half nanosecond of each transient.
-vprescaler vdd33p 0 pwl(0 0 0.5n {env['vdd33']:g})
-{_logic_source("mc", "0")}
-xpre vdd33p vdd 0 outp outn mc ib_pre pout prescaler
-xpload pout_load pout vdd 0 sg13g2_inv_1
-* An .ic on the tank leaves the prescaler's operating point unsolvable, so one current pulse starts it.
-ikick outp outn pulse(0 4m 0 20p 20p 60p 1)
-.option method=trap rshunt=1e12
-.control
-{chr(10).join(control)}
-rusage all
-.endc
-.end
-"""
-
-
-def dwell_frequencies(time, tank, edge=VCO_EDGE):
-    """Mean frequency over the whole periods of each tap's dwell that start VCO_SKIP after its ramp.
+def settled_frequency(time, tank):
+    """Mean frequency over the whole periods that start VCO_SETTLE into the transient.
 
     At least VCO_PERIODS periods are needed, and every one must lie within 1% of their mean, so a
     stopped or glitching oscillator fails.
     """
     edges = measure.crossings(time, tank, 0.0, +1)
+    window = edges[edges > VCO_SETTLE]
+    if window.size < VCO_PERIODS + 1:
+        raise MeasurementError(f"{max(window.size - 1, 0)} tank periods after {VCO_SETTLE * 1e9:.1f} ns, "
+                               f"{VCO_PERIODS} needed")
+    periods = np.diff(window)
+    mean = (window[-1] - window[0]) / periods.size
+    if np.max(np.abs(periods - mean)) > 0.01 * mean:
+        raise MeasurementError("tank periods differ by more than 1%")
+    return 1 / mean
+
+
+def band_frequencies(folder, band):
+    """The band's frequency at each tap from the data files vco_BAND_TAP.dat in folder."""
     frequencies = []
-    for index in range(len(TAPS)):
-        start = VCO_START + index * VCO_DWELL
-        window = edges[(edges > start + edge + VCO_SKIP) & (edges <= start + VCO_DWELL)]
-        if window.size < VCO_PERIODS + 1:
-            raise MeasurementError(f"tap {index}: {max(window.size - 1, 0)} tank periods in the dwell")
-        periods = np.diff(window)
-        mean = (window[-1] - window[0]) / periods.size
-        if np.max(np.abs(periods - mean)) > 0.01 * mean:
-            raise MeasurementError(f"tap {index}: tank periods differ by more than 1%")
-        frequencies.append(1 / mean)
+    for tap in range(len(TAPS)):
+        data = read_wrdata(pathlib.Path(folder) / f"vco_{band}_{tap}.dat", ["tank"])
+        try:
+            frequencies.append(settled_frequency(data["time"], data["tank"]))
+        except MeasurementError as error:
+            raise MeasurementError(f"band {band} at tap {tap}: {error}") from None
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError(f"band {band}: frequency does not rise over the taps")
     return frequencies
 
 
 def oscillator_runs(env, folder, totals):
-    """The band-table deck, with every band that stopped run again alone. Returns the first deck's log and,
-    for each band run again, its data file and ramp."""
-    retried = {}
-    for stale in (folder / "vco").glob("vco_*.dat"):
+    """The band table's decks, two side by side, with every band that stopped run again alone.
+
+    Returns the folder that holds each band's data files.
+    """
+    places = {}
+    for stale in folder.glob("vco_*/vco_*.dat"):
         stale.unlink()
-    try:
-        text = run(vco_deck(env), folder / "vco", "vco")
-        spent("vco", text, totals)
-        return text, retried
-    except SimulationError as error:
-        log_path = folder / "vco" / "vco.log"
-        text = log_path.read_text(errors="replace") if log_path.exists() else ""
-        if "Timestep too small" not in text or "cin" not in text:
-            raise
-        log("vco: a band transient stopped on the time step; every band without its data is run again alone")
+
+    def group(first, last):
+        name = f"vco_{first}{last}"
         try:
-            spent("vco", text, totals)
-        except SimulationError:
-            log("vco: the stopped deck left no CPU figure")
+            text = run(bands_deck(env, first, last), folder / name, name)
+            spent(name, text, totals)
+        except SimulationError as error:
+            log_path = folder / name / f"{name}.log"
+            if not log_path.exists() or "timestep too small" not in log_path.read_text(errors="replace").lower():
+                raise
+            log(f"{name}: {error}; every band without its data is run again alone")
+        return name
+
+    for (first, last), name in zip(BAND_GROUPS, oscillator.beside(*(lambda pair=pair: group(*pair)
+                                                                   for pair in BAND_GROUPS))):
+        for band in range(first, last + 1):
+            places[band] = folder / name
+
+    retried = []
     for band in BANDS:
-        path = folder / "vco" / f"vco_{band}.dat"
         try:
-            data = read_wrdata(path, ["tank"])
-            dwell_frequencies(data["time"], data["tank"])
+            band_frequencies(places[band], band)
             continue
         except (OSError, ValueError, SimulationError):
             pass
-        for attempt, (edge, step) in enumerate(VCO_RETRIES, 1):
+        for attempt, (ramp, step) in enumerate(VCO_RETRIES, 1):
             name = f"vco_band{band}_retry{attempt}"
             try:
-                retry = run(vco_deck(env, [band], edge, step, loads=False), folder / name, name)
+                text = run(bands_deck(env, band, band, ramp, step), folder / name, name)
             except SimulationError:
                 log(f"{name}: stopped as well")
                 continue
-            spent(name, retry, totals)
-            retried[band] = (folder / name / f"vco_{band}.dat", edge)
+            spent(name, text, totals)
+            places[band] = folder / name
+            retried.append(band)
             break
         else:
             raise SimulationError(f"vco: band {band} stopped in every retry")
-    log("vco: bands run again alone: " + " ".join(str(band) for band in sorted(retried)))
-    return text, retried
+    if retried:
+        log("vco: bands run again alone: " + " ".join(str(band) for band in retried))
+    return places, retried
 
 
 # All blocks at one corner
@@ -435,16 +394,12 @@ def measure_blocks(env):
     folder = env["dir"]
     totals = []
 
-    # oscillator: vtune load, then f(band, vtune) at the taps
-    text, retried = oscillator_runs(env, folder, totals)
+    # oscillator: f(band, vtune) at the taps
+    places, retried = oscillator_runs(env, folder, totals)
     figure("vco_bands_run_again", len(retried))
-    loads = echo_values(text, "cin")
-    c_vtune_taps = [loads[f"{voltage:.4f}"] for voltage in TAPS]
     band_table = []
     for band in BANDS:
-        path, edge = retried.get(band, (folder / "vco" / f"vco_{band}.dat", VCO_EDGE))
-        data = read_wrdata(path, ["tank"])
-        frequencies = dwell_frequencies(data["time"], data["tank"], edge)
+        frequencies = band_frequencies(places[band], band)
         band_table.append(list(zip(TAPS, frequencies)))
         log(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in frequencies) + " GHz")
 
@@ -453,8 +408,8 @@ def measure_blocks(env):
     elements = filter_values(text)
     log("filter: " + ", ".join(f"{name} {value:.4g}" for name, value in elements.items()))
 
-    # lock point from the table alone, as the pump currents are read there
-    provisional = Parameters(f_ref=F_REF, **elements, c_vtune=float(np.mean(c_vtune_taps)),
+    # lock point from the table alone, whose lock_point reads neither the load nor the pump
+    provisional = Parameters(f_ref=F_REF, **elements, c_vtune=1e-12,
                              icp_up=[1.0] * 16, icp_dn=[1.0] * 16, bleed=[0.1] * 16, reset_delay=1e-10,
                              up_widening=0.0, late_threshold=1e-9, taps=TAPS, band_table=band_table,
                              icp_table=ICP_TABLE)
@@ -462,7 +417,17 @@ def measure_blocks(env):
     if point is None:
         raise MeasurementError(f"no band reaches {F_TARGET / 1e9:.2f} GHz between the taps")
     band, vtune = point
-    c_vtune = at_voltage(TAPS, c_vtune_taps, vtune)
+
+    # the oscillator's description at the lock band stands for the table there, and gives the lock
+    # vtune, its gain and its load
+    description = oscillator.describe(env, band, "oscillator")
+    kvco_table = provisional.kvco(band, vtune)
+    vtune = description.vtune_for(F_TARGET)
+    band_table[band] = description.points
+    c_vtune = description.load(vtune)
+    figure("kvco_table_mhz_v", kvco_table / 1e6)
+    log(f"band {band}: table {kvco_table / 1e6:.1f} MHz/V, description {description.gain(vtune) / 1e6:.1f} MHz/V "
+        f"at {vtune:.4f} V")
     tap = int(np.argmin([abs(voltage - vtune) for voltage in TAPS]))
     code = ICP_TABLE[tap]
     log(f"lock point: band {band}, vtune {vtune:.3f} V, nearest tap {tap}, pump code {code}, "

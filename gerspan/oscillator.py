@@ -169,6 +169,21 @@ def point(env, folder, name, band, vtune, temp):
 
 # The description
 
+def beside(*calls):
+    """Results of the calls, run WORKERS at a time. Each worker takes the caller's place in the shared
+    run slots, so work that a bench runs in the background stays there."""
+    slots = spice.SLOTS
+    background = bool(slots is not None and getattr(slots.background, "on", False))
+
+    def job(call):
+        if slots is not None:
+            slots.background.on = background
+        return call()
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return [future.result() for future in [pool.submit(job, call) for call in calls]]
+
+
 class Description:
     """Frequency at POINTS and vtune capacitance at CIN_POINTS of one band at one temperature.
 
@@ -226,22 +241,12 @@ def describe(env, band, tag, known=(), operating=None):
     folder = env["dir"] / tag
     done = {(result["band"], result["vtune"]) for result in known if result["temp"] == temp}
     missing = [vtune for vtune in POINTS if (band, vtune) not in done]
-    # worker threads take the caller's place in the shared slots
-    slots = spice.SLOTS
-    background = bool(slots is not None and getattr(slots.background, "on", False))
-
-    def job(function, *arguments):
-        if slots is not None:
-            slots.background.on = background
-        return function(*arguments)
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        if operating is None:
-            operating_job = pool.submit(job, run, operating_deck(env), folder / "operating", f"{tag}_operating")
-        jobs = [pool.submit(job, point, env, folder, f"{tag}_{index}", band, vtune, temp)
-                for index, vtune in enumerate(missing)]
-        results = [future.result() for future in jobs]
-        if operating is None:
-            operating = operating_job.result()
-            check_temperature(operating, temp, f"{tag}_operating")
+    calls = [lambda index=index, vtune=vtune: point(env, folder, f"{tag}_{index}", band, vtune, temp)
+             for index, vtune in enumerate(missing)]
+    if operating is None:
+        calls.append(lambda: run(operating_deck(env), folder / "operating", f"{tag}_operating"))
+    results = beside(*calls)
+    if operating is None:
+        operating = results.pop()
+        check_temperature(operating, temp, f"{tag}_operating")
     return Description(band, temp, list(known) + results, operating)

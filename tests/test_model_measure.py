@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from gerspan import model_measure as mm
+from gerspan.spice import ROOT
 
 PERIOD = mm.PERIOD
 
@@ -165,67 +166,93 @@ def test_pfd_cycles_fail_on_a_missing_pulse():
         mm.pfd_cycles(time, ref, div, up, dn, late, current, 0.6)
 
 
-def tank(frequencies, step=2e-12, stop_at=None):
-    time = np.arange(0, mm.VCO_START + len(mm.TAPS) * mm.VCO_DWELL, step)
-    rate = np.full_like(time, 3.8e9)
-    for index, frequency in enumerate(frequencies):
-        rate[time >= mm.VCO_START + index * mm.VCO_DWELL] = frequency
-    phase = np.cumsum(rate) * step
-    wave = np.sin(2 * np.pi * phase)
+def tank(frequency, step=2e-12, stop=None, stop_at=None, chirp=0.0):
+    """A tank wave from t = 0 at frequency, which moves by chirp (a fraction) over the run."""
+    stop = mm.VCO_STOP if stop is None else stop
+    time = np.arange(0, stop, step)
+    rate = frequency * (1 + chirp * time / stop)
+    wave = np.sin(2 * np.pi * np.cumsum(rate) * step)
     if stop_at is not None:
         wave[time > stop_at] = 0.0
     return time, wave
 
 
-def test_dwell_frequencies_known_and_stopped():
-    wanted = [3.5e9 + 15e6 * index for index in range(len(mm.TAPS))]
-    measured = mm.dwell_frequencies(*tank(wanted))
-    assert measured == pytest.approx(wanted, rel=2e-4)
+@pytest.mark.parametrize("frequency", [3.2e9, 3.84e9, 4.4e9, 7.68e9])
+def test_settled_frequency_known(frequency):
+    assert mm.settled_frequency(*tank(frequency)) == pytest.approx(frequency, rel=2e-4)
+
+
+def test_settled_frequency_reads_after_the_settling_only():
+    # a wave at half the frequency before VCO_SETTLE is not read
+    time, wave = tank(3.84e9)
+    early = time < mm.VCO_SETTLE - 0.3e-9
+    wave[early] = np.sin(2 * np.pi * 1.92e9 * time[early])
+    assert mm.settled_frequency(time, wave) == pytest.approx(3.84e9, rel=2e-4)
+
+
+def test_settled_frequency_fails_when_stopped_short_or_glitching():
     with pytest.raises(mm.MeasurementError):
-        mm.dwell_frequencies(*tank(wanted, stop_at=mm.VCO_START + 3.2 * mm.VCO_DWELL))
+        mm.settled_frequency(*tank(3.84e9, stop_at=mm.VCO_SETTLE + 0.8e-9))
+    with pytest.raises(mm.MeasurementError):
+        mm.settled_frequency(*tank(3.84e9, stop=mm.VCO_SETTLE + 1e-9))
+    with pytest.raises(mm.MeasurementError):
+        mm.settled_frequency(*tank(3.84e9, chirp=0.2))
 
 
+ENV = {"vdd": 1.2, "vdd33": 3.3, "header": "header.spice", "netlist": "cells.spice", "temp": 27.0}
 
-ENV = {"vdd": 1.2, "vdd33": 3.3, "header": "header.spice", "netlist": "cells.spice"}
+
+def _tank_file(path, frequency):
+    time, wave = tank(frequency, step=1 / frequency / 50)
+    np.savetxt(path, np.column_stack([time, wave]))
 
 
-def _tank_file(path, frequency, stop):
-    time = np.arange(0, stop, 1 / frequency / 50)
-    np.savetxt(path, np.column_stack([time, np.sin(2 * np.pi * frequency * time)]))
+def _band_files(folder, band, skip=()):
+    folder.mkdir(parents=True, exist_ok=True)
+    for tap in range(len(mm.TAPS)):
+        if tap not in skip:
+            _tank_file(folder / f"vco_{band}_{tap}.dat", 3.5e9 + band * 80e6 + tap * 15e6)
+
+
+def test_band_frequencies_known_and_falling(tmp_path):
+    _band_files(tmp_path, 2)
+    measured = mm.band_frequencies(tmp_path, 2)
+    assert measured == pytest.approx([3.66e9 + tap * 15e6 for tap in range(len(mm.TAPS))], rel=2e-4)
+    # taps written in the wrong order give a falling band, which fails
+    (tmp_path / "vco_2_0.dat").rename(tmp_path / "spare.dat")
+    (tmp_path / "vco_2_6.dat").rename(tmp_path / "vco_2_0.dat")
+    (tmp_path / "spare.dat").rename(tmp_path / "vco_2_6.dat")
+    with pytest.raises(mm.MeasurementError):
+        mm.band_frequencies(tmp_path, 2)
 
 
 def test_oscillator_runs_retry_only_the_stopped_band(tmp_path, monkeypatch):
     from gerspan import model_measure
     from gerspan.spice import SimulationError
 
-    _, stop = model_measure.vco_vtune_source()
     usage_lines = "Transient timepoints = 100\nTotal analysis time = 1.5\n"
     calls = []
 
     def fake_run(deck, folder, name):
-        folder.mkdir(parents=True, exist_ok=True)
         calls.append(name)
-        if name == "vco":
-            for band in model_measure.BANDS:
-                if band != 3:
-                    _tank_file(folder / f"vco_{band}.dat", 3.8e9 + band * 1e7, stop)
-            cin = "".join(f"cin {voltage:.4f} 1e-12\n" for voltage in model_measure.TAPS)
-            (folder / "vco.log").write_text(cin + "doAnalyses: TRAN:  Timestep too small\n" + usage_lines)
-            raise SimulationError("vco: Timestep too small")
-        _tank_file(folder / "vco_3.dat", 3.83e9, stop)
+        if name.startswith("vco_band"):
+            _band_files(folder, 3)
+            return usage_lines
+        first, last = int(name[-2]), int(name[-1])
+        for band in range(first, last + 1):
+            _band_files(folder, band, skip=(5,) if band == 3 else ())
+        if first == 0:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n" + usage_lines)
+            raise SimulationError(f"{name}: Timestep too small")
         return usage_lines
 
     monkeypatch.setattr(model_measure, "run", fake_run)
-    totals = []
-    text, retried = model_measure.oscillator_runs(ENV, tmp_path, totals)
-    assert calls == ["vco", "vco_band3_retry1"]
-    assert list(retried) == [3]
-    path, edge = retried[3]
-    assert edge == model_measure.VCO_RETRIES[0][0]
-    data = model_measure.read_wrdata(path, ["tank"])
-    frequencies = model_measure.dwell_frequencies(data["time"], data["tank"], edge)
-    assert abs(frequencies[0] - 3.83e9) < 1e6
-    assert "cin" in text
+    places, retried = model_measure.oscillator_runs(ENV, tmp_path, [])
+    assert sorted(calls) == ["vco_03", "vco_47", "vco_band3_retry1"]
+    assert retried == [3]
+    assert places[3] == tmp_path / "vco_band3_retry1" and places[2] == tmp_path / "vco_03"
+    assert places[7] == tmp_path / "vco_47"
+    assert model_measure.band_frequencies(places[3], 3)[5] == pytest.approx(3.815e9, rel=2e-4)
 
 
 def test_oscillator_runs_other_errors_fail(tmp_path, monkeypatch):
@@ -234,8 +261,8 @@ def test_oscillator_runs_other_errors_fail(tmp_path, monkeypatch):
 
     def fake_run(deck, folder, name):
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "vco.log").write_text("Error: no such vector\n")
-        raise SimulationError("vco: no such vector")
+        (folder / f"{name}.log").write_text("Error: no such vector\n")
+        raise SimulationError(f"{name}: no such vector")
 
     monkeypatch.setattr(model_measure, "run", fake_run)
     with pytest.raises(SimulationError):
@@ -275,3 +302,28 @@ def test_block_decks_fill(tmp_path, monkeypatch):
     assert "vvdd vdd 0 1.26" in pump and "vvdd33 vdd33 0 3.465" in pump and "{vdd" not in pump
     assert "vvdd vdd 0 1.26" in pfd and "{vdd" not in pfd
     assert f".param vdelta = {mm.FILTER_DELTA:g}" in mm.filter_deck(DECK_ENV)
+
+
+def test_bands_deck_fills(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = mm.bands_deck(DECK_ENV)
+    values = dict(line.split()[1::2] for line in text.splitlines() if line.startswith(".param "))
+    assert (values["band_first"], values["band_last"]) == ("0", "7")
+    assert (values["tap_first"], values["tap_step"], values["step"]) == ("0.6300", "0.1900", "4.5e-12")
+    assert float(values["stop"]) == pytest.approx(mm.VCO_STOP, rel=1e-4)
+    # supplies and the prescaler's ramp as plain numbers
+    assert "vcore vdd33c 0 dc 3.465" in text and "vvdd vdd 0 dc 1.26" in text and "{supply" not in text
+    assert "vprescaler vdd33p 0 pwl(0 0 5e-10 3.465)" in text
+    retry = dict(line.split()[1::2] for line in mm.bands_deck(DECK_ENV, 3, 3, 1e-9, 3.5e-12).splitlines()
+                 if line.startswith(".param "))
+    changed = sorted(name for name in values if values[name] != retry[name])
+    assert changed == ["band_first", "band_last", "prescaler_ramp", "step"]
+    assert (retry["band_first"], retry["band_last"], retry["step"], retry["prescaler_ramp"]) == ("3", "3", "3.5e-12", "1e-09")
+
+
+def test_bands_deck_runs_every_tap_and_band():
+    text = (ROOT / "benches/model_bands.cir").read_text()
+    loops = {line.split()[1]: line.split()[2:] for line in text.splitlines() if line.strip().startswith("foreach")}
+    assert loops["band"] == [str(band) for band in mm.BANDS]
+    assert loops["tap"] == [str(tap) for tap in range(len(mm.TAPS))]
+    assert "wrdata vco_{$band}_{$tap}.dat" in text

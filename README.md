@@ -364,12 +364,11 @@ python3 -m gerspan.deck divider_clocked --corner tt
 | vco_operating, vco_transient | Tank DC level, taps and vtune capacitance; one band and vtune point from a current kick |
 | divider_tank, divider_power_up, divider_clocked | The tank's smallest swing; the divider from zero supplies; 4.4 GHz with s from a 4-bit LFSR |
 | prescaler_power_up, prescaler_clocked | The 8/9 alone, power-up and clocked (`buffered=1` for the speed sweep) |
-| model_filter, model_pump, model_pfd | The model bench's filter elements, pump currents at all 16 codes, PFD into the pump |
+| model_bands, model_filter, model_pump, model_pfd | The model bench's band table (every band at every tap, each point from its own start), filter elements, pump currents at all 16 codes, PFD into the pump |
 | loop_behavioural, loop_settling | Behavioural loop with the MASH in d_cosim; the loop bench's settling run |
 | loop_power_up, loop_run | Whole PLL power-up without counters; whole PLL on transistors from it |
 
-The model bench's band-table deck and the jitter estimate's decks are still written by Python (pending
-decks_model_noise).
+The jitter estimate's decks are still written by Python (pending decks_model_noise).
 
 `make model` runs the model bench at tt (about 10 CPU minutes) and redraws doc/plots/lock_reset_tt.png and
 doc/plots/phase_noise_tt.png. `make logic`, `make vco`, `make bias`, `make divider` and `make pump` run one
