@@ -124,3 +124,22 @@ def test_describe_runs_only_the_missing_points(tmp_path, monkeypatch):
     monkeypatch.setattr(oscillator, "run", lambda deck, folder, name: operating_log().replace("TEMP = 27", "TEMP = 125"))
     with pytest.raises(SimulationError):
         oscillator.describe(env, 4, "lock")
+
+
+def test_beside_keeps_order_and_the_callers_place_in_the_slots(monkeypatch):
+    from gerspan import spice
+    slots = spice.RunSlots(2)
+    monkeypatch.setattr(spice, "SLOTS", slots)
+    seen = lambda: getattr(slots.background, "on", False)  # noqa: E731
+    slots.background.on = True
+    assert oscillator.beside(lambda: 1, seen, lambda: 3) == [1, True, 3]
+    slots.background.on = False
+    assert oscillator.beside(seen, seen) == [False, False]
+
+
+def test_beside_passes_a_failure_on():
+    def stopped():
+        raise SimulationError("stopped")
+
+    with pytest.raises(SimulationError):
+        oscillator.beside(lambda: 1, stopped)

@@ -86,3 +86,57 @@ them as plain numbers (1.26 and 3.465). numparam reads such values back up to on
 bias block's operating point at that sweep point sits close enough to the edge of convergence for that
 to matter. The pump and PFD decks now take the supplies as their own parameters, which the bench writes
 in as plain numbers. The pump deck filled that way at ff_cold ran all 48 sweeps by hand.
+
+The band table's gain read low
+------------------------------
+
+The band table gave 75.4 MHz/V at the lock point at tt (band 4) and 74.5 MHz/V at ss_hot (band 6),
+where the vco bench found 85.5 and 84.8 MHz/V and the loop bench's preset trials 89.9 MHz/V at ss_hot.
+The table's deck held every band in one transient and stepped vtune through the seven taps, with a
+500 ps ramp and 1.9 ns a tap, and read each tap from 0.45 ns after its ramp.
+
+Each varactor gate is held at its tap through 10 kOhm and sits between a MIM of about 330 fF to the
+tank and the varactor itself, whose source and drain are vtune. A step of vtune first carries the gate
+along through the varactor, so the gate-to-channel voltage changes by less than the step, and the rest
+follows only through the 10 kOhm (about 5 ns, and the taps' own filter behind them). Two runs by hand at
+tt, on the schematic of every cell, show the lag in band 4 at tap 4 (1.39 V), the frequency read over
+2 ns windows (the runs saved the tank alone, not the gates):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window from
+     - vtune at 1.39 V from the start (GHz)
+     - vtune stepped from 1.2 V at 2.5 ns (GHz)
+     - Difference (MHz)
+   * - 3.5 ns
+     - 3.86599
+     - 3.86395
+     - -2.04
+   * - 5 ns
+     - 3.86503
+     - 3.86326
+     - -1.77
+   * - 8 ns
+     - 3.86455
+     - 3.86298
+     - -1.57
+   * - 12 ns
+     - 3.86439
+     - 3.86294
+     - -1.45
+
+The step of 0.19 V is worth about 16 MHz, so the table's window read it about 13% short, which is the
+gap between the table and the vco bench. Ten nanoseconds later it was still 9% short. Note that the
+point started at 1.39 V drifts too, by -1.9 MHz over its first 30 ns (cause not isolated). Every point
+of the vco bench is read at the same time after its start, so such a drift moves the band but hardly
+its gain.
+
+A dwell long enough for the gates would cost more than the whole bench, so every point of the table
+now starts from its own operating point (benches/model_bands.cir): bands and taps are stepped in the
+deck's control section, and each point reads six or more periods from 2.5 ns, as the vco bench's points
+do. Band 4 run that way by hand at tt gave 81.1 to 86.7 MHz/V between taps (86.7 MHz/V from 1.2 to
+1.39 V), against 80.5 to 89.2 MHz/V in the vco bench. The bench then measures the oscillator's
+description at the lock band (gerspan/oscillator.py, the vco bench's own decks and points) and takes the
+lock vtune, Kvco and the vtune load from it. It prints the table's own gain at the lock point as
+kvco_table_mhz_v beside kvco_mhz_v.

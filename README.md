@@ -215,10 +215,12 @@ on transistors at tt by hand:
    so the snapshot holds the PFD at rest. Band search trials, two at a time, pick the band as the logic does
    (the nearer bracketing band) and the tap nearest 3.84 GHz, and measure the oscillator there.
 2. The settling run keeps the PFD, the pump with its buffer, the filter and the bias on transistors. The
-   oscillator is a linear model fitted to the trials at the corner: the frequency and the vtune that the
-   preset really held at the chosen tap, the slope to the neighbouring tap on the side of the lock point,
-   and the oscillator's vtune load measured at the corner. The divider is an ideal divide-by-(24 + s) phase
-   accumulator, with nothing fitted and no delay of its own. The run starts from the preset with a 0.5 ns
+   oscillator is a linear model of the oscillator's description at the band the search picked
+   (gerspan/oscillator.py, the vco bench's own decks and points, measured beside the run that finds the
+   first divider edge): the vtune that gives 3.84 GHz and the gain there. It starts from the vtune that
+   the preset really held at the chosen tap, and is loaded by the vtune load measured in the whole top at
+   the corner. The divider is an ideal divide-by-(24 + s) phase accumulator, with nothing fitted and no
+   delay of its own. The run starts from the preset with a 0.5 ns
    phase step and runs 300 reference cycles (2 us). It gives lock_error_ps, settle_us and drift_ps_per_us.
 3. Eleven reference cycles on transistors alone, with the MASH in d_cosim, start in lock: the filter at the
    settling run's final voltages, the pump free from the start, and the reference placed so that the PFD
