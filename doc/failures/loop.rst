@@ -274,3 +274,44 @@ The first divider edge then comes three prescaler cycles after the start
 (8.0 ns at tt), and the first period counted 25 in a hand run of the same
 deck. The start-up cycle of the prescaler still counts one extra, but it now
 lies before the first divider edge that the PFD sees.
+
+The settling run's oscillator against the model's
+-------------------------------------------------
+
+The settling run's oscillator was a line through two of the loop's own preset trials, and the model's
+came from the model bench's band table. At ss_hot the trials gave 89.9 MHz/V and the table 74.5 MHz/V,
+so the model's loop gain was lower and the two phase-step responses could not agree. The table read low
+for a reason of its own (model design failures, "The band table's gain read low"). The trials' slope reads
+high: at tt it was 93.8 MHz/V between taps 4 and 5, against 85.5 MHz/V in the vco bench at the same
+band. A trial runs the whole PLL in preset for 12 ns and reads vtune where the pump holds it, and vtune
+still creeps there (about 2.5 mV a nanosecond, see above), so the held voltage of each trial is taken
+a little before the tank has followed it.
+
+The settling run's oscillator now comes from the oscillator's description at the band the search picked
+(gerspan/oscillator.py): 3.84 GHz at the description's lock vtune, with its gain there, started from the
+vtune that the preset held. The description takes the vco bench's own decks and points, so it is the
+vco bench's lock-band curve, and the model bench uses the same description at its lock band. The band
+search and the taps still run the whole PLL in preset, as the logic does. The bench prints each source's
+gain at the lock point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - kvco_mhz_v, the trials' slope between taps 4 and 5
+     - 93.8
+   * - kvco_oscillator_mhz_v, the description at band 4 and 1.287 V
+     - 85.5
+   * - kvco_table_mhz_v, the model bench's band table (block measurements beside the chain)
+     - 85.5
+   * - oscillator_preset_error_mhz, the description at the held 1.281 V less the trial
+     - 0.59
+   * - vtune_load_pf (whole top, tank running) and cin_oscillator_pf (description, tank stopped)
+     - 1.025, 1.012
+
+These figures come from `signoff sim signoff/gerspan.toml loop --corner tt` on commit 44790c7 (schematic,
+prescaler extracted). model_error_pct came to 17.4%, against 41.8% in the CI of 00ada7a: the model's first
+zero crossing at 0.283 us against 0.241 us on transistors, its overshoot 30.6 against 35.5 ps. The
+description took 353 s of wall time beside the run that finds the first divider edge (258 CPU s). The
+settling run keeps the loop's own vtune load, which agrees with the description's within 1.3% at tt.
