@@ -283,9 +283,9 @@ came from the model bench's band table. At ss_hot the trials gave 89.9 MHz/V and
 so the model's loop gain was lower and the two phase-step responses could not agree. The table read low
 for a reason of its own (model design failures, "The band table's gain read low"). The trials' slope reads
 high: at tt it was 93.8 MHz/V between taps 4 and 5, against 85.5 MHz/V in the vco bench at the same
-band. A trial runs the whole PLL in preset for 12 ns and reads vtune where the pump holds it, and vtune
-still creeps there (about 2.5 mV a nanosecond, see above), so the held voltage of each trial is taken
-a little before the tank has followed it.
+band. The cause was not isolated. A trial runs the whole PLL in preset for 12 ns and vtune still creeps
+in its window (about 2.5 mV a nanosecond, see above), while the varactor gates follow vtune only through
+their 10 kOhm bias resistors, so the held voltage does not fix the varactors' own voltage.
 
 The settling run's oscillator now comes from the oscillator's description at the band the search picked
 (gerspan/oscillator.py): 3.84 GHz at the description's lock vtune, with its gain there, started from the
