@@ -145,7 +145,8 @@ kvco_table_mhz_v beside kvco_mhz_v.
 extracted) gave kvco_table_mhz_v 85.1 and kvco_mhz_v 84.8 MHz/V in band 6 at 1.469 V, as the vco
 bench gave in the CI of 00ada7a. With the higher gain the model's loop gives 2.01 MHz and 55.8 degrees, where the CI of
 00ada7a gave 1.80 MHz and 58.1 degrees, so the phase margin at ss_hot now stands 0.8 degrees above its
-limit. The loop bench's block measurements at tt on commit 44790c7 gave 85.5 MHz/V from both the table and
-the description in band 4. The band table costs more now, 280 ns of transient against 126 ns before. On a
-shared machine its deck of bands 0 to 3 took 519 CPU s at ss_hot, and the two decks took 1,007 and
-1,355 CPU s at tt in the loop bench's block measurements (about 32,000 steps each).
+limit. At tt the same bench on commit 48bf611 gave 85.5 MHz/V from both the table and the description in
+band 4, 2.06 MHz and 58.2 degrees (1.83 MHz and 60.2 degrees in the CI of 00ada7a), and took 1,923 CPU s
+of ngspice in all. The band table costs more now, 280 ns of transient against 126 ns before. On a
+shared machine its deck of bands 0 to 3 took 519 CPU s at ss_hot, and the two decks took 545 and
+548 CPU s at tt (about 32,000 steps each).
