@@ -226,10 +226,12 @@ on transistors at tt by hand:
    so the snapshot holds the PFD at rest. Band search trials, two at a time, pick the band as the logic does
    (the nearer bracketing band) and the tap nearest 3.84 GHz, and measure the oscillator there.
 2. The settling run keeps the PFD, the pump with its buffer, the filter and the bias on transistors. The
-   oscillator is a linear model fitted to the trials at the corner: the frequency and the vtune that the
-   preset really held at the chosen tap, the slope to the neighbouring tap on the side of the lock point,
-   and the oscillator's vtune load measured at the corner. The divider is an ideal divide-by-(24 + s) phase
-   accumulator, with nothing fitted and no delay of its own. The run starts from the preset with a 0.5 ns
+   oscillator is a linear model of the oscillator's description at the band the search picked
+   (gerspan/oscillator.py, the vco bench's own decks and points, measured beside the run that finds the
+   first divider edge): the vtune that gives 3.84 GHz and the gain there. It starts from the vtune that
+   the preset really held at the chosen tap, and is loaded by the vtune load measured in the whole top at
+   the corner. The divider is an ideal divide-by-(24 + s) phase accumulator, with nothing fitted and no
+   delay of its own. The run starts from the preset with a 0.5 ns
    phase step and runs 300 reference cycles (2 us). It gives lock_error_ps, settle_us and drift_ps_per_us.
 3. Eleven reference cycles on transistors alone, with the MASH in d_cosim, start in lock: the filter at the
    settling run's final voltages, the pump free from the start, and the reference placed so that the PFD
@@ -416,12 +418,11 @@ python3 -m gerspan.deck divider_clocked --corner tt
 | vco_operating, vco_transient | Tank DC level, taps and vtune capacitance; one band and vtune point from a current kick |
 | divider_tank, divider_power_up, divider_clocked | The tank's smallest swing; the divider from zero supplies; 4.4 GHz with s from a 4-bit LFSR |
 | prescaler_power_up, prescaler_clocked | The 8/9 alone, power-up and clocked (`buffered=1` for the speed sweep) |
-| model_filter, model_pump, model_pfd | The model bench's filter elements, pump currents at all 16 codes, PFD into the pump |
+| model_bands, model_filter, model_pump, model_pfd | The model bench's band table (every band at every tap, each point from its own start), filter elements, pump currents at all 16 codes, PFD into the pump |
 | loop_behavioural, loop_settling | Behavioural loop with the MASH in d_cosim; the loop bench's settling run |
 | loop_power_up, loop_run | Whole PLL power-up without counters; whole PLL on transistors from it |
 
-The model bench's band-table deck and the jitter estimate's decks are still written by Python (pending
-decks_model_noise).
+The jitter estimate's decks are still written by Python (pending decks_model_noise).
 
 `make model` runs the model bench at tt (about 10 CPU minutes) and redraws doc/plots/lock_reset_tt.png and
 doc/plots/phase_noise_tt.png. `make vco` runs the vco bench and redraws doc/plots/vco_tuning_tt.png.
