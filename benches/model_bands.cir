@@ -1,4 +1,5 @@
-* Gerspan model bench: every band at every preset tap, each point a transient from its own operating point
+* Gerspan model bench: every band at its lowest, centre and highest preset tap, each point a transient from
+* its own operating point
 .include corner.spice
 
 * bands run, and the taps 0.63 V plus 0.19 V a tap
@@ -76,7 +77,7 @@ foreach band 0 1 2 3 4 5 6 7
     alter vband0_in dc = logic_high*bit0
     alter vband1_in dc = logic_high*bit1
     alter vband2_in dc = logic_high*bit2
-    foreach tap 0 1 2 3 4 5 6
+    foreach tap 0 3 6
       let level = tap_first + $tap*tap_step
       alter vvt dc = level
       tran $&step $&stop 0 $&step

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from gerspan import deck, measure, oscillator
-from gerspan.spice import SimulationError, figure, preamble, read_wrdata, run, usage
+from gerspan.spice import SimulationError, figure, read_wrdata, run, usage
 from model.parameters import ICP_RESET, SLOPE_SPAN, Parameters
 
 F_REF = 150e6
@@ -297,6 +297,9 @@ VCO_PERIODS = 6
 VCO_SLOWEST = 3.2e9
 VCO_STOP = VCO_SETTLE + (VCO_PERIODS + 2) / VCO_SLOWEST
 VCO_RAMP = 0.5e-9
+# The table serves band search and the lock point's band, so the lowest, centre and highest taps suffice;
+# the oscillator's description replaces the lock band's entry with its nine points.
+TABLE_TAPS = (0, 3, 6)
 # half the bands in each of two decks side by side
 BAND_GROUPS = ((0, 3), (4, 7))
 # A band whose transients stop is run again alone with a slower prescaler ramp, then a shorter step.
@@ -331,9 +334,9 @@ def settled_frequency(time, tank):
 
 
 def band_frequencies(folder, band):
-    """The band's frequency at each tap from the data files vco_BAND_TAP.dat in folder."""
+    """The band's frequency at each of TABLE_TAPS from the data files vco_BAND_TAP.dat in folder."""
     frequencies = []
-    for tap in range(len(TAPS)):
+    for tap in TABLE_TAPS:
         data = read_wrdata(pathlib.Path(folder) / f"vco_{band}_{tap}.dat", ["tank"])
         try:
             frequencies.append(settled_frequency(data["time"], data["tank"]))
@@ -412,13 +415,13 @@ def measure_blocks(env):
     folder = env["dir"]
     totals = []
 
-    # oscillator: f(band, vtune) at the taps
+    # oscillator: f(band, vtune) at the table's taps
     places, retried = oscillator_runs(env, folder, totals)
     figure("vco_bands_run_again", len(retried))
     band_table = []
     for band in BANDS:
         frequencies = band_frequencies(places[band], band)
-        band_table.append(list(zip(TAPS, frequencies)))
+        band_table.append([(TAPS[tap], frequency) for tap, frequency in zip(TABLE_TAPS, frequencies)])
         log(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in frequencies) + " GHz")
 
     # filter elements

@@ -264,7 +264,7 @@ def _tank_file(path, frequency):
 
 def _band_files(folder, band, skip=()):
     folder.mkdir(parents=True, exist_ok=True)
-    for tap in range(len(mm.TAPS)):
+    for tap in mm.TABLE_TAPS:
         if tap not in skip:
             _tank_file(folder / f"vco_{band}_{tap}.dat", 3.5e9 + band * 80e6 + tap * 15e6)
 
@@ -272,7 +272,7 @@ def _band_files(folder, band, skip=()):
 def test_band_frequencies_known_and_falling(tmp_path):
     _band_files(tmp_path, 2)
     measured = mm.band_frequencies(tmp_path, 2)
-    assert measured == pytest.approx([3.66e9 + tap * 15e6 for tap in range(len(mm.TAPS))], rel=2e-4)
+    assert measured == pytest.approx([3.66e9 + tap * 15e6 for tap in mm.TABLE_TAPS], rel=2e-4)
     # taps written in the wrong order give a falling band, which fails
     (tmp_path / "vco_2_0.dat").rename(tmp_path / "spare.dat")
     (tmp_path / "vco_2_6.dat").rename(tmp_path / "vco_2_0.dat")
@@ -295,7 +295,7 @@ def test_oscillator_runs_retry_only_the_stopped_band(tmp_path, monkeypatch):
             return usage_lines
         first, last = int(name[-2]), int(name[-1])
         for band in range(first, last + 1):
-            _band_files(folder, band, skip=(5,) if band == 3 else ())
+            _band_files(folder, band, skip=(3,) if band == 3 else ())
         if first == 0:
             (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n" + usage_lines)
             raise SimulationError(f"{name}: Timestep too small")
@@ -307,7 +307,7 @@ def test_oscillator_runs_retry_only_the_stopped_band(tmp_path, monkeypatch):
     assert retried == [3]
     assert places[3] == tmp_path / "vco_band3_retry1" and places[2] == tmp_path / "vco_03"
     assert places[7] == tmp_path / "vco_47"
-    assert model_measure.band_frequencies(places[3], 3)[5] == pytest.approx(3.815e9, rel=2e-4)
+    assert model_measure.band_frequencies(places[3], 3)[1] == pytest.approx(3.785e9, rel=2e-4)
 
 
 def test_oscillator_runs_other_errors_fail(tmp_path, monkeypatch):
@@ -386,5 +386,5 @@ def test_bands_deck_runs_every_tap_and_band():
     text = (ROOT / "benches/model_bands.cir").read_text()
     loops = {line.split()[1]: line.split()[2:] for line in text.splitlines() if line.strip().startswith("foreach")}
     assert loops["band"] == [str(band) for band in mm.BANDS]
-    assert loops["tap"] == [str(tap) for tap in range(len(mm.TAPS))]
+    assert loops["tap"] == [str(tap) for tap in mm.TABLE_TAPS]
     assert "wrdata vco_{$band}_{$tap}.dat" in text
