@@ -232,19 +232,24 @@ def operating_nodeset(log):
     return "\n".join(lines) + "\n"
 
 
+def _loaded(path, what):
+    """The columns of a wrdata file, failing on a missing or unreadable one."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasurementError(f"missing {what} {path.name}")
+    try:
+        return path, np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path.name}: unreadable {what} ({error})") from None
+
+
 def read_spectrum(path, points=None):
     """Frequency and spectral density (unit squared per Hz) from a wrdata file of one noise vector.
 
     ngspice writes root spectral densities, so they are squared here. A missing file, a garbled line, a
     negative or non-finite value or a wrong point count fails.
     """
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise MeasurementError(f"missing noise output {path.name}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path.name}: unreadable noise output ({error})") from None
+    path, data = _loaded(path, "noise output")
     if data.shape[0] < 1 or data.shape[1] != 2:
         raise MeasurementError(f"{path.name}: expected frequency and one density, got shape {data.shape}")
     frequency, density = data[:, 0], data[:, 1]
@@ -308,13 +313,7 @@ def device_noise(raw, total, tolerance=0.02):
 
 def read_transfer(path, points=None):
     """Frequency and complex transfer from a wrdata file of one complex vector."""
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise MeasurementError(f"missing transfer output {path.name}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path.name}: unreadable transfer ({error})") from None
+    path, data = _loaded(path, "transfer output")
     if data.shape[1] != 3 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] <= 0:
         raise MeasurementError(f"{path.name}: expected rising frequencies with a real and an imaginary part")
     if points is not None and data.shape[0] != points:
