@@ -19,7 +19,7 @@ from gerspan.plot_title import commit  # noqa: E402
 
 TITLES = {
     "settling": "loop bench settling run at {corner}, commit {commit}\nschematic PFD, pump, filter and bias "
-                "on transistors, oscillator fitted to transistor trials, ideal divider",
+                "on transistors, oscillator from its description at the lock band, ideal divider",
     "full": "make loop-full at {corner}, commit {commit}\nevery block of the schematic on transistors, "
             "MASH 1-1 in d_cosim",
 }

@@ -371,7 +371,8 @@ that is still open names what is missing, and its figures will come from CI once
      - Partly fixed. The model and the linear loop use the pump's charge slope, and there is one
        ICP table, the RTL's reset values, for every bench. Open: the pump itself, whose charge
        slope must track its DC current within 5% at every corner and crossing.
-     - Rows bandwidth and phase_margin in CI. At the crossings: not run since the fix.
+     - Rows bandwidth and phase_margin in CI, and the model bench at ss_bcs and ff_wcs through the
+       crossings' configuration. The slope's tracking: pending pump_slope_tracking.
    * - D5
      - The jitter estimate adds the pump's sources common to UP, DN and the bleed as power,
        although their transfers per PFD state nearly cancel in lock (0.593 ps as summed against
@@ -391,9 +392,11 @@ that is still open names what is missing, and its figures will come from CI once
        load, and the div edge's wander with the modulus history, hidden from the count by its
        0.35-cycle tolerance, was not counted.
      - moderate
-     - The oscillator runs at the lock point with the whole divider as load, and the divider's
-       delay against the modulus history is measured and counted as a source.
-     - Row jitter in CI and the divider bench's delay figure.
+     - Partly fixed. The noise decks run the oscillator at the model's lock point, and the
+       divider's delay against the modulus history is measured there and added to the MASH twin's
+       phase. Open: the whole divider as the tank's load, because with it powered the bias deck
+       finds no operating point (pending jitter_divider_load).
+     - Row jitter in CI, tests/test_noise.py and the divider bench's delay_spread_lock_ps.
    * - D8
      - The MASH term sets a floor of 0.80 to 1.19 ps over 1.6 to 2.4 MHz of bandwidth, and moving
        the third pole buys almost nothing.

@@ -39,3 +39,18 @@ def test_redrawn_plot_is_not_marked(repository):
 def test_outside_a_repository_fails(tmp_path):
     with pytest.raises(plot_title.TitleError):
         plot_title.commit(tmp_path)
+
+
+def test_recorded_run_names_its_own_commit(repository, monkeypatch):
+    first = git(repository, "rev-parse", "--short", "HEAD").strip()
+    (repository / "deck.cir").write_text("* changed\n")
+    git(repository, "commit", "-q", "-am", "second")
+    monkeypatch.setenv("GERSPAN_RUN_COMMIT", first)
+    assert plot_title.commit(repository) == first
+
+
+@pytest.mark.parametrize("given", ["nokit", "0000000"])
+def test_recorded_run_with_a_garbled_or_unknown_commit_fails(repository, monkeypatch, given):
+    monkeypatch.setenv("GERSPAN_RUN_COMMIT", given)
+    with pytest.raises(plot_title.TitleError):
+        plot_title.commit(repository)

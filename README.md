@@ -305,34 +305,40 @@ deviation (the RTL's spread in Icarus), lock time from reset (the RTL around the
 estimate. doc/plots/lock_reset_tt.png shows a lock from reset at tt.
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an
-estimate from simulated sensitivities and device noise. model/noise.py runs its own short decks: the
-oscillator's impulse sensitivity from 20 kicks of each sign in two transients, .noise at held points of the
-cycle, .noise of the pump with its bias at the lock point, the filter resistors, the PFD's edges, and the
-MASH's own sequence with the spread on and its profile removed. Each source is shaped by the linear loop and
-integrated from 10 kHz to 100 MHz. The reference is taken as noiseless, and the tank is loaded by the
-prescaler's input stage alone in these runs. doc/plots/phase_noise_tt.png shows the phase noise by source at
-tt from an older run (see the plots under Results).
+estimate from simulated sensitivities and device noise. The model bench runs the estimate's own short
+decks (benches/noise_*.cir, filled and read by gerspan/noise_measure.py) at the model's lock point, and
+model/noise.py shapes what they measured by the linear loop and integrates each source from 10 kHz to
+100 MHz. model/ itself runs no simulator and imports nothing from gerspan/. The sources are these:
 
-In the CI of 00ada7a the VCO term is 1.24 ps at tt against its budget of 0.55 ps (the VCO with its bias and
-the varactor ladder), and the pump term 0.66 ps against 0.30 ps (pump, bias and bleed), both estimates from
-the model. The review of the drawn prescaler and the flow found four faults in the estimate itself:
+- The oscillator's impulse sensitivity from 20 kicks of each sign in two transients, and .noise at held
+  points of the cycle for the tank's own noise.
+- The oscillator pushed on both of its bias paths, each by a DC change at its own node: the varactor-bias
+  ladder (about -4.7 MHz/uA of ib_vco at tt) and the tail (about +0.8 MHz/uA). The noise of the bias block
+  reaches the oscillator on both, and the ladder's own devices are sources too.
+- The pump, with its sources split in two. Those that every pump current shares (ib_cp, the pump's
+  reference, the DAC's mirrors) are summed with their signs over the PFD states, from an .ac transfer per
+  state weighted by the state's share of a locked cycle, because a common change of every pump current
+  moves almost no charge in lock. The private sources of each state are summed as power.
+- The filter resistors, and the PFD's and divider's edges.
+- The MASH's own sequence with the spread on and its profile removed, with the divider's delay for each
+  modulus history (this period's s and the previous one's) added to each period's phase. The model bench
+  measures that delay table at its lock point (gerspan/divider_history.py, extracted prescaler), because a
+  delay tied to the values or changes of s folds the MASH noise into the loop's band.
 
-- The pump's sources common to UP, DN and the bleed (ib_cp, the pump's reference, the DAC) are added as
-  power, although a common change of every pump current moves almost no charge in lock. Summed with their
-  signs in each PFD state, the pump term is about 0.24 ps.
-- ib_vco pushes the oscillator mostly through the varactor-bias ladder (-4.6 MHz/uA, against +0.6 MHz/uA
-  through the tail), and the ladder's own devices are left out. Counted, the VCO term is about 1.04 ps.
-- The noise decks run the oscillator at 3.8749 GHz, off the lock point, with only the prescaler's input
-  stage as its load.
-- The div edge moves with the modulus history, 32 ps peak to peak at tt and 40 ps at ss_hot (divider
-  bench, extracted prescaler). That folds the MASH noise into the loop's band and adds about 1.1 ps at tt
-  and 1.4 ps at ss_hot, which the estimate does not count.
+The reference is stated as a line of its own, rj_reference_ps, for an assumed 150 MHz crystal oscillator
+of -90 dBc/Hz at 100 Hz, -120 at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, through N
+times the closed loop. It is not part of rj_ps. The tank is still loaded by the prescaler's input stage
+alone in the oscillator's noise decks, because with the whole divider powered the bias deck finds no
+operating point (pending jitter_divider_load). doc/plots/phase_noise_tt.png shows the phase noise by
+source at tt.
 
-With both terms corrected and the divider's delay counted, the row stands near 1.8 ps at tt (review
-estimate). A filter on the ladder mirror's gate that reaches below the loop bandwidth settles inside the
-667 ns bias wait only with a bypass and a precharge while pre_en is high, which is not built yet
-(doc/failures/noise.rst), and the div edge's tie to the modulus history comes from the prescaler's
-AC-coupled output stage (doc/failures/crossings.rst).
+With the sources corrected, the MASH term with the divider's delay and the VCO term through the ladder
+carry most of the estimate (figures under Results). Against the budgets of the revised plan (MASH 0.90 ps,
+VCO with its bias and ladder 0.55 ps, pump 0.30 ps, divider and PFD 0.25 ps, filter 0.10 ps at 1.8 MHz),
+the pump, filter and edges are within theirs, and the divider's delay against the modulus history and the
+ladder path are not. The div edge's tie to s comes from the prescaler's AC-coupled output stage
+(doc/failures/divider.rst), and a filter on the ladder mirror's gate needs a bypass and a precharge while
+pre_en is high to settle inside the 667 ns bias wait (doc/failures/noise.rst). Neither is built yet.
 
 ## Release
 
@@ -416,13 +422,12 @@ python3 -m gerspan.deck divider_clocked --corner tt
 | cp_balance, cp_kick | Locked-like cycles at tap 3 for the UP width that balances the bleed; release from tap 3 into eight cycles |
 | pump_bias_seed, pump_oscillator, pump_lock | Bias operating point; oscillator, buffer and prescaler at one band and vtune; PFD, pump and filter on edge lists |
 | vco_operating, vco_transient | Tank DC level, taps and vtune capacitance; one band and vtune point from a current kick |
-| divider_tank, divider_power_up, divider_clocked | The tank's smallest swing; the divider from zero supplies; 4.4 GHz with s from a 4-bit LFSR |
+| divider_tank, divider_power_up, divider_clocked | The tank's smallest swing; the divider from zero supplies; 4.4 GHz, or 3.84 GHz at the lock point, with s from a 4-bit LFSR that also passes through zero, so every modulus history occurs |
 | prescaler_power_up, prescaler_clocked | The 8/9 alone, power-up and clocked (`buffered=1` for the speed sweep) |
-| model_bands, model_filter, model_pump, model_pfd | The model bench's band table (every band at every tap, each point from its own start), filter elements, pump currents at all 16 codes, PFD into the pump |
+| model_bands, model_filter, model_pump, model_pfd | The model bench's band table (every band at its lowest, centre and highest tap, each point from its own start), filter elements, pump currents at all 16 codes, PFD into the pump |
+| noise_oscillator, noise_frozen, noise_bias, noise_pump, noise_stage, noise_edge | The jitter estimate: the oscillator's kicks and pushed runs, .noise at held points of its cycle, its bias paths, the pump per PFD state with its shared nodes' transfers, a logic stage's noise and its edge |
 | loop_behavioural, loop_settling | Behavioural loop with the MASH in d_cosim; the loop bench's settling run |
 | loop_power_up, loop_run | Whole PLL power-up without counters; whole PLL on transistors from it |
-
-The jitter estimate's decks are still written by Python (pending decks_model_noise).
 
 `make model` runs the model bench at tt (about 10 CPU minutes) and redraws doc/plots/lock_reset_tt.png and
 doc/plots/phase_noise_tt.png. `make vco` runs the vco bench and redraws doc/plots/vco_tuning_tt.png.
