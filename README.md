@@ -231,8 +231,13 @@ on transistors at tt by hand:
    first divider edge): the vtune that gives 3.84 GHz and the gain there. It starts from the vtune that
    the preset really held at the chosen tap, and is loaded by the vtune load measured in the whole top at
    the corner. The divider is an ideal divide-by-(24 + s) phase accumulator, with nothing fitted and no
-   delay of its own. The run starts from the preset with a 0.5 ns
-   phase step and runs 300 reference cycles (2 us). It gives lock_error_ps, settle_us and drift_ps_per_us.
+   delay of its own. The pump is released from the preset at 20 ns with the reference moved 0.5 ns, and
+   the run lasts 300 reference cycles (2 us). As the run makes it, the step is smaller than 0.5 ns and
+   comes with a frequency offset: the first divider edge after the release lies 339 ps from its settled
+   value at tt, with the oscillator 2.3 MHz above 3.84 GHz, because the preset leaves cpout, C1 and
+   vtune apart and the held vtune off the lock point (make loop at 933e22b; phase_step_ps and
+   model_start_offset_mhz give each corner's under Results). It gives lock_error_ps, settle_us and
+   drift_ps_per_us.
 3. Eleven reference cycles on transistors alone, with the MASH in d_cosim, start in lock: the filter at the
    settling run's final voltages, the pump free from the start, and the reference placed so that the PFD
    sees the settled offset plus the 156 ps mean of the modulator's dither from reset. They give
@@ -385,11 +390,13 @@ bash .ci/setup && make test     # the project's own tests
 On a fresh clone `make loop` first compiles the RTL, draws the prescaler and extracts it (about 12 s),
 because every bench that holds the prescaler simulates its extracted netlist. Every target that runs
 such a bench (loop, model, vco, divider, divider_short, pump, prescaler, prescaler-speed, crossings and
-signoff) does the same. `make loop-full` runs every cell on its schematic and needs no extraction. The
-loop bench itself took 22 minutes at tt after `make extracted` in the review of the drawn prescaler and
-the flow. While any loop row is open (model_agreement now), `signoff sim` exits 1 and prints that row as
-unmet. The target still draws the plot whenever the bench wrote its phase error, prints signoff's exit
-status, and finishes. It stops with an error only when the bench left no phase error behind.
+signoff) does the same. `make loop-full` runs every cell on its schematic and needs no extraction. Both
+commands were run on a fresh clone with an empty HOME: `bash .ci/setup && make loop` at commit 933e22b
+took 3,532 s (59 minutes) of wall time, with a whole CI run sharing the same eight cores, printed every
+loop row met at tt and wrote the plot, and `bash .ci/setup && make test` at commit 87469c5 took 73 s.
+While any loop row is open, `signoff sim` exits 1 and prints that row as unmet. The target still draws
+the plot whenever the bench wrote its phase error, prints signoff's exit status, and finishes. It stops
+with an error only when the bench left no phase error behind.
 
 `make layout` draws the prescaler (a few seconds), `make extracted` has signoff extract it and joins its
 MOS fingers, `make prescaler` runs the prescaler bench alone on its extracted layout (`SCHEMATIC=1` on its schematic), and `make prescaler-speed` finds the highest input
@@ -429,8 +436,8 @@ python3 -m gerspan.deck divider_clocked --corner tt
 | loop_behavioural, loop_settling | Behavioural loop with the MASH in d_cosim; the loop bench's settling run |
 | loop_power_up, loop_run | Whole PLL power-up without counters; whole PLL on transistors from it |
 
-`make model` runs the model bench at tt (about 10 CPU minutes) and redraws doc/plots/lock_reset_tt.png and
-doc/plots/phase_noise_tt.png. `make vco` runs the vco bench and redraws doc/plots/vco_tuning_tt.png.
+`make model` runs the model bench at tt (about 27 CPU minutes, 1,638 CPU s of ngspice in the CI of
+b194929) and redraws doc/plots/lock_reset_tt.png and doc/plots/phase_noise_tt.png. `make vco` runs the vco bench and redraws doc/plots/vco_tuning_tt.png.
 `make logic`, `make bias`, `make cp`, `make divider`, `make divider_short` and `make pump` run one bench each
 (`CORNER=ss_hot` picks another corner).
 
