@@ -94,22 +94,34 @@ passives and HBTs.
 | Power over the last 64 cycles, every block on transistors (mW) | at most 90 | 49.1 | | | make loop-full, before the repairs |
 
 Rows that are not met or not built yet are listed, with their reasons and attempts, in signoff/pending,
-which CI prints: the model's agreement with the settling run, the jitter row, the flow's setup slack, the
-crossings' misses and the parts not built yet. The all-transistor rows come from one
-`make loop-full` at tt on the schematic before the repairs of an earlier release (commit 96cd978), and
-have not been run again since.
+which CI prints: PENDING_ROWS, the flow's setup slack, the crossings' misses and the parts not built yet.
+The all-transistor rows come from one `make loop-full` at tt on the schematic before the repairs of an
+earlier release (commit 96cd978), and have not been run again since.
 
-Plots (small PNGs). Each names its run in its title, but not its commit, because these were drawn before
-the titles did (the layout picture further down does). The table gives the commit each came with. All are
-older than the figures above and have not been redrawn, since each needs its bench's run.
+The loop's gain at the three CI corners and the two passive crossings, from the pump's charge slope and
+the oscillator's description with the one ICP table (code 6 at every tap), against the revised plan's aim
+of 1.65 to 1.95 MHz with 57 degrees (the specification's rows are 1.6 to 2.4 MHz and 55 degrees):
 
-| Plot | Run | Committed with |
-|---|---|---|
-| ![tuning at tt](doc/plots/vco_tuning_tt.png) | vco bench at tt (schematic, before the prescaler was drawn); ss_hot and ff_cold in doc/plots/vco_tuning_ss_hot.png and vco_tuning_ff_cold.png | d3b4bcd |
-| ![lock from reset](doc/plots/lock_reset_tt.png) | `make model` at tt: the RTL around the model from reset (model) | 8aa21dd, the first model |
-| ![phase noise by source](doc/plots/phase_noise_tt.png) | `make model` at tt: phase noise by source (estimate, model) | 8aa21dd, the first model |
-| ![settling run](doc/plots/lock_transient_tt.png) | loop bench at tt: the settling run (schematic PFD, pump, filter and bias), before the prescaler was drawn | 7995567 |
-| ![all transistors](doc/plots/lock_transient_full_tt.png) | `make loop-full` at tt before the repairs (schematic, run at 96cd978) | 8df016e |
+GAIN_TABLE
+
+The loop now stands above the aim at the CI corners, because the description's Kvco (84 to 86 MHz/V) is
+higher than the old band table's (75 MHz/V), and at ss_hot the pump's slope adds 10% more. Setting the ICP
+table for the aim and mending the pump's slope at ss_hot belong to the pump's work across corners.
+
+The jitter estimate by source against the budget of the revised plan:
+
+BUDGET_TABLE
+
+
+Plots (small PNGs). Each names its run and the commit of that run in its title.
+
+| Plot | Run |
+|---|---|
+| ![tuning at tt](doc/plots/vco_tuning_tt.png) | vco bench at tt in the CI of b194929 (schematic with the extracted prescaler as the tank's load); ss_hot and ff_cold in doc/plots/vco_tuning_ss_hot.png and vco_tuning_ff_cold.png from the same run |
+| ![lock from reset](doc/plots/lock_reset_tt.png) | model bench at tt in the CI of b194929: the RTL around the model from reset (model) |
+| ![phase noise by source](doc/plots/phase_noise_tt.png) | model bench at tt in the CI of b194929: phase noise by source (estimate, model) |
+| ![settling run](doc/plots/lock_transient_tt.png) | `make loop` at tt on a clean clone at 933e22b: the settling run (schematic PFD, pump, filter and bias, the oscillator's description) |
+| ![all transistors](doc/plots/lock_transient_full_tt.png) | `make loop-full` at tt before the repairs (schematic, run at 96cd978, committed with 8df016e, drawn before the titles named a commit) |
 
 ## Crossings
 
