@@ -37,6 +37,8 @@ def lock_chain(env):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--short", action="store_true", help="few periods, counts only")
+    parser.add_argument("--lock-point", action="store_true",
+                        help="also the delay table at the lock point, which the model bench measures in CI")
     parser.add_argument("--snapshot", nargs=2, metavar=("STARTUP", "OUT"),
                         help="write the clocked run's snapshot.ic from a power-up run's startup.ic, and stop")
     arguments = parser.parse_args()
@@ -49,10 +51,10 @@ def main():
     env = spice.bench_env()
     env["dir"].mkdir(parents=True, exist_ok=True)
 
-    # The lock point's search and run go beside the nominal run, two ngspice runs at most. Mismatch
-    # samples leave them out.
+    # The lock point's search and run go beside the nominal run, two ngspice runs at most, when asked
+    # for. CI leaves them out, because the model bench measures the same table at its lock point.
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    lock = None if short or env["seed"] else pool.submit(lock_chain, env)
+    lock = pool.submit(lock_chain, env) if arguments.lock_point and not short and not env["seed"] else None
     amplitude, level, _, tank_cost = tank(env, env["dir"] / "tank", BAND, VTUNE)
     startup, power_up_cost = power_up(env, env["dir"] / "power_up", level, FREQUENCY)
     data, clocked_cost = clocked(env, env["dir"] / "clocked", startup, FREQUENCY, amplitude, level, periods)
@@ -108,7 +110,7 @@ def main():
     else:
         divider_history.report(divider_history.delays_of(data, result))
     if lock is None:
-        log("mismatch sample: no lock-point run")
+        log("no lock-point run (--lock-point runs it)")
     else:
         band, vtune, search_cost, run = lock.result()
         log(f"lock point: {run['periods']} periods judged, {run['steps']} steps, {run['cpu']:.1f} CPU seconds")

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from gerspan.flow_measure import (read_flow_area, read_route_violations, read_synthesis_period,  # noqa: E402
                                   read_timing)
 from gerspan.measure import MeasurementError  # noqa: E402
-from gerspan.spice import cpu_seconds, run_folder  # noqa: E402
+from gerspan.spice import MachineSlot, cpu_seconds, run_folder  # noqa: E402
 
 DESIGN = "gerspan_logic"
 PLATFORM = "ihp-sg13g2"
@@ -73,7 +73,18 @@ def bench():
     folder = run_folder("flow")
     started = cpu_seconds(), time.time()
 
-    run([str(ROOT / "flow" / "run.sh"), str(folder)], folder / "flow.log")
+    # The flow runs on FLOW_CORES threads (two unless set), so it holds as many of the machine's slots that
+    # the benches' simulator runs share, and it comes before them: its run is the longest that a sign-off
+    # starts late.
+    cores = int(os.environ.get("FLOW_CORES") or 2)
+    slots = [MachineSlot(urgent=True) for _ in range(min(cores, MachineSlot().count))]
+    for slot in slots:
+        slot.__enter__()
+    try:
+        run([str(ROOT / "flow" / "run.sh"), str(folder)], folder / "flow.log", {"FLOW_CORES": str(cores)})
+    finally:
+        for slot in slots:
+            slot.__exit__(None, None, None)
     flow_wall = time.time() - started[1]
     flow_cpu = cpu_seconds() - started[0]
 

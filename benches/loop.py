@@ -588,8 +588,10 @@ def locked_run(env, vvp, preset, settling, first_div):
 
 # Model comparison
 
-def block_measurements(env):
-    """The model bench's own block measurements at this corner, in their own folder.
+def block_measurements(env, band, description):
+    """The model bench's own block measurements at this corner, in their own folder, with the oscillator's
+    description that this bench has already measured at its band, and no band table: the comparison runs
+    in that band alone.
 
     They run on the slots that the loop's chain leaves free, so they add little to its wall time.
     """
@@ -597,7 +599,7 @@ def block_measurements(env):
     specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
     bench = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(bench)
-    parameters, point, totals = bench.measure_blocks(dict(env, dir=env["dir"] / "blocks"))
+    parameters, point, totals = bench.measure_blocks(dict(env, dir=env["dir"] / "blocks"), (band, description))
     parameters.save(env["dir"] / "blocks" / "parameters.json")
     return parameters, point, totals
 
@@ -661,7 +663,7 @@ def main(env=None):
         costs.add("align", align_steps, align_cpu)
 
         # the model bench's block measurements in the slot that the settling and locked runs leave free
-        blocks = side.submit(block_measurements, env)
+        blocks = side.submit(block_measurements, env, preset["band"], description)
         settling = settle.result()
         costs.add("settling", settling["steps"], settling["cpu"])
         costs.stage(settling["cpu"], align_cpu)

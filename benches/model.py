@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Command bench model: block measurements at the corner, then the loop model on them."""
 
+import concurrent.futures
 import os
 import pathlib
 import resource
@@ -202,11 +203,15 @@ def main():
     folder = env["dir"] / "noise"
     log(f"noise runs at {env['corner']}: band {band}, vtune {vtune:.3f} V, pump code {code}, the tank loaded by "
         "the prescaler's input stage alone")
-    measured, cost = noise_measure.measure(env, band, vtune, code, parameters.frequency(band, vtune), folder)
-    history = divider_history.measure(env, folder / "divider_history", band, vtune)
+    # the divider's runs beside the noise runs, which they share nothing with
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        divider = pool.submit(divider_history.measure, env, folder / "divider_history", band, vtune)
+        measured, cost = noise_measure.measure(env, band, vtune, code, parameters.frequency(band, vtune), folder)
+        history = divider.result()
     measured["divider_delays"] = history["delays"]
     cost.append(("divider_history", history["steps"], history["cpu"]))
     log(f"divider: delay spread over modulus histories {history['spread'] * 1e12:.1f} ps")
+    figure("delay_spread_lock_ps", history["spread"] * 1e12)
     for name, steps, cpu in cost:
         log(f"noise run {name}: {steps} steps, {cpu:.1f} CPU s")
     for name, value in noise.jitter_estimate(parameters, measured, band, vtune, code, env["temp"] + 273.15,

@@ -10,9 +10,10 @@ have finished, and the loop bench is the longest chain. After this main phase, e
 its bench at every corner it has, on a share of the cores. The crossings run outside CI, from their own
 configuration in benches/.
 
-The latest clean-clone run, of commit 00ada7a, took 47 minutes 42 seconds on eight cores (see The release
-of the plain decks below). Its steps and CPU were not tallied bench by bench, so the table below is the
-last one that was, and it is older.
+The clean-clone run of commit 00ada7a took 47 minutes 42 seconds on eight cores (see The release of the
+plain decks below). The runs of b194929 and 1c1c056 after it took far longer (see The machine's slots
+below). Their steps and CPU were not tallied bench by bench, so the table below is the last one that was,
+and it is older.
 
 Main phase in the CI of d3b4bcd (older)
 ---------------------------------------
@@ -207,3 +208,39 @@ The clean-clone run of commit 00ada7a took 47 minutes 42 seconds on eight cores,
 must keep to: 2,118 s in signoff's spec check with the flow bench among the benches, 729 s in the fault
 phase, and the prescaler's own configuration beside them on one core (its bench 322 s in all). The runs'
 step counts were not tallied bench by bench for this table.
+
+The machine's slots
+-------------------
+
+The clean-clone run of commit b194929, with ``make loop`` on another clone beside it for its first 31
+minutes and a ``signoff sim`` of the model bench beside it later, took 153 minutes on eight cores: 6,194 s
+in signoff's spec check and 2,903 s in the fault phase. The flow bench had not finished after its
+60-minute time-out, so its six rows had no value. The CI of 1c1c056, with nothing beside it, was stopped at
+its 120-minute limit in the fault phase after 5,891 s of spec check, with the flow bench again stopped at
+60 minutes. Neither run tallied steps bench by bench. In the run of b194929 the model bench took 1,638
+to 1,980 CPU s a corner, the divider bench 1,938 to 2,242 CPU s (its lock-point table about 840 of them)
+and the loop bench's chain 3,106 to 4,074 s of wall time.
+
+Two causes made those runs long. First, the benches added for the model's one oscillator description
+(the band table from each point's own operating point, the description, the divider's delay by
+modulus history and the divider bench's lock-point table) added work, and the loop bench ran the whole
+band table again, two decks at a time, beside its own chain. Second, and larger, the machine held far more
+ngspice processes than cores: seven signoff jobs, most of them running two decks side by side, a loop
+bench running three, the flow on two threads and the prescaler's configuration beside them. A quiet
+``signoff sim`` of the model bench at tt at 1c1c056 with the loop bench's block measurements changed (one
+other bench beside it) ran its band table's two decks at 4.5 ms a step (13,900 steps, 63 CPU s each)
+and took 6 minutes of wall time and 576 CPU s of ngspice in all, for the same decks for which the loaded
+run of b194929 took 1,638 to 1,980 CPU s a corner.
+
+Since then:
+
+- every ngspice run of every bench takes one of the machine's slots first (gerspan/spice.py,
+  MachineSlot): as many slots as cores, each an exclusive lock on a file in the system's temporary
+  folder, shared by every bench and checkout on the machine. The loop bench's chain waits as urgent, and
+  no other run takes a slot while an urgent one waits. The flow bench holds one slot for each of its
+  FLOW_CORES threads for the whole flow, also as urgent;
+- the loop bench's block measurements take its own oscillator description and run no band table: its
+  comparison runs in its band alone, and the model refuses to run in a band that was not measured;
+- the divider bench runs its lock-point table only on request (``--lock-point``), because the model
+  bench measures the same table at its own lock point;
+- the model bench runs the divider's lock-point runs beside its noise runs.

@@ -214,13 +214,13 @@ and 3.135 V, 125 C with wcs passives and HBTs. ff_cold is ff at 1.26 V and 3.465
 passives and HBTs. Typ is tt, and min and max are the extremes over the three corners, with the corner in
 parentheses.
 
-The figures come from the clean-clone CI run of 00ada7a, the latest, which simulated the prescaler
-extracted from its layout in every bench that holds it and every other block on its schematic, and ended
-with every failing row on the pending list. They are the README's figures of the same run. Where a row
-also names the CI of 991b34e (also on the extracted prescaler), that run gave the same figures. The
-model rows come from the model bench, whose edge-by-edge model takes its parameters from block
-simulations at the same corner. Random jitter is an estimate from simulated sensitivities and device
-noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+The figures come from the clean-clone CI run of b194929, which simulated the prescaler extracted from its
+layout in every bench that holds it and every other block on its schematic. They are the README's figures
+of the same run. The model rows come from the model bench, whose edge-by-edge model takes its parameters
+from block simulations at the same corner: the oscillator's description at the lock band (the vco bench's
+own decks and points) and the pump's charge slope near lock as the loop's gains. Random jitter is an
+estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and
+its devices are silent in a transient.
 
 .. list-table::
    :header-rows: 1
@@ -235,29 +235,29 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - Status
      - Run
    * - Loop bandwidth (MHz)
-     - Closed-loop -3 dB of the jitter transfer, pump code 6
-     - 1.75 (ff_cold)
-     - 1.83
-     - 1.83 (tt)
+     - Closed-loop -3 dB of the jitter transfer, pump code 6, the pump's charge slope near lock as its gain
+     - 2.05 (tt, ff_cold)
+     - 2.05
+     - 2.18 (ss_hot)
      - 1.6 to 2.4
      - met
-     - CI of 00ada7a (the same figures as the CI of 991b34e), extracted prescaler, model bench (model)
+     - CI of b194929, extracted prescaler, model bench (model)
    * - Phase margin (deg)
      - Open loop, with the PFD's sampling delay and the measured vtune load
-     - 58.1 (ss_hot)
-     - 60.2
-     - 63.1 (ff_cold)
+     - 54.0 (ss_hot)
+     - 58.2
+     - 61.1 (ff_cold)
      - at least 55
-     - met
-     - CI of 00ada7a (the same figures as the CI of 991b34e), extracted prescaler, model bench (model)
+     - not met
+     - CI of b194929, extracted prescaler, model bench (model)
    * - Random jitter (ps rms), estimate
-     - 10 kHz to 100 MHz, spread on with its profile removed, reference taken as noiseless
-     - 1.51 (ff_cold)
-     - 1.68
-     - 1.79 (ss_hot)
+     - 10 kHz to 100 MHz, spread on with its profile removed, the divider's delay by modulus history counted, reference apart
+     - 1.79 (ff_cold)
+     - 1.92
+     - 2.26 (ss_hot)
      - at most 1.5 (stretch 1.2)
      - not met
-     - CI of 00ada7a (the same figures as the CI of 991b34e), extracted prescaler, model bench (model)
+     - CI of b194929, extracted prescaler, model bench (model)
    * - Reference spur (dBc)
      - PFD, pump and filter at the lock point, with the measured oscillator gain
      - -52.5 (ss_hot)
@@ -265,41 +265,39 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - -50.0 (ff_cold)
      - at most -40 (stretch -45)
      - met, stretch met
-     - CI of 00ada7a (the same figures as the CI of 991b34e), extracted prescaler, pump bench (schematic)
+     - CI of b194929, extracted prescaler, pump bench (schematic)
    * - Peak down-spread deviation (%)
      - Reset value of SPREAD at N = 25.6, output frequency in 64-cycle means
-     - 0.5005 (tt, ff_cold)
-     - 0.5005
-     - 0.5006 (ss_hot)
+     - 0.5003 (tt, ss_hot, ff_cold)
+     - 0.5003
+     - 0.5003 (tt, ss_hot, ff_cold)
      - 0.45 to 0.55
      - met
-     - CI of 00ada7a, extracted prescaler, model bench (model), RTL spread
+     - CI of b194929, extracted prescaler, model bench (model), RTL spread
    * - Lock time from reset (us)
-     - From the release of rst_n, band search included, the later of locked and the phase within 100 ps of
-       its settled value
+     - From the release of rst_n, band search included, the later of locked and the phase within 100 ps of its settled value
      - 10.1 (tt, ff_cold)
      - 10.1
      - 10.8 (ss_hot)
      - at most 20
      - met
-     - CI of 00ada7a (the same figures as the CI of 991b34e), extracted prescaler, model bench (model), RTL sequencer
+     - CI of b194929, extracted prescaler, model bench (model), RTL sequencer
    * - Lock error (ps)
-     - Largest departure of a 32-cycle mean phase from its settled value over the last 64 of 300 cycles
-       after a 0.5 ns step
-     - 7.5 (tt)
-     - 7.5
-     - 9.0 (ss_hot)
+     - Largest departure of a 32-cycle mean phase from its settled value over the last 64 of 300 cycles after the release
+     - 7.6 (tt, ff_cold)
+     - 7.6
+     - 8.4 (ss_hot)
      - at most 25
      - met
-     - CI of 00ada7a, extracted prescaler, loop bench settling run (schematic)
+     - CI of b194929, extracted prescaler, loop bench settling run (schematic)
    * - Settling time (us)
-     - To 25 ps after the 0.5 ns phase step
-     - 0.51 (tt)
-     - 0.51
+     - To 25 ps after the release from the preset with the reference moved 0.5 ns
+     - 0.51 (ff_cold)
+     - 0.61
      - 0.92 (ss_hot)
      -
      -
-     - CI of 00ada7a, extracted prescaler, loop bench settling run (schematic)
+     - CI of b194929, extracted prescaler, loop bench settling run (schematic)
    * - Output swing (Vppd)
      - clk_outp and clk_outn into 100 fF a side
      - 0.74 (ss_hot)
@@ -307,7 +305,7 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - 0.92 (ff_cold)
      - at least 0.4
      - met
-     - CI of 00ada7a, extracted prescaler, vco bench (schematic)
+     - CI of b194929, extracted prescaler, vco bench (schematic)
    * - Bias start-up (us)
      - From the fall of pd, within the sequencer's 0.667 us bias wait
      - 0.165 (ff_cold)
@@ -315,7 +313,7 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - 0.222 (ss_hot)
      - at most 0.667
      - met
-     - CI of 00ada7a, bias bench (schematic)
+     - CI of b194929, bias bench (schematic)
    * - Current from vdd33 (mA)
      - Eleven reference cycles on transistors started in lock
      - 13.86 (ss_hot)
@@ -323,7 +321,7 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - 17.94 (ff_cold)
      -
      -
-     - CI of 00ada7a, extracted prescaler, loop bench transistor run (schematic)
+     - CI of b194929, extracted prescaler, loop bench transistor run (schematic)
    * - Current from vdd (mA)
      - The same run
      - 0.370 (ss_hot)
@@ -331,7 +329,7 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - 0.448 (ff_cold)
      -
      -
-     - CI of 00ada7a, extracted prescaler, loop bench transistor run (schematic)
+     - CI of b194929, extracted prescaler, loop bench transistor run (schematic)
    * - Power (mW)
      - Both supplies, eleven reference cycles on transistors started in lock
      - 43.9 (ss_hot)
@@ -339,17 +337,17 @@ noise, because ngspice has no periodic noise analysis and its devices are silent
      - 62.7 (ff_cold)
      - at most 90 at tt
      - met
-     - CI of 00ada7a, extracted prescaler, loop bench transistor run (schematic)
+     - CI of b194929, extracted prescaler, loop bench transistor run (schematic)
 
-The settling run keeps the PFD, the pump with its buffer, the filter and the bias on
-transistors, with the oscillator fitted to transistor trials at the corner and an ideal divider. The lock
-error is measured from the settled phase, because the bleed (12% of Icp) holds the locked PFD about 0.5 ns
-away from zero.
+The settling run keeps the PFD, the pump with its buffer, the filter and the bias on transistors, with the
+oscillator's description at the lock band and an ideal divider. The pump is released from the preset with
+the reference moved 0.5 ns. The lock error is measured from the settled phase, because the bleed (12% of
+Icp) holds the locked PFD about 0.5 ns away from zero.
 
 The oscillator covers the output range at every corner. The table gives the reach of the eight bands and
 the lock point of the search.
 
-.. list-table:: Tuning at each corner (CI of 00ada7a, vco bench, schematic with the extracted prescaler as the tank's load)
+.. list-table:: Tuning at each corner (CI of b194929, vco bench, schematic with the extracted prescaler as the tank's load)
    :header-rows: 1
    :widths: 40 14 14 14 18
 
@@ -394,11 +392,7 @@ the lock point of the search.
      - 0.44
      - at least 0
 
-The jitter estimate by source (10 kHz to 100 MHz) comes from the same CI run. Against the CI of d3b4bcd,
-on the schematic prescaler (1.44, 1.59 and 1.34 ps), the VCO term grew most once the prescaler was
-extracted, and the cause is not isolated yet.
-
-.. list-table:: Random jitter by source in ps rms (estimate, CI of 00ada7a, model bench, model)
+.. list-table:: Random jitter by source in ps rms (estimate, CI of b194929, model bench, model)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -406,38 +400,40 @@ extracted, and the cause is not isolated yet.
      - tt
      - ss_hot
      - ff_cold
-   * - VCO
-     - 1.24
-     - 1.37
-     - 1.03
-   * - Pump and bias
-     - 0.66
-     - 0.77
-     - 0.55
+   * - VCO (ladder path, tail path, tank)
+     - 1.07 (1.04, 0.24, 0.09)
+     - 1.23 (1.18, 0.36, 0.12)
+     - 0.95 (0.94, 0.14, 0.06)
+   * - Pump and bias (common with signs, private)
+     - 0.29 (0.24, 0.15)
+     - 0.29 (0.24, 0.16)
+     - 0.26 (0.22, 0.13)
    * - Filter resistors
      - 0.05
      - 0.06
      - 0.04
-   * - Divider and PFD
+   * - Divider and PFD edges
      - 0.11
-     - 0.18
-     - 0.07
-   * - MASH quantization
-     - 0.91
-     - 0.84
-     - 0.95
+     - 0.20
+     - 0.08
+   * - MASH quantization with the divider's delay by modulus history
+     - 1.56
+     - 1.87
+     - 1.50
    * - Total
-     - 1.68
+     - 1.92
+     - 2.26
      - 1.79
-     - 1.51
+   * - Reference, assumed crystal, not in the total
+     - 0.051
+     - 0.053
+     - 0.051
 
-The VCO term is over its budget of 0.55 ps (the oscillator with its bias and the varactor ladder), and the
-pump term over its budget of 0.30 ps (pump, bias and bleed). The review of the drawn prescaler and the
-flow found faults in the estimate itself. It adds the pump's sources common to UP, DN and the bleed as
-power, although they move almost no charge in lock, it leaves out the oscillator's pushing through the
-varactor ladder, and it does not count the divider's delay against the modulus history, which folds the
-MASH noise into the loop's band. With these put right the total stands near 1.8 ps at tt (the review's
-estimate).
+The VCO term comes mostly from the bias block's noise pushed through the varactor-bias ladder, and the MASH
+term grows with the div edge's delay against the modulus history, which the prescaler's AC-coupled output
+stage sets. The pump's sources that every pump current shares are summed with their signs per PFD state.
+The reference is given for an assumed crystal of -90 dBc/Hz at 100 Hz, -120 at 1 kHz, -140 at 10 kHz,
+-150 at 100 kHz and -155 from 1 MHz, and is not in the total.
 
 Registers
 ---------

@@ -410,49 +410,60 @@ def spent(name, text, totals):
     log(f"{name}: {steps} steps, {cpu:.1f} CPU s")
 
 
-def measure_blocks(env):
-    """Every block the loop model needs, measured at env's corner. Returns Parameters, the lock point and the runs' cost."""
+def measure_blocks(env, description=None):
+    """Every block the loop model needs, measured at env's corner. Returns Parameters, the lock point and the runs' cost.
+
+    Without a description, the band table is run at every band and the lock band is the one whose table
+    holds the target nearest the taps' middle, as band search picks it; the oscillator's description is
+    then measured there. A bench that has measured the description of its own band at the same corner
+    (the loop bench, which compares the loop in that band alone) gives it as (band, description): the
+    table is not run, and the other bands stay unmeasured, so the model refuses to run in them.
+    """
     folder = env["dir"]
     totals = []
-
-    # oscillator: f(band, vtune) at the table's taps
-    places, retried = oscillator_runs(env, folder, totals)
-    figure("vco_bands_run_again", len(retried))
-    band_table = []
-    for band in BANDS:
-        frequencies = band_frequencies(places[band], band)
-        band_table.append([(TAPS[tap], frequency) for tap, frequency in zip(TABLE_TAPS, frequencies)])
-        log(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in frequencies) + " GHz")
 
     # filter elements
     text = run(filter_deck(env), folder / "filter", "filter")
     elements = filter_values(text)
     log("filter: " + ", ".join(f"{name} {value:.4g}" for name, value in elements.items()))
 
-    # lock point from the table alone, whose lock_point reads neither the load nor the pump
-    provisional = Parameters(f_ref=F_REF, **elements, c_vtune=1e-12,
-                             icp_up=[1.0] * 16, icp_dn=[1.0] * 16, bleed=[0.1] * 16, reset_delay=1e-10,
-                             up_widening=0.0, late_threshold=1e-9, taps=TAPS, band_table=band_table,
-                             icp_table=ICP_TABLE)
-    point = provisional.lock_point(F_TARGET)
-    if point is None:
-        raise MeasurementError(f"no band reaches {F_TARGET / 1e9:.2f} GHz between the taps")
-    band, vtune = point
+    band_table = [[] for _ in BANDS]
+    if description is None:
+        # oscillator: f(band, vtune) at the table's taps
+        places, retried = oscillator_runs(env, folder, totals)
+        figure("vco_bands_run_again", len(retried))
+        for band in BANDS:
+            frequencies = band_frequencies(places[band], band)
+            band_table[band] = [(TAPS[tap], frequency) for tap, frequency in zip(TABLE_TAPS, frequencies)]
+            log(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in frequencies) + " GHz")
 
-    # the oscillator's description at the lock band stands for the table there, and gives the lock
-    # vtune, its gain and its load
-    description = oscillator.describe(env, band, "oscillator")
-    kvco_table = provisional.kvco(band, vtune)
+        # lock point from the table alone, whose lock_point reads neither the load nor the pump
+        provisional = Parameters(f_ref=F_REF, **elements, c_vtune=1e-12,
+                                 icp_up=[1.0] * 16, icp_dn=[1.0] * 16, bleed=[0.1] * 16, reset_delay=1e-10,
+                                 up_widening=0.0, late_threshold=1e-9, taps=TAPS, band_table=band_table,
+                                 icp_table=ICP_TABLE)
+        point = provisional.lock_point(F_TARGET)
+        if point is None:
+            raise MeasurementError(f"no band reaches {F_TARGET / 1e9:.2f} GHz between the taps")
+        band, vtune = point
+
+        # the oscillator's description at the lock band stands for the table there, and gives the lock
+        # vtune, its gain and its load
+        description = oscillator.describe(env, band, "oscillator")
+        kvco_table = provisional.kvco(band, vtune)
+        figure("kvco_table_mhz_v", kvco_table / 1e6)
+        log(f"band {band}: table {kvco_table / 1e6:.1f} MHz/V, description "
+            f"{description.gain(description.vtune_for(F_TARGET)) / 1e6:.1f} MHz/V")
+    else:
+        band, description = description
+        log(f"band {band}: the caller's description, no band table")
     vtune = description.vtune_for(F_TARGET)
     band_table[band] = description.points
     c_vtune = description.load(vtune)
-    figure("kvco_table_mhz_v", kvco_table / 1e6)
-    log(f"band {band}: table {kvco_table / 1e6:.1f} MHz/V, description {description.gain(vtune) / 1e6:.1f} MHz/V "
-        f"at {vtune:.4f} V")
     tap = int(np.argmin([abs(voltage - vtune) for voltage in TAPS]))
     code = ICP_TABLE[tap]
     log(f"lock point: band {band}, vtune {vtune:.3f} V, nearest tap {tap}, pump code {code}, "
-        f"vtune load {c_vtune * 1e12:.3f} pF")
+        f"vtune load {c_vtune * 1e12:.3f} pF, Kvco {description.gain(vtune) / 1e6:.1f} MHz/V")
 
     # pump currents at every code, read at the lock vtune
     text = run(pump_deck(env), folder / "pump", "pump")

@@ -1,11 +1,14 @@
 """Running ngspice decks inside a signoff bench."""
 
+import fcntl
 import os
 import pathlib
 import resource
 import subprocess
 import sys
+import tempfile
 import threading
+import time
 import tomllib
 
 import numpy as np
@@ -146,6 +149,68 @@ class RunSlots:
 SLOTS = None
 
 
+class MachineSlot:
+    """One of the machine's cores for one ngspice run, shared by every bench of every checkout.
+
+    A sign-off runs several benches at once and most of them run two decks side by side, so without a
+    cap the machine holds about twice as many ngspice processes as cores, and each step costs about
+    twice as much. A slot is an exclusive flock on one of `count` files in a folder of the system's
+    temporary directory, so a process that dies gives its slots back. An urgent run (the longest chain of
+    a sign-off) leaves a marker while it waits, and no other run takes a slot while such a marker stands.
+    """
+
+    FOLDER = pathlib.Path(tempfile.gettempdir()) / "gerspan_spice_slots"
+
+    def __init__(self, urgent=False, count=None, folder=None):
+        self.urgent = urgent
+        self.count = count or int(os.environ.get("GERSPAN_SPICE_SLOTS") or os.cpu_count() or 1)
+        self.folder = pathlib.Path(folder or self.FOLDER)
+        self.handle = None
+
+    def _urgent_waiting(self):
+        for marker in self.folder.glob("urgent.*"):
+            try:
+                os.kill(int(marker.name.split(".")[1]), 0)
+            except (ValueError, IndexError, ProcessLookupError):
+                marker.unlink(missing_ok=True)
+                continue
+            except PermissionError:
+                pass
+            return True
+        return False
+
+    def _take(self):
+        for index in range(self.count):
+            handle = open(self.folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            return handle
+        return None
+
+    def __enter__(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        marker = self.folder / f"urgent.{os.getpid()}.{threading.get_ident()}" if self.urgent else None
+        if marker is not None:
+            marker.touch()
+        try:
+            while True:
+                if self.urgent or not self._urgent_waiting():
+                    self.handle = self._take()
+                    if self.handle is not None:
+                        return self
+                time.sleep(0.05 if self.urgent else 0.5)
+        finally:
+            if marker is not None:
+                marker.unlink(missing_ok=True)
+
+    def __exit__(self, *exception):
+        self.handle.close()
+        self.handle = None
+
+
 def _raise_priority(nice):
     # Only a privileged user may raise priority; elsewhere the run keeps the default.
     try:
@@ -155,10 +220,11 @@ def _raise_priority(nice):
 
 
 def run(deck, folder, name, nice=0):
-    """Run one deck in batch mode in its own folder and return its log text.
+    """Run one deck in batch mode in its own folder, on one of the machine's slots, and return its log text.
 
     A non-zero exit, an ngspice error line or a missing output makes it fail. A negative nice raises
-    the run's priority, for a bench whose runs are the longest chain of a sign-off.
+    the run's priority and makes its wait for a slot urgent, for a bench whose runs are the longest
+    chain of a sign-off.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -170,10 +236,11 @@ def run(deck, folder, name, nice=0):
     if slots is not None:
         slots.acquire()
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", "-o", log_path.name, deck_path.name],
-            cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-            preexec_fn=(lambda: _raise_priority(nice)) if nice else None)
+        with MachineSlot(urgent=nice < 0):
+            result = subprocess.run(
+                ["ngspice", "-b", "-o", log_path.name, deck_path.name],
+                cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                preexec_fn=(lambda: _raise_priority(nice)) if nice else None)
     finally:
         if slots is not None:
             slots.release()

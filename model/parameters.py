@@ -32,7 +32,8 @@ class Parameters:
     phase offset: late rises when the phase error lies more than late_threshold beyond it on the UP side
     (the reference leads further) or more than late_threshold_dn on the DN side. band_table holds, for
     each band, (vtune, frequency) points that the model interpolates linearly and extends beyond the ends
-    along the end segments.
+    along the end segments. A band with no points was not measured: a bench that compares the loop in one
+    band measures that band alone, and the model refuses to run in any other.
 
     pump_slope is the charge a cycle sends out per unit phase error near the locked offset, measured at
     code slope_code by the PFD running into the pump. It is not the DC UP current, because the pump's
@@ -108,14 +109,24 @@ class Parameters:
             raise ParameterError(f"icp_table needs {TAP_COUNT} codes in 0..{CODES - 1}")
         if len(self.band_table) != BAND_COUNT:
             raise ParameterError(f"band_table needs {BAND_COUNT} bands")
+        if not any(self.band_table):
+            raise ParameterError("band_table has no measured band")
         for band, points in enumerate(self.band_table):
+            if not points:
+                continue
             vtune = [v for v, _ in points]
             if len(points) < 2 or any(np.diff(vtune) <= 0) or min(f for _, f in points) <= 0:
                 raise ParameterError(f"band {band} needs two or more points at rising vtune")
 
+    def measured(self, band):
+        """Whether the band table holds points for the band."""
+        return bool(self.band_table[band])
+
     def frequency(self, band, vtune):
         """Oscillator frequency from the band table, extended linearly beyond its end points."""
         points = self.band_table[band]
+        if not points:
+            raise ParameterError(f"band {band} was not measured")
         index = bisect.bisect_left(points, (vtune, -math.inf))
         index = min(max(index, 1), len(points) - 1)
         (v0, f0), (v1, f1) = points[index - 1], points[index]
@@ -156,6 +167,8 @@ class Parameters:
         """The band and vtune nearest the table's middle that give f_target, or None outside every band."""
         best = None
         for band in range(BAND_COUNT):
+            if not self.measured(band):
+                continue
             low, high = self.taps[0] - 0.13, self.taps[-1] + 0.13
             f_low, f_high = self.frequency(band, low), self.frequency(band, high)
             if not f_low <= f_target <= f_high:

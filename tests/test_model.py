@@ -308,6 +308,30 @@ def test_parameters_band_table_and_lock_point():
     assert p.locked_offset(6) == pytest.approx(0.08 / 150e6, rel=1e-9)
 
 
+
+def test_parameters_with_one_band_measured():
+    p = plan()
+    table = [[] for _ in p.band_table]
+    table[5] = p.band_table[5]
+    one = dataclasses.replace(p, band_table=table)
+    assert one.measured(5) and not one.measured(4)
+    assert one.frequency(5, 1.2) == pytest.approx(3.84e9 + 82e6)
+    with pytest.raises(ParameterError):
+        one.frequency(4, 1.2)
+    # the lock point comes from the measured band alone, though band 4 holds it nearer the middle
+    assert p.lock_point(3.87e9) == (4, pytest.approx(1.2 + 30e6 / 80e6))
+    band, vtune = one.lock_point(3.87e9)
+    assert band == 5 and vtune == pytest.approx(1.2 - 52e6 / 80e6)
+    assert Parameters.from_json(one.to_json()) == one
+    with pytest.raises(ParameterError):
+        dataclasses.replace(p, band_table=[[] for _ in p.band_table])
+    with pytest.raises(ParameterError):
+        dataclasses.replace(p, band_table=table[:7])
+    short = list(table)
+    short[2] = [(1.0, 3.7e9)]
+    with pytest.raises(ParameterError):
+        dataclasses.replace(p, band_table=short)
+
 # Python sequence, the stand-in for the RTL
 
 def test_sequence_locks_from_reset_at_the_plan():

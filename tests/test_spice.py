@@ -177,6 +177,42 @@ def test_run_slots_hold_the_count_and_keep_background_behind_foreground():
     assert order.index("chain2") < order.index("side")
 
 
+
+def test_machine_slots_hold_the_count_and_let_an_urgent_run_go_first(tmp_path):
+    import threading
+    import time
+
+    from gerspan.spice import MachineSlot
+
+    order = []
+    held = MachineSlot(count=1, folder=tmp_path).__enter__()
+
+    def job(name, urgent):
+        with MachineSlot(urgent=urgent, count=1, folder=tmp_path):
+            order.append(name)
+            time.sleep(0.05)
+
+    plain = threading.Thread(target=job, args=("plain", False))
+    plain.start()
+    time.sleep(0.2)
+    urgent = threading.Thread(target=job, args=("urgent", True))
+    urgent.start()
+    time.sleep(0.2)
+    assert order == []
+    held.__exit__(None, None, None)
+    for thread in (plain, urgent):
+        thread.join(timeout=10)
+    assert order == ["urgent", "plain"]
+
+
+def test_machine_slots_take_a_free_one_and_drop_a_dead_process_marker(tmp_path):
+    from gerspan.spice import MachineSlot
+
+    (tmp_path / "urgent.999999999.1").touch()
+    with MachineSlot(count=2, folder=tmp_path) as first, MachineSlot(count=2, folder=tmp_path) as second:
+        assert first.handle.name != second.handle.name
+    assert not list(tmp_path.glob("urgent.*"))
+
 def test_snapshot_lines_drop_free_and_device_nodes(tmp_path):
     from gerspan.spice import SimulationError, snapshot_lines
     path = tmp_path / "startup.ic"

@@ -24,77 +24,90 @@ the open rows.
 
 ## Results
 
-Unless a row says otherwise, the figures come from the clean-clone CI run of commit 00ada7a, in which every
+Unless a row says otherwise, the figures come from the clean-clone CI run of commit b194929, in which every
 bench simulates the prescaler extracted from its layout and every other block on its schematic
 (transistors with junction areas and estimated wire loads). The model rows come from the model bench,
 whose model takes its parameters from block runs at the same corner. The prescaler-alone and layout rows
 come from the CI run of 991b34e, and `signoff run --release signoff/prescaler.toml` on c89ea3f gave the
-same verdict.
+same verdict. tt is 1.2 V and 3.3 V at 27 C, ss_hot is ss at 1.14 V and 3.135 V, 125 C with wcs passives
+and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs passives and HBTs.
 
-That CI run ends with signoff's spec check `OPEN`: 42 of 46 items passed, and the four that failed are
-the pending rows jitter, model_agreement, setup_slow and setup_fast. Every transistor row of the loop
-bench was met at every corner, count and sign included (the counters now start in a defined state,
-doc/failures/loop.rst). The CI run of bc14a77 before it gave the same figures at tt and ss_hot but
-stopped the model bench and the loop bench's model comparison at ff_cold: the model bench's pump deck,
-newly a plain deck, read the supplies through numparam, and the bias found no operating point at one
-point of the pump sweep (doc/failures/model.rst). tt is 1.2 V and 3.3 V at 27 C, ss_hot is ss at 1.14 V
-and 3.135 V, 125 C with wcs passives and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs
-passives and HBTs.
+In that run signoff's spec check gave 38 of 46 items passed and ended `SIGNOFF FAIL`, so the run did not
+pass. The failed items were phase_margin at ss_hot (53.99 deg) and jitter, both in signoff/pending, and the
+flow bench, which had not finished after its 60-minute time-out under that run's load, so its rows
+(flow_routed, hold_slow, hold_fast, flow_derate, setup_slow, setup_fast) had no value. The fault r1_decimal
+could not be counted as caught, because its row phase_margin already fails at ss_hot without it. The
+prescaler's own configuration ended `SIGNOFF PASS`. The run took 153 minutes on eight cores, with `make
+loop` on a clean clone beside it for its first 31 minutes and a signoff sim of the model bench beside it
+later: over both the 60 minutes CI must keep to and the 120-minute limit. The CI of 1c1c056 after it, with
+nothing beside it, was stopped at the 120-minute limit. The commits after that cap the ngspice runs of all
+benches at one a core (doc/ci.rst, The machine's slots), run the divider bench's lock-point table only on
+request (the model bench measures the same table in CI), run the model bench's divider runs beside its
+noise runs, and let the loop bench take its own oscillator description and no band table for its block
+measurements.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Lowest band at 0.5 V (GHz) | at most 3.75 | 3.531 | 3.377 | 3.705 | vco bench |
 | Highest band at 1.9 V (GHz) | at least 3.90 | 4.139 | 3.962 | 4.333 | vco bench |
 | Smallest band overlap (MHz, % of a step) | at least 0, and 40% | 37.4, 63 | 27.3, 47 | 48.2, 79 | vco bench |
-| Lock band and vtune for 3.84 GHz | | 4, 1.29 V | 6, 1.47 V | 1, 1.47 V | vco bench |
+| Lock band and vtune for 3.84 GHz |  | 4, 1.29 V | 6, 1.47 V | 1, 1.47 V | vco bench (the oscillator's description) |
 | Kvco at lock (MHz/V), its spread over 0.5 to 1.9 V | at most 10% | 85.5, 6.3% | 84.8, 3.1% | 84.2, 6.4% | vco bench |
-| Vtune input capacitance (pF) | | 0.70 to 1.51 | 0.60 to 1.41 | 0.76 to 1.58 | vco bench |
+| Vtune input capacitance (pF) |  | 0.70 to 1.51 | 0.60 to 1.41 | 0.76 to 1.58 | vco bench |
 | Band held from 125 to -40 C and back: vtune's least distance to 0.5 or 1.9 V (V) | at least 0 | 0.56 | 0.43 | 0.44 | vco bench |
 | Varactor peak across two terminals (V) | at most 3.63 | 3.23 | 3.17 | 3.32 | vco bench |
 | HBT base-collector forward peak (V) | at most 0.4 | 0.14 | 0.07 | 0.24 | vco bench |
 | Output buffer swing into 100 fF a side (Vppd) | at least 0.4 | 0.84 | 0.74 | 0.92 | vco bench |
-| Tank swing at band 0, vtune 1.9 V, Q = 10 coil (mV a side) | | 212 | 160 | 260 | divider bench |
+| Tank swing at band 0, vtune 1.9 V, Q = 10 coil (mV a side) |  | 212 | 160 | 260 | divider bench |
 | Divider errors at 4.4 GHz on that swing, s changing every period | 0 | 0 | 0 | 0 | divider bench |
-| Divider errors in the 5 mismatch samples at tt | 0 | 0, 0, 0, 0, 0 | | | divider bench |
-| Modulus gate swing against the divide-by-2 latch (%) | at least 80 | 107.6 | 110.4 | 108.0 | divider bench |
-| Divider errors over 6 periods (the modulus-slip fault's run) | 0 | 0 | 0 | 0 | divider_short bench |
+| Divider errors in the 5 mismatch samples at tt | 0 | 0, 0, 0, 0, 0 |  |  | divider bench |
+| Modulus gate swing against the divide-by-2 latch (%) | at least 80 | 107.6 | 110.2 | 108.0 | divider bench |
+| Div edge's delay over modulus histories, peak to peak, at 4.4 GHz and at the lock point (ps); the lock point now comes from the model bench |  | 33.2, 34.5 | 41.1, 42.8 | 24.7, 25.6 | divider bench (extracted prescaler) |
 | Prescaler alone at 4.4 GHz on 160 mV a side, mc changing every cycle: wrong periods | 0 | 0 of 50 | 0 of 49 | 0 of 51 | prescaler bench (extracted layout), CI of 991b34e |
 | mc at the gating pair ahead of Q4 opening the gate, prescaler alone (ps) | | 326 | 77 | 499 | prescaler bench (extracted layout), CI of 991b34e |
 | Prescaler DRC errors, LVS | 0, match | 0, match (145 devices, 8 ports) | | | signoff/prescaler.toml (layout), CI of 991b34e |
-| Icp R1 at the default code (V) | | 2.668 | 2.684 | 2.674 | bias bench |
+| Divider errors over 6 periods (the modulus-slip fault's run) | 0 | 0 | 0 | 0 | divider_short bench |
+| Icp R1 at the default code (V) |  | 2.668 | 2.684 | 2.674 | bias bench |
 | Bias start-up after pd falls (us) | at most 0.667 | 0.167 | 0.222 | 0.165 | bias bench |
 | Pump UP and DN mismatch (%) | at most 5 | 0.50 | 0.77 | 0.64 | cp bench |
 | Reference spur (dBc) | at most -40 (stretch -45) | -52.3 | -52.5 | -50.0 | pump bench |
-| Reference spur, 5 mismatch samples at tt (dBc) | at most -40 | -53.0 to -51.1 | | | pump bench |
-| Smallest UP lead in lock over the modulator's extremes (ps) | at least 50 | 275 | 227 | 339 | pump bench |
-| Late margin over the largest locked lead (ps) | at least 50 | 348 | 517 | 159 | pump bench |
+| Smallest UP lead in lock over the modulator's extremes (ps) | at least 50 | 275 | 228 | 338 | pump bench |
+| Late margin over the largest locked lead (ps) | at least 50 | 349 | 517 | 159 | pump bench |
 | Late cases missed (both signs, slips both ways) | 0 | 0 | 0 | 0 | pump bench |
-| Bandwidth, closed-loop -3 dB (MHz) | 1.6 to 2.4 | 1.83 | 1.80 | 1.75 | model bench (model) |
-| Phase margin (deg) | at least 55 | 60.2 | 58.1 | 63.1 | model bench (model) |
-| Peak down-spread deviation (%) | 0.45 to 0.55 | 0.5005 | 0.5006 | 0.5005 | model bench (model), RTL spread |
+| Kvco at the lock point: band table, the oscillator's description (MHz/V) |  | 84.6, 85.5 | 84.9, 84.8 | 80.8, 84.2 | model bench |
+| Pump charge slope near lock, DC UP current (uA), their ratio |  | 255, 256, 0.998 | 254, 231, 1.103 | 285, 287, 0.994 | model bench (PFD into the pump, schematic) |
+| Bandwidth, closed-loop -3 dB (MHz) | 1.6 to 2.4 | 2.05 | 2.18 | 2.05 | model bench (model, charge slope) |
+| Phase margin (deg) | at least 55 | 58.2 | 54.0 | 61.1 | model bench (model, charge slope) |
+| Bandwidth and phase margin from the DC current (MHz, deg) |  | 2.06, 58.2 | 2.01, 55.8 | 2.06, 61.0 | model bench (model) |
+| Peak down-spread deviation (%) | 0.45 to 0.55 | 0.5003 | 0.5003 | 0.5003 | model bench (model), RTL spread |
 | Lock from reset, band search included (us) | at most 20 | 10.08 | 10.80 | 10.08 | model bench (model), RTL sequencer |
-| Random jitter 10 kHz to 100 MHz (ps), estimate | at most 1.5 (stretch 1.2) | 1.68 | 1.79 | 1.51 | model bench (model) |
-| Jitter by source: VCO, pump and bias, filter, divider and PFD, MASH (ps), estimate | | 1.24, 0.66, 0.05, 0.11, 0.91 | 1.37, 0.77, 0.06, 0.18, 0.84 | 1.03, 0.55, 0.04, 0.07, 0.95 | model bench (model) |
-| Lock error over the last 64 cycles (ps) | at most 25 | 7.5 | 9.0 | 7.9 | loop bench, settling run |
-| Settling time to 25 ps after the 0.5 ns step (us) | | 0.51 | 0.92 | 0.61 | loop bench, settling run |
-| Drift of the settled phase over the last 64 cycles (ps/us) | | -3.1 | -21.6 | 3.3 | loop bench, settling run |
+| Random jitter 10 kHz to 100 MHz (ps), estimate | at most 1.5 (stretch 1.2) | 1.92 | 2.26 | 1.79 | model bench (model) |
+| Jitter by source: VCO, pump and bias, filter, divider and PFD, MASH with the divider's delay (ps), estimate |  | 1.07, 0.29, 0.05, 0.11, 1.56 | 1.23, 0.29, 0.06, 0.20, 1.87 | 0.95, 0.26, 0.04, 0.08, 1.50 | model bench (model) |
+| VCO term by path: ladder, tail, tank (ps); pump term: common, private (ps), estimate |  | 1.04, 0.24, 0.09; 0.24, 0.15 | 1.18, 0.36, 0.12; 0.24, 0.16 | 0.94, 0.14, 0.06; 0.22, 0.13 | model bench (model) |
+| Reference, assumed crystal, not in the total (ps), estimate |  | 0.051 | 0.053 | 0.051 | model bench (model) |
+| Lock error over the last 64 cycles (ps) | at most 25 | 7.6 | 8.4 | 7.6 | loop bench, settling run |
+| Step at the first divider edge after the release, from the settled value (ps); start offset (MHz) |  | 339, +2.28 | 362, +3.72 | 268, +8.54 | loop bench, settling run |
+| Settling time to 25 ps after the release (us) |  | 0.61 | 0.92 | 0.51 | loop bench, settling run |
+| Drift of the settled phase over the last 64 cycles (ps/us) |  | -0.4 | -17.2 | 0.2 | loop bench, settling run |
+| Kvco at lock: preset trials' tap slope, the oscillator's description (MHz/V) |  | 93.8, 85.5 | 89.9, 84.8 | 93.1, 84.2 | loop bench |
 | Divider count errors, 10 periods on transistors | 0 | 0 | 0 | 0 | loop bench, transistor run |
 | Wrong-sign cycles, 11 cycles on transistors started in lock | 0 | 0 | 0 | 0 | loop bench, transistor run |
 | Power from both supplies in lock (mW) | at most 90 | 52.3 | 43.9 | 62.7 | loop bench, transistor run |
-| Current from vdd33 and from vdd in lock (mA) | | 15.70, 0.381 | 13.86, 0.370 | 17.94, 0.448 | loop bench, transistor run |
-| Model against the settling run (%) | at most 20 | 41.8 | 590.3 | 111.2 | loop bench (model and schematic) |
-| Failed cases of the logic bench (22 cases) | 0 | 0 | | | logic bench, RTL in Icarus around the model and the macro's Verilog view |
-| Unknown outputs after reset | 0 | 0 | | | logic bench, reset test in Icarus |
-| Macro view against the model: lock from reset (%), output after lock (ppm) | within 20, within 200 | 0.0, -0.58 | | | logic bench, macro_lock (RTL and the Verilog view) |
-| Logic through the kit's flow: routing and DRC violations left | 0 | 0 | | | flow bench (routed layout) |
-| Worst setup slack, kit's slow and fast corners, 5% derate (ns) | at least 0 | -9.73, -2.59 | | | flow bench (routed layout) |
-| Worst hold slack, kit's slow and fast corners, 5% derate (ns) | at least 0 | 0.29, 0.09 | | | flow bench (routed layout) |
+| Current from vdd33 and from vdd in lock (mA) |  | 15.70, 0.381 | 13.86, 0.370 | 17.94, 0.448 | loop bench, transistor run |
+| Model against the settling run (%) | at most 20 | 14.9 | 1.6 | 12.7 | loop bench (model and schematic) |
+| Largest difference of the two responses over the record, of the initial error (%) |  | 3.0 | 3.8 | 1.6 | loop bench (model and schematic) |
+| Failed cases of the logic bench (22 cases) | 0 | 0 |  |  | logic bench, RTL in Icarus around the model and the macro's Verilog view |
+| Unknown outputs after reset | 0 | 0 |  |  | logic bench, reset test in Icarus |
+| Macro view against the model: lock from reset (%), output after lock (ppm) | within 20, within 200 | 0.0, -0.58 |  |  | logic bench, macro_lock (RTL and the Verilog view) |
+| Logic through the kit's flow: routing and DRC violations left | 0 | bench stopped: not finished after 60 minutes |  |  | flow bench (routed layout) |
+| Worst setup slack, kit's slow and fast corners, 5% derate (ns) | at least 0 | bench stopped: not finished after 60 minutes |  |  | flow bench (routed layout) |
+| Worst hold slack, kit's slow and fast corners, 5% derate (ns) | at least 0 | bench stopped: not finished after 60 minutes |  |  | flow bench (routed layout) |
 | Lock error over the last 64 cycles, every block on transistors (ps) | at most 25 | 11.1 | | | make loop-full, before the repairs |
 | Divider count errors, 452 periods on transistors | 0 | 0 | | | make loop-full, before the repairs |
 | Power over the last 64 cycles, every block on transistors (mW) | at most 90 | 49.1 | | | make loop-full, before the repairs |
 
 Rows that are not met or not built yet are listed, with their reasons and attempts, in signoff/pending,
-which CI prints: PENDING_ROWS, the flow's setup slack, the crossings' misses and the parts not built yet.
+which CI prints: the jitter row, the phase margin at ss_hot, the flow's setup slack, the crossings' misses and the parts not built yet.
 The all-transistor rows come from one `make loop-full` at tt on the schematic before the repairs of an
 earlier release (commit 96cd978), and have not been run again since.
 
@@ -102,7 +115,13 @@ The loop's gain at the three CI corners and the two passive crossings, from the 
 the oscillator's description with the one ICP table (code 6 at every tap), against the revised plan's aim
 of 1.65 to 1.95 MHz with 57 degrees (the specification's rows are 1.6 to 2.4 MHz and 55 degrees):
 
-GAIN_TABLE
+| Corner | Kvco at lock (MHz/V) | Charge slope, DC UP current (uA) | Bandwidth (MHz) | Phase margin (deg) | Within 1.65 to 1.95 MHz and 57 deg | Run |
+|---|---|---|---|---|---|---|
+| tt | 85.5 | 255, 256 | 2.05 | 58.2 | no | model bench, CI of b194929 |
+| ss_hot | 84.8 | 254, 231 | 2.18 | 54.0 | no | model bench, CI of b194929 |
+| ff_cold | 84.2 | 285, 287 | 2.05 | 61.1 | no | model bench, CI of b194929 |
+| ss_bcs | 77.7 | 289, 288 | 1.93 | 62.1 | yes | model bench, signoff sim of benches/crossings.toml at 933e22b |
+| ff_wcs | 89.8 | 231, 231 | 2.08 | 55.0 | no | model bench, signoff sim of benches/crossings.toml at 7815053 |
 
 The loop now stands above the aim at the CI corners, because the description's Kvco (84 to 86 MHz/V) is
 higher than the old band table's (75 MHz/V), and at ss_hot the pump's slope adds 10% more. Setting the ICP
@@ -110,7 +129,14 @@ table for the aim and mending the pump's slope at ss_hot belong to the pump's wo
 
 The jitter estimate by source against the budget of the revised plan:
 
-BUDGET_TABLE
+| Source (ps rms, estimate) | Budget at 1.8 MHz | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| MASH 1-1, with the divider's delay by modulus history | 0.90 (MASH); the delay is in the divider's 0.25 | 1.56 | 1.87 | 1.50 |
+| VCO with its bias and ladder | 0.55 | 1.07 | 1.23 | 0.95 |
+| Pump, bias and bleed | 0.30 | 0.29 | 0.29 | 0.26 |
+| Divider and PFD edges | 0.25 with the delay | 0.11 | 0.20 | 0.08 |
+| Filter resistors | 0.10 | 0.05 | 0.06 | 0.04 |
+| Total, root-sum-square | 1.13 | 1.92 | 2.26 | 1.79 |
 
 
 Plots (small PNGs). Each names its run and the commit of that run in its title.
