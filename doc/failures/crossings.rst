@@ -22,6 +22,13 @@ saved parameters, gives 1.92 MHz and 62.2 degrees at ss_bcs and 2.08 MHz and 55.
 which leaves ff_wcs at the edge of the phase margin row. The model bench's figures from the pump's
 charge slope give 51.6 degrees there (phase_margin_slope_deg, no row).
 
+The model bench now takes Kvco from the oscillator's description at the lock band and the pump's charge
+slope as its gain. ``signoff sim benches/crossings.toml model`` on commit 82dd1f8 gave 1.93 MHz and 62.08
+degrees at ss_bcs (77.7 MHz/V, 289 uA) and 2.08 MHz and 54.98 degrees at ff_wcs (89.8 MHz/V, 231 uA), so
+the phase margin row misses at ff_wcs by 0.02 degrees. The slope and the DC current agree there to 0.1%,
+so the miss comes from Kvco and the one ICP table, whose setting belongs to the pump's work across
+corners. Status: open (``crossing_ff_wcs_model``).
+
 Thin-oxide drain in the pump's UP shifter
 -----------------------------------------
 
@@ -108,6 +115,9 @@ Status: open (``crossing_ss_cold_vco``).
 Jitter estimate at the passive crossings
 ----------------------------------------
 
-The model bench gives rj_ps 1.71 ps at ss_bcs and 1.69 ps at ff_wcs against 1.5 ps, with the VCO term at
-1.30 and 1.26 ps. This is the open jitter row of the CI corners, seen again at the crossings. Status:
+The model bench gave rj_ps 1.71 ps at ss_bcs and 1.69 ps at ff_wcs against 1.5 ps, with the VCO term at
+1.30 and 1.26 ps. With the estimate's sources corrected and the divider's delay by modulus history added
+to the MASH twin's phase, the runs at 82dd1f8 give 2.42 ps at ss_bcs (MASH 2.18, VCO 1.01 ps) and 1.68
+ps at ff_wcs (MASH 1.23, VCO 1.09 ps). This is the open jitter row of the CI corners, seen again at the
+crossings. Status:
 open (``crossing_ss_bcs_model``, ``crossing_ff_wcs_model``).

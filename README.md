@@ -120,8 +120,8 @@ of 1.65 to 1.95 MHz with 57 degrees (the specification's rows are 1.6 to 2.4 MHz
 | tt | 85.5 | 255, 256 | 2.05 | 58.2 | no | model bench, CI of b194929 |
 | ss_hot | 84.8 | 254, 231 | 2.18 | 54.0 | no | model bench, CI of b194929 |
 | ff_cold | 84.2 | 285, 287 | 2.05 | 61.1 | no | model bench, CI of b194929 |
-| ss_bcs | 77.7 | 289, 288 | 1.93 | 62.1 | yes | model bench, signoff sim of benches/crossings.toml at 933e22b |
-| ff_wcs | 89.8 | 231, 231 | 2.08 | 55.0 | no | model bench, signoff sim of benches/crossings.toml at 7815053 |
+| ss_bcs | 77.7 | 289, 288 | 1.93 | 62.08 | yes | model bench, signoff sim of benches/crossings.toml at 82dd1f8 |
+| ff_wcs | 89.8 | 231, 231 | 2.08 | 54.98 | no | model bench, signoff sim of benches/crossings.toml at 82dd1f8 |
 
 The loop now stands above the aim at the CI corners, because the description's Kvco (84 to 86 MHz/V) is
 higher than the old band table's (75 MHz/V), and at ss_hot the pump's slope adds 10% more. Setting the ICP
@@ -163,9 +163,10 @@ configuration there whole. One bench at one crossing runs with, for example,
 The table holds what the run of 2026-12-21 printed (21:00 to 21:29 UTC, 3,050 CPU s, on the schematic
 with the prescaler extracted, at commit 1c15166 with the benches' decks being moved out), a stopped bench
 included. The divider row alone comes from a later run, `signoff sim divider_short` at each crossing
-after the divider count was mended (commit c90ad5e). Every figure is older than the CI of 00ada7a, and
-the crossings have not been run since, except the bias bench at ss_cold from the moved configuration at
-4ff4c6d, which printed the same 2.691 V and 0.251 us. Model rows come from the model.
+after the divider count was mended (commit c90ad5e), and the last two rows from the model bench alone at
+82dd1f8. Every other figure is older than the CI of 00ada7a, and the crossings have not been run since,
+except the bias bench at ss_cold from the moved configuration at 4ff4c6d, which printed the same 2.691 V
+and 0.251 us. Model rows come from the model.
 
 | Figure | Limit | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
@@ -184,11 +185,15 @@ the crossings have not been run since, except the bias bench at ss_cold from the
 | Phase margin (deg), model | at least 55 | not run | not run | 63.8 | 57.1 |
 | Deviation (%), lock from reset (us), model | 0.45 to 0.55, at most 20 | not run | not run | 0.500, 10.1 | 0.501, 11.8 |
 | Random jitter (ps), estimate, model | at most 1.5 | not run | not run | **1.71** | **1.69** |
+| Bandwidth (MHz), phase margin (deg), model, with the oscillator's description and the charge slope, run at 82dd1f8 | 1.6 to 2.4, at least 55 | not run | not run | 1.93, 62.08 | 2.08, **54.98** |
+| Random jitter (ps), estimate with the corrected sources, run at 82dd1f8 | at most 1.5 | not run | not run | **2.42** | **1.68** |
 
 Icp R1 stays within 2.64 to 2.71 V at every crossing, so the loop gain follows Kvco alone and both passive
-crossings keep the bandwidth and phase margin. With the vco bench's Kvco in place of the model's band table
-(77.7 and 89.8 MHz/V against 67.6 and 80.0), the linear loop gives 1.92 MHz and 62.2 degrees at ss_bcs and
-2.08 MHz and 55.1 degrees at ff_wcs, at the margin's limit (by hand on the saved parameters). The misses
+crossings keep the bandwidth and phase margin. The last two rows come from `signoff sim
+benches/crossings.toml model` at ss_bcs and ff_wcs on commit 82dd1f8, with the oscillator's description
+(77.7 and 89.8 MHz/V against 67.6 and 80.0 from the older band table) and the pump's charge slope. The phase
+margin misses at ff_wcs by 0.02 degrees, and the corrected jitter estimate carries the divider's delay by
+modulus history, which makes its MASH term 2.18 ps at ss_bcs. The misses
 stand in signoff/pending and doc/failures/crossings.rst: the pump's UP shifter puts a 1.38 V spike on a
 thin-oxide drain at ss_cold and ss_bcs, the late flag's delay is too slow at ss_cold for the pump bench's
 sweep, Kvco is 11% off flat at ss_cold, and the jitter estimate misses as at the CI corners. The divider
