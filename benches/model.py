@@ -202,13 +202,25 @@ def main():
     from gerspan import divider_history
     folder = env["dir"] / "noise"
     log(f"noise runs at {env['corner']}: band {band}, vtune {vtune:.3f} V, pump code {code}, the tank loaded by "
-        "the prescaler's input stage alone")
+        "the prescaler and the output buffer")
     # the divider's runs beside the noise runs, which they share nothing with
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         divider = pool.submit(divider_history.measure, env, folder / "divider_history", band, vtune)
         measured, cost = noise_measure.measure(env, band, vtune, code, parameters.frequency(band, vtune), folder)
         history = divider.result()
     measured["divider_delays"] = history["delays"]
+
+    # the noise decks' oscillator against its description at the lock point
+    described = parameters.frequency(band, vtune)
+    loaded = measured["loaded_frequency"]
+    log(f"noise decks: oscillator at {loaded / 1e9:.5f} GHz at vtune {vtune:.4f} V, the description's "
+        f"{described / 1e9:.5f} GHz ({(loaded / described - 1) * 100:+.3f}%), prescaler output periods of "
+        + ", ".join(f"{value:.2f}" for value in measured["division"]) + " tank cycles over the kicks")
+    figure("noise_oscillator_ghz", loaded / 1e9)
+    figure("description_lock_ghz", described / 1e9)
+    if abs(loaded / described - 1) > noise_measure.LOAD_TOLERANCE:
+        raise MeasurementError(f"the noise decks' oscillator runs {(loaded / described - 1) * 100:+.2f}% off its "
+                               "description at the lock point")
     cost.append(("divider_history", history["steps"], history["cpu"]))
     log(f"divider: delay spread over modulus histories {history['spread'] * 1e12:.1f} ps")
     figure("delay_spread_lock_ps", history["spread"] * 1e12)

@@ -5,6 +5,9 @@
 * the frozen deck their starting node voltages.
 .include corner.spice
 .include $ROOT/benches/noise_oscillator.sp
+* The tank's load here is the prescaler's input stage alone (prescaler_input.sp, which the model bench
+* writes), because Newton finds no operating point with the whole prescaler powered. The followers stand
+* between the tank and the rest, and with the tank AC coupled the latches would sit balanced anyway.
 .include prescaler_input.sp
 
 * supplies, band bits and vtune as plain numbers

@@ -5,6 +5,9 @@
 * operating point, starts every node there, because at ss_hot stepping from zero lost the bias core.
 .include corner.spice
 .include $ROOT/benches/noise_oscillator.sp
+* The tank's load here is the prescaler's input stage alone (prescaler_input.sp, which the model bench
+* writes), because Newton finds no operating point with the whole prescaler powered. The followers stand
+* between the tank and the rest, and with the tank AC coupled the latches would sit balanced anyway.
 .include prescaler_input.sp
 .include nodeset.inc
 

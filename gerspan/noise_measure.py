@@ -13,7 +13,17 @@ STEPS_PER_CYCLE = 200
 PHASES = 12
 KICKS = 20
 KICK_SPACING = 5
-KICK_SETTLE = 24
+# The kicks begin once the prescaler divides by 8. Its input followers' bias settles for some 30 ns after
+# its supply ramp, so its first output edge comes at 24 ns at ff_cold, 27 ns at tt and 31 ns at ss_hot, and
+# its first period is up to 8.5 tank cycles long. The tank's frequency moves by under 0.05% meanwhile.
+KICK_SETTLE = 136
+# The pushed runs stop long before that and compare crossings 16 to 23, to keep their cost down.
+PUSH_CYCLES = 24
+PUSH_SKIP = 16
+PRESCALER_RATIO = 8
+PRESCALER_TOLERANCE = 0.02
+# the noise decks' oscillator against its description at the lock point
+LOAD_TOLERANCE = 0.01
 KICK_WIDTH = 2e-12
 KICK_CHARGE = 20e-15
 # DC currents pulled from the ladder mirror's diode (1% of the ladder's) and from the tail (5% of it)
@@ -30,7 +40,8 @@ class MeasurementError(SimulationError):
 
 
 def prescaler_input_stage(path=ROOT / "circuits/prescaler.sp"):
-    """The prescaler's bias and input followers alone, cut from its schematic, as the tank's load.
+    """The prescaler's bias and input followers alone, cut from its schematic, as the tank's load in the
+    noise decks that solve an operating point with the prescaler powered.
 
     The cut runs from the first comment inside the prescaler to its 4/5 core, so it follows the
     schematic as that changes.
@@ -58,13 +69,14 @@ def lock_values(env, band, vtune):
 
 
 def write_load(folder):
-    """The tank's load, the prescaler's input stage, into the run folder of an oscillator deck."""
+    """The prescaler's input stage into the run folder of the frozen or the bias deck."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "prescaler_input.sp").write_text(prescaler_input_stage())
 
 
 SHAPE_COLUMNS = ["outp", "outn", "bq1", "bq2"]
+OSCILLATOR_COLUMNS = SHAPE_COLUMNS + ["pout"]
 
 
 def rising_crossings(time, signal):
@@ -81,6 +93,31 @@ def period_from(time, tank, skip):
     used = crossings[skip:]
     slope = np.polyfit(np.arange(used.size), used, 1)[0]
     return slope, crossings
+
+
+def frequency_before(data, moment, cycles=PRESCALER_RATIO):
+    """The tank's frequency over the last `cycles` whole cycles that end before moment."""
+    crossings = rising_crossings(data["time"], data["outp"] - data["outn"])
+    crossings = crossings[crossings < moment]
+    if crossings.size < cycles + 1:
+        raise MeasurementError(f"{crossings.size} tank crossings before {moment:.4g} s, {cycles + 1} needed")
+    return cycles / (crossings[-1] - crossings[-1 - cycles])
+
+
+def prescaler_periods(data, start, vdd, ratio=PRESCALER_RATIO, tolerance=PRESCALER_TOLERANCE):
+    """The prescaler's output periods from start on, in tank cycles. It must divide by ratio in every one."""
+    time = data["time"]
+    crossings = rising_crossings(time, data["outp"] - data["outn"])
+    crossings = crossings[crossings >= start]
+    edges = rising_crossings(time, data["pout"] - vdd / 2)
+    edges = edges[edges >= start]
+    if crossings.size < 2 or edges.size < 3:
+        raise MeasurementError(f"the prescaler gave {edges.size} output edges from {start:.4g} s, at least 3 needed")
+    periods = np.diff(edges) / np.median(np.diff(crossings))
+    if np.any(np.abs(periods / ratio - 1) > tolerance):
+        raise MeasurementError("the prescaler's output periods are " + ", ".join(f"{value:.2f}" for value in periods)
+                               + f" tank cycles, not {ratio}")
+    return periods
 
 
 def cycle_points(data, skip, phases=PHASES):
@@ -114,14 +151,13 @@ def oscillator_deck(env, band, vtune, period, folder, sign=0, ladder=0.0, tail=0
     """The free-running oscillator with kicks of one sign, or none, and DC currents pulled from the ladder
     mirror's diode and from the tail.
 
-    A kicked run stops a few cycles after its last kick and a pushed one where the kicks would begin,
-    so runs of both signs and the pushed one share their time steps up to the first kick. Returns the
-    deck and the kick times.
+    A kicked run stops a few cycles after its last kick and a pushed one after PUSH_CYCLES cycles,
+    long before the kicks would begin. Returns the deck and the kick times.
     """
     step = period / STEPS_PER_CYCLE
     times = kick_times(period)
-    stop = times[-1] + (KICK_SPACING + 1) * period if sign else KICK_SETTLE * period
-    write_load(folder)
+    stop = times[-1] + (KICK_SPACING + 1) * period if sign else PUSH_CYCLES * period
+    pathlib.Path(folder).mkdir(parents=True, exist_ok=True)
     (pathlib.Path(folder) / "kicks.pwl").write_text(kick_points(times, sign * KICK_CHARGE / KICK_WIDTH))
     text = deck.fill("noise_oscillator", env, inline=True, **lock_values(env, band, vtune),
                      ladder_push=f"{ladder:.6g}", tail_push=f"{tail:.6g}", step=f"{step:.4e}", stop=f"{stop:.4e}")
@@ -164,7 +200,7 @@ def sensitivity(plus, minus, times, recovery=2):
     return period, phases[sort], values[sort]
 
 
-def push_gain(pushed, nominal, current, skip=16):
+def push_gain(pushed, nominal, current, skip=PUSH_SKIP):
     """Frequency change per unit DC current (Hz/A), from the same cycles of two runs."""
     count = min(pushed.size, nominal.size)
     if count < skip + 4:
@@ -440,12 +476,14 @@ def measure_oscillator(env, band, vtune, frequency_guess, folder, cost):
         text, times = oscillator_deck(env, band, vtune, period_guess, folder / name, **options)
         log = run(text, folder / name, name)
         cost.append((name, *analysis_cpu(log, name)))
-        transients[name] = read_wrdata(folder / name / "oscillator.txt", SHAPE_COLUMNS)
+        transients[name] = read_wrdata(folder / name / "oscillator.txt", OSCILLATOR_COLUMNS)
         return times
 
     for sign, name in ((1, "plus"), (-1, "minus")):
         times = transient(f"kicks_{name}", sign=sign)
     period, phases, values = sensitivity(tank(transients["kicks_plus"]), tank(transients["kicks_minus"]), times)
+    loaded = frequency_before(transients["kicks_plus"], times[0])
+    division = prescaler_periods(transients["kicks_plus"], times[0], env["vdd"])
 
     log = run(bias_deck(env, band, vtune, folder / "low"), folder / "low", "low")
     cost.append(("low", *analysis_cpu(log, "low")))
@@ -457,7 +495,7 @@ def measure_oscillator(env, band, vtune, frequency_guess, folder, cost):
     # bias points from the last whole cycle before the first kick
     early = {name: column[transients["kicks_plus"]["time"] < times[0]]
              for name, column in transients["kicks_plus"].items()}
-    _, points = cycle_points(early, skip=16)
+    _, points = cycle_points(early, skip=KICK_SETTLE - 2 * PRESCALER_RATIO)
     frozen = []
     for index, point in enumerate(points):
         name = f"frozen_{index}"
@@ -476,7 +514,7 @@ def measure_oscillator(env, band, vtune, frequency_guess, folder, cost):
         push[name] = push_gain(crossings_before(transients[f"push_{name}"], times[0]), nominal, currents[name])
 
     # The tail's current is the core supply's, and the ladder's voltage moves by its transresistance.
-    return {"frequency": 1 / period, "isf": (phases, values),
+    return {"frequency": 1 / period, "loaded_frequency": loaded, "division": division, "isf": (phases, values),
             "frozen": (2 * np.pi * np.arange(len(points)) / len(points), np.asarray(frozen)),
             "paths": {"tail": (push["tail"], tail_noise), "ladder": (push["ladder"] / ladder_resistance, ladder_noise)},
             "push": push, "ladder_transresistance": ladder_resistance}

@@ -370,7 +370,7 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     log(f"oscillator at 1 MHz: {10 * np.log10(tank_only / 2):.1f} dBc/Hz from the tank's own noise, "
         + ", ".join(f"{10 * np.log10(value / 2):.1f} dBc/Hz from the {name} path" for name, value in pushed.items())
         + " (estimate)")
-    log(f"oscillator: {measured['frequency'] / 1e9:.4f} GHz, tank loaded by the prescaler's input stage alone, "
+    log(f"oscillator: {measured['frequency'] / 1e9:.4f} GHz, tank loaded by the prescaler and the output buffer, "
         "free-running phase noise "
         f"{at_1mhz:.1f} dBc/Hz at 1 MHz (estimate)")
     if "push" in measured:

@@ -59,7 +59,7 @@ def kicked_pair(sensitivity, kicks=24, spacing=6, steps=200, drift=2e-13):
     """Tanks of two runs kicked with either sign, with a common slow frequency drift and a phase step of
     sensitivity(phase) * charge at each kick, reached over one cycle."""
     period = 1 / FREQ
-    times = np.asarray(noise_measure.kick_times(period, kicks, spacing))
+    times = np.asarray(noise_measure.kick_times(period, kicks, spacing, settle=24))
     time = np.arange(int((times[-1] / period + spacing + 2) * steps)) * period / steps
     base = 2 * np.pi * FREQ * time + 2 * np.pi * FREQ * drift * (time / time[-1]) ** 2 * 40
     tanks = []
@@ -127,6 +127,44 @@ def test_push_gain_needs_settled_cycles():
         noise_measure.push_gain(cycles / 3.841e9, cycles / 3.840e9, 1e-6)
 
 
+# the loaded oscillator and its prescaler
+
+def divided(ratio, cycles=200, steps=200, vdd=1.2):
+    """Tank at FREQ and the prescaler's output dividing it by ratio, its rising edges on the tank's."""
+    time = np.arange(cycles * steps) / (FREQ * steps)
+    tank = np.sin(2 * np.pi * FREQ * time)
+    pout = vdd * (((FREQ * time / ratio) % 1) < 0.5)
+    return {"time": time, "outp": 2.9 + tank / 2, "outn": 2.9 - tank / 2, "pout": pout}
+
+
+def test_frequency_over_whole_cycles_before_a_moment():
+    data = divided(8)
+    assert noise_measure.frequency_before(data, 100 / FREQ) == pytest.approx(FREQ, rel=1e-6)
+    slower = dict(data, time=data["time"] * 2)
+    assert noise_measure.frequency_before(slower, 200 / FREQ) == pytest.approx(FREQ / 2, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        noise_measure.frequency_before(data, 5 / FREQ)
+
+
+def test_prescaler_divides_by_eight():
+    periods = noise_measure.prescaler_periods(divided(8), 40 / FREQ, 1.2)
+    assert periods.size >= 15 and periods == pytest.approx(8, abs=0.01)
+
+
+@pytest.mark.parametrize("ratio", [4, 9, 16])
+def test_prescaler_at_another_ratio_fails(ratio):
+    with pytest.raises(MeasurementError):
+        noise_measure.prescaler_periods(divided(ratio), 40 / FREQ, 1.2)
+
+
+def test_stopped_prescaler_fails():
+    data = divided(8)
+    with pytest.raises(MeasurementError):
+        noise_measure.prescaler_periods(dict(data, pout=np.zeros(data["time"].size)), 40 / FREQ, 1.2)
+    with pytest.raises(MeasurementError):
+        noise_measure.prescaler_periods(data, 180 / FREQ, 1.2)
+
+
 def test_slew_takes_the_slower_edge():
     time = np.linspace(0, 1e-9, 10001)
     voltage = np.interp(time, [0, 0.2e-9, 0.3e-9, 0.6e-9, 0.8e-9, 1e-9], [0, 0, 1.2, 1.2, 0, 0])
@@ -180,7 +218,23 @@ def test_kicked_deck_holds_the_lock_point_and_its_kicks(kit, tmp_path):
     first = [float(value) for value in kicks[0].split()[1:]]
     assert first[0] == pytest.approx(times[0], rel=1e-6)
     assert first[1::2] == [0, -0.01, -0.01, 0]
-    assert "prescaler_input" in (tmp_path / "prescaler_input.sp").read_text()
+
+
+def test_kicked_deck_loads_the_tank_with_the_whole_prescaler(kit, tmp_path):
+    text, _ = noise_measure.oscillator_deck(ENV, 4, 1.29, 1 / 3.84e9, tmp_path, sign=1)
+    assert re.search(r"^xpre vdd33p vdd 0 outp outn mc ib_pre pout prescaler$", text, re.MULTILINE)
+    assert re.search(r"^vprescaler vdd33p 0 pwl\(0 0 2e-9 3.3\)$", text, re.MULTILINE)
+    assert re.search(r"^xpload pout_load pout vdd 0 sg13g2_inv_1$", text, re.MULTILINE)
+    assert "prescaler_input" not in text and not (tmp_path / "prescaler_input.sp").exists()
+    assert re.search(r"^wrdata oscillator.txt .* v\(pout\)$", text, re.MULTILINE)
+
+
+def test_held_decks_keep_the_input_stage(kit, tmp_path):
+    point = {"outp": 2.9, "outn": 2.7, "bq1": 2.4, "bq2": 2.4}
+    noise_measure.frozen_deck(ENV, 4, 1.29, point, 3.84e9, ".nodeset v(ib_vco)=0.8\n", tmp_path / "frozen")
+    noise_measure.bias_deck(ENV, 4, 1.29, tmp_path / "low")
+    for name in ("frozen", "low"):
+        assert "prescaler_input" in (tmp_path / name / "prescaler_input.sp").read_text()
 
 
 def test_pushed_deck_stops_before_the_kicks_and_has_none(kit, tmp_path):
@@ -190,7 +244,8 @@ def test_pushed_deck_stops_before_the_kicks_and_has_none(kit, tmp_path):
     assert (values["ladder_push"], values["tail_push"]) == ("4e-07", "0")
     text, _ = noise_measure.oscillator_deck(ENV, 4, 1.29, period, tmp_path, tail=2e-4)
     assert (params(text)["ladder_push"], params(text)["tail_push"]) == ("0", "0.0002")
-    assert float(values["stop"]) == pytest.approx(times[0], rel=1e-4)
+    assert float(values["stop"]) == pytest.approx(noise_measure.PUSH_CYCLES * period, rel=1e-4)
+    assert float(values["stop"]) < times[0]
     heights = [float(value) for line in (tmp_path / "kicks.pwl").read_text().splitlines()
                for value in line.split()[2::2]]
     assert heights and not any(heights)
