@@ -67,3 +67,79 @@ gerspan/noise_measure.py).
        band point), so it gave no figure. A filter with its corner well below the loop bandwidth must be
        bypassed during the bias wait, which needs a control from the sequencer, or the noise must be cut at the
        bias block's ib_vco output
+   * - The oscillator's kicked and pushed runs loaded the tank with the prescaler's input stage alone, and
+       ran it faster than its description at the lock point. By hand at tt (band 4, 1.29 V, schematic with
+       the prescaler extracted, cycles 16 to 24) the deck with the whole prescaler but no output buffer ran
+       at 3.8559 GHz where the vco bench's deck gave 3.8402 GHz
+     - The input stage alone leaves out the load that the prescaler's core puts on the followers, and the
+       decks had no output buffer, which loads the tank in the vco bench. The whole prescaler cannot stand
+       in the held and bias decks, because Newton finds no operating point with it powered
+     - The kicked and pushed runs hold the extracted prescaler on its own supply, ramped over 2 ns, at
+       divide by 8 into a kit inverter, and the output buffer into 100 fF a side from vdd33a, so the core
+       supply's current is still the tail's. With the buffer the same run by hand gave 3.8443 GHz. The held
+       and bias decks keep the input stage, since the followers stand between the tank and the core
+   * - With the whole prescaler, its output did not move for the first 20 ns of the kicked deck, so most
+       kicks would have met a prescaler that did not divide
+     - After the supply ramp the input followers' bias charges the coupling capacitors through the
+       reference resistors for some 30 ns. In runs by hand of the deck without kicks (schematic with the
+       prescaler extracted) the first output edge came at 23.7 ns at ff_cold, 27.1 ns at tt and 31.4 ns at ss_hot,
+       and the first period lasted 8.3 to 8.5 tank cycles. The tank's frequency moved by less than 0.05%
+       over that time and showed no step when the division began
+     - The kicks begin at cycle 136 (35 ns), and the bench fails unless every prescaler period over the
+       kicks is 8 tank cycles within 2%. The pushed runs still compare crossings 16 to 23, before the
+       prescaler divides, to keep their cost down. The vco bench measures its description 2.5 to 5 ns
+       into each run, also before the division begins
+
+The tank's load
+---------------
+
+The kicked and pushed runs now see the same load as the oscillator's description in the vco bench: the
+extracted prescaler and the output buffer. The counters are left out. They hang on pout, behind the
+prescaler's AC-coupled output stage and its followers, so they cannot reach the tank, and their 99 PSP
+devices would cost more than the rest of the deck at 200 steps a cycle. The kit inverter on pout stands
+for their input.
+
+The model bench prints the noise decks' frequency over the last 8 cycles before the first kick
+(noise_oscillator_ghz) beside the description's at the lock point (description_lock_ghz), and fails if
+they differ by more than 1%. Both runs below are signoff sim of the model bench at 536d6a2, schematic with
+the prescaler extracted, and every rj figure is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Lock point
+     - band 4, 1.28688 V
+     - band 6, 1.46854 V
+   * - Noise decks' oscillator, description (GHz)
+     - 3.84208, 3.84000 (+0.054%)
+     - 3.84194, 3.84000 (+0.050%)
+   * - Prescaler periods over the kicks (tank cycles)
+     - 8.00 to 8.01
+     - 8.00 to 8.05
+   * - rj_ps
+     - 1.886
+     - 2.240
+   * - VCO, MASH with the divider's delay, pump, divider and PFD, filter (ps)
+     - 1.010, 1.562, 0.288, 0.113, 0.051
+     - 1.186, 1.867, 0.288, 0.197, 0.059
+   * - VCO term by path: ladder, tail, tank (ps)
+     - 0.983, 0.256, 0.105
+     - 1.131, 0.384, 0.135
+   * - Pushing of the ladder and the tail (MHz/uA)
+     - -2.156, 0.004045
+     - -2.622, 0.006502
+   * - Kicked runs, pushed runs (CPU s each)
+     - 192.0 and 203.5, 21.6 and 21.4
+     - 202.0 and 193.3, 20.0 and 20.6
+   * - noise_cpu_s
+     - 603.8
+     - 609.2
+
+Against the CI of b194929, where the tank carried the input stage alone, rj_ps fell from 1.92 to 1.89 ps at
+tt and from 2.26 to 2.24 ps at ss_hot, and the VCO term from 1.07 to 1.01 ps and from 1.23 to 1.19 ps. The
+ladder path carries the change (1.04 to 0.98 ps at tt). Each kicked run is now 242 cycles long rather
+than 130 and every step carries the prescaler, which makes it about 200 CPU s at tt and ss_hot.
+The model bench at tt took 14 minutes of wall time in the run above.

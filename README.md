@@ -370,10 +370,13 @@ model/noise.py shapes what they measured by the linear loop and integrates each 
 
 The reference is stated as a line of its own, rj_reference_ps, for an assumed 150 MHz crystal oscillator
 of -90 dBc/Hz at 100 Hz, -120 at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, through N
-times the closed loop. It is not part of rj_ps. The tank is still loaded by the prescaler's input stage
-alone in the oscillator's noise decks, because with the whole divider powered the bias deck finds no
-operating point (pending jitter_divider_load). doc/plots/phase_noise_tt.png shows the phase noise by
-source at tt.
+times the closed loop. It is not part of rj_ps. In the oscillator's kicked and pushed runs the tank is
+loaded by the extracted prescaler, dividing by 8 on its own ramped supply, and by the output buffer, as in
+the vco bench, and the model bench prints that oscillator's frequency at the lock point beside the
+description's (noise_oscillator_ghz, description_lock_ghz). The held and bias decks keep the prescaler's
+input stage alone, because Newton finds no operating point with the whole prescaler powered. The figures
+under Results come from the CI of b194929, before this load; the runs with it are in the jitter
+estimate's design failures. doc/plots/phase_noise_tt.png shows the phase noise by source at tt.
 
 With the sources corrected, the MASH term with the divider's delay and the VCO term through the ladder
 carry most of the estimate (figures under Results). Against the budgets of the revised plan (MASH 0.90 ps,
