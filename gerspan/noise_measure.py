@@ -1,5 +1,6 @@
 """Noise runs behind the jitter estimate: the benches/noise_*.cir decks filled, run and read."""
 
+import concurrent.futures
 import pathlib
 import re
 
@@ -479,8 +480,10 @@ def measure_oscillator(env, band, vtune, frequency_guess, folder, cost):
         transients[name] = read_wrdata(folder / name / "oscillator.txt", OSCILLATOR_COLUMNS)
         return times
 
-    for sign, name in ((1, "plus"), (-1, "minus")):
-        times = transient(f"kicks_{name}", sign=sign)
+    # both kick signs side by side, as both pushed paths further down
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(transient, f"kicks_{name}", sign=sign) for sign, name in ((1, "plus"), (-1, "minus"))]
+        times = [future.result() for future in futures][-1]
     period, phases, values = sensitivity(tank(transients["kicks_plus"]), tank(transients["kicks_minus"]), times)
     loaded = frequency_before(transients["kicks_plus"], times[0])
     division = prescaler_periods(transients["kicks_plus"], times[0], env["vdd"])
@@ -509,8 +512,11 @@ def measure_oscillator(env, band, vtune, frequency_guess, folder, cost):
     # each path pushed at its own node, against the same cycles of the kicked run before its first kick
     nominal = crossings_before(transients["kicks_plus"], times[0])
     push = {}
-    for name, currents in (("ladder", {"ladder": LADDER_PUSH}), ("tail", {"tail": TAIL_PUSH})):
-        transient(f"push_{name}", **currents)
+    paths = (("ladder", {"ladder": LADDER_PUSH}), ("tail", {"tail": TAIL_PUSH}))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for future in [pool.submit(transient, f"push_{name}", **currents) for name, currents in paths]:
+            future.result()
+    for name, currents in paths:
         push[name] = push_gain(crossings_before(transients[f"push_{name}"], times[0]), nominal, currents[name])
 
     # The tail's current is the core supply's, and the ladder's voltage moves by its transresistance.

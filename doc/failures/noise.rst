@@ -142,4 +142,6 @@ Against the CI of b194929, where the tank carried the input stage alone, rj_ps f
 tt and from 2.26 to 2.24 ps at ss_hot, and the VCO term from 1.07 to 1.01 ps and from 1.23 to 1.19 ps. The
 ladder path carries the change (1.04 to 0.98 ps at tt). Each kicked run is now 242 cycles long rather
 than 130 and every step carries the prescaler, which makes it about 200 CPU s at tt and ss_hot.
-The model bench at tt took 14 minutes of wall time in the run above.
+The model bench at tt took 14 minutes of wall time in the run above. The two kicked runs and the two pushed runs now run side
+by side, and the same signoff sim at tt then took 8.6 minutes of wall time for the same rj_ps of 1.886 ps
+(kicked runs 221 CPU s each).
