@@ -10,9 +10,9 @@ have finished, and the loop bench is the longest chain. After this main phase, e
 its bench at every corner it has, on a share of the cores. The crossings run outside CI, from their own
 configuration in benches/.
 
-The clean-clone run of commit 00ada7a took 47 minutes 42 seconds on eight cores (see The release of the
-plain decks below). The runs of b194929 and 1c1c056 after it took far longer (see The machine's slots
-below). Their steps and CPU were not tallied bench by bench, so the table below is the last one that was,
+The latest clean-clone run, of commit 7044c46, took 67 minutes 49 seconds on eight cores (see The
+machine's slots below), over the 60 minutes that CI must keep to. The run of 00ada7a took 47 minutes 42
+seconds, and the runs of b194929 and 1c1c056 after it far longer. Their steps and CPU were not tallied bench by bench, so the table below is the last one that was,
 and it is older.
 
 Main phase in the CI of d3b4bcd (older)
@@ -244,3 +244,53 @@ Since then:
 - the divider bench runs its lock-point table only on request (``--lock-point``), because the model
   bench measures the same table at its own lock point;
 - the model bench runs the divider's lock-point runs beside its noise runs.
+
+The CI of 7044c46
+-----------------
+
+The clean-clone run of commit 7044c46, with an empty HOME and nothing else on the machine, ended
+``SIGNOFF OPEN`` after 67 minutes 49 seconds: 2,663 s in signoff's spec check, 1,383 s in the fault phase,
+and under a minute of set-up, build and tests before them. The load average read 7.2 and 7.8 at 10
+and 20 minutes into the spec check, and 5.5 at 30 minutes, when the loop chains and the flow were left. The table gives each bench's start and end, in minutes from the start
+of the spec check, from the run folders' times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 46
+
+   * - Bench
+     - Started
+     - Ended
+     - Note
+   * - vco, divider (three corners and five samples)
+     - 0 to 3.3
+     - 2.6 to 6.1
+     - about three minutes a run
+   * - model
+     - 4.0 to 5.1
+     - 22.8 to 24.9
+     - 8.6 minutes at tt alone; here it shared the slots with the loop chains, which go first
+   * - pump (three corners and five samples)
+     - 5.4 to 9.4
+     - 8.6 to 15.8
+     -
+   * - loop
+     - 10.9 to 11.5
+     - 35.7 to 43.1
+     - chain 1,836 s at tt, 1,479 s at ss_hot and 1,895 s at ff_cold
+   * - logic, flow
+     - 15.8, 16.6
+     - 16.6, 44.3
+     - flow 1,653 s of wall time and 2,934 CPU s on two threads
+   * - bias, cp, divider_short
+     - 22.8 to 27.0
+     - 23.0 to 29.0
+     -
+
+The loop bench at ff_cold and the flow end the spec check together, so both lie on its critical path:
+the loop chains start once the 22 runs that the limits file names before them have had their jobs, and the flow
+once the logic bench has run. The fault phase then reruns the model bench at three corners for
+r1_decimal, two at a time as signoff gives that fault two jobs, so its third corner starts only after one
+of the first two ends (10.7 minutes at tt). The next cuts are the model bench's noise runs beside its pump
+and PFD runs, which wait for each other today although the noise runs need only the lock point (about
+2.5 of those 10.7 minutes), and the loop chain's own length.

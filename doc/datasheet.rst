@@ -215,8 +215,9 @@ passives and HBTs. Typ is tt, and min and max are the extremes over the three co
 parentheses.
 
 The figures come from the clean-clone CI run of b194929, which simulated the prescaler extracted from its
-layout in every bench that holds it and every other block on its schematic. They are the README's figures
-of the same run. The model rows come from the model bench, whose edge-by-edge model takes its parameters
+layout in every bench that holds it and every other block on its schematic, except the random jitter rows,
+which come from the later CI of 7044c46 with the tank of the oscillator's noise runs loaded by the whole
+prescaler and the output buffer. They are the README's figures of the same runs. The model rows come from the model bench, whose edge-by-edge model takes its parameters
 from block simulations at the same corner: the oscillator's description at the lock band (the vco bench's
 own decks and points) and the pump's charge slope near lock as the loop's gains. Random jitter is an
 estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and
@@ -253,11 +254,11 @@ its devices are silent in a transient.
    * - Random jitter (ps rms), estimate
      - 10 kHz to 100 MHz, spread on with its profile removed, the divider's delay by modulus history counted, reference apart
      - 1.79 (ff_cold)
-     - 1.92
-     - 2.26 (ss_hot)
+     - 1.89
+     - 2.24 (ss_hot)
      - at most 1.5 (stretch 1.2)
      - not met
-     - CI of b194929, extracted prescaler, model bench (model)
+     - CI of 7044c46, extracted prescaler, model bench (model)
    * - Reference spur (dBc)
      - PFD, pump and filter at the lock point, with the measured oscillator gain
      - -52.5 (ss_hot)
@@ -392,7 +393,7 @@ the lock point of the search.
      - 0.44
      - at least 0
 
-.. list-table:: Random jitter by source in ps rms (estimate, CI of b194929, model bench, model)
+.. list-table:: Random jitter by source in ps rms (estimate, CI of 7044c46, model bench, model)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -401,9 +402,9 @@ the lock point of the search.
      - ss_hot
      - ff_cold
    * - VCO (ladder path, tail path, tank)
-     - 1.07 (1.04, 0.24, 0.09)
-     - 1.23 (1.18, 0.36, 0.12)
-     - 0.95 (0.94, 0.14, 0.06)
+     - 1.01 (0.98, 0.26, 0.11)
+     - 1.19 (1.13, 0.38, 0.14)
+     - 0.95 (0.94, 0.16, 0.07)
    * - Pump and bias (common with signs, private)
      - 0.29 (0.24, 0.15)
      - 0.29 (0.24, 0.16)
@@ -421,8 +422,8 @@ the lock point of the search.
      - 1.87
      - 1.50
    * - Total
-     - 1.92
-     - 2.26
+     - 1.89
+     - 2.24
      - 1.79
    * - Reference, assumed crystal, not in the total
      - 0.051
@@ -694,7 +695,7 @@ fails CI instead.
      - met at every corner
    * - Logic flow timing
      - Routed with no violation, hold slack 0.29 ns (slow) and 0.09 ns (fast), but setup slack -9.73 ns
-       (slow) and -2.59 ns (fast) with the 5% derate (flow bench in the CI of 00ada7a). The register
+       (slow) and -2.59 ns (fast) with the 5% derate (flow bench in the CIs of 00ada7a and 7044c46). The register
        block's range check must settle inside a zero-wait-state APB access, and the spread's modulator word
        feeds the MASH's two accumulators in one cycle. Both need registers in the RTL.
      - not met, attempt 1 of 3

@@ -46,6 +46,15 @@ request (the model bench measures the same table in CI), run the model bench's d
 noise runs, and let the loop bench take its own oscillator description and no band table for its block
 measurements.
 
+The clean-clone CI of 7044c46 (empty HOME, eight cores, nothing beside it) ended `SIGNOFF OPEN` and took
+67 minutes 49 seconds: within the 120-minute limit but over the 60 minutes that CI must keep to (pending
+ci_wall_time). Its spec check passed 42 of 46 items, and the four that failed (phase_margin at ss_hot,
+jitter, setup_slow, setup_fast) are pending. Of the faults, r1_decimal could not be counted, because its
+row fails without it. The rows that name the CI of 7044c46 hold its figures: the flow's,
+which finished this time (27.7 minutes), and the jitter estimate's, whose oscillator noise runs now carry
+the whole prescaler and the output buffer. The other rows keep the figures of the CI of b194929 and were
+not compared one by one with the later run.
+
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Lowest band at 0.5 V (GHz) | at most 3.75 | 3.531 | 3.377 | 3.705 | vco bench |
@@ -81,10 +90,10 @@ measurements.
 | Bandwidth and phase margin from the DC current (MHz, deg) |  | 2.06, 58.2 | 2.01, 55.8 | 2.06, 61.0 | model bench (model) |
 | Peak down-spread deviation (%) | 0.45 to 0.55 | 0.5003 | 0.5003 | 0.5003 | model bench (model), RTL spread |
 | Lock from reset, band search included (us) | at most 20 | 10.08 | 10.80 | 10.08 | model bench (model), RTL sequencer |
-| Random jitter 10 kHz to 100 MHz (ps), estimate | at most 1.5 (stretch 1.2) | 1.92 | 2.26 | 1.79 | model bench (model) |
-| Jitter by source: VCO, pump and bias, filter, divider and PFD, MASH with the divider's delay (ps), estimate |  | 1.07, 0.29, 0.05, 0.11, 1.56 | 1.23, 0.29, 0.06, 0.20, 1.87 | 0.95, 0.26, 0.04, 0.08, 1.50 | model bench (model) |
-| VCO term by path: ladder, tail, tank (ps); pump term: common, private (ps), estimate |  | 1.04, 0.24, 0.09; 0.24, 0.15 | 1.18, 0.36, 0.12; 0.24, 0.16 | 0.94, 0.14, 0.06; 0.22, 0.13 | model bench (model) |
-| Reference, assumed crystal, not in the total (ps), estimate |  | 0.051 | 0.053 | 0.051 | model bench (model) |
+| Random jitter 10 kHz to 100 MHz (ps), estimate | at most 1.5 (stretch 1.2) | 1.89 | 2.24 | 1.79 | model bench (model), CI of 7044c46 |
+| Jitter by source: VCO, pump and bias, filter, divider and PFD, MASH with the divider's delay (ps), estimate |  | 1.01, 0.29, 0.05, 0.11, 1.56 | 1.19, 0.29, 0.06, 0.20, 1.87 | 0.95, 0.26, 0.04, 0.08, 1.50 | model bench (model), CI of 7044c46 |
+| VCO term by path: ladder, tail, tank (ps); pump term: common, private (ps), estimate |  | 0.98, 0.26, 0.11; 0.24, 0.15 | 1.13, 0.38, 0.14; 0.24, 0.16 | 0.94, 0.16, 0.07; 0.22, 0.13 | model bench (model), CI of 7044c46 |
+| Reference, assumed crystal, not in the total (ps), estimate |  | 0.051 | 0.053 | 0.051 | model bench (model), CI of 7044c46 |
 | Lock error over the last 64 cycles (ps) | at most 25 | 7.6 | 8.4 | 7.6 | loop bench, settling run |
 | Step at the first divider edge after the release, from the settled value (ps); start offset (MHz) |  | 339, +2.28 | 362, +3.72 | 268, +8.54 | loop bench, settling run |
 | Settling time to 25 ps after the release (us) |  | 0.61 | 0.92 | 0.51 | loop bench, settling run |
@@ -99,9 +108,9 @@ measurements.
 | Failed cases of the logic bench (22 cases) | 0 | 0 |  |  | logic bench, RTL in Icarus around the model and the macro's Verilog view |
 | Unknown outputs after reset | 0 | 0 |  |  | logic bench, reset test in Icarus |
 | Macro view against the model: lock from reset (%), output after lock (ppm) | within 20, within 200 | 0.0, -0.58 |  |  | logic bench, macro_lock (RTL and the Verilog view) |
-| Logic through the kit's flow: routing and DRC violations left | 0 | bench stopped: not finished after 60 minutes |  |  | flow bench (routed layout) |
-| Worst setup slack, kit's slow and fast corners, 5% derate (ns) | at least 0 | bench stopped: not finished after 60 minutes |  |  | flow bench (routed layout) |
-| Worst hold slack, kit's slow and fast corners, 5% derate (ns) | at least 0 | bench stopped: not finished after 60 minutes |  |  | flow bench (routed layout) |
+| Logic through the kit's flow: routing and DRC violations left | 0 | 0, 0 |  |  | flow bench (routed layout), CI of 7044c46 |
+| Worst setup slack, kit's slow and fast corners, 5% derate (ns) | at least 0 | -9.73, -2.59 |  |  | flow bench (routed layout), CI of 7044c46 |
+| Worst hold slack, kit's slow and fast corners, 5% derate (ns) | at least 0 | 0.29, 0.09 |  |  | flow bench (routed layout), CI of 7044c46 |
 | Lock error over the last 64 cycles, every block on transistors (ps) | at most 25 | 11.1 | | | make loop-full, before the repairs |
 | Divider count errors, 452 periods on transistors | 0 | 0 | | | make loop-full, before the repairs |
 | Power over the last 64 cycles, every block on transistors (mW) | at most 90 | 49.1 | | | make loop-full, before the repairs |
@@ -127,16 +136,17 @@ The loop now stands above the aim at the CI corners, because the description's K
 higher than the old band table's (75 MHz/V), and at ss_hot the pump's slope adds 10% more. Setting the ICP
 table for the aim and mending the pump's slope at ss_hot belong to the pump's work across corners.
 
-The jitter estimate by source against the budget of the revised plan:
+The jitter estimate by source against the budget of the revised plan, from the CI of 7044c46, in which the
+oscillator's noise runs carry the whole prescaler and the output buffer as the tank's load:
 
 | Source (ps rms, estimate) | Budget at 1.8 MHz | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | MASH 1-1, with the divider's delay by modulus history | 0.90 (MASH); the delay is in the divider's 0.25 | 1.56 | 1.87 | 1.50 |
-| VCO with its bias and ladder | 0.55 | 1.07 | 1.23 | 0.95 |
+| VCO with its bias and ladder | 0.55 | 1.01 | 1.19 | 0.95 |
 | Pump, bias and bleed | 0.30 | 0.29 | 0.29 | 0.26 |
 | Divider and PFD edges | 0.25 with the delay | 0.11 | 0.20 | 0.08 |
 | Filter resistors | 0.10 | 0.05 | 0.06 | 0.04 |
-| Total, root-sum-square | 1.13 | 1.92 | 2.26 | 1.79 |
+| Total, root-sum-square | 1.13 | 1.89 | 2.24 | 1.79 |
 
 
 Plots (small PNGs). Each names its run and the commit of that run in its title.
@@ -395,16 +405,19 @@ pre_en is high to settle inside the 667 ns bias wait (doc/failures/noise.rst). N
 
 `signoff run --release signoff/prescaler.toml` (commit c89ea3f, one core, 4.4 minutes) ends `SIGNOFF PASS
 prescaler: 6 passed`: DRC, LVS, extraction, divide_4g4_extracted at the three corners and the layout fault.
-`signoff run --release signoff/gerspan.toml` was not run. A release run costs as much as CI (48 minutes on
-eight cores in the CI of 00ada7a), and the release bar allows nothing open, so every row of
-signoff/pending under a gerspan key would fail it: model_agreement, jitter, setup_slow and setup_fast.
-None of them has three recorded attempts yet, so none can stand as out of reach.
+`signoff run --release signoff/gerspan.toml` was not run. A release run costs as much as CI (68 minutes on
+eight cores in the CI of 7044c46), and the release bar allows nothing open, so every row of
+signoff/pending under a gerspan key would fail it: phase_margin, jitter, setup_slow, setup_fast and the
+fault r1_decimal. None of them has three recorded attempts yet, so none can stand as out of reach.
 
 ## Cost of a run
 
-The clean-clone CI run of 00ada7a took 47 minutes 42 seconds on eight cores (spec check 2,118 s, fault
-phase 729 s). doc/ci.rst gives CI's wall time in each recorded run, and the runs, steps and CPU of each
-bench from the older CI of d3b4bcd, the last one tallied bench by bench.
+The clean-clone CI run of 7044c46 took 67 minutes 49 seconds on eight cores (spec check 2,663 s, fault
+phase 1,383 s), over the 60 minutes CI must keep to (pending ci_wall_time). Every ngspice run of every
+bench takes one of as many slots as the machine has cores, so the benches no longer slow each other down
+by running more simulators than cores. doc/ci.rst gives CI's wall time in each recorded run, where each
+bench's time went in the run of 7044c46, and the runs, steps and CPU of each bench from the older CI of
+d3b4bcd, the last one tallied bench by bench.
 
 ## Running it
 
@@ -482,8 +495,8 @@ python3 -m gerspan.deck divider_clocked --corner tt
 | loop_behavioural, loop_settling | Behavioural loop with the MASH in d_cosim; the loop bench's settling run |
 | loop_power_up, loop_run | Whole PLL power-up without counters; whole PLL on transistors from it |
 
-`make model` runs the model bench at tt (about 27 CPU minutes, 1,638 CPU s of ngspice in the CI of
-b194929) and redraws doc/plots/lock_reset_tt.png and doc/plots/phase_noise_tt.png. `make vco` runs the vco bench and redraws doc/plots/vco_tuning_tt.png.
+`make model` runs the model bench at tt (8.6 minutes of wall time and about 17 CPU minutes in a
+signoff sim at 7044c46 with nothing else running, 1,114 CPU s of ngspice in the CI of 7044c46) and redraws doc/plots/lock_reset_tt.png and doc/plots/phase_noise_tt.png. `make vco` runs the vco bench and redraws doc/plots/vco_tuning_tt.png.
 `make logic`, `make bias`, `make cp`, `make divider`, `make divider_short` and `make pump` run one bench each
 (`CORNER=ss_hot` picks another corner).
 
