@@ -73,9 +73,9 @@ def bench():
     folder = run_folder("flow")
     started = cpu_seconds(), time.time()
 
-    # The flow runs on FLOW_CORES threads (two unless set), so it holds as many of the machine's slots that
-    # the benches' simulator runs share, and it comes before them: its run is the longest that a sign-off
-    # starts late.
+    # The flow runs on FLOW_CORES threads (two unless set), so it holds that many of the slots that the
+    # benches' ngspice runs share, and waits for them as urgent, because it starts late in a sign-off and
+    # is one of its longest runs.
     cores = int(os.environ.get("FLOW_CORES") or 2)
     slots = [MachineSlot(urgent=True) for _ in range(min(cores, MachineSlot().count))]
     for slot in slots:
