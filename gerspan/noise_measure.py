@@ -98,8 +98,7 @@ def period_from(time, tank, skip):
 
 def frequency_before(data, moment, cycles=PRESCALER_RATIO):
     """The tank's frequency over the last `cycles` whole cycles that end before moment."""
-    crossings = rising_crossings(data["time"], data["outp"] - data["outn"])
-    crossings = crossings[crossings < moment]
+    crossings = crossings_before(data, moment)
     if crossings.size < cycles + 1:
         raise MeasurementError(f"{crossings.size} tank crossings before {moment:.4g} s, {cycles + 1} needed")
     return cycles / (crossings[-1] - crossings[-1 - cycles])
@@ -107,10 +106,9 @@ def frequency_before(data, moment, cycles=PRESCALER_RATIO):
 
 def prescaler_periods(data, start, vdd, ratio=PRESCALER_RATIO, tolerance=PRESCALER_TOLERANCE):
     """The prescaler's output periods from start on, in tank cycles. It must divide by ratio in every one."""
-    time = data["time"]
-    crossings = rising_crossings(time, data["outp"] - data["outn"])
+    crossings = rising_crossings(*tank(data))
     crossings = crossings[crossings >= start]
-    edges = rising_crossings(time, data["pout"] - vdd / 2)
+    edges = rising_crossings(data["time"], data["pout"] - vdd / 2)
     edges = edges[edges >= start]
     if crossings.size < 2 or edges.size < 3:
         raise MeasurementError(f"the prescaler gave {edges.size} output edges from {start:.4g} s, at least 3 needed")
