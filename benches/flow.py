@@ -1,5 +1,6 @@
 """Flow bench: the control logic through the kit's OpenROAD flow, then each corner's timing on its own."""
 
+import contextlib
 import os
 import pathlib
 import re
@@ -17,6 +18,9 @@ from gerspan.spice import MachineSlot, cpu_seconds, run_folder  # noqa: E402
 
 DESIGN = "gerspan_logic"
 PLATFORM = "ihp-sg13g2"
+# threads of the flow before detailed routing, and of detailed routing and the rest (FLOW_CORES overrides it)
+PLACE_CORES = 2
+ROUTE_CORES = int(os.environ.get("FLOW_CORES") or 4)
 LIBERTY = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 
 
@@ -73,18 +77,17 @@ def bench():
     folder = run_folder("flow")
     started = cpu_seconds(), time.time()
 
-    # The flow runs on FLOW_CORES threads (two unless set), so it holds that many of the slots that the
-    # benches' ngspice runs share, and waits for them as urgent, because it starts late in a sign-off and
-    # is one of its longest runs.
-    cores = int(os.environ.get("FLOW_CORES") or 2)
-    slots = [MachineSlot(urgent=True) for _ in range(min(cores, MachineSlot().count))]
-    for slot in slots:
-        slot.__enter__()
-    try:
-        run([str(ROOT / "flow" / "run.sh"), str(folder)], folder / "flow.log", {"FLOW_CORES": str(cores)})
-    finally:
-        for slot in slots:
-            slot.__exit__(None, None, None)
+    # The flow runs in two parts: to global routing on PLACE_CORES threads, then detailed routing and the
+    # rest on ROUTE_CORES, because the detailed router is the one stage that keeps many threads busy
+    # (29.8 CPU minutes at 195% on two threads in the CI of 7044c46). Each part holds as many of the slots
+    # that the benches' ngspice runs share as it has threads, and waits for them as urgent, because the
+    # flow starts late in a sign-off and is one of its longest runs.
+    for target, cores in (("grt", PLACE_CORES), ("finish", ROUTE_CORES)):
+        with contextlib.ExitStack() as held:
+            for _ in range(min(cores, MachineSlot().count)):
+                held.enter_context(MachineSlot(urgent=True))
+            run([str(ROOT / "flow" / "run.sh"), str(folder), target], folder / f"flow_{target}.log",
+                {"FLOW_CORES": str(cores)})
     flow_wall = time.time() - started[1]
     flow_cpu = cpu_seconds() - started[0]
 

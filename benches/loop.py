@@ -3,7 +3,6 @@
 
 import argparse
 import concurrent.futures
-import importlib.util
 import pathlib
 import subprocess
 import sys
@@ -16,6 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gerspan import measure, oscillator, spice  # noqa: E402
 from gerspan import behavioural  # noqa: E402
 from gerspan.deck import clock_points, fill, parameters  # noqa: E402
+from gerspan.model_measure import measure_blocks  # noqa: E402
 from model.parameters import ICP_RESET  # noqa: E402
 from gerspan.spice import (ROOT, SimulationError, bench_env, bench_main, corner_env, figure, read_raw,  # noqa: E402
                            read_wrdata, run, usage, write_phase_error)
@@ -70,6 +70,12 @@ ALIGN_END = 12e-9
 SETTLING_CYCLES = 300
 SETTLING_STEP = 100e-12
 LOCKED_CYCLES = 10
+# The locked run starts from the settling run's state once the loop has settled, beside the rest of the
+# settling run: that run writes its data at PAUSE_CYCLES after the release and goes on. At tt the phase
+# stays within 25 ps from 0.67 us (cycle 98), so the 64 cycles before the pause are settled, and the
+# locked run's start no longer waits for the settling run's last 140 cycles.
+PAUSE_CYCLES = 160
+PAUSE_POLL = 1.0
 
 # vtune load: the whole top at the centre band with vtune taken off the filter and stepped through 500 Ohm
 VTUNE_LEVELS = (0.6, 0.9, 1.2, 1.5, 1.8)
@@ -78,6 +84,9 @@ VTUNE_HOLD = 5e-9
 
 # The loop is the longest chain of a sign-off run, so its ngspice runs go ahead of the other benches'.
 PRIORITY = -10
+# ngspice runs of the bench at once: three trials of a stage beside the vtune load, or the settling and
+# locked runs beside the model's block measurements
+RUNS = 4
 WINDOW = 64
 AVERAGE = 32
 TOLERANCE = 25e-12
@@ -312,17 +321,17 @@ def trial_frequency(env, band, tap, vvp):
 
 
 class Trials:
-    """Preset trials by (band, tap), run two at a time and kept for the rest of the bench."""
+    """Preset trials by (band, tap), run side by side on the pool and kept for the rest of the bench."""
 
     def __init__(self, env, vvp, pool, costs):
         self.env, self.vvp, self.pool, self.costs = env, vvp, pool, costs
         self.frequency, self.held, self.delay = {}, {}, {}
 
-    def run(self, keys, side=None):
-        """Run the trials of keys not yet measured; side is a job of the same stage running beside them."""
+    def run(self, keys):
+        """Run the trials of keys not yet measured, side by side."""
         keys = [key for key in dict.fromkeys(keys) if key not in self.frequency]
         jobs = {key: self.pool.submit(trial_frequency, self.env, *key, self.vvp) for key in keys}
-        stage = [side.result()[-1]] if side is not None else []
+        stage = []
         for (band, tap), job in jobs.items():
             frequency, held, delay, steps, cpu = job.result()
             self.frequency[(band, tap)], self.held[(band, tap)], self.delay[(band, tap)] = frequency, held, delay
@@ -355,26 +364,39 @@ def search_step(centre):
     return code, wanted
 
 
+def next_trials(centre):
+    """The centre-tap trials of the search's next stage: the two that search_step names, and the one the
+    search needs next if the first of them comes out below the target, so that either answer of the
+    first finds its next trial already run."""
+    _, wanted = search_step(centre)
+    if not wanted:
+        return []
+    _, other = search_step({**centre, wanted[0]: -np.inf})
+    return list(dict.fromkeys(wanted[:2] + other[:1]))
+
+
 def find_preset(env, vvp, trials):
     """Band search at the centre tap as the logic does it, then the tap nearest 3.84 GHz in that band.
 
-    The oscillator fit takes the measured frequency and held voltage at that tap and the slope to the
-    neighbouring tap on the side of the lock point.
+    Trials that the search may need next run side by side with the ones it needs; the search reads only
+    the ones it asks for. The oscillator fit takes the measured frequency and held voltage at that tap
+    and the slope to the neighbouring tap on the side of the lock point.
     """
     while True:
-        code, wanted = search_step({band: f for (band, tap), f in trials.frequency.items() if tap == CENTRE_TAP})
+        wanted = next_trials({band: f for (band, tap), f in trials.frequency.items() if tap == CENTRE_TAP})
         if not wanted:
             break
-        trials.run([(band, CENTRE_TAP) for band in wanted[:2]])
+        trials.run([(band, CENTRE_TAP) for band in wanted])
+    code, _ = search_step({band: f for (band, tap), f in trials.frequency.items() if tap == CENTRE_TAP})
     centre = {band: trials.frequency[(band, CENTRE_TAP)] for band in range(8) if (band, CENTRE_TAP) in trials.frequency}
     bracket = [code, code + 1] if code < 7 else [6, 7]
     if centre[code] > F_TARGET:
         bracket = [0, 1]
     band = min(bracket, key=lambda b: abs(centre[b] - F_TARGET))
 
-    # the two taps towards 3.84 GHz side by side, then further while the target lies beyond them
+    # the three taps towards 3.84 GHz side by side, then further while the target lies beyond them
     direction = 1 if centre[band] < F_TARGET else -1
-    trials.run([(band, CENTRE_TAP + direction), (band, CENTRE_TAP + 2 * direction)])
+    trials.run([(band, CENTRE_TAP + step * direction) for step in (1, 2, 3) if CENTRE_TAP + step * direction in range(7)])
     while True:
         taps = sorted(tap for (b, tap) in trials.frequency if b == band)
         outer = max(taps) if direction > 0 else min(taps)
@@ -440,7 +462,8 @@ def settling_run(env, vvp, preset, cvar):
     folder.mkdir(parents=True, exist_ok=True)
     params = settling_params(preset, cvar)
     data_path = folder / "settling.txt"
-    text = behavioural.settling_deck(params, env, vvp, folder, preset["tap"], cvar, RELEASE, EDGE)
+    text = behavioural.settling_deck(params, env, vvp, folder, preset["tap"], cvar, RELEASE, EDGE,
+                                     RELEASE + PAUSE_CYCLES * T_REF)
     steps, cpu = usage(run(text, folder, "settling", nice=PRIORITY), "settling")
     data = read_wrdata(data_path, SETTLING_TRACES)
     stop = behavioural.run_length(params)
@@ -482,6 +505,30 @@ def settling_run(env, vvp, preset, cvar):
         "steps": steps,
         "cpu": cpu,
     }
+
+
+def start_settling(pool, env, vvp, preset, cvar):
+    """The settling run on pool, with no data of an earlier run at its pause left in its folder."""
+    (env["dir"] / "settling" / "settling_paused.txt").unlink(missing_ok=True)
+    return pool.submit(settling_run, env, vvp, preset, cvar)
+
+
+def settled_at_pause(env, settling):
+    """The settling run's data up to its pause, its reference edges, phase errors and settled phase there,
+    as soon as the running deck has written them (settling is its future)."""
+    path = env["dir"] / "settling" / "settling_paused.txt"
+    while not path.exists():
+        if settling.done():
+            settling.result()
+            if not path.exists():
+                raise SimulationError("settling: the run ended without its data at the pause")
+        clock.sleep(PAUSE_POLL)
+    data = read_wrdata(path, SETTLING_TRACES)
+    time, half = data["time"], env["vdd"] / 2
+    t_ref, error = phase_error(rising(time, data["ref"], half), rising(time, data["div"], half), RELEASE, time[-1])
+    if len(t_ref) < PAUSE_CYCLES - 2:
+        raise SimulationError(f"settling: {len(t_ref)} reference cycles before the pause, {PAUSE_CYCLES} expected")
+    return {"data": data, "t_ref": t_ref, "error": error, "settled": measure.settled_value(error, WINDOW)}
 
 
 def final_state(settling, lead):
@@ -545,15 +592,17 @@ def dither_mean(cycles=1000):
     return float(np.mean(phase) / (mean_modulus * F_REF))
 
 
-def locked_run(env, vvp, preset, settling, first_div):
-    """Ten reference cycles and one on transistors alone, from the settling run's final state.
+def locked_run(env, vvp, preset, paused, first_div, settling):
+    """Ten reference cycles and one on transistors alone, from the settling run's state at its pause.
 
-    The PFD sees the divider's first edge lag the reference by the settled offset less the mean of the
-    modulator's dither from its reset, so that the cycles centre on the settled phase; the reference
-    source leads by its own delay to the PFD more. The pump is free from the start.
+    The PFD sees the divider's first edge lag the reference by the settled offset at the pause less the
+    mean of the modulator's dither from its reset, so that the cycles centre on the settled phase; the
+    reference source leads by its own delay to the PFD more. The pump is free from the start. The
+    cycles are judged against the settled phase of the whole settling run, which settling (a call)
+    returns once that run ends.
     """
-    lead = first_div - (settling["settled"] - dither_mean()) - preset["ref_delay"]
-    state = final_state(settling, lead)
+    lead = first_div - (paused["settled"] - dither_mean()) - preset["ref_delay"]
+    state = final_state(paused, lead)
     end = lead + (LOCKED_CYCLES + 0.5) * T_REF + 0.2e-9
     edges = ref_edges(lead, end)
     data, steps, cpu = simulate(env, "locked", preset["band"], preset["tap"], end, edges, 0, vvp, FULL_SAVE,
@@ -562,7 +611,7 @@ def locked_run(env, vvp, preset, settling, first_div):
 
     div = rising(time, data["v(div)"], half)
     t_ref, error = phase_error(rising(time, data["v(ref)"], half), div, lead - 1e-12, end)
-    from_settled = error - settling["settled"]
+    from_settled = error - settling()["settled"]
     wrong, cycles = signs(time, data[SENSE], t_ref, from_settled)
 
     power, currents = supply_power(env, data, lead)
@@ -596,10 +645,7 @@ def block_measurements(env, band, description):
     They run on the slots that the loop's chain leaves free, so they add little to its wall time.
     """
     spice.SLOTS.background.on = True
-    specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
-    bench = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(bench)
-    parameters, point, totals = bench.measure_blocks(dict(env, dir=env["dir"] / "blocks"), (band, description))
+    parameters, point, totals = measure_blocks(dict(env, dir=env["dir"] / "blocks"), (band, description))
     parameters.save(env["dir"] / "blocks" / "parameters.json")
     return parameters, point, totals
 
@@ -629,22 +675,23 @@ def main(env=None):
     env = bench_env() if env is None else env
     vvp = build_vvp(env["dir"])
     costs = Costs()
-    spice.SLOTS = spice.RunSlots(2)
+    spice.SLOTS = spice.RunSlots(RUNS)
     side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS) as pool:
         # transistor power-up
         startup_steps, startup_cpu = start_up(env, vvp)
         costs.add("startup", startup_steps, startup_cpu)
         costs.stage(startup_cpu)
 
-        # the first trial of the band search beside the vtune load, then the search and taps two at a time
+        # the vtune load beside the whole search: its first trial, then the search's and the taps' trials
+        # side by side
         trials = Trials(env, vvp, pool, costs)
         load = pool.submit(vtune_load, env, vvp)
-        trials.run([(CENTRE_BAND, CENTRE_TAP)], side=load)
+        trials.run([(CENTRE_BAND, CENTRE_TAP)])
+        preset = find_preset(env, vvp, trials)
         middles, capacitances, load_steps, load_cpu = load.result()
         costs.add("vtune_load", load_steps, load_cpu)
-        preset = find_preset(env, vvp, trials)
         cvar = float(np.interp(preset["lock_vtune"], middles, capacitances))
 
         # the oscillator's description at the search's band beside the first divider edge of a start at
@@ -658,20 +705,26 @@ def main(env=None):
         preset["oscillator"] = lock_oscillator(description)
         log(f"oscillator in band {preset['band']}: {preset['oscillator']['kvco'] / 1e6:.1f} MHz/V at "
             f"{preset['oscillator']['vtune']:.4f} V")
-        settle = pool.submit(settling_run, env, vvp, preset, cvar)
+        settle = start_settling(pool, env, vvp, preset, cvar)
         first_div, align_steps, align_cpu = align.result()
         costs.add("align", align_steps, align_cpu)
 
         # the model bench's block measurements in the slot that the settling and locked runs leave free
         blocks = side.submit(block_measurements, env, preset["band"], description)
+
+        # ten cycles on transistors alone, in lock, from the settling run's state at its pause, beside
+        # the rest of the settling run
+        paused = settled_at_pause(env, settle)
+        lock = pool.submit(locked_run, env, vvp, preset, paused, first_div, settle.result)
         settling = settle.result()
         costs.add("settling", settling["steps"], settling["cpu"])
-        costs.stage(settling["cpu"], align_cpu)
-
-    # ten cycles on transistors alone, in lock
-    locked = locked_run(env, vvp, preset, settling, first_div)
-    costs.add("locked", locked["steps"], locked["cpu"])
-    costs.stage(locked["cpu"])
+        locked = lock.result()
+        costs.add("locked", locked["steps"], locked["cpu"])
+    # The chain's CPU splits the settling run's at its pause by simulated time, an estimate: its part
+    # before the pause beside the align run, then its rest beside the locked run.
+    share = PAUSE_CYCLES / SETTLING_CYCLES
+    costs.stage(settling["cpu"] * share, align_cpu)
+    costs.stage(locked["cpu"], settling["cpu"] * (1 - share))
 
     # settling run: transistor PFD, pump, filter and bias; fitted oscillator and ideal divider
     figure("lock_error_ps", settling["lock_error"] * 1e12)

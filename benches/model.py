@@ -15,7 +15,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gerspan import measure, noise_measure  # noqa: E402
-from gerspan.model_measure import MeasurementError, measure_blocks  # noqa: E402
+from gerspan import divider_history  # noqa: E402
+from gerspan.model_measure import MeasurementError, oscillator_blocks, pump_blocks  # noqa: E402
 from gerspan.spice import bench_env, bench_main, figure  # noqa: E402
 from model import linear, noise  # noqa: E402
 from model.mash import MODULUS  # noqa: E402
@@ -132,7 +133,34 @@ def main():
     env["dir"].mkdir(parents=True, exist_ok=True)
     started = time.process_time()
 
-    parameters, point, totals = measure_blocks(env)
+    lock = oscillator_blocks(env)
+    band, vtune, code = lock["band"], lock["vtune"], lock["code"]
+    folder = env["dir"] / "noise"
+    log(f"noise runs at {env['corner']}: band {band}, vtune {vtune:.3f} V, pump code {code}, the tank loaded by "
+        "the prescaler and the output buffer")
+    # The pump's and the PFD's runs, the divider's runs at the lock point and the noise runs need only the
+    # lock point, so they run side by side; the Icarus runs and the model run while the noise runs go on.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        blocks = pool.submit(pump_blocks, env, lock)
+        divider = pool.submit(divider_history.measure, env, folder / "divider_history", band, vtune)
+        noisy = pool.submit(noise_measure.measure, env, band, vtune, code, lock["frequency"], folder)
+        parameters, point, totals = blocks.result()
+        model_figures(env, parameters, point)
+        measured, cost = noisy.result()
+        history = divider.result()
+    jitter_figures(env, parameters, point, folder, measured, cost, history)
+
+    steps = sum(entry[1] for entry in totals)
+    cpu = sum(entry[2] for entry in totals)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("steps", steps)
+    figure("spice_cpu_s", children.ru_utime + children.ru_stime)
+    figure("model_cpu_s", time.process_time() - started)
+    log(f"transient steps {steps}, their analysis CPU {cpu:.0f} s")
+
+
+def model_figures(env, parameters, point):
+    """The linear loop, the deviation and the lock from reset on the measured blocks, and the blocks' figures."""
     parameters.save(env["dir"] / "parameters.json")
     band, vtune, code = point["band"], point["vtune"], point["code"]
     kvco = parameters.kvco(band, vtune)
@@ -196,18 +224,10 @@ def main():
     figure("lock_point_band", band)
     figure("lock_point_vtune_v", vtune)
 
-    # jitter estimate at the lock point
-    # The divider's delay by modulus history comes from its own runs at the same lock point, and the
-    # estimate stops here without them.
-    from gerspan import divider_history
-    folder = env["dir"] / "noise"
-    log(f"noise runs at {env['corner']}: band {band}, vtune {vtune:.3f} V, pump code {code}, the tank loaded by "
-        "the prescaler and the output buffer")
-    # the divider's runs beside the noise runs, which they share nothing with
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        divider = pool.submit(divider_history.measure, env, folder / "divider_history", band, vtune)
-        measured, cost = noise_measure.measure(env, band, vtune, code, parameters.frequency(band, vtune), folder)
-        history = divider.result()
+
+def jitter_figures(env, parameters, point, folder, measured, cost, history):
+    """The jitter estimate at the lock point from the noise runs and the divider's delay by modulus history."""
+    band, vtune, code = point["band"], point["vtune"], point["code"]
     measured["divider_delays"] = history["delays"]
 
     # the noise decks' oscillator against its description at the lock point
@@ -231,14 +251,6 @@ def main():
         figure(name, value)
     figure("noise_steps", float(sum(entry[1] for entry in cost)))
     figure("noise_cpu_s", float(sum(entry[2] for entry in cost)))
-
-    steps = sum(entry[1] for entry in totals)
-    cpu = sum(entry[2] for entry in totals)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("steps", steps)
-    figure("spice_cpu_s", children.ru_utime + children.ru_stime)
-    figure("model_cpu_s", time.process_time() - started)
-    log(f"transient steps {steps}, their analysis CPU {cpu:.0f} s")
 
 
 if __name__ == "__main__":

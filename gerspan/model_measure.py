@@ -300,8 +300,8 @@ VCO_RAMP = 0.5e-9
 # The table serves band search and the lock point's band, so the lowest, centre and highest taps suffice;
 # the oscillator's description replaces the lock band's entry with its nine points.
 TABLE_TAPS = (0, 3, 6)
-# half the bands in each of two decks side by side
-BAND_GROUPS = ((0, 3), (4, 7))
+# two bands in each of four decks side by side
+BAND_GROUPS = ((0, 1), (2, 3), (4, 5), (6, 7))
 # A band whose transients stop is run again alone with a slower prescaler ramp, then a shorter step.
 # The stop is the solver's, not the circuit's: each point that stopped passed alone or with another ramp.
 VCO_RETRIES = ((1e-9, 4.5e-12), (0.5e-9, 3.5e-12))
@@ -348,7 +348,7 @@ def band_frequencies(folder, band):
 
 
 def oscillator_runs(env, folder, totals):
-    """The band table's decks, two side by side, with every band that stopped run again alone.
+    """The band table's decks, side by side, with every band that stopped run again alone.
 
     Returns the folder that holds each band's data files.
     """
@@ -419,9 +419,18 @@ def measure_blocks(env, description=None):
     (the loop bench, which compares the loop in that band alone) gives it as (band, description): the
     table is not run, and the other bands stay unmeasured, so the model refuses to run in them.
     """
+    return pump_blocks(env, oscillator_blocks(env, description))
+
+
+def oscillator_blocks(env, description=None):
+    """The filter, the band table and the oscillator's description: measure_blocks up to its lock point.
+
+    Returns what pump_blocks takes: the lock point (band, vtune, tap, pump code and the description's
+    frequency there), the filter's elements, the band table, the vtune load and the runs' cost so far.
+    A bench can start runs that need only the lock point beside pump_blocks.
+    """
     folder = env["dir"]
     totals = []
-
     # filter elements
     text = run(filter_deck(env), folder / "filter", "filter")
     elements = filter_values(text)
@@ -464,6 +473,18 @@ def measure_blocks(env, description=None):
     code = ICP_TABLE[tap]
     log(f"lock point: band {band}, vtune {vtune:.3f} V, nearest tap {tap}, pump code {code}, "
         f"vtune load {c_vtune * 1e12:.3f} pF, Kvco {description.gain(vtune) / 1e6:.1f} MHz/V")
+
+    return {"band": band, "vtune": vtune, "tap": tap, "code": code, "frequency": description.frequency(vtune),
+            "elements": elements, "band_table": band_table, "c_vtune": c_vtune, "totals": totals}
+
+
+def pump_blocks(env, lock):
+    """The pump's currents and the PFD into the pump at the lock point of oscillator_blocks; the rest of
+    measure_blocks, with the same returns."""
+    folder = env["dir"]
+    totals = list(lock["totals"])
+    band, vtune, tap, code = lock["band"], lock["vtune"], lock["tap"], lock["code"]
+    elements, band_table, c_vtune = lock["elements"], lock["band_table"], lock["c_vtune"]
 
     # pump currents at every code, read at the lock vtune
     text = run(pump_deck(env), folder / "pump", "pump")

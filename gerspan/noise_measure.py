@@ -31,6 +31,9 @@ KICK_CHARGE = 20e-15
 LADDER_PUSH = 0.4e-6
 TAIL_PUSH = 200e-6
 
+# decks of the noise runs side by side
+RUNS_BESIDE = 4
+
 # noise sweeps, few points a decade
 LOW_BAND = (1e4, 1e8)
 POINTS_PER_DECADE = 3
@@ -466,8 +469,14 @@ def analysis_cpu(log, name):
     return 0, float(cpu[0])
 
 
-def measure_oscillator(env, band, vtune, frequency_guess, folder, cost):
-    """Impulse sensitivity, noise at the cycle's bias points, and the noise and pushing of both bias paths."""
+def start_oscillator(env, band, vtune, frequency_guess, folder, cost, pool):
+    """Impulse sensitivity, noise at the cycle's bias points, and the noise and pushing of both bias paths.
+
+    The kicked runs of both signs, the pushed runs of both paths and the bias deck share nothing, so they
+    are put on pool at once, the kicked ones first because they are the longest. Returns a call that
+    waits for them, runs the frozen points side by side on pool (they need the kicked run and the bias
+    deck), and returns the figures.
+    """
     period_guess = 1 / frequency_guess
     transients = {}
 
@@ -478,16 +487,26 @@ def measure_oscillator(env, band, vtune, frequency_guess, folder, cost):
         transients[name] = read_wrdata(folder / name / "oscillator.txt", OSCILLATOR_COLUMNS)
         return times
 
-    # both kick signs side by side, as both pushed paths further down
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(transient, f"kicks_{name}", sign=sign) for sign, name in ((1, "plus"), (-1, "minus"))]
-        times = [future.result() for future in futures][-1]
+    def bias():
+        log = run(bias_deck(env, band, vtune, folder / "low"), folder / "low", "low")
+        cost.append(("low", *analysis_cpu(log, "low")))
+        return log
+
+    kicked = [pool.submit(transient, f"kicks_{name}", sign=sign) for sign, name in ((1, "plus"), (-1, "minus"))]
+    paths = (("ladder", {"ladder": LADDER_PUSH}), ("tail", {"tail": TAIL_PUSH}))
+    pushed = [pool.submit(transient, f"push_{name}", **currents) for name, currents in paths]
+    low = pool.submit(bias)
+    return lambda: finish_oscillator(env, band, vtune, folder, cost, pool, transients, kicked, pushed, paths, low)
+
+
+def finish_oscillator(env, band, vtune, folder, cost, pool, transients, kicked, pushed, paths, low):
+    """The figures of start_oscillator once its runs end."""
+    times = [future.result() for future in kicked][-1]
     period, phases, values = sensitivity(tank(transients["kicks_plus"]), tank(transients["kicks_minus"]), times)
     loaded = frequency_before(transients["kicks_plus"], times[0])
     division = prescaler_periods(transients["kicks_plus"], times[0], env["vdd"])
 
-    log = run(bias_deck(env, band, vtune, folder / "low"), folder / "low", "low")
-    cost.append(("low", *analysis_cpu(log, "low")))
+    log = low.result()
     nodeset = operating_nodeset(log)
     ladder_resistance = transresistance(log)
     tail_noise = read_spectrum(folder / "low" / "tail_noise.txt", sweep_points())
@@ -497,25 +516,25 @@ def measure_oscillator(env, band, vtune, frequency_guess, folder, cost):
     early = {name: column[transients["kicks_plus"]["time"] < times[0]]
              for name, column in transients["kicks_plus"].items()}
     _, points = cycle_points(early, skip=KICK_SETTLE - 2 * PRESCALER_RATIO)
-    frozen = []
-    for index, point in enumerate(points):
+
+    def frozen_point(index, point):
         name = f"frozen_{index}"
         log = run(frozen_deck(env, band, vtune, point, 1 / period, nodeset, folder / name), folder / name, name)
         cost.append((name, *analysis_cpu(log, name)))
         frequency, density = read_spectrum(folder / name / "frozen.txt", 2)
         if abs(frequency[0] * period - 1) > 1e-6:
             raise MeasurementError(f"frozen point {index}: density at {frequency[0]:.6g} Hz, not the oscillator's")
-        frozen.append(density[0])
+        return density[0]
+
+    frozen = [future.result() for future in [pool.submit(frozen_point, index, point)
+                                             for index, point in enumerate(points)]]
 
     # each path pushed at its own node, against the same cycles of the kicked run before its first kick
     nominal = crossings_before(transients["kicks_plus"], times[0])
-    push = {}
-    paths = (("ladder", {"ladder": LADDER_PUSH}), ("tail", {"tail": TAIL_PUSH}))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        for future in [pool.submit(transient, f"push_{name}", **currents) for name, currents in paths]:
-            future.result()
-    for name, currents in paths:
-        push[name] = push_gain(crossings_before(transients[f"push_{name}"], times[0]), nominal, currents[name])
+    for future in pushed:
+        future.result()
+    push = {name: push_gain(crossings_before(transients[f"push_{name}"], times[0]), nominal, currents[name])
+            for name, currents in paths}
 
     # The tail's current is the core supply's, and the ladder's voltage moves by its transresistance.
     return {"frequency": 1 / period, "loaded_frequency": loaded, "division": division, "isf": (phases, values),
@@ -557,18 +576,23 @@ def measure_stage(env, folder, cost):
     return noise / slew_at_middle(data["time"], data["out"], env["vdd"])
 
 
-def measure(env, band, vtune, code, frequency, folder):
+def measure(env, band, vtune, code, frequency, folder, runs=RUNS_BESIDE):
     """Every measured input of the jitter estimate at one lock point, and the runs' cost.
 
     Returns the oscillator's sensitivity and noise, the pump's spectra in each PFD state and the edge
-    jitter of the divider and PFD path, with a list of (run, steps, CPU seconds).
+    jitter of the divider and PFD path, with a list of (run, steps, CPU seconds). Up to `runs` decks run
+    side by side, the oscillator's kicked runs first.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cost = []
-    measured = measure_oscillator(env, band, vtune, frequency, folder, cost)
-    measured.update(measure_pump(env, code, vtune, folder, cost))
-    stage = measure_stage(env, folder, cost)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=runs) as pool:
+        oscillator = start_oscillator(env, band, vtune, frequency, folder, cost, pool)
+        pump = pool.submit(measure_pump, env, code, vtune, folder, cost)
+        stage = pool.submit(measure_stage, env, folder, cost)
+        measured = oscillator()
+        measured.update(pump.result())
+        stage = stage.result()
     measured["stage_jitter"] = stage
     measured["edge_stages"] = sum(EDGE_STAGES.values())
     measured["edge_jitter"] = stage * np.sqrt(measured["edge_stages"])

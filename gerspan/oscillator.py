@@ -16,7 +16,8 @@ POINTS = tuple(sorted(REACH_POINTS + GAIN_POINTS))
 CIN_POINTS = (LOW, CENTRE, HIGH)
 # the decks' tap and gate vectors are those of seven varactor slices
 SLICES = 7
-WORKERS = 2
+# decks side by side; a bench's own RunSlots may hold it to fewer
+WORKERS = 4
 KICK = 4e-3
 # The stops come at a fixed time for a given ramp, so a retry first moves the ramp. Ramps from 1 to 2 ns
 # moved the frequency by up to 0.7 MHz (band 1 at 1.2 V, ff process at 125 C).

@@ -51,6 +51,27 @@ def test_search_step_asks_for_the_next_candidate_of_an_unknown_trial_above_the_t
     assert loop.search_step({4: TARGET - 1e6, 6: TARGET + 1e6, 5: TARGET - 2e6}) == (5, [])
 
 
+def test_next_trials_add_the_trial_that_a_first_answer_below_the_target_needs():
+    # band 4 below: 6, then 5 if 6 is above, or 7 if 6 is below
+    assert loop.next_trials({4: TARGET - 1e6}) == [6, 5, 7]
+    # band 4 above: 2, then 1 if 2 is above, or 3 if 2 is below
+    assert loop.next_trials({4: TARGET + 1e6}) == [2, 1, 3]
+    assert loop.next_trials({4: TARGET - 1e6, 6: TARGET + 1e6, 5: TARGET - 2e6}) == []
+    # nothing below band 1 but band 0, and a band 0 below the target ends the search
+    assert loop.next_trials({4: TARGET + 1e6, 2: TARGET + 1e6, 1: TARGET + 1e6}) == [0]
+
+
+@pytest.mark.parametrize("position", [-0.5, 0.3, 1.5, 3.7, 4.2, 6.9, 7.5])
+def test_next_trials_end_where_the_plain_search_ends_in_fewer_rounds(position):
+    centre = {band: TARGET + (band - position) * 82e6 for band in range(8)}
+    known, rounds = {4: centre[4]}, 0
+    while wanted := loop.next_trials(known):
+        known.update({band: centre[band] for band in wanted})
+        rounds += 1
+    assert loop.search_step(known)[0] == plain_search(centre)
+    assert rounds <= len(walk(centre)[2])
+
+
 class FakeTrials:
     """Trials with a straight band curve, measured at held voltages below the nominal taps."""
 
@@ -58,7 +79,7 @@ class FakeTrials:
         self.band_offsets, self.kvco, self.held_at = band_offsets, kvco, held
         self.frequency, self.held, self.delay = {}, {}, {}
 
-    def run(self, keys, side=None):
+    def run(self, keys):
         for band, tap in keys:
             volts = self.held_at[tap]
             self.held[(band, tap)] = volts
@@ -259,3 +280,51 @@ def test_settling_oscillator_is_the_description_started_from_the_held_vtune():
     assert params["f0"] == pytest.approx(TARGET) and params["vstart"] == 1.27
     with pytest.raises(KeyError):
         loop.settling_params({"frequency": TARGET, "kvco": 90e6, "held": 1.27}, 1.1e-12)
+
+
+class Future:
+    def __init__(self, done, error=None):
+        self._done, self.error = done, error
+
+    def done(self):
+        return self._done
+
+    def result(self):
+        if self.error:
+            raise self.error
+
+
+def _write_settling(path, cycles, settled=600e-12, vdd=1.2):
+    """A wrdata file of SETTLING_TRACES: reference edges every T_REF from the release, div lagging by settled."""
+    step = 50e-12
+    time = np.arange(0, loop.RELEASE + (cycles + 0.5) * loop.T_REF, step)
+    ref = ((time - loop.RELEASE + loop.T_REF / 2) % loop.T_REF < loop.T_REF / 2) * vdd
+    div = ((time - loop.RELEASE - settled + loop.T_REF / 2) % loop.T_REF < loop.T_REF / 2) * vdd
+    columns = [ref, div] + [np.full_like(time, 1.2 + k * 0.01) for k in range(len(loop.SETTLING_TRACES) - 2)]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+
+
+def test_settled_at_pause_reads_the_paused_data(tmp_path):
+    env = {"dir": tmp_path, "vdd": 1.2}
+    _write_settling(tmp_path / "settling" / "settling_paused.txt", loop.PAUSE_CYCLES)
+    paused = loop.settled_at_pause(env, Future(False))
+    # the divider lags the reference by 600 ps, so the phase error reads 600 ps of that sign
+    assert paused["settled"] == pytest.approx(600e-12, abs=60e-12)
+    assert len(paused["t_ref"]) >= loop.PAUSE_CYCLES - 2
+    assert paused["data"]["vtune"][0] == pytest.approx(1.2 + 0.00, abs=1e-9)
+
+
+def test_settled_at_pause_fails_on_a_run_that_ended_without_it(tmp_path):
+    env = {"dir": tmp_path, "vdd": 1.2}
+    with pytest.raises(SimulationError):
+        loop.settled_at_pause(env, Future(True))
+    with pytest.raises(SimulationError, match="stopped"):
+        loop.settled_at_pause(env, Future(True, SimulationError("settling: stopped")))
+
+
+def test_settled_at_pause_fails_on_a_short_file(tmp_path):
+    env = {"dir": tmp_path, "vdd": 1.2}
+    _write_settling(tmp_path / "settling" / "settling_paused.txt", 20)
+    with pytest.raises(SimulationError):
+        loop.settled_at_pause(env, Future(False))

@@ -303,10 +303,10 @@ def test_oscillator_runs_retry_only_the_stopped_band(tmp_path, monkeypatch):
 
     monkeypatch.setattr(model_measure, "run", fake_run)
     places, retried = model_measure.oscillator_runs(ENV, tmp_path, [])
-    assert sorted(calls) == ["vco_03", "vco_47", "vco_band3_retry1"]
+    assert sorted(calls) == ["vco_01", "vco_23", "vco_45", "vco_67", "vco_band3_retry1"]
     assert retried == [3]
-    assert places[3] == tmp_path / "vco_band3_retry1" and places[2] == tmp_path / "vco_03"
-    assert places[7] == tmp_path / "vco_47"
+    assert places[3] == tmp_path / "vco_band3_retry1" and places[2] == tmp_path / "vco_23"
+    assert places[7] == tmp_path / "vco_67"
     assert model_measure.band_frequencies(places[3], 3)[1] == pytest.approx(3.785e9, rel=2e-4)
 
 
