@@ -70,12 +70,6 @@ ALIGN_END = 12e-9
 SETTLING_CYCLES = 300
 SETTLING_STEP = 100e-12
 LOCKED_CYCLES = 10
-# The locked run starts from the settling run's state once the loop has settled, beside the rest of the
-# settling run: that run writes its data at PAUSE_CYCLES after the release and goes on. At tt the phase
-# stays within 25 ps from 0.67 us (cycle 98), so the 64 cycles before the pause are settled, and the
-# locked run's start no longer waits for the settling run's last 140 cycles.
-PAUSE_CYCLES = 160
-PAUSE_POLL = 1.0
 
 # vtune load: the whole top at the centre band with vtune taken off the filter and stepped through 500 Ohm
 VTUNE_LEVELS = (0.6, 0.9, 1.2, 1.5, 1.8)
@@ -84,8 +78,8 @@ VTUNE_HOLD = 5e-9
 
 # The loop is the longest chain of a sign-off run, so its ngspice runs go ahead of the other benches'.
 PRIORITY = -10
-# ngspice runs of the bench at once: three trials of a stage beside the vtune load, or the settling and
-# locked runs beside the model's block measurements
+# ngspice runs of the bench at once: three trials of a stage beside the vtune load, or the oscillator's
+# description beside the align run
 RUNS = 4
 WINDOW = 64
 AVERAGE = 32
@@ -462,8 +456,7 @@ def settling_run(env, vvp, preset, cvar):
     folder.mkdir(parents=True, exist_ok=True)
     params = settling_params(preset, cvar)
     data_path = folder / "settling.txt"
-    text = behavioural.settling_deck(params, env, vvp, folder, preset["tap"], cvar, RELEASE, EDGE,
-                                     RELEASE + PAUSE_CYCLES * T_REF)
+    text = behavioural.settling_deck(params, env, vvp, folder, preset["tap"], cvar, RELEASE, EDGE)
     steps, cpu = usage(run(text, folder, "settling", nice=PRIORITY), "settling")
     data = read_wrdata(data_path, SETTLING_TRACES)
     stop = behavioural.run_length(params)
@@ -505,30 +498,6 @@ def settling_run(env, vvp, preset, cvar):
         "steps": steps,
         "cpu": cpu,
     }
-
-
-def start_settling(pool, env, vvp, preset, cvar):
-    """The settling run on pool, with no data of an earlier run at its pause left in its folder."""
-    (env["dir"] / "settling" / "settling_paused.txt").unlink(missing_ok=True)
-    return pool.submit(settling_run, env, vvp, preset, cvar)
-
-
-def settled_at_pause(env, settling):
-    """The settling run's data up to its pause, its reference edges, phase errors and settled phase there,
-    as soon as the running deck has written them (settling is its future)."""
-    path = env["dir"] / "settling" / "settling_paused.txt"
-    while not path.exists():
-        if settling.done():
-            settling.result()
-            if not path.exists():
-                raise SimulationError("settling: the run ended without its data at the pause")
-        clock.sleep(PAUSE_POLL)
-    data = read_wrdata(path, SETTLING_TRACES)
-    time, half = data["time"], env["vdd"] / 2
-    t_ref, error = phase_error(rising(time, data["ref"], half), rising(time, data["div"], half), RELEASE, time[-1])
-    if len(t_ref) < PAUSE_CYCLES - 2:
-        raise SimulationError(f"settling: {len(t_ref)} reference cycles before the pause, {PAUSE_CYCLES} expected")
-    return {"data": data, "t_ref": t_ref, "error": error, "settled": measure.settled_value(error, WINDOW)}
 
 
 def final_state(settling, lead):
@@ -592,17 +561,15 @@ def dither_mean(cycles=1000):
     return float(np.mean(phase) / (mean_modulus * F_REF))
 
 
-def locked_run(env, vvp, preset, paused, first_div, settling):
-    """Ten reference cycles and one on transistors alone, from the settling run's state at its pause.
+def locked_run(env, vvp, preset, settling, first_div):
+    """Ten reference cycles and one on transistors alone, from the settling run's final state.
 
-    The PFD sees the divider's first edge lag the reference by the settled offset at the pause less the
-    mean of the modulator's dither from its reset, so that the cycles centre on the settled phase; the
-    reference source leads by its own delay to the PFD more. The pump is free from the start. The
-    cycles are judged against the settled phase of the whole settling run, which settling (a call)
-    returns once that run ends.
+    The PFD sees the divider's first edge lag the reference by the settled offset less the mean of the
+    modulator's dither from its reset, so that the cycles centre on the settled phase; the reference
+    source leads by its own delay to the PFD more. The pump is free from the start.
     """
-    lead = first_div - (paused["settled"] - dither_mean()) - preset["ref_delay"]
-    state = final_state(paused, lead)
+    lead = first_div - (settling["settled"] - dither_mean()) - preset["ref_delay"]
+    state = final_state(settling, lead)
     end = lead + (LOCKED_CYCLES + 0.5) * T_REF + 0.2e-9
     edges = ref_edges(lead, end)
     data, steps, cpu = simulate(env, "locked", preset["band"], preset["tap"], end, edges, 0, vvp, FULL_SAVE,
@@ -611,7 +578,7 @@ def locked_run(env, vvp, preset, paused, first_div, settling):
 
     div = rising(time, data["v(div)"], half)
     t_ref, error = phase_error(rising(time, data["v(ref)"], half), div, lead - 1e-12, end)
-    from_settled = error - settling()["settled"]
+    from_settled = error - settling["settled"]
     wrong, cycles = signs(time, data[SENSE], t_ref, from_settled)
 
     power, currents = supply_power(env, data, lead)
@@ -705,26 +672,20 @@ def main(env=None):
         preset["oscillator"] = lock_oscillator(description)
         log(f"oscillator in band {preset['band']}: {preset['oscillator']['kvco'] / 1e6:.1f} MHz/V at "
             f"{preset['oscillator']['vtune']:.4f} V")
-        settle = start_settling(pool, env, vvp, preset, cvar)
+        settle = pool.submit(settling_run, env, vvp, preset, cvar)
         first_div, align_steps, align_cpu = align.result()
         costs.add("align", align_steps, align_cpu)
 
         # the model bench's block measurements in the slot that the settling and locked runs leave free
         blocks = side.submit(block_measurements, env, preset["band"], description)
-
-        # ten cycles on transistors alone, in lock, from the settling run's state at its pause, beside
-        # the rest of the settling run
-        paused = settled_at_pause(env, settle)
-        lock = pool.submit(locked_run, env, vvp, preset, paused, first_div, settle.result)
         settling = settle.result()
         costs.add("settling", settling["steps"], settling["cpu"])
-        locked = lock.result()
-        costs.add("locked", locked["steps"], locked["cpu"])
-    # The chain's CPU splits the settling run's at its pause by simulated time, an estimate: its part
-    # before the pause beside the align run, then its rest beside the locked run.
-    share = PAUSE_CYCLES / SETTLING_CYCLES
-    costs.stage(settling["cpu"] * share, align_cpu)
-    costs.stage(locked["cpu"], settling["cpu"] * (1 - share))
+        costs.stage(settling["cpu"], align_cpu)
+
+    # ten cycles on transistors alone, in lock
+    locked = locked_run(env, vvp, preset, settling, first_div)
+    costs.add("locked", locked["steps"], locked["cpu"])
+    costs.stage(locked["cpu"])
 
     # settling run: transistor PFD, pump, filter and bias; fitted oscillator and ideal divider
     figure("lock_error_ps", settling["lock_error"] * 1e12)

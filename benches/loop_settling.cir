@@ -27,10 +27,6 @@
 * 300 cycles after the hold
 .param tstep = 1.0000e-10
 .param tstop = 2.020000e-06
-* 160 cycles after the hold: the run writes its data so far to settling_paused.txt and goes on, so that a
-* run that starts from its settled state need not wait for its end
-.param tpause = 1.086667e-06
-.csparam tpause = {tpause}
 
 Vvdd vdd 0 {vdd}
 
@@ -135,12 +131,7 @@ Cw_div div 0 5f
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
-stop when time > $&tpause
 run
-wrdata settling_paused.part v(ref) v(div) v(vtune) v(cpout) v(xfilter.c1) v(xcp.dummy) v(late) i(vpump_sense)
-shell mv settling_paused.part settling_paused.txt
-delete all
-resume
 wrdata settling.txt v(ref) v(div) v(vtune) v(cpout) v(xfilter.c1) v(xcp.dummy) v(late) i(vpump_sense)
 rusage all
 .endc

@@ -260,7 +260,9 @@ Review of the first closed loop
      - serious
      - One job a core. The loop bench runs at most two ngspice processes, its trials two at a time, and its
        settling run 300 cycles at a 100 ps step. The divider bench fell from about 108,000 to 31,000 steps a
-       run.
+       run. Later the loop bench came to run up to four (a search stage's trials beside the vtune load, the
+       oscillator's description beside the align run), and every ngspice run of every bench takes one of
+       as many machine slots as cores.
      - CI's printed wall time and doc/ci.rst.
    * - L11
      - With the band held, the oscillator moved 16.3 MHz from -40 to 125 C.

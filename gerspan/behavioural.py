@@ -134,15 +134,15 @@ def behavioural_deck(params, env, vvp, folder):
     return deck.fill("loop_behavioural", env, inline=inline, **behavioural_values(params, vvp, folder))
 
 
-def settling_deck(params, env, vvp, folder, tap, cvar, release, edge, pause):
+def settling_deck(params, env, vvp, folder, tap, cvar, release, edge):
     """The filled loop_settling deck: the transistor PFD, pump, filter and bias at the preset tap, released
-    from it by an edge from release, around the oscillator of params loaded by cvar. It writes its data
-    so far at pause and goes on. Its data files go into folder."""
+    from it by an edge from release, around the oscillator of params loaded by cvar. Its data files go
+    into folder."""
     p = settings(params)
     values = run_files(p, vvp, folder)
     values.update({"tap": int(tap), "pre_release": f"{release:.6e}", "pre_release_end": f"{release + edge:.6e}",
                    "vstart": f"{p['vstart']:.4f}",
-                   "cvar": f"{cvar:.4e}", "tpause": f"{pause:.6e}"})
+                   "cvar": f"{cvar:.4e}"})
     return deck.fill("loop_settling", env, inline=LITERAL + ("pre_release", "pre_release_end"), **values)
 
 

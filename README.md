@@ -276,8 +276,10 @@ on transistors at tt by hand:
 
 1. A power-up run without the counters ramps both supplies from zero and lets the bias block start as it
    does on the chip. For its last two cycles the PFD's div input follows an inverted copy of the reference,
-   so the snapshot holds the PFD at rest. Band search trials, two at a time, pick the band as the logic does
-   (the nearer bracketing band) and the tap nearest 3.84 GHz, and measure the oscillator there.
+   so the snapshot holds the PFD at rest. Band search trials pick the band as the logic does (the nearer
+   bracketing band) and the tap nearest 3.84 GHz, and measure the oscillator there. The trials of a stage
+   run side by side with the one the search needs next if the first of them comes out below the target,
+   and the search reads only the trials it asks for; the vtune load is measured beside the whole search.
 2. The settling run keeps the PFD, the pump with its buffer, the filter and the bias on transistors. The
    oscillator is a linear model of the oscillator's description at the band the search picked
    (gerspan/oscillator.py, the vco bench's own decks and points, measured beside the run that finds the
