@@ -10,9 +10,10 @@ have finished, and the loop bench is the longest chain. After this main phase, e
 its bench at every corner it has, on a share of the cores. The crossings run outside CI, from their own
 configuration in benches/.
 
-The latest clean-clone run, of commit 7044c46, took 67 minutes 49 seconds on eight cores (see The
-machine's slots below), over the 60 minutes that CI must keep to. The run of 00ada7a took 47 minutes 42
-seconds, and the runs of b194929 and 1c1c056 after it far longer. Their steps and CPU were not tallied bench by bench, so the table below is the last one that was,
+The latest clean-clone run, of commit 7ec4760, took 52 minutes 6 seconds on eight cores (see The CI of
+7ec4760 below), within the 60 minutes that CI must keep to. The run of 7044c46 before it took 67 minutes
+49 seconds, the run of 00ada7a 47 minutes 42 seconds, and the runs of b194929 and 1c1c056 between them far
+longer. Their steps and CPU were not tallied bench by bench, so the table below is the last one that was,
 and it is older.
 
 Main phase in the CI of d3b4bcd (older)
@@ -294,3 +295,89 @@ r1_decimal, two at a time as signoff gives that fault two jobs, so its third cor
 of the first two ends (10.7 minutes at tt). The next cuts are the model bench's noise runs beside its pump
 and PFD runs, which wait for each other today although the noise runs need only the lock point (about
 2.5 of those 10.7 minutes), and the loop chain's own length.
+
+Cuts after the CI of 7044c46
+----------------------------
+
+The commits 685188f and 7ec4760 shorten the runs on the critical paths of both phases without changing
+what any bench measures:
+
+- The model bench measures the filter, the band table (now in four decks of two bands side by side) and the
+  oscillator's description, and from the lock point on runs the pump's and the PFD's runs, the divider's
+  runs at the lock point and the noise runs side by side (gerspan/model_measure.py oscillator_blocks and
+  pump_blocks; gerspan/noise_measure.py puts both kicked runs, both pushed runs and the bias deck on one
+  pool of four, the kicked ones first, then the twelve frozen points side by side). The oscillator's
+  description runs four of its points at once. ``signoff sim`` of the model bench at tt at 685188f, with
+  the flow bench beside it, took 4 minutes 39 seconds of wall time against 8.6 minutes alone before, with
+  rj_ps 1.886 ps against 1.89 in the CI of 7044c46; its longest part is the two kicked runs (3 minutes 17
+  seconds).
+- The loop bench runs each stage of the band search with the trial that the search needs next if the first
+  of the stage comes out below the target, and the three taps towards 3.84 GHz at once, and measures the
+  vtune load beside the whole search; its runs go four at a time, so the oscillator's description runs three
+  points beside the align run. ``signoff sim`` of the loop bench at ss_hot at 685188f ran the search in
+  three stages where the CI of 7044c46 needed five, with the same seven trial frequencies. At tt the search
+  runs two trials more than it reads (seven against five).
+- The flow bench runs the flow to global routing on two threads, then detailed routing and the rest on
+  four, holding as many machine slots as it has threads in each part. ``signoff sim`` of the flow bench at
+  685188f, with the model bench beside it, took 17 minutes 9 seconds of wall time (detailed routing 8
+  minutes 21 seconds against 15 minutes 15 seconds on two threads in the CI of 7044c46) and printed the same
+  slacks to the picosecond (slow setup -9.7321 ns, slow hold 0.2895 ns, fast setup -2.5937 ns, fast hold
+  0.0902 ns) and no route violation.
+
+One cut was tried and taken out again. The locked run started from the settling run's state 160 cycles
+after the release, which the settling deck wrote out with ngspice's ``stop when`` and then resumed, so that
+the locked run ran beside the settling run's last 140 cycles. At tt (``signoff sim`` at 685188f) the rows
+held and the chain took 1,104 s of wall time (the lock error read 7.95 ps against 7.57, because the stop
+adds a time point to the settling run's steps), but at ss_hot the locked run gave one wrong-sign cycle
+(sign_corners fails on it): the loop settled there only after 0.95 us in that run, and the settled phase over the 64
+cycles before cycle 160 lies 19 ps from the settled phase of the whole run (still 4.8 ps at cycle 236). The
+locked run starts from the settling run's final state again (7ec4760).
+
+The CI of 7ec4760
+-----------------
+
+The clean-clone run of commit 7ec4760, with an empty HOME and nothing else on the machine, ended
+``SIGNOFF OPEN`` after 52 minutes 6 seconds: 2,470 s in signoff's spec check, 636 s in the fault phase, and
+under a minute of set-up, build and tests before them. The prescaler's own configuration ended ``SIGNOFF
+PASS`` beside them. The table gives each bench's start and end in minutes from the start of the spec check,
+from the run folders' times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 46
+
+   * - Bench
+     - Started
+     - Ended
+     - Note
+   * - vco, divider (three corners and five samples)
+     - 0 to 2.9
+     - 2.3 to 5.4
+     -
+   * - model
+     - 3.7 to 4.8
+     - 15.3 to 17.3
+     - ngspice 954, 1,029 and 1,148 CPU s at tt, ss_hot and ff_cold
+   * - pump (three corners and five samples)
+     - 4.9 to 8.1
+     - 6.9 to 16.2
+     - the second tt sample took 9.3 minutes, the others 2.0 to 4.7
+   * - loop
+     - 10.4 to 12.8
+     - 31.1 to 41.1
+     - chain 1,515 s at tt, 1,229 s at ss_hot and 1,697 s at ff_cold; seven trials at each corner
+   * - logic, flow
+     - 15.3, 16.1
+     - 16.1, 34.4
+     - flow 1,090 s of wall time and 2,721 CPU s; detailed routing 8 minutes 47 seconds on four threads
+   * - bias, cp, divider_short
+     - 16.2 to 19.3
+     - 17.2 to 21.6
+     -
+
+The loop chain at ff_cold, which starts last of the three because signoff gives the loop's corners their
+jobs in the order of the limits file, ends the spec check. In the fault phase r1_decimal reran the model
+bench at tt and ss_hot side by side (5.5 and 7.2 minutes) and at ff_cold after tt (4.1 minutes). The loop
+chain at ff_cold is the next cut: its settling run (568 CPU s) and locked run (645 CPU s) are three
+quarters of it. The row ci_wall_time, pending since the CI of 7044c46, left signoff/pending with this
+run.

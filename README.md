@@ -47,13 +47,20 @@ noise runs, and let the loop bench take its own oscillator description and no ba
 measurements.
 
 The clean-clone CI of 7044c46 (empty HOME, eight cores, nothing beside it) ended `SIGNOFF OPEN` and took
-67 minutes 49 seconds: within the 120-minute limit but over the 60 minutes that CI must keep to (pending
-ci_wall_time). Its spec check passed 42 of 46 items, and the four that failed (phase_margin at ss_hot,
+67 minutes 49 seconds: within the 120-minute limit but over the 60 minutes that CI must keep to. Its spec check passed 42 of 46 items, and the four that failed (phase_margin at ss_hot,
 jitter, setup_slow, setup_fast) are pending. Of the faults, r1_decimal could not be counted, because its
 row fails without it. The rows that name the CI of 7044c46 hold its figures: the flow's,
 which finished this time (27.7 minutes), and the jitter estimate's, whose oscillator noise runs now carry
 the whole prescaler and the output buffer. The other rows keep the figures of the CI of b194929 and were
 not compared one by one with the later run.
+
+The clean-clone CI of 7ec4760 (empty HOME, eight cores, nothing beside it), after the cuts of its run
+time (doc/ci.rst), ended `SIGNOFF OPEN` after 52 minutes 6 seconds, within the 60 minutes. Its spec check
+again passed 42 of 46 items with the same four failing and pending, and the fault r1_decimal again could
+not be counted. Its values of the rows named CI of 7044c46 below (jitter, by source, flow) and of the
+bandwidth, phase margin, deviation, lock time, lock error, count, sign, power and model agreement rows
+were read against the table below and are the same at its digits; the rest of its values were
+not compared one by one.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -156,7 +163,7 @@ Plots (small PNGs). Each names its run and the commit of that run in its title.
 | ![tuning at tt](doc/plots/vco_tuning_tt.png) | vco bench at tt in the CI of b194929 (schematic with the extracted prescaler as the tank's load); ss_hot and ff_cold in doc/plots/vco_tuning_ss_hot.png and vco_tuning_ff_cold.png from the same run |
 | ![lock from reset](doc/plots/lock_reset_tt.png) | model bench at tt in the CI of b194929: the RTL around the model from reset (model) |
 | ![phase noise by source](doc/plots/phase_noise_tt.png) | model bench at tt in the CI of b194929: phase noise by source (estimate, model) |
-| ![settling run](doc/plots/lock_transient_tt.png) | `make loop` at tt on a clean clone at 933e22b: the settling run (schematic PFD, pump, filter and bias, the oscillator's description) |
+| ![settling run](doc/plots/lock_transient_tt.png) | `make loop` at tt on a clean clone at 7ec4760: the settling run (schematic PFD, pump, filter and bias, the oscillator's description) |
 | ![all transistors](doc/plots/lock_transient_full_tt.png) | `make loop-full` at tt before the repairs (schematic, run at 96cd978, committed with 8df016e, drawn before the titles named a commit) |
 
 ## Crossings
@@ -290,7 +297,7 @@ on transistors at tt by hand:
    the run lasts 300 reference cycles (2 us). As the run makes it, the step is smaller than 0.5 ns and
    comes with a frequency offset: the first divider edge after the release lies 339 ps from its settled
    value at tt, with the oscillator 2.3 MHz above 3.84 GHz, because the preset leaves cpout, C1 and
-   vtune apart and the held vtune off the lock point (make loop at 933e22b; phase_step_ps and
+   vtune apart and the held vtune off the lock point (make loop at 7ec4760; phase_step_ps and
    model_start_offset_mhz give each corner's under Results). It gives lock_error_ps, settle_us and
    drift_ps_per_us.
 3. Eleven reference cycles on transistors alone, with the MASH in d_cosim, start in lock: the filter at the
@@ -407,19 +414,22 @@ pre_en is high to settle inside the 667 ns bias wait (doc/failures/noise.rst). N
 
 `signoff run --release signoff/prescaler.toml` (commit c89ea3f, one core, 4.4 minutes) ends `SIGNOFF PASS
 prescaler: 6 passed`: DRC, LVS, extraction, divide_4g4_extracted at the three corners and the layout fault.
-`signoff run --release signoff/gerspan.toml` was not run. A release run costs as much as CI (68 minutes on
-eight cores in the CI of 7044c46), and the release bar allows nothing open, so every row of
+`signoff run --release signoff/gerspan.toml` was not run. A release run costs as much as CI (52 minutes on
+eight cores in the CI of 7ec4760), and the release bar allows nothing open, so every row of
 signoff/pending under a gerspan key would fail it: phase_margin, jitter, setup_slow, setup_fast and the
 fault r1_decimal. None of them has three recorded attempts yet, so none can stand as out of reach.
 
 ## Cost of a run
 
-The clean-clone CI run of 7044c46 took 67 minutes 49 seconds on eight cores (spec check 2,663 s, fault
-phase 1,383 s), over the 60 minutes CI must keep to (pending ci_wall_time). Every ngspice run of every
-bench takes one of as many slots as the machine has cores, so the benches no longer slow each other down
-by running more simulators than cores. doc/ci.rst gives CI's wall time in each recorded run, where each
-bench's time went in the run of 7044c46, and the runs, steps and CPU of each bench from the older CI of
-d3b4bcd, the last one tallied bench by bench.
+The clean-clone CI run of 7ec4760 took 52 minutes 6 seconds on eight cores (spec check 2,470 s, fault
+phase 636 s), within the 60 minutes CI must keep to; the run of 7044c46 before the cuts took 67 minutes 49
+seconds. Every ngspice run of every bench takes one of as many slots as the machine has cores, so the
+benches no longer slow each other down by running more simulators than cores. The model bench runs its
+pump, divider and noise runs side by side from the lock point, the loop bench runs the band search's next
+trials ahead, and the flow routes on four threads. The loop chain at ff_cold (28 minutes from 12.8
+minutes into the spec check) ends the spec check. doc/ci.rst gives CI's wall time in each recorded run,
+where each bench's time went in the runs of 7044c46 and 7ec4760, and the runs, steps and CPU of each bench
+from the older CI of d3b4bcd, the last one tallied bench by bench.
 
 ## Running it
 
@@ -452,9 +462,10 @@ On a fresh clone `make loop` first compiles the RTL, draws the prescaler and ext
 because every bench that holds the prescaler simulates its extracted netlist. Every target that runs
 such a bench (loop, model, vco, divider, divider_short, pump, prescaler, prescaler-speed, crossings and
 signoff) does the same. `make loop-full` runs every cell on its schematic and needs no extraction. Both
-commands were run on a fresh clone with an empty HOME: `bash .ci/setup && make loop` at commit 933e22b
-took 3,532 s (59 minutes) of wall time, with a whole CI run sharing the same eight cores, printed every
-loop row met at tt and wrote the plot, and `bash .ci/setup && make test` at commit 87469c5 took 73 s.
+commands were run on a fresh clone of commit 7ec4760 with an empty HOME and nothing else on the machine:
+`bash .ci/setup && make test` took 19 s of wall time (714 tests passed), and `bash .ci/setup && make loop`
+took 1,361 s (22 minutes 41 seconds), printed every loop row met at tt (model_agreement 14.93%) and wrote
+the plot. Earlier, at 933e22b, `make loop` took 3,532 s with a whole CI run sharing the same eight cores.
 While any loop row is open, `signoff sim` exits 1 and prints that row as unmet. The target still draws
 the plot whenever the bench wrote its phase error, prints signoff's exit status, and finishes. It stops
 with an error only when the bench left no phase error behind.
@@ -497,8 +508,9 @@ python3 -m gerspan.deck divider_clocked --corner tt
 | loop_behavioural, loop_settling | Behavioural loop with the MASH in d_cosim; the loop bench's settling run |
 | loop_power_up, loop_run | Whole PLL power-up without counters; whole PLL on transistors from it |
 
-`make model` runs the model bench at tt (8.6 minutes of wall time and about 17 CPU minutes in a
-signoff sim at 7044c46 with nothing else running, 1,114 CPU s of ngspice in the CI of 7044c46) and redraws doc/plots/lock_reset_tt.png and doc/plots/phase_noise_tt.png. `make vco` runs the vco bench and redraws doc/plots/vco_tuning_tt.png.
+`make model` runs the model bench at tt (4 minutes 39 seconds of wall time in a signoff sim at 685188f
+with the flow bench beside it, against 8.6 minutes alone at 7044c46; 954 CPU s of ngspice in the CI of
+7ec4760) and redraws doc/plots/lock_reset_tt.png and doc/plots/phase_noise_tt.png. `make vco` runs the vco bench and redraws doc/plots/vco_tuning_tt.png.
 `make logic`, `make bias`, `make cp`, `make divider`, `make divider_short` and `make pump` run one bench each
 (`CORNER=ss_hot` picks another corner).
 
