@@ -280,4 +280,3 @@ def test_settling_oscillator_is_the_description_started_from_the_held_vtune():
     assert params["f0"] == pytest.approx(TARGET) and params["vstart"] == 1.27
     with pytest.raises(KeyError):
         loop.settling_params({"frequency": TARGET, "kvco": 90e6, "held": 1.27}, 1.1e-12)
-
