@@ -5,9 +5,10 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from gerspan.bias_measure import MeasurementError, final_value, latest_settling, window_mean  # noqa: E402
+from gerspan.bias_measure import (MeasurementError, final_value, latest_settling, noise_density,  # noqa: E402
+                                  noise_shares, window_mean)
 from gerspan import deck  # noqa: E402
-from gerspan.spice import bench_env, bench_main, figure, read_wrdata, run  # noqa: E402
+from gerspan.spice import bench_env, bench_main, figure, read_raw, read_wrdata, run  # noqa: E402
 
 # in the order of the start-up deck's wrdata
 OUTPUTS = ("cp", "vco", "pre", "buf", "ota")
@@ -24,6 +25,11 @@ STEP = 0.5e-9
 SETTLE_BAND = 0.02
 FINAL_WINDOW = 0.2e-6
 PD_EDGE = 100e-12
+
+# output noise, printed at these offsets with the largest sources at the middle one
+NOISE_OUTPUTS = ("vco", "cp")
+NOISE_AT = {"100k": 1e5, "": 1e6, "10m": 1e7}
+NOISE_SOURCES = 6
 
 
 def startup_deck(env, pd_level, release):
@@ -43,6 +49,25 @@ def startup(data, start):
     """Time from `start` until every output current stays within 2% of its final value."""
     currents = {name: data[f"i_{name}"] for name in OUTPUTS}
     return latest_settling(data["time"], currents, start, SETTLE_BAND, FINAL_WINDOW)
+
+
+def noise_deck(env):
+    return deck.fill("bias_noise", env)
+
+
+def output_noise(env, folder):
+    """Noise density of ib_vco and ib_cp into diode loads, in A/sqrt(Hz) at each of NOISE_AT."""
+    run(noise_deck(env), folder, "noise")
+    densities = {}
+    for name in NOISE_OUTPUTS:
+        raw = read_raw(folder / f"bias_noise_{name}.raw")
+        densities[name] = {label: noise_density(raw, at) for label, at in NOISE_AT.items()}
+        devices, kinds = noise_shares(raw, NOISE_AT[""])
+        largest = ", ".join(f"{path.rsplit('.', 1)[0]} {share:.1%}" for path, share in list(devices.items())[:NOISE_SOURCES])
+        by_kind = ", ".join(f"{kind} {share:.1%}" for kind, share in list(kinds.items())[:NOISE_SOURCES])
+        print(f"ib_{name} noise at 1 MHz by device: {largest}", file=sys.stderr)
+        print(f"ib_{name} noise at 1 MHz by source: {by_kind}", file=sys.stderr)
+    return densities
 
 
 def main():
@@ -83,6 +108,8 @@ def main():
     load = final_value(release["time"], release["v_cp"], FINAL_WINDOW)
     print(f"ib_cp load diode at {load:.3f} V", file=sys.stderr)
 
+    noise = output_noise(env, folder / "noise")
+
     for name in OUTPUTS:
         figure(f"ib_{name}_ua", currents[name] * 1e6)
     figure("r1_kohm", r1 * 1e-3)
@@ -92,6 +119,9 @@ def main():
     figure("supply_ua", supply * 1e6)
     figure("pd_leak_ua", pd_leak * 1e6)
     figure("pd_output_na", pd_out * 1e9)
+    for name in NOISE_OUTPUTS:
+        for label, density in noise[name].items():
+            figure(f"ib_{name}_noise{'_' + label if label else ''}_pa", density * 1e12)
 
 
 if __name__ == "__main__":

@@ -64,3 +64,71 @@ def latest_settling(time, signals, start, tolerance, window):
     if not signals:
         raise MeasurementError("no signals to settle")
     return max(settling_time(time, signal, start, tolerance, window) for signal in signals.values())
+
+
+def _noise_vectors(raw):
+    """The frequencies, the output spectrum and every per-device vector of one .noise run, as root
+    densities, checked for a usable sweep."""
+    if "frequency" not in raw or "onoise_spectrum" not in raw:
+        raise MeasurementError("noise run holds no frequency or onoise_spectrum vector")
+    frequency = np.asarray(raw["frequency"], dtype=float)
+    vectors = {name: np.asarray(value, dtype=float) for name, value in raw.items()
+               if name.startswith("onoise_")}
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise MeasurementError("noise run holds fewer than two frequencies")
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("noise frequencies are not positive and rising")
+    for name, value in vectors.items():
+        if value.shape != frequency.shape:
+            raise MeasurementError(f"noise vector {name} differs in length from the frequencies")
+        if not np.all(np.isfinite(value)) or np.any(value < 0):
+            raise MeasurementError(f"noise vector {name} holds a negative or non-finite density")
+    return frequency, vectors
+
+
+def _at(frequency, density, at):
+    """Power density at `at`, read log-log between the sweep's points."""
+    if not frequency[0] * (1 - 1e-9) <= at <= frequency[-1] * (1 + 1e-9):
+        raise MeasurementError(f"{at:g} Hz lies outside the noise sweep")
+    if np.any(density <= 0):
+        return float(np.interp(at, frequency, density))
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(density))))
+
+
+def noise_density(raw, at):
+    """Output noise density (unit/sqrt(Hz)) of one .noise run at frequency `at`."""
+    frequency, vectors = _noise_vectors(raw)
+    return float(np.sqrt(_at(frequency, vectors["onoise_spectrum"] ** 2, at)))
+
+
+def noise_shares(raw, at, tolerance=0.02):
+    """Each device's share and each kind of source's share of the output noise power at `at`.
+
+    ngspice writes a device's total as onoise_<kind>.<path> and its separate sources under that name
+    with a suffix (idid for channel thermal noise, flicker, body for a resistor). Devices come back by
+    instance path, kinds by that suffix, both largest first. The devices must add up to the spectrum.
+    """
+    frequency, vectors = _noise_vectors(raw)
+    total = _at(frequency, vectors.pop("onoise_spectrum") ** 2, at)
+    if total <= 0:
+        raise MeasurementError("output noise is zero")
+    totals = [name for name in vectors if not any(name.startswith(other + "_") for other in vectors if other != name)]
+    if not totals:
+        raise MeasurementError("noise run holds no per-device vectors")
+    devices, kinds = {}, {}
+    for name in totals:
+        path = name[len("onoise_"):].partition(".")[2]
+        if not path:
+            raise MeasurementError(f"noise vector {name} names no device")
+        devices[path] = _at(frequency, vectors[name] ** 2, at) / total
+        for source in vectors:
+            if source.startswith(name + "_"):
+                kind = source[len(name) + 1:]
+                kinds[kind] = kinds.get(kind, 0.0) + _at(frequency, vectors[source] ** 2, at) / total
+    if abs(sum(devices.values()) - 1) > tolerance:
+        raise MeasurementError(f"device noise adds to {sum(devices.values()):.3f} of the output's")
+    return _largest_first(devices), _largest_first(kinds)
+
+
+def _largest_first(shares):
+    return dict(sorted(shares.items(), key=lambda item: -item[1]))

@@ -44,6 +44,16 @@ def test_start_up_currents_in_wrdata_order():
     assert wrdata.split()[2:7] == [f"i(vm_{name})" for name in bias.OUTPUTS]
 
 
+def test_bias_noise_deck_writes_each_output_sensing_its_own_load():
+    text = bias.noise_deck(ENV)
+    written = [line.split()[1] for line in lines(text, "write ")]
+    assert written == [f"bias_noise_{name}.raw" for name in bias.NOISE_OUTPUTS]
+    for name in bias.NOISE_OUTPUTS:
+        (sense,) = lines(text, f"hsense_{name} ")
+        assert sense.split()[3] == f"vm_{name}"
+        assert f"noise v(sense_{name}) iprobe_{name} " in text
+
+
 # cp
 
 def test_static_deck_writes_every_code_and_state():

@@ -496,7 +496,7 @@ python3 -m gerspan.deck divider_clocked --corner tt
 
 | Deck | What it runs |
 |---|---|
-| bias_r1, bias_startup | R1 replica in a DC sweep; supply ramp with pd released through a kit buffer (the ramp run holds pd low) |
+| bias_r1, bias_startup, bias_noise | R1 replica in a DC sweep; supply ramp with pd released through a kit buffer (the ramp run holds pd low); .noise of ib_vco and ib_cp into diode loads, with each device's share |
 | cp_static, cp_taps | Pump currents at codes 6, 0 and 15 with out forced; preset tap voltages on the loop filter |
 | cp_balance, cp_kick | Locked-like cycles at tap 3 for the UP width that balances the bleed; release from tap 3 into eight cycles |
 | pump_bias_seed, pump_oscillator, pump_lock | Bias operating point; oscillator, buffer and prescaler at one band and vtune; PFD, pump and filter on edge lists |
