@@ -31,7 +31,7 @@ vvt vtune_in 0 dc {vtune}
 rvt vtune_in vtune 1k
 
 * oscillator with its output buffer into 100 fF a side
-xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco outp outn vco
+xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco 0 outp outn vco
 xbuf vdd33c 0 outp outn ib_buf bufp bufn out_buffer
 cbufp bufp 0 100f
 cbufn bufn 0 100f

@@ -37,7 +37,7 @@ xfilter cpout vtune_filter vss loop_filter
 .else
 xfilter cpout vtune vss loop_filter
 .endif
-xvco vdd33 vdd vss vtune band0 band1 band2 ib_vco tankp tankn vco
+xvco vdd33 vdd vss vtune band0 band1 band2 ib_vco pre_en tankp tankn vco
 xout vdd33 vss tankp tankn ib_buf clk_outp clk_outn out_buffer
 xdivider vdd33 vdd vss tankp tankn s0 s1 ib_pre pout mc div divider
 .ends pll

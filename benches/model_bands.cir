@@ -46,7 +46,7 @@ vvt vtune_in 0 dc 1.2
 rvt vtune_in vtune 50
 
 * oscillator
-xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco outp outn vco
+xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco 0 outp outn vco
 
 * output buffer into 100 fF a side
 xbuf vdd33c 0 outp outn ib_buf bufp bufn out_buffer

@@ -15,7 +15,7 @@ xband0 band0 band0_in vdd 0 sg13g2_buf_1
 xband1 band1 band1_in vdd 0 sg13g2_buf_1
 xband2 band2 band2_in vdd 0 sg13g2_buf_1
 
-xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco outp outn vco
+xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco 0 outp outn vco
 
 * output buffer into 100 fF a side
 xbuf vdd33a 0 outp outn ib_buf bufp bufn out_buffer

@@ -43,7 +43,7 @@ xband2 band2 band2_in vdd 0 sg13g2_buf_1
 vvt vtune_in 0 dc 1.2 ac 1
 rvt vtune_in vtune 1k
 
-xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco outp outn vco
+xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco 0 outp outn vco
 xbuf vdd33c 0 outp outn ib_buf bufp bufn out_buffer
 cbufp bufp 0 100f
 cbufn bufn 0 100f

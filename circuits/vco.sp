@@ -1,5 +1,5 @@
 * vco: cross-coupled npn13G2 LC oscillator, 8 bands with thick-oxide MOS varactor fine tuning
-.subckt vco vdd33 vdd vss vtune band0 band1 band2 ib outp outn
+.subckt vco vdd33 vdd vss vtune band0 band1 band2 ib pre_en outp outn
 
 * tank
 xcoil outp outn ct vss coil
@@ -28,10 +28,28 @@ xrgate ib gate vss rppd w=1u l=40u              ; with the MIM, filters bias noi
 xcgate gate vss cap_cmim w=25u l=25u
 xmtail tail gate vss vss sg13_hv_nmos w=4u l=1u ng=1 m=200 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; x200, 4 mA
 
+* ladder mirror's gate filter
+* The ladder turns bias noise into frequency at about -4.6 MHz/uA, so its mirror's gate sits behind a pole
+* far below the loop bandwidth. The node behind the resistor is a x15 copy of the diode (lsrc), which stays
+* on in lock: a leg switched off at the end of the preset would leave its own mirror error, 4 to 15 mV at
+* the corners, as a step on the gate. While pre_en is high the resistor is bypassed, and the copy's
+* 300 uA charges the MIM inside the bias wait.
+xmcopy copymir ib vss vss sg13_hv_nmos w=4u l=1u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; x3 of the diode, 60 uA
+xmcopyp copymir copymir vdd33 vdd33 sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmcopyo lsrc copymir vdd33 vdd33 sg13_hv_pmos w=20u l=1u ng=1 m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; x5, 300 uA charges the MIM
+xmcopyd lsrc lsrc vss vss sg13_hv_nmos w=4u l=1u ng=1 m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; x16 for x15, makes up for the copy's drain voltages
+xrlad lsrc lgate vss rppd w=1u l=40u            ; 10 kohm, its own noise is not filtered below the pole
+xclad lgate vss cap_cmim w=258u l=258u          ; 100 pF, pole near 150 kHz
+xinvp pre_en_b pre_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn pre_en_b pre_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The bypass is a thin PMOS with its well on lsrc, so no terminal pair sees more than about 1.2 V, also
+* with vdd33 up and vdd still at zero. It is small, to keep its charge off the MIM as it opens.
+xbypass lsrc pre_en_b lgate lsrc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
 * varactor gate bias ladder
 * The ladder stands on one VBE and carries a mirrored bandgap V/R current, so every tap falls by about
 * 1 mV/K. That follows the varactor threshold and the tank's own drift, and holds the band over temperature.
-xmlad pref gate vss vss sg13_hv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; x2, 40 uA
+xmlad pref lgate vss vss sg13_hv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; x2, 40 uA
 xmpref pref pref vdd33 vdd33 sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u ; wide, holds its current 0.14 V below vdd33
 xmpout tap6 pref vdd33 vdd33 sg13_hv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
 xrl6 tap6 tap5 vss rppd w=2u l=56.5u            ; 0.32 V a step, taps 1.0 to 2.9 V at 27 C
