@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from gerspan import oscillator, spice, vco_measure  # noqa: E402
-from gerspan.spice import bench_env, bench_main, figure  # noqa: E402
+from gerspan import deck, oscillator, spice, vco_measure  # noqa: E402
+from gerspan.spice import SimulationError, bench_env, bench_main, figure, read_wrdata  # noqa: E402
 
 BANDS = range(8)
 LOW, CENTRE, HIGH = oscillator.LOW, oscillator.CENTRE, oscillator.HIGH
@@ -28,6 +28,20 @@ WORKERS = 2
 RETRIES = oscillator.RETRIES
 COLUMNS, GATES = oscillator.COLUMNS, oscillator.GATES
 operating_deck, transient_deck = oscillator.operating_deck, oscillator.transient_deck
+
+# start-up: supplies ramp, pd falls at RELEASE, and pre_en falls after the shortest bias wait, band search
+# and preset; the run goes on long enough for the filter's own time constant after it
+REFERENCE = 150e6
+BIAS_WAIT = 100
+PRE_CYCLES = BIAS_WAIT + 3 * 256 + 30
+RAMP = 1e-6
+RELEASE = 1.6e-6
+PRE_END = RELEASE + PRE_CYCLES / REFERENCE
+AFTER = 1e-6
+TAPS = [f"tap{k}" for k in range(SLICES)]
+STARTUP_COLUMNS = ["pd", "pre_en", "lgate", "ib", *TAPS, "foot"]
+# about 5% of the ladder's current, a tap step of about 0.1 V
+LADDER_PULL = 2e-6
 
 
 def log(*text):
@@ -78,6 +92,50 @@ def search(env, trials, temp):
         trials += more
         centre[extra] = more[0]["freq"]
     return vco_measure.choose_band(centre, SEARCH_TARGET)
+
+
+def startup_deck(env):
+    return deck.fill("vco_startup", env, ramp=RAMP, release=RELEASE, pre_end=float(f"{PRE_END:.6e}"),
+                     stop=float(f"{PRE_END + AFTER:.6e}"))
+
+
+def final_values(path, columns):
+    """The one operating point that wrdata writes after an op, as a dict."""
+    if not path.exists():
+        raise SimulationError(f"missing simulation output {path.name}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape != (1, 2 * len(columns)):
+        raise SimulationError(f"{path.name}: expected one row of {2 * len(columns)} columns, got {data.shape}")
+    return {name: float(data[0, 2 * index + 1]) for index, name in enumerate(columns)}
+
+
+def startup(env):
+    """The ladder's taps through start-up and their final values with pre_en low."""
+    folder = env["dir"] / "startup"
+    spice.run(startup_deck(env), folder, "startup")
+    return read_wrdata(folder / "startup.txt", STARTUP_COLUMNS), final_values(folder / "final.txt", STARTUP_COLUMNS)
+
+
+def ladder_figures(env, data, final, plain, pulled):
+    taps = [data[name] for name in TAPS]
+    final_taps = [final[name] for name in TAPS]
+    level = env["vdd"] / 2
+    release = vco_measure.falling_edge(data["time"], data["pd"], level, RAMP)
+    bias_wait = release + BIAS_WAIT / REFERENCE
+    opening = vco_measure.falling_edge(data["time"], data["pre_en"], level, bias_wait)
+    error = vco_measure.ladder_error(data["time"], taps, final_taps, opening)
+    change = vco_measure.ladder_change(data["time"], taps, final_taps, opening)
+    gain = vco_measure.ladder_gain((plain["freq"], plain["tap6"]), (pulled["freq"], pulled["tap6"]))
+    figure("ladder_error_mv", 1e3 * abs(error))
+    figure("ladder_error_signed_mv", 1e3 * error)
+    figure("ladder_bias_wait_error_mv", 1e3 * vco_measure.ladder_error(data["time"], taps, final_taps, bias_wait))
+    figure("ladder_change_mv", 1e3 * change)
+    figure("ladder_gain_mhz_v", gain / 1e6)
+    figure("ladder_step_mhz", gain * change / 1e6)
+    figure("ladder_tap6_v", final["tap6"])
+    figure("ladder_gate_v", final["lgate"])
+    figure("ladder_diode_v", final["ib"])
+    figure("pre_en_fall_us", 1e6 * (opening - release))
 
 
 def main():
@@ -187,6 +245,18 @@ def main():
         figure(f"varactor{k}_peak_v", max(result["gate_channel"][k] for result in everything))
     figure("varactor_body_peak_v", max(result["gate_body"] for result in everything))
     figure("varactor_peak_v", max(max(*result["gate_channel"], result["gate_body"]) for result in everything))
+
+    # the ladder's filter from start-up, and the oscillator's gain against the ladder at the lock band
+    plain = next(result for result in results if result["band"] == lock_band and result["vtune"] == CENTRE
+                 and result["temp"] == temp)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        started = pool.submit(startup, env)
+        pulled = pool.submit(oscillator.point, env, env["dir"] / "pulled", "pulled", lock_band, CENTRE, temp,
+                             LADDER_PULL)
+        data, final = started.result()
+        pulled = pulled.result()
+    everything.append(pulled)
+    ladder_figures(env, data, final, plain, pulled)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("transients", len(everything))

@@ -11,6 +11,8 @@
 .param vtune = 1.2
 .param prescaler_ramp = 2n
 .param kick = 4m
+* DC current pulled from the ladder mirror's diode, for the oscillator's gain against the ladder
+.param ladder_pull = 0
 * 4.5 ps, 50 steps a cycle at 4.4 GHz
 .param step = 4.5p
 .param stop = 6.25n
@@ -46,7 +48,7 @@ vvt vtune_in 0 dc 1.2 ac 1
 rvt vtune_in vtune 1k
 
 * oscillator
-xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco outp outn vco
+xvco vdd33c vdd 0 vtune band0 band1 band2 ib_vco 0 outp outn vco
 
 * output buffer into 100 fF a side
 xbuf vdd33c 0 outp outn ib_buf bufp bufn out_buffer
@@ -66,6 +68,7 @@ xpload pout_load pout vdd 0 sg13g2_inv_1
 * An .ic on the tank leaves the prescaler's operating point unsolvable, so the tank is started by
 * one 60 ps current pulse from the bench, which is zero afterwards.
 ikick outp outn pulse(0 {kick} 0 20p 20p 60p 1)
+ipull xvco.pref 0 dc {ladder_pull}
 .option method=trap
 * A little damping in the trapezoidal rule (xmu 0.49) is needed beside the slow prescaler ramp: without
 * it a fifth of the ff_cold points stop with "timestep too small" near 5 ns in the bias and core HBTs.
@@ -82,6 +85,6 @@ alter vvt dc = $&vtune_level
 * up to an ulp off, which moves the tank's frequency by a few ppm.
 alter @vprescaler[pwl] = [ 0 0 $&prescaler_ramp $&vdd33_level ]
 tran $&step $&stop 0 $&step
-wrdata point.txt v(outp) v(outn) v(bufp) v(bufn) i(vcore) v(xvco.tail) v(xvco.bq1) v(xvco.bq2) v(xbuf.bp) v(xbuf.bn) v(xbuf.tail) v(vtune) v(xvco.gp0) v(xvco.gn0) v(xvco.gp1) v(xvco.gn1) v(xvco.gp2) v(xvco.gn2) v(xvco.gp3) v(xvco.gn3) v(xvco.gp4) v(xvco.gn4) v(xvco.gp5) v(xvco.gn5) v(xvco.gp6) v(xvco.gn6)
+wrdata point.txt v(outp) v(outn) v(bufp) v(bufn) i(vcore) v(xvco.tail) v(xvco.bq1) v(xvco.bq2) v(xbuf.bp) v(xbuf.bn) v(xbuf.tail) v(vtune) v(xvco.tap6) v(xvco.gp0) v(xvco.gn0) v(xvco.gp1) v(xvco.gn1) v(xvco.gp2) v(xvco.gn2) v(xvco.gp3) v(xvco.gn3) v(xvco.gp4) v(xvco.gn4) v(xvco.gp5) v(xvco.gn5) v(xvco.gp6) v(xvco.gn6)
 .endc
 .end

@@ -37,7 +37,7 @@ STOP = SETTLE + (MEASURE + 2) / SLOWEST
 
 # in the order of the transient deck's wrdata
 GATES = [f"g{side}{k}" for k in range(SLICES) for side in "pn"]
-COLUMNS = ["outp", "outn", "bufp", "bufn", "icore", "tail", "bq1", "bq2", "bp", "bn", "buftail", "vtune", *GATES]
+COLUMNS = ["outp", "outn", "bufp", "bufn", "icore", "tail", "bq1", "bq2", "bp", "bn", "buftail", "vtune", "tap6", *GATES]
 
 
 def log(*text):
@@ -52,12 +52,12 @@ def operating_deck(env):
                      prescaler_ramp=PRESCALER_RAMP)
 
 
-def transient_deck(env, band, vtune, temp, kick=KICK, ramp=PRESCALER_RAMP):
+def transient_deck(env, band, vtune, temp, kick=KICK, ramp=PRESCALER_RAMP, ladder_pull=0.0):
     # The drift runs keep the corner's process and supplies and set their own temperature, which
     # overrides the header's; every log is checked for the temperature it ran at.
     return deck.fill("vco_transient", env, temperature=temp, band0=band & 1, band1=band >> 1 & 1,
                      band2=band >> 2 & 1, vtune=vtune, prescaler_ramp=float(f"{ramp:.3g}"),
-                     kick=float(f"{kick:.3g}"), step=STEP, stop=float(f"{STOP:.4e}"))
+                     kick=float(f"{kick:.3g}"), step=STEP, stop=float(f"{STOP:.4e}"), ladder_pull=ladder_pull)
 
 
 # Logs
@@ -133,14 +133,15 @@ def measure_point(data, band, vtune, vdd33):
         "gate_channel": gate_channel,
         "gate_body": gate_body,
         "steps": data["time"].size,
+        "tap6": float(np.mean(pick["tap6"])),
     }
 
 
-def simulate_point(env, folder, name, band, vtune, temp):
+def simulate_point(env, folder, name, band, vtune, temp, ladder_pull=0.0):
     """One point in its own run. A point that stops with "timestep too small" is run again with another
     prescaler ramp or start pulse, which changes its path but not its step. Returns the data file."""
     try:
-        text = run(transient_deck(env, band, vtune, temp), folder / name, name)
+        text = run(transient_deck(env, band, vtune, temp, ladder_pull=ladder_pull), folder / name, name)
     except SimulationError:
         log_path = folder / name / f"{name}.log"
         text = log_path.read_text(errors="replace") if log_path.exists() else ""
@@ -149,7 +150,7 @@ def simulate_point(env, folder, name, band, vtune, temp):
         for attempt, (ramp, kick) in enumerate(RETRIES_WITH, 1):
             retry = f"{name}_retry{attempt}"
             try:
-                text = run(transient_deck(env, band, vtune, temp, kick, ramp), folder / retry, retry)
+                text = run(transient_deck(env, band, vtune, temp, kick, ramp, ladder_pull), folder / retry, retry)
             except SimulationError as error:
                 log(f"{retry}: {error}")
                 continue
@@ -161,9 +162,9 @@ def simulate_point(env, folder, name, band, vtune, temp):
     return folder / name / "point.txt"
 
 
-def point(env, folder, name, band, vtune, temp):
-    result = measure_point(read_wrdata(simulate_point(env, folder, name, band, vtune, temp), COLUMNS), band, vtune,
-                           env["vdd33"])
+def point(env, folder, name, band, vtune, temp, ladder_pull=0.0):
+    result = measure_point(read_wrdata(simulate_point(env, folder, name, band, vtune, temp, ladder_pull), COLUMNS),
+                           band, vtune, env["vdd33"])
     result["temp"] = temp
     return result
 

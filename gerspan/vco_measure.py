@@ -208,3 +208,67 @@ def failed_transients(text):
                 raise MeasurementError("timestep too small before any transient")
             failed.add(count - 1)
     return failed
+
+
+# The ladder's filter after start-up
+
+def falling_edge(time, signal, level, after):
+    """Time at which signal first falls through level after `after`, linearly interpolated."""
+    time = _clean("time", time)
+    signal = _clean("signal", signal)
+    if time.size != signal.size:
+        raise MeasurementError(f"time has {time.size} samples, signal {signal.size}")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    index = np.nonzero((signal[:-1] >= level) & (signal[1:] < level) & (time[1:] > after))[0]
+    if index.size == 0:
+        raise MeasurementError(f"no falling edge through {level:g} after {after:g} s")
+    first = index[0]
+    fraction = (signal[first] - level) / (signal[first] - signal[first + 1])
+    return float(time[first] + fraction * (time[first + 1] - time[first]))
+
+
+def ladder_error(time, taps, final, moment):
+    """Largest distance of any tap from its final value at `moment` (V), with its sign.
+
+    taps is a list of tap waveforms and final the taps' final values in the same order.
+    """
+    time = _clean("time", time)
+    final = _clean("final taps", final)
+    if len(taps) != final.size:
+        raise MeasurementError(f"{len(taps)} tap waveforms, {final.size} final values")
+    if not time[0] <= moment <= time[-1]:
+        raise MeasurementError(f"{moment:g} s lies outside the run")
+    errors = np.array([np.interp(moment, time, _clean("tap", tap)) for tap in taps]) - final
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def ladder_change(time, taps, final, moment):
+    """Largest change of any tap from its value at `moment`, over the run after it and the final values (V)."""
+    time = _clean("time", time)
+    final = _clean("final taps", final)
+    if len(taps) != final.size:
+        raise MeasurementError(f"{len(taps)} tap waveforms, {final.size} final values")
+    after = time > moment
+    if not np.any(after):
+        raise MeasurementError(f"no samples after {moment:g} s")
+    worst = 0.0
+    for tap, last in zip(taps, final):
+        tap = _clean("tap", tap)
+        start = np.interp(moment, time, tap)
+        changes = np.append(tap[after], last) - start
+        largest = changes[np.argmax(np.abs(changes))]
+        if abs(largest) > abs(worst):
+            worst = float(largest)
+    return worst
+
+
+def ladder_gain(plain, pulled):
+    """The oscillator's frequency against the top tap (Hz/V) from two runs, each a (frequency, tap) pair."""
+    (freq_plain, tap_plain), (freq_pulled, tap_pulled) = plain, pulled
+    values = np.array([freq_plain, tap_plain, freq_pulled, tap_pulled], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a run's frequency or tap is not finite")
+    if abs(tap_pulled - tap_plain) < 1e-3:
+        raise MeasurementError(f"the pulled run moved the tap by {1e3 * (tap_pulled - tap_plain):.3g} mV only")
+    return float((freq_pulled - freq_plain) / (tap_pulled - tap_plain))

@@ -147,3 +147,30 @@ def test_retry_changes_ramp_and_kick_only():
 def test_operating_capacitance_points():
     values = params(vco.operating_deck(ENV))
     assert np.array([float(values[name]) for name in ("low", "centre", "high")]) == pytest.approx(vco.CIN_POINTS)
+
+
+def test_startup_deck_drops_pre_en_after_bias_wait_search_and_preset():
+    values = params(vco.startup_deck(ENV))
+    # 100 + 3 x 256 + 30 reference cycles after pd falls
+    assert float(values["pre_end"]) - float(values["release"]) == pytest.approx(898 / 150e6, rel=1e-6)
+    assert float(values["stop"]) > float(values["pre_end"])
+    (wrdata, final) = lines(vco.startup_deck(ENV), "wrdata")
+    assert len(wrdata.split()[2:]) == len(vco.STARTUP_COLUMNS) == len(final.split()[2:])
+
+
+def test_pulled_transient_only_changes_the_ladder_current():
+    plain = params(vco.transient_deck(ENV, 4, 1.2, 27.0))
+    pulled = params(vco.transient_deck(ENV, 4, 1.2, 27.0, ladder_pull=vco.LADDER_PULL))
+    assert sorted(name for name in plain if plain[name] != pulled[name]) == ["ladder_pull"]
+    assert float(pulled["ladder_pull"]) == pytest.approx(2e-6)
+
+
+def test_final_values_need_one_row(tmp_path):
+    path = tmp_path / "final.txt"
+    path.write_text(" 0 1.5 0 2.5\n")
+    assert vco.final_values(path, ["a", "b"]) == {"a": 1.5, "b": 2.5}
+    path.write_text(" 0 1.5 0 2.5\n 1 1.5 1 2.5\n")
+    with pytest.raises(SimulationError):
+        vco.final_values(path, ["a", "b"])
+    with pytest.raises(SimulationError):
+        vco.final_values(tmp_path / "none.txt", ["a", "b"])

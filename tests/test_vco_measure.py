@@ -312,3 +312,96 @@ def test_clean_log_has_no_failure():
 def test_failure_before_any_transient_fails():
     with pytest.raises(MeasurementError):
         failed_transients("doAnalyses: TRAN:  Timestep too small; time = 0\n" + LOG)
+
+
+# the ladder's filter after start-up
+
+from gerspan.vco_measure import falling_edge, ladder_change, ladder_error, ladder_gain  # noqa: E402
+
+
+def edge_signal():
+    time = np.linspace(0, 10e-6, 1001)
+    return time, np.where(time < 6.005e-6, 1.2, 0.0)
+
+
+def test_falling_edge_after_a_moment():
+    time, signal = edge_signal()
+    signal = np.where(time < 1e-6, 0.0, signal)
+    assert falling_edge(time, signal, 0.6, 2e-6) == pytest.approx(6.005e-6, abs=1e-9)
+
+
+def test_rising_edge_is_not_a_falling_edge():
+    time, signal = edge_signal()
+    with pytest.raises(MeasurementError, match="no falling edge"):
+        falling_edge(time, 1.2 - signal, 0.6, 0.0)
+
+
+def test_edge_before_the_moment_is_skipped():
+    time, signal = edge_signal()
+    with pytest.raises(MeasurementError):
+        falling_edge(time, signal, 0.6, 7e-6)
+
+
+def settling_taps():
+    # two taps settling towards 1.0 and 2.0 V with a 1 us time constant from -0.1 and +0.05 V away
+    time = np.linspace(0, 10e-6, 10001)
+    low = 1.0 - 0.1 * np.exp(-time / 1e-6)
+    high = 2.0 + 0.05 * np.exp(-time / 1e-6)
+    return time, [low, high], [1.0, 2.0]
+
+
+def test_ladder_error_known_answer_and_sign():
+    time, taps, final = settling_taps()
+    # at 2 us: -0.1 e^-2 = -13.5 mV against +6.8 mV, so the low tap's error wins with its sign
+    assert ladder_error(time, taps, final, 2e-6) == pytest.approx(-0.1 * np.exp(-2), rel=1e-4)
+    assert ladder_error(time, taps[::-1], final[::-1], 2e-6) == pytest.approx(-0.1 * np.exp(-2), rel=1e-4)
+    assert ladder_error(time, [-tap for tap in taps], [-1.0, -2.0], 2e-6) == pytest.approx(0.1 * np.exp(-2), rel=1e-4)
+
+
+def test_ladder_error_picks_the_worst_in_both_orders():
+    time = np.linspace(0, 1e-6, 11)
+    taps = [np.full(11, 1.002), np.full(11, 2.001)]
+    assert ladder_error(time, taps, [1.0, 2.0], 0.5e-6) == pytest.approx(0.002)
+    assert ladder_error(time, taps[::-1], [2.0, 1.0], 0.5e-6) == pytest.approx(0.002)
+
+
+def test_ladder_error_fails_on_missing_input():
+    time, taps, final = settling_taps()
+    with pytest.raises(MeasurementError):
+        ladder_error(time, taps[:1], final, 2e-6)
+    with pytest.raises(MeasurementError):
+        ladder_error(time, taps, final, 20e-6)
+    with pytest.raises(MeasurementError):
+        ladder_error(time, [np.full(time.size, np.nan), taps[1]], final, 2e-6)
+
+
+def test_ladder_change_after_the_moment():
+    time, taps, final = settling_taps()
+    # from 3 us on, the low tap still rises by 0.1 e^-3 to its final value
+    assert ladder_change(time, taps, final, 3e-6) == pytest.approx(0.1 * np.exp(-3), rel=1e-3)
+
+
+def test_ladder_change_sees_a_kick_the_final_value_hides():
+    time = np.linspace(0, 2e-6, 201)
+    tap = np.where((time > 1e-6) & (time < 1.2e-6), 1.0005, 1.0)
+    assert ladder_change(time, [tap], [1.0], 1e-6) == pytest.approx(0.0005)
+    assert ladder_change(time, [2 - tap], [1.0], 1e-6) == pytest.approx(-0.0005)
+
+
+def test_ladder_change_needs_samples_after():
+    time, taps, final = settling_taps()
+    with pytest.raises(MeasurementError):
+        ladder_change(time, taps, final, 10e-6)
+
+
+def test_ladder_gain_known_answer_and_sign():
+    # 4 MHz lower for a tap 0.1 V higher is -40 MHz/V, whichever run comes first
+    assert ladder_gain((3.84e9, 2.9), (3.836e9, 3.0)) == pytest.approx(-40e6)
+    assert ladder_gain((3.836e9, 3.0), (3.84e9, 2.9)) == pytest.approx(-40e6)
+
+
+def test_ladder_gain_fails_without_a_tap_step():
+    with pytest.raises(MeasurementError, match="moved the tap"):
+        ladder_gain((3.84e9, 2.9), (3.836e9, 2.9002))
+    with pytest.raises(MeasurementError):
+        ladder_gain((np.nan, 2.9), (3.836e9, 3.0))
