@@ -129,6 +129,7 @@ def ladder_figures(env, data, final, plain, pulled):
     figure("ladder_error_mv", 1e3 * abs(error))
     figure("ladder_error_signed_mv", 1e3 * error)
     figure("ladder_bias_wait_error_mv", 1e3 * vco_measure.ladder_error(data["time"], taps, final_taps, bias_wait))
+    figure("ladder_settle_us", 1e6 * vco_measure.settle_time(data["time"], taps, final_taps, 1e-3, release, opening))
     figure("ladder_change_mv", 1e3 * change)
     figure("ladder_gain_mhz_v", gain / 1e6)
     figure("ladder_step_mhz", gain * change / 1e6)

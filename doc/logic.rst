@@ -49,7 +49,9 @@ Ports
      - Oscillator band, 0 the lowest frequency
    * - pre_en, tap[2:0]
      - out
-     - Pump preset. With pre_en high the pump holds vtune at tap (0.63 to 1.77 V, tap 3 at 1.2 V)
+     - Pump preset. With pre_en high the pump holds vtune at tap (0.63 to 1.77 V, tap 3 at 1.2 V).
+       pre_en high also bypasses the filter on the oscillator's varactor-bias ladder, so the ladder is
+       settled before band search
    * - icp[3:0]
      - out
      - Pump current code, from the ICP table entry of the present tap

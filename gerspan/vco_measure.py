@@ -272,3 +272,22 @@ def ladder_gain(plain, pulled):
     if abs(tap_pulled - tap_plain) < 1e-3:
         raise MeasurementError(f"the pulled run moved the tap by {1e3 * (tap_pulled - tap_plain):.3g} mV only")
     return float((freq_pulled - freq_plain) / (tap_pulled - tap_plain))
+
+
+def settle_time(time, taps, final, tolerance, start, stop):
+    """Time from `start` after which every tap stays within tolerance of its final value up to `stop`."""
+    time = _clean("time", time)
+    final = _clean("final taps", final)
+    if len(taps) != final.size:
+        raise MeasurementError(f"{len(taps)} tap waveforms, {final.size} final values")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError(f"fewer than two samples from {start:g} to {stop:g} s")
+    outside = np.zeros(np.count_nonzero(window), dtype=bool)
+    for tap, last in zip(taps, final):
+        outside |= np.abs(_clean("tap", tap)[window] - last) > tolerance
+    if outside[-1]:
+        raise MeasurementError(f"a tap is still beyond {tolerance:g} V of its final value at {stop:g} s")
+    if not np.any(outside):
+        return 0.0
+    return float(time[window][np.nonzero(outside)[0][-1] + 1] - start)

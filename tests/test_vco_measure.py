@@ -316,7 +316,7 @@ def test_failure_before_any_transient_fails():
 
 # the ladder's filter after start-up
 
-from gerspan.vco_measure import falling_edge, ladder_change, ladder_error, ladder_gain  # noqa: E402
+from gerspan.vco_measure import falling_edge, ladder_change, ladder_error, ladder_gain, settle_time  # noqa: E402
 
 
 def edge_signal():
@@ -405,3 +405,20 @@ def test_ladder_gain_fails_without_a_tap_step():
         ladder_gain((3.84e9, 2.9), (3.836e9, 2.9002))
     with pytest.raises(MeasurementError):
         ladder_gain((np.nan, 2.9), (3.836e9, 3.0))
+
+
+def test_settle_time_known_answer():
+    time, taps, final = settling_taps()
+    # the low tap is 0.1 V off and reaches 1 mV at ln(100) = 4.6 us, the high one at ln(50) us
+    assert settle_time(time, taps, final, 1e-3, 0.0, 10e-6) == pytest.approx(np.log(100) * 1e-6, abs=2e-9)
+    assert settle_time(time, taps[::-1], final[::-1], 1e-3, 0.0, 10e-6) == pytest.approx(np.log(100) * 1e-6,
+                                                                                           abs=2e-9)
+    assert settle_time(time, taps, final, 1e-3, 1e-6, 10e-6) == pytest.approx((np.log(100) - 1) * 1e-6, abs=2e-9)
+
+
+def test_settle_time_fails_when_never_settled():
+    time, taps, final = settling_taps()
+    with pytest.raises(MeasurementError, match="still beyond"):
+        settle_time(time, taps, final, 1e-3, 0.0, 3e-6)
+    with pytest.raises(MeasurementError):
+        settle_time(time, taps[:1], final, 1e-3, 0.0, 10e-6)

@@ -3,8 +3,10 @@
 // It models the band table with one tuning gain, the tri-state PFD with the bleed's locked offset and its late
 // flag, the pump with its code and preset taps, the filter's R1, C1 and C2 solved exactly between events, the
 // oscillator and the 24 + s divider. It has no noise, no bias or oscillator start-up, no PFD reset delay, no R3
-// pole, no change of Kvco along vtune, no divider delay and no analog output levels. The real port needs
-// SystemVerilog (Icarus -g2012), and the view is not synthesisable.
+// pole, no change of Kvco along vtune, no divider delay and no analog output levels. pre_en also bypasses the
+// filter of the oscillator's varactor-bias ladder, which leaves no frequency step when it falls, so the view
+// holds the band table through it. The real port needs SystemVerilog (Icarus -g2012), and the view is not
+// synthesisable.
 
 `timescale 1ns / 1ps
 
