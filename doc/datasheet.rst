@@ -85,7 +85,8 @@ buffer and the prescaler's CML. vdd feeds the PFD, the counters and the 1.2 V pa
      - in
      - 1
      - vdd
-     - High holds vtune at the preset tap with the pump parked on its dummy branch
+     - High holds vtune at the preset tap with the pump parked on its dummy branch, and bypasses the
+       filter of the oscillator's varactor-bias ladder
    * - pre0 to pre2
      - in
      - 3
@@ -436,6 +437,69 @@ stage sets. The pump's sources that every pump current shares are summed with th
 The reference is given for an assumed crystal of -90 dBc/Hz at 100 Hz, -120 at 1 kHz, -140 at 10 kHz,
 -150 at 100 kHz and -155 from 1 MHz, and is not in the total.
 
+Varactor bias filter
+--------------------
+
+The varactor-bias ladder sets the gate bias of every varactor slice, so any noise on its current moves
+the frequency (about -2.0 MHz/uA of the ladder's own current at tt). Its mirror therefore takes its gate
+through 10 kOhm of rppd (1 by 40 um) from a 100 pF MIM (258 by 258 um, 0.067 mm2), which puts a pole near
+150 kHz, well below the loop bandwidth. The node behind the resistor is a copy of the oscillator's bias
+diode at 15 times its current, which stays on and takes about 0.39 mA from vdd33. Seven transistors were
+added (the copy's four, the bypass and the inverter that drives it), so the oscillator's netlist holds 36
+PSP devices against 29 before.
+
+The filter's time constant is about 1 us, too slow for the 100-cycle bias wait. While pre_en is high the
+resistor is bypassed by a thin-oxide PMOS, and the copy's 300 uA charges the MIM within about 0.3 us of
+the bias coming up. The gate then holds the same voltage with pre_en high and low, so band search sees the
+bias of the locked loop and the loop sees no frequency step when pre_en falls. The vco bench checks this
+from zero supplies with the shortest sequence (bias wait, three band-search counts and the preset, pre_en
+falling 5.987 us after pd) and with the tank held still.
+
+.. list-table:: Ladder through start-up (this change, vco bench, schematic)
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Largest tap error when pre_en falls, against the final value with pre_en low (mV)
+     - 0.0001
+     - 0.0000
+     - 0.0002
+     - at most 1
+   * - Largest tap error at the end of the bias wait (mV)
+     - -1771
+     - -2295
+     - -874
+     -
+   * - Time after pd falls for every tap to stay within 1 mV (us)
+     - 2.24
+     - 2.71
+     - 1.84
+     -
+   * - Largest tap change after pre_en falls (mV)
+     - +0.51
+     - +0.34
+     - +0.70
+     -
+   * - Oscillator against the top tap at the lock band and 1.2 V (MHz/V)
+     - -39.7
+     - -47.8
+     - -38.1
+     -
+   * - Frequency step when pre_en falls (MHz)
+     - -0.020
+     - -0.016
+     - -0.027
+     -
+
+The taps follow the filter's gate with a time constant of about 0.2 us, the resistor string's with its tap
+and varactor-gate capacitors, so the first band-search count after the bias wait still sees the ladder
+moving. The step comes from the bypass's charge as it opens, and the oscillator's gain against the ladder
+is measured from two runs at the lock band, one of them with 2 uA pulled from the ladder mirror's diode.
+
 Registers
 ---------
 
@@ -676,9 +740,10 @@ fails CI instead.
    * - Random jitter
      - 1.68, 1.79 and 1.51 ps at tt, ss_hot and ff_cold against 1.5 ps (CI of 00ada7a, model), 1.44, 1.59
        and 1.34 ps in the CI of d3b4bcd. The VCO and pump terms are over their budgets, and the estimate's
-       own faults are listed under the jitter table above. The varactor ladder's filter needs a bypass and
-       a precharge while pre_en is high to settle within the bias wait, and the prescaler's output stage
-       ties the div edge to the modulus history. Neither is built yet.
+       own faults are listed under the jitter table above. The varactor ladder's filter is built (Varactor
+       bias filter above) and took the ladder path from 0.98 to 0.56 ps at tt (signoff sim of the model
+       bench at tt, this change, estimate), where the ladder's own mirror now carries most of it. The
+       prescaler's output stage still ties the div edge to the modulus history.
      - not met, attempt 2 of 3
    * - Model against transistors
      - 41.8, 590.3 and 111.2% at tt, ss_hot and ff_cold against 20% (CI of 00ada7a, model and schematic),

@@ -134,3 +134,71 @@ input as 20 fF a side.
      - The filter stays at 10 kOhm and 25 by 25 um. Both figures come from a cold-start transient at tt run by
        hand (bias block, VCO and prescaler input stage, tank held still by 1 Ohm across it), and the poles from
        an AC run of the gate against ib
+   * - The varactor-bias ladder turned the bias block's noise into frequency at about -4.6 MHz/uA of ib_vco.
+       It was 0.98 ps of the jitter estimate at tt (CI of 7ec4760, model bench, model), against 0.55 ps for
+       the whole VCO term
+     - The ladder mirror took its gate from the tail mirror's node, whose filter has its pole at 2.7 MHz,
+       above the loop bandwidth, so the bias noise from 0.1 to 3 MHz reached the taps unfiltered
+     - The ladder mirror's gate sits behind 10 kOhm of rppd and a 100 pF MIM (pole near 150 kHz), bypassed
+       while pre_en is high. The ladder path fell to 0.56 ps (see The ladder's filter below)
+   * - A precharge leg that is switched off with pre_en (a diode at the same current density as the
+       oscillator's diode, fed by a mirrored current) left its own error on the gate when it went off. In
+       scratch decks (ideal 20 uA into the diode) the leg sat 13.0, 11.7 and 15.0 mV above the diode at
+       tt, ss_hot and ff_cold, and a longer or weaker PMOS mirror moved that by up to 9 mV either way over
+       the corners. 1 mV at the top tap is about 40 uV at the gate
+     - The leg's mirrors work at other drain voltages than the diode and its mirror, and the thick-oxide
+       devices at 1 um length change their current by about 1% for every 100 mV of drain voltage
+     - The copy stays on in lock (lsrc, x15 of the diode) and the resistor hangs from it, so the gate holds
+       the same voltage with pre_en high and low and only the bypass switches. The copy's diode is x16, which
+       puts lsrc 2.7, -1.2 and 6.1 mV from the diode at the three corners (scratch decks), a static shift of
+       the ladder current within 7%. It costs 0.39 mA from vdd33
+   * - With the copy's mirror gate on the node it charged, a first leg started as slowly as the diode alone
+       and, with its own mirror error, held the diode's node at 0.955 V, where the diode alone sits at
+       0.928 V (start-up deck by hand at tt)
+     - A x12 copy of a node feeding x12 of its own diode adds no net current, so the leg's loop gain was
+       nearly one
+     - The copy takes its gate from ib, which the bypass does not touch, and drives lsrc, the node behind
+       the resistor
+
+The ladder's filter
+-------------------
+
+The filter and its bypass are described in the Gerspan datasheet (Varactor bias filter). The jitter
+figures below come from one signoff sim of the model bench at tt on this change (schematic with the
+prescaler extracted, estimate), beside the CI of 7ec4760 before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, estimate)
+     - Before (CI of 7ec4760)
+     - With the filter
+   * - rj_ps
+     - 1.89
+     - 1.69
+   * - VCO term: ladder, tail, tank (ps)
+     - 1.01: 0.98, 0.26, 0.11
+     - 0.62: 0.56, 0.28, 0.11
+   * - MASH with the divider's delay, pump, divider and PFD, filter (ps)
+     - 1.56, 0.29, 0.11, 0.05
+     - 1.54, 0.29, 0.11, 0.05
+   * - Bandwidth (MHz), phase margin (deg)
+     - 2.05, 58.2
+     - 2.01, 58.6
+
+The ladder path is still over what the VCO budget of 0.55 ps leaves it, and a larger MIM no longer helps.
+With the MIM raised to 1 nF in a copy of that run's bias-noise deck, the ladder's noise at 1 MHz fell by
+12% only. At 1 MHz the ladder's own mirror now carries about four fifths of the noise power at the top tap
+(xmlad 26%, xmpout 21%, xmpref 20%), and what is left of the bias block about a tenth, by the device
+contributions of the same deck. Those devices sit behind the filter. Their noise could be cut by a filter
+on the PMOS mirror's gate, which sits about 2 V above vss and so needs a thick-oxide bypass with a level
+shifter, or by degeneration, for which the top tap leaves the PMOS no headroom (0.14 V at ss and -40 C).
+
+The vco bench's start-up run (this change, schematic) gives at tt, ss_hot and ff_cold a largest tap error
+of 0.00006, 0.000005 and 0.0002 mV when pre_en falls, and a step of -0.020, -0.016 and -0.027 MHz from the
+bypass's charge as it opens. The taps come within 1 mV 2.24, 2.71 and 1.84 us after pd falls, and at the
+end of the bias wait the top tap is still 1.77, 2.29 and 0.87 V low. The filter's gate is not what holds
+them back: at tt it is within 0.1 mV 1.2 us after pd falls, while the top tap is still 168 mV away and
+follows with a time constant of about 0.2 us, the resistor string's with its tap and varactor-gate
+capacitors. The first band-search count can therefore see a moving ladder, which the model's lock from
+reset does not include.

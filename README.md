@@ -407,8 +407,10 @@ carry most of the estimate (figures under Results). Against the budgets of the r
 VCO with its bias and ladder 0.55 ps, pump 0.30 ps, divider and PFD 0.25 ps, filter 0.10 ps at 1.8 MHz),
 the pump, filter and edges are within theirs, and the divider's delay against the modulus history and the
 ladder path are not. The div edge's tie to s comes from the prescaler's AC-coupled output stage
-(doc/failures/divider.rst), and a filter on the ladder mirror's gate needs a bypass and a precharge while
-pre_en is high to settle inside the 667 ns bias wait (doc/failures/noise.rst). Neither is built yet.
+(doc/failures/divider.rst), which is not changed yet. The ladder mirror's gate now has its own filter,
+bypassed while pre_en is high (Gerspan datasheet, Varactor bias filter). A signoff sim of the model bench
+at tt on that change gave rj_ps 1.69 ps with the ladder path at 0.56 ps (estimate), and the ladder's own
+mirror now carries most of that path (Oscillator, coil and output buffer, The ladder's filter). The figures under Results are from before it.
 
 ## Release
 
