@@ -60,13 +60,15 @@ xrl2 tap2 tap1 vss rppd w=2u l=56.5u
 xrl1 tap1 tap0 vss rppd w=2u l=56.5u
 xrl0 tap0 foot vss rppd w=2u l=42.9u
 xqfoot foot foot vss vss npn13G2 Nx=1           ; CTAT foot
-xct0 tap0 vss cap_cmim w=20u l=20u
-xct1 tap1 vss cap_cmim w=20u l=20u
-xct2 tap2 vss cap_cmim w=20u l=20u
-xct3 tap3 vss cap_cmim w=20u l=20u
-xct4 tap4 vss cap_cmim w=20u l=20u
-xct5 tap5 vss cap_cmim w=20u l=20u
-xct6 tap6 vss cap_cmim w=20u l=20u
+* The tap capacitors also filter the mirror's own noise, which the gate filter cannot reach: with the
+* string they put a pole near 0.4 MHz, and the ladder still settles inside the preset.
+xct0 tap0 vss cap_cmim w=40u l=40u              ; 2.4 pF, four times the first size
+xct1 tap1 vss cap_cmim w=40u l=40u
+xct2 tap2 vss cap_cmim w=40u l=40u
+xct3 tap3 vss cap_cmim w=40u l=40u
+xct4 tap4 vss cap_cmim w=40u l=40u
+xct5 tap5 vss cap_cmim w=40u l=40u
+xct6 tap6 vss cap_cmim w=40u l=40u
 
 * varactor slices
 * Thick-oxide NMOS in inversion, with source and drain on vtune and the body on the substrate. The gate sees
