@@ -42,7 +42,7 @@ xdivider vdd33div vdddiv 0 clkp clkn s0 s1 ib_pre pout mc div divider
 * power-up holds, off here
 iholdp 0 xdivider.xprescaler.basep dc 0
 iholdn xdivider.xprescaler.basen 0 dc 0
-iholdout 0 xdivider.xprescaler.outa dc 0
+iholdout xdivider.xprescaler.outa 0 dc 0
 ikickq xdivider.xprescaler.q4 xdivider.xprescaler.q4b pulse(0 0 5.5e-07 20p 20p 60p 1)
 ikickm xdivider.xprescaler.tm xdivider.xprescaler.tmb pulse(0 0 5.5e-07 20p 20p 60p 1)
 

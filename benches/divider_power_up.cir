@@ -41,13 +41,13 @@ xdivider vdd33div vdddiv 0 clkp clkn s0 s1 ib_pre pout mc div divider
 * power-up holds
 * An offset on the input followers holds the prescaler clock still while the tails come up,
 * and one small pulse on each divide-by-2 latch breaks the exact balance that a noiseless
-* start leaves there. With Q4 still, the AC-coupled output stage sits at its threshold and
-* leaves pout near mid-rail, where it half opens every TSPC stage of the counters (a
-* mismatch sample then stopped with "timestep too small"), so 5 uA into its input holds
-* pout low.
+* start leaves there. Until that pulse, Q4 sits at zero and the output stage's comparator at
+* its trip point, which would leave pout near mid-rail, where it half opens every TSPC stage
+* of the counters (a mismatch sample then stopped with "timestep too small"), so 5 uA drawn
+* from the comparator's output holds pout low.
 iholdp 0 xdivider.xprescaler.basep dc 3e-05
 iholdn xdivider.xprescaler.basen 0 dc 3e-05
-iholdout 0 xdivider.xprescaler.outa dc 5e-06
+iholdout xdivider.xprescaler.outa 0 dc 5e-06
 ikickq xdivider.xprescaler.q4 xdivider.xprescaler.q4b pulse(0 5e-05 {kick_at} 20p 20p 60p 1)
 ikickm xdivider.xprescaler.tm xdivider.xprescaler.tmb pulse(0 5e-05 {kick_at} 20p 20p 60p 1)
 

@@ -66,14 +66,14 @@ Cload_n clk_outn 0 100f
 * through a kit inverter, so that UP sets at each rising edge and DN at the next falling one, and the
 * snapshot at 700 ns (1.3 ns after a falling edge) holds the PFD at rest with div high. The counters
 * of a later run start with div high or low, and neither is a rising edge, so a run with the pump
-* free from the start begins with no pulse. With Q4 still, the AC-coupled output stage sits at its
-* own threshold and leaves pout at mid-rail, where the counters of a later run start from an
+* free from the start begins with no pulse. With Q4 at zero, the output stage's comparator sits at
+* its trip point and leaves pout at mid-rail, where the counters of a later run start from an
 * operating point that half opens every TSPC stage (at ss_hot on the extracted prescaler their first
-* period counted 18 where 25 was loaded), so 5 uA into the stage's input holds pout low, as in the
-* divider bench. None of these nodes is in the snapshot, and no later run has these parts.
+* period counted 18 where 25 was loaded), so 5 uA drawn from the comparator's output holds pout
+* low, as in the divider bench. None of these nodes is in the snapshot, and no later run has these parts.
 Iclock_hold_p 0 xpll.xdivider.xprescaler.basep DC 30u
 Iclock_hold_n xpll.xdivider.xprescaler.basen 0 DC 30u
-Iout_hold 0 xpll.xdivider.xprescaler.outa DC 5u
+Iout_hold xpll.xdivider.xprescaler.outa 0 DC 5u
 Rtank_hold xpll.tankp xpll.tankn 20
 xinv_div div refin vdd 0 sg13g2_inv_2
 

@@ -32,7 +32,7 @@ POWER_UP_END = 400e-9
 BIAS_ON = 0.5           # a mirror gate above this carries current
 BIAS_DRIFT = 3e-3       # at most this much movement over the last 50 ns
 # The snapshot leaves these nodes free: the nodes inside kit devices, the clock path released
-# from its hold, and the output stage, which starts at its own threshold.
+# from its hold, and the output stage, which starts from what Q4 gives it.
 DEVICE_NODES = ("t", "s1", "dt", "1")
 FREE = ("xpre.base", "xpre.ck", "xpre.out", "pout", "clkp", "clkn", "tankp", "tankn")
 

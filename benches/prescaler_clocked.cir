@@ -41,7 +41,7 @@ xpre vdd33 vdd 0 clkp clkn mc ib pout prescaler
 * power-up holds, off here
 iholdp 0 xpre.basep dc 0
 iholdn xpre.basen 0 dc 0
-iholdout 0 xpre.outa dc 0
+iholdout xpre.outa 0 dc 0
 ikickq xpre.q4 xpre.q4b pulse(0 0 3e-07 20p 20p 60p 1)
 ikickm xpre.tm xpre.tmb pulse(0 0 3e-07 20p 20p 60p 1)
 

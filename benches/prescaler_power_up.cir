@@ -37,11 +37,11 @@ xpre vdd33 vdd 0 clkp clkn mc ib pout prescaler
 * power-up holds
 * An offset on the input followers holds the clock still while the tails come up, and one small
 * pulse on each divide-by-2 latch breaks the exact balance that a noiseless start leaves in that
-* symmetric loop. 5 uA into the output stage's input holds pout low, so that the TSPC stages
-* below are not left half open at mid-rail.
+* symmetric loop. 5 uA drawn from the output stage's comparator holds pout low while Q4 sits at
+* zero, so that the TSPC stages below are not left half open at mid-rail.
 iholdp 0 xpre.basep dc 3e-05
 iholdn xpre.basen 0 dc 3e-05
-iholdout 0 xpre.outa dc 5e-06
+iholdout xpre.outa 0 dc 5e-06
 ikickq xpre.q4 xpre.q4b pulse(0 5e-05 {kick_at} 20p 20p 60p 1)
 ikickm xpre.tm xpre.tmb pulse(0 5e-05 {kick_at} 20p 20p 60p 1)
 

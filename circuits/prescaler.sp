@@ -125,20 +125,29 @@ xg4 m mcyb gatetail vss npn13G2 Nx=1
 xgdummy mb gatetail gatetail vss npn13G2 Nx=1   ; off, loads mb like xg4 loads m
 xmgt gatetail ib vss vss sg13_hv_nmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.4 mA
 
-* output: Q4 AC coupled into a self-biased inverter on vdd, then two inverters
-* The inverter sits at its own threshold through the feedback resistor, so the
-* 300 mV CML swing needs no level shift and no static current beyond the first stage.
-xcout q4 outa cap_cmim w=8u l=8u               ; about 100 fF against 3 fF of gate
-xrout outa outi vss rhigh w=0.5u l=15u         ; about 40 kohm, 4 ns with the MIM
-xino1 outi outa vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xino2 outi outa vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xino3 outj outi vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xino4 outj outi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xino5 pout outj vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; five TSPC clocks and the wire
-xino6 pout outj vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* dummy of the first stage on q4b, so both sides of the divide-by-2 carry the same load
-xcoutb q4b outb cap_cmim w=8u l=8u
-xroutb outb outbi vss rhigh w=0.5u l=15u
-xinb1 outbi outb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xinb2 outbi outb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* output: Q4 and Q4b DC-coupled into a comparator on vdd, then two inverters
+* Each side has a follower into an rppd divider to vss, 0.39 of the emitter, which sets the pair
+* near 0.9 V with no bias current of its own. In power-down, and while vdd33 ramps, the thin gates
+* therefore stay at that share of vdd33 less a VBE, at most about 1.1 V. The MIM across the upper
+* leg passes the edge at about 0.8 of the swing, and the tap settles in about 0.15 ns, well inside
+* a half period, so nothing is left of earlier cycles.
+* Static current: 0.13 mA in each divider from vdd33, whether or not ib is on, and 0.2 mA from vdd.
+xqop vdd33 q4 outep vss npn13G2 Nx=1
+xqon vdd33 q4b outen vss npn13G2 Nx=1
+xrdp outep outgp vss rppd w=0.5u l=24u         ; 11.6 kohm
+xrdn outen outgn vss rppd w=0.5u l=24u
+xcdp outgp outep cap_cmim w=4u l=4u            ; 27 fF against about 8 fF at the tap
+xcdn outgn outen cap_cmim w=4u l=4u
+xrlp outgp vss vss rppd w=0.5u l=15u           ; 7.3 kohm
+xrln outgn vss vss rppd w=0.5u l=15u
+xmop outm outgn outt vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=0.68p ps=9.36u pd=4.68u ; wide for a low overdrive at 0.1 mA
+xmon outa outgp outt vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xmot outt ib vss vss sg13_hv_nmos w=4u l=1u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.2 mA
+xmlp outm outm vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xmln outa outm vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xino1 outi outa vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xino2 outi outa vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* A sharp pout edge keeps the counters' load, which moves with the s they are loading, from moving it.
+xino3 pout outi vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=2.04p ps=25.4u pd=12.7u ; five TSPC clocks and the wire
+xino4 pout outi vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=1.02p ps=13.4u pd=6.68u
 .ends prescaler

@@ -26,8 +26,8 @@ BIAS_DRIFT = 3e-3       # at most this much movement over the last 50 ns
 BIAS_OUTPUTS = ("ib_cp", "ib_vco", "ib_pre", "ib_buf", "ib_ota")
 # The snapshot leaves these nodes free. Nodes inside kit devices (HBT thermal and substrate nodes,
 # the resistor's thermal node, the MIM's series node) stop the first time step when clamped, the
-# clock path is released from its hold, and the output stage starts at its own threshold rather
-# than from the held offset, which would take its 4 ns time constant to leave.
+# clock path is released from its hold, and the output stage starts from what Q4 gives it rather
+# than from its power-up hold.
 DEVICE_NODES = ("t", "s1", "dt", "1")
 FREE = ("xdivider.xprescaler.base", "xdivider.xprescaler.ck", "xdivider.xprescaler.out", "pout",
         "clkp", "clkn", "tankp", "tankn")
