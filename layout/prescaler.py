@@ -172,6 +172,9 @@ class Mos:
         if right - left < 0.5:
             middle = (left + right) / 2
             left, right = middle - 0.25, middle + 0.25
+        elif length < 0.16:
+            # fingers narrower than a contact: the bar reaches past the outer ones
+            left, right = left - 0.1, right + 0.1
         edge = self.low - 0.58 if flip else self.high + 0.18
         drawing.rect("gatpoly", left, edge, right, edge + 0.4)
         for i in range(fingers):
@@ -562,11 +565,12 @@ def drop(drawing, x, y_from, y_to, net, group, upper="m5"):
         group.land(net, x, y_to)
 
 
-def inverter(drawing, x, y_n, y_p, wn, wp, net_in, net_out, name):
+def inverter(drawing, x, y_n, y_p, wn, wp, net_in, net_out, name, fingers=1):
     """Thin-oxide inverter on vdd: nMOS on the cell's vss rail, the pMOS flipped above it so the
-    two gate bars face each other. Input rises on M2 left of the pair, output on the drain stripe."""
-    n = Mos(drawing, "nmos", x, y_n, 1, wn, 0.13, net_out, net_in, "vss")
-    p = Mos(drawing, "pmos", x, y_p, 1, wp, 0.13, net_out, net_in, "vdd", flip=True)
+    two gate bars face each other. Input rises on M2 left of the pair, output on the drain stripe.
+    Widths are per finger, and two fingers share the one drain stripe."""
+    n = Mos(drawing, "nmos", x, y_n, fingers, wn, 0.13, net_out, net_in, "vss")
+    p = Mos(drawing, "pmos", x, y_p, fingers, wp, 0.13, net_out, net_in, "vdd", flip=True)
     n.sources_down(y_n - 0.7)
     p.sources_up(y_p + 0.2)
     left = x - 0.6
@@ -584,66 +588,108 @@ def inverter(drawing, x, y_n, y_p, wn, wp, net_in, net_out, name):
     return {"in_x": left, "out_x": out_x, "in_y": (n.gate_y, p.gate_y), "out_y": tuple(ends)}
 
 
-OUT_WIDTH = 22.0
+OUT_WIDTH = 39.5
 
 
 def output_stage(drawing, tracks, x, y):
-    """Q4 AC-coupled into a self-biased inverter and two more, and the dummy first stage on Q4b.
+    """Q4 and Q4b through followers and bypassed dividers into a comparator on vdd, then two inverters.
 
-    Returns the M5 islands of the two coupling capacitors' top plates (q4, q4b) and the vdd bar.
+    The comparator's tail sits on the cell's vss rail with the pair and its mirror above it, the
+    inverters to its right, and the followers on top of their resistors at the right end. Q4 and Q4b
+    come down from the wiring channel to the follower bases. Returns the vdd bar's tap.
     """
     group = Group(tracks, "out")
+    wiring = Group(tracks, "global")
     substrate_tie(drawing, x + 0.2, y + 0.2, x + OUT_WIDTH - 0.2, y + 0.8)
     drawing.rect("m1", x, y + 0.2, x + OUT_WIDTH, y + 0.9, "vss")
-    y_n, y_p = y + 1.6, y + 19.0
+    y_n, y_p = y + 8.0, y + 19.0
+    y_outgn, y_outgp, y_outa = y + 12.5, y + 13.05, y + 14.0
 
-    # inverters
-    first = inverter(drawing, x + 2.2, y_n, y_p, 1.0, 2.0, "outa", "outi", "ino")
-    second = inverter(drawing, x + 5.2, y_n, y_p, 1.0, 2.0, "outi", "outj", "ino")
-    third = inverter(drawing, x + 8.2, y_n, y_p, 3.0, 6.0, "outj", "pout", "ino")
-    spare = inverter(drawing, x + 12.7, y_n, y_p, 1.0, 2.0, "outb", "outbi", "inb")
-    for driver, load, net in ((first, second, "outi"), (second, third, "outj")):
-        level = y + 10.5
-        drawing.rect("m2", driver["out_x"] - 0.145, level - 0.15, load["in_x"] + 0.145, level + 0.15, net)
+    # tail, 0.2 mA from ten fingers on ib
+    tail(drawing, x + 0.55, y, 10, "outt")
+    ib_line(drawing, x, y, OUT_WIDTH, x + 8.0)
+
+    # thin-oxide pair on the tail, pMOS mirror above it
+    pair = [Mos(drawing, "nmos", x + px, y_n, 2, 2.0, 0.13, drain, gate_net, "outt")
+            for px, drain, gate_net in ((1.0, "outm", "outgn"), (4.0, "outa", "outgp"))]
+    mirror = [Mos(drawing, "pmos", x + px, y_p, 2, 2.0, 0.13, drain, "outm", "vdd", flip=True)
+              for px, drain in ((1.0, "outm"), (4.0, "outa"))]
+    for device in pair:
+        device.sources_down(y_n - 0.45)
+    for device in mirror:
+        device.sources_up(y_p + 0.2)
+    drawing.rect("m1", x + 0.9, y_n - 0.95, x + 5.5, y_n - 0.45, "outt")
+    stub(drawing, x + 2.08, y + TAIL_DRAIN, y_n - 0.6, "outt")
+    drawing.rect("via1", x + 2.08 - 0.095, y_n - 0.795, x + 2.08 + 0.095, y_n - 0.605)
+    gate_y = mirror[0].gate_y
+    drawing.rect("m1", mirror[0].gate_span[0], gate_y - 0.13, mirror[1].gate_span[1], gate_y + 0.13, "outm")
+    for lower, upper in zip(pair, mirror):
+        drain_x = lower.stripe(1)
+        for level in (y_n + 1.0, y_p - 1.0):
+            drawing.via("m1", "m2", drain_x, level, lower.dn, pads=("m1",))
+        stub(drawing, drain_x, y_n + 0.9, y_p - 0.9, lower.dn)
+    drawing.rect("via1", pair[0].stripe(1) - 0.095, gate_y - 0.095, pair[0].stripe(1) + 0.095, gate_y + 0.095)
+    for device, end_x, level in ((pair[0], x + 0.4, y_outgn), (pair[1], x + 5.9, y_outgp)):
+        left, right = device.gate_span
+        drawing.rect("m1", min(left, end_x) - 0.145, device.gate_y - 0.13, max(right, end_x) + 0.145,
+                     device.gate_y + 0.13, device.g)
+        drawing.rect("via1", end_x - 0.095, device.gate_y - 0.095, end_x + 0.095, device.gate_y + 0.095)
+        stub(drawing, end_x, device.gate_y - 0.1, level, device.g, group)
+
+    # inverters to pout
+    first = inverter(drawing, x + 16.5, y + 1.6, y_p, 2.0, 4.0, "outa", "outi", "ino")
+    second = inverter(drawing, x + 19.5, y + 1.6, y_p, 3.0, 6.0, "outi", "pout", "ino", fingers=2)
+    drawing.rect("m2", first["out_x"] - 0.145, y + 10.35, second["in_x"] + 0.145, y + 10.65, "outi")
+    stub(drawing, pair[1].stripe(1), y_p - 1.0, y_outa, "outa", group)
+    stub(drawing, first["in_x"], first["in_y"][1], y_outa, "outa", group)
+    drawing.port("m2", "pout", second["out_x"], y + 10.0)
 
     # well, its tie and the vdd bar
-    drawing.rect("nwell", x + 0.8, y_p - 6.9, x + 15.0, y_p + 2.2)
-    drawing.place("ntap1", {"w": "12u", "l": "0.6u"}, x + 1.6, y_p + 1.0)
-    drawing.rect("m1", x + 1.0, y_p + 0.2, x + 14.6, y_p + 1.5, "vdd")
+    drawing.rect("nwell", x + 0.2, y + 12.1, x + 23.0, y_p + 2.2)
+    drawing.place("ntap1", {"w": "20u", "l": "0.6u"}, x + 1.5, y_p + 1.0)
+    drawing.rect("m1", x + 0.6, y_p + 0.2, x + 22.6, y_p + 1.5, "vdd")
 
-    # feedback resistors, 0.5 um x 15 um rhigh
-    (ib_x, ib_y), (it_x, it_y) = resistor(drawing, "rhigh", x + 16.6, y + 3.0, 0.5, 15.0, "outa", "outi")
-    (bb_x, bb_y), (bt_x, bt_y) = resistor(drawing, "rhigh", x + 18.6, y + 2.3, 0.5, 15.0, "outb", "outbi")
-    for (rx, ry), net, driver_x, level in (((ib_x, ib_y), "outi", first["out_x"], ib_y),
-                                          ((bb_x, bb_y), "outbi", spare["out_x"], bb_y)):
-        drawing.via("m1", "m3", rx, ry, net, pads=("m2", "m3"))
-        drawing.via("m2", "m3", driver_x, level, net)
-        drawing.rect("m3", driver_x, level - 0.15, rx, level + 0.15, net)
-    for driver in (first, spare):
-        low = min(driver["out_y"][0], ib_y, bb_y) - 0.25
-        net = "outi" if driver is first else "outbi"
-        drawing.rect("m2", driver["out_x"] - 0.145, low, driver["out_x"] + 0.145, driver["out_y"][0], net)
-    outa_y, outb_y = y + 21.0, bt_y
-    drawing.rect("via1", it_x - 0.095, it_y - 0.095, it_x + 0.095, it_y + 0.095)
-    stub(drawing, it_x, it_y - 0.1, outa_y, "outa")
-    drawing.via("m2", "m3", it_x, outa_y, "outa")
-    drawing.via("m1", "m3", bt_x, bt_y, "outb", pads=("m2", "m3"))
-    for driver, net, level in ((first, "outa", outa_y), (spare, "outb", outb_y)):
-        stub(drawing, driver["in_x"], driver["in_y"][1], level, net)
-        drawing.via("m2", "m3", driver["in_x"], level, net)
-    drawing.rect("m3", first["in_x"], outa_y - 0.15, it_x, outa_y + 0.15, "outa")
-    drawing.rect("m3", spare["in_x"], outb_y - 0.15, bt_x, outb_y + 0.15, "outb")
+    # followers, each over its divider: 0.5 um rppd, 24 um on top and 15 um to vss
+    right = x + 24.0
+    row = y + 31.0
+    followers = [Npn(drawing, right + 4.0, row, "vdd33", "q4", "outep"),
+                 Npn(drawing, right + 11.0, row, "vdd33", "q4b", "outen")]
+    bridge_implant(drawing, [device.x for device in followers], row)
+    drawing.rect("m1", right + 0.9, row - 3.08, right + 14.1, row - 2.68, "vss")
+    stub(drawing, right + 7.0, y + 0.45, row - 2.78, "vss")
+    for level in (y + 0.55, row - 2.88):
+        drawing.rect("via1", right + 7.0 - 0.095, level - 0.095, right + 7.0 + 0.095, level + 0.095)
+    rail = y + 36.9
 
-    # coupling capacitors, 8 um MIMs, bottom plates on outa and outb
-    islands = []
-    for cx, top_net, bottom_net, level, tap_x in ((x + 1.2, "q4", "outa", outa_y, x + 4.0),
-                                                  (x + 11.6, "q4b", "outb", outb_y, x + 14.4)):
-        island, _ = mim(drawing, cx, y + 27.5, 8.0, top_net, bottom_net, tab=False)
-        drawing.via("m3", "m5", tap_x, level, bottom_net)
-        drawing.rect("m5", tap_x - 0.3, level, tap_x + 0.3, y + 27.5, bottom_net)
-        islands.append(island)
-    drawing.port("m2", "pout", third["out_x"], y + 10.0)
-    return {"islands": islands, "vdd": (x + 7.8, y_p + 0.85)}
+    # Q4 and Q4b leave the wiring channel at the cell's left edge and run under the vdd33 strap, so
+    # neither runs beside another net of the channel
+    local = {"q4": y + 37.5, "q4b": y + 38.3}
+    for offset, net in ((0.6, "q4"), (1.4, "q4b")):
+        riser(drawing, x + offset, global_y(y, net), local[net], net, wiring, group)
+    drawing.rect("m1", right + 0.5, rail - 0.3, right + 14.5, rail + 0.3, "vdd33")
+    drawing.via("m1", "m5", right + 7.5, rail, "vdd33")
+    for device, side, net, level in ((followers[0], -1, "outgp", y_outgp), (followers[1], 1, "outgn", y_outgn)):
+        emitter = device.e
+        px, py = device.x - 0.5, row + 1.13
+        drawing.rect("via1", px - 0.095, py - 0.095, px + 0.095, py + 0.095)
+        to_rail(drawing, px, py - 0.1, rail, "vdd33")
+        base_aside(drawing, device, side, local[device.b], group)
+        (sb_x, sb_y), (st_x, st_y) = resistor(drawing, "rppd", device.x + 0.25, y + 2.3, 0.5, 24.0, emitter, net)
+        (lb_x, lb_y), (lt_x, lt_y) = resistor(drawing, "rppd", device.x - 2.25, y + 2.3, 0.5, 15.0, net, "vss")
+        drawing.rect("m1", lb_x - 0.145, y + 0.85, lb_x + 0.145, lb_y, "vss")
+        drawing.rect("via1", sb_x - 0.095, sb_y - 0.095, sb_x + 0.095, sb_y + 0.095)
+        stub(drawing, sb_x, sb_y - 0.1, level, net, group)
+
+        # bypass MIM over the resistors: bottom plate on the emitter, top plate on the divider's tap
+        (ix, iy), (tx, ty) = mim(drawing, device.x - 4.0, y + 19.62, 4.0, net, emitter)
+        drawing.rect("via1", lt_x - 0.095, lt_y - 0.095, lt_x + 0.095, lt_y + 0.095)
+        stub(drawing, lt_x, iy, level, net, group)
+        drawing.via("m2", "m5", ix, iy, net)
+        drawing.rect("via1", st_x - 0.095, st_y - 0.095, st_x + 0.095, st_y + 0.095)
+        device.emitter_to(ty - 0.145, 0.5)
+        drawing.rect("m2", st_x - 0.145, ty - 0.145, tx + 0.145, ty + 0.145, emitter)
+        drawing.via("m2", "m5", tx, ty, emitter)
+    return {"vdd": (x + 11.0, y_p + 0.85)}
 
 
 MC_WIDTH = 44.3
@@ -911,14 +957,12 @@ def build(drawing):
     links("xts", [("q4", ts["q"], ts["group"], tm["db"], tm["group"]),
                   ("q4b", ts["qb"], ts["group"], tm["d"], tm["group"])])
 
-    # the wiring channel: followers' outputs, the divide-by-2's feedback, Q4 to the output stage
+    # the wiring channel: followers' outputs, the divide-by-2's feedback, Q4 towards the output stage
     for cell, nets in ((fm, ("m2", "mb2")), (fc, ("c2", "cb2"))):
         for end_x, net in zip(cell["out_x"], nets):
             stub(drawing, end_x, y + BOTTOM_ROW, global_y(y, net), net, wiring)
     for device, net in zip(mc["outputs"], ("mcy", "mcyb")):
         stub(drawing, device.drop_x, device.y, global_y(y, net), net, wiring)
-    for (ix, iy), net in zip(out["islands"], ("q4", "q4b")):
-        drop(drawing, ix, iy, global_y(y, net), net, wiring)
     riser(drawing, X["xts"] + 26.0, ts["q"], global_y(y, "q4"), "q4", ts["group"], wiring)
     riser(drawing, X["xts"] + 27.0, ts["qb"], global_y(y, "q4b"), "q4b", ts["group"], wiring)
     riser(drawing, X["xtm"] + 27.0, tm["q"], global_y(y, "tm"), "tm", tm["group"], wiring)
