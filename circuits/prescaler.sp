@@ -131,7 +131,7 @@ xmgt gatetail ib vss vss sg13_hv_nmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u 
 * therefore stay at that share of vdd33 less a VBE, at most about 1.1 V. The MIM across the upper
 * leg passes the edge at about 0.8 of the swing, and the tap settles in about 0.15 ns, well inside
 * a half period, so nothing is left of earlier cycles.
-* Static current: 0.13 mA in each divider from vdd33, whether or not ib is on, and 0.2 mA from vdd.
+* Static current: 0.13 mA in each divider from vdd33, whether or not ib is on, and 0.24 mA from vdd.
 xqop vdd33 q4 outep vss npn13G2 Nx=1
 xqon vdd33 q4b outen vss npn13G2 Nx=1
 xrdp outep outgp vss rppd w=0.5u l=24u         ; 11.6 kohm
@@ -145,6 +145,10 @@ xmon outa outgp outt vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=0.68p ps=9.36u pd
 xmot outt ib vss vss sg13_hv_nmos w=4u l=1u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.2 mA
 xmlp outm outm vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.68p ps=9.36u pd=4.68u
 xmln outa outm vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.68p ps=9.36u pd=4.68u
+* With the tail off, leakage alone would set the mirror's nodes, and ramps of vdd33 took them
+* past vdd, so each carries a resistor to vss. They are equal and leave the comparator balanced.
+xrkm outm vss vss rhigh w=0.5u l=10u          ; about 28 kohm
+xrka outa vss vss rhigh w=0.5u l=10u
 xino1 outi outa vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xino2 outi outa vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * A sharp pout edge keeps the counters' load, which moves with the s they are loading, from moving it.

@@ -644,10 +644,22 @@ def output_stage(drawing, tracks, x, y):
     stub(drawing, first["in_x"], first["in_y"][1], y_outa, "outa", group)
     drawing.port("m2", "pout", second["out_x"], y + 10.0)
 
-    # well, its tie and the vdd bar
-    drawing.rect("nwell", x + 0.2, y + 12.1, x + 23.0, y_p + 2.2)
-    drawing.place("ntap1", {"w": "20u", "l": "0.6u"}, x + 1.5, y_p + 1.0)
+    # wells with their ties, and the vdd bar
+    for left, right, tie_x, tie_w in ((0.2, 6.6, 1.0, 4.5), (11.3, 23.0, 12.0, 10.5)):
+        drawing.rect("nwell", x + left, y + 12.1, x + right, y_p + 2.2)
+        drawing.place("ntap1", {"w": f"{tie_w}u", "l": "0.6u"}, x + tie_x, y_p + 1.0)
     drawing.rect("m1", x + 0.6, y_p + 0.2, x + 22.6, y_p + 1.5, "vdd")
+
+    # the mirror's resistors to vss, 0.5 um x 10 um rhigh between the wells
+    for rx, net, level in ((7.5, "outm", y + 15.0), (10.0, "outa", y_outa)):
+        (bx, by), (tx, ty) = resistor(drawing, "rhigh", x + rx, y + 7.6, 0.5, 10.0, net, "vss")
+        for px, py in ((bx, by), (tx, ty)):
+            drawing.rect("via1", px - 0.095, py - 0.095, px + 0.095, py + 0.095)
+        stub(drawing, tx, ty + 0.1, level, net, group)
+    drawing.rect("m2", x + 7.75 - 0.145, y + 7.32 - 0.15, x + 15.2 + 0.145, y + 7.32 + 0.15, "vss")
+    stub(drawing, x + 15.2, y + 0.45, y + 7.47, "vss")
+    drawing.rect("via1", x + 15.2 - 0.095, y + 0.55 - 0.095, x + 15.2 + 0.095, y + 0.55 + 0.095)
+    stub(drawing, pair[0].stripe(1), y_n + 0.9, y + 15.0, "outm", group)
 
     # followers, each over its divider: 0.5 um rppd, 24 um on top and 15 um to vss
     right = x + 24.0
