@@ -673,8 +673,8 @@ def output_stage(drawing, tracks, x, y):
         drawing.rect("via1", right + 7.0 - 0.095, level - 0.095, right + 7.0 + 0.095, level + 0.095)
     rail = y + 36.9
 
-    # Q4 and Q4b leave the wiring channel at the cell's left edge and run under the vdd33 strap, so
-    # neither runs beside another net of the channel
+    # Q4 and Q4b leave the wiring channel at the cell's left edge and run under the vdd33 strap. Along
+    # the channel, Q4's track lies beside mcyb, which put 11 fF between them when it ran the cell's length.
     local = {"q4": y + 37.5, "q4b": y + 38.3}
     for offset, net in ((0.6, "q4"), (1.4, "q4b")):
         riser(drawing, x + offset, global_y(y, net), local[net], net, wiring, group)
