@@ -432,7 +432,7 @@ the lock point of the search.
 
 The VCO term comes mostly from the bias block's noise pushed through the varactor-bias ladder, and the MASH
 term grows with the div edge's delay against the modulus history, which the prescaler's AC-coupled output
-stage sets. The pump's sources that every pump current shares are summed with their signs per PFD state.
+stage set. That stage is now DC-coupled, and these figures predate it. The pump's sources that every pump current shares are summed with their signs per PFD state.
 The reference is given for an assumed crystal of -90 dBc/Hz at 100 Hz, -120 at 1 kHz, -140 at 10 kHz,
 -150 at 100 kHz and -155 from 1 MHz, and is not in the total.
 
@@ -677,8 +677,9 @@ fails CI instead.
      - 1.68, 1.79 and 1.51 ps at tt, ss_hot and ff_cold against 1.5 ps (CI of 00ada7a, model), 1.44, 1.59
        and 1.34 ps in the CI of d3b4bcd. The VCO and pump terms are over their budgets, and the estimate's
        own faults are listed under the jitter table above. The varactor ladder's filter needs a bypass and
-       a precharge while pre_en is high to settle within the bias wait, and the prescaler's output stage
-       ties the div edge to the modulus history. Neither is built yet.
+       a precharge while pre_en is high to settle within the bias wait, and is not built yet. The
+       prescaler's output stage, which tied the div edge to the modulus history, is now DC-coupled, and the
+       estimate has not been run with it.
      - not met, attempt 2 of 3
    * - Model against transistors
      - 41.8, 590.3 and 111.2% at tt, ss_hot and ff_cold against 20% (CI of 00ada7a, model and schematic),

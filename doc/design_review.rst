@@ -513,9 +513,9 @@ that is still open names what is missing, and its figures will come from CI once
        prescaler's AC-coupled output stage, which adds about 1.1 ps of jitter at tt and 1.4 ps at
        ss_hot (estimate).
      - serious
-     - Measured by the divider bench and counted in the jitter estimate. Open: the output stage
-       DC-coupled and differential, with the delay's spread over modulus histories at the lock
-       point at most 4 ps at every corner.
+     - Measured by the divider bench and counted in the jitter estimate. The output stage is
+       DC-coupled and differential, and the spread at the lock point is 4.8, 6.9 and 3.8 ps at tt,
+       ss_hot and ff_cold (extracted). Open: at most 4 ps at every corner.
      - The divider bench's delay figure and row jitter in CI. The 4 ps row: none yet.
    * - Q1
      - If the pump's charge slope drifts from its DC current (0.85 of it at tt, 1.23 at ss_hot),

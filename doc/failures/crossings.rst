@@ -100,9 +100,10 @@ twin and the spread on, is about 1.1 ps of jitter at tt and 1.4 ps at ss_hot (es
 budget of 0.25 ps for the divider, the PFD and this delay together. Almost all of it comes from the
 prescaler's output stage, whose AC coupling (about 100 fF into 40 kOhm) drifts with the density of
 divide-by-9 cycles. The CML core moves the edge 2.5 to 3 ps and the counters under 1 ps. The jitter
-estimate does not count this source yet. Status: open, until the output stage is DC-coupled and the
-divider bench holds the delay's spread over modulus histories at the lock point to at most 4 ps at every
-corner.
+estimate does not count this source yet. The output stage is now DC-coupled, and the spread at the lock
+point is 4.8, 6.9 and 3.8 ps at tt, ss_hot and ff_cold (divider bench by hand, extracted prescaler; divider
+design failures, section "Output stage remembered the modulus history"). Status: open, until the divider
+bench holds it to at most 4 ps at every corner.
 
 Gain flatness at ss_cold
 ------------------------

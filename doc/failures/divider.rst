@@ -269,4 +269,84 @@ The lock-point run (tank, power-up and clocked runs) takes 30,965 steps at tt,
 the machine), and 653 CPU s at ff_cold by hand (21.1 ms a step). A run by hand
 at tt one period longer took 505 CPU s (15.6 ms a step). The band search
 before it took three short tank runs of about 1,400 steps each at tt, six at
-ss_hot and five at ff_cold. Status: open.
+ss_hot and five at ff_cold. The output stage has since been DC-coupled (next
+section).
+
+Output stage remembered the modulus history
+-------------------------------------------
+
+The AC-coupled output stage set its own threshold through its feedback
+resistor, so its operating point was the mean of Q4 over the last few
+nanoseconds (about 100 fF into 40 kOhm). A divide-by-9 cycle holds Q4 high one
+input cycle longer, which moved that threshold, and with it the time at which
+pout rose. The divider bench in the CI of 7ec4760 (extracted prescaler) gave
+these delays at 4.4 GHz and tt, in ps from the mean of the 16 histories:
+
+==========  =======  =======  =======  =======
+Previous s  s = 0    s = 1    s = 2    s = 3
+==========  =======  =======  =======  =======
+0            +12.42    +9.78    +0.96   -18.07
+1            +11.11    +8.45    -1.16   -20.43
+2            +12.75    +8.67    +0.91   -17.01
+3             +8.71    +5.30    -1.94   -20.44
+==========  =======  =======  =======  =======
+
+Its spreads at 4.4 GHz were 33.19, 41.14 and 24.66 ps at tt, ss_hot and
+ff_cold, and the model bench's lock-point run in the same CI gave 34.47, 42.79
+and 25.64 ps.
+
+Q4 and Q4b now reach pout DC-coupled. Each drives an npn13G2 follower into an
+rppd divider to vss (11.6 and 7.3 kOhm, 0.13 mA) with a 27 fF MIM across its
+upper leg, and the two taps, near 0.9 V, drive a thin-oxide pair on a 0.2 mA
+tail from ib with a pMOS mirror on vdd. Two inverters (4/2 um and 12/6 um)
+follow. The divider needs no bias current, so the thin gates stay at 0.39 of
+vdd33 less a VBE when ib is off or vdd33 ramps: at most 1.03 V in runs of the
+stage alone at the three corners, with vdd33 ramped over 10 ns, 100 ns and
+1 us, vdd on or off and ib on or off. In the same runs with the tail off, the
+mirror's nodes floated up to 1.38 V at ff_cold, so each now has a 28 kOhm
+rhigh to vss, which holds them under 0.76 V. Each divider tap settles with a
+time constant of about 0.15 ns, and the stage alone, driven by ideal Q4 edges,
+moves by 0.4 ps at most between high phases of 4 and 5 input cycles. Q4
+falling to pout rising takes 233 ps at tt, 318 ps at ss_hot and 180 ps at
+ff_cold with the stage extracted. The stage draws 0.26 mA from vdd33 whether
+or not ib is on, and 0.24 mA from vdd.
+
+With the stage extracted, the divider bench (`signoff sim`, nominal run at
+4.4 GHz) and its lock-point run by hand (the bench's band search and
+gerspan/divider_history.py, with the header and netlist of that signoff run)
+give these spreads:
+
+=======  ===============  ==================  ==========
+Corner   Lock point       At the lock point   At 4.4 GHz
+=======  ===============  ==================  ==========
+tt       band 4, 1.310 V  4.83 ps             4.69 ps
+ss_hot   band 6, 1.498 V  6.86 ps             6.79 ps
+ff_cold  band 1, 1.486 V  3.78 ps             3.75 ps
+=======  ===============  ==================  ==========
+
+The lock-point delays at ss_hot, in ps from the mean of the histories:
+
+==========  =======  =======  =======  =======
+Previous s  s = 0    s = 1    s = 2    s = 3
+==========  =======  =======  =======  =======
+0             -1.44    -0.68    +1.83    +2.83
+1             -2.49    +0.03    -1.19    +0.68
+2             -0.47    +1.32    -0.29    +4.37
+3             -1.82    -2.25    -1.85    +1.42
+==========  =======  =======  =======  =======
+
+What is left was split by timing Q4, pout and div in the same runs. At ss_hot
+the CML core moves Q4 by 2.0 ps, most of it (+1.2 ps) when the last prescaler
+cycle divided by 9, and the counters move div against pout by 1.8 ps. Their
+load on pout follows the s they are loading, which moved pout by 0.9 ps for
+each step of s at ss_hot with the first 6/3 um driver on the schematic, and
+doubling the driver halved that. The stage moves by 3.7 ps. Its tail follows
+ib, which the latches' tails move by about 3 mV with the modulus history (ss_hot,
+schematic), and its output rises on that current. A schematic run with a
+quarter of the time step gave the same spread within 0.1 ps, so none of this is
+the solver's. Without the stage's part the table would span 2.0, 3.4 and 1.4 ps
+at tt, ss_hot and ff_cold. A 0.4 mA tail, tried on the schematic, stopped the
+power-up run at ss_hot twice with "timestep too small" and was not kept.
+Status: open at tt and ss_hot. Either the stage's tie to ib is removed, or div
+is retimed by a CML flip-flop at the oscillator's rate, which the plan holds in
+reserve for this.

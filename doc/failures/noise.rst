@@ -95,7 +95,7 @@ The tank's load
 
 The kicked and pushed runs now see the same load as the oscillator's description in the vco bench: the
 extracted prescaler and the output buffer. The counters are left out. They hang on pout, behind the
-prescaler's AC-coupled output stage and its followers, so they cannot reach the tank, and their 99 PSP
+prescaler's output stage and its followers, so they cannot reach the tank, and their 99 PSP
 devices would cost more than the rest of the deck at 200 steps a cycle. The kit inverter on pout stands
 for their input.
 

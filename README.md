@@ -78,7 +78,7 @@ not compared one by one.
 | Divider errors at 4.4 GHz on that swing, s changing every period | 0 | 0 | 0 | 0 | divider bench |
 | Divider errors in the 5 mismatch samples at tt | 0 | 0, 0, 0, 0, 0 |  |  | divider bench |
 | Modulus gate swing against the divide-by-2 latch (%) | at least 80 | 107.6 | 110.2 | 108.0 | divider bench |
-| Div edge's delay over modulus histories, peak to peak, at 4.4 GHz and at the lock point (ps); the lock point now comes from the model bench |  | 33.2, 34.5 | 41.1, 42.8 | 24.7, 25.6 | divider bench (extracted prescaler) |
+| Div edge's delay over modulus histories, peak to peak, at 4.4 GHz and at the lock point (ps), with the prescaler's output stage DC-coupled (33.2, 34.5 at tt, 41.1, 42.8 at ss_hot and 24.7, 25.6 at ff_cold with the AC-coupled stage) | at most 4 at the lock point | 4.69, 4.83 | 6.79, 6.86 | 3.75, 3.78 | divider bench (extracted prescaler), this change; the lock point by hand |
 | Prescaler alone at 4.4 GHz on 160 mV a side, mc changing every cycle: wrong periods | 0 | 0 of 50 | 0 of 49 | 0 of 51 | prescaler bench (extracted layout), CI of 991b34e |
 | mc at the gating pair ahead of Q4 opening the gate, prescaler alone (ps) | | 326 | 77 | 499 | prescaler bench (extracted layout), CI of 991b34e |
 | Prescaler DRC errors, LVS | 0, match | 0, match (145 devices, 8 ports) | | | signoff/prescaler.toml (layout), CI of 991b34e |
@@ -228,8 +228,8 @@ MASH noise into the loop's band, so it is a noise source that the jitter estimat
 The prescaler is the one block drawn in layout. layout/prescaler.py places the kit's PCells (npn13G2, rppd,
 rhigh, cmim and the thick- and thin-oxide MOS) and draws every wire as an explicit rectangle on a fixed
 floorplan. `make layout` runs it under KLayout and writes build/gds/prescaler.gds, which is never committed,
-and `make layout-plot` draws the picture above. The cell is 560 um by 71 um (39,788 um2) and its wiring carries 1,506 fF
-(figures of `signoff run signoff/prescaler.toml --only drawn` on this layout).
+and `make layout-plot` draws the picture above. The cell is 577 um by 71 um (41,032 um2) and its wiring carries 1,546 fF
+(figures of `signoff run signoff/prescaler.toml` on this change, with the DC-coupled output stage).
 
 The cell is one row. From the left: the input followers, the ckl shifters and the bias references with
 their MIMs above them, then the 4/5's six latches as A slave, B master, A master, B slave, B followers,
@@ -243,9 +243,13 @@ length. The six clock buses run the length of the row under the HBTs on Metal3, 
 and the input mirrors are common-centroid (A B B A). Each HBT's substrate ring is contacted to vss on its
 lower side and each cell has a p+ tie strip under its vss rail; there is no separate guard ring around the
 HBT core. vss and vdd33 run on wide Metal5 straps below and above the row. The coil stays outside the cell.
+In the output stage the comparator's tail sits on the vss rail with the thin-oxide pair and its mirror above
+it and the two inverters to its right, and the Q4 followers stand over their divider resistors and bypass
+MIMs at the right end. Q4 and Q4b leave the wiring channel at the stage's left edge and run under the
+vdd33 strap, rather than beside mcyb across the whole stage.
 
 signoff/prescaler.toml signs the prescaler off alone (kind analog): zero DRC errors in the kit's KLayout
-deck, an LVS match (145 devices, 8 ports), capacitance extraction, and the prescaler bench on the extracted
+deck, an LVS match (160 devices, 8 ports), capacitance extraction, and the prescaler bench on the extracted
 netlist at 4.4 GHz on the tank's smallest swing, with mc changing on consecutive prescaler cycles, at the
 three corners. In signoff/gerspan.toml the prescaler has its layout key, so the vco, divider, model, pump
 and loop benches all simulate the extracted netlist, and the schematic no longer carries estimated wire
@@ -406,9 +410,11 @@ With the sources corrected, the MASH term with the divider's delay and the VCO t
 carry most of the estimate (figures under Results). Against the budgets of the revised plan (MASH 0.90 ps,
 VCO with its bias and ladder 0.55 ps, pump 0.30 ps, divider and PFD 0.25 ps, filter 0.10 ps at 1.8 MHz),
 the pump, filter and edges are within theirs, and the divider's delay against the modulus history and the
-ladder path are not. The div edge's tie to s comes from the prescaler's AC-coupled output stage
-(doc/failures/divider.rst), and a filter on the ladder mirror's gate needs a bypass and a precharge while
-pre_en is high to settle inside the 667 ns bias wait (doc/failures/noise.rst). Neither is built yet.
+ladder path are not. Most of the div edge's tie to s came from the prescaler's AC-coupled output stage,
+which is now DC-coupled (doc/failures/divider.rst): the spread at the lock point fell from 34.5 to 4.8 ps at
+tt and from 42.8 to 6.9 ps at ss_hot (divider bench by hand, extracted prescaler, this change), and the
+jitter figures above predate it. A filter on the ladder mirror's gate needs a bypass and a precharge while
+pre_en is high to settle inside the 667 ns bias wait (doc/failures/noise.rst), and is not built yet.
 
 ## Release
 
