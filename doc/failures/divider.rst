@@ -340,13 +340,18 @@ the CML core moves Q4 by 2.0 ps, most of it (+1.2 ps) when the last prescaler
 cycle divided by 9, and the counters move div against pout by 1.8 ps. Their
 load on pout follows the s they are loading, which moved pout by 0.9 ps for
 each step of s at ss_hot with the first 6/3 um driver on the schematic, and
-doubling the driver halved that. The stage moves by 3.7 ps. Its tail follows
-ib, which the latches' tails move by about 3 mV with the modulus history (ss_hot,
-schematic), and its output rises on that current. A schematic run with a
-quarter of the time step gave the same spread within 0.1 ps, so none of this is
-the solver's. Without the stage's part the table would span 2.0, 3.4 and 1.4 ps
-at tt, ss_hot and ff_cold. A 0.4 mA tail, tried on the schematic, stopped the
-power-up run at ss_hot twice with "timestep too small" and was not kept.
-Status: open at tt and ss_hot. Either the stage's tie to ib is removed, or div
-is retimed by a CML flip-flop at the oscillator's rate, which the plan holds in
-reserve for this.
+doubling the driver halved that. The stage moves by 3.7 ps, mostly later when
+the last one or two prescaler cycles divided by 9. It is not the bias line:
+with the comparator's tail on a bias of its own instead of ib, a schematic run
+at ss_hot gave the same stage part (3.3 against 3.5 ps, spread 5.6 against
+5.8 ps). The stage alone, driven by ideal Q4 edges, moves only 0.4 ps, so the
+stage turns some difference in the latch's Q4 waveform other than its crossing
+(its level or swing before the edge) into delay. Which one has not been found.
+A schematic run with a quarter of the time step gave the same spread within
+0.1 ps, so none of this is the solver's. Without the stage's part the table
+would span 2.0, 3.4 and 1.4 ps at tt, ss_hot and ff_cold. A 0.4 mA tail, tried
+on the schematic, stopped the power-up run at ss_hot twice with "timestep too
+small" and was not kept. Status: open at tt and ss_hot. What the stage takes
+from Q4's waveform is the next thing to find. If the core and counters still
+leave too much after that, div is retimed by a CML flip-flop at the
+oscillator's rate, which the plan holds in reserve for this.
