@@ -346,12 +346,17 @@ with the comparator's tail on a bias of its own instead of ib, a schematic run
 at ss_hot gave the same stage part (3.3 against 3.5 ps, spread 5.6 against
 5.8 ps). The stage alone, driven by ideal Q4 edges, moves only 0.4 ps, so the
 stage turns some difference in the latch's Q4 waveform other than its crossing
-(its level or swing before the edge) into delay. Which one has not been found.
+into delay. Q4 comes out of a divide-by-9 cycle with a different edge: in the
+same ss_hot run on the schematic, its common mode at the falling crossing is
+15 mV lower and its difference 150 ps before the crossing 12 mV smaller when
+the last prescaler cycle divided by 9, and exactly those edges take the stage
+1.5 to 2.5 ps longer. A faster comparator with better common-mode rejection
+would take less from that.
 A schematic run with a quarter of the time step gave the same spread within
 0.1 ps, so none of this is the solver's. Without the stage's part the table
 would span 2.0, 3.4 and 1.4 ps at tt, ss_hot and ff_cold. A 0.4 mA tail, tried
 on the schematic, stopped the power-up run at ss_hot twice with "timestep too
-small" and was not kept. Status: open at tt and ss_hot. What the stage takes
-from Q4's waveform is the next thing to find. If the core and counters still
-leave too much after that, div is retimed by a CML flip-flop at the
-oscillator's rate, which the plan holds in reserve for this.
+small" and was not kept. Status: open at tt and ss_hot. If a better
+comparator and the counters' load still leave more than 4 ps, div is retimed by
+a CML flip-flop at the oscillator's rate, which the plan holds in reserve for
+this.
