@@ -305,7 +305,7 @@ stage alone at the three corners, with vdd33 ramped over 10 ns, 100 ns and
 1 us, vdd on or off and ib on or off. In the same runs with the tail off, the
 mirror's nodes floated up to 1.38 V at ff_cold, so each now has a 28 kOhm
 rhigh to vss, which holds them under 0.76 V. Each divider tap settles with a
-time constant of about 0.15 ns, and the stage alone, driven by ideal Q4 edges,
+time constant of about 0.15 ns (4.5 kOhm against 35 fF), and the stage alone, driven by ideal Q4 edges,
 moves by 0.4 ps at most between high phases of 4 and 5 input cycles. Q4
 falling to pout rising takes 233 ps at tt, 318 ps at ss_hot and 180 ps at
 ff_cold with the stage extracted. The stage draws 0.26 mA from vdd33 whether
