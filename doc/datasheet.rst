@@ -441,7 +441,7 @@ the lock point of the search.
 
 The VCO term comes mostly from the bias block's noise pushed through the varactor-bias ladder, and the MASH
 term grows with the div edge's delay against the modulus history, which the prescaler's AC-coupled output
-stage sets. The pump's sources that every pump current shares are summed with their signs per PFD state.
+stage set. That stage is now DC-coupled, and these figures predate it. The pump's sources that every pump current shares are summed with their signs per PFD state.
 The reference is given for an assumed crystal of -90 dBc/Hz at 100 Hz, -120 at 1 kHz, -140 at 10 kHz,
 -150 at 100 kHz and -155 from 1 MHz, and is not in the total.
 
@@ -751,7 +751,7 @@ fails CI instead.
        own faults are listed under the jitter table above. The varactor ladder's filter is built (Varactor
        bias filter above) and took the ladder path from 0.98 to 0.56 ps at tt (signoff sim of the model
        bench at tt, this change, estimate), where the ladder's own mirror now carries most of it. The
-       prescaler's output stage still ties the div edge to the modulus history.
+       prescaler's output stage, which tied the div edge to the modulus history, is now DC-coupled.
      - not met, attempt 2 of 3
    * - Model against transistors
      - 41.8, 590.3 and 111.2% at tt, ss_hot and ff_cold against 20% (CI of 00ada7a, model and schematic),
