@@ -63,8 +63,7 @@ def output_noise(env, folder):
         raw = read_raw(folder / f"bias_noise_{name}.raw")
         densities[name] = {label: noise_density(raw, at) for label, at in NOISE_AT.items()}
         devices, kinds = noise_shares(raw, NOISE_AT[""])
-        largest = ", ".join(f"{path.rsplit('.', 1)[0]} {share:.1%}"
-                            for path, share in list(devices.items())[:NOISE_SOURCES])
+        largest = ", ".join(f"{path.rsplit('.', 1)[0]} {share:.1%}" for path, share in list(devices.items())[:NOISE_SOURCES])
         by_kind = ", ".join(f"{kind} {share:.1%}" for kind, share in list(kinds.items())[:NOISE_SOURCES])
         print(f"ib_{name} noise at 1 MHz by device: {largest}", file=sys.stderr)
         print(f"ib_{name} noise at 1 MHz by source: {by_kind}", file=sys.stderr)

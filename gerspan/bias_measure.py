@@ -112,8 +112,7 @@ def noise_shares(raw, at, tolerance=0.02):
     total = _at(frequency, vectors.pop("onoise_spectrum") ** 2, at)
     if total <= 0:
         raise MeasurementError("output noise is zero")
-    totals = [name for name in vectors
-              if not any(name.startswith(other + "_") for other in vectors if other != name)]
+    totals = [name for name in vectors if not any(name.startswith(other + "_") for other in vectors if other != name)]
     if not totals:
         raise MeasurementError("noise run holds no per-device vectors")
     devices, kinds = {}, {}

@@ -83,9 +83,8 @@ not compared one by one.
 | mc at the gating pair ahead of Q4 opening the gate, prescaler alone (ps) | | 326 | 77 | 499 | prescaler bench (extracted layout), CI of 991b34e |
 | Prescaler DRC errors, LVS | 0, match | 0, match (145 devices, 8 ports) | | | signoff/prescaler.toml (layout), CI of 991b34e |
 | Divider errors over 6 periods (the modulus-slip fault's run) | 0 | 0 | 0 | 0 | divider_short bench |
-| Icp R1 at the default code (V) |  | 2.666 | 2.670 | 2.671 | bias bench, signoff sim of this change (schematic) |
-| Bias start-up after pd falls (us) | at most 0.667 | 0.244 | 0.256 | 0.234 | bias bench, signoff sim of this change (schematic) |
-| Bias output noise of ib_vco and ib_cp at 1 MHz, into a 4u/1u diode (pA/sqrt(Hz)) |  | 3.08 | 3.30 | 2.86 | bias bench, signoff sim of this change (schematic) |
+| Icp R1 at the default code (V) |  | 2.668 | 2.684 | 2.674 | bias bench |
+| Bias start-up after pd falls (us) | at most 0.667 | 0.167 | 0.222 | 0.165 | bias bench |
 | Pump UP and DN mismatch (%) | at most 5 | 0.50 | 0.77 | 0.64 | cp bench |
 | Reference spur (dBc) | at most -40 (stretch -45) | -52.3 | -52.5 | -50.0 | pump bench |
 | Smallest UP lead in lock over the modulator's extremes (ps) | at least 50 | 275 | 228 | 338 | pump bench |
