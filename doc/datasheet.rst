@@ -310,20 +310,12 @@ its devices are silent in a transient.
      - CI of b194929, extracted prescaler, vco bench (schematic)
    * - Bias start-up (us)
      - From the fall of pd, within the sequencer's 0.667 us bias wait
-     - 0.234 (ff_cold)
-     - 0.244
-     - 0.256 (ss_hot)
+     - 0.165 (ff_cold)
+     - 0.167
+     - 0.222 (ss_hot)
      - at most 0.667
      - met
-     - this change, bias bench (schematic)
-   * - Bias output noise at 1 MHz (pA/sqrt(Hz))
-     - ib_vco and ib_cp (alike) into a 4u/1u thick-oxide NMOS diode each
-     - 2.86 (ff_cold)
-     - 3.08
-     - 3.30 (ss_hot)
-     -
-     -
-     - this change, bias bench (schematic)
+     - CI of b194929, bias bench (schematic)
    * - Current from vdd33 (mA)
      - Eleven reference cycles on transistors started in lock
      - 13.86 (ss_hot)
