@@ -4,7 +4,7 @@
 * beta-multiplier core
 xcore1 core_n core_n vss vss sg13_hv_nmos w=5u l=2u ad=3p as=3p pd=11.2u ps=11.2u $ long L keeps the core current off VDS
 xcore2 core_p core_n degen vss sg13_hv_nmos w=20u l=2u ad=12p as=12p pd=41.2u ps=41.2u $ 4x xcore1
-xcore3 core_p core_p vdd33 vdd33 sg13_hv_pmos w=10u l=1u ad=6p as=6p pd=21.2u ps=21.2u $ same W/L as the output mirror tops
+xcore3 core_p core_p vdd33 vdd33 sg13_hv_pmos w=10u l=1u ad=6p as=6p pd=21.2u ps=21.2u $ same as the output mirror tops
 xcore4 core_n core_p vdd33 vdd33 sg13_hv_pmos w=10u l=1u ad=6p as=6p pd=21.2u ps=21.2u
 * three segments set about 23 uA at tt
 xrs1 degen rs1 vss rppd w=2u l=20u
@@ -25,31 +25,24 @@ xclamp2 amp_out pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.6p as=0.6p pd=3.2u ps=3
 xclamp3 kick pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.6p as=0.6p pd=3.2u ps=3.2u
 
 * error amplifier
-xtail amp_tail core_p vdd33 vdd33 sg13_hv_pmos w=40u l=1u ad=24p as=24p pd=81.2u ps=81.2u $ four core branches, about 90 uA, for gm
-xinput_a amp_mirror branch_a amp_tail amp_tail sg13_hv_pmos w=100u l=1u ad=60p as=60p pd=201.2u ps=201.2u $ PMOS pair near weak inversion: inputs sit at one VBE
-xinput_b amp_out branch_b amp_tail amp_tail sg13_hv_pmos w=100u l=1u ad=60p as=60p pd=201.2u ps=201.2u
-xrs_load_a src_load_a vss vss rppd w=2u l=20u $ 2.6 kOhm, 0.12 V, against the loads' channel noise
-xload_a amp_mirror amp_mirror src_load_a vss sg13_hv_nmos w=36u l=2u ad=21.6p as=21.6p pd=73.2u ps=73.2u $ wide and short, so the pair keeps 0.3 V of VDS at ss_hot
-xrs_load_b src_load_b vss vss rppd w=2u l=20u
-xload_b amp_out amp_mirror src_load_b vss sg13_hv_nmos w=36u l=2u ad=21.6p as=21.6p pd=73.2u ps=73.2u
-xrs_drive src_drive vss vss rppd w=2u l=45u $ 5.9 kOhm, the loads' 0.12 V at the reference current
-xdrive ref_cascode amp_out src_drive vss sg13_hv_nmos w=32u l=4u ad=19.2p as=19.2p pd=65.2u ps=65.2u $ loads' current density, no systematic offset
-xcomp amp_out vss cap_cmim w=56u l=56u $ 4.7 pF dominant pole, scaled with the pair's gm
+xtail amp_tail core_p vdd33 vdd33 sg13_hv_pmos w=5u l=1u ad=3p as=3p pd=11.2u ps=11.2u $ half a core branch, for slew into xcomp
+xinput_a amp_mirror branch_a amp_tail amp_tail sg13_hv_pmos w=10u l=2u ad=6p as=6p pd=21.2u ps=21.2u $ PMOS pair: inputs sit at one VBE
+xinput_b amp_out branch_b amp_tail amp_tail sg13_hv_pmos w=10u l=2u ad=6p as=6p pd=21.2u ps=21.2u
+xload_a amp_mirror amp_mirror vss vss sg13_hv_nmos w=2u l=4u ad=1.2p as=1.2p pd=5.2u ps=5.2u
+xload_b amp_out amp_mirror vss vss sg13_hv_nmos w=2u l=4u ad=1.2p as=1.2p pd=5.2u ps=5.2u
+xdrive ref_cascode amp_out vss vss sg13_hv_nmos w=8u l=4u ad=4.8p as=4.8p pd=17.2u ps=17.2u $ 4x load W/L at 4x current, no systematic offset
+xcomp amp_out vss cap_cmim w=16u l=16u $ 0.38 pF dominant pole, 4 to 6% overshoot at start-up
 
 * mirror reference
-* Every top on ref_gate has the same source resistor (about 21 kOhm and 0.42 V at tt, gm*R = 2.3), which cuts
-* the top's channel noise power about tenfold. The degeneration raises the impedance at ref_gate, a pole
-* inside the amplifier loop, so the tops are small to keep its gate load down. Each cascode sits in its own
-* well tied to its source: that saves its body effect (about 0.25 V) for the resistor.
-xrs_ref vdd33 src_ref vss rppd w=1u l=80u
-xref ref_gate ref_gate src_ref vdd33 sg13_hv_pmos w=5u l=0.5u ad=3p as=3p pd=11.2u ps=11.2u $ same W/L and resistor as every top on ref_gate
-xref_c ref_cascode ref_cascode ref_gate ref_gate sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u $ outputs stay flat from 0.4 to 1.5 V
+* Tops and cascodes are kept short to hold down the gate load on ref_gate, which is a pole inside the
+* amplifier loop.
+xref ref_gate ref_gate vdd33 vdd33 sg13_hv_pmos w=10u l=1u ad=6p as=6p pd=21.2u ps=21.2u $ same W/L as every mirror top
+xref_c ref_cascode ref_cascode ref_gate vdd33 sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u $ outputs stay flat from 0.4 to 1.3 V
 
 * bandgap branches
 * Each branch carries VBE/Ra + dVBE/Rptat, i.e. (VBE + 5.43 dVBE)/Ra, so Icp*R1 = 12.5 (4/19) (VBE + 5.43 dVBE).
-xrs_branch_a vdd33 src_branch_a vss rppd w=1u l=80u
-xbranch_a top_a ref_gate src_branch_a vdd33 sg13_hv_pmos w=5u l=0.5u ad=3p as=3p pd=11.2u ps=11.2u
-xbranch_ac branch_a ref_cascode top_a top_a sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
+xbranch_a top_a ref_gate vdd33 vdd33 sg13_hv_pmos w=10u l=1u ad=6p as=6p pd=21.2u ps=21.2u
+xbranch_ac branch_a ref_cascode top_a vdd33 sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
 xq1 branch_a branch_a vss vss npn13G2 Nx=1
 * Ra and Rb are 19 segments each, for 20 uA
 xra1 branch_a ra1 vss rppd w=2u l=20u
@@ -72,9 +65,8 @@ xra17 ra16 ra17 vss rppd w=2u l=20u
 xra18 ra17 ra18 vss rppd w=2u l=20u
 xra19 ra18 vss vss rppd w=2u l=20u
 
-xrs_branch_b vdd33 src_branch_b vss rppd w=1u l=80u
-xbranch_b top_b ref_gate src_branch_b vdd33 sg13_hv_pmos w=5u l=0.5u ad=3p as=3p pd=11.2u ps=11.2u
-xbranch_bc branch_b ref_cascode top_b top_b sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
+xbranch_b top_b ref_gate vdd33 vdd33 sg13_hv_pmos w=10u l=1u ad=6p as=6p pd=21.2u ps=21.2u
+xbranch_bc branch_b ref_cascode top_b vdd33 sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
 xq2 ptat ptat vss vss npn13G2 Nx=8 $ 1:8 gives dVBE = 54 mV at 27 C
 xrb1 branch_b rb1 vss rppd w=2u l=20u
 xrb2 rb1 rb2 vss rppd w=2u l=20u
@@ -103,20 +95,16 @@ xrt4 rt3 ptat vss rppd w=2u l=20u
 xrt5 rt3 ptat vss rppd w=2u l=20u
 
 * outputs
-xrs_out_cp vdd33 src_out_cp vss rppd w=1u l=80u
-xout_cp top_cp ref_gate src_out_cp vdd33 sg13_hv_pmos w=5u l=0.5u ad=3p as=3p pd=11.2u ps=11.2u
-xout_cpc ib_cp ref_cascode top_cp top_cp sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
-xrs_out_vco vdd33 src_out_vco vss rppd w=1u l=80u
-xout_vco top_vco ref_gate src_out_vco vdd33 sg13_hv_pmos w=5u l=0.5u ad=3p as=3p pd=11.2u ps=11.2u
-xout_vcoc ib_vco ref_cascode top_vco top_vco sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
-xrs_out_pre vdd33 src_out_pre vss rppd w=1u l=80u
-xout_pre top_pre ref_gate src_out_pre vdd33 sg13_hv_pmos w=5u l=0.5u ad=3p as=3p pd=11.2u ps=11.2u
-xout_prec ib_pre ref_cascode top_pre top_pre sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
-xrs_out_buf vdd33 src_out_buf vss rppd w=1u l=80u
-xout_buf top_buf ref_gate src_out_buf vdd33 sg13_hv_pmos w=5u l=0.5u ad=3p as=3p pd=11.2u ps=11.2u
-xout_bufc ib_buf ref_cascode top_buf top_buf sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
-xout_ota top_ota core_p vdd33 vdd33 sg13_hv_pmos w=10u l=1u ad=6p as=6p pd=21.2u ps=21.2u $ copies the core, constant gm, so no resistor
-xout_otac ib_ota ref_cascode top_ota top_ota sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
+xout_cp top_cp ref_gate vdd33 vdd33 sg13_hv_pmos w=10u l=1u ad=6p as=6p pd=21.2u ps=21.2u
+xout_cpc ib_cp ref_cascode top_cp vdd33 sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
+xout_vco top_vco ref_gate vdd33 vdd33 sg13_hv_pmos w=10u l=1u ad=6p as=6p pd=21.2u ps=21.2u
+xout_vcoc ib_vco ref_cascode top_vco vdd33 sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
+xout_pre top_pre ref_gate vdd33 vdd33 sg13_hv_pmos w=10u l=1u ad=6p as=6p pd=21.2u ps=21.2u
+xout_prec ib_pre ref_cascode top_pre vdd33 sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
+xout_buf top_buf ref_gate vdd33 vdd33 sg13_hv_pmos w=10u l=1u ad=6p as=6p pd=21.2u ps=21.2u
+xout_bufc ib_buf ref_cascode top_buf vdd33 sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
+xout_ota top_ota core_p vdd33 vdd33 sg13_hv_pmos w=10u l=1u ad=6p as=6p pd=21.2u ps=21.2u $ copies the core, constant gm
+xout_otac ib_ota ref_cascode top_ota vdd33 sg13_hv_pmos w=10u l=0.5u ad=6p as=6p pd=21.2u ps=21.2u
 
 * estimated wire loads
 Cwcore_n core_n vss 5f
