@@ -32,10 +32,10 @@ CENTRE_BAND = 4
 STEP = 5e-12
 # The power-up run ramps both supplies from zero, as the chip does, because Newton finds no operating
 # point of the whole loop at ss_hot and ff_cold. Its bias outputs settle slowly into the large mirror
-# gates they drive (ib_vco is the slowest, about 100 ns at tt), so it runs to 700 ns and checks
-# that each output has stopped moving before its state seeds the later runs.
+# gates they drive (ib_vco is the slowest, and the varactor ladder's filter and string follow it), so it
+# runs to 1 us and checks that each output has stopped moving before its state seeds the later runs.
 RAMP = 10e-9
-POWER_UP_END = 700e-9
+POWER_UP_END = 1000e-9
 POWER_UP_STEP = 100e-12
 BIAS_OUTPUTS = ("v(xpll.ib_cp)", "v(xpll.ib_vco)", "v(xpll.ib_pre)", "v(xpll.ib_buf)")
 BIAS_ON = 0.5           # a mirror gate above this carries current

@@ -39,7 +39,7 @@ xmcopyp copymir copymir vdd33 vdd33 sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p
 xmcopyo lsrc copymir vdd33 vdd33 sg13_hv_pmos w=20u l=1u ng=1 m=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; x5, 300 uA charges the MIM
 xmcopyd lsrc lsrc vss vss sg13_hv_nmos w=4u l=1u ng=1 m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; x16 for x15, makes up for the copy's drain voltages
 xrlad lsrc lgate vss rppd w=1u l=40u            ; 10 kohm, its own noise is not filtered below the pole
-xclad lgate vss cap_cmim w=258u l=258u          ; 100 pF, pole near 150 kHz
+xclad lgate vss cap_cmim w=183u l=183u          ; 50 pF, pole near 320 kHz, charged inside 0.2 us
 xinvp pre_en_b pre_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinvn pre_en_b pre_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * The bypass is a thin PMOS with its well on lsrc, so no terminal pair sees more than about 1.2 V, also
@@ -60,15 +60,13 @@ xrl2 tap2 tap1 vss rppd w=2u l=56.5u
 xrl1 tap1 tap0 vss rppd w=2u l=56.5u
 xrl0 tap0 foot vss rppd w=2u l=42.9u
 xqfoot foot foot vss vss npn13G2 Nx=1           ; CTAT foot
-* The tap capacitors also filter the mirror's own noise, which the gate filter cannot reach: with the
-* string they put a pole near 0.4 MHz, and the ladder still settles inside the preset.
-xct0 tap0 vss cap_cmim w=40u l=40u              ; 2.4 pF, four times the first size
-xct1 tap1 vss cap_cmim w=40u l=40u
-xct2 tap2 vss cap_cmim w=40u l=40u
-xct3 tap3 vss cap_cmim w=40u l=40u
-xct4 tap4 vss cap_cmim w=40u l=40u
-xct5 tap5 vss cap_cmim w=40u l=40u
-xct6 tap6 vss cap_cmim w=40u l=40u
+xct0 tap0 vss cap_cmim w=20u l=20u
+xct1 tap1 vss cap_cmim w=20u l=20u
+xct2 tap2 vss cap_cmim w=20u l=20u
+xct3 tap3 vss cap_cmim w=20u l=20u
+xct4 tap4 vss cap_cmim w=20u l=20u
+xct5 tap5 vss cap_cmim w=20u l=20u
+xct6 tap6 vss cap_cmim w=20u l=20u
 
 * varactor slices
 * Thick-oxide NMOS in inversion, with source and drain on vtune and the body on the substrate. The gate sees
