@@ -44,3 +44,13 @@ below comes from schematic simulations of the bias bench at the named corner.
    * - Figures printed as ``bias.ib_cp_ua = ...`` were not read (signoff reported no line ``name = number``)
      - signoff adds the bench name itself and takes no dot in a printed name
      - The testbench prints ``ib_cp_ua = ...``, which rows reach as ``bias.ib_cp_ua``
+   * - A quieter bias block (a source resistor of about 21 kOhm on every mirror top on ref_gate, an error
+       amplifier with four times the tail current, a wider pair and degenerated loads, 4.7 pF of
+       compensation) halved the output noise of ib_vco at 1 MHz, 6.54 to 3.08 pA/sqrt(Hz) at tt, and met both
+       start-up rows at every corner (bias bench by hand). In the loop bench's signoff sim at ss_hot the
+       model's pump deck then found no operating point at code 12 with DN on (gmin, source stepping and the
+       transient operating point all failed at xbias.xq1)
+     - Not isolated. That deck solves a fresh operating point for every sweep, and the degenerated mirrors
+       add a third zero-current state to the two the block already has
+     - Taken out again, so the block is as before. A retry needs a seed for the bias block's operating point
+       in every deck that sweeps it, as the pump bench's oscillator deck has (pump_bias_seed.cir)

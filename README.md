@@ -85,6 +85,7 @@ not compared one by one.
 | Divider errors over 6 periods (the modulus-slip fault's run) | 0 | 0 | 0 | 0 | divider_short bench |
 | Icp R1 at the default code (V) |  | 2.668 | 2.684 | 2.674 | bias bench |
 | Bias start-up after pd falls (us) | at most 0.667 | 0.167 | 0.222 | 0.165 | bias bench |
+| Bias output noise of ib_vco and ib_cp at 1 MHz, into a 4u/1u diode (pA/sqrt(Hz)) |  | 6.54 | 7.03 | 6.00 | bias bench, signoff sim at ccb83fc (schematic) |
 | Pump UP and DN mismatch (%) | at most 5 | 0.50 | 0.77 | 0.64 | cp bench |
 | Reference spur (dBc) | at most -40 (stretch -45) | -52.3 | -52.5 | -50.0 | pump bench |
 | Smallest UP lead in lock over the modulator's extremes (ps) | at least 50 | 275 | 228 | 338 | pump bench |
