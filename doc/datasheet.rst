@@ -442,15 +442,16 @@ Varactor bias filter
 
 The varactor-bias ladder sets the gate bias of every varactor slice, so any noise on its current moves
 the frequency (about -2.0 MHz/uA of the ladder's own current at tt). Its mirror therefore takes its gate
-through 10 kOhm of rppd (1 by 40 um) from a 100 pF MIM (258 by 258 um, 0.067 mm2), which puts a pole near
-150 kHz, well below the loop bandwidth. The node behind the resistor is a copy of the oscillator's bias
+through 10 kOhm of rppd (1 by 40 um) from a 50 pF MIM (183 by 183 um, 0.033 mm2), which puts a pole near
+320 kHz, well below the loop bandwidth. The node behind the resistor is a copy of the oscillator's bias
 diode at 15 times its current, which stays on and takes about 0.39 mA from vdd33. Seven transistors were
 added (the copy's four, the bypass and the inverter that drives it), so the oscillator's netlist holds 36
 PSP devices against 29 before.
 
-The filter's time constant is about 1 us, too slow for the 100-cycle bias wait. While pre_en is high the
-resistor is bypassed by a thin-oxide PMOS, and the copy's 300 uA charges the MIM within about 0.3 us of
-the bias coming up. The gate then holds the same voltage with pre_en high and low, so band search sees the
+The filter's time constant is about 0.5 us, too slow for the 100-cycle bias wait. While pre_en is high the
+resistor is bypassed by a thin-oxide PMOS, and the copy's 300 uA charges the MIM within about 0.2 us of
+the bias coming up. A first filter with 100 pF (0.067 mm2) took the ladder's gate 1.2 us after pd falls to
+settle, so the MIM was halved to let the ladder follow the bias as fast as it did before the filter. The gate then holds the same voltage with pre_en high and low, so band search sees the
 bias of the locked loop and the loop sees no frequency step when pre_en falls. The vco bench checks this
 from zero supplies with the shortest sequence (bias wait, three band-search counts and the preset, pre_en
 falling 5.987 us after pd) and with the tank held still.
