@@ -164,8 +164,8 @@ The ladder's filter
 -------------------
 
 The filter and its bypass are described in the Gerspan datasheet (Varactor bias filter). The jitter
-figures below come from one signoff sim of the model bench at tt on this change (schematic with the
-prescaler extracted, estimate), beside the CI of 7ec4760 before it.
+figures below come from one signoff sim of the model bench at tt on the first filter, with a 100 pF MIM
+(schematic with the prescaler extracted, estimate), beside the CI of 7ec4760 before it.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ contributions of the same deck. Those devices sit behind the filter. Their noise
 on the PMOS mirror's gate, which sits about 2 V above vss and so needs a thick-oxide bypass with a level
 shifter, or by degeneration, for which the top tap leaves the PMOS no headroom (0.14 V at ss and -40 C).
 
-The vco bench's start-up run (this change, schematic) gives at tt, ss_hot and ff_cold a largest tap error
+The vco bench's start-up run on the first filter (schematic) gives at tt, ss_hot and ff_cold a largest tap error
 of 0.00006, 0.000005 and 0.0002 mV when pre_en falls, and a step of -0.020, -0.016 and -0.027 MHz from the
 bypass's charge as it opens. The taps come within 1 mV 2.24, 2.71 and 1.84 us after pd falls, and at the
 end of the bias wait the top tap is still 1.77, 2.29 and 0.87 V low. The filter's gate is not what holds
@@ -202,3 +202,9 @@ them back: at tt it is within 0.1 mV 1.2 us after pd falls, while the top tap is
 follows with a time constant of about 0.2 us, the resistor string's with its tap and varactor-gate
 capacitors. The first band-search count can therefore see a moving ladder, which the model's lock from
 reset does not include.
+
+With the 100 pF MIM the filter's gate settled 1.2 us after pd falls, and the loop bench's power-up run,
+which ends 0.7 us after pd, left the ladder hundreds of millivolts short. The MIM is now 50 pF, charged by
+the copy inside 0.2 us. Quadrupling the tap capacitors to 2.4 pF took the ladder path from 0.46 to 0.37 ps
+at tt (model bench by hand, estimate) but slowed the ladder's own settling to 4.3 us after pd, so they
+stayed at 0.6 pF.
