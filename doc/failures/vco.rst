@@ -203,8 +203,8 @@ follows with a time constant of about 0.2 us, the resistor string's with its tap
 capacitors. The first band-search count can therefore see a moving ladder, which the model's lock from
 reset does not include.
 
-With the 100 pF MIM the filter's gate settled 1.2 us after pd falls, and the loop bench's power-up run,
-which ends 0.7 us after pd, left the ladder hundreds of millivolts short. The MIM is now 50 pF, charged by
+With the 100 pF MIM the filter's gate settled 1.2 us after pd falls, and 0.7 us after pd, where the loop
+bench's power-up run ended, the top tap was still 1.76 V low (start-up deck by hand at tt). The MIM is now 50 pF, charged by
 the copy inside 0.2 us. Quadrupling the tap capacitors to 2.4 pF took the ladder path from 0.46 to 0.37 ps
-at tt (model bench by hand, estimate) but slowed the ladder's own settling to 4.3 us after pd, so they
+at tt (model bench by hand with the quieter bias block that was later taken out, estimate) but slowed the ladder's own settling to 4.3 us after pd, so they
 stayed at 0.6 pF.
