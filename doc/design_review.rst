@@ -386,9 +386,12 @@ that is still open names what is missing, and its figures will come from CI once
      - The oscillator is pushed mostly through the varactor-bias ladder (-4.64 MHz/uA against
        +0.62 through the tail), whose noise was left out of the estimate.
      - serious
-     - Both pushing paths and the ladder's devices are sources in the estimate. Open: the RC
-       filter on the ladder mirror's gate, with its bypass and precharge while pre_en is high.
-     - Row jitter in CI. The ladder filter: none yet.
+     - Both pushing paths and the ladder's devices are sources in the estimate. The ladder
+       mirror's gate sits behind 10 kOhm and 50 pF, bypassed while pre_en is high, with a x15
+       copy of the oscillator's diode behind the resistor, which charges the MIM and stays on, so
+       the gate holds the same voltage with pre_en high and low. Open: the ladder's own mirror,
+       which the filter cannot reach, and the ladder's settling during band search.
+     - Row ladder_settled (vco bench) and row jitter in CI.
    * - D7
      - The noise decks ran the oscillator at 3.8749 GHz with only the prescaler's input stage as
        load, and the div edge's wander with the modulus history, hidden from the count by its
@@ -516,7 +519,7 @@ that is still open names what is missing, and its figures will come from CI once
      - Measured by the divider bench and counted in the jitter estimate. The output stage is
        DC-coupled and differential, and the spread at the lock point is 4.8, 6.9 and 3.8 ps at tt,
        ss_hot and ff_cold (extracted). Open: at most 4 ps at every corner.
-     - The divider bench's delay figure and row jitter in CI. The 4 ps row: none yet.
+     - Row divider_delay_spread (the model bench's lock-point run) and row jitter in CI.
    * - Q1
      - If the pump's charge slope drifts from its DC current (0.85 of it at tt, 1.23 at ss_hot),
        one pump table cannot hold the bandwidth: 1.75 MHz at tt gives 2.47 MHz at ss_hot. A table
@@ -529,9 +532,9 @@ that is still open names what is missing, and its figures will come from CI once
      - A divider delay tied to the modulus history folds the MASH noise into the loop's band: 10
        ps tied to s = 3 costs 0.44 ps at 1.8 MHz.
      - serious
-     - Open, as D23: the delay's spread at most 4 ps, with a retimer at the oscillator's rate only
-       if the core and counters leave more.
-     - None yet. The divider bench row at every corner and the jitter row are to come.
+     - Partly fixed, as D23: the output stage is DC-coupled. Open: the spread at most 4 ps at every
+       corner, with a retimer at the oscillator's rate if the core and counters leave more.
+     - Row divider_delay_spread and row jitter in CI.
    * - Q3
      - A settling run that acquires, settles and steps again would grow from 2.0 to 7.7 us and
        cost 23 to 68 CPU minutes more a corner, past CI's limit.
