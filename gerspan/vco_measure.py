@@ -16,14 +16,20 @@ def _clean(name, values):
     return values
 
 
-def rising_crossings(time, signal):
-    """Times where signal crosses zero upwards, linearly interpolated between samples."""
+def _trace(time, signal):
+    """time and signal as clean arrays of one length, time strictly increasing."""
     time = _clean("time", time)
     signal = _clean("signal", signal)
     if time.size != signal.size:
         raise MeasurementError(f"time has {time.size} samples, signal {signal.size}")
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time is not strictly increasing")
+    return time, signal
+
+
+def rising_crossings(time, signal):
+    """Times where signal crosses zero upwards, linearly interpolated between samples."""
+    time, signal = _trace(time, signal)
     below = signal[:-1] < 0
     above = signal[1:] >= 0
     index = np.nonzero(below & above)[0]
@@ -214,12 +220,7 @@ def failed_transients(text):
 
 def falling_edge(time, signal, level, after):
     """Time at which signal first falls through level after `after`, linearly interpolated."""
-    time = _clean("time", time)
-    signal = _clean("signal", signal)
-    if time.size != signal.size:
-        raise MeasurementError(f"time has {time.size} samples, signal {signal.size}")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time is not strictly increasing")
+    time, signal = _trace(time, signal)
     index = np.nonzero((signal[:-1] >= level) & (signal[1:] < level) & (time[1:] > after))[0]
     if index.size == 0:
         raise MeasurementError(f"no falling edge through {level:g} after {after:g} s")
