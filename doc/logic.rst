@@ -50,8 +50,8 @@ Ports
    * - pre_en, tap[2:0]
      - out
      - Pump preset. With pre_en high the pump holds vtune at tap (0.63 to 1.77 V, tap 3 at 1.2 V).
-       pre_en high also bypasses the filter on the oscillator's varactor-bias ladder, so the ladder is
-       settled before band search
+       pre_en high also bypasses the filter on the oscillator's varactor-bias ladder, so the filter is
+       charged before acquisition
    * - icp[3:0]
      - out
      - Pump current code, from the ICP table entry of the present tap
