@@ -144,18 +144,27 @@ The loop now stands above the aim at the CI corners, because the description's K
 higher than the old band table's (75 MHz/V), and at ss_hot the pump's slope adds 10% more. Setting the ICP
 table for the aim and mending the pump's slope at ss_hot belong to the pump's work across corners.
 
-The jitter estimate by source against the budget of the revised plan, from the CI of 7044c46, in which the
-oscillator's noise runs carry the whole prescaler and the output buffer as the tank's load:
+The jitter estimate by source against the budget of the revised plan, from the CI of af14b92, with the
+prescaler's output stage DC-coupled and the ladder mirror's gate filtered (estimate; the CI of 7044c46
+before both in brackets):
 
 | Source (ps rms, estimate) | Budget at 1.8 MHz | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| MASH 1-1, with the divider's delay by modulus history | 0.90 (MASH); the delay is in the divider's 0.25 | 1.56 | 1.87 | 1.50 |
-| VCO with its bias and ladder | 0.55 | 1.01 | 1.19 | 0.95 |
-| Pump, bias and bleed | 0.30 | 0.29 | 0.29 | 0.26 |
-| Divider and PFD edges | 0.25 with the delay | 0.11 | 0.20 | 0.08 |
-| Filter resistors | 0.10 | 0.05 | 0.06 | 0.04 |
-| Total, root-sum-square | 1.13 | 1.89 | 2.24 | 1.79 |
+| MASH 1-1, with the divider's delay by modulus history | 0.90 (MASH); the delay is in the divider's 0.25 | 1.01 (1.56) | 1.06 (1.87) | 1.08 (1.50) |
+| VCO with its bias and ladder | 0.55 | 0.73 (1.01) | 0.87 (1.19) | 0.69 (0.95) |
+| of which the ladder path |  | 0.68 (0.98) | 0.78 (1.13) | 0.67 (0.94) |
+| Pump, bias and bleed | 0.30 | 0.29 (0.29) | 0.29 (0.29) | 0.26 (0.26) |
+| Divider and PFD edges | 0.25 with the delay | 0.11 (0.11) | 0.20 (0.20) | 0.08 (0.08) |
+| Filter resistors | 0.10 | 0.05 (0.05) | 0.06 (0.06) | 0.04 (0.04) |
+| Total, root-sum-square | 1.13 | 1.28 (1.89) | 1.41 (2.24) | 1.31 (1.79) |
+| Bandwidth (MHz) | 1.8 | 2.01 | 2.18 | 1.98 |
 
+The jitter row (1.5 ps) is met at the three corners, and the stretch row (1.2 ps) is not. The MASH term
+stands near 1 ps because the bandwidth lies at 2.0 to 2.2 MHz, above the aim of 1.65 to 1.95 MHz that
+the one ICP table is to set with the pump's work across corners, and the divider's delay still spreads
+4.8 and 6.9 ps at tt and ss_hot. The ladder path is the rest of the VCO term: the filter cannot reach
+the ladder's own mirror (Oscillator, coil and output buffer, The ladder's filter), and the quieter bias
+block was taken out again (bias design failures).
 
 Plots (small PNGs). Each names its run and the commit of that run in its title.
 
