@@ -412,19 +412,14 @@ times the closed loop. It is not part of rj_ps. In the oscillator's kicked and p
 loaded by the extracted prescaler, dividing by 8 on its own ramped supply, and by the output buffer, as in
 the vco bench, and the model bench prints that oscillator's frequency at the lock point beside the
 description's (noise_oscillator_ghz, description_lock_ghz). The held and bias decks keep the prescaler's
-input stage alone, because Newton finds no operating point with the whole prescaler powered. The figures
-under Results come from the CI of b194929, before this load; the runs with it are in the jitter
-estimate's design failures. doc/plots/phase_noise_tt.png shows the phase noise by source at tt.
+input stage alone, because Newton finds no operating point with the whole prescaler powered.
+doc/plots/phase_noise_tt.png shows the phase noise by source at tt.
 
 With the sources corrected, the MASH term with the divider's delay and the VCO term through the ladder
-carry most of the estimate (figures under Results). Against the budgets of the revised plan (MASH 0.90 ps,
-VCO with its bias and ladder 0.55 ps, pump 0.30 ps, divider and PFD 0.25 ps, filter 0.10 ps at 1.8 MHz),
-the pump, filter and edges are within theirs, and the divider's delay against the modulus history and the
-ladder path were not. Most of the div edge's tie to s came from the prescaler's AC-coupled output stage,
-which is now DC-coupled (doc/failures/divider.rst): the spread at the lock point fell from 34.5 to 4.8 ps at
-tt and from 42.8 to 6.9 ps at ss_hot (divider bench by hand, extracted prescaler). The ladder mirror's gate
-now has its own filter, bypassed while pre_en is high (Gerspan datasheet, Varactor bias filter), and the
-bias block is quieter. The figures under Results are from before these changes.
+carried most of the estimate. Most of the div edge's tie to s came from the prescaler's AC-coupled output
+stage, which is now DC-coupled (doc/failures/divider.rst), and the ladder mirror's gate now has its own
+filter, bypassed while pre_en is high (Gerspan datasheet, Varactor bias filter). With both, the estimate
+meets the jitter row at the three corners and misses the stretch row (the table by source under Results).
 
 ## Release
 
