@@ -358,3 +358,15 @@ prescaler extracted). model_error_pct came to 17.4%, against 41.8% in the CI of 
 zero crossing at 0.283 us against 0.241 us on transistors, its overshoot 30.6 against 35.5 ps. The
 description took 353 s of wall time beside the run that finds the first divider edge (258 CPU s). The
 settling run keeps the loop's own vtune load, which agrees with the description's within 1.3% at tt.
+
+Power-up with the ladder filter
+-------------------------------
+
+With the ladder mirror's gate filtered and the quieter bias block in place, the loop bench stopped at tt
+on its own check of the power-up run: ib_vco was still rising, 3.22 mV in the last 100 ns before 700 ns
+(`signoff sim` of the loop bench at tt). The quieter bias block was taken out again for another reason
+(bias design failures), but the ladder's filter now follows ib_vco through its copy and the string, so
+the power-up run ends at 1 us. That adds about 0.3 us of the whole loop on transistors to each corner's
+chain. With the filter's MIM at 50 pF and the run at 1 us, every loop row was met at tt, ss_hot and
+ff_cold (`signoff sim` of the loop bench at each corner, by hand, before the CI of af14b92), with
+model_error_pct 2.4, 0.0 and 2.2%.
