@@ -367,6 +367,6 @@ on its own check of the power-up run: ib_vco was still rising, 3.22 mV in the la
 (`signoff sim` of the loop bench at tt). The quieter bias block was taken out again for another reason
 (bias design failures), but the ladder's filter now follows ib_vco through its copy and the string, so
 the power-up run ends at 1 us. That adds about 0.3 us of the whole loop on transistors to each corner's
-chain. With the filter's MIM at 50 pF and the run at 1 us, every loop row was met at tt, ss_hot and
-ff_cold (`signoff sim` of the loop bench at each corner, by hand, before the CI of af14b92), with
-model_error_pct 2.4, 0.0 and 2.2%.
+chain. With the filter's MIM at 50 pF and the run at 1 us, every loop row was met at ss_hot and ff_cold
+(`signoff sim` of the loop bench by hand, model_error_pct 0.0 and 2.2%), as at tt in an earlier run with
+the 100 pF MIM and the quieter bias block (2.4%).
