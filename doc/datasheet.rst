@@ -238,36 +238,36 @@ its devices are silent in a transient.
      - Run
    * - Loop bandwidth (MHz)
      - Closed-loop -3 dB of the jitter transfer, pump code 6, the pump's charge slope near lock as its gain
-     - 2.05 (tt, ff_cold)
-     - 2.05
+     - 1.98 (ff_cold)
+     - 2.01
      - 2.18 (ss_hot)
      - 1.6 to 2.4
      - met
-     - CI of b194929, extracted prescaler, model bench (model)
+     - CI of a444d95, extracted prescaler, model bench (model)
    * - Phase margin (deg)
      - Open loop, with the PFD's sampling delay and the measured vtune load
-     - 54.0 (ss_hot)
-     - 58.2
-     - 61.1 (ff_cold)
+     - 53.9 (ss_hot)
+     - 58.6
+     - 61.5 (ff_cold)
      - at least 55
      - not met
-     - CI of b194929, extracted prescaler, model bench (model)
+     - CI of a444d95, extracted prescaler, model bench (model)
    * - Random jitter (ps rms), estimate
      - 10 kHz to 100 MHz, spread on with its profile removed, the divider's delay by modulus history counted, reference apart
-     - 1.79 (ff_cold)
-     - 1.89
-     - 2.24 (ss_hot)
+     - 1.28 (tt)
+     - 1.28
+     - 1.41 (ss_hot)
      - at most 1.5 (stretch 1.2)
-     - not met
-     - CI of 7044c46, extracted prescaler, model bench (model)
+     - met, stretch not met
+     - CI of a444d95, extracted prescaler, model bench (model)
    * - Reference spur (dBc)
      - PFD, pump and filter at the lock point, with the measured oscillator gain
      - -52.5 (ss_hot)
-     - -52.3
-     - -50.0 (ff_cold)
+     - -52.4
+     - -50.3 (ff_cold)
      - at most -40 (stretch -45)
      - met, stretch met
-     - CI of b194929, extracted prescaler, pump bench (schematic)
+     - CI of a444d95, extracted prescaler, pump bench (schematic)
    * - Peak down-spread deviation (%)
      - Reset value of SPREAD at N = 25.6, output frequency in 64-cycle means
      - 0.5003 (tt, ss_hot, ff_cold)
@@ -275,7 +275,7 @@ its devices are silent in a transient.
      - 0.5003 (tt, ss_hot, ff_cold)
      - 0.45 to 0.55
      - met
-     - CI of b194929, extracted prescaler, model bench (model), RTL spread
+     - CI of a444d95, extracted prescaler, model bench (model), RTL spread
    * - Lock time from reset (us)
      - From the release of rst_n, band search included, the later of locked and the phase within 100 ps of its settled value
      - 10.1 (tt, ff_cold)
@@ -283,23 +283,23 @@ its devices are silent in a transient.
      - 10.8 (ss_hot)
      - at most 20
      - met
-     - CI of b194929, extracted prescaler, model bench (model), RTL sequencer
+     - CI of a444d95, extracted prescaler, model bench (model), RTL sequencer
    * - Lock error (ps)
      - Largest departure of a 32-cycle mean phase from its settled value over the last 64 of 300 cycles after the release
-     - 7.6 (tt, ff_cold)
-     - 7.6
-     - 8.4 (ss_hot)
+     - 8.0 (tt)
+     - 8.0
+     - 8.7 (ff_cold)
      - at most 25
      - met
-     - CI of b194929, extracted prescaler, loop bench settling run (schematic)
+     - CI of a444d95, extracted prescaler, loop bench settling run (schematic)
    * - Settling time (us)
      - To 25 ps after the release from the preset with the reference moved 0.5 ns
-     - 0.51 (ff_cold)
-     - 0.61
-     - 0.92 (ss_hot)
+     - 0.39 (tt)
+     - 0.39
+     - 1.15 (ff_cold)
      -
      -
-     - CI of b194929, extracted prescaler, loop bench settling run (schematic)
+     - CI of a444d95, extracted prescaler, loop bench settling run (schematic)
    * - Output swing (Vppd)
      - clk_outp and clk_outn into 100 fF a side
      - 0.74 (ss_hot)
@@ -307,7 +307,7 @@ its devices are silent in a transient.
      - 0.92 (ff_cold)
      - at least 0.4
      - met
-     - CI of b194929, extracted prescaler, vco bench (schematic)
+     - CI of a444d95, extracted prescaler, vco bench (schematic)
    * - Bias start-up (us)
      - From the fall of pd, within the sequencer's 0.667 us bias wait
      - 0.165 (ff_cold)
@@ -315,31 +315,31 @@ its devices are silent in a transient.
      - 0.222 (ss_hot)
      - at most 0.667
      - met
-     - CI of b194929, bias bench (schematic)
+     - CI of a444d95, bias bench (schematic)
    * - Current from vdd33 (mA)
      - Eleven reference cycles on transistors started in lock
-     - 13.86 (ss_hot)
-     - 15.70
-     - 17.94 (ff_cold)
+     - 14.44 (ss_hot)
+     - 16.35
+     - 18.68 (ff_cold)
      -
      -
-     - CI of b194929, extracted prescaler, loop bench transistor run (schematic)
+     - CI of a444d95, extracted prescaler, loop bench transistor run (schematic)
    * - Current from vdd (mA)
      - The same run
-     - 0.370 (ss_hot)
-     - 0.381
-     - 0.448 (ff_cold)
+     - 0.533 (ss_hot)
+     - 0.569
+     - 0.658 (ff_cold)
      -
      -
-     - CI of b194929, extracted prescaler, loop bench transistor run (schematic)
+     - CI of a444d95, extracted prescaler, loop bench transistor run (schematic)
    * - Power (mW)
      - Both supplies, eleven reference cycles on transistors started in lock
-     - 43.9 (ss_hot)
-     - 52.3
-     - 62.7 (ff_cold)
+     - 45.9 (ss_hot)
+     - 54.6
+     - 65.6 (ff_cold)
      - at most 90 at tt
      - met
-     - CI of b194929, extracted prescaler, loop bench transistor run (schematic)
+     - CI of a444d95, extracted prescaler, loop bench transistor run (schematic)
 
 The settling run keeps the PFD, the pump with its buffer, the filter and the bias on transistors, with the
 oscillator's description at the lock band and an ideal divider. The pump is released from the preset with
@@ -349,7 +349,7 @@ Icp) holds the locked PFD about 0.5 ns away from zero.
 The oscillator covers the output range at every corner. The table gives the reach of the eight bands and
 the lock point of the search.
 
-.. list-table:: Tuning at each corner (CI of b194929, vco bench, schematic with the extracted prescaler as the tank's load)
+.. list-table:: Tuning at each corner (CI of a444d95, vco bench, schematic with the extracted prescaler as the tank's load)
    :header-rows: 1
    :widths: 40 14 14 14 18
 
@@ -359,42 +359,42 @@ the lock point of the search.
      - ff_cold
      - Limit
    * - Lowest band at vtune 0.5 V (GHz)
-     - 3.531
+     - 3.530
      - 3.377
-     - 3.705
+     - 3.704
      - at most 3.75
    * - Highest band at vtune 1.9 V (GHz)
-     - 4.139
+     - 4.136
      - 3.962
-     - 4.333
+     - 4.327
      - at least 3.90
    * - Smallest overlap of adjacent bands (MHz, share of a step)
-     - 37.4, 63%
-     - 27.3, 47%
-     - 48.2, 79%
+     - 36.1, 60%
+     - 27.5, 47%
+     - 45.2, 74%
      - at least 0 and 40%
    * - Band and vtune for 3.84 GHz
-     - 4, 1.29 V
+     - 4, 1.30 V
      - 6, 1.47 V
-     - 1, 1.47 V
+     - 1, 1.51 V
      -
    * - Kvco at lock (MHz/V), its spread over 0.5 to 1.9 V
-     - 85.5, 6.3%
-     - 84.8, 3.1%
-     - 84.2, 6.4%
+     - 83.7, 4.7%
+     - 85.0, 3.0%
+     - 81.5, 8.2%
      - spread at most 10%
    * - Vtune input capacitance (pF)
-     - 0.70 to 1.51
+     - 0.71 to 1.52
      - 0.60 to 1.41
-     - 0.76 to 1.58
+     - 0.81 to 1.59
      -
    * - Band held from 125 to -40 C and back, vtune's least distance to 0.5 or 1.9 V (V)
-     - 0.56
+     - 0.57
      - 0.43
-     - 0.44
+     - 0.39
      - at least 0
 
-.. list-table:: Random jitter by source in ps rms (estimate, CI of 7044c46, model bench, model)
+.. list-table:: Random jitter by source in ps rms (estimate, CI of a444d95, model bench, model)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -403,9 +403,9 @@ the lock point of the search.
      - ss_hot
      - ff_cold
    * - VCO (ladder path, tail path, tank)
-     - 1.01 (0.98, 0.26, 0.11)
-     - 1.19 (1.13, 0.38, 0.14)
-     - 0.95 (0.94, 0.16, 0.07)
+     - 0.73 (0.68, 0.28, 0.11)
+     - 0.87 (0.78, 0.41, 0.14)
+     - 0.69 (0.67, 0.18, 0.07)
    * - Pump and bias (common with signs, private)
      - 0.29 (0.24, 0.15)
      - 0.29 (0.24, 0.16)
@@ -419,21 +419,23 @@ the lock point of the search.
      - 0.20
      - 0.08
    * - MASH quantization with the divider's delay by modulus history
-     - 1.56
-     - 1.87
-     - 1.50
+     - 1.01
+     - 1.06
+     - 1.08
    * - Total
-     - 1.89
-     - 2.24
-     - 1.79
+     - 1.28
+     - 1.41
+     - 1.31
    * - Reference, assumed crystal, not in the total
      - 0.051
      - 0.053
      - 0.051
 
-The VCO term comes mostly from the bias block's noise pushed through the varactor-bias ladder, and the MASH
-term grows with the div edge's delay against the modulus history, which the prescaler's AC-coupled output
-stage set. That stage is now DC-coupled, and these figures predate it. The pump's sources that every pump current shares are summed with their signs per PFD state.
+The VCO term comes mostly from the varactor-bias ladder: the filter on its mirror's gate removes the bias
+block's noise above about 320 kHz, and the ladder's own mirror is left. The MASH term counts the div edge's
+delay against the modulus history, which the DC-coupled output stage took from 34 to 43 ps down to 3.8 to
+6.9 ps, and it grows with the bandwidth, here 2.0 to 2.2 MHz. The pump's sources that every pump current
+shares are summed with their signs per PFD state.
 The reference is given for an assumed crystal of -90 dBc/Hz at 100 Hz, -120 at 1 kHz, -140 at 10 kHz,
 -150 at 100 kHz and -155 from 1 MHz, and is not in the total.
 
@@ -456,7 +458,7 @@ bias of the locked loop and the loop sees no frequency step when pre_en falls. T
 from zero supplies with the shortest sequence (bias wait, three band-search counts and the preset, pre_en
 falling 5.987 us after pd) and with the tank held still.
 
-.. list-table:: Ladder through start-up (this change, vco bench, schematic)
+.. list-table:: Ladder through start-up (CI of a444d95, vco bench, schematic)
    :header-rows: 1
    :widths: 40 14 14 14 18
 
@@ -471,29 +473,29 @@ falling 5.987 us after pd) and with the tank held still.
      - 0.0002
      - at most 1
    * - Largest tap error at the end of the bias wait (mV)
-     - -1771
-     - -2295
-     - -874
+     - -819
+     - -1415
+     - -400
      -
    * - Time after pd falls for every tap to stay within 1 mV (us)
-     - 2.24
-     - 2.71
-     - 1.84
+     - 2.05
+     - 2.44
+     - 1.70
      -
    * - Largest tap change after pre_en falls (mV)
-     - +0.51
-     - +0.34
-     - +0.70
+     - +0.83
+     - +0.57
+     - +1.14
      -
    * - Oscillator against the top tap at the lock band and 1.2 V (MHz/V)
-     - -39.7
+     - -39.9
      - -47.8
-     - -38.1
+     - -37.8
      -
    * - Frequency step when pre_en falls (MHz)
-     - -0.020
-     - -0.016
+     - -0.033
      - -0.027
+     - -0.043
      -
 
 The taps follow the filter's gate with a time constant of about 0.2 us, the resistor string's with its tap
@@ -738,20 +740,16 @@ fails CI instead.
    * - Item
      - Best figure and reason
      - Status
-   * - Random jitter
-     - 1.68, 1.79 and 1.51 ps at tt, ss_hot and ff_cold against 1.5 ps (CI of 00ada7a, model), 1.44, 1.59
-       and 1.34 ps in the CI of d3b4bcd. The VCO and pump terms are over their budgets, and the estimate's
-       own faults are listed under the jitter table above. The varactor ladder's filter is built (Varactor
-       bias filter above) and took the ladder path from 0.98 to 0.56 ps at tt (signoff sim of the model
-       bench at tt, this change, estimate), where the ladder's own mirror now carries most of it. The
-       prescaler's output stage, which tied the div edge to the modulus history, is now DC-coupled.
-     - not met, attempt 2 of 3
-   * - Model against transistors
-     - 41.8, 590.3 and 111.2% at tt, ss_hot and ff_cold against 20% (CI of 00ada7a, model and schematic),
-       17.9, 36.0 and 45.4% in the CI of d3b4bcd. In that run the model's oscillator gain at ss_hot was
-       77 MHz/V against the settling run's 91 MHz/V. The review of the drawn prescaler and the flow traced
-       the misses to the model and the settling run starting from different states and to two different
-       oscillator fits.
+   * - Random jitter, stretch row
+     - 1.28, 1.41 and 1.31 ps at tt, ss_hot and ff_cold against the stretch row's 1.2 ps (CI of a444d95,
+       model bench, estimate), which meets the jitter row of 1.5 ps. The MASH term stands near 1 ps with the
+       bandwidth at 2.0 to 2.2 MHz and the divider's delay spreading 4.8 and 6.9 ps at tt and ss_hot, and
+       the ladder's own mirror carries most of the VCO term (jitter table above).
+     - stretch not met, attempt 3 of 3
+   * - Div edge's delay against the modulus history
+     - 4.83, 6.86 and 3.78 ps at tt, ss_hot and ff_cold at the lock point against 4 ps (CI of a444d95, model
+       bench, extracted prescaler), with the output stage DC-coupled. What is left comes from Q4's waveform
+       after a divide-by-9 cycle and from the counters' load on pout.
      - not met, attempt 1 of 3
    * - Count and sign on transistors at every corner
      - The CI of 991b34e counted 3 of 10 divider periods wrong at ss_hot and the CI of 1c15166 1 of 10 at

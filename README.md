@@ -24,101 +24,82 @@ the open rows.
 
 ## Results
 
-Unless a row says otherwise, the figures come from the clean-clone CI run of commit b194929, in which every
-bench simulates the prescaler extracted from its layout and every other block on its schematic
-(transistors with junction areas and estimated wire loads). The model rows come from the model bench,
-whose model takes its parameters from block runs at the same corner. The prescaler-alone and layout rows
-come from the CI run of 991b34e, and `signoff run --release signoff/prescaler.toml` on c89ea3f gave the
-same verdict. tt is 1.2 V and 3.3 V at 27 C, ss_hot is ss at 1.14 V and 3.135 V, 125 C with wcs passives
-and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with bcs passives and HBTs.
+Unless a row says otherwise, the figures come from the clean-clone CI run of commit a444d95 (empty HOME,
+eight cores, nothing beside it), in which every bench simulates the prescaler extracted from its layout and
+every other block on its schematic (transistors with junction areas and estimated wire loads). The model
+rows come from the model bench, whose model takes its parameters from block runs at the same corner. The
+prescaler-alone and layout rows come from the CI run of 991b34e, and `signoff run --release
+signoff/prescaler.toml` on c89ea3f gave the same verdict. tt is 1.2 V and 3.3 V at 27 C, ss_hot is ss at
+1.14 V and 3.135 V, 125 C with wcs passives and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with
+bcs passives and HBTs.
 
-In that run signoff's spec check gave 38 of 46 items passed and ended `SIGNOFF FAIL`, so the run did not
-pass. The failed items were phase_margin at ss_hot (53.99 deg) and jitter, both in signoff/pending, and the
-flow bench, which had not finished after its 60-minute time-out under that run's load, so its rows
-(flow_routed, hold_slow, hold_fast, flow_derate, setup_slow, setup_fast) had no value. The fault r1_decimal
-could not be counted as caught, because its row phase_margin already fails at ss_hot without it. The
-prescaler's own configuration ended `SIGNOFF PASS`. The run took 153 minutes on eight cores, with `make
-loop` on a clean clone beside it for its first 31 minutes and a signoff sim of the model bench beside it
-later: over both the 60 minutes CI must keep to and the 120-minute limit. The CI of 1c1c056 after it, with
-nothing beside it, was stopped at the 120-minute limit. The commits after that cap the ngspice runs of all
-benches at one a core (doc/ci.rst, The machine's slots), run the divider bench's lock-point table only on
-request (the model bench measures the same table in CI), run the model bench's divider runs beside its
-noise runs, and let the loop bench take its own oscillator description and no band table for its block
-measurements.
-
-The clean-clone CI of 7044c46 (empty HOME, eight cores, nothing beside it) ended `SIGNOFF OPEN` and took
-67 minutes 49 seconds: within the 120-minute limit but over the 60 minutes that CI must keep to. Its spec check passed 42 of 46 items, and the four that failed (phase_margin at ss_hot,
-jitter, setup_slow, setup_fast) are pending. Of the faults, r1_decimal could not be counted, because its
-row fails without it. The rows that name the CI of 7044c46 hold its figures: the flow's,
-which finished this time (27.7 minutes), and the jitter estimate's, whose oscillator noise runs now carry
-the whole prescaler and the output buffer. The other rows keep the figures of the CI of b194929 and were
-not compared one by one with the later run.
-
-The clean-clone CI of 7ec4760 (empty HOME, eight cores, nothing beside it), after the cuts of its run
-time (doc/ci.rst), ended `SIGNOFF OPEN` after 52 minutes 6 seconds, within the 60 minutes. Its spec check
-again passed 42 of 46 items with the same four failing and pending, and the fault r1_decimal again could
-not be counted. Its values of the rows named CI of 7044c46 below (jitter, by source, flow) and of the
-bandwidth, phase margin, deviation, lock time, lock error, count, sign, power and model agreement rows
-were read against the table below and are the same at its digits; the rest of its values were
-not compared one by one.
+In that run signoff's spec check passed 44 of 48 items (2,390 s). The four that failed are pending:
+phase_margin at ss_hot (53.94 deg), divider_delay_spread at tt and ss_hot (4.83 and 6.86 ps against 4),
+setup_slow and setup_fast. The jitter row is met at the three corners and its stretch row is not. The
+verdict and the run's wall time are under Cost of a run. The CI of af14b92 before it, with the same
+circuits, ended its spec check `FAIL` only because signoff/pending still held the jitter row, and was
+stopped in its fault phase. Earlier runs are in doc/ci.rst.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest band at 0.5 V (GHz) | at most 3.75 | 3.531 | 3.377 | 3.705 | vco bench |
-| Highest band at 1.9 V (GHz) | at least 3.90 | 4.139 | 3.962 | 4.333 | vco bench |
-| Smallest band overlap (MHz, % of a step) | at least 0, and 40% | 37.4, 63 | 27.3, 47 | 48.2, 79 | vco bench |
-| Lock band and vtune for 3.84 GHz |  | 4, 1.29 V | 6, 1.47 V | 1, 1.47 V | vco bench (the oscillator's description) |
-| Kvco at lock (MHz/V), its spread over 0.5 to 1.9 V | at most 10% | 85.5, 6.3% | 84.8, 3.1% | 84.2, 6.4% | vco bench |
-| Vtune input capacitance (pF) |  | 0.70 to 1.51 | 0.60 to 1.41 | 0.76 to 1.58 | vco bench |
-| Band held from 125 to -40 C and back: vtune's least distance to 0.5 or 1.9 V (V) | at least 0 | 0.56 | 0.43 | 0.44 | vco bench |
-| Varactor peak across two terminals (V) | at most 3.63 | 3.23 | 3.17 | 3.32 | vco bench |
-| HBT base-collector forward peak (V) | at most 0.4 | 0.14 | 0.07 | 0.24 | vco bench |
+| Lowest band at 0.5 V (GHz) | at most 3.75 | 3.530 | 3.377 | 3.704 | vco bench |
+| Highest band at 1.9 V (GHz) | at least 3.90 | 4.136 | 3.962 | 4.327 | vco bench |
+| Smallest band overlap (MHz, % of a step) | at least 0, and 40% | 36.1, 60 | 27.5, 47 | 45.2, 74 | vco bench |
+| Lock band and vtune for 3.84 GHz |  | 4, 1.30 V | 6, 1.47 V | 1, 1.51 V | vco bench (the oscillator's description) |
+| Kvco at lock (MHz/V), its spread over 0.5 to 1.9 V | at most 10% | 83.7, 4.7% | 85.0, 3.0% | 81.5, 8.2% | vco bench |
+| Vtune input capacitance (pF) |  | 0.71 to 1.52 | 0.60 to 1.41 | 0.81 to 1.59 | vco bench |
+| Band held from 125 to -40 C and back: vtune's least distance to 0.5 or 1.9 V (V) | at least 0 | 0.57 | 0.43 | 0.39 | vco bench |
+| Varactor peak across two terminals (V) | at most 3.63 | 3.27 | 3.17 | 3.39 | vco bench |
+| HBT base-collector forward peak (V) | at most 0.4 | 0.14 | 0.07 | 0.23 | vco bench |
 | Output buffer swing into 100 fF a side (Vppd) | at least 0.4 | 0.84 | 0.74 | 0.92 | vco bench |
-| Tank swing at band 0, vtune 1.9 V, Q = 10 coil (mV a side) |  | 212 | 160 | 260 | divider bench |
+| Ladder's largest tap error when pre_en falls after the shortest start-up (mV) | at most 1 | 0.0001 | 0.0000 | 0.0002 | vco bench, start-up run |
+| Ladder: top tap's error at the end of the bias wait (mV), time to stay within 1 mV after pd (us) |  | -819, 2.05 | -1415, 2.44 | -400, 1.70 | vco bench, start-up run |
+| Frequency step when the ladder's bypass opens (MHz) |  | -0.033 | -0.027 | -0.043 | vco bench, start-up run |
+| Tank swing at band 0, vtune 1.9 V, Q = 10 coil (mV a side) |  | 211 | 160 | 260 | divider bench |
 | Divider errors at 4.4 GHz on that swing, s changing every period | 0 | 0 | 0 | 0 | divider bench |
 | Divider errors in the 5 mismatch samples at tt | 0 | 0, 0, 0, 0, 0 |  |  | divider bench |
-| Modulus gate swing against the divide-by-2 latch (%) | at least 80 | 107.6 | 110.2 | 108.0 | divider bench |
-| Div edge's delay over modulus histories, peak to peak, at 4.4 GHz and at the lock point (ps), with the prescaler's output stage DC-coupled (33.2, 34.5 at tt, 41.1, 42.8 at ss_hot and 24.7, 25.6 at ff_cold with the AC-coupled stage) | at most 4 at the lock point | 4.69, 4.83 | 6.79, 6.86 | 3.75, 3.78 | divider bench (extracted prescaler), this change; the lock point by hand |
+| Modulus gate swing against the divide-by-2 latch (%) | at least 80 | 101.5 | 104.2 | 101.6 | divider bench |
+| Div edge's delay over modulus histories, peak to peak, at 4.4 GHz and at the lock point (ps) | at most 4 at the lock point | 4.69, 4.83 | 6.79, 6.86 | 3.75, 3.78 | divider bench (4.4 GHz) and model bench (lock point), extracted prescaler |
 | Prescaler alone at 4.4 GHz on 160 mV a side, mc changing every cycle: wrong periods | 0 | 0 of 50 | 0 of 49 | 0 of 51 | prescaler bench (extracted layout), CI of 991b34e |
 | mc at the gating pair ahead of Q4 opening the gate, prescaler alone (ps) | | 326 | 77 | 499 | prescaler bench (extracted layout), CI of 991b34e |
 | Prescaler DRC errors, LVS | 0, match | 0, match (145 devices, 8 ports) | | | signoff/prescaler.toml (layout), CI of 991b34e |
 | Divider errors over 6 periods (the modulus-slip fault's run) | 0 | 0 | 0 | 0 | divider_short bench |
 | Icp R1 at the default code (V) |  | 2.668 | 2.684 | 2.674 | bias bench |
 | Bias start-up after pd falls (us) | at most 0.667 | 0.167 | 0.222 | 0.165 | bias bench |
-| Bias output noise of ib_vco and ib_cp at 1 MHz, into a 4u/1u diode (pA/sqrt(Hz)) |  | 6.54 | 7.03 | 6.00 | bias bench, signoff sim at ccb83fc (schematic) |
+| Bias output noise of ib_vco at 1 MHz, into a 4u/1u diode (pA/sqrt(Hz)) |  | 6.54 | 7.03 | 6.00 | bias bench |
 | Pump UP and DN mismatch (%) | at most 5 | 0.50 | 0.77 | 0.64 | cp bench |
-| Reference spur (dBc) | at most -40 (stretch -45) | -52.3 | -52.5 | -50.0 | pump bench |
-| Smallest UP lead in lock over the modulator's extremes (ps) | at least 50 | 275 | 228 | 338 | pump bench |
-| Late margin over the largest locked lead (ps) | at least 50 | 349 | 517 | 159 | pump bench |
+| Reference spur (dBc) | at most -40 (stretch -45) | -52.4 | -52.5 | -50.3 | pump bench |
+| Smallest UP lead in lock over the modulator's extremes (ps) | at least 50 | 277 | 228 | 338 | pump bench |
+| Late margin over the largest locked lead (ps) | at least 50 | 348 | 517 | 159 | pump bench |
 | Late cases missed (both signs, slips both ways) | 0 | 0 | 0 | 0 | pump bench |
-| Kvco at the lock point: band table, the oscillator's description (MHz/V) |  | 84.6, 85.5 | 84.9, 84.8 | 80.8, 84.2 | model bench |
-| Pump charge slope near lock, DC UP current (uA), their ratio |  | 255, 256, 0.998 | 254, 231, 1.103 | 285, 287, 0.994 | model bench (PFD into the pump, schematic) |
-| Bandwidth, closed-loop -3 dB (MHz) | 1.6 to 2.4 | 2.05 | 2.18 | 2.05 | model bench (model, charge slope) |
-| Phase margin (deg) | at least 55 | 58.2 | 54.0 | 61.1 | model bench (model, charge slope) |
-| Bandwidth and phase margin from the DC current (MHz, deg) |  | 2.06, 58.2 | 2.01, 55.8 | 2.06, 61.0 | model bench (model) |
+| Kvco at the lock point: band table, the oscillator's description (MHz/V) |  | 83.6, 83.7 | 85.1, 85.0 | 77.8, 81.5 | model bench |
+| Pump charge slope near lock, DC UP current (uA), their ratio |  | 255, 256, 0.998 | 254, 231, 1.103 | 285, 287, 0.993 | model bench (PFD into the pump, schematic) |
+| Bandwidth, closed-loop -3 dB (MHz) | 1.6 to 2.4 | 2.01 | 2.18 | 1.98 | model bench (model, charge slope) |
+| Phase margin (deg) | at least 55 | 58.6 | 53.9 | 61.5 | model bench (model, charge slope) |
+| Bandwidth and phase margin from the DC current (MHz, deg) |  | 2.02, 58.5 | 2.01, 55.7 | 2.00, 61.4 | model bench (model) |
 | Peak down-spread deviation (%) | 0.45 to 0.55 | 0.5003 | 0.5003 | 0.5003 | model bench (model), RTL spread |
 | Lock from reset, band search included (us) | at most 20 | 10.08 | 10.80 | 10.08 | model bench (model), RTL sequencer |
-| Random jitter 10 kHz to 100 MHz (ps), estimate | at most 1.5 (stretch 1.2) | 1.89 | 2.24 | 1.79 | model bench (model), CI of 7044c46 |
-| Jitter by source: VCO, pump and bias, filter, divider and PFD, MASH with the divider's delay (ps), estimate |  | 1.01, 0.29, 0.05, 0.11, 1.56 | 1.19, 0.29, 0.06, 0.20, 1.87 | 0.95, 0.26, 0.04, 0.08, 1.50 | model bench (model), CI of 7044c46 |
-| VCO term by path: ladder, tail, tank (ps); pump term: common, private (ps), estimate |  | 0.98, 0.26, 0.11; 0.24, 0.15 | 1.13, 0.38, 0.14; 0.24, 0.16 | 0.94, 0.16, 0.07; 0.22, 0.13 | model bench (model), CI of 7044c46 |
-| Reference, assumed crystal, not in the total (ps), estimate |  | 0.051 | 0.053 | 0.051 | model bench (model), CI of 7044c46 |
-| Lock error over the last 64 cycles (ps) | at most 25 | 7.6 | 8.4 | 7.6 | loop bench, settling run |
-| Step at the first divider edge after the release, from the settled value (ps); start offset (MHz) |  | 339, +2.28 | 362, +3.72 | 268, +8.54 | loop bench, settling run |
-| Settling time to 25 ps after the release (us) |  | 0.61 | 0.92 | 0.51 | loop bench, settling run |
-| Drift of the settled phase over the last 64 cycles (ps/us) |  | -0.4 | -17.2 | 0.2 | loop bench, settling run |
-| Kvco at lock: preset trials' tap slope, the oscillator's description (MHz/V) |  | 93.8, 85.5 | 89.9, 84.8 | 93.1, 84.2 | loop bench |
+| Random jitter 10 kHz to 100 MHz (ps), estimate | at most 1.5 (stretch 1.2) | 1.28 | 1.41 | 1.31 | model bench (model) |
+| Jitter by source: VCO, pump and bias, filter, divider and PFD, MASH with the divider's delay (ps), estimate |  | 0.73, 0.29, 0.05, 0.11, 1.01 | 0.87, 0.29, 0.06, 0.20, 1.06 | 0.69, 0.26, 0.04, 0.08, 1.08 | model bench (model) |
+| VCO term by path: ladder, tail, tank (ps); pump term: common, private (ps), estimate |  | 0.68, 0.28, 0.11; 0.24, 0.15 | 0.78, 0.41, 0.14; 0.24, 0.16 | 0.67, 0.18, 0.07; 0.22, 0.13 | model bench (model) |
+| Reference, assumed crystal, not in the total (ps), estimate |  | 0.051 | 0.053 | 0.051 | model bench (model) |
+| Lock error over the last 64 cycles (ps) | at most 25 | 8.0 | 8.3 | 8.7 | loop bench, settling run |
+| Step at the first divider edge after the release, from the settled value (ps); start offset (MHz) |  | 333, +0.76 | 363, +3.94 | 262, +4.94 | loop bench, settling run |
+| Settling time to 25 ps after the release (us) |  | 0.39 | 0.89 | 1.15 | loop bench, settling run |
+| Drift of the settled phase over the last 64 cycles (ps/us) |  | -10.9 | -14.4 | -18.9 | loop bench, settling run |
+| Kvco at lock: preset trials' tap slope, the oscillator's description (MHz/V) |  | 93.8, 83.7 | 89.4, 85.0 | 89.1, 81.5 | loop bench |
 | Divider count errors, 10 periods on transistors | 0 | 0 | 0 | 0 | loop bench, transistor run |
 | Wrong-sign cycles, 11 cycles on transistors started in lock | 0 | 0 | 0 | 0 | loop bench, transistor run |
-| Power from both supplies in lock (mW) | at most 90 | 52.3 | 43.9 | 62.7 | loop bench, transistor run |
-| Current from vdd33 and from vdd in lock (mA) |  | 15.70, 0.381 | 13.86, 0.370 | 17.94, 0.448 | loop bench, transistor run |
-| Model against the settling run (%) | at most 20 | 14.9 | 1.6 | 12.7 | loop bench (model and schematic) |
-| Largest difference of the two responses over the record, of the initial error (%) |  | 3.0 | 3.8 | 1.6 | loop bench (model and schematic) |
+| Power from both supplies in lock (mW) | at most 90 | 54.6 | 45.9 | 65.6 | loop bench, transistor run |
+| Current from vdd33 and from vdd in lock (mA) |  | 16.35, 0.569 | 14.44, 0.533 | 18.68, 0.658 | loop bench, transistor run |
+| Model against the settling run (%) | at most 20 | 0.0 | 0.0 | 2.2 | loop bench (model and schematic) |
+| Largest difference of the two responses over the record, of the initial error (%) |  | 3.0 | 3.8 | 0.9 | loop bench (model and schematic) |
 | Failed cases of the logic bench (22 cases) | 0 | 0 |  |  | logic bench, RTL in Icarus around the model and the macro's Verilog view |
 | Unknown outputs after reset | 0 | 0 |  |  | logic bench, reset test in Icarus |
 | Macro view against the model: lock from reset (%), output after lock (ppm) | within 20, within 200 | 0.0, -0.58 |  |  | logic bench, macro_lock (RTL and the Verilog view) |
-| Logic through the kit's flow: routing and DRC violations left | 0 | 0, 0 |  |  | flow bench (routed layout), CI of 7044c46 |
-| Worst setup slack, kit's slow and fast corners, 5% derate (ns) | at least 0 | -9.73, -2.59 |  |  | flow bench (routed layout), CI of 7044c46 |
-| Worst hold slack, kit's slow and fast corners, 5% derate (ns) | at least 0 | 0.29, 0.09 |  |  | flow bench (routed layout), CI of 7044c46 |
+| Logic through the kit's flow: routing and DRC violations left | 0 | 0, 0 |  |  | flow bench (routed layout) |
+| Worst setup slack, kit's slow and fast corners, 5% derate (ns) | at least 0 | -9.73, -2.59 |  |  | flow bench (routed layout) |
+| Worst hold slack, kit's slow and fast corners, 5% derate (ns) | at least 0 | 0.29, 0.09 |  |  | flow bench (routed layout) |
 | Lock error over the last 64 cycles, every block on transistors (ps) | at most 25 | 11.1 | | | make loop-full, before the repairs |
 | Divider count errors, 452 periods on transistors | 0 | 0 | | | make loop-full, before the repairs |
 | Power over the last 64 cycles, every block on transistors (mW) | at most 90 | 49.1 | | | make loop-full, before the repairs |
@@ -144,7 +125,7 @@ The loop now stands above the aim at the CI corners, because the description's K
 higher than the old band table's (75 MHz/V), and at ss_hot the pump's slope adds 10% more. Setting the ICP
 table for the aim and mending the pump's slope at ss_hot belong to the pump's work across corners.
 
-The jitter estimate by source against the budget of the revised plan, from the CI of af14b92, with the
+The jitter estimate by source against the budget of the revised plan, from the CI of a444d95, with the
 prescaler's output stage DC-coupled and the ladder mirror's gate filtered (estimate; the CI of 7044c46
 before both in brackets):
 
