@@ -10,8 +10,9 @@ have finished, and the loop bench is the longest chain. After this main phase, e
 its bench at every corner it has, on a share of the cores. The crossings run outside CI, from their own
 configuration in benches/.
 
-The latest clean-clone run, of commit 7ec4760, took 52 minutes 6 seconds on eight cores (see The CI of
-7ec4760 below), within the 60 minutes that CI must keep to. The run of 7044c46 before it took 67 minutes
+The latest clean-clone run, of commit a444d95, took 50 minutes 7 seconds on eight cores (see The CI of
+a444d95 below), within the 60 minutes that CI must keep to. The run of 7ec4760 took 52 minutes 6 seconds
+and the run of 7044c46 before it 67 minutes
 49 seconds, the run of 00ada7a 47 minutes 42 seconds, and the runs of b194929 and 1c1c056 between them far
 longer. Their steps and CPU were not tallied bench by bench, so the table below is the last one that was,
 and it is older.
@@ -381,3 +382,24 @@ bench at tt and ss_hot side by side (5.5 and 7.2 minutes) and at ff_cold after t
 chain at ff_cold is the next cut: its settling run (568 CPU s) and locked run (645 CPU s) are three
 quarters of it. The row ci_wall_time, pending since the CI of 7044c46, left signoff/pending with this
 run.
+
+The CI of a444d95
+-----------------
+
+The clean-clone run of commit a444d95, with an empty HOME and nothing else on the machine, ended
+``SIGNOFF OPEN`` after 50 minutes 7 seconds: 2,390 s in signoff's spec check and 594 s in the fault
+phase. The prescaler's own configuration ended ``SIGNOFF PASS`` beside them. Against 7ec4760 the
+prescaler's output stage is DC-coupled (more devices and sharper edges in every run that holds the
+extracted prescaler), the oscillator has its ladder filter (seven more PSP devices in every oscillator
+deck, and a start-up run in the vco bench), and the loop bench's power-up run ends at 1 us instead of
+0.7 us. The model bench's ngspice time rose to 1,041, 1,146 and 1,178 CPU s at tt, ss_hot and ff_cold
+(954, 1,029 and 1,148 before). The loop chains took 1,448, 1,104 and 1,534 s, and the chain at ff_cold
+started 14.3 minutes into the spec check and ended it. Each bench's end, in seconds from the start of the
+spec check, from the run folders' times: vco 335, divider 454, pump 926, logic 936, model 1,205, bias
+1,286, cp 1,370, divider_short 1,795, flow 1,900 and loop 2,390.
+
+The CI of af14b92 just before it, on the same circuits, spent 2,792 s in its spec check, with the model
+bench's ngspice time at 1,262, 1,279 and 1,564 CPU s and the loop chains starting at 16 minutes. Its spec
+check failed on a row of signoff/pending under which nothing failed (the jitter row, met at the three
+corners), and the run was stopped in its fault phase, so it gave no wall time.
+

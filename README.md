@@ -413,15 +413,17 @@ fault r1_decimal. None of them has three recorded attempts yet, so none can stan
 
 ## Cost of a run
 
-The clean-clone CI run of 7ec4760 took 52 minutes 6 seconds on eight cores (spec check 2,470 s, fault
-phase 636 s), within the 60 minutes CI must keep to; the run of 7044c46 before the cuts took 67 minutes 49
-seconds. Every ngspice run of every bench takes one of as many slots as the machine has cores, so the
-benches no longer slow each other down by running more simulators than cores. The model bench runs its
-pump, divider and noise runs side by side from the lock point, the loop bench runs the band search's next
-trials ahead, and the flow routes on four threads. The loop chain at ff_cold (28 minutes from 12.8
-minutes into the spec check) ends the spec check. doc/ci.rst gives CI's wall time in each recorded run,
-where each bench's time went in the runs of 7044c46 and 7ec4760, and the runs, steps and CPU of each bench
-from the older CI of d3b4bcd, the last one tallied bench by bench.
+The clean-clone CI run of a444d95 (empty HOME, eight cores, nothing beside it) ended `SIGNOFF OPEN` after
+50 minutes 7 seconds (spec check 2,390 s, fault phase 594 s), within the 60 minutes CI must keep to, and
+the prescaler's own configuration ended `SIGNOFF PASS` beside it. Every ngspice run of every bench takes
+one of as many slots as the machine has cores, so the benches do not slow each other down by running more
+simulators than cores. The model bench runs its pump, divider and noise runs side by side from the lock
+point, the loop bench runs the band search's next trials ahead, and the flow routes on four threads. The
+loop chain at ff_cold (26 minutes from 14.3 minutes into the spec check) ends the spec check. The CI of
+af14b92 before it, on the same circuits, spent 2,792 s in its spec check, so the spec check's length moves
+by several minutes between runs of the same work. doc/ci.rst gives CI's wall time in each recorded run,
+where each bench's time went in the runs of 7044c46, 7ec4760 and a444d95, and the runs, steps and CPU of
+each bench from the older CI of d3b4bcd, the last one tallied bench by bench.
 
 ## Running it
 
