@@ -324,6 +324,9 @@ ss_hot   band 6, 1.498 V  6.86 ps             6.79 ps
 ff_cold  band 1, 1.486 V  3.78 ps             3.75 ps
 =======  ===============  ==================  ==========
 
+The CI of a444d95 printed the same spreads, 4.83, 6.86 and 3.78 ps at the lock point (model bench, row
+divider_delay_spread) and 4.69, 6.79 and 3.75 ps at 4.4 GHz (divider bench), all on the extracted prescaler.
+
 The lock-point delays at ss_hot, in ps from the mean of the histories:
 
 ==========  =======  =======  =======  =======
