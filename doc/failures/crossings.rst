@@ -121,7 +121,7 @@ The model bench gave rj_ps 1.71 ps at ss_bcs and 1.69 ps at ff_wcs against 1.5 p
 to the MASH twin's phase, the runs at 82dd1f8 give 2.42 ps at ss_bcs (MASH 2.18, VCO 1.01 ps) and 1.68
 ps at ff_wcs (MASH 1.23, VCO 1.09 ps). This is the open jitter row of the CI corners, seen again at the
 crossings. With the prescaler's output stage DC-coupled and the ladder mirror's gate filtered, the same
-runs at c0702df give 1.32 ps at ss_bcs (MASH 1.05 with the divider's delay spreading 6.28 ps, VCO 0.73 ps)
+runs at c5e4c46 give 1.32 ps at ss_bcs (MASH 1.05 with the divider's delay spreading 6.28 ps, VCO 0.73 ps)
 and 1.29 ps at ff_wcs (MASH 0.98, VCO 0.77 ps), and the phase margin at ff_wcs is 55.14 degrees. Status:
 met for the jitter row of 1.5 ps and the phase margin; the stretch row of 1.2 ps stays open with the CI
 corners (``jitter_stretch_corners``).

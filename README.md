@@ -118,8 +118,8 @@ of 1.65 to 1.95 MHz with 57 degrees (the specification's rows are 1.6 to 2.4 MHz
 | tt | 83.7 | 255, 256 | 2.01 | 58.6 | no | model bench, CI of a444d95 |
 | ss_hot | 85.0 | 254, 231 | 2.18 | 53.9 | no | model bench, CI of a444d95 |
 | ff_cold | 81.5 | 285, 287 | 1.98 | 61.5 | no | model bench, CI of a444d95 |
-| ss_bcs | 77.6 | 289, 288 | 1.93 | 62.1 | yes | model bench, signoff sim of benches/crossings.toml at c0702df |
-| ff_wcs | 89.0 | 231, 231 | 2.06 | 55.1 | no | model bench, signoff sim of benches/crossings.toml at c0702df |
+| ss_bcs | 77.6 | 289, 288 | 1.93 | 62.1 | yes | model bench, signoff sim of benches/crossings.toml at c5e4c46 |
+| ff_wcs | 89.0 | 231, 231 | 2.06 | 55.1 | no | model bench, signoff sim of benches/crossings.toml at c5e4c46 |
 
 The loop now stands above the aim at the CI corners, because the description's Kvco (82 to 85 MHz/V) is
 higher than the old band table's (75 MHz/V), and at ss_hot the pump's slope adds 10% more. Setting the ICP
@@ -195,14 +195,14 @@ and 0.251 us. Model rows come from the model.
 | Random jitter (ps), estimate, model | at most 1.5 | not run | not run | **1.71** | **1.69** |
 | Bandwidth (MHz), phase margin (deg), model, with the oscillator's description and the charge slope, run at 82dd1f8 | 1.6 to 2.4, at least 55 | not run | not run | 1.93, 62.08 | 2.08, **54.98** |
 | Random jitter (ps), estimate with the corrected sources, run at 82dd1f8 | at most 1.5 | not run | not run | **2.42** | **1.68** |
-| Bandwidth (MHz), phase margin (deg), random jitter (ps), with the DC-coupled output stage and the ladder filter, run at c0702df | 1.6 to 2.4, at least 55, at most 1.5 (stretch 1.2) | not run | not run | 1.93, 62.10, 1.32 | 2.06, 55.14, 1.29 |
+| Bandwidth (MHz), phase margin (deg), random jitter (ps), with the DC-coupled output stage and the ladder filter, run at c5e4c46 | 1.6 to 2.4, at least 55, at most 1.5 (stretch 1.2) | not run | not run | 1.93, 62.10, 1.32 | 2.06, 55.14, 1.29 |
 
 Icp R1 stays within 2.64 to 2.71 V at every crossing, so the loop gain follows Kvco alone and both passive
 crossings keep the bandwidth and phase margin. The last two rows come from `signoff sim
 benches/crossings.toml model` at ss_bcs and ff_wcs on commit 82dd1f8, with the oscillator's description
 (77.7 and 89.8 MHz/V against 67.6 and 80.0 from the older band table) and the pump's charge slope. The phase
 margin missed at ff_wcs by 0.02 degrees, and the corrected jitter estimate carried the divider's delay by
-modulus history, which made its MASH term 2.18 ps at ss_bcs. The same runs at c0702df, with the prescaler's
+modulus history, which made its MASH term 2.18 ps at ss_bcs. The same runs at c5e4c46, with the prescaler's
 output stage DC-coupled and the ladder filter, meet the bandwidth, phase margin and jitter rows at both
 crossings (the row above) and miss the stretch row of 1.2 ps. The misses
 stand in signoff/pending and doc/failures/crossings.rst: the pump's UP shifter puts a 1.38 V spike on a
