@@ -105,7 +105,9 @@ stopped in its fault phase. Earlier runs are in doc/ci.rst.
 | Power over the last 64 cycles, every block on transistors (mW) | at most 90 | 49.1 | | | make loop-full, before the repairs |
 
 Rows that are not met or not built yet are listed, with their reasons and attempts, in signoff/pending,
-which CI prints: the jitter row, the phase margin at ss_hot, the flow's setup slack, the crossings' misses and the parts not built yet.
+which CI prints: the phase margin at ss_hot, the div edge's delay spread at tt and ss_hot, the jitter
+stretch row at every corner, the flow's setup slack, the crossings' misses, the quieter bias block, the
+ladder's settling during band search and the parts not built yet.
 The all-transistor rows come from one `make loop-full` at tt on the schematic before the repairs of an
 earlier release (commit 96cd978), and have not been run again since.
 
