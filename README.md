@@ -411,10 +411,11 @@ meets the jitter row at the three corners and misses the stretch row (the table 
 
 `signoff run --release signoff/prescaler.toml` (commit c89ea3f, one core, 4.4 minutes) ends `SIGNOFF PASS
 prescaler: 6 passed`: DRC, LVS, extraction, divide_4g4_extracted at the three corners and the layout fault.
-`signoff run --release signoff/gerspan.toml` was not run. A release run costs as much as CI (52 minutes on
-eight cores in the CI of 7ec4760), and the release bar allows nothing open, so every row of
-signoff/pending under a gerspan key would fail it: phase_margin, jitter, setup_slow, setup_fast and the
-fault r1_decimal. None of them has three recorded attempts yet, so none can stand as out of reach.
+`signoff run --release signoff/gerspan.toml` was not run. A release run costs as much as CI (50 minutes on
+eight cores in the CI of a444d95), and the release bar allows nothing open, so every row of
+signoff/pending under a gerspan key would fail it: phase_margin, divider_delay_spread, setup_slow,
+setup_fast and the fault r1_decimal. None of them has three recorded attempts yet, so none can stand as
+out of reach.
 
 ## Cost of a run
 
