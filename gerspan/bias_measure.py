@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from model.noise import NoiseError, interpolate
+
 
 class MeasurementError(RuntimeError):
     pass
@@ -88,11 +90,10 @@ def _noise_vectors(raw):
 
 def _at(frequency, density, at):
     """Power density at `at`, read log-log between the sweep's points."""
-    if not frequency[0] * (1 - 1e-9) <= at <= frequency[-1] * (1 + 1e-9):
-        raise MeasurementError(f"{at:g} Hz lies outside the noise sweep")
-    if np.any(density <= 0):
-        return float(np.interp(at, frequency, density))
-    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(density))))
+    try:
+        return float(interpolate(at, frequency, density))
+    except NoiseError as error:
+        raise MeasurementError(str(error)) from None
 
 
 def noise_density(raw, at):
