@@ -229,33 +229,38 @@ def falling_edge(time, signal, level, after):
     return float(time[first] + fraction * (time[first + 1] - time[first]))
 
 
+def _ladder(time, taps, final):
+    """time, the tap waveforms and their final values as clean arrays, one final value a tap."""
+    time = _clean("time", time)
+    final = _clean("final taps", final)
+    if len(taps) != final.size:
+        raise MeasurementError(f"{len(taps)} tap waveforms, {final.size} final values")
+    taps = [_clean("tap", tap) for tap in taps]
+    if any(tap.size != time.size for tap in taps):
+        raise MeasurementError("a tap waveform differs in length from time")
+    return time, taps, final
+
+
 def ladder_error(time, taps, final, moment):
     """Largest distance of any tap from its final value at `moment` (V), with its sign.
 
     taps is a list of tap waveforms and final the taps' final values in the same order.
     """
-    time = _clean("time", time)
-    final = _clean("final taps", final)
-    if len(taps) != final.size:
-        raise MeasurementError(f"{len(taps)} tap waveforms, {final.size} final values")
+    time, taps, final = _ladder(time, taps, final)
     if not time[0] <= moment <= time[-1]:
         raise MeasurementError(f"{moment:g} s lies outside the run")
-    errors = np.array([np.interp(moment, time, _clean("tap", tap)) for tap in taps]) - final
+    errors = np.array([np.interp(moment, time, tap) for tap in taps]) - final
     return float(errors[np.argmax(np.abs(errors))])
 
 
 def ladder_change(time, taps, final, moment):
     """Largest change of any tap from its value at `moment`, over the run after it and the final values (V)."""
-    time = _clean("time", time)
-    final = _clean("final taps", final)
-    if len(taps) != final.size:
-        raise MeasurementError(f"{len(taps)} tap waveforms, {final.size} final values")
+    time, taps, final = _ladder(time, taps, final)
     after = time > moment
     if not np.any(after):
         raise MeasurementError(f"no samples after {moment:g} s")
     worst = 0.0
     for tap, last in zip(taps, final):
-        tap = _clean("tap", tap)
         start = np.interp(moment, time, tap)
         changes = np.append(tap[after], last) - start
         largest = changes[np.argmax(np.abs(changes))]
@@ -277,16 +282,13 @@ def ladder_gain(plain, pulled):
 
 def settle_time(time, taps, final, tolerance, start, stop):
     """Time from `start` after which every tap stays within tolerance of its final value up to `stop`."""
-    time = _clean("time", time)
-    final = _clean("final taps", final)
-    if len(taps) != final.size:
-        raise MeasurementError(f"{len(taps)} tap waveforms, {final.size} final values")
+    time, taps, final = _ladder(time, taps, final)
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2:
         raise MeasurementError(f"fewer than two samples from {start:g} to {stop:g} s")
     outside = np.zeros(np.count_nonzero(window), dtype=bool)
     for tap, last in zip(taps, final):
-        outside |= np.abs(_clean("tap", tap)[window] - last) > tolerance
+        outside |= np.abs(tap[window] - last) > tolerance
     if outside[-1]:
         raise MeasurementError(f"a tap is still beyond {tolerance:g} V of its final value at {stop:g} s")
     if not np.any(outside):
