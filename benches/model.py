@@ -214,6 +214,7 @@ def model_figures(env, parameters, point):
     figure("pump_slope_ratio", parameters.slope_ratio)
     figure("pump_history_fc", point["history"] * 1e15)
     figure("pump_line_residual_fc", point["residual"] * 1e15)
+    figure("pump_curve_residual_fc", point["curve_residual"] * 1e15)
     figure("late_threshold_ps", parameters.late_threshold * 1e12)
     figure("late_threshold_dn_ps", parameters.late_threshold_dn * 1e12)
     figure("r1_kohm", parameters.r1 / 1e3)
@@ -230,6 +231,7 @@ def jitter_figures(env, parameters, point, folder, measured, cost, history):
     """The jitter estimate at the lock point from the noise runs and the divider's delay by modulus history."""
     band, vtune, code = point["band"], point["vtune"], point["code"]
     measured["divider_delays"] = history["delays"]
+    measured["pump_curve"] = point["curve"]
 
     # the noise decks' oscillator against its description at the lock point
     described = parameters.frequency(band, vtune)

@@ -6,7 +6,7 @@
 
 .param code = 6
 .param vout = 1.2
-.param tstop = 3.020000e-07
+.param tstop = 4.620000e-07
 * With a 100 ps largest step the pump's UP switch turned on up to 11 ps later from one phase error to the
 * next and the reset pulse read 20 ps long, which bent the charge slope near lock by 9% at tt.
 .param max_step = 20p

@@ -115,14 +115,22 @@ PFD_SETTLE = 0.3e-9
 PFD_SETTLE_CYCLES = 16
 # The locked offset is expected near bleed T / Iup less this, the pump's usual widening plus the reset.
 PFD_GUESS = 0.25e-9
+# In lock the PFD sees the locked offset plus the modulator's dither and the offset with which the loop
+# follows the spread, so the charge curve spans the offset plus and minus CURVE_SPAN.
+CURVE_SPAN = 0.4e-9
+CURVE_STEP = 50e-12
+CURVE_LEAST_LEAD = 50e-12
 
 
 def pfd_plan(centre):
     """The phase error of each cycle (divider edge minus reference edge, positive when the reference
     leads), in named groups: settling cycles at centre, the locked range of centre plus and minus
-    SLOPE_SPAN with each error run twice, a sweep of each sign for the late flag, and one cycle at the
-    end that closes the last sweep."""
-    steps = np.round(centre + np.linspace(-SLOPE_SPAN, SLOPE_SPAN, 5), 12)
+    CURVE_SPAN in steps of CURVE_STEP with each error run twice, a sweep of each sign for the late flag,
+    and one cycle at the end that closes the last sweep."""
+    steps = np.round(centre + np.arange(-CURVE_SPAN, CURVE_SPAN + CURVE_STEP / 2, CURVE_STEP), 12)
+    if steps[0] < CURVE_LEAST_LEAD:
+        raise MeasurementError(f"the locked range around {centre * 1e12:.0f} ps would reach {steps[0] * 1e12:.0f} ps, "
+                               "where DN no longer lasts the reset delay alone")
     return [
         ("settle", [float(round(centre, 12))] * PFD_SETTLE_CYCLES),
         ("locked", [float(error) for error in np.repeat(steps, 2)]),
@@ -254,13 +262,16 @@ def charge_line(errors, charges):
 
 
 def pfd_figures(cycles, plan, up_current, dn_current, bleed):
-    """Reset delay, UP widening, the charge slope near lock and both late thresholds from pfd_cycles.
+    """Reset delay, UP widening, the charge curve, the charge slope near lock and both late thresholds
+    from pfd_cycles.
 
-    The pump's charge per cycle is not its DC UP current times the UP width, so the slope of the charge
-    against the phase error near the locked offset is the pump's gain in the loop. Each error of the
-    locked range is run twice and only the second cycle is read. The slope and the locked offset are
-    those of a line through those cycles, and the widening is set so that the model's charge with the
-    DC currents, Iup (e + reset + widening) - Idn reset - Ibleed T, is zero at that offset.
+    The pump's charge per cycle is not its DC UP current times the UP width, so the charge of a cycle
+    against its phase error over the locked range is the pump's curve, and the slope of that curve within
+    SLOPE_SPAN of the range's middle is the pump's gain in the loop. Each error of the locked range is run
+    twice and only the second cycle is read. The slope and the locked offset are those of a line through
+    the cycles near the middle, and the widening is set so that the model's charge with the DC currents,
+    Iup (e + reset + widening) - Idn reset - Ibleed T, is zero at that offset. curve_residual is the
+    largest distance of a cycle of the whole range from a line through all of them.
     """
     groups = pfd_groups(cycles, plan)
     locked = groups.get("locked", [])
@@ -274,7 +285,10 @@ def pfd_figures(cycles, plan, up_current, dn_current, bleed):
     errors = np.array([cycle["error"] for cycle in second])
     charges = np.array([cycle["charge"] for cycle in second])
     history = max(abs(a["charge"] - b["charge"]) for a, b in zip(first, second))
-    slope, offset, residual = charge_line(errors, charges)
+    middle = (errors.min() + errors.max()) / 2
+    near = np.abs(errors - middle) <= SLOPE_SPAN + 5e-12
+    slope, offset, residual = charge_line(errors[near], charges[near])
+    curve_residual = charge_line(errors, charges)[2]
     widening = (bleed * PERIOD + dn_current * reset_delay) / up_current - reset_delay - offset
     up_sweep, dn_sweep = groups["late_up"], groups["late_dn"]
     return {
@@ -283,6 +297,8 @@ def pfd_figures(cycles, plan, up_current, dn_current, bleed):
         "offset": offset,
         "slope": slope,
         "residual": residual,
+        "curve": (errors.tolist(), charges.tolist()),
+        "curve_residual": curve_residual,
         "history": float(history),
         "late_up": late_threshold([c["error"] for c in up_sweep], [c["late"] for c in up_sweep], +1),
         "late_dn": late_threshold([c["error"] for c in dn_sweep], [c["late"] for c in dn_sweep], -1),
@@ -513,7 +529,10 @@ def pump_blocks(env, lock):
         f"UP widening {pfd['up_widening'] * 1e12:.0f} ps, charge slope {pfd['slope'] * 1e6:.0f} uA there against "
         f"{up[code] * 1e6:.0f} uA DC, late beyond {pfd['late_up'] * 1e12:.0f} ps and below "
         f"{pfd['late_dn'] * 1e12:.0f} ps, cycle history up to {pfd['history'] * 1e15:.1f} fC, "
-        f"cycles up to {pfd['residual'] * 1e15:.1f} fC off the line")
+        f"cycles up to {pfd['residual'] * 1e15:.1f} fC off the line there and {pfd['curve_residual'] * 1e15:.1f} fC "
+        f"off a line over the whole range")
+    log("pfd: charge curve " + ", ".join(f"{error * 1e12:.0f} ps {charge * 1e15:.1f} fC"
+                                         for error, charge in zip(*pfd["curve"])))
 
     parameters = Parameters(f_ref=F_REF, **elements, c_vtune=c_vtune, icp_up=up, icp_dn=dn,
                             bleed=bleed, reset_delay=pfd["reset_delay"], up_widening=pfd["up_widening"],
@@ -525,7 +544,8 @@ def pump_blocks(env, lock):
     parameters.late_threshold_dn = offset - pfd["late_dn"]
     parameters.check()
     return parameters, {"band": band, "vtune": vtune, "tap": tap, "code": code, "slope": pfd["slope"],
-                        "offset": pfd["offset"], "history": pfd["history"], "residual": pfd["residual"]}, totals
+                        "offset": pfd["offset"], "history": pfd["history"], "residual": pfd["residual"],
+                        "curve": pfd["curve"], "curve_residual": pfd["curve_residual"]}, totals
 
 
 def main(arguments=None):

@@ -1,5 +1,6 @@
 """Random jitter estimate: the phase noise of each source, shaped by the linear loop and integrated."""
 
+import bisect
 import csv
 import sys
 
@@ -8,7 +9,8 @@ from scipy import signal
 
 from model import linear
 from model.mash import MODULUS, Mash11
-from model.spread import Spread
+from model.pll import Filter
+from model.spread import HALF_PERIOD, Spread
 
 BOLTZMANN = 1.380649e-23
 BAND = (1e4, 1e8)
@@ -17,6 +19,8 @@ N_INT, N_FRAC = 25, round(0.6 * MODULUS)
 GRID_POINTS = 4001
 MASH_CYCLES = 2 ** 18
 MASH_SEGMENT = 2 ** 14
+CURVE_WARMUP = 2 ** 14
+SPREAD_PERIOD = 2 * HALF_PERIOD
 SOURCES = ("vco", "pump", "filter", "divider_pfd", "mash")
 
 # An assumed 150 MHz crystal oscillator: L(f) in dBc/Hz at offsets in Hz, straight between points on a
@@ -283,6 +287,122 @@ def mash_phase_noise(f, sequence, f_ref, segment=MASH_SEGMENT):
     return out
 
 
+# the MASH through the pump's measured charge curve
+
+def charge_curve(curve):
+    """The measured charge curve as rising phase errors (s) and each cycle's net charge (C), checked.
+
+    The charge must rise from below zero to above it over the curve, as a pump of the right sign gives it.
+    """
+    try:
+        errors, charges = (np.asarray(values, dtype=float) for values in curve)
+    except (TypeError, ValueError):
+        raise NoiseError("the pump's charge curve is not two lists of numbers") from None
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 3:
+        raise NoiseError("the pump's charge curve needs three or more pairs of error and charge")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))) or np.any(np.diff(errors) <= 0):
+        raise NoiseError("the pump's charge curve is not finite at rising errors")
+    if not charges[0] < 0 < charges[-1]:
+        raise NoiseError(f"the pump's charge runs from {charges[0] * 1e15:.1f} to {charges[-1] * 1e15:.1f} fC over "
+                         "the curve, not from below zero to above it")
+    return errors, charges
+
+
+def curve_span(curve):
+    errors = charge_curve(curve)[0]
+    return f"{errors[0] * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps"
+
+
+def curve_zero(errors, charges):
+    """The phase error at which the curve first crosses zero charge."""
+    index = int(np.flatnonzero(charges >= 0)[0])
+    low, high = charges[index - 1], charges[index]
+    return errors[index - 1] + (errors[index] - errors[index - 1]) * -low / (high - low)
+
+
+def curve_loop(parameters, kvco, curve, codes, error, lead_delays, f_out=F_TARGET):
+    """Output phase (cycles) at each reference edge of the loop whose pump gives each cycle the charge of
+    the measured curve at that cycle's phase error, and the share of cycles that fell outside the curve.
+
+    The oscillator runs at f_out plus kvco times vtune's move from its start, and divider period k ends once
+    it has counted 24 + codes[k] of its cycles. The PFD sees that edge lead_delays[k] later, and the cycle's
+    charge reaches out as one impulse at the reference edge. The filter is solved exactly over each period.
+    The phase is the output's own less the deviated N that each code stands for (error is each period's
+    modulus less that N), so a spread leaves only the loop's offset in following its profile. Beyond the
+    curve the charge goes on along its end segments.
+    """
+    errors, charges = charge_curve(curve)
+    codes, error, lead_delays = (np.asarray(values) for values in (codes, error, lead_delays))
+    if not codes.shape == error.shape == lead_delays.shape:
+        raise NoiseError("codes, errors and delays differ in length")
+    period = 1 / parameters.f_ref
+    loop_filter = Filter(parameters)
+    decay = np.diag([np.exp(rate * period) for rate in loop_filter.rates])
+    grown = np.diag([Filter._phi(rate, period)[0] for rate in loop_filter.rates])
+    transition = (loop_filter.to_nodes @ decay @ loop_filter.to_modes).tolist()
+    integral = (loop_filter.to_nodes[Filter.VTUNE] @ grown @ loop_filter.to_modes).tolist()
+    kick = 1 / parameters.c2
+
+    # node voltages out, c1 and vtune from the start, and the output's cycles less the divider's count
+    x0 = x1 = x2 = 0.0
+    leads = (lead_delays - np.mean(lead_delays)).tolist()
+    moduli = (24 + codes).tolist()
+    lowest, highest = float(errors[0]), float(errors[-1])
+    points, values = errors.tolist(), charges.tolist()
+    last = len(points) - 1
+    psi = -f_out * curve_zero(errors, charges)
+    advance = f_out * period
+    phase = np.empty(codes.size)
+    outside = 0
+    (a00, a01, a02), (a10, a11, a12), (a20, a21, a22) = transition
+    g0, g1, g2 = integral
+    for cycle in range(codes.size):
+        phase[cycle] = psi
+        lead = -psi / (f_out + kvco * x2) + leads[cycle]
+        if not lowest - 2 * period < lead < highest + 2 * period:
+            raise NoiseError(f"the loop lost lock at cycle {cycle}: phase error {lead * 1e12:.0f} ps")
+        if lead < lowest or lead > highest:
+            outside += 1
+        index = min(max(bisect.bisect_left(points, lead), 1), last)
+        low, high = points[index - 1], points[index]
+        charge = values[index - 1] + (values[index] - values[index - 1]) * (lead - low) / (high - low)
+        x0 += charge * kick
+        moved = g0 * x0 + g1 * x1 + g2 * x2
+        x0, x1, x2 = (a00 * x0 + a01 * x1 + a02 * x2, a10 * x0 + a11 * x1 + a12 * x2,
+                      a20 * x0 + a21 * x1 + a22 * x2)
+        if cycle + 1 < codes.size:
+            psi += advance + kvco * moved - moduli[cycle + 1]
+    return phase + np.cumsum(error), outside / codes.size
+
+
+def without_profile(sequence, period=SPREAD_PERIOD):
+    """The sequence over its whole periods of the spread, less their mean waveform, and the factor that
+    gives back the random part's power which that mean took away."""
+    count = sequence.size // period
+    if count < 2:
+        raise NoiseError(f"{sequence.size} cycles hold fewer than two spread periods of {period}")
+    periods = np.reshape(sequence[:count * period], (count, period))
+    return (periods - periods.mean(axis=0)).ravel(), count / (count - 1)
+
+
+def mash_curve_noise(f, parameters, kvco, curve, delays, cycles=MASH_CYCLES, warmup=CURVE_WARMUP, spread=True,
+                     f_out=F_TARGET):
+    """Output phase noise (rad^2/Hz) of the MASH 1-1 through the loop with the pump's measured charge curve,
+    spread on with the part locked to its profile removed, and the share of cycles outside the curve.
+
+    The loop runs warmup cycles before the cycles analysed. With a table of the divider's delay by
+    (previous s, s), each period's edge reaches the PFD that much later.
+    """
+    codes, error = mash_codes(warmup + cycles, spread=spread)
+    delayed = np.zeros(codes.size) if delays is None else history_delays(codes, delays)
+    phase, outside = curve_loop(parameters, kvco, curve, codes, error, delayed, f_out)
+    phase = 2 * np.pi * phase[warmup:]
+    gain = 1.0
+    if spread:
+        phase, gain = without_profile(phase)
+    return gain * mash_phase_noise(f, phase, parameters.f_ref), outside
+
+
 # the estimate
 
 def shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_out,
@@ -345,7 +465,8 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     cycle ("frozen"), the pushing and noise of its bias paths ("paths"), the pump's private spectrum in
     each PFD state ("pump"), the noise current into each node that every pump current shares with that
     node's transfer to out in each state ("pump_common", "pump_transfers"), the edge jitter of the
-    divider and PFD path ("edge_jitter") and the divider's delay by (previous s, s) ("divider_delays").
+    divider and PFD path ("edge_jitter"), the divider's delay by (previous s, s) ("divider_delays") and the
+    charge curve of the PFD into the pump, phase errors and each cycle's net charge ("pump_curve").
     The output phase noise of each source goes to the file spectra when given.
 
     The reference's share is given apart as rj_reference_ps and is not in rj_ps. It assumes a 150 MHz
@@ -361,9 +482,16 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     measured = dict(measured)
     if "divider_delays" not in measured:
         raise NoiseError("no table of the divider's delay by modulus history")
+    if "pump_curve" not in measured:
+        raise NoiseError("no charge curve of the PFD into the pump")
     measured["mash"] = mash_sequence(delays=measured["divider_delays"], f_out=f_target)
     f = frequency_grid()
     shaped, free_running, parts = shaped_sources(f, parameters, measured, kvco, icp, code, n, temperature, f_target)
+    # The MASH term of the row comes from the loop run cycle by cycle on the pump's measured curve; the
+    # linear loop's term with the pump's slope near lock stays in the log.
+    parts["mash_line"] = shaped["mash"]
+    shaped["mash"], outside = mash_curve_noise(f, parameters, kvco, measured["pump_curve"],
+                                               measured["divider_delays"], f_out=f_target)
     if spectra is not None:
         write_spectra(spectra, f, shaped, free_running, parts["reference"])
     figures = jitter_by_source(f, shaped, f_target)
@@ -389,6 +517,8 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     delays = np.array(list(measured["divider_delays"].values()))
     log(f"divider: delay over {delays.size} modulus histories spans {np.ptp(delays) * 1e12:.1f} ps, added to the "
         "MASH phase period by period")
+    log(f"MASH: each cycle's pump charge from the measured curve over {curve_span(measured['pump_curve'])}, "
+        f"{outside * 100:.3f}% of the cycles beyond it")
     log("random jitter 10 kHz to 100 MHz, spread on with the profile removed, estimated from simulated "
         "sensitivities and device noise, the reference counted apart:")
     for name in SOURCES:
@@ -396,6 +526,9 @@ def jitter_estimate(parameters, measured, band, vtune, code, temperature, f_targ
     log(f"  {'total':12s} {figures['rj_ps']:.3f} ps (estimate, root-sum-square)")
     for name, shaped_part in parts.items():
         figures[f"rj_{name}_ps"] = integrated_jitter(f, shaped_part, f_target) * 1e12
+    figures["mash_outside_pct"] = outside * 100
+    log(f"MASH through the linear loop with the pump's slope near lock: {figures['rj_mash_line_ps']:.3f} ps "
+        "(estimate, not in the total)")
     profile = ", ".join(f"{level:g} dBc/Hz at {offset:g} Hz" for offset, level in REFERENCE_PROFILE)
     log(f"reference: {figures['rj_reference_ps']:.3f} ps (estimate, not in the total) for an assumed 150 MHz "
         f"crystal oscillator of {profile} and flat beyond, through N times the closed loop")

@@ -68,8 +68,8 @@ def test_late_threshold_both_sides_and_bad_sweeps():
         mm.late_threshold([0.8e-9, 0.7e-9, 0.6e-9], [0, 0, 1], +1)
 
 
-def synthetic_pfd(offsets, reset=0.2e-9, widening=0.25e-9, up_current=250e-6, dn_current=250e-6, bleed=20e-6,
-                  late_up=1.0e-9, late_dn=-1.1e-9, step=2e-12):
+def synthetic_pfd(offsets, reset=0.2e-9, widening=0.25e-9, up_current=250e-6, dn_current=250e-6, bleed=30e-6,
+                  late_up=1.3e-9, late_dn=-1.1e-9, step=2e-12, bend=None):
     """Waveforms of a tri-state PFD and pump with the given behaviour, one offset a cycle."""
     ref, div = mm.pfd_edges(offsets)
     time = np.arange(0, ref[-1] + PERIOD, step)
@@ -82,14 +82,16 @@ def synthetic_pfd(offsets, reset=0.2e-9, widening=0.25e-9, up_current=250e-6, dn
         clear = max(r, d) + reset
         up += high(r, clear)
         dn += high(d, clear)
-        current += up_current * high(r, clear + widening) - dn_current * high(d, clear)
+        # a bend takes bend(e) seconds off the end of the UP current's pulse
+        late_end = clear + widening - (bend(e) if bend else 0.0)
+        current += up_current * high(r, late_end) - dn_current * high(d, clear)
         if e > late_up or e < late_dn:
             late += high(r + PERIOD / 2, r + PERIOD * 1.5)
     clock = lambda edges: sum(high(edge, edge + PERIOD / 2) for edge in edges)  # noqa: E731
     return time, clock(ref) * 1.2, clock(div) * 1.2, up * 1.2, dn * 1.2, np.clip(late, 0, 1) * 1.2, current
 
 
-PLAN = mm.pfd_plan(0.28e-9)
+PLAN = mm.pfd_plan(0.55e-9)
 
 
 def test_pfd_plan_groups():
@@ -110,21 +112,40 @@ def test_pfd_cycles_and_figures_known_answers():
     cycles = mm.pfd_cycles(*waves, 0.6)
     assert len(cycles) == len(offsets) - 2
     first = mm.pfd_groups(cycles, PLAN)["locked"][0]
-    assert first["error"] == pytest.approx(0.08e-9, abs=3e-12)
+    assert first["error"] == pytest.approx(0.15e-9, abs=3e-12)
     assert first["dn"] == pytest.approx(0.2e-9, abs=3e-12)
-    assert first["up"] == pytest.approx(0.28e-9, abs=3e-12)
+    assert first["up"] == pytest.approx(0.35e-9, abs=3e-12)
     # net charge of a cycle: Iup (e + reset + widening) - Idn reset - Ibleed T
-    expected = 250e-6 * (0.08e-9 + 0.45e-9) - 250e-6 * 0.2e-9 - 20e-6 * PERIOD
+    expected = 250e-6 * (0.15e-9 + 0.45e-9) - 250e-6 * 0.2e-9 - 30e-6 * PERIOD
     assert first["charge"] == pytest.approx(expected, abs=0.5e-15)
 
-    figures = mm.pfd_figures(cycles, PLAN, 250e-6, 250e-6, 20e-6)
+    figures = mm.pfd_figures(cycles, PLAN, 250e-6, 250e-6, 30e-6)
     assert figures["reset_delay"] == pytest.approx(0.2e-9, abs=3e-12)
     assert figures["up_widening"] == pytest.approx(0.25e-9, abs=5e-12)
-    assert figures["offset"] == pytest.approx((20e-6 * PERIOD + 50e-15) / 250e-6 - 0.45e-9, abs=5e-12)
+    assert figures["offset"] == pytest.approx((30e-6 * PERIOD + 50e-15) / 250e-6 - 0.45e-9, abs=5e-12)
     assert figures["slope"] == pytest.approx(250e-6, rel=0.02)
     assert figures["history"] == pytest.approx(0, abs=0.5e-15)
-    assert figures["late_up"] == pytest.approx(1.03e-9, abs=1e-12)
+    assert figures["curve_residual"] == pytest.approx(0, abs=0.5e-15)
+    errors, charges = figures["curve"]
+    assert len(errors) == 17 and errors[0] == pytest.approx(0.15e-9, abs=3e-12)
+    assert errors[-1] == pytest.approx(0.95e-9, abs=3e-12)
+    assert charges[0] == pytest.approx(expected, abs=0.5e-15)
+    assert figures["late_up"] == pytest.approx(1.3e-9, abs=1e-12)
     assert figures["late_dn"] == pytest.approx(-1.125e-9, abs=1e-12)
+
+
+def test_pfd_figures_read_a_bend_at_short_pulses_in_the_curve_alone():
+    # 20 fC less charge at the shortest lead, fading over 200 ps: the curve shows it, the slope near
+    # lock hardly does
+    offsets = mm.pfd_offsets(PLAN)
+    bend = lambda error: 80e-12 * max(0.0, 1 - (error - 0.15e-9) / 0.2e-9)  # noqa: E731
+    figures = mm.pfd_figures(mm.pfd_cycles(*synthetic_pfd(offsets, bend=bend), 0.6), PLAN, 250e-6, 250e-6,
+                             30e-6)
+    assert figures["curve"][1][0] == pytest.approx(250e-6 * (0.6e-9 - 0.2e-9 - 0.08e-9) - 30e-6 * PERIOD,
+                                                   abs=0.5e-15)
+    assert figures["curve_residual"] > 8e-15
+    assert figures["residual"] < 1e-15
+    assert figures["slope"] == pytest.approx(250e-6, rel=0.02)
 
 
 def test_late_at_the_first_dn_point_fails():
@@ -137,16 +158,16 @@ def test_late_at_the_first_dn_point_fails():
 def test_pfd_figures_follow_a_longer_widening_and_a_stronger_pump():
     offsets = mm.pfd_offsets(PLAN)
     longer = mm.pfd_figures(mm.pfd_cycles(*synthetic_pfd(offsets, widening=0.35e-9), 0.6), PLAN, 250e-6, 250e-6,
-                            20e-6)
+                            30e-6)
     assert longer["up_widening"] == pytest.approx(0.35e-9, abs=5e-12)
     # a stronger UP current with a shorter widening: the slope follows, the offset is where the charge
     # crosses zero, and the widening read against the DC current puts the model's own offset there
     stronger = synthetic_pfd(offsets, up_current=350e-6, widening=0.1e-9)
-    stronger = mm.pfd_figures(mm.pfd_cycles(*stronger, 0.6), PLAN, 250e-6, 250e-6, 20e-6)
+    stronger = mm.pfd_figures(mm.pfd_cycles(*stronger, 0.6), PLAN, 250e-6, 250e-6, 30e-6)
     assert stronger["slope"] == pytest.approx(350e-6, rel=0.02)
-    zero = (20e-6 * PERIOD + 250e-6 * 0.2e-9) / 350e-6 - 0.3e-9
+    zero = (30e-6 * PERIOD + 250e-6 * 0.2e-9) / 350e-6 - 0.3e-9
     assert stronger["offset"] == pytest.approx(zero, abs=5e-12)
-    assert (20e-6 * PERIOD + 250e-6 * 0.2e-9) / 250e-6 - 0.2e-9 - stronger["up_widening"] == pytest.approx(zero, abs=5e-12)
+    assert (30e-6 * PERIOD + 250e-6 * 0.2e-9) / 250e-6 - 0.2e-9 - stronger["up_widening"] == pytest.approx(zero, abs=5e-12)
 
 
 def test_pfd_figures_fail_on_a_reversed_pump_or_no_zero():
@@ -189,12 +210,16 @@ def test_charge_line_fails_on_a_swapped_sign_or_garbled_input():
         mm.charge_line(errors, np.array([np.nan, 0, 0, 0, 1e-15]))
 
 
-def test_pfd_plan_settles_at_the_centre_and_spans_the_slope_range():
+def test_pfd_plan_settles_at_the_centre_and_spans_the_locked_range():
     plan = dict(mm.pfd_plan(0.55e-9)[:2])
     assert plan["settle"] == [0.55e-9] * mm.PFD_SETTLE_CYCLES
     locked = plan["locked"]
     assert locked[0::2] == locked[1::2]
-    assert min(locked) == pytest.approx(0.35e-9) and max(locked) == pytest.approx(0.75e-9)
+    assert min(locked) == pytest.approx(0.15e-9) and max(locked) == pytest.approx(0.95e-9)
+    assert np.diff(locked[0::2]) == pytest.approx(np.full(16, mm.CURVE_STEP))
+    # a centre whose range would reach the DN side is refused
+    with pytest.raises(mm.MeasurementError):
+        mm.pfd_plan(0.4e-9)
 
 
 def test_pfd_figures_fail_on_a_garbled_plan():
@@ -329,7 +354,7 @@ DECK_ENV = {"header": "/models/header.spice", "netlist": "/cells/cells.spice", "
 
 
 def test_pfd_clocks_follow_the_plan(tmp_path):
-    plan = mm.pfd_plan(0.3e-9)
+    plan = mm.pfd_plan(0.5e-9)
     offsets = mm.pfd_offsets(plan)
     stop = mm.write_pfd_clocks(tmp_path, plan)
     ref = [float(line.split()[1]) for line in (tmp_path / "pfd_ref.pwl").read_text().splitlines()]
@@ -347,7 +372,7 @@ def test_pfd_clocks_follow_the_plan(tmp_path):
 
 def test_block_decks_fill(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
-    pfd = mm.pfd_deck(DECK_ENV, 11, 1.23456, mm.pfd_plan(0.3e-9), tmp_path)
+    pfd = mm.pfd_deck(DECK_ENV, 11, 1.23456, mm.pfd_plan(0.5e-9), tmp_path)
     assert ".param code = 11" in pfd and ".param vout = 1.2346" in pfd
     assert ".include pfd_ref.pwl" in pfd and (tmp_path / "pfd_div.pwl").exists()
     pump = mm.pump_deck(DECK_ENV)

@@ -417,3 +417,90 @@ def test_reference_floor_through_the_loop_is_n_squared():
 def test_estimate_without_the_delay_table_fails():
     with pytest.raises(noise.NoiseError, match="delay"):
         noise.jitter_estimate(plan(), {}, 4, 1.2, 6, 300.0)
+
+
+# the MASH through the pump's measured charge curve
+
+CURVE_ERRORS = 0.55e-9 + np.arange(-0.4e-9, 0.401e-9, 50e-12)
+CURVE_CYCLES = 2 ** 16
+
+
+def line_term(parameters, slope, cycles=CURVE_CYCLES, delays=None, spread=True):
+    f = noise.frequency_grid()
+    reference, _ = noise.transfers(f, parameters, 80e6, slope, 25.6)
+    sequence = noise.mash_sequence(cycles=cycles, delays=delays, spread=spread)
+    return noise.integrated_jitter(f, np.abs(reference) ** 2 * noise.mash_phase_noise(f, sequence, parameters.f_ref),
+                                   F_OUT) * 1e12
+
+
+def curve_term(parameters, charges, delays=None, spread=True):
+    f = noise.frequency_grid()
+    density, outside = noise.mash_curve_noise(f, parameters, 80e6, (CURVE_ERRORS, charges), delays,
+                                              cycles=CURVE_CYCLES, spread=spread)
+    return noise.integrated_jitter(f, density, F_OUT) * 1e12, outside
+
+
+def test_straight_curve_gives_the_linear_loops_term():
+    parameters = plan()
+    term, outside = curve_term(parameters, 250e-6 * (CURVE_ERRORS - 0.55e-9))
+    assert term == pytest.approx(line_term(parameters, 250e-6), rel=0.03)
+    assert outside == 0
+
+
+def test_curve_of_twice_the_slope_follows_the_linear_loop_at_twice_the_gain():
+    parameters = plan()
+    doubled, _ = curve_term(parameters, 500e-6 * (CURVE_ERRORS - 0.55e-9))
+    assert doubled == pytest.approx(line_term(parameters, 500e-6), rel=0.03)
+    assert abs(doubled / line_term(parameters, 250e-6) - 1) > 0.1
+
+
+def test_curve_bent_at_short_pulses_folds_the_mash_noise():
+    # 20 fC less charge at the shortest lead, fading over 200 ps: about 0.92 to 1.18 ps
+    parameters = plan()
+    straight = 250e-6 * (CURVE_ERRORS - 0.55e-9)
+    bent = straight - 20e-15 * np.clip(1 - (CURVE_ERRORS - 0.15e-9) / 0.2e-9, 0, None)
+    assert curve_term(parameters, bent)[0] > 1.2 * curve_term(parameters, straight)[0]
+
+
+def test_curve_term_counts_the_dividers_delay():
+    parameters = plan()
+    table = {pair: 10e-12 * (pair[1] == 3) for pair in ALL_PAIRS}
+    term, _ = curve_term(parameters, 250e-6 * (CURVE_ERRORS - 0.55e-9), delays=table)
+    assert term == pytest.approx(line_term(parameters, 250e-6, delays=table), rel=0.03)
+    assert term > 1.1 * line_term(parameters, 250e-6)
+
+
+@pytest.mark.parametrize("curve", [
+    (CURVE_ERRORS, -250e-6 * (CURVE_ERRORS - 0.55e-9)),
+    (CURVE_ERRORS, 250e-6 * (CURVE_ERRORS - 1.2e-9)),
+    (CURVE_ERRORS[::-1], 250e-6 * (CURVE_ERRORS[::-1] - 0.55e-9)),
+    (CURVE_ERRORS[:2], 250e-6 * (CURVE_ERRORS[:2] - 0.55e-9)),
+    (CURVE_ERRORS, np.where(CURVE_ERRORS > 0.9e-9, np.nan, 250e-6 * (CURVE_ERRORS - 0.55e-9))),
+    (CURVE_ERRORS, "charges"),
+])
+def test_garbled_or_reversed_curve_fails(curve):
+    with pytest.raises(noise.NoiseError):
+        noise.charge_curve(curve)
+
+
+def test_curve_zero_between_points():
+    errors = np.array([0.2e-9, 0.4e-9, 0.6e-9])
+    assert noise.curve_zero(errors, np.array([-30e-15, -10e-15, 30e-15])) == pytest.approx(0.45e-9)
+
+
+def test_profile_removal_takes_a_periodic_wave_and_keeps_noise():
+    period = noise.SPREAD_PERIOD
+    rng = np.random.default_rng(7)
+    wave = np.tile(np.sin(2 * np.pi * np.arange(period) / period) * 5.0, 20)
+    white = rng.normal(0, 1, wave.size)
+    left, gain = noise.without_profile(wave + white)
+    assert left.size == wave.size and gain == pytest.approx(20 / 19)
+    assert np.var(left) * gain == pytest.approx(1.0, rel=0.03)
+    assert np.max(np.abs(noise.without_profile(wave)[0])) < 1e-12
+    with pytest.raises(noise.NoiseError):
+        noise.without_profile(white[:period + 10])
+
+
+def test_estimate_without_the_charge_curve_fails():
+    with pytest.raises(noise.NoiseError, match="curve"):
+        noise.jitter_estimate(plan(), {"divider_delays": {pair: 0.0 for pair in ALL_PAIRS}}, 4, 1.2, 6, 300.0)
