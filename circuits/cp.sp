@@ -31,9 +31,9 @@ xcopy_cascode nref pcascode copy_mid vdd33 sg13_hv_pmos w=10u l=0.5u m=2 ad=6p a
 
 * dummy feed
 * The dummy takes on average the DN charge that balances the bleed, and in preset the bleed flows out of it
-* through xhold. A source of the same 12% cancels both, so the buffer carries no DC current.
-xfeed_bottom feed_mid pump_ref vdd33 vdd33 sg13_hv_pmos w=12u l=1u m=2 ad=7.2p as=7.2p pd=25.2u ps=25.2u $ 1.2x the diode
-xfeed_cascode dummy pcascode feed_mid vdd33 sg13_hv_pmos w=12u l=0.5u m=2 ad=7.2p as=7.2p pd=25.2u ps=25.2u
+* through xhold. A source of the same 10% cancels both, so the buffer carries no DC current.
+xfeed_bottom feed_mid pump_ref vdd33 vdd33 sg13_hv_pmos w=10u l=1u m=2 ad=6p as=6p pd=21.2u ps=21.2u $ equal to the diode
+xfeed_cascode dummy pcascode feed_mid vdd33 sg13_hv_pmos w=10u l=0.5u m=2 ad=6p as=6p pd=21.2u ps=21.2u
 
 * DN and bleed mirror
 * The DN steering switches have 1.2 V gates and work as the cascode of xdn_bottom. xnref_switch and
@@ -41,19 +41,19 @@ xfeed_cascode dummy pcascode feed_mid vdd33 sg13_hv_pmos w=12u l=0.5u m=2 ad=7.2
 xnref nref_mid nref vss vss sg13_hv_nmos w=4u l=1u m=5 ad=2.4p as=2.4p pd=9.2u ps=9.2u
 xnref_switch nref vdd nref_mid vss sg13_hv_nmos w=1.5u l=0.45u m=5 ad=0.9p as=0.9p pd=4.2u ps=4.2u
 xdn_bottom dn_source nref vss vss sg13_hv_nmos w=4u l=1u m=50 ad=2.4p as=2.4p pd=9.2u ps=9.2u $ 10x the diode, Vov 0.18 V at 475 uA
-xbleed bleed_mid nref vss vss sg13_hv_nmos w=4u l=1u m=6 ad=2.4p as=2.4p pd=9.2u ps=9.2u $ 1.2x the diode, 12% of Icp
+xbleed bleed_mid nref vss vss sg13_hv_nmos w=4u l=1u m=5 ad=2.4p as=2.4p pd=9.2u ps=9.2u $ equal to the diode, 10% of Icp
 * In preset the bleed is parked on the dummy with the feed, so no DC current crosses xhold.
-xbleed_switch out pre_enb bleed_mid vss sg13_hv_nmos w=1.5u l=0.45u m=6 ad=0.9p as=0.9p pd=4.2u ps=4.2u
-xbleed_park dummy pre_en bleed_mid vss sg13_hv_nmos w=1.5u l=0.45u m=6 ad=0.9p as=0.9p pd=4.2u ps=4.2u
+xbleed_switch out pre_enb bleed_mid vss sg13_hv_nmos w=1.5u l=0.45u m=5 ad=0.9p as=0.9p pd=4.2u ps=4.2u
+xbleed_park dummy pre_en bleed_mid vss sg13_hv_nmos w=1.5u l=0.45u m=5 ad=0.9p as=0.9p pd=4.2u ps=4.2u
 
 * pulse gating
 * NOR with pre_en parks both currents on the dummy during preset.
-xup_nor_p1 up_nor upb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xup_nor_p2 up_on pre_en up_nor vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xup_nor_n1 up_on upb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xup_nor_n2 up_on pre_en vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xup_inv_p up_off up_on vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xup_inv_n up_off up_on vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xup_nor_p1 up_nor upb vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=17.68u ps=17.68u $ drives the 6 um shifter input
+xup_nor_p2 up_on pre_en up_nor vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=17.68u ps=17.68u
+xup_nor_n1 up_on upb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xup_nor_n2 up_on pre_en vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xup_inv_p up_off up_on vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=13.68u ps=13.68u
+xup_inv_n up_off up_on vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xdn_nor_p1 dn_nor dnb vdd vdd sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u $ drives the 0.2 pF DN switch gate
 xdn_nor_p2 dn_on pre_en dn_nor vdd sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 xdn_nor_n1 dn_on dnb vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -62,20 +62,22 @@ xdn_inv_p dn_off dn_on vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=17
 xdn_inv_n dn_off dn_on vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * UP level shifter
-* Thin-oxide pull-downs take the 1.2 V inputs at full strength. Their thick cascodes sit at two VGS (about
-* 1.6 V), which holds every thin drain under the 1.32 V thin-oxide limit and still gives the cascodes 1.6 V of
-* gate drive. The latch nodes drive the switches directly. They fall faster than they
-* rise, so a switch turns on before the other turns off and up_source never floats.
+* A current-mode stage, with no latch. Thin-oxide pull-downs take the 1.2 V inputs at full strength, and their
+* thick cascodes sit at two VGS (about 1.6 V), which holds every thin drain under the 1.32 V thin-oxide limit in
+* operation. rppd loads pull up. A cross-coupled latch here was still regenerating at ss_hot when a short
+* locked UP pulse ended, so the pulse's charge depended on its length before it and the charge curve bent.
+* Each node now settles within about 0.3 ns at ss_hot whatever came before. The stage draws about 1 mA from
+* vdd33 all the time, because one input is always high.
 xshift_feed shift_bias pcascode vdd33 vdd33 sg13_hv_pmos w=2u l=1u ad=1.2p as=1.2p pd=5.2u ps=5.2u $ copies the 20 uA of xpbias
 xshift_upper shift_bias shift_bias shift_mid vss sg13_hv_nmos w=30u l=1u ad=18p as=18p pd=61.2u ps=61.2u
 xshift_lower shift_mid shift_mid vss vss sg13_hv_nmos w=30u l=1u ad=18p as=18p pd=61.2u ps=61.2u
 xshift_decouple shift_bias vss cap_cmim w=10u l=10u $ 0.15 pF
-xshift_la shift_a_low up_on vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xshift_lb shift_b_low up_off vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xshift_na shift_a shift_bias shift_a_low vss sg13_hv_nmos w=8u l=0.45u ad=4.8p as=4.8p pd=17.2u ps=17.2u $ about twice the pull-up
-xshift_nb shift_b shift_bias shift_b_low vss sg13_hv_nmos w=8u l=0.45u ad=4.8p as=4.8p pd=17.2u ps=17.2u
-xshift_pa shift_a shift_b vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u ad=1.2p as=1.2p pd=5.2u ps=5.2u
-xshift_pb shift_b shift_a vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u ad=1.2p as=1.2p pd=5.2u ps=5.2u
+xshift_la shift_a_low up_on vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=13.68u ps=13.68u
+xshift_lb shift_b_low up_off vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=13.68u ps=13.68u
+xshift_na shift_a shift_bias shift_a_low vss sg13_hv_nmos w=16u l=0.45u ad=9.6p as=9.6p pd=33.2u ps=33.2u $ pulls the switch gate to about 0.5 V against the load
+xshift_nb shift_b shift_bias shift_b_low vss sg13_hv_nmos w=16u l=0.45u ad=9.6p as=9.6p pd=33.2u ps=33.2u
+xshift_ra vdd33 shift_a vss rppd w=1u l=12u $ about 3.2 kOhm, 0.1 ns with the switch gate
+xshift_rb vdd33 shift_b vss rppd w=1u l=12u
 
 * steering switches
 xup_out out shift_a up_source vdd33 sg13_hv_pmos w=6u l=0.45u ad=3.6p as=3.6p pd=13.2u ps=13.2u $ full gate swing, saturated at out = 1.9 V

@@ -113,8 +113,8 @@ PFD_SETTLE = 0.3e-9
 # The operating point leaves the dummy branch about 1.2 V below out, and the buffer takes some 15 cycles
 # to bring it back. Cycles read before then carry up to 10 fC of that slew.
 PFD_SETTLE_CYCLES = 16
-# The locked offset is expected near bleed T / Iup less this, the pump's usual widening plus the reset.
-PFD_GUESS = 0.25e-9
+# The locked offset is expected near bleed T / Iup less this, the pump's usual widening.
+PFD_GUESS = 0.1e-9
 # In lock the PFD sees the locked offset plus the modulator's dither and the offset with which the loop
 # follows the spread, so the charge curve spans the offset plus and minus CURVE_SPAN.
 CURVE_SPAN = 0.4e-9

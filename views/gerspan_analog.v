@@ -26,6 +26,8 @@ module gerspan_analog #(
     // pump and preset
     parameter real ICP0_A         = 100e-6,
     parameter real ICP_STEP_A     = 25e-6,
+    // The view's pump has no UP widening, so its bleed is the one that gives the circuit's locked offset:
+    // the pump's 10% bleed less its UP widening leaves 534 ps at tt, 0.080 of a reference period.
     parameter real BLEED_FRACTION = 0.08,
     parameter real TAP0_V         = 0.63,
     parameter real TAP_STEP_V     = 0.19,

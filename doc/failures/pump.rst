@@ -179,3 +179,50 @@ The pump is left as it is here, and its slope at ss_hot stays 10% above its DC c
 that Gerspan architecture asks of every corner and crossing. ff_cold and the two crossings at -40 C and
 125 C were not run. To track its DC current, the UP shifter's latch must
 finish well inside the locked UP pulse, which at ss_hot is about 750 ps.
+
+Charge curve bent at short UP pulses at ss_hot
+----------------------------------------------
+
+In lock the PFD sees the locked offset plus the modulator's dither and the offset with which the loop
+follows the spread, so the pump's charge must be straight over the locked offset plus and minus about
+400 ps, not only near lock. The model bench's PFD run was widened to that range in 50 ps steps, and the
+jitter estimate's MASH term now runs the loop cycle by cycle on the measured curve. On the cross-coupled
+UP shifter the model bench at ss_hot (signoff sim at 5ce8a03, schematic with the prescaler extracted)
+read a curve 32.3 fC off a line over 139 to 939 ps, with a local slope of 389 to 604 uA below 300 ps of
+lead against 226 uA above 700 ps. That made the MASH term 3.58 ps against 1.04 ps for a straight pump,
+and the jitter estimate 3.70 ps against the 1.5 ps row. tt and ff_cold read 14.3 and 4.5 fC and moved
+the term by under 0.04 ps.
+
+The cause was the latch. At ss_hot shift_a fell 170 ps after up_on, but shift_b rose to half the
+supply only 515 ps after it, because the 2 um pull-up had to charge the 6 um switch gate and the
+cascode's drain. An UP pulse shorter than about 600 ps ended while shift_b was still rising, the
+pull-down then brought it down sooner, shift_a rose sooner, and the pulse lost charge. Widening the
+pull-ups and pull-downs together did not help enough: with 8 um pull-ups shift_b still took 370 ps,
+and the bend moved to the shortest leads (1525 uA in the first 50 ps of the range).
+
+.. list-table:: UP shifter variants at ss_hot, code 6, PFD run by hand over 100 to 900 ps (schematic)
+   :header-rows: 1
+
+   * - Shifter
+     - Slope near lock (uA)
+     - Off a line over the range (fC)
+   * - Cross-coupled, 2 um pull-ups (as it was)
+     - 268
+     - 27.8
+   * - Cross-coupled, 8 um pull-ups, 16 um thin pull-downs, 4 um switches
+     - 227
+     - 69.7
+   * - rppd loads of 3.9 kOhm, 8 um cascodes
+     - none: the switch gate stopped at 1.2 V and the UP current fell
+     -
+   * - rppd loads of 3.4 kOhm, 16 um cascodes, 6 um thin pull-downs, 10% bleed (as built)
+     - 239
+     - 2.3, of which most lies below 160 ps of lead
+
+The shifter is now a current-mode stage with rppd loads and no latch, its pull-downs widened so that
+the switch gate reaches about 0.5 V, and the gates that drive them widened for the larger inputs. It
+draws about 1 mA from vdd33. Each edge settles within about 0.3 ns at ss_hot whatever came before.
+Because UP now stops sooner after its input, the UP widening fell from 242 to 135 ps at tt, and with
+the 12% bleed the locked offset would have risen to about 700 ps, which left the late flag inside the
+locked range at ff_cold. The bleed, its switches and the dummy feed went to 10% of Icp, which puts the
+locked offset back at 534, 569 and 546 ps at tt, ss_hot and ff_cold.
