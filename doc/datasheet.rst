@@ -346,7 +346,7 @@ its devices are silent in a transient.
 The settling run keeps the PFD, the pump with its buffer, the filter and the bias on transistors, with the
 oscillator's description at the lock band and an ideal divider. It starts near lock, with the filter at
 the description's lock vtune and the pump free before the first reference edge, and the reference moves
-0.3 ns earlier from its first edge after 20 ns. The lock error is measured from the settled phase, because the bleed (12% of
+0.3 ns earlier from its first edge after 20 ns. The lock error is measured from the settled phase, because the bleed (10% of
 Icp) holds the locked PFD about 0.5 ns away from zero.
 
 The oscillator covers the output range at every corner. The table gives the reach of the eight bands and

@@ -568,3 +568,9 @@ that is still open names what is missing, and its figures will come from CI once
      - Open: the late window timed from the locked oscillator or from a ratio to the reference
        period.
      - The pump bench's late rows at the corners and crossings.
+   * - E1
+     - At ss_hot the UP shifter's latch bent the pump's charge at short pulses, and the MASH term read
+       3.58 ps.
+     - serious
+     - Shifter with rppd loads, bleed 10%: the curve lies within 1 fC of a line.
+     - Rows mash_jitter and jitter.

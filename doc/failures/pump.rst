@@ -226,3 +226,11 @@ Because UP now stops sooner after its input, the UP widening fell from 242 to 13
 the 12% bleed the locked offset would have risen to about 700 ps, which left the late flag inside the
 locked range at ff_cold. The bleed, its switches and the dummy feed went to 10% of Icp, which puts the
 locked offset back at 534, 569 and 546 ps at tt, ss_hot and ff_cold.
+
+On the tree of 6c4cd6b the model bench (signoff sim, schematic with the prescaler extracted) read the
+curve within 0.98, 0.73 and 0.85 fC of a line at tt, ss_hot and ff_cold, the slope near lock 1.017,
+1.045 and 1.008 times the DC UP current, and the MASH term through the curve 1.05, 1.00 and 1.10 ps
+against 1.03, 1.00 and 1.09 ps for a straight pump. The phase margin at ss_hot rose from 54.29 to 54.98
+degrees with the smaller slope, still under 55. The crossings' thin-oxide peak on the shifter's
+pull-down drains moved from 1.383 to 1.365 V at ss_cold and from 1.379 to 1.358 V at ss_bcs, still
+over 1.32 V.

@@ -321,7 +321,7 @@ on transistors at tt by hand:
    step features and model_shape_error_pct, the largest difference between the two responses in percent
    of the run's initial error. model/compare.py states when a response counts as crossing, overshooting or settling.
 
-Phase error is measured from its settled value, because the bleed (12% of Icp) holds the locked PFD about
+Phase error is measured from its settled value, because the bleed (10% of Icp) holds the locked PFD about
 0.5 ns away from zero.
 
 `make loop-full` runs the same power-up and band search, then the whole loop on transistors from the preset
