@@ -41,6 +41,8 @@ The analog macro runs from vdd33 (3.3 V) and vdd (1.2 V), each within 5%, over -
 logic runs from vdd. vdd33 feeds the bias block, the pump and its buffer, the oscillator, the output
 buffer and the prescaler's CML. vdd feeds the PFD, the counters and the 1.2 V parts of the other blocks
 (the pump's level shifters, the band switch drivers and the prescaler's CMOS output and mc input).
+With vdd33 up and vdd at zero the thin-oxide drains of the pump's UP level shifter rise above their 1.32 V
+rating, so vdd must not lag vdd33 or be switched off while vdd33 is up.
 
 .. list-table:: Analog macro ``pll``
    :header-rows: 1
@@ -279,7 +281,7 @@ its devices are silent in a transient.
      - met
      - CI of a444d95, extracted prescaler, model bench (model), RTL spread
    * - Lock time from reset (us)
-     - From the release of rst_n, band search included, the later of locked and the phase within 100 ps of its settled value
+     - From the release of rst_n, band search included, the later of locked and the phase error's 32-cycle mean within 100 ps of its settled value
      - 10.1 (tt, ff_cold)
      - 10.1
      - 10.8 (ss_hot)
@@ -639,8 +641,8 @@ programmed still comes up at 3.84 GHz. The states below are the values of STATUS
 
 locked rises after a window of 256 cycles (1.71 us) whose divider count lies within lock_tolerance of 256
 and in which late never rose. Without lock, a timeout comes every timeout_windows windows (1536 cycles,
-10.24 us, at reset). The lock time above is the later of the locked flag and the phase error settling
-within 100 ps. In the logic bench (model) locked rose after the phase had settled, at 10.08 against
+10.24 us, at reset). The lock time above is the later of the locked flag and the phase error's 32-cycle
+mean settling within 100 ps. In the logic bench (model) locked rose after the phase had settled, at 10.08 against
 9.08 us with the planned parameters and at 11.78 against 10.90 us from half a band step, so the PHY can
 take locked as its start signal. Figure `Lock from reset`_ shows one lock from reset.
 

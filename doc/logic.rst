@@ -296,8 +296,8 @@ process corner bears on an RTL simulation.
    * - loss_of_lock
      - The same slip after lock: locked drops, lol set and cleared by writing 1
    * - acquire_half_step
-     - Target half a step between bands: lock_us, the later of locked and the phase error within
-       100 ps of its settled value, at most 20 us
+     - Target half a step between bands: lock_us, the later of locked and the phase error's 32-cycle
+       mean within 100 ps of its settled value, at most 20 us
    * - spread_at_26
      - N = 26.0 with spread for a whole period: word within 25.0 to 26.0, block means of N following
        26 minus the deviation within 3/256, lock held

@@ -413,10 +413,17 @@ model/noise.py shapes what they measured by the linear loop and integrates each 
   state weighted by the state's share of a locked cycle, because a common change of every pump current
   moves almost no charge in lock. The private sources of each state are summed as power.
 - The filter resistors, and the PFD's and divider's edges.
-- The MASH's own sequence with the spread on and its profile removed, with the divider's delay for each
-  modulus history (this period's s and the previous one's) added to each period's phase. The model bench
-  measures that delay table at its lock point (gerspan/divider_history.py, extracted prescaler), because a
-  delay tied to the values or changes of s folds the MASH noise into the loop's band.
+- The MASH 1-1 and spread, through a loop run cycle by cycle in which each cycle's pump charge is read off
+  the PFD-into-pump curve that the model bench measures over the locked offset plus and minus 400 ps in
+  50 ps steps. A pump whose charge bends over the leads that the locked loop visits folds the MASH noise
+  into the loop's band, which the linear loop cannot show. The filter is solved exactly over each period,
+  the oscillator is linear at the lock point's Kvco, and the divider's delay for each modulus history
+  (this period's s and the previous one's) moves each divider edge. The model bench measures that delay
+  table at its lock point (gerspan/divider_history.py, extracted prescaler), because a delay tied to the
+  values or changes of s folds the MASH noise too. The run takes 16384 cycles of warm-up and removes the
+  part locked to the spread's profile as the mean waveform over whole spread periods. The linear loop's
+  MASH term with the pump's slope near lock is printed beside it as rj_mash_line_ps, and the two agree
+  within 0.3% for a straight pump (tests/test_noise.py).
 
 The reference is stated as a line of its own, rj_reference_ps, for an assumed 150 MHz crystal oscillator
 of -90 dBc/Hz at 100 Hz, -120 at 1 kHz, -140 at 10 kHz, -150 at 100 kHz and -155 from 1 MHz, through N
