@@ -10,8 +10,9 @@ have finished, and the loop bench is the longest chain. After this main phase, e
 its bench at every corner it has, on a share of the cores. The crossings run outside CI, from their own
 configuration in benches/.
 
-The latest clean-clone run, of commit 20d1cec, took 48 minutes 9 seconds on eight cores (see The
-clean-clone run of 20d1cec at the end), within the 60 minutes that CI must keep to. It ran on a machine
+The latest clean-clone run, of commit 44d3c68, took 56 minutes 57 seconds on eight cores (see The
+clean-clone run of 44d3c68 at the end), within the 60 minutes that CI must keep to. The run of 20d1cec
+before it took 48 minutes 9 seconds (see The clean-clone run of 20d1cec). It ran on a machine
 that ran the same decks about twice as fast a step as the machine of the runs of e6cb145 to 692f670; on
 that slower machine the same run would take longer, about twice as long if every bench scaled alike, which
 was not measured. The run of a444d95 took 50 minutes 7 seconds (see The CI of a444d95 below). The run of 7ec4760 took 52 minutes 6 seconds
@@ -543,3 +544,17 @@ CPU s, locked runs 607, 382 and 760 CPU s), and the flow bench, which waits behi
 slots, now ends the spec check (1,548 s: the flow 1,290 s of wall time, the KLayout DRC 252 s). The row
 ci_wall_time, pending since the CI of e6cb145, left signoff/pending with this run.
 
+The clean-clone run of 44d3c68
+------------------------------
+
+Commit 44d3c68 builds the pump's UP level shifter as a current-mode stage with rppd loads, with the bleed
+at 10% of Icp, and its model bench runs the PFD into the pump over the locked offset plus and minus 400 ps
+in 50 ps steps (69 cycles against 45). The run, with an empty HOME and nothing beside it, ended ``SIGNOFF
+OPEN`` after 56 minutes 57 seconds: spec check 3,064 s (48 of 50 items), fault phase 329 s, and the
+prescaler's own configuration ``SIGNOFF PASS`` beside it. The loop chains took 1,829, 1,344 and 2,077 s of
+wall time at tt, ss_hot and ff_cold (settling runs 825, 750 and 909 CPU s, locked runs 940, 537 and 1,018
+CPU s, block measurements 176, 174 and 231 CPU s). The locked runs, which start once the block
+measurements have given the locked offset, took more CPU than the settling runs beside them at tt and
+ff_cold. The benches' start and end times were not tallied for this run. The 8.8 minutes more than the
+run of 20d1cec were not traced beyond that: the PFD-into-pump run's 24 added cycles account for about a third of its CPU at ff_cold, and the
+rest may be the machine's.

@@ -219,14 +219,15 @@ and 3.135 V, 125 C with wcs passives and HBTs. ff_cold is ff at 1.26 V and 3.465
 passives and HBTs. Typ is tt, and min and max are the extremes over the three corners, with the corner in
 parentheses.
 
-The figures come from the clean-clone CI run of b194929, which simulated the prescaler extracted from its
-layout in every bench that holds it and every other block on its schematic, except the random jitter rows,
-which come from the later CI of 7044c46 with the tank of the oscillator's noise runs loaded by the whole
-prescaler and the output buffer. They are the README's figures of the same runs. The model rows come from the model bench, whose edge-by-edge model takes its parameters
-from block simulations at the same corner: the oscillator's description at the lock band (the vco bench's
-own decks and points) and the pump's charge slope near lock as the loop's gains. Random jitter is an
-estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and
-its devices are silent in a transient.
+Each row names its run. Those of the pump, the loop and the model come from the clean-clone CI run of
+44d3c68, the others from the CI of a444d95, whose blocks are the same for those rows. Both simulated the
+prescaler extracted from its layout in every bench that holds it and every other block on its schematic.
+They are the README's figures of the same runs. The model rows come from the model bench, whose
+edge-by-edge model takes its parameters from block simulations at the same corner: the oscillator's
+description at the lock band (the vco bench's own decks and points) and the pump's charge slope near lock
+as the loop's gains, with the pump's measured charge curve in the jitter estimate's MASH term. Random
+jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise
+analysis and its devices are silent in a transient.
 
 .. list-table::
    :header-rows: 1
@@ -242,68 +243,68 @@ its devices are silent in a transient.
      - Run
    * - Loop bandwidth (MHz)
      - Closed-loop -3 dB of the jitter transfer, pump code 6, the pump's charge slope near lock as its gain
-     - 1.98 (ff_cold)
-     - 2.01
-     - 2.18 (ss_hot)
+     - 2.01 (ff_cold)
+     - 2.05
+     - 2.08 (ss_hot)
      - 1.6 to 2.4
      - met
-     - CI of a444d95, extracted prescaler, model bench (model)
+     - CI of 44d3c68, extracted prescaler, model bench (model)
    * - Phase margin (deg)
      - Open loop, with the PFD's sampling delay and the measured vtune load
-     - 53.9 (ss_hot)
-     - 58.6
-     - 61.5 (ff_cold)
+     - 54.98 (ss_hot)
+     - 58.25
+     - 61.28 (ff_cold)
      - at least 55
      - not met
-     - CI of a444d95, extracted prescaler, model bench (model)
+     - CI of 44d3c68, extracted prescaler, model bench (model)
    * - Random jitter (ps rms), estimate
-     - 10 kHz to 100 MHz, spread on with its profile removed, the divider's delay by modulus history counted, reference apart
-     - 1.28 (tt)
-     - 1.28
-     - 1.41 (ss_hot)
+     - 10 kHz to 100 MHz, spread on with its profile removed, the pump through its measured charge curve, the divider's delay by modulus history counted, reference apart
+     - 1.31 (tt)
+     - 1.31
+     - 1.39 (ss_hot)
      - at most 1.5 (stretch 1.2)
      - met, stretch not met
-     - CI of a444d95, extracted prescaler, model bench (model)
+     - CI of 44d3c68, extracted prescaler, model bench (model)
    * - Reference spur (dBc)
      - PFD, pump and filter at the lock point, with the measured oscillator gain
-     - -52.5 (ss_hot)
-     - -52.4
-     - -50.3 (ff_cold)
+     - -54.0 (ss_hot)
+     - -53.8
+     - -51.7 (ff_cold)
      - at most -40 (stretch -45)
      - met, stretch met
-     - CI of a444d95, extracted prescaler, pump bench (schematic)
+     - CI of 44d3c68, extracted prescaler, pump bench (schematic)
    * - Peak down-spread deviation (%)
      - Reset value of SPREAD at N = 25.6, output frequency in 64-cycle means
-     - 0.5003 (tt, ss_hot, ff_cold)
-     - 0.5003
-     - 0.5003 (tt, ss_hot, ff_cold)
+     - 0.5002 (tt)
+     - 0.5002
+     - 0.5003 (ff_cold)
      - 0.45 to 0.55
      - met
-     - CI of a444d95, extracted prescaler, model bench (model), RTL spread
+     - CI of 44d3c68, extracted prescaler, model bench (model), RTL spread
    * - Lock time from reset (us)
      - From the release of rst_n, band search included, the later of locked and the phase error's 32-cycle mean within 100 ps of its settled value
-     - 10.1 (tt, ff_cold)
-     - 10.1
-     - 10.8 (ss_hot)
+     - 8.37 (tt)
+     - 8.37
+     - 10.21 (ss_hot)
      - at most 20
      - met
-     - CI of a444d95, extracted prescaler, model bench (model), RTL sequencer
+     - CI of 44d3c68, extracted prescaler, model bench (model), RTL sequencer
    * - Lock error (ps)
      - Largest departure of a 32-cycle mean phase from its settled value over the last 64 of 300 cycles after the step
-     - 9.0 (ss_hot)
-     - 9.2
-     - 9.3 (ff_cold)
+     - 9.1 (ss_hot)
+     - 9.3
+     - 9.3 (tt)
      - at most 25
      - met
-     - clean-clone run of 20d1cec, extracted prescaler, loop bench settling run (schematic)
+     - CI of 44d3c68, extracted prescaler, loop bench settling run (schematic)
    * - Settling time (us)
      - To 25 ps after the reference moves 0.3 ns, from a start near lock
      - 0.30 (ff_cold)
-     - 0.52
+     - 0.58
      - 0.65 (ss_hot)
      -
      -
-     - clean-clone run of 20d1cec, extracted prescaler, loop bench settling run (schematic)
+     - CI of 44d3c68, extracted prescaler, loop bench settling run (schematic)
    * - Output swing (Vppd)
      - clk_outp and clk_outn into 100 fF a side
      - 0.74 (ss_hot)
@@ -322,28 +323,28 @@ its devices are silent in a transient.
      - CI of a444d95, bias bench (schematic)
    * - Current from vdd33 (mA)
      - Eleven reference cycles on transistors started in lock
-     - 14.44 (ss_hot)
-     - 16.35
-     - 18.68 (ff_cold)
+     - 15.12 (ss_hot)
+     - 17.23
+     - 19.75 (ff_cold)
      -
      -
-     - clean-clone run of 20d1cec, extracted prescaler, loop bench transistor run (schematic)
+     - CI of 44d3c68, extracted prescaler, loop bench transistor run (schematic)
    * - Current from vdd (mA)
      - The same run
-     - 0.533 (ss_hot)
-     - 0.568
-     - 0.657 (ff_cold)
+     - 0.541 (ss_hot)
+     - 0.577
+     - 0.667 (ff_cold)
      -
      -
-     - clean-clone run of 20d1cec, extracted prescaler, loop bench transistor run (schematic)
+     - CI of 44d3c68, extracted prescaler, loop bench transistor run (schematic)
    * - Power (mW)
      - Both supplies, eleven reference cycles on transistors started in lock
-     - 45.9 (ss_hot)
-     - 54.6
-     - 65.6 (ff_cold)
+     - 48.0 (ss_hot)
+     - 57.6
+     - 69.3 (ff_cold)
      - at most 90 at tt
      - met
-     - clean-clone run of 20d1cec, extracted prescaler, loop bench transistor run (schematic)
+     - CI of 44d3c68, extracted prescaler, loop bench transistor run (schematic)
 
 The settling run keeps the PFD, the pump with its buffer, the filter and the bias on transistors, with the
 oscillator's description at the lock band and an ideal divider. It starts near lock, with the filter at
@@ -399,7 +400,7 @@ the lock point of the search.
      - 0.39
      - at least 0
 
-.. list-table:: Random jitter by source in ps rms (estimate, CI of a444d95, model bench, model)
+.. list-table:: Random jitter by source in ps rms (estimate, CI of 44d3c68, model bench, model)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -408,38 +409,40 @@ the lock point of the search.
      - ss_hot
      - ff_cold
    * - VCO (ladder path, tail path, tank)
-     - 0.73 (0.68, 0.28, 0.11)
-     - 0.87 (0.78, 0.41, 0.14)
-     - 0.69 (0.67, 0.18, 0.07)
+     - 0.72 (0.68, 0.27, 0.11)
+     - 0.91 (0.81, 0.43, 0.14)
+     - 0.68 (0.67, 0.17, 0.07)
    * - Pump and bias (common with signs, private)
-     - 0.29 (0.24, 0.15)
-     - 0.29 (0.24, 0.16)
-     - 0.26 (0.22, 0.13)
+     - 0.26 (0.22, 0.14)
+     - 0.26 (0.22, 0.15)
+     - 0.23 (0.19, 0.12)
    * - Filter resistors
      - 0.05
      - 0.06
      - 0.04
    * - Divider and PFD edges
      - 0.11
-     - 0.20
+     - 0.19
      - 0.08
-   * - MASH quantization with the divider's delay by modulus history
-     - 1.01
-     - 1.06
-     - 1.08
+   * - MASH quantization through the pump's measured charge curve, with the divider's delay by modulus history
+     - 1.05
+     - 1.00
+     - 1.10
    * - Total
-     - 1.28
-     - 1.41
      - 1.31
+     - 1.39
+     - 1.32
    * - Reference, assumed crystal, not in the total
      - 0.051
-     - 0.053
+     - 0.052
      - 0.051
 
 The VCO term comes mostly from the varactor-bias ladder: the filter on its mirror's gate removes the bias
 block's noise above about 320 kHz, and the ladder's own mirror is left. The MASH term counts the div edge's
 delay against the modulus history, which the DC-coupled output stage took from 34 to 43 ps down to 3.8 to
-6.9 ps, and it grows with the bandwidth, here 2.0 to 2.2 MHz. The pump's sources that every pump current
+6.9 ps, and it grows with the bandwidth, here 2.0 to 2.1 MHz. The MASH term comes from the loop run cycle
+by cycle with each cycle's pump charge read off the PFD-into-pump curve over the locked offset plus and
+minus 400 ps, so a pump whose charge bends over the leads of the locked loop shows in it. The pump's sources that every pump current
 shares are summed with their signs per PFD state.
 The reference is given for an assumed crystal of -90 dBc/Hz at 100 Hz, -120 at 1 kHz, -140 at 10 kHz,
 -150 at 100 kHz and -155 from 1 MHz, and is not in the total.
@@ -749,9 +752,9 @@ fails CI instead.
      - Best figure and reason
      - Status
    * - Random jitter, stretch row
-     - 1.28, 1.41 and 1.31 ps at tt, ss_hot and ff_cold against the stretch row's 1.2 ps (CI of a444d95,
+     - 1.31, 1.39 and 1.32 ps at tt, ss_hot and ff_cold against the stretch row's 1.2 ps (CI of 44d3c68,
        model bench, estimate), which meets the jitter row of 1.5 ps. The MASH term stands near 1 ps with the
-       bandwidth at 2.0 to 2.2 MHz and the divider's delay spreading 4.8 and 6.9 ps at tt and ss_hot, and
+       bandwidth at 2.0 to 2.1 MHz and the divider's delay spreading 4.8 and 6.9 ps at tt and ss_hot, and
        the ladder's own mirror carries most of the VCO term (jitter table above).
      - stretch not met, attempt 3 of 3
    * - Div edge's delay against the modulus history
@@ -825,14 +828,15 @@ Plots
 .. figure:: plots/phase_noise_tt.png
    :width: 60%
 
-   Phase noise at the output by source, ``make model`` at tt (estimate, model, plot committed with
-   8aa21dd with the first model, older than the figures above). The reference is taken as noiseless.
+   Phase noise at the output by source, model bench at tt in the CI of 44d3c68 (estimate, model), with the
+   MASH term through the pump's measured charge curve. The reference's assumed crystal is drawn apart and
+   is not in the total.
 
 .. figure:: plots/lock_transient_tt.png
    :width: 70%
 
    Settling after the 0.3 ns phase step from a start near lock, loop bench settling run at tt in the
-   clean-clone run of 20d1cec (schematic PFD, pump, filter and bias, the oscillator's description at the
+   CI of 44d3c68 (schematic PFD, pump, filter and bias, the oscillator's description at the
    lock band, ideal divider). The dashed lines are 25 ps either side of the settled phase.
 
 .. figure:: plots/prescaler_layout.png

@@ -1,4 +1,4 @@
-"""Random jitter estimate: the phase noise of each source, shaped by the linear loop and integrated."""
+"""Random jitter estimate: the phase noise of each source, shaped by the loop and integrated."""
 
 import bisect
 import csv

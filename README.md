@@ -33,12 +33,13 @@ signoff/prescaler.toml` on c89ea3f gave the same verdict. tt is 1.2 V and 3.3 V 
 1.14 V and 3.135 V, 125 C with wcs passives and HBTs, and ff_cold is ff at 1.26 V and 3.465 V, -40 C with
 bcs passives and HBTs.
 
-In that run signoff's spec check passed 44 of 48 items (2,390 s). The four that failed are pending:
-phase_margin at ss_hot (53.94 deg), divider_delay_spread at tt and ss_hot (4.83 and 6.86 ps against 4),
-setup_slow and setup_fast. The jitter row is met at the three corners and its stretch row is not. The
-verdict and the run's wall time are under Cost of a run. The CI of af14b92 before it, with the same
-circuits, ended its spec check `FAIL` only because signoff/pending still held the jitter row, and was
-stopped in its fault phase. Earlier runs are in doc/ci.rst.
+The rows that the pump's UP level shifter moves come from the clean-clone CI run of 44d3c68 (empty HOME,
+eight cores, nothing beside it), with the shifter built as a current-mode stage with rppd loads and the
+bleed at 10% of Icp. Its spec check passed 48 of 50 items (3,064 s). The two that failed are pending:
+phase_margin at ss_hot (54.98 deg) and divider_delay_spread at tt and ss_hot (4.83 and 6.86 ps against
+4). The jitter row, whose MASH term runs the loop cycle by cycle on the pump's measured charge curve, is
+met at the three corners and its stretch row is not. The verdict and the run's wall time are under Cost
+of a run. Earlier runs are in doc/ci.rst.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -67,33 +68,35 @@ stopped in its fault phase. Earlier runs are in doc/ci.rst.
 | Icp R1 at the default code (V) |  | 2.668 | 2.684 | 2.674 | bias bench |
 | Bias start-up after pd falls (us) | at most 0.667 | 0.167 | 0.222 | 0.165 | bias bench |
 | Bias output noise of ib_vco at 1 MHz, into a 4u/1u diode (pA/sqrt(Hz)) |  | 6.54 | 7.03 | 6.00 | bias bench |
-| Pump UP and DN mismatch (%) | at most 5 | 0.50 | 0.77 | 0.64 | cp bench |
-| Reference spur (dBc) | at most -40 (stretch -45) | -52.4 | -52.5 | -50.3 | pump bench |
-| Smallest UP lead in lock over the modulator's extremes (ps) | at least 50 | 277 | 228 | 338 | pump bench |
-| Late margin over the largest locked lead (ps) | at least 50 | 348 | 517 | 159 | pump bench |
-| Late cases missed (both signs, slips both ways) | 0 | 0 | 0 | 0 | pump bench |
-| Kvco at the lock point: band table, the oscillator's description (MHz/V) |  | 83.6, 83.7 | 85.1, 85.0 | 77.8, 81.5 | model bench |
-| Pump charge slope near lock, DC UP current (uA), their ratio |  | 255, 256, 0.998 | 254, 231, 1.103 | 285, 287, 0.993 | model bench (PFD into the pump, schematic) |
-| Bandwidth, closed-loop -3 dB (MHz) | 1.6 to 2.4 | 2.01 | 2.18 | 1.98 | model bench (model, charge slope) |
-| Phase margin (deg) | at least 55 | 58.6 | 53.9 | 61.5 | model bench (model, charge slope) |
-| Bandwidth and phase margin from the DC current (MHz, deg) |  | 2.02, 58.5 | 2.01, 55.7 | 2.00, 61.4 | model bench (model) |
-| Peak down-spread deviation (%) | 0.45 to 0.55 | 0.5003 | 0.5003 | 0.5003 | model bench (model), RTL spread |
-| Lock from reset, band search included (us) | at most 20 | 10.08 | 10.80 | 10.08 | model bench (model), RTL sequencer |
-| Random jitter 10 kHz to 100 MHz (ps), estimate | at most 1.5 (stretch 1.2) | 1.28 | 1.41 | 1.31 | model bench (model) |
-| Jitter by source: VCO, pump and bias, filter, divider and PFD, MASH with the divider's delay (ps), estimate |  | 0.73, 0.29, 0.05, 0.11, 1.01 | 0.87, 0.29, 0.06, 0.20, 1.06 | 0.69, 0.26, 0.04, 0.08, 1.08 | model bench (model) |
-| VCO term by path: ladder, tail, tank (ps); pump term: common, private (ps), estimate |  | 0.68, 0.28, 0.11; 0.24, 0.15 | 0.78, 0.41, 0.14; 0.24, 0.16 | 0.67, 0.18, 0.07; 0.22, 0.13 | model bench (model) |
-| Reference, assumed crystal, not in the total (ps), estimate |  | 0.051 | 0.053 | 0.051 | model bench (model) |
-| Lock error over the last 64 cycles (ps) | at most 25 | 9.2 | 9.0 | 9.3 | loop bench, settling run, clean-clone run of 20d1cec |
-| First 5-cycle mean after the 0.3 ns step, from the settled value (ps); oscillator's offset at the model's start (MHz) |  | 155, +3.99 | 274, -3.40 | 128, +1.15 | loop bench, settling run, clean-clone run of 20d1cec |
-| Settling time to 25 ps after the step (us) |  | 0.52 | 0.65 | 0.30 | loop bench, settling run, clean-clone run of 20d1cec |
-| Drift of the settled phase over the last 64 cycles (ps/us) |  | 3.8 | 2.3 | 5.5 | loop bench, settling run, clean-clone run of 20d1cec |
-| Kvco at lock: preset trials' tap slope, the oscillator's description (MHz/V) |  | 93.8, 83.7 | 89.4, 85.0 | 89.1, 81.5 | loop bench, clean-clone run of 20d1cec |
-| Divider count errors, 10 periods on transistors | 0 | 0 | 0 | 0 | loop bench, transistor run, clean-clone run of 20d1cec |
-| Wrong-sign cycles, 11 cycles on transistors started in lock | 0 | 0 | 0 | 0 | loop bench, transistor run, clean-clone run of 20d1cec |
-| Power from both supplies in lock (mW) | at most 90 | 54.6 | 45.9 | 65.6 | loop bench, transistor run, clean-clone run of 20d1cec |
-| Current from vdd33 and from vdd in lock (mA) |  | 16.35, 0.568 | 14.44, 0.533 | 18.68, 0.657 | loop bench, transistor run, clean-clone run of 20d1cec |
-| Model against the settling run (%) | at most 20 | 11.2 | 7.4 | 13.1 | loop bench (model and schematic), clean-clone run of 20d1cec |
-| Largest difference of the two responses over the record, of the initial error (%) |  | 6.8 | 8.7 | 4.1 | loop bench (model and schematic), clean-clone run of 20d1cec |
+| Pump UP and DN mismatch (%) | at most 5 | 0.51 | 1.38 | 0.63 | cp bench, CI of 44d3c68 |
+| Reference spur (dBc) | at most -40 (stretch -45) | -53.8 | -54.0 | -51.7 | pump bench, CI of 44d3c68 |
+| Smallest UP lead in lock over the modulator's extremes (ps) | at least 50 | 259 | 280 | 276 | pump bench, CI of 44d3c68 |
+| Late margin over the largest locked lead (ps) | at least 50 | 390 | 474 | 225 | pump bench, CI of 44d3c68 |
+| Late cases missed (both signs, slips both ways) | 0 | 0 | 0 | 0 | pump bench, CI of 44d3c68 |
+| Kvco at the lock point: band table, the oscillator's description (MHz/V) |  | 83.6, 83.7 | 85.1, 85.0 | 77.8, 81.5 | model bench, CI of 44d3c68 |
+| Pump charge slope near lock, DC UP current (uA), their ratio |  | 260, 256, 1.017 | 240, 230, 1.045 | 289, 287, 1.008 | model bench (PFD into the pump, schematic), CI of 44d3c68 |
+| Pump charge's largest distance from a line over the locked offset plus and minus 400 ps (fC) |  | 0.98 | 0.73 | 0.85 | model bench (PFD into the pump, schematic), CI of 44d3c68 |
+| Bandwidth, closed-loop -3 dB (MHz) | 1.6 to 2.4 | 2.05 | 2.08 | 2.01 | model bench (model, charge slope), CI of 44d3c68 |
+| Phase margin (deg) | at least 55 | 58.25 | 54.98 | 61.28 | model bench (model, charge slope), CI of 44d3c68 |
+| Bandwidth and phase margin from the DC current (MHz, deg) |  | 2.02, 58.5 | 2.01, 55.8 | 2.00, 61.4 | model bench (model), CI of 44d3c68 |
+| Peak down-spread deviation (%) | 0.45 to 0.55 | 0.5002 | 0.5002 | 0.5003 | model bench (model), RTL spread, CI of 44d3c68 |
+| Lock from reset, band search included (us) | at most 20 | 8.37 | 10.21 | 10.08 | model bench (model), RTL sequencer, CI of 44d3c68 |
+| Random jitter 10 kHz to 100 MHz (ps), estimate | at most 1.5 (stretch 1.2) | 1.31 | 1.39 | 1.32 | model bench (model), CI of 44d3c68 |
+| Jitter by source: VCO, pump and bias, filter, divider and PFD, MASH through the pump's measured curve with the divider's delay (ps), estimate |  | 0.72, 0.26, 0.05, 0.11, 1.05 | 0.91, 0.26, 0.06, 0.19, 1.00 | 0.68, 0.23, 0.04, 0.08, 1.10 | model bench (model), CI of 44d3c68 |
+| MASH term through the pump's measured charge curve, and through a straight pump at its slope near lock (ps), estimate | at most 1.15 (the first) | 1.05, 1.03 | 1.00, 1.00 | 1.10, 1.09 | model bench (model), CI of 44d3c68 |
+| VCO term by path: ladder, tail, tank (ps); pump term: common, private (ps), estimate |  | 0.68, 0.27, 0.11; 0.22, 0.14 | 0.81, 0.43, 0.14; 0.22, 0.15 | 0.67, 0.17, 0.07; 0.19, 0.12 | model bench (model), CI of 44d3c68 |
+| Reference, assumed crystal, not in the total (ps), estimate |  | 0.051 | 0.052 | 0.051 | model bench (model), CI of 44d3c68 |
+| Lock error over the last 64 cycles (ps) | at most 25 | 9.3 | 9.1 | 9.2 | loop bench, settling run, CI of 44d3c68 |
+| First 5-cycle mean after the 0.3 ns step, from the settled value (ps); oscillator's offset at the model's start (MHz) |  | 58, +1.21 | 49, -3.47 | 35, +1.62 | loop bench, settling run, CI of 44d3c68 |
+| Settling time to 25 ps after the step (us) |  | 0.58 | 0.65 | 0.30 | loop bench, settling run, CI of 44d3c68 |
+| Drift of the settled phase over the last 64 cycles (ps/us) |  | 5.2 | 2.8 | 4.6 | loop bench, settling run, CI of 44d3c68 |
+| Kvco at lock: preset trials' tap slope, the oscillator's description (MHz/V) |  | 93.8, 83.7 | 89.3, 85.0 | 89.0, 81.5 | loop bench, CI of 44d3c68 |
+| Divider count errors, 10 periods on transistors | 0 | 0 | 0 | 0 | loop bench, transistor run, CI of 44d3c68 |
+| Wrong-sign cycles, 11 cycles on transistors started in lock | 0 | 0 | 0 | 0 | loop bench, transistor run, CI of 44d3c68 |
+| Power from both supplies in lock (mW) | at most 90 | 57.6 | 48.0 | 69.3 | loop bench, transistor run, CI of 44d3c68 |
+| Current from vdd33 and from vdd in lock (mA) |  | 17.23, 0.577 | 15.12, 0.541 | 19.75, 0.667 | loop bench, transistor run, CI of 44d3c68 |
+| Model against the settling run (%) | at most 20 | 12.5 | 16.6 | 15.6 | loop bench (model and schematic), CI of 44d3c68 |
+| Largest difference of the two responses over the record, of the initial error (%) |  | 5.7 | 6.6 | 3.2 | loop bench (model and schematic), CI of 44d3c68 |
 | Failed cases of the logic bench (30 cases) | 0 | 0 |  |  | logic bench, RTL in Icarus around the model and the macro's Verilog view, CI of 967634a |
 | Unknown outputs after reset | 0 | 0 |  |  | logic bench, reset test in Icarus, CI of 967634a |
 | Macro view against the model: lock from reset (%), output after lock (ppm) | within 20, within 200 | 0.0, -0.29 |  |  | logic bench, macro_lock (RTL and the Verilog view), CI of 967634a |
@@ -118,37 +121,38 @@ of 1.65 to 1.95 MHz with 57 degrees (the specification's rows are 1.6 to 2.4 MHz
 
 | Corner | Kvco at lock (MHz/V) | Charge slope, DC UP current (uA) | Bandwidth (MHz) | Phase margin (deg) | Within 1.65 to 1.95 MHz and 57 deg | Run |
 |---|---|---|---|---|---|---|
-| tt | 83.7 | 255, 256 | 2.01 | 58.6 | no | model bench, CI of a444d95 |
-| ss_hot | 85.0 | 254, 231 | 2.18 | 53.9 | no | model bench, CI of a444d95 |
-| ff_cold | 81.5 | 285, 287 | 1.98 | 61.5 | no | model bench, CI of a444d95 |
+| tt | 83.7 | 260, 256 | 2.05 | 58.25 | no | model bench, CI of 44d3c68 |
+| ss_hot | 85.0 | 240, 230 | 2.08 | 54.98 | no | model bench, CI of 44d3c68 |
+| ff_cold | 81.5 | 289, 287 | 2.01 | 61.28 | no | model bench, CI of 44d3c68 |
 | ss_bcs | 77.6 | 289, 288 | 1.93 | 62.1 | yes | model bench, signoff sim of benches/crossings.toml at c5e4c46 |
 | ff_wcs | 89.0 | 231, 231 | 2.06 | 55.1 | no | model bench, signoff sim of benches/crossings.toml at c5e4c46 |
 
-The loop now stands above the aim at the CI corners, because the description's Kvco (82 to 85 MHz/V) is
-higher than the old band table's (75 MHz/V), and at ss_hot the pump's slope adds 10% more. Setting the ICP
-table for the aim and mending the pump's slope at ss_hot belong to the pump's work across corners.
+The loop stands above the aim at the CI corners, because the description's Kvco (82 to 85 MHz/V) is
+higher than the old band table's (75 MHz/V), and at ss_hot the pump's slope adds 4.5% more. Setting the ICP
+table and C2 for the aim is the next part of the pump's work across corners.
 
-The jitter estimate by source against the budget of the revised plan, from the CI of a444d95, with the
-prescaler's output stage DC-coupled and the ladder mirror's gate filtered (estimate; the CI of 7044c46
-before both in brackets):
+The jitter estimate by source against the budget of the revised plan, from the CI of 44d3c68, with the
+MASH term through the pump's measured charge curve (estimate; the CI of a444d95, before the UP shifter's
+repair and with the MASH term through a straight pump, in brackets):
 
 | Source (ps rms, estimate) | Budget at 1.8 MHz | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| MASH 1-1, with the divider's delay by modulus history | 0.90 (MASH); the delay is in the divider's 0.25 | 1.01 (1.56) | 1.06 (1.87) | 1.08 (1.50) |
-| VCO with its bias and ladder | 0.55 | 0.73 (1.01) | 0.87 (1.19) | 0.69 (0.95) |
-| of which the ladder path |  | 0.68 (0.98) | 0.78 (1.13) | 0.67 (0.94) |
-| Pump, bias and bleed | 0.30 | 0.29 (0.29) | 0.29 (0.29) | 0.26 (0.26) |
-| Divider and PFD edges | 0.25 with the delay | 0.11 (0.11) | 0.20 (0.20) | 0.08 (0.08) |
+| MASH 1-1, with the divider's delay by modulus history | 0.90 (MASH); the delay is in the divider's 0.25 | 1.05 (1.01) | 1.00 (1.06) | 1.10 (1.08) |
+| VCO with its bias and ladder | 0.55 | 0.72 (0.73) | 0.91 (0.87) | 0.68 (0.69) |
+| of which the ladder path |  | 0.68 (0.68) | 0.81 (0.78) | 0.67 (0.67) |
+| Pump, bias and bleed | 0.30 | 0.26 (0.29) | 0.26 (0.29) | 0.23 (0.26) |
+| Divider and PFD edges | 0.25 with the delay | 0.11 (0.11) | 0.19 (0.20) | 0.08 (0.08) |
 | Filter resistors | 0.10 | 0.05 (0.05) | 0.06 (0.06) | 0.04 (0.04) |
-| Total, root-sum-square | 1.13 | 1.28 (1.89) | 1.41 (2.24) | 1.31 (1.79) |
-| Bandwidth (MHz) | 1.8 | 2.01 | 2.18 | 1.98 |
+| Total, root-sum-square | 1.13 | 1.31 (1.28) | 1.39 (1.41) | 1.32 (1.31) |
+| Bandwidth (MHz) | 1.8 | 2.05 | 2.08 | 2.01 |
 
-The jitter row (1.5 ps) is met at the three corners, and the stretch row (1.2 ps) is not. The MASH term
-stands near 1 ps because the bandwidth lies at 2.0 to 2.2 MHz, above the aim of 1.65 to 1.95 MHz that
-the one ICP table is to set with the pump's work across corners, and the divider's delay still spreads
-4.8 and 6.9 ps at tt and ss_hot. The ladder path is the rest of the VCO term: the filter cannot reach
-the ladder's own mirror (Oscillator, coil and output buffer, The ladder's filter), and the quieter bias
-block was taken out again (bias design failures).
+The jitter row (1.5 ps) is met at the three corners, and the stretch row (1.2 ps) is not. With the
+latched UP shifter the pump's charge curve bent at short UP pulses at ss_hot, and the same estimate read
+a MASH term of 3.58 ps there (pump design failures). The MASH term stands near 1 ps because the bandwidth
+lies at 2.0 to 2.1 MHz, above the aim of 1.65 to 1.95 MHz that the one ICP table is to set, and the
+divider's delay still spreads 4.8 and 6.9 ps at tt and ss_hot. The ladder path is the rest of the VCO
+term: the filter cannot reach the ladder's own mirror (Oscillator, coil and output buffer, The ladder's
+filter), and the quieter bias block was taken out again (bias design failures).
 
 Plots (small PNGs). Each names its run and the commit of that run in its title.
 
@@ -156,8 +160,8 @@ Plots (small PNGs). Each names its run and the commit of that run in its title.
 |---|---|
 | ![tuning at tt](doc/plots/vco_tuning_tt.png) | vco bench at tt in the CI of b194929 (schematic with the extracted prescaler as the tank's load); ss_hot and ff_cold in doc/plots/vco_tuning_ss_hot.png and vco_tuning_ff_cold.png from the same run |
 | ![lock from reset](doc/plots/lock_reset_tt.png) | model bench at tt in the CI of b194929: the RTL around the model from reset (model) |
-| ![phase noise by source](doc/plots/phase_noise_tt.png) | model bench at tt in the CI of b194929: phase noise by source (estimate, model) |
-| ![settling run](doc/plots/lock_transient_tt.png) | loop bench at tt in the clean-clone run of 20d1cec, drawn by benches/plot_lock.py from its phase_error.csv: the settling run near lock with the 0.3 ns step (schematic PFD, pump, filter and bias, the oscillator's description) |
+| ![phase noise by source](doc/plots/phase_noise_tt.png) | model bench at tt in the CI of 44d3c68, drawn afterwards by benches/plot_noise.py from its phase_noise.csv: phase noise by source, the MASH term through the pump's measured charge curve (estimate, model) |
+| ![settling run](doc/plots/lock_transient_tt.png) | loop bench at tt in the CI of 44d3c68, drawn afterwards by benches/plot_lock.py from its phase_error.csv: the settling run near lock with the 0.3 ns step (schematic PFD, pump, filter and bias, the oscillator's description) |
 | ![all transistors](doc/plots/lock_transient_full_tt.png) | `make loop-full` at tt before the repairs (schematic, run at 96cd978, committed with 8df016e, drawn before the titles named a commit) |
 
 ## Crossings
@@ -452,16 +456,19 @@ attempts yet, so none can stand as out of reach.
 
 ## Cost of a run
 
-The clean-clone run of 20d1cec (empty HOME, eight cores, nothing beside it) ended `SIGNOFF OPEN` after 48
-minutes 9 seconds, within the 60 minutes CI must keep to: spec check 2,642 s, with the loop chains at
-1,269, 1,001 and 1,479 s and the flow bench ending last at 44 minutes, and fault phase 215 s. The
-prescaler's own configuration ended `SIGNOFF PASS` beside it. Every ngspice run of every bench takes one of
-as many slots as the machine has cores, so the benches do not slow each other down by running more
-simulators than cores. The model bench runs its pump, divider and noise runs side by side from the lock
-point, the loop bench runs the band search's next trials ahead and its locked cycles beside its settling
-run, and the flow routes on four threads behind the loop chains.
+The clean-clone run of 44d3c68 (empty HOME, eight cores, nothing beside it) ended `SIGNOFF OPEN` after 56
+minutes 57 seconds, within the 60 minutes CI must keep to: spec check 3,064 s, with the loop chains at
+1,829, 1,344 and 2,077 s of wall time (tt, ss_hot, ff_cold), and fault phase 329 s. The prescaler's own
+configuration ended `SIGNOFF PASS` beside it. The run of 20d1cec before the UP shifter's repair took 48
+minutes 9 seconds, with its loop chains at 1,269, 1,001 and 1,479 s. The repair lengthened the
+PFD-into-pump run, which lies on the loop chain, from 45 to 69 cycles (231 CPU s at ff_cold in that run,
+of which the 24 added cycles take about a third); the rest of the difference was not traced and may be the machine's. Every ngspice run of every
+bench takes one of as many slots as the machine has cores, so the benches do not slow each other down by
+running more simulators than cores. The model bench runs its pump, divider and noise runs side by side
+from the lock point, the loop bench runs the band search's next trials ahead and its locked cycles beside
+its settling run, and the flow routes on four threads behind the loop chains.
 
-The CI of e6cb145 before it failed after 119 minutes 41 seconds. On the machine of the runs by hand that
+The CI of e6cb145, before the run of 20d1cec, failed after 119 minutes 41 seconds. On the machine of the runs by hand that
 followed it, the same decks took about twice the CPU a step that they take on the machine of the run of
 20d1cec (the settling run at ff_cold, 91,504 steps: 1,396 CPU s at 9dbd2c5 against 718 CPU s at
 ac65142), and the loop bench's chain, which signoff starts behind the vco, divider, model and pump
