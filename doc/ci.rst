@@ -556,5 +556,5 @@ wall time at tt, ss_hot and ff_cold (settling runs 825, 750 and 909 CPU s, locke
 CPU s, block measurements 176, 174 and 231 CPU s). The locked runs, which start once the block
 measurements have given the locked offset, took more CPU than the settling runs beside them at tt and
 ff_cold. The benches' start and end times were not tallied for this run. The 8.8 minutes more than the
-run of 20d1cec were not traced beyond that: the PFD-into-pump run's 24 added cycles account for about a third of its CPU at ff_cold, and the
-rest may be the machine's.
+run of 20d1cec were not traced beyond that: the PFD-into-pump run's 24 added cycles take about a third
+of that run's CPU at ff_cold, and the rest may be the machine's.
